@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile            hayline lane builds, benches and tests
+# ==============================================================================
+
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+CONFIG  := signoff/hayline.toml
+CORNER  ?= tt
+
+.PHONY: all lane test pytest signoff devtables channel plots bench-% clean
+
+all: test
+
+# ---- environment ----
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---- lane ----
+
+lane: $(VENV)/.done channel/channel.spice
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+bench-%: $(VENV)/.done
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+# ---- generated views ----
+
+channel/channel.spice: channel/ladder.py
+	$(PYTHON) channel/ladder.py
+
+devtables: $(VENV)/.done
+	$(PYTHON) -m hayline.devtables
+
+plots: $(VENV)/.done
+	$(PYTHON) channel/ladder.py --plot
+
+# ---- tests and sign-off ----
+
+pytest: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/.done
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,213 @@
+.. ==============================================================================
+.. design-notes.rst    design failures met on the way, with cause and fix
+.. ==============================================================================
+
+============
+Design notes
+============
+
+Each note records a failure met while the lane was built, its cause and its fix. Figures are from ngspice at tt
+(1.8 V, 27 C) on the schematic unless a note says otherwise.
+
+1. Transmitter
+==============
+
+1.1 menc symbol width error
+---------------------------
+
+The first encoder's symbols were 36 to 42 ps off their 500 ps width. Its local clock and inverted clock came
+through two inverters and one inverter, so the mux's n and p pass devices switched about 50 ps apart. The
+inverted clock now comes from one fast inverter and the true clock through an always-on pass gate matched to it,
+which leaves under 3 ps of skew. Stronger select pull-ups and output pull-down brought the error to 8 ps
+(menc_tb).
+
+1.2 clkbuf duty error
+---------------------
+
+At a p/n ratio of 2.4 the first stage tripped below vdd/2, so the 60 ps input edges moved the two output edges in
+opposite directions and the duty error was 6 ps. Both stages now use a p/n ratio of 2.8, close to the balanced
+ratio of the device tables, and the error is 1.6 to 1.9 ps (clkbuf_tb).
+
+2. Channel
+==========
+
+2.1 Skin corner too low
+-----------------------
+
+A skin corner at 4.3 GHz, where the skin depth equals the line's thickness, put about 0.39 nH/mm into the R-L
+branches, nearly the whole line inductance. The corner now sits at 25 GHz, which keeps that inductance near
+0.08 nH/mm.
+
+2.2 Dielectric fit low at 1 GHz
+-------------------------------
+
+A fit that minimised absolute error left G at 41 % of omega C tan(delta) at 1 GHz. A relative-error fit with
+corners at 1 and 10 GHz is within 10 % from 1 to 10 GHz.
+
+2.3 Ladder too slow in transient
+--------------------------------
+
+One set of skin and dielectric branches in every section took 11.6 s for 127 ns of transient. The two branch sets
+now alternate between sections at twice their values, which keeps the line's totals and takes about 6 s.
+
+2.4 Garbled netlists run quietly
+--------------------------------
+
+ngspice drops a malformed element with only a warning and reads a value such as 1.0x19q as 1.0. The channel tools
+parse the netlist strictly and treat any ngspice warning as a failure.
+
+2.5 The port named gnd
+----------------------
+
+ngspice makes every node named gnd the global ground, so the channel's gnd port is node 0 whatever it is tied to.
+The lane ties it to 0.
+
+3. Receiver front end
+=====================
+
+3.1 ESD diode series resistance
+-------------------------------
+
+With the plain sky130_fd_pr__diode_pd2nw_05v5 in the pad, a lane deck took 6.6 CPU minutes for its first 20 ns,
+and some runs stopped at "time step too small" on that diode. Its model puts an area-scaled series resistance
+(about 9 ohm for 64 um^2) in front of about 40 fF of junction, a 0.4 ps node inside the device. Beside the channel's
+LC ladder the trapezoidal rule rings on that node, and the iterations per time point tripled (6023 against 2035
+on a driver, pads, channel and termination alone). The pad now uses the kit's ESD forms of the same two junctions,
+sky130_fd_pr__diode_pd2nw_05v5_esd and sky130_fd_pr__diode_pw2nd_05v5_esd, which carry a fixed 1.1 ohm outside the
+junction. The same small deck then needs 2035 iterations, and the lane runs at about 2.3 CPU seconds per bit.
+
+3.2 rxbuf feedback resistor
+---------------------------
+
+With Rf = 50 kohm the rxbuf eye was 455 ps, with 45 ps of crossing spread. Between edges the inverter output sits at
+a rail, so Rf pulls the input toward the trip point during every run of equal symbols and the next edge lands early.
+Rf = 75 kohm gave 466 ps. Values of 100 to 200 kohm cut the drift further but took more than 22 ns to settle after a
+static line.
+
+3.3 Miller capacitor in rxbuf
+-----------------------------
+
+A MIM across the first inverter, making it a charge amplifier, spread the crossings by 56 to 68 ps because of its
+limited bandwidth and settled in about 7 ns. It was removed.
+
+3.4 Lane polarity
+-----------------
+
+rxbuf has three inversions, and the first driver had four, so the decoder saw m upside down and decoded every bit
+inverted. txdrv now has three stages (gate widths 3.2, 11 and 40 um, a fanout of 3.4 and 3.6).
+
+4. Decoder
+==========
+
+4.1 Bottom-plate capacitor switch
+---------------------------------
+
+With the switch between the MIM's bottom plate and ground, code 1 was 17 ps faster than code 0, and code 0 was
+inflated to 905 ps. An off bank's floating plate clamped on the switch's drain diode at every swing. The
+transmission gate now sits on the stage node with the MIM to VSS, and the sweep is monotonic.
+
+4.2 Twelve switch-limited stages
+--------------------------------
+
+The first line had twelve stages whose sources mirrored six and three times a bias branch while their switches
+were small, so the switches set the slew. Raising the bias current 2.4 times moved tau by 7 %, and code 0 was
+800 ps at tt, above the 700 ps that the range must reach. The line now has four stages, sources of three times a
+branch (about 190 uA) that the switches carry three times over, and a 2.8 fF unit capacitor. Code 0 is 482 ps and
+code 31 is 1184 ps at tt, with steps of 17 to 26 ps, and the range holds 700 to 800 ps at ss and ff at both
+temperature ends without mismatch (ss -40 C: 658 to 1780 ps; ff 105 C: 384 to 853 ps).
+
+4.3 Constant-gm bias and corner spread
+--------------------------------------
+
+The constant-gm reference's current goes as 1/(mu R^2), not 1/R, and a starved stage's delay is C times a
+threshold over I, so the line does not scale as R times C. Its spread at code 31 between ss -40 C and ff 105 C is
+about 2.1, against the 1.9 that the plan assumed, and steps reach about 36 ps at ss against the 30 ps of the
+timing budget. A threshold-referenced bias was almost flat over temperature at tt but lost its headroom at ss
+-40 C, where the pfet diode needs about 1.24 V. This stays open for the corner step.
+
+4.4 Clear flop glitch
+---------------------
+
+The clear flop's output rose to 1.0 to 1.2 V at every falling edge of m that found md high while q was 1. The
+nine-transistor TSPC's output stage raced its own precharge and shared charge from its pfet stack. Both edge flops
+now end in a static NAND4 or NOR4 gated by clk, d, the internal node and the reset, with clk next to the output.
+
+4.5 dq and the latch buffer
+---------------------------
+
+dq was 245 ps, because q came through one inverter from the latch node that also drives both flop resets. q now has
+its own two-inverter buffer from the latch node, and dq is 192 ps. The flops are released and reset from the
+latch's second node, which flips last, so a set or clear pulse always outlasts the flip.
+
+4.6 Recovered-clock jitter
+--------------------------
+
+rclk had 54 ps peak to peak in decoder_tb because the XOR's 0 path had one more inverter than its 1 path. A
+splitter now passes the complement through an inverter and a gate held on. The four-stage line then showed 84 ps,
+because its rising and falling edges reached the tap 53 ps apart. The mux's pfets were 2.4 um against 1.2 um
+nfets, so l0 rose 32 ps later than it fell, and the stages' 2 um and 1 um switches turned on at different points of
+their slow input ramps. With 3.6 um mux pfets, 3 and 1.5 um switches and a skewed pair of tap inverters the tap's
+skew is under 4 ps at code 13, and rclk's jitter is 44 ps (decoder_tb, tt).
+
+4.7 Ring half-period against tau
+--------------------------------
+
+The ring half-period exceeded tau by 19 to 24 ps, against the 10 ps that the calibration budget allows. md's edge
+was slower than m's, because the line's output inverter (1.2/2.4 um) drove the flops' D pins, the mux, the settle
+detector and the divider gate. An output pair of 0.84/2.2 um and 3/7 um brings the difference to 8.7 ps.
+
+4.8 Divider start and skew
+--------------------------
+
+The divider left reset while its clock was still high, so it toggled at the release and the first ring half-period
+read 773 ps against a true 795 ps. A NOR now holds the divider's clock low while the ring is open, and the reset
+is released from the ring's select, so every count starts on the ring's first edge. ringdiv's rising edge also came
+86 ps after its falling one, because a TSPC output rises only after its internal node discharges. Resized stages
+and a skewed output inverter leave 2.7 ps.
+
+4.9 Closing the ring on live data
+---------------------------------
+
+A ring closed while m toggles can trap three edges. The mux has a third branch with a constant input, and the ring
+is closed only once a detector sees every line node at its hold level. A first version closed at once when the line
+happened to be settled as cal rose, and an m edge caught by the mux while it switched could then be trapped. The
+detector's last gate now also takes the hold select delayed by four slow inverters (about 320 ps at tt). A hold-age
+chain at L = 0.8 um took 1.1 ns and was pulled below ground by the NAND4's Miller kick, so it uses L = 0.35 um.
+
+5. Deserialiser
+===============
+
+5.1 q sampled too late
+----------------------
+
+In the first des4 rclk and the /2 clock each passed two buffer inverters, so the samplers closed 290 ps after rclk
+rose at tt and left about 200 ps of q's hold, less than 100 ps at ss. The /2 divider is now clocked straight from
+rclk and the samplers from its two outputs, and they close 216 ps after rclk at tt (292 ps at ss, 177 ps at ff).
+
+5.2 Kit inverter pin order
+--------------------------
+
+The kit's clkinv_1 was first wired as if its pins were A Y VGND, but its order is A VGND VNB VPB VPWR Y. The logic
+supply drew 10 mA at DC in des4_tb. The same slip was in the first lane deck, and both now use the kit's order.
+
+6. Benches and tools
+====================
+
+6.1 Print step sets the time step
+---------------------------------
+
+A transient with a 1 or 2 ps print step forces ngspice to take steps no longer than that, and a 50 ns TX chain
+took nearly five minutes. Benches give a print step of 5 ps or more and a separate largest step.
+
+6.2 fT from the operating point
+-------------------------------
+
+The device tables' first fT was about 60 % high, because the BSIM4 operating-point cgg leaves out the overlap
+capacitance (1.55 fF against 2.51 fF from the AC gate current at W = 2 um, L = 0.15 um, VGS = 0.9 V). Cgg now
+comes from the small-signal gate current at 1 MHz.
+
+6.3 wrdata reader speed
+-----------------------
+
+Parsing every field of a 130,000-row waveform in Python took 2.3 s. The reader uses numpy's loader and goes line
+by line only after a failure, to name the bad line.

@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_lane.py        lane script: bad input, deck shape, figures
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hayline import lane, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_lane(tmp_path, **overrides):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "behavioural_cells.spice").read_text())
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_DIR=str(tmp_path))
+    env.update(overrides)
+    return subprocess.run([sys.executable, "-m", "hayline.lane"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+# ---- bad input ends in an error, never a figure ----
+
+def test_missing_netlist_fails(tmp_path):
+    done = run_lane(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
+    assert done.returncode != 0
+    assert "does not exist" in done.stderr
+    assert "errors =" not in done.stdout
+
+
+def test_unset_header_fails(tmp_path):
+    done = run_lane(tmp_path, SIGNOFF_HEADER="")
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    done = run_lane(tmp_path, SIGNOFF_CORNER="nokit")
+    assert done.returncode != 0
+    assert "unknown corner" in done.stderr
+    assert "errors =" not in done.stdout
+
+
+def test_failing_simulation_fails(tmp_path):
+    # The behavioural decoder has no delay-line sweep figures, and the empty header has no
+    # device models, so the sweep deck cannot run to its figures.
+    done = run_lane(tmp_path)
+    assert done.returncode != 0
+    assert "lane:" in done.stderr
+    assert "errors =" not in done.stdout
+
+
+def test_flat_recovered_clock_finds_nothing():
+    timing = lane.Timing()
+    time = np.linspace(0.0, timing.stop, 2000)
+    wave = {"time": time, "v(rxclk)": np.zeros_like(time)}
+    for index in range(4):
+        wave[f"v(rw{index})"] = np.zeros_like(time)
+    with pytest.raises(lane.LaneError):
+        lane.received_stream(wave, timing, 1.8)
+
+
+# ---- deck shape ----
+
+def deck_text(tmp_path, code=19):
+    env = lane.Environment(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", 1.8, 27.0)
+    timing = lane.Timing()
+    total = 4 * timing.words
+    victim = prbs.prbs7(total)
+    neighbours = [prbs.manchester(prbs.prbs7(total, seed=seed)) for seed in (0x15, 0x6A)]
+    return lane.lane_deck(env, code, timing, tmp_path / "std.spice", victim, neighbours)
+
+
+def test_code_pins_follow_the_code(tmp_path):
+    line = next(row for row in deck_text(tmp_path, code=19).splitlines() if row.startswith("Xdec "))
+    # code 19 = 10011, code0 first
+    assert line.split()[2:7] == ["vddl", "vddl", "0", "0", "vddl"]
+
+
+def test_every_bench_source_sits_behind_50_ohm(tmp_path):
+    rows = deck_text(tmp_path).splitlines()
+    sources = [row.split() for row in rows if row.startswith("V")]
+    supplies = {"Vlane", "Vlogic", "Vnbr"}
+    for words in sources:
+        if words[0] in supplies:
+            continue
+        resistor = next(row.split() for row in rows if row.startswith("R") and row.split()[1] == words[1])
+        assert resistor[3] == "50", words[0]
+
+
+def test_word_sources_carry_the_prbs_in_order(tmp_path):
+    timing = lane.Timing()
+    rows = deck_text(tmp_path).splitlines()
+    source = next(row for row in rows if row.startswith("Vw0 "))
+    # d0 of word 0 is bit 0 of the PRBS, which starts low for the 0x7F seed
+    first = source.split("pwl(")[1].split()[1]
+    assert float(first) == 0.0
+    assert prbs.prbs7(4 * timing.words).reshape(-1, 4)[:, 0][0] == 0
