@@ -3,7 +3,7 @@ decoder_tb: decoder on a Manchester PRBS7 stream, data and calibration modes
 * decoder_tb.sp       decoder errors, timing and ring period
 * ==============================================================================
 
-.param code     = 13
+.param code     = 14
 .param ring_max = 800p     $ longest ring half-period the schedule allows
 .csparam code     = {code}
 .csparam ring_max = {ring_max}
@@ -351,6 +351,7 @@ let tau_ps            = tau*1e12
 let ring_half_ps      = half[0]*1e12
 let ring_minus_tau_ps = (half[0] - tau)*1e12
 let ring_half_live_ps = half[1]*1e12
+let ring_live_error_ps = abs(half[1] - half[0])*1e12
 let ringdiv_skew_ps   = skew[0]*1e12
 let rclk_jitter_pp_ps = jitter*1e12
 let q_setup_ps        = setup*1e12
@@ -362,6 +363,7 @@ echo "tau_ps = $&tau_ps"
 echo "ring_half_ps = $&ring_half_ps"
 echo "ring_minus_tau_ps = $&ring_minus_tau_ps"
 echo "ring_half_live_ps = $&ring_half_live_ps"
+echo "ring_live_error_ps = $&ring_live_error_ps"
 echo "ringdiv_skew_ps = $&ringdiv_skew_ps"
 echo "rclk_jitter_pp_ps = $&rclk_jitter_pp_ps"
 echo "q_setup_ps = $&q_setup_ps"
