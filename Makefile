@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 
 # ---- lane ----
 
-lane: $(VENV)/.done channel/channel.spice
+lane: $(VENV)/.done
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
 bench-%: $(VENV)/.done
@@ -29,14 +29,15 @@ bench-%: $(VENV)/.done
 
 # ---- generated views ----
 
-channel/channel.spice: channel/ladder.py
+channel: $(VENV)/.done
 	$(PYTHON) channel/ladder.py
 
 devtables: $(VENV)/.done
-	$(PYTHON) -m hayline.devtables
+	$(PYTHON) -m hayline.devtables --corner tt --out doc/devtables-tt.txt
 
 plots: $(VENV)/.done
 	$(PYTHON) channel/ladder.py --plot
+	$(PYTHON) -m hayline.plots build/signoff/hayline.sim.lane/spec/lane/tt --label "lane at tt"
 
 # ---- tests and sign-off ----
 

@@ -196,9 +196,9 @@ Xs3  s2  s3  vbn vbp VDD VSS dec_stage
 Xs4  s3  s4  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, which keeps the ring half-period within 9 ps of tau (decoder_tb, tt)
-Xob1 s4 md1 VDD VSS dec_inv wn=0.84 wp=2.2
-Xob2 md1 md VDD VSS dec_inv wn=3 wp=7
+* divider gate, which keeps the ring half-period within 10 ps of tau (9.6 ps in decoder_tb at tt)
+Xob1 s4 md1 VDD VSS dec_inv wn=1.2 wp=3
+Xob2 md1 md VDD VSS dec_inv wn=4 wp=10
 
 * ---- capacitor bank ----
 Xcb0 code0 cb0 VDD VSS dec_inv

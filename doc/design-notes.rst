@@ -154,7 +154,7 @@ skew is under 4 ps at code 13, and rclk's jitter is 44 ps (decoder_tb, tt).
 
 The ring half-period exceeded tau by 19 to 24 ps, against the 10 ps that the calibration budget allows. md's edge
 was slower than m's, because the line's output inverter (1.2/2.4 um) drove the flops' D pins, the mux, the settle
-detector and the divider gate. An output pair of 0.84/2.2 um and 3/7 um brings the difference to 8.7 ps.
+detector and the divider gate. An output pair of 1.2/3 um and 4/10 um brings the difference to 9.6 ps at code 14, just inside the allowance.
 
 4.8 Divider start and skew
 --------------------------

@@ -35,15 +35,16 @@ The table lists each finding with its failing case, severity, fix and cover.
      - serious
      - menc muxes, on ck1g, NOT d retimed on ck1g's falling edge half a bit early and d retimed on its rising
        edge, each stable through the half in which it is selected.
-     - bench menc_tb prints glitch_011_ps and glitch_100_ps; the lane compares every bit at tt now, every corner
-       later.
+     - bench menc_tb prints glitch_011_ps and glitch_100_ps, held to zero at tt by the rows encoder_glitch_011
+       and encoder_glitch_100; the lane compares every bit at every corner.
    * - R2
      - A ring offset made of a gate delay (60 ps at tt, 86 ps at ss, 42 ps at ff) puts the calibrated tau at
        724 or 768 ps and leaves about 44 ps of early margin at ss.
      - serious
      - The edge flops are clocked straight from the decoder input, and the ring is the input mux and the line
        alone, so ring and tau differ only by the mux's two inputs.
-     - bench decoder_tb prints ring_minus_tau_ps at the code nearest 750 ps; the model's margin rows later.
+     - bench decoder_tb prints ring_minus_tau_ps at the code nearest 750 ps, held to 10 ps at tt by the row
+       ring_offset; the model's margin rows later.
    * - R3
      - Deterministic jitter budgeted at half its peak to peak. Each side of the window spans two edges of
        opposite polarity, so duty-cycle distortion costs its whole size.
@@ -134,15 +135,18 @@ The table lists the five later cases. Each held for the plan as it stood.
      - serious
      - The decoder's input mux has a third state with a constant input, built like the other two. When cal
        rises the line's input is held until every stage has settled, and only then is the ring closed.
-     - bench decoder_tb raises cal on live data and prints ring_half_live_ps against ring_half_ps.
+     - bench decoder_tb raises cal on live data, and the row ring_closed_on_live_data holds the result within
+       10 ps of a clean start at tt. Runs at ss (code 3) and ff (code 29) gave 5.4 and 3.6 ps.
    * - S4
      - Calibration sets only the mean of the line's rising and falling delays. A 775/725 ps split, or delay
        that depends on the previous pulse's length, costs margin that neither the model nor the budget sees.
      - serious
      - Measure tau for both edges after 500 and 1000 ps pulses, carry both into the model, and add a
        line-distortion item to the timing budget.
-     - bench delayline prints both edges after both pulse lengths at code 16 now; the model and the budget
-       later (pending row case-line-distortion).
+     - bench delayline prints both edges after both pulse lengths at code 16. At tt a falling m edge takes 60 to
+       70 ps longer than a rising one, and a rising edge after a 500 ps pulse about 60 ps less than after a
+       1000 ps pulse, so the case holds for this line. The model and the budget take it later (pending row
+       case-line-distortion).
    * - S5
      - A target of 158 counts sets a ring half-period near 810 ps. The window is 256 x 16 ns = 4096 ns, and
        2 x 4096 / (64 x 0.75 ns) gives 171 counts with no offset and 168 with a 10 ps offset.

@@ -232,6 +232,7 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
         ".control",
         "run",
         "wrdata lane.txt v(padf) v(mr) v(rclk) v(rxclk) v(rw0) v(rw1) v(rw2) v(rw3) i(Vlane) v(m) v(q)",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -281,6 +282,16 @@ def received_stream(wave, timing, vdd):
     return bitcheck.words_to_stream(np.array(words), order=(0, 1, 2, 3))
 
 
+def far_eye(wave, timing, victim_bits):
+    """Far-pad eye height at the best delay, against the symbols sent."""
+    # txdrv inverts, so the far pad carries the complement of m
+    symbols = 1 - prbs.manchester(victim_bits)
+    delays = np.arange(0.0, 2e-9, 5e-12)
+    height, _ = eye.eye_height(wave["time"], wave["v(padf)"], symbols, timing.bit / 2,
+                               timing.first_symbol, delays, skip=2 * timing.lead_bits)
+    return height
+
+
 def measure(wave, env, timing, victim_bits):
     vdd = env.vdd
     start = timing.first_symbol + timing.lead_bits * timing.bit
@@ -290,11 +301,7 @@ def measure(wave, env, timing, victim_bits):
     stream = received_stream(wave, timing, vdd)
     errors, compared, _ = bitcheck.compare(stream, prbs.prbs7(127))
 
-    # txdrv inverts, so the far pad carries the complement of m
-    symbols = 1 - prbs.manchester(victim_bits)
-    delays = np.arange(0.0, 2e-9, 5e-12)
-    height, _ = eye.eye_height(wave["time"], wave["v(padf)"], symbols, timing.bit / 2,
-                               timing.first_symbol, delays, skip=2 * timing.lead_bits)
+    height = far_eye(wave, timing, victim_bits)
     width = eye.eye_width(wave["time"], wave["v(mr)"], vdd / 2, timing.bit / 2, start, stop)
     rclk = jitter.tie_pp(wave["time"], wave["v(rclk)"], vdd / 2, "rise", timing.bit, start, stop)
     joules = energy.energy_per_bit(wave["time"], [wave["i(vlane)"]], vdd, start, stop, compared_bits)
@@ -319,13 +326,22 @@ def run_lane(env, timing=Timing()):
     victim = prbs.prbs7(total)
     neighbours = [prbs.manchester(prbs.prbs7(total, seed=seed)) for seed in (0x15, 0x6A)]
     deck = lane_deck(env, code, timing, stdcells, victim, neighbours)
-    ngspice.run(deck, env.folder / "lane", "lane")
+    log = ngspice.run(deck, env.folder / "lane", "lane")
     names = ["v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
              "i(vlane)", "v(m)", "v(q)"]
     wave = waveform.read_wrdata(env.folder / "lane" / "lane.txt", names)
     figures = {"code": code, "tau_ps": taus[code] * 1e12}
     figures.update(measure(wave, env, timing, victim))
+    figures["cpu_s_per_bit"] = cpu_seconds(log) / (timing.stop / timing.bit)
     return figures
+
+
+def cpu_seconds(log):
+    """ngspice's own analysis time of the lane deck, operating point included."""
+    for line in log.splitlines():
+        if line.strip().lower().startswith("total analysis time"):
+            return float(line.split("=")[1].split()[0])
+    raise LaneError("ngspice printed no analysis time for the lane deck")
 
 
 def main():

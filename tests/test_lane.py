@@ -105,3 +105,31 @@ def test_word_sources_carry_the_prbs_in_order(tmp_path):
     first = source.split("pwl(")[1].split()[1]
     assert float(first) == 0.0
     assert prbs.prbs7(4 * timing.words).reshape(-1, 4)[:, 0][0] == 0
+
+
+# ---- figures ----
+
+def synthetic_far_pad(timing, bits, delay, upright):
+    symbols = prbs.manchester(bits)
+    level = symbols if upright else 1 - symbols
+    time = np.arange(0.0, timing.stop, 5e-12)
+    index = np.floor((time - timing.first_symbol - delay) / (timing.bit / 2)).astype(int)
+    index = np.clip(index, 0, len(level) - 1)
+    return {"time": time, "v(padf)": 0.6 + 0.6 * level[index]}
+
+
+def test_far_eye_reads_the_inverted_line():
+    timing = lane.Timing()
+    bits = prbs.prbs7(4 * timing.words)
+    inverted = synthetic_far_pad(timing, bits, 180e-12, upright=False)
+    upright = synthetic_far_pad(timing, bits, 180e-12, upright=True)
+    assert lane.far_eye(inverted, timing, bits) == pytest.approx(0.6, abs=1e-6)
+    # an upright line would be a closed eye: every symbol reads as its complement
+    assert lane.far_eye(upright, timing, bits) < 0
+
+
+def test_analysis_time_is_read_from_the_log():
+    log = "No. of Data Rows : 13590\nTotal analysis time (seconds) = 412.5\n"
+    assert lane.cpu_seconds(log) == pytest.approx(412.5)
+    with pytest.raises(lane.LaneError):
+        lane.cpu_seconds("No. of Data Rows : 13590\n")
