@@ -125,21 +125,29 @@ about 2.1, against the 1.9 that the plan assumed, and steps reach about 36 ps at
 timing budget. A threshold-referenced bias was almost flat over temperature at tt but lost its headroom at ss
 -40 C, where the pfet diode needs about 1.24 V. This stays open for the corner step.
 
-4.4 Clear flop glitch
+4.4 MSB step under mismatch at ss
+---------------------------------
+
+At ss -40 C one mismatch sample in five steps 50.3 ps from code 15 to code 16, against 50 ps, while its other
+steps stay under 38 ps. Code 15 uses three banks on each stage and code 16 one bank of four units, so the banks'
+mismatch lands on that one step, and every step at ss is about 1.6 times its size at tt. This stays open with the
+range at ff, because both come from the bias's spread over corners.
+
+4.5 Clear flop glitch
 ---------------------
 
 The clear flop's output rose to 1.0 to 1.2 V at every falling edge of m that found md high while q was 1. The
 nine-transistor TSPC's output stage raced its own precharge and shared charge from its pfet stack. Both edge flops
 now end in a static NAND4 or NOR4 gated by clk, d, the internal node and the reset, with clk next to the output.
 
-4.5 dq and the latch buffer
+4.6 dq and the latch buffer
 ---------------------------
 
 dq was 245 ps, because q came through one inverter from the latch node that also drives both flop resets. q now has
 its own two-inverter buffer from the latch node, and dq is 192 ps. The flops are released and reset from the
 latch's second node, which flips last, so a set or clear pulse always outlasts the flip.
 
-4.6 Recovered-clock jitter
+4.7 Recovered-clock jitter
 --------------------------
 
 rclk had 54 ps peak to peak in decoder_tb because the XOR's 0 path had one more inverter than its 1 path. A
@@ -147,16 +155,17 @@ splitter now passes the complement through an inverter and a gate held on. The f
 because its rising and falling edges reached the tap 53 ps apart. The mux's pfets were 2.4 um against 1.2 um
 nfets, so l0 rose 32 ps later than it fell, and the stages' 2 um and 1 um switches turned on at different points of
 their slow input ramps. With 3.6 um mux pfets, 3 and 1.5 um switches and a skewed pair of tap inverters the tap's
-skew is under 4 ps at code 13, and rclk's jitter is 44 ps (decoder_tb, tt).
+skew is under 4 ps at code 13, and rclk's jitter is 44 ps (decoder_tb, tt). The wider switches also shortened the
+loaded stages, and code 31 at ff 105 C fell from 853 to 770 ps, below the 800 ps that the range must reach.
 
-4.7 Ring half-period against tau
+4.8 Ring half-period against tau
 --------------------------------
 
 The ring half-period exceeded tau by 19 to 24 ps, against the 10 ps that the calibration budget allows. md's edge
 was slower than m's, because the line's output inverter (1.2/2.4 um) drove the flops' D pins, the mux, the settle
 detector and the divider gate. An output pair of 1.2/3 um and 4/10 um brings the difference to 9.6 ps at code 14, just inside the allowance.
 
-4.8 Divider start and skew
+4.9 Divider start and skew
 --------------------------
 
 The divider left reset while its clock was still high, so it toggled at the release and the first ring half-period
@@ -165,8 +174,8 @@ is released from the ring's select, so every count starts on the ring's first ed
 86 ps after its falling one, because a TSPC output rises only after its internal node discharges. Resized stages
 and a skewed output inverter leave 2.7 ps.
 
-4.9 Closing the ring on live data
----------------------------------
+4.10 Closing the ring on live data
+----------------------------------
 
 A ring closed while m toggles can trap three edges. The mux has a third branch with a constant input, and the ring
 is closed only once a detector sees every line node at its hold level. A first version closed at once when the line

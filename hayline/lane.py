@@ -121,14 +121,7 @@ def body_of(deck_path):
 
 def pwl(name, node, values, timing, delay, low, high, period):
     """A 50 ohm bench source stepping through 0/1 values every period."""
-    points = [(0.0, high if values[0] else low)]
-    for index in range(1, len(values)):
-        if values[index] == values[index - 1]:
-            continue
-        start = delay + index * period - timing.edge / 2
-        points.append((start, high if values[index - 1] else low))
-        points.append((start + timing.edge, high if values[index] else low))
-    pairs = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+    pairs = prbs.pwl(values, period, delay, timing.edge, low, high)
     return (
         f"V{name} {name}_src 0 pwl({pairs})\n"
         f"R{name} {name}_src {node} {timing.source_ohm:g}\n"

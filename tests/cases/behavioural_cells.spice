@@ -1,8 +1,10 @@
 * ==============================================================================
 * behavioural_cells.spice   behavioural stand-ins for the lane's nine cells
 * ==============================================================================
-* Used only by the lane script's tests, to close the deck and its measurements
-* without transistors. Never part of a signed-off lane.
+* The lane deck was first assembled on these. The stand-in transmitter gave
+* correct Manchester symbols, but the stand-in decoder never decoded correctly,
+* and the lane was closed on the transistor cells instead. The lane script's
+* tests use this file as a netlist that the kit's sweep deck cannot run on.
 
 .model hl_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model hl_out dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)

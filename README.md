@@ -33,33 +33,37 @@ last TX flops and first RX flops are kit standard cells in the lane deck.
 ## 2. Results
 
 Every figure below comes from ngspice on the schematic (no layout is drawn yet), with the kit's models at the
-named corner, from the run given beside it. A run of 136 bits proves no low error rate: it shows that those bits
-came through. The delay-line code in the lane is the one nearest 750 ps in a tau sweep that the same lane run makes
-at its corner, because the logic that trains the line is not built yet.
+named corner, from the run of `signoff run signoff/hayline.toml` in the CI run of this revision. A run of 136 bits
+proves no low error rate: it shows that those bits came through. The delay-line code in the lane is the one nearest
+750 ps in a tau sweep that the same lane run makes at its corner, because the logic that trains the line is not
+built yet.
 
-The table gives the lane's figures from `signoff sim signoff/hayline.toml lane --corner C` with both neighbours
-switching.
+The table gives the lane's figures (bench lane) with both neighbours switching.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
 | far-pad eye height, mV | at least 300 | 660 | 593 | 649 |
 | rxbuf output eye width, ps | at least 275 | 448 | 396 | 465 |
-| rclk jitter, peak to peak, ps | at most 120 | 76 | 103 | 65 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 13.1 | 10.6 | 16.2 |
-| delay-line code (tau, ps) | | 14 (749) | 3 (756) | 29 (752) |
+| rclk jitter, peak to peak, ps | at most 120 | 77 | 104 | 65 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 13.2 | 10.6 | 16.3 |
+| delay-line code (tau, ps) | | 14 (750) | 3 (762) | 29 (752) |
 
-The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner
-(`signoff sim signoff/hayline.toml delayline --corner C`). The table gives the worst of the ten runs.
+The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
+delayline). The table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 512 | 668 | 402 |
-| tau at code 31, ps | at least 800 | 971 | 1287 | 735 (missed) |
-| largest step, ps | at most 50 | 28.3 | 45.4 | 19.4 |
-| smallest step, ps | above 0 | 8.2 | 10.1 | 7.0 |
+| tau at code 0, ps | at most 700 | 512 | 669 | 403 |
+| tau at code 31, ps | at least 800 | 971 | 1285 | 733 (missed) |
+| largest step, ps | at most 50 | 27.1 | 50.3 (missed) | 18.8 |
+| smallest step, ps | above 0 | 10.3 | 13.1 | 6.9 |
 
-The block benches were run at tt with `make bench-NAME`. The table gives their main figures.
+The project adds rows for the design review's cases, run at tt: the ring half-period is 9.6 ps longer than tau at
+code 14 (at most 10 ps), a ring closed while m carries data runs within 5.4 ps of a clean start (at most 10 ps),
+the decoder alone makes no error in 64 bits, and menc shows no runt on 0,1,1 or 1,0,0.
+
+The block benches were run at tt with `make bench-NAME` (schematic). The table gives their main figures.
 
 | bench | figures at tt |
 |---|---|
@@ -68,15 +72,15 @@ The block benches were run at tt with `make bench-NAME`. The table gives their m
 | menc_tb | no runt on 0,1,1 or 1,0,0; symbol width error 5 ps; 0 errors in 46 bits |
 | txdrv_tb | output resistance 148 ohm up, 149 ohm down; far swing 680 mV into the termination |
 | rxfront_tb | far swing 678 mV; rxbuf eye 467 ps, duty-cycle distortion 3.3 ps, delay 207 ps (quiet neighbours) |
-| decoder_tb | 0 errors in 64 bits at code 14; dq 192 ps; ring half-period minus tau 8.7 ps; ring closed on live data within 5 ps of a clean start |
+| decoder_tb | 0 errors in 64 bits at code 14; dq 192 ps; rclk jitter 47 ps; ring half-period minus tau 9.6 ps |
 | des4_tb | 0 errors in 144 bits across two resets; setup 1900 ps and hold 2062 ps at the kit flops |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
 
-The lane deck took 500 s of ngspice analysis time for 173 ns at tt on one thread, about 2.9 CPU seconds per
-simulated bit, against a goal of 2. Most of it is the device count of the nine cells and the logic's eight kit
-flops at about 4 Newton iterations a time point. The lane prints its own figure as cpu_s_per_bit. The whole CI run
-(`.ci/run` on a clean clone, 8 cores) took CI_WALL.
+The lane deck costs 2.5 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns at each
+corner), against a goal of 2. Most of it is the device count of the nine cells and the logic's eight kit flops at
+about four Newton iterations a time point. The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8
+cores, the three lane corners in parallel) took 9 minutes of wall time and 41 minutes of CPU.
 
 ## 3. Running it
 
