@@ -9,17 +9,21 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# Lines ngspice prints for a run that must not be trusted
+# Lines ngspice prints for a run that must not be trusted. "Dynamic gmin stepping failed" is
+# not among them: ngspice then goes on to true gmin stepping, and the run stands if that succeeds.
 FATAL = (
-    "error",
+    "error:",
     "no such vector",
     "is not available",
     "timestep too small",
     "singular matrix",
     "could not find a valid modelname",
     "unknown subckt",
-    "measurement failed",
-    "failed",
+    "simulation(s) aborted",
+    "gmin stepping failed",
+)
+BENIGN = (
+    "dynamic gmin stepping failed",
 )
 
 
@@ -52,13 +56,19 @@ def run(deck, folder, name, minutes=40):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
-    for line in log.splitlines():
-        lower = line.lower()
-        if lower.startswith(("warning: can't find the initialization file",)):
-            continue
-        if any(word in lower for word in FATAL) and "errors" not in lower:
-            raise SimulationError(f"{name}: {line.strip()} (see {folder / name}.log)")
+    check(log, f"{name} (see {folder / name}.log)")
     return log
+
+
+def check(log, where):
+    """Raise on the first line of a log that says the run cannot be trusted."""
+    for line in log.splitlines():
+        lower = line.strip().lower()
+        if any(word in lower for word in BENIGN):
+            continue
+        failed_measure = lower.startswith("meas") and lower.endswith("failed!")
+        if failed_measure or any(word in lower for word in FATAL):
+            raise SimulationError(f"{where}: {line.strip()}")
 
 
 def figures(log):

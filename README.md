@@ -80,7 +80,7 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 The lane deck costs 2.5 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns at each
 corner), against a goal of 2. Most of it is the device count of the nine cells and the logic's eight kit flops at
 about four Newton iterations a time point. The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8
-cores, the three lane corners in parallel) took 9 minutes of wall time and 41 minutes of CPU.
+cores, the three lane corners in parallel) took 8 minutes 45 seconds of wall time and 38 minutes of CPU.
 
 ## 3. Running it
 
