@@ -17,6 +17,8 @@ CORNERS = ("tt", "ss", "ff")
 STDCELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkinv_1")
 STDCELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAU_TARGET = 750e-12
+WAVES = ("v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
+         "i(vlane)", "v(m)", "v(q)")
 
 
 class LaneError(RuntimeError):
@@ -219,12 +221,12 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
     lines += [f"Cwrd{index} rd{index} 0 5f" for index in range(4)]
     lines += [
         "",
-        "* KLU factors this matrix about three times faster than the default sparse solver",
+        "* KLU takes about a third off this deck's run time against the default sparse solver",
         ".options klu",
         f".tran {timing.step * 1e12:g}p {timing.stop * 1e12:.0f}p",
         ".control",
         "run",
-        "wrdata lane.txt v(padf) v(mr) v(rclk) v(rxclk) v(rw0) v(rw1) v(rw2) v(rw3) i(Vlane) v(m) v(q)",
+        "wrdata lane.txt " + " ".join(WAVES),
         "rusage time",
         ".endc",
         ".end",
@@ -320,9 +322,7 @@ def run_lane(env, timing=Timing()):
     neighbours = [prbs.manchester(prbs.prbs7(total, seed=seed)) for seed in (0x15, 0x6A)]
     deck = lane_deck(env, code, timing, stdcells, victim, neighbours)
     log = ngspice.run(deck, env.folder / "lane", "lane")
-    names = ["v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
-             "i(vlane)", "v(m)", "v(q)"]
-    wave = waveform.read_wrdata(env.folder / "lane" / "lane.txt", names)
+    wave = waveform.read_wrdata(env.folder / "lane" / "lane.txt", WAVES)
     figures = {"code": code, "tau_ps": taus[code] * 1e12}
     figures.update(measure(wave, env, timing, victim))
     figures["cpu_s_per_bit"] = cpu_seconds(log) / (timing.stop / timing.bit)

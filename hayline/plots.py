@@ -10,10 +10,6 @@ import numpy as np
 
 from hayline import lane, waveform
 
-NAMES = ["v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
-         "i(vlane)", "v(m)", "v(q)"]
-
-
 def folded(time, values, period, phase, start, stop, points=200):
     """Traces of one waveform cut into two-period windows on a uniform grid."""
     grid = np.linspace(0.0, 2 * period, points)
@@ -51,7 +47,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     timing = lane.Timing()
-    wave = waveform.read_wrdata(args.run / "lane" / "lane.txt", NAMES)
+    wave = waveform.read_wrdata(args.run / "lane" / "lane.txt", lane.WAVES)
     start = timing.first_symbol + timing.lead_bits * timing.bit
     stop = timing.stop - 2 * timing.bit
     symbol = timing.bit / 2
