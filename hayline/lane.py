@@ -40,13 +40,18 @@ class Timing:
     word_delay: float = -0.5e-9     # words change on the ck250 fall before their launch edge
     first_symbol: float = 7.24e-9   # bit 0 (d0 of word 0) at m: ck1g source edge at 7 ns plus clkbuf and menc
     lead_bits: int = 24             # settling of rxbuf bias, decoder and des4 before compare
-    compare_bits: int = 132         # bits compared after the lead-in
+    compare_bits: int = 132         # bits compared once the settling bits are past
     reset_release: float = 22e-9    # des4 rst falls here
     step: float = 20e-12            # transient print step (also the largest step ngspice takes)
 
     @property
     def words(self):
         return (self.lead_bits + self.compare_bits) // 4 + 3
+
+    @property
+    def window(self):
+        """Start and end of the measured stretch: after the settling bits, short of the run's end."""
+        return self.first_symbol + self.lead_bits * self.bit, self.stop - 2 * self.bit
 
     @property
     def stop(self):
@@ -289,8 +294,7 @@ def far_eye(wave, timing, victim_bits):
 
 def measure(wave, env, timing, victim_bits):
     vdd = env.vdd
-    start = timing.first_symbol + timing.lead_bits * timing.bit
-    stop = timing.stop - 2 * timing.bit
+    start, stop = timing.window
     compared_bits = int(round((stop - start) / timing.bit))
 
     stream = received_stream(wave, timing, vdd)

@@ -10,6 +10,7 @@ import numpy as np
 
 from hayline import lane, waveform
 
+
 def folded(time, values, period, phase, start, stop, points=200):
     """Traces of one waveform cut into two-period windows on a uniform grid."""
     grid = np.linspace(0.0, 2 * period, points)
@@ -48,8 +49,7 @@ def main(argv=None):
 
     timing = lane.Timing()
     wave = waveform.read_wrdata(args.run / "lane" / "lane.txt", lane.WAVES)
-    start = timing.first_symbol + timing.lead_bits * timing.bit
-    stop = timing.stop - 2 * timing.bit
+    start, stop = timing.window
     symbol = timing.bit / 2
     args.out.mkdir(parents=True, exist_ok=True)
     eye_figure(args.out / "far_eye.png", wave["time"], wave["v(padf)"], symbol, 0.0, start, stop,
