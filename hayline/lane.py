@@ -2,15 +2,19 @@
 # lane.py             whole-lane transistor deck and its figures
 # ==============================================================================
 
+import json
 import os
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from hayline import bits as bitcheck
-from hayline import energy, eye, jitter, ngspice, prbs, waveform
+from hayline import energy, eye, frontend, jitter, line, margin, model, ngspice, prbs, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -18,7 +22,12 @@ STDCELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkinv_1")
 STDCELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAU_TARGET = 750e-12
 WAVES = ("v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
-         "i(vlane)", "v(m)", "v(q)")
+         "i(vlane)", "v(m)", "v(q)", "v(xdec.md)")
+BENCHES = ("model", "lane")
+TEMPERATURE_ENDS = (-40.0, 105.0)
+MISMATCH_SEEDS = (11, 12, 13)
+MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
+MODEL_SEED = 1
 
 
 class LaneError(RuntimeError):
@@ -240,26 +249,173 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
 
 
 # ------------------------------------------------------------------------------
-# Code choice from the decoder's own tau sweep
+# Block runs for the model
 # ------------------------------------------------------------------------------
 
-def choose_code(env):
-    deck = "\n".join([
-        "hayline delay-line sweep for the lane",
-        f".include {env.header}",
-        f".include {env.netlist}",
-        body_of(ROOT / "bench" / "delayline.sp"),
-    ])
-    log = ngspice.run(deck, env.folder / "delayline", "delayline")
-    found = ngspice.figures(log)
-    taus = {}
-    for code in range(32):
-        name = f"tau_c{code:02d}"
-        if name not in found:
-            raise LaneError(f"delay-line sweep printed no {name}")
-        taus[code] = found[name] * 1e-12
-    code = min(taus, key=lambda c: (abs(taus[c] - TAU_TARGET), c))
-    return code, taus
+def nearest_code(table, target=TAU_TARGET):
+    good = np.flatnonzero(np.isfinite(table.tau))
+    if good.size == 0:
+        raise LaneError("the line gave no data delay at any code")
+    return int(good[np.argmin(np.abs(table.tau[good] - target))])
+
+
+def adjacent(code):
+    """Three adjacent codes around `code`, inside the line."""
+    first = min(max(code - 1, 0), line.CODES - 3)
+    return [first, first + 1, first + 2]
+
+
+def line_delays(env):
+    """Data delays of the nominal line over every code."""
+    codes = list(range(line.CODES))
+    data = line.run(env, env.folder / "line", "data", codes)
+    return line.table(codes, data["delays"])
+
+
+def line_rest(env, first, pool):
+    """Ring half-periods, the draw's sizes and the drift slopes; the ring runs beside the rest."""
+    codes = list(range(line.CODES))
+    folder = env.folder / "line"
+    guess = line.expected_half(first)
+    centre = nearest_code(first)
+    near = adjacent(centre)
+
+    ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
+
+    samples = []
+    for seed in MISMATCH_SEEDS:
+        header = line.header_variant(env.header, folder, f"mismatch{seed}", mismatch_seed=seed)
+        result = line.run(env, folder, f"mismatch{seed}", near, near, guess, header=header)
+        samples.append(line.table(near, result["delays"], result["ring_half"]))
+
+    ends = []
+    for temp in TEMPERATURE_ENDS:
+        header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
+        ends.append(line.run(env, folder, f"temp{temp:+.0f}", [centre], header=header)["delays"])
+    supply = line.run(env, folder, "supply", [centre], vdd=env.vdd - model.DRIFT_SUPPLY)["delays"]
+
+    nominal = line.LineTable(first.codes, first.rise500, first.rise1000, first.fall500, first.fall1000,
+                             ring.result()["ring_half"])
+    mismatch = model.mismatch_from_samples(nominal, samples, near)
+
+    def tau(delays):
+        value = float(np.mean([delays[name][0] for name in model.VARIANTS]))
+        if not np.isfinite(value):
+            raise LaneError(f"a drift run lost a pulse at code {centre}")
+        return value
+
+    slope = (tau(ends[1]) - tau(ends[0])) / (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
+    drift = model.Drift(slope, tau(supply) - float(nominal.tau[centre]))
+    return nominal, mismatch, drift
+
+
+def reset_target(root=ROOT):
+    """The target register's reset value, read from the logic's package."""
+    path = root / "rtl" / "logic_pkg.sv"
+    if not path.is_file():
+        raise LaneError(f"{path} does not exist, so the target's reset value is unknown")
+    found = re.findall(r"TargetReset\s*=\s*(\d+)", path.read_text())
+    if len(found) != 1:
+        raise LaneError(f"{path} sets TargetReset {len(found)} times, once expected")
+    return int(found[0])
+
+
+def calibrate(tables, folder):
+    try:
+        from tb.calibrate import calibrate as run_logic
+    except ImportError as error:
+        raise LaneError(f"the logic's calibration entry point is missing: {error}") from error
+    ring_half = [[float(value) for value in table.ring_half] for table in tables]
+    return run_logic(ring_half, folder, bit=model.BIT, target=None, seed=MODEL_SEED)
+
+
+def model_bits():
+    text = os.environ.get("HAYLINE_MODEL_BITS", str(MODEL_BITS))
+    try:
+        bits = int(text)
+    except ValueError as error:
+        raise LaneError(f"HAYLINE_MODEL_BITS must be a whole number, got {text!r}") from error
+    if bits < 1000:
+        raise LaneError(f"HAYLINE_MODEL_BITS must be at least 1000, got {bits}")
+    return bits
+
+
+def run_model(env):
+    """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
+    # two ngspice runs at a time: the front end beside the line's data run, then the ring
+    # beside the mismatch and drift runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice")
+        first = line_delays(env)
+        fit, checks = front.result()
+        nominal, mismatch, drift = line_rest(env, first, pool)
+
+    tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
+    calibration = calibrate(tables, env.folder / "logic")
+    target = reset_target()
+    states = [model.lane_state(table, code, target, drift)
+              for table, code in zip(tables, calibration["codes"])]
+
+    bits = model_bits()
+    started = time.process_time()
+    lanes = model.run_lanes(fit.beta, states, bits, seed=MODEL_SEED)
+    speed = bits * len(lanes) / max(time.process_time() - started, 1e-9) / len(lanes)
+
+    allowance = margin.jitter_allowance()
+    early = [result.early for result in lanes]
+    late = [result.late for result in lanes]
+    offsets = [state.offset for state in states]
+    failed = sum(1 for done, fail in zip(calibration["done"], calibration["fail"]) if fail or not done)
+    figures = {
+        "cal_wordclocks": calibration["cal_wordclocks"],
+        "margin_early_ps": (min(early) - allowance) * 1e12,
+        "margin_late_ps": (min(late) - allowance) * 1e12,
+        "cal_failed_lanes": failed,
+        "target": target,
+        "code_lane0": calibration["codes"][0],
+        "code_min": min(calibration["codes"]),
+        "code_max": max(calibration["codes"]),
+        "tau_lane0_ps": states[0].tau * 1e12,
+        "offset_lane0_ps": states[0].offset * 1e12,
+        "offset_spread_ps": (max(offsets) - min(offsets)) * 1e12,
+        "step_worst_ps": max(state.step for state in states) * 1e12,
+        "residual_worst_ps": max(abs(state.residual) for state in states) * 1e12,
+        "allowance_worst_ps": max(state.allowance for state in states) * 1e12,
+        "drift_ps": drift.tau * 1e12,
+        "noise_free_early_ps": min(early) * 1e12,
+        "noise_free_late_ps": min(late) * 1e12,
+        "jitter_allowance_ps": allowance * 1e12,
+        "worst_lane_early": int(np.argmin(early)),
+        "worst_lane_late": int(np.argmin(late)),
+        "model_bits_per_lane": bits,
+        "model_errors": sum(result.errors for result in lanes),
+        "model_bits_per_s_lane": speed,
+        "front_fit_rms_ps": fit.residual_rms * 1e12,
+        "front_fit_max_ps": fit.residual_max * 1e12,
+        "front_fit_edges": fit.edges,
+        "front_eye_run_ps": checks["eye_run"] * 1e12,
+        "front_eye_fit_ps": checks["eye_fit"] * 1e12,
+        "mismatch_gain_pct": mismatch.gain * 100,
+        "mismatch_step_ps": mismatch.step * 1e12,
+        "mismatch_offset_ps": mismatch.offset * 1e12,
+        "mismatch_distortion_ps": mismatch.distortion * 1e12,
+    }
+    record = {
+        "corner": env.corner,
+        "beta_ps": dict(zip(frontend.TERMS, (fit.beta * 1e12).tolist())),
+        "calibration": calibration,
+        "lanes": [{"code": state.code, "tau_ps": state.tau * 1e12, "offset_ps": state.offset * 1e12,
+                   "step_ps": state.step * 1e12, "residual_ps": state.residual * 1e12,
+                   "allowance_ps": state.allowance * 1e12, "early_ps": result.early * 1e12,
+                   "late_ps": result.late * 1e12, "errors": result.errors, "bits": result.bits}
+                  for state, result in zip(states, lanes)],
+        "drift_ps": drift.tau * 1e12,
+        "jitter_allowance_ps": allowance * 1e12,
+        "nominal": {name: (getattr(nominal, name) * 1e12).tolist()
+                    for name in (*model.VARIANTS, "ring_half")},
+    }
+    (env.folder / "model.json").write_text(json.dumps(record, indent=1))
+    return figures, {"fit": fit, "tables": tables, "states": states, "calibration": calibration}
 
 
 # ------------------------------------------------------------------------------
@@ -315,41 +471,115 @@ def measure(wave, env, timing, victim_bits):
 
 
 # ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def pair_arrivals(times, senses, md_times, md_senses, bit=1e-9):
+    """md crossing of each m crossing: the same edge, complemented and delayed.
+
+    The line keeps edges in order, so the md crossings are the m crossings shifted by a
+    whole number of edges. Exactly one shift from 0 to 3 must give every edge the other
+    sense and a delay between a fifth of a bit and two bits.
+    """
+    found = []
+    for shift in range(4):
+        later = md_times[shift:shift + times.size]
+        if later.size != times.size:
+            continue
+        delay = later - times
+        if np.all(md_senses[shift:shift + times.size] == -senses) and np.all((delay > 0.2 * bit) & (delay < 2 * bit)):
+            found.append(later)
+    if len(found) != 1:
+        raise LaneError(f"{len(found)} ways to pair md edges with m edges, one needed")
+    return found[0]
+
+
+def transistor_margins(wave, timing, symbols, vdd):
+    """Edges at the decoder's flop pins and their arrivals at md, with each edge's symbol index."""
+    start, stop = timing.window
+    times, senses = eye.crossings(wave["time"], wave["v(mr)"], vdd / 2, start, stop)
+    index = frontend.assign(times, senses, symbols, timing.bit / 2, timing.first_symbol)
+    md_times, md_senses = eye.crossings(wave["time"], wave["v(xdec.md)"], vdd / 2, start, wave["time"][-1])
+    arrivals = pair_arrivals(times, senses, md_times, md_senses, timing.bit)
+    keep = index >= 4
+    return index[keep], times[keep], arrivals[keep]
+
+
+def model_margins(beta, delays, index, symbols, neighbours, ui):
+    """The model's noise-free margins on the same edges, at the lane's own delays."""
+    times = frontend.edge_times(beta, symbols, *neighbours, index, ui)
+    rising = frontend.transitions(symbols)[index] > 0
+    arrivals = times + margin.tau_of_edges(times, rising, delays)
+    return margin.worst(times, arrivals, index % 2 == 1)
+
+
+def agreement(model_side, transistor_side):
+    """Error of the model on the side where the transistors leave less margin, in percent."""
+    worse = int(np.argmin(transistor_side))
+    reference = transistor_side[worse]
+    if reference <= 0:
+        raise LaneError(f"the transistor margin is {reference * 1e12:.1f} ps, so no relative error exists")
+    return 100.0 * abs(model_side[worse] - reference) / reference
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def run_lane(env, timing=Timing()):
-    code, taus = choose_code(env)
+def run_lane(env, model_state, timing=Timing()):
+    code = model_state["calibration"]["codes"][0]
     stdcells = kit_cells(env.folder)
     total = 4 * timing.words
     victim = prbs.prbs7(total)
-    neighbours = [prbs.manchester(prbs.prbs7(total, seed=seed)) for seed in (0x15, 0x6A)]
+    neighbours = [prbs.manchester(prbs.prbs7(total, seed=seed)) for seed in frontend.NEIGHBOUR_SEEDS]
     deck = lane_deck(env, code, timing, stdcells, victim, neighbours)
     log = ngspice.run(deck, env.folder / "lane", "lane")
     wave = waveform.read_wrdata(env.folder / "lane" / "lane.txt", WAVES)
-    figures = {"code": code, "tau_ps": taus[code] * 1e12}
+    figures = {"code": code}
     figures.update(measure(wave, env, timing, victim))
     figures["cpu_s_per_bit"] = cpu_seconds(log) / (timing.stop / timing.bit)
+
+    symbols = prbs.manchester(victim)
+    index, times, arrivals = transistor_margins(wave, timing, symbols, env.vdd)
+    transistor_side = margin.worst(times, arrivals, index % 2 == 1)
+    delays = model_state["tables"][0].at(code)
+    model_side = model_margins(model_state["fit"].beta, delays, index, symbols, neighbours, timing.bit / 2)
+    figures.update({
+        "margin_error_pct": agreement(model_side, transistor_side),
+        "lane_margin_early_ps": transistor_side[0] * 1e12,
+        "lane_margin_late_ps": transistor_side[1] * 1e12,
+        "model_margin_early_ps": model_side[0] * 1e12,
+        "model_margin_late_ps": model_side[1] * 1e12,
+    })
     return figures
 
 
 def cpu_seconds(log):
     """ngspice's own analysis time of the lane deck, operating point included."""
-    for line in log.splitlines():
-        if line.strip().lower().startswith("total analysis time"):
-            return float(line.split("=")[1].split()[0])
+    for row in log.splitlines():
+        if row.strip().lower().startswith("total analysis time"):
+            return float(row.split("=")[1].split()[0])
     raise LaneError("ngspice printed no analysis time for the lane deck")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"lane: name one bench, {' or '.join(BENCHES)}", file=sys.stderr)
+        return 2
     try:
         env = environment()
-        figures = run_lane(env)
-    except (LaneError, ngspice.SimulationError, ValueError) as error:
+        figures, state = run_model(env)
+        if argv[0] == "lane":
+            figures.update(run_lane(env, state))
+    except (LaneError, line.LineError, frontend.FrontEndError, model.ModelError, margin.MarginError,
+            ngspice.SimulationError, ValueError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("note: margins are the model's noise-free margins less 7.03 x sqrt(2) x 8 ps, so the 1e-12 "
+          "rate behind them is an estimate with 8 ps rms random jitter a edge; flop aperture not included")
     return 0
 
 

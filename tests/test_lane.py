@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run_lane(tmp_path, **overrides):
+def run_lane(tmp_path, bench="model", **overrides):
     header = tmp_path / "header.spice"
     header.write_text("* empty header\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
@@ -24,7 +24,7 @@ def run_lane(tmp_path, **overrides):
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_DIR=str(tmp_path))
     env.update(overrides)
-    return subprocess.run([sys.executable, "-m", "hayline.lane"], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "-m", "hayline.lane", bench], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
 
 
@@ -34,7 +34,7 @@ def test_missing_netlist_fails(tmp_path):
     done = run_lane(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
     assert done.returncode != 0
     assert "does not exist" in done.stderr
-    assert "errors =" not in done.stdout
+    assert " = " not in done.stdout
 
 
 def test_unset_header_fails(tmp_path):
@@ -47,16 +47,32 @@ def test_unknown_corner_fails(tmp_path):
     done = run_lane(tmp_path, SIGNOFF_CORNER="nokit")
     assert done.returncode != 0
     assert "unknown corner" in done.stderr
-    assert "errors =" not in done.stdout
+    assert " = " not in done.stdout
 
 
 def test_failing_simulation_fails(tmp_path):
-    # The behavioural decoder has no delay-line sweep figures, and the empty header has no
-    # device models, so the sweep deck cannot run to its figures.
+    # The empty header has no device models, so the block runs cannot reach their figures.
     done = run_lane(tmp_path)
     assert done.returncode != 0
     assert "lane:" in done.stderr
-    assert "errors =" not in done.stdout
+    assert " = " not in done.stdout
+
+
+def test_unknown_bench_fails(tmp_path):
+    done = run_lane(tmp_path, bench="nokit")
+    assert done.returncode != 0
+    assert "name one bench" in done.stderr
+
+
+def test_bad_bit_count_fails(monkeypatch):
+    monkeypatch.setenv("HAYLINE_MODEL_BITS", "1e6x")
+    with pytest.raises(lane.LaneError):
+        lane.model_bits()
+    monkeypatch.setenv("HAYLINE_MODEL_BITS", "10")
+    with pytest.raises(lane.LaneError):
+        lane.model_bits()
+    monkeypatch.setenv("HAYLINE_MODEL_BITS", "1000000")
+    assert lane.model_bits() == 1000000
 
 
 def test_flat_recovered_clock_finds_nothing():
@@ -133,3 +149,46 @@ def test_analysis_time_is_read_from_the_log():
     assert lane.cpu_seconds(log) == pytest.approx(412.5)
     with pytest.raises(lane.LaneError):
         lane.cpu_seconds("No. of Data Rows : 13590\n")
+
+
+# ---- model against transistors ----
+
+def test_md_edges_pair_with_their_own_m_edges():
+    times = np.array([1.0, 1.5, 2.0, 3.0]) * 1e-9
+    senses = np.array([1, -1, 1, -1])
+    # one md edge from before the window comes first
+    md_times = np.array([1.2, 1.75, 2.25, 2.75, 3.75]) * 1e-9
+    md_senses = np.array([-1, -1, 1, -1, 1])
+    arrivals = lane.pair_arrivals(times, senses, md_times, md_senses)
+    assert np.allclose(arrivals - times, 750e-12)
+
+
+def test_md_edges_of_the_same_sense_fail():
+    times = np.array([1.0, 1.5, 2.0, 3.0]) * 1e-9
+    senses = np.array([1, -1, 1, -1])
+    with pytest.raises(lane.LaneError):
+        lane.pair_arrivals(times, senses, times + 750e-12, senses)
+
+
+def test_agreement_takes_the_side_with_less_transistor_margin():
+    # early is the worse side on transistors, then late
+    assert lane.agreement((180e-12, 300e-12), (200e-12, 260e-12)) == pytest.approx(10.0)
+    assert lane.agreement((300e-12, 180e-12), (260e-12, 200e-12)) == pytest.approx(10.0)
+    with pytest.raises(lane.LaneError):
+        lane.agreement((100e-12, 100e-12), (-5e-12, 100e-12))
+
+
+def test_reset_target_is_read_from_the_package(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    package = tmp_path / "rtl" / "logic_pkg.sv"
+    package.write_text("package logic_pkg;\n  parameter int unsigned TargetReset = 169;\nendpackage\n")
+    assert lane.reset_target(tmp_path) == 169
+    package.write_text("package logic_pkg;\nendpackage\n")
+    with pytest.raises(lane.LaneError):
+        lane.reset_target(tmp_path)
+
+
+def test_adjacent_codes_stay_inside_the_line():
+    assert lane.adjacent(0) == [0, 1, 2]
+    assert lane.adjacent(15) == [14, 15, 16]
+    assert lane.adjacent(31) == [29, 30, 31]
