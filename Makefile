@@ -7,8 +7,12 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CONFIG  := signoff/hayline.toml
 CORNER  ?= tt
+COMMIT  := $(shell git rev-parse --short HEAD)
+MODEL_RUN   = build/signoff/hayline.sim.model/spec/model
+LONG_BITS   ?= 1000000
+LONG_CORNERS ?= tt ss ff
 
-.PHONY: all lane test pytest signoff devtables channel plots bench-% clean
+.PHONY: all lane test pytest signoff devtables channel plots model-long bench-% clean
 
 all: test
 
@@ -37,7 +41,19 @@ devtables: $(VENV)/.done
 
 plots: $(VENV)/.done
 	$(PYTHON) channel/ladder.py --plot
-	$(PYTHON) -m hayline.plots build/signoff/hayline.sim.lane/spec/lane/tt --label "lane at tt"
+	$(PYTHON) -m hayline.plots lane build/signoff/hayline.sim.lane/spec/lane/tt --label "lane at tt"
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) -m hayline.plots model $(MODEL_RUN)/tt --label "bench model at tt, commit $(COMMIT)"
+
+# ---- long model runs, one corner at a time; a failed corner is recorded as failed ----
+
+model-long: $(VENV)/.done
+	rm -rf build/model-long
+	for corner in $(LONG_CORNERS); do \
+	  HAYLINE_MODEL_BITS=$(LONG_BITS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner; \
+	  $(PYTHON) -m hayline.longrun keep $(MODEL_RUN)/$$corner $$corner --commit $(COMMIT); \
+	done
+	$(PYTHON) -m hayline.longrun write
 
 # ---- tests and sign-off ----
 

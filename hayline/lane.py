@@ -359,7 +359,7 @@ def run_model(env):
     bits = model_bits()
     started = time.process_time()
     lanes = model.run_lanes(fit.beta, states, bits, seed=MODEL_SEED)
-    speed = bits * len(lanes) / max(time.process_time() - started, 1e-9) / len(lanes)
+    speed = bits * len(lanes) / max(time.process_time() - started, 1e-9)
 
     allowance = margin.jitter_allowance()
     early = [result.early for result in lanes]
@@ -410,7 +410,14 @@ def run_model(env):
                    "late_ps": result.late * 1e12, "errors": result.errors, "bits": result.bits}
                   for state, result in zip(states, lanes)],
         "drift_ps": drift.tau * 1e12,
+        "drift_temperature_ps_per_c": drift.temperature * 1e12,
+        "drift_supply_ps": drift.supply * 1e12,
         "jitter_allowance_ps": allowance * 1e12,
+        "random_jitter_ps": margin.RANDOM_JITTER * 1e12,
+        "seeds": {"model": MODEL_SEED, "mismatch": list(MISMATCH_SEEDS)},
+        "bits_per_lane": bits,
+        "speed_bits_per_s_lane": speed,
+        "figures": figures,
         "nominal": {name: (getattr(nominal, name) * 1e12).tolist()
                     for name in (*model.VARIANTS, "ring_half")},
     }

@@ -1,14 +1,16 @@
 # ==============================================================================
-# plots.py            eye plots from a lane run's waveforms
+# plots.py            eye plots of a lane run, model plots
 # ==============================================================================
 
 import argparse
+import json
 import sys
+from math import erfc, sqrt
 from pathlib import Path
 
 import numpy as np
 
-from hayline import lane, waveform
+from hayline import lane, margin, waveform
 
 
 def folded(time, values, period, phase, start, stop, points=200):
@@ -40,13 +42,64 @@ def eye_figure(path, time, values, period, phase, start, stop, title, unit_scale
     plt.close(figure)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="eye plots of a lane run")
-    parser.add_argument("run", type=Path, help="the lane run's folder (holding lane/lane.txt)")
-    parser.add_argument("--label", required=True, help="the run's name for the titles")
-    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
-    args = parser.parse_args(argv)
+def figure_axes():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    return plt, figure, axes
 
+
+def save(plt, figure, axes, path, title):
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def training_trace(path, trace, lanes, title):
+    """Code against wclk for every lane, from the calibration's code changes."""
+    plt, figure, axes = figure_axes()
+    trace = np.asarray(trace, dtype=float)
+    if trace.ndim != 2 or trace.shape[1] != 3 or trace.size == 0:
+        raise ValueError("trace must be rows of wclk, lane, code")
+    end = trace[:, 0].max() + 64
+    for lane_index in range(lanes):
+        rows = trace[trace[:, 1] == lane_index]
+        if rows.size == 0:
+            raise ValueError(f"lane {lane_index} has no code change in the trace")
+        wclk = np.append(rows[:, 0], end)
+        code = np.append(rows[:, 2], rows[-1, 2])
+        axes.step(wclk, code + 0.06 * (lane_index - lanes / 2), where="post", linewidth=0.8)
+    axes.set_xlabel("wclk after reset release")
+    axes.set_ylabel("delay-line code")
+    save(plt, figure, axes, path, title)
+
+
+def error_rate(noise_free, rms=margin.RANDOM_JITTER):
+    """Gaussian tail of two edges' jitter past a noise-free margin."""
+    sigma = sqrt(2.0) * rms
+    return np.array([0.5 * erfc(value / (sigma * sqrt(2.0))) for value in np.atleast_1d(noise_free)])
+
+
+def bathtub(path, lanes, title):
+    """Estimated error rate of each lane as its tau moves from the judged delays."""
+    plt, figure, axes = figure_axes()
+    shift = np.linspace(-250e-12, 250e-12, 201)
+    for entry in lanes:
+        early = entry["early_ps"] * 1e-12 + shift
+        late = entry["late_ps"] * 1e-12 - shift
+        rate = np.clip(error_rate(early) + error_rate(late), 1e-30, 1.0)
+        axes.plot(shift * 1e12, np.log10(rate), linewidth=0.8, color="tab:blue", alpha=0.6)
+    axes.axhline(-12, color="tab:red", linewidth=0.8)
+    axes.set_ylim(-30, 0)
+    axes.set_xlabel("tau shift from the judged delays (ps)")
+    axes.set_ylabel("log10 estimated error rate a edge")
+    save(plt, figure, axes, path, title)
+
+
+def lane_plots(args):
     timing = lane.Timing()
     wave = waveform.read_wrdata(args.run / "lane" / "lane.txt", lane.WAVES)
     start, stop = timing.window
@@ -56,6 +109,33 @@ def main(argv=None):
                f"far pad, schematic, {args.label}", 1e3, "mV")
     eye_figure(args.out / "buf_eye.png", wave["time"], wave["v(mr)"], symbol, 0.0, start, stop,
                f"rxbuf output, schematic, {args.label}", 1.0, "V")
+
+
+def model_plots(args):
+    path = args.run / "model.json"
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist; run bench model first")
+    record = json.loads(path.read_text())
+    args.out.mkdir(parents=True, exist_ok=True)
+    lanes = record["lanes"]
+    training_trace(args.out / "training_trace.png", record["calibration"]["trace"], len(lanes),
+                   f"generated from the model and the RTL: calibration codes, {args.label}")
+    bathtub(args.out / "bathtub.png", lanes,
+            f"generated from the model, 8 ps rms jitter a edge (estimate): {args.label}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="eye plots of a lane run, or the model's plots")
+    parser.add_argument("kind", choices=("lane", "model"))
+    parser.add_argument("run", type=Path, help="the bench's run folder")
+    parser.add_argument("--label", required=True, help="the run's name for the titles")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    args = parser.parse_args(argv)
+    try:
+        (lane_plots if args.kind == "lane" else model_plots)(args)
+    except (ValueError, KeyError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
