@@ -358,7 +358,7 @@ def run_model(env):
 
     bits = model_bits()
     started = time.process_time()
-    lanes = model.run_lanes(fit.beta, states, bits, seed=MODEL_SEED)
+    lanes = model.run_lanes(fit.beta, states, bits, target, seed=MODEL_SEED)
     speed = bits * len(lanes) / max(time.process_time() - started, 1e-9)
 
     allowance = margin.jitter_allowance()
@@ -387,6 +387,8 @@ def run_model(env):
         "jitter_allowance_ps": allowance * 1e12,
         "worst_lane_early": int(np.argmin(early)),
         "worst_lane_late": int(np.argmin(late)),
+        **{f"early_{name}_ps": value * 1e12 for name, value in lanes[int(np.argmin(early))].budget["early"].items()},
+        **{f"late_{name}_ps": value * 1e12 for name, value in lanes[int(np.argmin(late))].budget["late"].items()},
         "model_bits_per_lane": bits,
         "model_errors": sum(result.errors for result in lanes),
         "model_bits_per_s_lane": speed,
@@ -407,7 +409,9 @@ def run_model(env):
         "lanes": [{"code": state.code, "tau_ps": state.tau * 1e12, "offset_ps": state.offset * 1e12,
                    "step_ps": state.step * 1e12, "residual_ps": state.residual * 1e12,
                    "allowance_ps": state.allowance * 1e12, "early_ps": result.early * 1e12,
-                   "late_ps": result.late * 1e12, "errors": result.errors, "bits": result.bits}
+                   "late_ps": result.late * 1e12, "errors": result.errors, "bits": result.bits,
+                   "budget_ps": {side: {name: value * 1e12 for name, value in items.items()}
+                                 for side, items in result.budget.items()}}
                   for state, result in zip(states, lanes)],
         "drift_ps": drift.tau * 1e12,
         "drift_temperature_ps_per_c": drift.temperature * 1e12,

@@ -202,6 +202,50 @@ def lane_errors(edges, state):
     return int(np.count_nonzero(wrong))
 
 
+def budget(edges, state, target, bit=BIT):
+    """Items that make up a lane's worst early and late margins, in seconds.
+
+    Each side's items add up to its noise-free margin: the nominal window at 750 ps, the
+    trained tau's distance from 750 ps, the residual allowance, drift, the line's distortion
+    of the edge that sets the margin, and that edge's interval error at the decoder input.
+    """
+    ideal = 0.75 * bit
+    centre = trained_half(target, bit) - state.offset
+    items = {}
+
+    short = arrivals(edges, state.short)
+    index, value = margin.early_pairs(edges.times, short, edges.mid)
+    worst = index[np.argmin(value)]
+    interval = edges.times[worst] - edges.times[worst - 1]
+    tau = short[worst - 1] - edges.times[worst - 1]
+    items["early"] = {
+        "window": ideal - bit / 2,
+        "centre": centre - ideal,
+        "residual": -state.allowance,
+        "drift": -state.drift,
+        "distortion": tau - (centre - state.allowance - state.drift),
+        "interval": -(interval - bit / 2),
+    }
+
+    long = arrivals(edges, state.long)
+    index, value = margin.late_pairs(edges.times, long, edges.mid)
+    pick = int(np.argmin(value))
+    worst = index[pick]
+    back = 1 if pick < index.size - (edges.times.size - 2) else 2
+    interval = edges.times[worst] - edges.times[worst - back]
+    nominal = np.rint(interval / (bit / 2)) * bit / 2
+    tau = long[worst - back] - edges.times[worst - back]
+    items["late"] = {
+        "window": nominal - ideal,
+        "centre": -(centre - ideal),
+        "residual": -state.allowance,
+        "drift": -state.drift,
+        "distortion": -(tau - (centre + state.allowance + state.drift)),
+        "interval": interval - nominal,
+    }
+    return items
+
+
 # ------------------------------------------------------------------------------
 # All lanes
 # ------------------------------------------------------------------------------
@@ -212,10 +256,11 @@ class LaneResult:
     late: float
     errors: int
     bits: int
+    budget: dict
 
 
-def run_lanes(beta, states, bits, seed=1, jitter=margin.RANDOM_JITTER):
-    """Margins and error counts of every lane over `bits` random bits each."""
+def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER):
+    """Margins, their budgets and error counts of every lane over `bits` random bits each."""
     lanes = len(states)
     data = lane_bits(bits, lanes, seed)
     rng = np.random.default_rng(seed + 1000)
@@ -226,5 +271,5 @@ def run_lanes(beta, states, bits, seed=1, jitter=margin.RANDOM_JITTER):
         quiet = lane_edges(beta, own, left, right)
         early, late = lane_margins(quiet, state)
         noisy = lane_edges(beta, own, left, right, jitter=jitter, rng=rng)
-        results.append(LaneResult(early, late, lane_errors(noisy, state), bits))
+        results.append(LaneResult(early, late, lane_errors(noisy, state), bits, budget(quiet, state, target)))
     return results

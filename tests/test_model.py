@@ -121,7 +121,7 @@ def flat_beta(delay=300e-12):
 
 def test_ideal_edges_give_the_textbook_margins():
     state = model.lane_state(linear_line(), 15, 169, NO_DRIFT)
-    results = model.run_lanes(flat_beta(), [state], 4000, jitter=0.0)
+    results = model.run_lanes(flat_beta(), [state], 4000, 169, jitter=0.0)
     short = state.short["rise500"]
     long = state.long["rise500"]
     assert results[0].early == pytest.approx(short - 500e-12)
@@ -133,32 +133,50 @@ def test_polarity_term_costs_the_early_side():
     state = model.lane_state(linear_line(), 15, 169, NO_DRIFT)
     beta = flat_beta()
     beta[1] = 20e-12        # rising edges 20 ps late, falling 20 ps early
-    skewed = model.run_lanes(beta, [state], 4000, jitter=0.0)[0]
-    plain = model.run_lanes(flat_beta(), [state], 4000, jitter=0.0)[0]
+    skewed = model.run_lanes(beta, [state], 4000, 169, jitter=0.0)[0]
+    plain = model.run_lanes(flat_beta(), [state], 4000, 169, jitter=0.0)[0]
     assert plain.early - skewed.early == pytest.approx(40e-12, abs=0.5e-12)
 
 
 def test_worst_lane_is_found_in_either_order():
     good = model.lane_state(linear_line(), 15, 169, NO_DRIFT)
     bad = model.lane_state(linear_line(), 15, 169, model.Drift(0.0, 30e-12))
-    first = model.run_lanes(flat_beta(), [bad, good], 2000, jitter=0.0)
-    second = model.run_lanes(flat_beta(), [good, bad], 2000, jitter=0.0)
+    first = model.run_lanes(flat_beta(), [bad, good], 2000, 169, jitter=0.0)
+    second = model.run_lanes(flat_beta(), [good, bad], 2000, 169, jitter=0.0)
     assert min(r.early for r in first) == pytest.approx(min(r.early for r in second))
     assert first[0].early < first[1].early and second[1].early < second[0].early
 
 
 def test_jitter_makes_errors_only_without_margin():
     tight = model.lane_state(linear_line(), 0, 169, NO_DRIFT)     # tau near 500 ps
-    results = model.run_lanes(flat_beta(), [tight], 4000, jitter=margin.RANDOM_JITTER)
+    results = model.run_lanes(flat_beta(), [tight], 4000, 169, jitter=margin.RANDOM_JITTER)
     assert results[0].errors > 0
     safe = model.lane_state(linear_line(), 15, 169, NO_DRIFT)
-    assert model.run_lanes(flat_beta(), [safe], 4000, jitter=margin.RANDOM_JITTER)[0].errors == 0
+    assert model.run_lanes(flat_beta(), [safe], 4000, 169, jitter=margin.RANDOM_JITTER)[0].errors == 0
 
 
 def test_model_speed_reaches_1e5_bits_a_second_a_lane():
     import time
     state = model.lane_state(linear_line(), 15, 169, NO_DRIFT)
     started = time.process_time()
-    model.run_lanes(flat_beta(), [state] * 2, 200000)
+    model.run_lanes(flat_beta(), [state] * 2, 200000, 169)
     rate = 2 * 200000 / (time.process_time() - started)
     assert rate > 1e5
+
+
+def test_budget_items_add_up_to_each_margin():
+    state = model.lane_state(linear_line(split=15e-12), 15, 169, model.Drift(0.2e-12, 6e-12))
+    beta = flat_beta()
+    beta[1], beta[2], beta[6] = 12e-12, -5e-12, 3e-12
+    bits = model.lane_bits(3000, 1, seed=2)
+    edges = model.lane_edges(beta, bits[1], bits[0], bits[2])
+    early, late = model.lane_margins(edges, state)
+    items = model.budget(edges, state, 169)
+    assert sum(items["early"].values()) == pytest.approx(early, abs=1e-15)
+    assert sum(items["late"].values()) == pytest.approx(late, abs=1e-15)
+    assert items["early"]["window"] == pytest.approx(250e-12)
+    assert items["early"]["drift"] == pytest.approx(-7e-12)
+    # rising edges come 12 ps late, so a rise then a fall is the worst late pair, and the
+    # rising edge's shorter delay gives back its 15 ps
+    assert items["late"]["distortion"] == pytest.approx(15e-12)
+    assert items["late"]["interval"] < -20e-12
