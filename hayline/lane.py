@@ -329,6 +329,17 @@ def calibrate(tables, folder):
     return run_logic(ring_half, folder, bit=model.BIT, target=None, seed=MODEL_SEED)
 
 
+def calibration_figures(calibration):
+    """Calibration time of all lanes, printed only when every lane reported done without fail."""
+    failed = sum(1 for done, fail in zip(calibration["done"], calibration["fail"]) if fail or not done)
+    figures = {"cal_failed_lanes": failed}
+    if failed == 0:
+        figures["cal_wordclocks"] = calibration["cal_wordclocks"]
+    else:
+        print(f"lane: {failed} lanes ended in cal_fail, so no calibration time is printed", file=sys.stderr)
+    return figures
+
+
 def model_bits():
     text = os.environ.get("HAYLINE_MODEL_BITS", str(MODEL_BITS))
     try:
@@ -365,12 +376,10 @@ def run_model(env):
     early = [result.early for result in lanes]
     late = [result.late for result in lanes]
     offsets = [state.offset for state in states]
-    failed = sum(1 for done, fail in zip(calibration["done"], calibration["fail"]) if fail or not done)
-    figures = {
-        "cal_wordclocks": calibration["cal_wordclocks"],
+    figures = calibration_figures(calibration)
+    figures.update({
         "margin_early_ps": (min(early) - allowance) * 1e12,
         "margin_late_ps": (min(late) - allowance) * 1e12,
-        "cal_failed_lanes": failed,
         "target": target,
         "code_lane0": calibration["codes"][0],
         "code_min": min(calibration["codes"]),
@@ -401,7 +410,7 @@ def run_model(env):
         "mismatch_step_ps": mismatch.step * 1e12,
         "mismatch_offset_ps": mismatch.offset * 1e12,
         "mismatch_distortion_ps": mismatch.distortion * 1e12,
-    }
+    })
     record = {
         "corner": env.corner,
         "beta_ps": dict(zip(frontend.TERMS, (fit.beta * 1e12).tolist())),

@@ -31,7 +31,7 @@ def keep(run, corner, commit, out):
             "late": [lane["late_ps"] for lane in record["lanes"]],
             "margin_early_ps": figures["margin_early_ps"],
             "margin_late_ps": figures["margin_late_ps"],
-            "cal_wordclocks": figures["cal_wordclocks"],
+            "cal_wordclocks": figures.get("cal_wordclocks", f"{figures['cal_failed_lanes']} failed"),
             "drift_ps": record["drift_ps"],
             "drift_temperature_ps_per_c": record["drift_temperature_ps_per_c"],
             "drift_supply_ps": record["drift_supply_ps"],

@@ -192,3 +192,13 @@ def test_adjacent_codes_stay_inside_the_line():
     assert lane.adjacent(0) == [0, 1, 2]
     assert lane.adjacent(15) == [14, 15, 16]
     assert lane.adjacent(31) == [29, 30, 31]
+
+
+def test_calibration_time_needs_every_lane_done():
+    calibration = {"done": [True] * 16, "fail": [False] * 16, "cal_wordclocks": 1618}
+    assert lane.calibration_figures(calibration) == {"cal_failed_lanes": 0, "cal_wordclocks": 1618}
+    calibration["fail"][7] = True
+    assert lane.calibration_figures(calibration) == {"cal_failed_lanes": 1}
+    calibration["fail"][7] = False
+    calibration["done"][0] = False
+    assert "cal_wordclocks" not in lane.calibration_figures(calibration)
