@@ -11,7 +11,7 @@ from hayline import longrun, plots
 
 def record(folder, errors):
     lanes = [{"code": 14, "early_ps": 150.0, "late_ps": 170.0, "errors": count} for count in errors]
-    figures = {"margin_early_ps": 70.5, "margin_late_ps": 90.5, "cal_wordclocks": 1618}
+    figures = {"margin_early_ps": 70.5, "margin_late_ps": 90.5, "cal_wordclocks": 1618, "cal_failed_lanes": 0}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model.json").write_text(json.dumps({
         "figures": figures, "lanes": lanes, "bits_per_lane": 1000000, "speed_bits_per_s_lane": 7e5,
