@@ -19,6 +19,7 @@ ser4 block testbench: the lane's TX front end on PRBS7
 .param edge        = 60p
 .csparam first_bit = {first_bit}
 .csparam bit_period = {bit_period}
+.csparam ck250_delay = {ck250_delay}
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -79,7 +80,7 @@ Cwck250 ck250 0 10f
 
 .control
 run
-linearize v(q) v(ck1g) v(vddl)
+linearize v(q) v(ck1g) v(vddl) v(txd0) v(txd1) v(txd2) v(txd3) v(xser.ck4)
 let vd = mean(v(vddl))
 let dt = time[1] - time[0]
 let nbits = 48
@@ -130,8 +131,77 @@ while j lt nbits
   let j = j + 1
 end
 
+* ---- hand-off from the kit flops ----
+* Word k leaves the kit flops after the ck250 rising edge at ck250_delay + 4k ns
+* and ser4's capture latches close on ck4's falling edge 2 ns later. An edge
+* time is the window's start plus the samples spent on the old side. Setup is
+* capture minus the word's last change and hold is the next word's first change
+* minus capture, the worst over 11 words and four bits.
+let half = vd/2
+let span = floor(1.5n/dt + 0.5)
+let setup = 1
+let hold = 1
+let changes = 0
+let glitches = 0
+let missing = 0
+let k = 1
+while k le 11
+  let launch = ck250_delay + 4*k*bit_period
+  let close_from = floor((launch + 2n - time[0])/dt + 0.5)
+  let clock = v(xser.ck4)[close_from,close_from + floor(1n/dt + 0.5)]
+  let closed = length(clock) - 1
+  if clock[0] lt half or clock[closed] gt half
+    let missing = missing + 1
+  end
+  let capture = time[close_from] + dt*mean(clock gt half)*(closed + 1)
+
+  let w = 0
+  while w < 2
+    let from = floor((launch + w*4n - time[0])/dt + 0.5)
+    let j = 0
+    while j < 4
+      if j eq 0
+        let data = v(txd0)[from,from + span]
+      end
+      if j eq 1
+        let data = v(txd1)[from,from + span]
+      end
+      if j eq 2
+        let data = v(txd2)[from,from + span]
+      end
+      if j eq 3
+        let data = v(txd3)[from,from + span]
+      end
+      let before = data[0] gt half
+      let after = data[span] gt half
+      if before ne after
+        let change = time[from] + dt*mean((data gt half) eq before)*(span + 1)
+        if w eq 0
+          let setup = min(setup, capture - change)
+          let changes = changes + 1
+        else
+          let hold = min(hold, change - capture)
+        end
+      else
+        if vecmax(data) gt half and vecmin(data) lt half
+          let glitches = glitches + 1
+        end
+      end
+      let j = j + 1
+    end
+    let w = w + 1
+  end
+  let k = k + 1
+end
+if missing gt 0 or changes lt 8 or glitches gt 0
+  echo "ERROR: $&missing capture edges missing, $&changes word changes, $&glitches glitches at the kit flops"
+  quit 1
+end
+
+let setup_ps = setup*1e12
+let hold_ps = hold*1e12
 let q_valid_ps = shortest*1e12
 let bits = nbits
-print q_valid_ps errors bits
+print q_valid_ps errors bits setup_ps hold_ps
 .endc
 .end
