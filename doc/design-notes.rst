@@ -28,6 +28,18 @@ At a p/n ratio of 2.4 the first stage tripped below vdd/2, so the 60 ps input ed
 opposite directions and the duty error was 6 ps. Both stages now use a p/n ratio of 2.8, close to the balanced
 ratio of the device tables, and the error is 1.6 to 1.9 ps (clkbuf_tb).
 
+1.3 txdrv output resistance over corners
+----------------------------------------
+
+At tt 27 C the driver's output resistance is 148 ohm up and 149 ohm down, but over the three corners at both ends
+of the temperature range it runs from 124 to 199 ohm up and from 86 to 207 ohm down (txdrv_tb), against 150 ohm
+within 20 %. The output devices sit in triode with 0.4 to 0.6 V across them. There the nfet's resistance follows
+its mobility and rises 2.4 times from ff -40 C to ss 105 C, while the pfet's changes less with temperature and is
+highest at ss -40 C. The pull-up spreads 1.6 times and the pull-down 2.4 times, so no width holds either within
+120 to 180 ohm.
+A series res_high_po leg that carries most of the 150 ohm, behind a wider switch, would leave mainly the
+resistor's own spread. This stays open.
+
 2. Channel
 ==========
 
