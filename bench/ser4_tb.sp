@@ -142,6 +142,7 @@ let span = floor(1.5n/dt + 0.5)
 let setup = 1
 let hold = 1
 let changes = 0
+let later_changes = 0
 let glitches = 0
 let missing = 0
 let k = 1
@@ -181,6 +182,7 @@ while k le 11
           let changes = changes + 1
         else
           let hold = min(hold, change - capture)
+          let later_changes = later_changes + 1
         end
       else
         if vecmax(data) gt half and vecmin(data) lt half
@@ -193,8 +195,8 @@ while k le 11
   end
   let k = k + 1
 end
-if missing gt 0 or changes lt 8 or glitches gt 0
-  echo "ERROR: $&missing capture edges missing, $&changes word changes, $&glitches glitches at the kit flops"
+if missing gt 0 or changes lt 8 or later_changes lt 8 or glitches gt 0
+  echo "ERROR: $&missing capture edges missing, $&changes and $&later_changes word changes, $&glitches glitches at the kit flops"
   quit 1
 end
 
