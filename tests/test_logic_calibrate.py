@@ -1,0 +1,69 @@
+# ==============================================================================
+# test_logic_calibrate.py  the logic's calibration entry point
+# ==============================================================================
+
+import math
+
+import pytest
+
+from tb.calibrate import calibrate
+from tb.ring import CODES, LANES, Ring, count, nominal_table
+
+TARGET = 169
+
+
+def expected_codes(table, bit=1e-9, target=TARGET):
+    """Codes a lane may keep: the nearer of the bracketing pair, and the other
+    one as well where two counts of window error could swap them."""
+    allowed = []
+    for lane in table:
+        counts = [count(half, bit) for half in lane]
+        low = max(code for code in range(CODES) if counts[code] > target)
+        above, below = counts[low] - target, target - counts[low + 1]
+        nearer = low + 1 if above > below else low
+        codes = {nearer}
+        if abs(above - below) < 4:
+            codes.add(low + 1 if nearer == low else low)
+        allowed.append(codes)
+    return allowed
+
+
+def test_codes_land_where_the_table_says(tmp_path):
+    table = nominal_table()
+    result = calibrate(table, tmp_path / "run")
+    allowed = expected_codes(table)
+    assert all(result["done"]) and not any(result["fail"])
+    for lane in range(LANES):
+        assert result["codes"][lane] in allowed[lane], (lane, result["codes"][lane], allowed[lane])
+    assert 0 < result["cal_wordclocks"] <= 2048
+    last = {}
+    for wclk, lane, code in result["trace"]:
+        last[lane] = code
+    assert [last[lane] for lane in range(LANES)] == result["codes"]
+
+
+def test_garbled_table_fails(tmp_path):
+    table = nominal_table()
+    with pytest.raises(ValueError):
+        calibrate(table[:15], tmp_path)
+    table[3][7] = math.nan
+    with pytest.raises(ValueError):
+        calibrate(table, tmp_path)
+    with pytest.raises(ValueError):
+        calibrate([[750.0] * CODES] * LANES, tmp_path)
+
+
+def test_ring_toggles_every_32_half_periods():
+    table = [[500e-12] * CODES] * LANES
+    ring = Ring(table)
+    ring.update(0.0, 0b1, [0] * LANES)
+    assert ring.time_to_next() == pytest.approx(32 * 500.0)
+    ring.update(16000.0, 0b1, [0] * LANES)
+    assert ring.levels == 0b1
+    ring.update(16000.0, 0b0, [0] * LANES)
+    assert ring.levels == 0 and ring.time_to_next() is None
+
+
+def test_window_count_of_the_target_line():
+    assert count(757.4e-12, 1e-9) == pytest.approx(169.0, abs=0.05)
+    assert count(750e-12, 1e-9) == pytest.approx(170.67, abs=0.01)
