@@ -60,6 +60,7 @@ module seq
   logic [23:0] period_q, period_d;
   logic [2:0]  training_q, training_d;
   logic        first_q, first_d;
+  logic        calibrate_q, calibrate_d;
 
   logic [4:0]  code_q, code_d;
   logic [4:0]  search_q, search_d;
@@ -122,6 +123,7 @@ module seq
     period_d        = period_q;
     training_d      = training_q;
     first_d         = first_q;
+    calibrate_d     = calibrate_q;
     code_d          = code_q;
     search_d        = search_q;
     trial_bit_d     = trial_bit_q;
@@ -275,10 +277,18 @@ module seq
         end
       end
 
+      // A new request waits for the last grant to drop, so that a grant
+      // still high from the last calibration is never taken as the answer.
       Run: begin
-        period_d = period_q + 1'b1;
-        if (calibrate_i || (recal_enable_i && period_q == period_i - 1'b1)) begin
-          request_d = 1'b1;
+        if (period_q < period_i - 1'b1) begin
+          period_d = period_q + 1'b1;
+        end
+        if (calibrate_i) begin
+          calibrate_d = 1'b1;
+        end
+        if (!grant_i && (calibrate_d || (recal_enable_i && period_q >= period_i - 1'b1))) begin
+          calibrate_d = 1'b0;
+          request_d   = 1'b1;
           timer_d   = '0;
           state_d   = Request;
         end
@@ -314,6 +324,7 @@ module seq
       period_q        <= '0;
       training_q      <= '0;
       first_q         <= 1'b1;
+      calibrate_q     <= 1'b0;
       code_q          <= 5'd16;
       search_q        <= '0;
       trial_bit_q     <= 5'd16;
@@ -339,6 +350,7 @@ module seq
       period_q        <= period_d;
       training_q      <= training_d;
       first_q         <= first_d;
+      calibrate_q     <= calibrate_d;
       code_q          <= code_d;
       search_q        <= search_d;
       trial_bit_q     <= trial_bit_d;

@@ -60,11 +60,15 @@ class Bench:
         self.trace = []
         self.release_ps = None
         self.codes_seen = [None] * LANES
-        self.settled_ps = [None] * LANES
+        self.cal_rises = [0] * LANES
 
     # ---- start-up ----
 
     async def start(self, hold_wclk=8):
+        await self.start_clocks(hold_wclk)
+        await self.release()
+
+    async def start_clocks(self, hold_wclk=8):
         dut = self.dut
         dut.rst_n.value = 0
         dut.ringdiv.value = 0
@@ -94,6 +98,9 @@ class Bench:
         self.txclk.start()
 
         await ClockCycles(dut.clk, hold_wclk)
+
+    async def release(self):
+        dut = self.dut
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         self.release_ps = get_sim_time("ps")
@@ -101,6 +108,7 @@ class Bench:
         self.ring.update(self.release_ps, 0, self.codes_seen)
         cocotb.start_soon(self._ring())
         cocotb.start_soon(self._trace())
+        cocotb.start_soon(self._watch_cal())
 
     def stop(self):
         self.wclk.stop()
@@ -135,6 +143,17 @@ class Bench:
                 if codes[lane] != self.codes_seen[lane]:
                     self.trace.append([self.now_wclk(), lane, codes[lane]])
             self.codes_seen = codes
+
+    async def _watch_cal(self):
+        dut = self.dut
+        before = int(dut.cal.value)
+        while True:
+            await dut.cal.value_change
+            now = int(dut.cal.value)
+            for lane in range(LANES):
+                if (now >> lane) & 1 and not (before >> lane) & 1:
+                    self.cal_rises[lane] += 1
+            before = now
 
     # ---- registers ----
 
@@ -183,10 +202,10 @@ class Bench:
             for lane in range(LANES):
                 if reported[lane] is None and (flags >> lane) & 1:
                     reported[lane] = self.now_wclk()
-            if all(r is not None for r in reported):
-                return reported
             left = deadline - get_sim_time("ps")
-            if left <= 0:
+            if all(r is not None for r in reported) or left <= 0:
+                # Code and status change on the same edge, so read them half a wclk later
+                await FallingEdge(dut.clk)
                 return reported
             await First(dut.cal_done.value_change, dut.cal_fail.value_change,
                         Timer(round(left), unit="ps"))

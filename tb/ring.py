@@ -89,3 +89,20 @@ class Ring:
 
     def set_table(self, ring_half):
         self.half = [[half * 1e12 for half in lane] for lane in check_table(ring_half)]
+
+
+def allowed_codes(lane_table, bit=1e-9, target=169):
+    """Codes a lane may keep on its table: the nearer of the pair that brackets
+    the target, and the other one as well where the two counts of window error
+    could swap them. Empty when the target lies beyond the line."""
+    counts = [count(half, bit) for half in lane_table]
+    fast = [code for code in range(CODES) if counts[code] > target]
+    if not fast or max(fast) == CODES - 1:
+        return set()
+    low = max(fast)
+    above, below = counts[low] - target, target - counts[low + 1]
+    nearer = low + 1 if above > below else low
+    codes = {nearer}
+    if abs(above - below) < 4:
+        codes.add(low + 1 if nearer == low else low)
+    return codes

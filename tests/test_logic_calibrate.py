@@ -7,31 +7,15 @@ import math
 import pytest
 
 from tb.calibrate import calibrate
-from tb.ring import CODES, LANES, Ring, count, nominal_table
+from tb.ring import CODES, LANES, Ring, allowed_codes, count, nominal_table
 
 TARGET = 169
-
-
-def expected_codes(table, bit=1e-9, target=TARGET):
-    """Codes a lane may keep: the nearer of the bracketing pair, and the other
-    one as well where two counts of window error could swap them."""
-    allowed = []
-    for lane in table:
-        counts = [count(half, bit) for half in lane]
-        low = max(code for code in range(CODES) if counts[code] > target)
-        above, below = counts[low] - target, target - counts[low + 1]
-        nearer = low + 1 if above > below else low
-        codes = {nearer}
-        if abs(above - below) < 4:
-            codes.add(low + 1 if nearer == low else low)
-        allowed.append(codes)
-    return allowed
 
 
 def test_codes_land_where_the_table_says(tmp_path):
     table = nominal_table()
     result = calibrate(table, tmp_path / "run")
-    allowed = expected_codes(table)
+    allowed = [allowed_codes(lane, target=TARGET) for lane in table]
     assert all(result["done"]) and not any(result["fail"])
     for lane in range(LANES):
         assert result["codes"][lane] in allowed[lane], (lane, result["codes"][lane], allowed[lane])
@@ -62,6 +46,13 @@ def test_ring_toggles_every_32_half_periods():
     assert ring.levels == 0b1
     ring.update(16000.0, 0b0, [0] * LANES)
     assert ring.levels == 0 and ring.time_to_next() is None
+
+
+def test_allowed_codes_of_a_known_line():
+    line = [700e-12 + 20e-12 * code for code in range(CODES)]
+    assert allowed_codes(line) == {3}
+    assert allowed_codes([300e-12] * CODES) == set()
+    assert allowed_codes([900e-12] * CODES) == set()
 
 
 def test_window_count_of_the_target_line():
