@@ -76,6 +76,7 @@ class Bench:
         dut.grant_late.value = 0
         dut.grant_late_wclk.value = 0
         dut.source_enable.value = 0
+        dut.window_miss.value = 0
         dut.reg_write.value = 0
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
@@ -123,11 +124,24 @@ class Bench:
 
     # ---- ring and trace ----
 
+    def window_miss(self, codes):
+        """Lanes whose decoder window at their code lies outside T/2 to T by 10 % of T."""
+        low = 0.6 * self.bit_ps
+        high = 0.9 * self.bit_ps
+        misses = 0
+        for lane in range(LANES):
+            tau = self.ring.half[lane][codes[lane]]
+            if not low <= tau <= high:
+                misses |= 1 << lane
+        return misses
+
     async def _ring(self):
         dut = self.dut
         while True:
-            self.ring.update(get_sim_time("ps"), int(dut.cal.value), self.codes())
+            codes = self.codes()
+            self.ring.update(get_sim_time("ps"), int(dut.cal.value), codes)
             dut.ringdiv.value = self.ring.levels
+            dut.window_miss.value = self.window_miss(codes)
             triggers = [dut.cal.value_change, dut.code.value_change]
             wait = self.ring.time_to_next()
             if wait is not None:

@@ -16,6 +16,7 @@ module harness #(
   input  logic [Lanes-1:0]    grant_late,
   input  logic [15:0]         grant_late_wclk,
   input  logic [Lanes-1:0]    source_enable,
+  input  logic [Lanes-1:0]    window_miss,
 
   input  logic                reg_write,
   input  logic [8:0]          reg_address,
@@ -90,7 +91,8 @@ module harness #(
     // ser4, pads, channel, decoder and des4 as a bit pipeline
     // ser4 takes ser16's bits on txclk's falling edge and des4 hands four bits
     // on rxclk's rising edge. Each release of des4's reset restarts its
-    // dividers one bit later, so des16 has to find the word again.
+    // dividers one bit later, so des16 has to find the word again. While the
+    // decoder's window misses the bit, one bit of every four is read wrong.
     logic [63:0] history;
     logic [1:0]  slip;
     logic [5:0]  start;
@@ -107,7 +109,7 @@ module harness #(
     assign start = 6'd60 - latency_bits[6*l +: 6] - 6'(slip);
 
     always @(posedge rx_clk[l]) begin
-      rx_bits[4*l +: 4] <= des4_rst[l] ? 4'b0 : history[start +: 4];
+      rx_bits[4*l +: 4] <= des4_rst[l] ? 4'b0 : history[start +: 4] ^ {3'b0, window_miss[l]};
     end
 
     // Sideband wires between the dies, two flops each way

@@ -31,16 +31,14 @@ def figures(outcomes, entries):
     checks = [entry for entry in entries if "check" in entry]
     failed_checks = [entry for entry in checks if not entry["ok"]]
     noted = {entry["case"] for entry in failed_checks}
-    cases_with_checks = {entry["case"] for entry in checks}
 
     # A case that failed without a failed check crashed or stopped short
-    crashed = [name for name, passed in outcomes if not passed
-               and not any(name.endswith(case) or case in name for case in noted)]
+    crashed = [name for name, passed in outcomes if not passed and name not in noted]
     values = {"failures": len(failed_checks) + len(crashed), "tests": len(outcomes)}
     for entry in entries:
         if "figure" in entry:
             values[entry["figure"]] = entry["value"]
-    return values, failed_checks, crashed, cases_with_checks
+    return values, failed_checks, crashed
 
 
 def main():
@@ -55,7 +53,7 @@ def main():
         print("logic: the cocotb run reported no test", file=sys.stderr)
         return 2
 
-    values, failed_checks, crashed, _ = figures(outcomes, entries)
+    values, failed_checks, crashed = figures(outcomes, entries)
     print(f"seed = {SEED}")
     for name in ("failures", "tests", "reset_unknowns", "cal_fail_reported", "cal_wordclocks", "prbs_bits"):
         if name in values:

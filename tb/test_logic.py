@@ -8,8 +8,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from tb.bench import (ALIGNED, CAL_TIMEOUT, CALIBRATE, DONE, FAIL, GRANT_TIMED_OUT, PERIOD,
-                      PRBS_ENABLE, READY, RECAL_ENABLE, Bench, Checks)
+from tb.bench import (CAL_TIMEOUT, CALIBRATE, DONE, FAIL, GRANT_TIMED_OUT, PERIOD, PRBS_ENABLE,
+                      RECAL_ENABLE, Bench, Checks)
 from tb.ring import CODES, LANES, allowed_codes, nominal_table
 
 SEED = 1
@@ -62,7 +62,7 @@ async def drain_and_check_payload(bench, checks, lanes):
 @cocotb.test()
 async def startup_then_prbs(dut):
     """Case: 16 lanes calibrate from reset within 2048 wclk, then PRBS7 payload runs error-free."""
-    checks = Checks(dut, "startup_prbs")
+    checks = Checks(dut, "startup_then_prbs")
     dut._log.info("seed %d", SEED)
     table = nominal_table()
     bench = Bench(dut, table, seed=SEED)
@@ -224,17 +224,20 @@ async def recalibration_fails_on_drift(dut):
     """Case: a recalibration on a line that drifted out of range fails and keeps the last good code."""
     checks = Checks(dut, "recalibration_fails_on_drift")
     dut._log.info("seed %d", SEED)
-    table = nominal_table()
-    bench = Bench(dut, table, seed=SEED)
-    codes, _ = await calibrated(bench, checks, table)
+    # Lanes 0 to 7 train near the slow end of a line that then runs 7 % fast,
+    # so code 31 no longer reaches the target and the old code still decodes.
     drifted = range(0, 8)
     steady = range(8, 16)
+    end_of_line = [(757 + 22 * (code - 29.5)) * 1e-12 for code in range(CODES)]
+    table = [end_of_line if lane in drifted else line for lane, line in enumerate(nominal_table())]
+    bench = Bench(dut, table, seed=SEED)
+    codes, _ = await calibrated(bench, checks, table)
 
-    # Lanes 0 to 7 run 40 % fast, beyond the reach of code 31
     dut.source_enable.value = ALL
-    bench.ring.set_table([[half * (0.6 if lane in drifted else 1.0) for half in line]
+    bench.ring.set_table([[half * (0.93 if lane in drifted else 1.0) for half in line]
                           for lane, line in enumerate(table)])
     before = list(bench.cal_rises)
+    mark = len(bench.trace)
     await bench.control_all(RECAL_ENABLE | CALIBRATE)
     for _ in range(40):
         await bench.wclk_cycles(128)
@@ -244,7 +247,7 @@ async def recalibration_fails_on_drift(dut):
     fail = bench.flags(dut.cal_fail)
     done = bench.flags(dut.cal_done)
     now = bench.codes()
-    trials = {lane: [code for _, l, code in bench.trace if l == lane] for lane in drifted}
+    trials = {lane: [code for _, l, code in bench.trace[mark:] if l == lane] for lane in drifted}
 
     checks.check("drifted lanes report cal_fail", all(fail[lane] and not done[lane] for lane in drifted),
                  f"fail {fail}")

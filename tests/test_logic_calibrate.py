@@ -49,8 +49,10 @@ def test_ring_toggles_every_32_half_periods():
 
 
 def test_allowed_codes_of_a_known_line():
-    line = [700e-12 + 20e-12 * code for code in range(CODES)]
-    assert allowed_codes(line) == {3}
+    line = [700e-12 + 30e-12 * code for code in range(CODES)]
+    assert allowed_codes(line) == {2}
+    close = [700e-12 + 20e-12 * code for code in range(CODES)]
+    assert allowed_codes(close) == {2, 3}
     assert allowed_codes([300e-12] * CODES) == set()
     assert allowed_codes([900e-12] * CODES) == set()
 
