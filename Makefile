@@ -27,6 +27,17 @@ lane: $(VENV)/.done
 bench-%: $(VENV)/.done
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
+# ---- logic ----
+
+.PHONY: logic logic-synth
+
+logic: $(VENV)/.done
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv --top hayline_logic; synth -top hayline_logic; check -assert; stat"
+
 # ---- generated views ----
 
 channel: $(VENV)/.done

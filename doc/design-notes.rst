@@ -220,3 +220,36 @@ comes from the small-signal gate current at 1 MHz.
 
 Parsing every field of a 130,000-row waveform in Python took 2.3 s. The reader uses numpy's loader and goes line
 by line only after a failure, to name the bad line.
+
+7. Logic
+========
+
+Figures in this section are from the logic bench (cocotb on Icarus, nominal stand-in line, seed 1).
+
+7.1 A stale grant taken as the answer
+-------------------------------------
+
+seq raised a new request a few wclk after ready, while the far sender's grant from the last calibration was still
+high in the sideband flops and the synchroniser. seq took that grant as the answer, so a lane whose grant was
+blocked calibrated anyway, and lanes with payload in flight lost 3 to 5 words when their FIFO was reset. seq now
+raises a request only after it has seen the grant low, and a calibrate command written meanwhile waits in a flag.
+
+7.2 Codes read on the edge of done
+----------------------------------
+
+The bench read the codes in the same time step as cal_done rose, before the code register had taken its result,
+and saw code 0 on three lanes that kept code 1. Codes and status are now read half a wclk after the last lane
+reports.
+
+7.3 Payload passed at any code
+------------------------------
+
+The harness first looped bits back whatever the code, so with the planted search slip every lane ended at code 31
+and PRBS7 still ran without an error. The harness now reads one bit in four wrong while the ring half-period at the
+lane's code lies outside 0.6 T to 0.9 T, which stands in for the decoder's window.
+
+7.4 Icarus 13 and SystemVerilog
+-------------------------------
+
+Icarus 13 rejects ``inside`` and a conditional expression between two values of an enum without a cast. The RTL
+uses comparisons and ``if`` statements in their place, and Yosys's read_slang takes the same sources.
