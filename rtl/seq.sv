@@ -219,7 +219,7 @@ module seq
             trial_bit_d = trial_bit_q >> 1;
             code_d      = search_d | trial_bit_d;
 
-            // Sixth window on whichever of c and c + 1 has no count
+            // Sixth window on whichever of c and c + 1 has no count, none if both have
             if (trial_bit_q[0]) begin
               if (!low_valid_d) begin
                 code_d = search_d;
@@ -260,7 +260,7 @@ module seq
         end
       end
 
-      // Hold des4 and des16 after the ring opens
+      // Hold des4 and des16 after the ring opens, Decide being the first wclk
       Release: begin
         if (timer_q == 16'(ReleaseWait - 2)) begin
           state_d = Align;
@@ -289,8 +289,8 @@ module seq
         if (!grant_i && (calibrate_d || (recal_enable_i && period_q >= period_i - 1'b1))) begin
           calibrate_d = 1'b0;
           request_d   = 1'b1;
-          timer_d   = '0;
-          state_d   = Request;
+          timer_d     = '0;
+          state_d     = Request;
         end
       end
 
