@@ -253,3 +253,10 @@ lane's code lies outside 0.6 T to 0.9 T, which stands in for the decoder's windo
 
 Icarus 13 rejects ``inside`` and a conditional expression between two values of an enum without a cast. The RTL
 uses comparisons and ``if`` statements in their place, and Yosys's read_slang takes the same sources.
+
+7.5 Target written during reset
+-------------------------------
+
+The calibration entry point wrote the target register one wclk after reset release, while the register block's
+reset synchroniser still held it in reset, so a target of 160 was dropped and the lanes trained to 169. The write
+now waits four wclk, and the entry point reads the register back and fails if it differs.

@@ -48,6 +48,8 @@ def calibrate(ring_half, folder, bit=1e-9, target=None, seed=1):
     if result["cal_wordclocks"] is None:
         silent = [lane for lane, wclk in enumerate(result["reported_wclk"]) if wclk is None]
         raise CalibrationError(f"lanes {silent} reported neither done nor fail")
+    if target is not None and result["target"] != target:
+        raise CalibrationError(f"target register holds {result['target']}, not {target}")
     if len(result["codes"]) != LANES:
         raise CalibrationError("calibration result does not hold 16 lanes")
     return {

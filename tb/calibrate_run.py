@@ -22,8 +22,12 @@ async def first_calibration(dut):
 
     bench = Bench(dut, request["ring_half"], bit=request["bit"], seed=request["seed"])
     await bench.start()
+
+    # The registers leave reset two wclk after its release
+    await bench.wclk_cycles(4)
     if request["target"] is not None:
         await bench.write(TARGET, int(request["target"]))
+    target = await bench.read(TARGET)
 
     reported = await bench.settle(LIMIT_WCLK)
     done = bench.flags(dut.cal_done)
@@ -32,6 +36,7 @@ async def first_calibration(dut):
     bench.stop()
 
     result = {
+        "target": target,
         "codes": codes,
         "done": done,
         "fail": fail,

@@ -9,12 +9,12 @@ import pytest
 from tb.calibrate import calibrate
 from tb.ring import CODES, LANES, Ring, allowed_codes, count, nominal_table
 
-TARGET = 169
+TARGET = 160
 
 
 def test_codes_land_where_the_table_says(tmp_path):
     table = nominal_table()
-    result = calibrate(table, tmp_path / "run")
+    result = calibrate(table, tmp_path / "run", target=TARGET)
     allowed = [allowed_codes(lane, target=TARGET) for lane in table]
     assert all(result["done"]) and not any(result["fail"])
     for lane in range(LANES):
