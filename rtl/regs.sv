@@ -78,8 +78,7 @@ module regs
     end
   end
 
-  // Lane control
-  // calibrate and the error clear are one-wclk strobes from a write.
+  // Lane control and strobes
   logic [Lanes-1:0] prbs_enable_q;
   logic [Lanes-1:0] recal_enable_q;
   logic [Lanes-1:0] calibrate_q;

@@ -83,8 +83,6 @@ module seq
   logic        grant_timeout_q, grant_timeout_d;
 
   // Window count
-  // Both counters are sampled through their synchronisers at the start and the
-  // end of the window, each good to one count.
   logic [9:0]  rise_now, fall_now;
   logic [9:0]  rise_count, fall_count;
   logic [10:0] count;

@@ -82,8 +82,7 @@ module harness #(
 
   for (genvar l = 0; l < Lanes; l++) begin : g_link
 
-    // Recovered clock
-    // The far lane's rxclk is txclk after the link, at a phase of its own.
+    // Recovered clock at a phase of its own
     always @(tx_clk) begin
       rx_clk[l] <= #(rx_phase_ps[16*l +: 16] / 1000.0) tx_clk;
     end
