@@ -17,7 +17,8 @@ through the ``synchroniser`` module.
 seq trains the lane's delay line by a binary search over five windows of 256 wclk, MSB first, keeping a bit while
 the count of both ringdiv edges exceeds the target. A sixth window measures whichever of c and c + 1 has no count
 yet and is skipped when both have one. The code nearer the target is kept, and cal_fail is reported unless the
-two counts bracket it. A start-up calibration takes 1354 to 1618 wclk from reset release.
+two counts bracket it. In the logic bench a start-up calibration reported 1354 wclk after reset release when the
+sixth window was skipped and 1618 wclk when it ran.
 
 A recalibration starts when the recal period has passed. seq raises cal_req and clears ready, the far sender
 answers with cal_grant and sends training words, and seq raises cal once four training words have left the FIFO.
