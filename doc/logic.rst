@@ -174,3 +174,27 @@ table of half-periods. The logic's own cases use a stand-in line of 520 ps plus 
      - cal_fail on a line that runs 7 % fast, the last good code restored, payload in order afterwards
    * - reset_leaves_no_unknown
      - no output bit of the top is X or Z in reset or after its release
+
+5. Synthesis
+============
+
+Yosys 0.69 reads the RTL through read_slang and finds no latch. The table gives the size of the 16-lane top
+(``make logic-synth`` for the generic cells; the sky130_fd_sc_hd mapping used the tt 25 C 1.80 V Liberty and abc,
+outside the OpenROAD flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - netlist
+     - cells
+     - flip-flops
+     - area
+   * - Yosys generic gates
+     - 35318
+     - 7222
+     - 
+   * - sky130_fd_sc_hd, tt
+     - 32534
+     - 7222
+     - 0.343 mm2
