@@ -61,12 +61,14 @@ def mismatch_from_samples(nominal, samples, codes):
         for name in VARIANTS:
             own = getattr(sample, name)[1] - sample.tau[1]
             distortions.append(own - (getattr(nominal, name)[centre] - nominal.tau[centre]))
-    values = [gains, steps, offsets, distortions]
-    if not all(np.all(np.isfinite(v)) for v in values):
-        raise ModelError("a mismatch sample gave no delay at the codes drawn from")
 
-    def rms(v):
-        return float(np.sqrt(np.mean(np.square(v))))
+    def rms(values):
+        # a code that lost a 500 ps pulse gives no delay, and its terms are left out
+        values = np.asarray(values, dtype=float)
+        values = values[np.isfinite(values)]
+        if values.size == 0:
+            raise ModelError("the mismatch samples gave no delay at the codes drawn from")
+        return float(np.sqrt(np.mean(np.square(values))))
 
     return Mismatch(rms(gains), rms(steps), rms(offsets), rms(distortions), len(samples))
 

@@ -180,3 +180,20 @@ def test_budget_items_add_up_to_each_margin():
     # rising edge's shorter delay gives back its 15 ps
     assert items["late"]["distortion"] == pytest.approx(15e-12)
     assert items["late"]["interval"] < -20e-12
+
+
+def test_mismatch_leaves_out_a_lost_code():
+    nominal = linear_line()
+    near = [14, 15, 16]
+    tau = nominal.tau[near] * 1.01
+    lost = tau.copy()
+    lost[2] = np.nan
+    samples = [LineTable(np.array(near), lost, lost, lost, lost, tau + 10e-12),
+               LineTable(np.array(near), tau, tau, tau, tau, tau + 10e-12)]
+    size = model.mismatch_from_samples(nominal, samples, near)
+    assert size.gain == pytest.approx(0.01)
+    assert size.step == pytest.approx(0.01 * 16e-12)
+    everything = np.full(3, np.nan)
+    with pytest.raises(model.ModelError):
+        model.mismatch_from_samples(nominal, [LineTable(np.array(near), everything, everything, everything,
+                                                        everything, everything)] * 2, near)
