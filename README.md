@@ -34,9 +34,10 @@ last TX flops and first RX flops are kit standard cells in the lane deck.
 
 Every figure below comes from ngspice on the schematic (no layout is drawn yet), with the kit's models at the
 named corner, from the run of `signoff run signoff/hayline.toml` in the CI run of this revision. A run of 136 bits
-proves no low error rate: it shows that those bits came through. The delay-line code in the lane is the one nearest
-750 ps in a tau sweep that the same lane run makes at its corner, because the logic that trains the line is not
-built yet.
+proves no low error rate: it shows that those bits came through. The figures in this section were taken before
+the lane's delay-line code came from the logic, when it was the one nearest 750 ps in a tau sweep of the same run.
+Bench lane now uses lane 0's code from the logic's calibration on the 16-lane model at the same corner, and bench
+model prints the model's figures (`doc/design-notes.rst`, section 8, and `doc/model-long.rst`).
 
 The table gives the lane's figures (bench lane) with both neighbours switching.
 
@@ -96,8 +97,10 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, runs the tests (pytest) and `signoff run signoff/hayline.toml` |
 
 `make bench-NAME` runs one block bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`). `make devtables` rewrites `doc/devtables-tt.txt` and `make plots` the
-channel's loss plot. CI runs `.ci/run`, which calls `make test` and prints the pending list.
+`decoder_tb`, `des4_tb`, `delayline`, `model`). `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
+`make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
+`doc/model-long.rst`. CI runs `.ci/run`, which calls `make test` and prints the pending list.
 
 ## 4. Files
 
@@ -106,7 +109,7 @@ channel's loss plot. CI runs `.ci/run`, which calls `make test` and prints the p
 | `analog/` | one hand-written SPICE subcircuit a cell |
 | `bench/` | ngspice block benches and the delay-line sweep |
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
-| `hayline/` | the lane script, device tables and measurements |
+| `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` |
 | `doc/` | design review, design notes, device tables and plots |
