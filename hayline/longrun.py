@@ -37,6 +37,7 @@ def keep(run, corner, commit, out):
             "drift_supply_ps": record["drift_supply_ps"],
             "random_jitter_ps": record["random_jitter_ps"],
             "seeds": record["seeds"],
+            "figures": figures,
         }
     (out / f"{corner}.json").write_text(json.dumps(entry, indent=1))
 
