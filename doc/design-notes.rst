@@ -272,3 +272,63 @@ uses comparisons and ``if`` statements in their place, and Yosys's read_slang ta
 The calibration entry point wrote the target register one wclk after reset release, while the register block's
 reset synchroniser still held it in reset, so a target of 160 was dropped and the lanes trained to 169. The write
 now waits four wclk, and the entry point reads the register back and fails if it differs.
+
+8. Model
+========
+
+8.1 Pulses lost at long codes
+-----------------------------
+
+At code 31 on the first-cut line (tt) a 500 ps pulse entering about 1.1 ns of line came out of md as nothing, so
+the line deck's data window held six md edges against eight m edges and the model bench stopped. A window that
+loses an edge now leaves that code's four data delays undefined, while its ring half-period is still measured.
+The model refuses a lane whose trained code has no data delays, and the mismatch sizes leave such a code out.
+
+8.2 Ring half-period from the divider
+-------------------------------------
+
+The ring half-period was first read from one ringdiv period (64 half-periods) at each of the 32 codes. That deck
+took 181 CPU seconds at tt, most of the bench's budget, because the decoder alone costs about 0.25 CPU seconds a
+simulated nanosecond. The ring deck now averages md's half-periods in ring mode over two whole periods, after
+two half-periods of settling at each code. ringdiv divides exactly these edges, so the figure is the same, but
+this deck does not check the divider itself (decoder_tb does).
+
+8.3 Margins on the first-cut line and rxbuf
+-------------------------------------------
+
+With the first-cut decoder and rxbuf the model misses 60 ps on the early side at tt and ss and on the late side at
+ss (bench model, 10^6 bits a lane, commit a047f15). The table splits the worst lane's noise-free margin into the
+items of the timing budget, in ps. The centre is the trained tau's distance from 750 ps, which the lane's own ring
+offset sets against the 7.4 ps offset that the target's reset value of 169 assumes. The residual is half the
+lane's largest ring step next to its code plus two counts (4.5 ps a count). Distortion and interval belong to the
+one edge that sets the margin, so they are read together.
+
+=================  =====  =====  =====  =====  =====  =====
+item               tt     tt     ss     ss     ff     ff
+                   early  late   early  late   early  late
+=================  =====  =====  =====  =====  =====  =====
+window at 750 ps   250    250    250    250    250    250
+centre             -26.4  19.3   -18.0  -3.7   -24.2  9.6
+residual           -27.2  -21.4  -27.9  -32.1  -14.2  -17.0
+drift              -14.0  -14.0  -21.7  -21.7  -8.8   -8.8
+distortion         -37.1  -48.5  43.4   -52.6  -17.1  -24.3
+interval           -8.6   -20.1  -94.1  -38.0  -27.5  -30.5
+noise-free margin  136.7  165.3  131.7  102.0  158.2  179.1
+random jitter      -79.5  -79.5  -79.5  -79.5  -79.5  -79.5
+margin             57.2   85.7   52.2   22.4   78.7   99.6
+=================  =====  =====  =====  =====  =====  =====
+
+At ss the early side loses 94 ps to the interval from a mid-bit edge to the boundary edge after it at the decoder
+input, twice the 45 ps budget, and gets back 43 ps because that edge's own delay is a long one. The late side loses
+53 ps to distortion (a falling edge after 1000 ps at code 2 is 51 ps slower than the mean of the four delays, against
+10 ps), 38 ps to the interval, 32 ps to the residual (a 46 ps step, against 25 ps) and 22 ps to drift (19 ps of it
+from 30 mV of supply, against 10 ps). The fix is the reworked rxbuf and line of architecture sections 4 and 7, and
+this stays open until they land. The flop aperture is not in these margins, since no sweep of the edge flops has
+been run.
+
+8.4 Lanes short of the target at ff
+-----------------------------------
+
+At ff three of the 16 lanes end in cal_fail, because their line draw (about 1.5 % rms of gain) leaves code 31
+below the trained ring half-period of 757 ps, against 786 ps on the nominal line. The bench then prints no
+calibration time, so the cal_time row fails at ff. This follows from the line's range at ff (note 4.3).
