@@ -1,5 +1,5 @@
 # ==============================================================================
-# lane.py             whole-lane transistor deck and its figures
+# lane.py             model and lane benches: block runs, model, lane deck
 # ==============================================================================
 
 import json
