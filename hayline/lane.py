@@ -1,5 +1,5 @@
 # ==============================================================================
-# lane.py             model and lane benches: block runs, model, lane deck
+# lane.py             block runs, 16-lane model and the lane deck
 # ==============================================================================
 
 import json
