@@ -7,13 +7,19 @@ rxfront_tb  Manchester PRBS7 through pads, channel, term and rxbuf
 Vdrv   vdd_drv   0  {vdd}
 Vterm  vdd_term  0  {vdd}
 Vrx    vdd_rx    0  {vdd}
+Vnbr   vdd_nbr   0  {vdd}
 
 * ---- pattern ----
-* Both PWLs are rewritten by the control block. src carries the line code,
-* label holds each symbol's level, stepping within 1 ps before it starts,
-* and gives the eye its known symbols.
+* Every PWL is rewritten by the control block. src, srca and srcb carry the
+* line codes of victim and neighbours, label holds each victim symbol's
+* level, stepping within 1 ps before it starts, and gives the eye its known
+* symbols.
 Vsrc   src    0  pwl(0 0 1n 0)
 Rsrc   src    m  50
+Vsrca  srca   0  pwl(0 0 1n 0)
+Rsrca  srca   ma 50
+Vsrcb  srcb   0  pwl(0 0 1n 0)
+Rsrcb  srcb   mb 50
 Vlabel label  0  pwl(0 0 1n 0)
 Rlabel label  0  1meg
 .csparam vsupply = {vdd}
@@ -31,15 +37,15 @@ Xterm  far   vdd_term  0  term
 Xrx    far   out  vdd_rx  0  rxbuf
 Cwm    out   0    25f
 
-* ---- quiet neighbours, terminated at both ends ----
-Xpadna near_a  vdd_drv  0  pad
-Xterna near_a  vdd_drv  0  term
-Xpadfa far_a   vdd_drv  0  pad
-Xterma far_a   vdd_drv  0  term
-Xpadnb near_b  vdd_drv  0  pad
-Xternb near_b  vdd_drv  0  term
-Xpadfb far_b   vdd_drv  0  pad
-Xtermb far_b   vdd_drv  0  term
+* ---- neighbours, each with its own PRBS7 ----
+Xdrva  ma      near_a  vdd_nbr  0  txdrv
+Xpadna near_a  vdd_nbr  0  pad
+Xpadfa far_a   vdd_nbr  0  pad
+Xterma far_a   vdd_nbr  0  term
+Xdrvb  mb      near_b  vdd_nbr  0  txdrv
+Xpadnb near_b  vdd_nbr  0  pad
+Xpadfb far_b   vdd_nbr  0  pad
+Xtermb far_b   vdd_nbr  0  term
 
 * ---- line ----
 .include $ROOT/channel/channel.spice
@@ -58,52 +64,79 @@ let nbit   = 127
 let vhigh  = vsupply
 
 let nsym   = 2*(nlead + nbit)
-let level  = vector(nsym)
-let lfsr   = vector(7)*0 + 1
-let k = 0
-while k < nlead + nbit
-  let bit = lfsr[6]
-  let fb = lfsr[6] + lfsr[5] - 2*lfsr[6]*lfsr[5]
-  let lfsr[6] = lfsr[5]
-  let lfsr[5] = lfsr[4]
-  let lfsr[4] = lfsr[3]
-  let lfsr[3] = lfsr[2]
-  let lfsr[2] = lfsr[1]
-  let lfsr[1] = lfsr[0]
-  let lfsr[0] = fb
-  let level[2*k]   = 1 - bit
-  let level[2*k+1] = bit
-  let k = k + 1
-end
+let npts   = 4*nsym + 4
+let tend   = tstart + nsym*tsym
 
-* line code with tedge ramps from tstart
-let npts  = 4*nsym + 4
-let wave  = vector(npts)*0
-let lab   = vector(npts)*0
-let prev  = 0
-let n = 2
-let k = 0
-while k < nsym
-  let tk = tstart + k*tsym
-  let wave[n]   = tk - tedge/2
-  let wave[n+1] = prev*vhigh
-  let wave[n+2] = tk + tedge/2
-  let wave[n+3] = level[k]*vhigh
-  let lab[n]    = tk - 1p
-  let lab[n+1]  = prev
-  let lab[n+2]  = tk
-  let lab[n+3]  = level[k]
-  let prev = level[k]
-  let n = n + 4
-  let k = k + 1
+* ---- victim, neighbour a, neighbour b: PRBS7 from their own seeds ----
+let seed  = vector(3)
+let seed[0] = 127
+let seed[1] = 21
+let seed[2] = 106
+let p = 0
+while p < 3
+  let lfsr  = vector(7)
+  let scale = 1
+  let i = 0
+  while i < 7
+    let lfsr[i] = floor(seed[p]/scale) - 2*floor(seed[p]/(2*scale))
+    let scale = 2*scale
+    let i = i + 1
+  end
+  let level = vector(nsym)
+  let k = 0
+  while k < nlead + nbit
+    let bit = lfsr[6]
+    let fb = lfsr[6] + lfsr[5] - 2*lfsr[6]*lfsr[5]
+    let lfsr[6] = lfsr[5]
+    let lfsr[5] = lfsr[4]
+    let lfsr[4] = lfsr[3]
+    let lfsr[3] = lfsr[2]
+    let lfsr[2] = lfsr[1]
+    let lfsr[1] = lfsr[0]
+    let lfsr[0] = fb
+    let level[2*k]   = 1 - bit
+    let level[2*k+1] = bit
+    let k = k + 1
+  end
+
+  * line code with tedge ramps from tstart
+  let wave  = vector(npts)*0
+  let lab   = vector(npts)*0
+  let prev  = 0
+  let n = 2
+  let k = 0
+  while k < nsym
+    let tk = tstart + k*tsym
+    let wave[n]   = tk - tedge/2
+    let wave[n+1] = prev*vhigh
+    let wave[n+2] = tk + tedge/2
+    let wave[n+3] = level[k]*vhigh
+    let lab[n]    = tk - 1p
+    let lab[n+1]  = prev
+    let lab[n+2]  = tk
+    let lab[n+3]  = level[k]
+    let prev = level[k]
+    let n = n + 4
+    let k = k + 1
+  end
+  let wave[npts-2] = tend + 1n
+  let wave[npts-1] = prev*vhigh
+  let lab[npts-2]  = tend + 1n
+  let lab[npts-1]  = prev
+  if p eq 0
+    alter @vsrc[pwl] = wave
+    alter @vlabel[pwl] = lab
+    let sent = level
+  end
+  if p eq 1
+    alter @vsrca[pwl] = wave
+  end
+  if p eq 2
+    alter @vsrcb[pwl] = wave
+  end
+  let p = p + 1
 end
-let tend = tstart + nsym*tsym
-let wave[npts-2] = tend + 1n
-let wave[npts-1] = prev*vhigh
-let lab[npts-2]  = tend + 1n
-let lab[npts-1]  = prev
-alter @vsrc[pwl] = wave
-alter @vlabel[pwl] = lab
+let level = sent
 
 * symbol transitions expected in the window
 let tmeas = tstart + 2*nlead*tsym
@@ -116,6 +149,21 @@ while k < nsym
 end
 
 tran 2p $&tend 0 5p
+
+* ---- decoder-input waveform and sent bits for the interval script ----
+let vhalf = vhigh/2
+wrdata rxfront_wave.txt out
+echo "first_symbol = $&tstart" > rxfront_bits.txt
+echo "bit = $&tbit" >> rxfront_bits.txt
+echo "start = $&tmeas" >> rxfront_bits.txt
+echo "stop = $&tend" >> rxfront_bits.txt
+echo "threshold = $&vhalf" >> rxfront_bits.txt
+let k = 0
+while k < nlead + nbit
+  let bit = level[2*k+1]
+  echo "$&bit" >> rxfront_bits.txt
+  let k = k + 1
+end
 
 * ==============================================================================
 * window vectors on a 2 ps grid
