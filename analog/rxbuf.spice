@@ -1,5 +1,5 @@
 * ==============================================================================
-* rxbuf.spice         AC-coupled resistive-feedback receive buffer
+* rxbuf.spice         AC-coupled receive buffer with replica trip-point bias
 * ==============================================================================
 
 * out is the complement of in (three inversions).
@@ -7,32 +7,45 @@
 .subckt rxbuf in out VDD VSS
 
 * ---- coupling ----
-* 10x10 um MIM, 200 fF against about 20 fF at x, so x carries 90 % of the
-* pad swing. The met3 bottom plate faces the pad, where its load is harmless.
-XCC    x    in   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-Cwbot  in   VSS  5f
-Cwx    x    VSS  2f
+* 14x14 um MIM, about 400 fF against about 25 fF at x, so x carries 95 % of
+* the pad swing. The met3 bottom plate faces the pad, where its load is harmless.
+XCC    x    in   sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 
-* ---- self-biased inverter ----
-* Rf = 75 kohm, so Rf Cc is 15 ns. The output stays at a rail between edges,
-* so Rf drifts x by 1.2 V / (Rf Cc) toward the trip point within each run.
-* A larger Rf cuts that drift but takes longer than 20 ns to recover from a
-* static line (50 kohm gave 45 ps of crossing spread, 100 kohm needed 22 ns).
-* Wp/Wn = 3.5 puts the trip point at 0.90 V at tt (own sweep, gain 11), where
-* each device carries about 37 uA, the 41 uA/um at VGS = 0.9 V of the
-* devtables, section 2, on the nfet.
-XRF    x    y    VSS  sky130_fd_pr__res_high_po  w=0.35  l=75
-XM1    y    x    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XM2    y    x    VDD  VDD  sky130_fd_pr__pfet_01v8  w=3.5  l=0.15  ad=1.02  as=1.02  pd=7.58   ps=7.58
-Cwy    y    VSS  1f
+* ---- trip-point replica ----
+* A copy of the input inverter with its input tied to its output holds vb at
+* that inverter's trip point, and Rb centres x there. Nothing in the signal
+* path feeds back to x, so the pad's mean lands on the trip point at every
+* corner and x does not drift within runs of equal symbols. Rb is 36 squares
+* (about 12 kohm), so Rb times the 430 fF at x is about 5 ns. That settles
+* in 30 ns from a static line and moves x by under 30 mV after a 1 ns pulse.
+XRB    x    vb   VSS  sky130_fd_pr__res_high_po  w=0.35  l=12.5
+XM7    vb   vb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
+XM8    vb   vb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ---- input inverter ----
+* Low-threshold devices, because at ss -40 C 1.71 V the trip point sits about
+* 0.2 V above a regular nfet's threshold and the first cut needed 250 ps to
+* swing y. Wp/Wn = 4 at L = 0.35/0.15 puts the trip point at 0.87 to 0.98 V
+* (ss to ff), within 3 % of mid-rail, and balances rxbuf's duty error between
+* ss and ff (own runs of rxfront_tb, 10.5 to 14 um).
+XM1    y    x    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
+XM2    y    x    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ---- restoring stages ----
-* The first copies the self-biased inverter, so its trip point follows the
-* bias at y over process. The second drives the decoder input at fanout 3.
-XM3    z    y    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XM4    z    y    VDD  VDD  sky130_fd_pr__pfet_01v8  w=3.5  l=0.15  ad=1.02  as=1.02  pd=7.58   ps=7.58
+* Half the input inverter's width, so y swings in 60 to 85 ps. The second
+* stage drives the decoder input (25 fF and its route) at fanout 3, with
+* the same ratio so that the two stages' rise and fall errors cancel.
+XM3    z    y    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.44  as=0.44  pd=3.58   ps=3.58
+XM4    z    y    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5.25 l=0.15  ad=1.52  as=1.52  pd=11.08  ps=11.08
+XM5    out  z    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XM6    out  z    VDD  VDD  sky130_fd_pr__pfet_01v8  w=14   l=0.15  ad=4.06  as=4.06  pd=28.58  ps=28.58
+
+* ---- wire estimates ----
+* MIM bottom plate to substrate, x and vb 20 um of met1 each, y and z 10 um
+Cwbot  in   VSS  10f
+Cwx    x    VSS  2f
+Cwvb   vb   VSS  2f
+Cwy    y    VSS  1f
 Cwz    z    VSS  1f
-XM5    out  z    VSS  VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
-XM6    out  z    VDD  VDD  sky130_fd_pr__pfet_01v8  w=10   l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 .ends rxbuf

@@ -55,11 +55,13 @@ Xtermb far_b   vdd_nbr  0  term
 * ==============================================================================
 * pattern: idle low, lead-in, then one whole PRBS7 period
 * ==============================================================================
+* The lead-in is 40 bits, because rxbuf's bias settles in about 30 ns after
+* the static line at the start.
 let tbit   = 1n
 let tsym   = 500p
 let tedge  = 60p
 let tstart = 2n
-let nlead  = 20
+let nlead  = 40
 let nbit   = 127
 let vhigh  = vsupply
 
