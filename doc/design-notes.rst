@@ -96,6 +96,43 @@ limited bandwidth and settled in about 7 ns. It was removed.
 rxbuf has three inversions, and the first driver had four, so the decoder saw m upside down and decoded every bit
 inverted. txdrv now has three stages (gate widths 3.2, 11 and 40 um, a fanout of 3.4 and 3.6).
 
+3.5 rxbuf duty error and pattern dependence at ss
+-------------------------------------------------
+
+In the first lane at ss the far pad's 500 ps intervals stayed within 486 to 512 ps, but rxbuf spread them to 401
+to 602 ps and its high pulses were 73 ps shorter than its low ones. Two causes added up. Rf closed a loop from y to
+x, so the mean of y settled at the inverter's trip point, and the output's duty cycle became that trip point over
+VDD (0.46 at ss -40 C 1.71 V). The same loop gave x an effective time constant near 1.4 ns, so x moved by an
+estimated 100 mV within a 1 ns run. Second, the regular-threshold input inverter had about 0.2 V of overdrive at ss -40 C
+and took about 250 ps to swing y, so rxbuf's delay was 340 to 365 ps and every change in the pad's slope from the neighbours
+moved it. A replica inverter with its input tied to its output now sets vb at the input inverter's trip point,
+and a 12 kohm res_high_po centres x on vb behind a 400 fF MIM. Nothing in the signal path feeds back to x, so the
+pad's mean lands on the trip point at every corner. The input inverter and its replica use nfet_01v8_lvt and
+pfet_01v8_lvt, which brings rxbuf's delay to 175 ps at ss. With the replica alone and regular devices the
+intervals at ss were still 81 and 68 ps off nominal (20 lead-in bits).
+
+The input pfet's width trades the duty error at ss against ff. 10.5 um left 4 ps at ss and 9 ps at ff, and 14 um
+left 13 ps at ss and 3 ps at ff, so 12 um is used. rxfront_tb with both neighbours switching then gives the
+figures below (schematic, 127 bits each).
+
+======  ==================  ============  =============  ========
+corner  boundary vs 500 ps  mid vs 1 ns   rxbuf eye      DCD
+======  ==================  ============  =============  ========
+tt      18.8 ps             14.7 ps       470 ps         2.8 ps
+ss      19.3 ps             21.0 ps       472 ps         7.0 ps
+ff      27.1 ps             18.1 ps       464 ps         6.3 ps
+======  ==================  ============  =============  ========
+
+The far pad alone contributes 12 to 17 ps of each figure.
+
+3.6 rxbuf bias settling
+-----------------------
+
+Rb times the capacitance at x is about 5 ns, so x takes about 30 ns to settle after a static line. With 20
+lead-in bits rxfront_tb measured edges still up to 20 ps off in its first 15 ns at ss. The bench now sends 40
+lead-in bits. In the lane the line toggles from the first clock edge, about 30 ns before the measured window. A
+shorter time constant would settle sooner but moves x further within a 1 ns run.
+
 4. Decoder
 ==========
 

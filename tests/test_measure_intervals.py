@@ -2,6 +2,9 @@
 # test_measure_intervals.py  Manchester intervals with moved edges
 # ==============================================================================
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -158,3 +161,48 @@ def test_garbled_input_is_refused():
         measure(t, v, stop=99e-9)
     with pytest.raises(ValueError):
         measure(t, v, bits=[0, 2, 1])
+
+
+# ---- rxfront_tb's interval script ----
+
+def load_script():
+    path = Path(__file__).resolve().parent.parent / "bench" / "rxfront_intervals.py"
+    spec = importlib.util.spec_from_file_location("rxfront_intervals", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_run(folder, bits=BITS, settings=None, wave=None):
+    settings = settings or {"first_symbol": SENT, "bit": BIT, "start": 8e-9, "stop": 40e-9, "threshold": 0.9}
+    lines = [f"{name} = {value:.6e}" for name, value in settings.items()] + [str(int(b)) for b in bits]
+    (folder / "rxfront_bits.txt").write_text("\n".join(lines) + "\n")
+    t, v = wave if wave is not None else manchester_wave(BITS, {("boundary", first_with("boundary")): 30e-12})
+    np.savetxt(folder / "rxfront_wave.txt", np.column_stack((t, v)))
+
+
+def test_script_prints_both_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert load_script().main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["interval_boundary_ps"]) == pytest.approx(30.0, abs=1e-3)
+    assert float(printed["interval_mid_ps"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_script_fails_on_bad_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    script = load_script()
+    assert script.main() == 2
+
+    write_run(tmp_path, settings={"first_symbol": SENT, "bit": BIT, "start": 8e-9, "stop": 40e-9})
+    assert script.main() == 2
+    assert "threshold" in capsys.readouterr().err
+
+    write_run(tmp_path, bits=list(BITS[:10]) + [2] + list(BITS[11:]))
+    assert script.main() == 2
+    assert ":16:" in capsys.readouterr().err
+
+    write_run(tmp_path)
+    (tmp_path / "rxfront_wave.txt").write_text("1e-9 0.0\n2e-9 oops\n")
+    assert script.main() == 2
