@@ -16,8 +16,9 @@ XCC    x    in   sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 * that inverter's trip point, and Rb centres x there. Nothing in the signal
 * path feeds back to x, so the pad's mean lands on the trip point at every
 * corner and x does not drift within runs of equal symbols. Rb is 36 squares
-* (about 12 kohm), so Rb times the 430 fF at x is about 5 ns. That settles
-* in 30 ns from a static line and moves x by under 30 mV after a 1 ns pulse.
+* (13.4 kohm at tt), so Rb times the 430 fF at x is about 6 ns (7 ns at ss).
+* x then settles within 30 ns after a static line and moves by about 25 mV
+* in a 1 ns pulse.
 XRB    x    vb   VSS  sky130_fd_pr__res_high_po  w=0.35  l=12.5
 XM7    vb   vb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
 XM8    vb   vb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
