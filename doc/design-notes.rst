@@ -99,61 +99,64 @@ inverted. txdrv now has three stages (gate widths 3.2, 11 and 40 um, a fanout of
 3.5 rxbuf duty error and pattern dependence at ss
 -------------------------------------------------
 
-In the first lane at ss the far pad's 500 ps intervals stayed within 486 to 512 ps, but rxbuf spread them to 401
-to 602 ps and its high pulses were 73 ps shorter than its low ones. Two causes added up. Rf closed a loop from y to
-x, so the mean of y settled at the inverter's trip point, and the output's duty cycle became that trip point over
-VDD (0.46 at ss -40 C 1.71 V). The same loop gave x an estimated effective time constant of 1.4 ns, so x moved by about
-100 mV within a 1 ns run. Second, the regular-threshold input inverter had about 0.2 V of overdrive at ss -40 C
-and took about 250 ps to swing y, so rxbuf's delay was 340 to 365 ps and every change in the pad's slope from the neighbours
-moved it. A replica inverter with its input tied to its output now sets vb at the input inverter's trip point,
-and a 13 kohm res_high_po centres x on vb behind a 400 fF MIM. Nothing in the signal path feeds back to x, so the
-pad's mean lands on the trip point at every corner. The input inverter and its replica use nfet_01v8_lvt and
-pfet_01v8_lvt, which brings rxbuf's delay to 175 ps at ss. With the replica alone and regular devices the
+In the first lane at ss the far pad's 500 ps intervals stayed within 486 to 512 ps, but rxbuf spread them to 401 to
+602 ps and its high pulses were 73 ps shorter than its low ones. Two causes added up. Rf closed a loop from y to x,
+so the mean of y settled at the inverter's trip point, and the output's duty cycle became that trip point over VDD
+(0.46 at ss -40 C 1.71 V). The same loop gave x an estimated effective time constant of 1.4 ns, so x moved by about
+100 mV within a 1 ns run. Second, the regular-threshold input inverter had about 0.2 V of overdrive at ss -40 C and
+took about 250 ps to swing y, so rxbuf's delay was 340 to 365 ps and every change in the pad's slope from the
+neighbours moved it. A replica inverter with its input tied to its output now sets vb at the input inverter's trip
+point, and a 13 kohm res_high_po centres x on vb behind a 400 fF MIM. Nothing in the signal path feeds back to x, so
+the pad's mean lands on the trip point at every corner. The input inverter and its replica use nfet_01v8_lvt and
+pfet_01v8_lvt, which brings rxbuf's delay under 190 ps at ss. With the replica alone and regular devices the
 intervals at ss were still 81 and 68 ps off nominal (20 lead-in bits).
 
-The input pfet's width trades the duty error at ss against ff. 10.5 um left 4 ps at ss and 9 ps at ff, and 14 um
-left 13 ps at ss and 3 ps at ff, so 12 um is used. rxfront_tb with both neighbours switching then gives the
-figures below (schematic, 127 bits each).
+With a regular pfet in the second stage, rxbuf's own duty error still moved from about 1 ps at ss to 12 ps at ff,
+because that stage answered a rising y 23 ps later than a falling one at ff but 7 ps sooner at ss. Widening the
+input pfet (10.5 to 14 um) or changing the second stage's ratio moved both corners the same way. A pfet_01v8_lvt of
+4.3 um at L = 0.35 um in the second stage gives ss and ff the same skew and leaves under 6 ps of duty error at every
+corner. rxfront_tb with both neighbours switching then gives the figures below (schematic, 127 bits each).
 
 ======  ==================  ============  =============  ========
 corner  boundary vs 500 ps  mid vs 1 ns   rxbuf eye      DCD
 ======  ==================  ============  =============  ========
-tt      18.8 ps             14.7 ps       470 ps         2.8 ps
-ss      19.3 ps             21.0 ps       472 ps         7.0 ps
-ff      27.1 ps             18.1 ps       464 ps         6.3 ps
+tt      19.2 ps             17.8 ps       473 ps         5.8 ps
+ss      22.6 ps             15.2 ps       466 ps         1.2 ps
+ff      21.0 ps             12.4 ps       469 ps         0.9 ps
 ======  ==================  ============  =============  ========
 
-The far pad alone contributes 12 to 17 ps of each figure. In five mismatch samples at ss the worst figure was
-25.6 ps. The lane with this rxbuf decodes its 136 bits without error at every corner, and the intervals of its
-v(mr), taken with the same measurement, are given below together with the lane's own figures (schematic).
+The far pad alone contributes 12 to 17 ps of each figure. In five mismatch samples each at ss and ff the worst
+figure was 27.6 ps (ss). The lane with this rxbuf decodes its 136 bits without error at every corner, and the
+intervals of its v(mr), taken with the same measurement, are given below together with the lane's own figures
+(schematic).
 
 ======  ==================  ============  =============  ===========  ==========
 corner  boundary vs 500 ps  mid vs 1 ns   rxbuf eye      rclk jitter  energy
 ======  ==================  ============  =============  ===========  ==========
-tt      27.7 ps             16.5 ps       463 ps         68.5 ps      13.9 pJ
-ss      30.3 ps             13.8 ps       464 ps         97.7 ps      10.9 pJ
-ff      33.9 ps             25.2 ps       457 ps         98.7 ps      17.7 pJ
+tt      25.1 ps             13.9 ps       465 ps         67.8 ps      13.9 pJ
+ss      34.3 ps             18.3 ps       460 ps         83.6 ps      10.9 pJ
+ff      27.9 ps             17.6 ps       463 ps         87.6 ps      17.7 pJ
 ======  ==================  ============  =============  ===========  ==========
 
-At ff rxbuf's rising output edges come about 11 ps later than its falling ones. There y rises in 85 ps and falls in
-68 ps (20 to 80 %), and the second stage answers a rising y 23 ps later than a falling one. At ss the stages'
-errors nearly cancel.
+The lane's v(mr) carries about 7 ps of duty error at ss against 1 ps at tt. About 2 ps of it is already at the far
+pad, and rxbuf adds about 4 ps there. With a regular second-stage pfet the lane's figures were 30.3 and 13.8 ps at
+ss and 33.9 and 25.2 ps at ff.
 
 3.6 Quantized feedback in rxbuf
 -------------------------------
 
-A res_high_po of about 35 or 47 kohm from z back to x, which is in phase with x, cancelled most of the droop of x within
-runs and brought the ff figures to 11 and 10 ps. The same resistor also feeds the output's mean back to x as
+A res_high_po of about 35 or 47 kohm from z back to x, which is in phase with x, cancelled most of the droop of x
+within runs and brought the ff figures to 11 and 10 ps. The same resistor also feeds the output's mean back to x as
 positive feedback at DC, so the duty error at ss rose to 15 to 19 ps, and retuning the input pfet only moved the
 error from one corner to the other. It is not used.
 
 3.7 rxbuf bias settling
 -----------------------
 
-Rb times the capacitance at x is 6 to 7 ns, so x takes about 30 ns to settle after a static line. With 20
-lead-in bits rxfront_tb measured edges still up to 20 ps off in its first 15 ns at ss. The bench now sends 40
-lead-in bits. In the lane the line toggles from the first clock edge, about 30 ns before the measured window. A
-shorter time constant would settle sooner but moves x further within a 1 ns run.
+Rb times the capacitance at x is 6 to 7 ns, so x takes about 30 ns to settle after a static line. With 20 lead-in
+bits rxfront_tb measured edges still up to 20 ps off in its first 15 ns at ss. The bench now sends 40 lead-in bits.
+In the lane the line toggles from the first clock edge, about 30 ns before the measured window. A shorter time
+constant would settle sooner but moves x further within a 1 ns run.
 
 4. Decoder
 ==========
