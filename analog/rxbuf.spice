@@ -32,7 +32,7 @@ XM1    y    x    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15  ad=0.87  
 XM2    y    x    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ---- restoring stages ----
-* About half the input inverter's gate area, so y swings in 60 to 85 ps.
+* About a third of the input inverter's gate area, so y swings in 70 to 95 ps.
 * The first one's pfet is a pfet_01v8_lvt. With a regular 5.25 um pfet it
 * answered a rising y 23 ps later than a falling one at ff but 7 ps sooner
 * at ss, and the low-threshold pfet gives both corners the same skew, which
