@@ -38,7 +38,7 @@ XM2    y    x    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35  ad=3.48  
 * at ss, and the low-threshold pfet gives both corners the same skew, which
 * 4.3 um brings under 3 ps of duty error at ss and ff (own rxfront_tb runs,
 * 3.75 to 6 um). The last stage drives the decoder input (25 fF and its
-* route) at fanout 3.
+* route) with 28 to 32 ps edges.
 XM3    z    y    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.44  as=0.44  pd=3.58   ps=3.58
 XM4    z    y    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4.3  l=0.35  ad=1.25  as=1.25  pd=9.18   ps=9.18
 XM5    out  z    VSS  VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
