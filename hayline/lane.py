@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from hayline import bits as bitcheck
-from hayline import energy, eye, frontend, jitter, line, margin, model, ngspice, prbs, waveform
+from hayline import energy, eye, frontend, intervals, jitter, line, margin, model, ngspice, prbs, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -558,6 +558,11 @@ def run_lane(env, model_state, timing=Timing()):
     figures = {"code": code}
     figures.update(measure(wave, env, timing, victim))
     figures["cpu_s_per_bit"] = cpu_seconds(log) / (timing.stop / timing.bit)
+    start, stop = timing.window
+    boundary, mid = intervals.deviations(wave["time"], wave["v(mr)"], env.vdd / 2, victim, timing.first_symbol,
+                                         timing.bit, start, stop)
+    figures["interval_boundary_ps"] = boundary * 1e12
+    figures["interval_mid_ps"] = mid * 1e12
 
     symbols = prbs.manchester(victim)
     index, times, arrivals = transistor_margins(wave, timing, symbols, env.vdd)
