@@ -355,38 +355,40 @@ simulated nanosecond. The ring deck now averages md's half-periods in ring mode 
 two half-periods of settling at each code. ringdiv divides exactly these edges, so the figure is the same, but
 this deck does not check the divider itself (decoder_tb does).
 
-8.3 Margins on the first-cut line and rxbuf
--------------------------------------------
+8.3 Margins on the first-cut line
+---------------------------------
 
-With the first-cut decoder and rxbuf the model misses 60 ps on the early side at tt and ss and on the late side at
-ss (bench model, 10^6 bits a lane, commit a047f15). The table splits the worst lane's noise-free margin into the
-items of the timing budget, in ps. The centre is the trained tau's distance from 750 ps, which the lane's own ring
-offset sets against the 7.4 ps offset that the target's reset value of 169 assumes. The residual is half the
-lane's largest ring step next to its code plus two counts (4.5 ps a count). Distortion and interval belong to the
-one edge that sets the margin, so they are read together.
+With the first-cut delay line the model misses 60 ps on the early side at tt and ss and on the late side at ss
+(bench model, 10^6 bits a lane, commit aee55fc, with the reworked rxbuf). The table splits the worst lane's
+noise-free margin into the items of the timing budget, in ps. The centre is the trained tau's distance from
+750 ps, which the lane's own ring offset sets against the 7.4 ps offset that the target's reset value of 169
+assumes. The residual is half the lane's largest ring step next to its code plus two counts (4.5 ps a count).
+Distortion and interval belong to the one edge that sets the margin.
 
 =================  =====  =====  =====  =====  =====  =====
 item               tt     tt     ss     ss     ff     ff
                    early  late   early  late   early  late
 =================  =====  =====  =====  =====  =====  =====
 window at 750 ps   250    250    250    250    250    250
-centre             -26.4  19.3   -18.0  -3.7   -24.2  9.6
-residual           -27.2  -21.4  -27.9  -32.1  -14.2  -17.0
+centre             -26.4  19.3   -18.7  -3.7   -22.8  9.6
+residual           -27.2  -21.4  -24.3  -32.1  -14.0  -17.0
 drift              -14.0  -14.0  -21.7  -21.7  -8.8   -8.8
-distortion         -37.1  -48.5  43.4   -52.6  -17.1  -24.3
-interval           -8.6   -20.1  -94.1  -38.0  -27.5  -30.5
-noise-free margin  136.7  165.3  131.7  102.0  158.2  179.1
+distortion         -37.1  -48.5  -58.5  -52.6  -27.9  -24.3
+interval           -15.4  -21.6  -11.3  -22.7  -9.5   -16.5
+noise-free margin  130.0  163.7  115.6  117.2  167.0  193.1
 random jitter      -79.5  -79.5  -79.5  -79.5  -79.5  -79.5
-margin             57.2   85.7   52.2   22.4   78.7   99.6
+margin             50.4   84.2   36.1   37.7   87.5   113.5
 =================  =====  =====  =====  =====  =====  =====
 
-At ss the early side loses 94 ps to the interval from a mid-bit edge to the boundary edge after it at the decoder
-input, twice the 45 ps budget, and gets back 43 ps because that edge's own delay is a long one. The late side loses
-53 ps to distortion (a falling edge after 1000 ps at code 2 is 51 ps slower than the mean of the four delays, against
-10 ps), 38 ps to the interval, 32 ps to the residual (a 46 ps step, against 25 ps) and 22 ps to drift (19 ps of it
-from 30 mV of supply, against 10 ps). The fix is the reworked rxbuf and line of architecture sections 4 and 7, and
-this stays open until they land. The flop aperture is not in these margins, since no sweep of the edge flops has
-been run.
+The interval items are now within the 45 ps budget. With the first-cut rxbuf (commit a047f15) the early side at ss
+lost 94 ps to the interval from a mid-bit edge to the boundary edge after it, and its margin was 52.2 ps. Every
+other item that misses its budget belongs to the line. At ss a rising edge after a 500 ps pulse is 54 ps faster
+than the mean of the four data delays at code 2, and a falling edge after 1000 ps 51 ps slower, against 10 ps of
+distortion. The largest step next to a trained code is 46 ps, against 25 ps, and 30 mV of supply moves tau by
+19 ps, against 10 ps for all drift. The ring offset takes another 19 to 26 ps from the early side, because the ring
+runs after pulses of its own half-period while the data delays follow 500 and 1000 ps pulses. The fix is the
+reworked line of architecture section 4 (symmetric delays, a unary bank, a VDD over R bias), and this stays open
+until it lands. The flop aperture is not in these margins, since no sweep of the edge flops has been run.
 
 8.4 Lanes short of the target at ff
 -----------------------------------

@@ -21,9 +21,9 @@ The table gives each corner's run, the model's speed and the margins of the wors
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 corner  commit   bits a lane  errors  early ps  late ps  cal wclk  bits/s a lane  drift ps  jitter ps rms
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
-tt      22b5890  1000000      0       57.2      85.7     1618      7.3e+05        14.0      8
-ss      22b5890  1000000      0       52.2      22.4     1618      9.11e+05       21.7      8
-ff      22b5890  1000000      0       78.7      99.6     3 failed  7.91e+05       8.8       8
+tt      aee55fc  1000000      0       50.4      84.2     1618      8.22e+05       14.0      8
+ss      aee55fc  1000000      0       36.1      37.7     1618      7.9e+05        21.7      8
+ff      aee55fc  1000000      0       87.5      113.5    3 failed  9.51e+05       8.8       8
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 
 Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.
