@@ -11,7 +11,8 @@ draw, the code that the logic found in Icarus, and random data. Every edge carri
 jitter of the rms given, so a count of zero errors is an estimate of a rate below about one in the
 bits run, with that jitter and no other noise. Drift is applied against each side of the window at
 its worst (5 C and 30 mV at the slopes given), and the calibration residual at the worst that half
-the step and two counts allow. The flop aperture is not included.
+the step and two counts allow. The flop aperture is not included. The block runs behind each row
+simulate the schematic cells of the commit it names, at that corner.
 
 1. Runs
 =======
