@@ -55,6 +55,26 @@ XMNB y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 XMNC y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dec_nor3
 
+* y = NOT (a AND b OR c)
+.subckt dec_aoi21 a b c y VDD VSS
+XPA x a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB x b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPC y c x   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNA y a z   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB z b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dec_aoi21
+
+* y = NOT ((a OR b) AND c)
+.subckt dec_oai21 a b c y VDD VSS
+XPA x a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB y b x   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPC y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA y a z   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB y b z   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC z c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dec_oai21
+
 * Long-channel inverter, weak and slow, for the latch keeper and the hold-age chain.
 .subckt dec_inv_slow a y VDD VSS l=0.8
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={l} ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,16 +92,44 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 p
 
 * ---- bias ----
 
-* Beta multiplier, K = 4, about 62 uA a branch at tt. The 16 um pfets run at 3.9 uA/um, so VSG
-* is about 1.2 V (section 1, L = 0.5 um).
+* Replica loop. The amplifier holds x at 0.4 VDD, so the resistor carries 0.6 VDD / R and the
+* stage current goes as VDD over R. A starved stage swings its load to a trip point near VDD/2,
+* so tau goes as R times C and the supply drops out.
+* R = 18 kohm (w = 0.69 um: 54 squares at 325 ohm, less the two heads), 60 uA at tt.
 .subckt dec_bias vbn vbp VDD VSS
-XM1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 vbp vbn ns VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR ns VSS VSS sky130_fd_pr__res_high_po w=0.69 l=4.5
-XM3 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM4 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=31.6
 
-* start-up: st stays high until M1 conducts, and pulls vbp down while it is
+* ---- reference, 0.4 VDD ----
+* five equal legs, so the ratio holds at every corner and the heads cancel
+XD1  VDD d1 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XD2  d1  d2 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XD3  d2 vref VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XD4  vref d4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XD5  d4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+
+* ---- amplifier ----
+* pfet pair at 0.7 V common mode, so its tail keeps 0.2 V at ss -40 C
+XA1  ad  x    at VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2  vbn vref at VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA3  ad  ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA4  vbn ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 15 uA tail
+
+* ---- replica and mirrors ----
+* 15 uA/um at L = 0.5 um, VGS about 0.85 V at tt (devtables section 1)
+XMR  x   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC  vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD  vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- decoupling ----
+* About 1.7 pF on each line holds the kick from the stages' sources under 5 mV, so a stage's
+* current does not depend on how long ago the line last switched.
+XKN1 VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKN2 VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKP1 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKP2 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* start-up: st stays high until vbn conducts, and pulls vbp down while it is
 XS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2 st vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -89,27 +137,22 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * ---- delay stage ----
 
-* Current-starved inverter. The sources mirror 3x a bias branch (about 190 uA). The switches
-* carry about three times that at full gate drive (devtables section 5), so the source, not the
-* switch, sets the node's slew and tau follows the bias current. The switches' 3 and 1.5 um
-* balance a stage's rising and falling delay within about 30 ps, alternating in sign along the
-* line, because the input ramps are slow and each switch turns on partway up them.
+* Current-starved inverter. The sources mirror 1.5 times the replica current (90 uA at tt). The
+* switches carry about three times that at full gate drive, so the source sets the node's slew.
 .subckt dec_stage a y vbn vbp VDD VSS
-XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends dec_stage
 
-* One switched bank of n unit capacitors (1.15 x 1.22 um after the kit's edge bias, 2.8 fF)
-* behind a transmission gate on the stage node, so an off bank leaves only two small drains there.
-* A bottom-plate switch was tried first and its floating plate clamped on the drain diode, which
-* made code 1 faster than code 0. The length keeps the area an exact multiple of the unit.
-.subckt dec_bank top en enb VDD VSS n=1
-XSN top en c VSS sky130_fd_pr__nfet_01v8 w={0.42*n} l=0.15 ad={0.12*n} as={0.12*n} pd={0.84*n+0.58} ps={0.84*n+0.58}
-XSP top enb c VDD sky130_fd_pr__pfet_01v8 w={0.42*n} l=0.15 ad={0.12*n} as={0.12*n} pd={0.84*n+0.58} ps={0.84*n+0.58}
-XC c VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l={n*1.22-0.15}
-.ends dec_bank
+* One unit capacitor behind a transmission gate on the stage node, so an off unit leaves only
+* two small drains there.
+.subckt dec_unit top en enb VDD VSS wc=1.4 lc=1.9
+XSN top en c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XC c VSS sky130_fd_pr__cap_mim_m3_1 w={wc} l={lc}
+.ends dec_unit
 
 * ---- edge flops ----
 
@@ -194,35 +237,122 @@ Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage
 Xs3  s2  s3  vbn vbp VDD VSS dec_stage
 Xs4  s3  s4  vbn vbp VDD VSS dec_stage
+Xs5  s4  s5  vbn vbp VDD VSS dec_stage
+Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
 * divider gate, which keeps the ring half-period within 10 ps of tau (9.6 ps in decoder_tb at tt)
-Xob1 s4 md1 VDD VSS dec_inv wn=1.2 wp=3
-Xob2 md1 md VDD VSS dec_inv wn=4 wp=10
+Xob1 s6 md1 VDD VSS dec_inv wn=1.5 wp=3.8
+Xob2 md1 md VDD VSS dec_inv wn=5 wp=13
+
+* ---- thermometer decode ----
+* Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
+* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 4) + 1, so every code adds one
+* unit and successive units rotate round the four stages.
+Xr1  code2 code3 code4 r1n VDD VSS dec_nor3
+Xr2  code3 code4 r2n VDD VSS dec_nor2
+Xr3  code3 code2 code4 r3n VDD VSS dec_aoi21
+Xr4  code4 r4n VDD VSS dec_inv
+Xr5  code3 code2 code4 r5n VDD VSS dec_oai21
+Xr6  code4 code3 r6n VDD VSS dec_nand2
+Xr7  code4 code3 code2 r7n VDD VSS dec_nand3
+Xr1i r1n r1 VDD VSS dec_inv
+Xr2i r2n r2 VDD VSS dec_inv
+Xr3i r3n r3 VDD VSS dec_inv
+Xr4i r4n r4 VDD VSS dec_inv
+Xr5i r5n r5 VDD VSS dec_inv
+Xr6i r6n r6 VDD VSS dec_inv
+Xr7i r7n r7 VDD VSS dec_inv
+Xk1  code0 code1 k1n VDD VSS dec_nor2
+Xk1i k1n k1 VDD VSS dec_inv
+Xk2  code1 k2n VDD VSS dec_inv
+Xk2i k2n k2 VDD VSS dec_inv
+Xk3  code0 code1 k3n VDD VSS dec_nand2
+Xk3i k3n k3 VDD VSS dec_inv
+
+* ---- unit enables ----
+* en(4 row + column) = r(row + 1) OR (r(row) AND k(column)), and en(4 row) = r(row)
+Xe01  r1 k1 u01n VDD VSS dec_nor2
+Xe01i u01n u01 VDD VSS dec_inv
+Xe02  r1 k2 u02n VDD VSS dec_nor2
+Xe02i u02n u02 VDD VSS dec_inv
+Xe03  r1 k3 u03n VDD VSS dec_nor2
+Xe03i u03n u03 VDD VSS dec_inv
+Xe05  r1 k1 r2 u05n VDD VSS dec_aoi21
+Xe05i u05n u05 VDD VSS dec_inv
+Xe06  r1 k2 r2 u06n VDD VSS dec_aoi21
+Xe06i u06n u06 VDD VSS dec_inv
+Xe07  r1 k3 r2 u07n VDD VSS dec_aoi21
+Xe07i u07n u07 VDD VSS dec_inv
+Xe09  r2 k1 r3 u09n VDD VSS dec_aoi21
+Xe09i u09n u09 VDD VSS dec_inv
+Xe10  r2 k2 r3 u10n VDD VSS dec_aoi21
+Xe10i u10n u10 VDD VSS dec_inv
+Xe11  r2 k3 r3 u11n VDD VSS dec_aoi21
+Xe11i u11n u11 VDD VSS dec_inv
+Xe13  r3 k1 r4 u13n VDD VSS dec_aoi21
+Xe13i u13n u13 VDD VSS dec_inv
+Xe14  r3 k2 r4 u14n VDD VSS dec_aoi21
+Xe14i u14n u14 VDD VSS dec_inv
+Xe15  r3 k3 r4 u15n VDD VSS dec_aoi21
+Xe15i u15n u15 VDD VSS dec_inv
+Xe17  r4 k1 r5 u17n VDD VSS dec_aoi21
+Xe17i u17n u17 VDD VSS dec_inv
+Xe18  r4 k2 r5 u18n VDD VSS dec_aoi21
+Xe18i u18n u18 VDD VSS dec_inv
+Xe19  r4 k3 r5 u19n VDD VSS dec_aoi21
+Xe19i u19n u19 VDD VSS dec_inv
+Xe21  r5 k1 r6 u21n VDD VSS dec_aoi21
+Xe21i u21n u21 VDD VSS dec_inv
+Xe22  r5 k2 r6 u22n VDD VSS dec_aoi21
+Xe22i u22n u22 VDD VSS dec_inv
+Xe23  r5 k3 r6 u23n VDD VSS dec_aoi21
+Xe23i u23n u23 VDD VSS dec_inv
+Xe25  r6 k1 r7 u25n VDD VSS dec_aoi21
+Xe25i u25n u25 VDD VSS dec_inv
+Xe26  r6 k2 r7 u26n VDD VSS dec_aoi21
+Xe26i u26n u26 VDD VSS dec_inv
+Xe27  r6 k3 r7 u27n VDD VSS dec_aoi21
+Xe27i u27n u27 VDD VSS dec_inv
+Xe29  r7 k1 u29n VDD VSS dec_nand2
+Xe29i u29n u29 VDD VSS dec_inv
+Xe30  r7 k2 u30n VDD VSS dec_nand2
+Xe30i u30n u30 VDD VSS dec_inv
+Xe31  r7 k3 u31n VDD VSS dec_nand2
+Xe31i u31n u31 VDD VSS dec_inv
 
 * ---- capacitor bank ----
-Xcb0 code0 cb0 VDD VSS dec_inv
-Xcb1 code1 cb1 VDD VSS dec_inv
-Xcb2 code2 cb2 VDD VSS dec_inv
-Xcb3 code3 cb3 VDD VSS dec_inv
-Xcb4 code4 cb4 VDD VSS dec_inv
-* 31 units over the four nodes. Bits 2 to 4 put equal shares on every node, so a mismatch between
-* the stages' currents scales each of them alike and the MSB step stays positive.
-Xb4a  s1  code4 cb4 VDD VSS dec_bank n=4
-Xb4b  s2  code4 cb4 VDD VSS dec_bank n=4
-Xb4c  s3  code4 cb4 VDD VSS dec_bank n=4
-Xb4d  s4  code4 cb4 VDD VSS dec_bank n=4
-Xb3a  s1  code3 cb3 VDD VSS dec_bank n=2
-Xb3b  s2  code3 cb3 VDD VSS dec_bank n=2
-Xb3c  s3  code3 cb3 VDD VSS dec_bank n=2
-Xb3d  s4  code3 cb3 VDD VSS dec_bank n=2
-Xb2a  s1  code2 cb2 VDD VSS dec_bank n=1
-Xb2b  s2  code2 cb2 VDD VSS dec_bank n=1
-Xb2c  s3  code2 cb2 VDD VSS dec_bank n=1
-Xb2d  s4  code2 cb2 VDD VSS dec_bank n=1
-Xb1a  s1  code1 cb1 VDD VSS dec_bank n=1
-Xb1b  s3  code1 cb1 VDD VSS dec_bank n=1
-Xb0a  s2  code0 cb0 VDD VSS dec_bank n=1
+Xu01  s1 u01 u01n VDD VSS dec_unit
+Xu02  s2 u02 u02n VDD VSS dec_unit
+Xu03  s3 u03 u03n VDD VSS dec_unit
+Xu04  s4 r1 r1n VDD VSS dec_unit
+Xu05  s5 u05 u05n VDD VSS dec_unit
+Xu06  s6 u06 u06n VDD VSS dec_unit
+Xu07  s1 u07 u07n VDD VSS dec_unit
+Xu08  s2 r2 r2n VDD VSS dec_unit
+Xu09  s3 u09 u09n VDD VSS dec_unit
+Xu10  s4 u10 u10n VDD VSS dec_unit
+Xu11  s5 u11 u11n VDD VSS dec_unit
+Xu12  s6 r3 r3n VDD VSS dec_unit
+Xu13  s1 u13 u13n VDD VSS dec_unit
+Xu14  s2 u14 u14n VDD VSS dec_unit
+Xu15  s3 u15 u15n VDD VSS dec_unit
+Xu16  s4 r4 r4n VDD VSS dec_unit
+Xu17  s5 u17 u17n VDD VSS dec_unit
+Xu18  s6 u18 u18n VDD VSS dec_unit
+Xu19  s1 u19 u19n VDD VSS dec_unit
+Xu20  s2 r5 r5n VDD VSS dec_unit
+Xu21  s3 u21 u21n VDD VSS dec_unit
+Xu22  s4 u22 u22n VDD VSS dec_unit
+Xu23  s5 u23 u23n VDD VSS dec_unit
+Xu24  s6 r6 r6n VDD VSS dec_unit
+Xu25  s1 u25 u25n VDD VSS dec_unit
+Xu26  s2 u26 u26n VDD VSS dec_unit
+Xu27  s3 u27 u27n VDD VSS dec_unit
+Xu28  s4 r7 r7n VDD VSS dec_unit
+Xu29  s5 u29 u29n VDD VSS dec_unit
+Xu30  s6 u30 u30n VDD VSS dec_unit
+Xu31  s1 u31 u31n VDD VSS dec_unit
 
 * ---- settle detector ----
 * ready is high once l0, every stage and md sit at the levels the hold input gives them and the
@@ -230,9 +360,10 @@ Xb0a  s2  code0 cb0 VDD VSS dec_bank n=1
 * term a line already settled when cal rises would close the ring at once, and an m edge caught
 * by the mux as it switches would be trapped with the ring's own edge.
 * Every node carries one detector input in every mode.
-Xdh1 l0  s2  s4  md hi1_n VDD VSS dec_nand4
-Xdl1 s1  s3  lo1  VDD VSS dec_nor2
-Xdh3 hi1_n hi VDD VSS dec_inv
+Xdh1 l0  s2  s4  hi1_n VDD VSS dec_nand3
+Xdh2 s6  md  hi2_n VDD VSS dec_nand2 wn=0.42 wp=0.42
+Xdl1 s1  s3  s5  lo1 VDD VSS dec_nor3
+Xdh3 hi1_n hi2_n hi VDD VSS dec_nor2
 Xdr  hi lo1 aged ready_n VDD VSS dec_nand3
 Xdri ready_n ready VDD VSS dec_inv
 
@@ -269,11 +400,9 @@ Xq1   qs  qn  VDD VSS dec_inv wn=0.84 wp=1.68
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is m delayed, tapped where rclk rises midway between changes of q. s3 carries m's
-* polarity, so two inverters follow it. Their skew cancels the rise-fall difference of s3's slow
-* ramps, leaving under 4 ps at codes 0 and 13 and 16 ps at code 31.
-Xtap0 s3  mh_tapn VDD VSS dec_inv wn=0.42 wp=1.6
-Xtap  mh_tapn mh_tap VDD VSS dec_inv wn=0.6 wp=1.2
+* mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
+* complement of m, so one inverter follows it.
+Xtap  s4  mh_tap VDD VSS dec_inv wn=0.6 wp=1.6
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the
@@ -313,6 +442,8 @@ Cws    s1     VSS 1f    $ 20 um stage pitch, each stage node below alike
 Cws2   s2     VSS 1f
 Cws3   s3     VSS 1f
 Cws4   s4     VSS 1f
+Cws5   s5     VSS 1f
+Cws6   s6     VSS 1f
 Cwq    qs     VSS 2f    $ 40 um latch to the xor and the q buffer
 Cwqb   qsb    VSS 2f    $ 40 um latch to the flops' resets and the xor
 Cwsn   set_n  VSS 1f    $ 20 um flop to latch

@@ -3,9 +3,7 @@ decoder_tb: decoder on a Manchester PRBS7 stream, data and calibration modes
 * decoder_tb.sp       decoder errors, timing and ring period
 * ==============================================================================
 
-.param code     = 14
 .param ring_max = 800p     $ longest ring half-period the schedule allows
-.csparam code     = {code}
 .csparam ring_max = {ring_max}
 .csparam vsupply  = {vdd}
 
@@ -26,11 +24,12 @@ Xdrv1 drv  drvb VDD 0 bench_inv wn=1 wp=3.5
 Xdrv2 drvb m    VDD 0 bench_inv wn=3 wp=10
 
 * ---- code and cal ----
-Vc0 c0s 0 {vdd*(code - 2*floor(code/2))}
-Vc1 c1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vc2 c2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vc3 c3s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vc4 c4s 0 {vdd*floor(code/16)}
+* The control block holds the code nearest 750 ps at this corner, found by its own search.
+Vc0 c0s 0 pwl(0 0 1n 0)
+Vc1 c1s 0 pwl(0 0 1n 0)
+Vc2 c2s 0 pwl(0 0 1n 0)
+Vc3 c3s 0 pwl(0 0 1n 0)
+Vc4 c4s 0 pwl(0 0 1n 0)
 Rc0 c0s c0 50
 Rc1 c1s c1 50
 Rc2 c2s c2 50
@@ -49,10 +48,144 @@ Cdiv  ringdiv 0 5f
 
 .control
 set noaskquit
-if code < 0 or code > 31 or code ne floor(code)
-  echo "decoder_tb error: code $&code is not an integer from 0 to 31"
-  quit 1
+
+* ==============================================================================
+* code nearest 750 ps at this corner
+* ==============================================================================
+* tau is the mean of the rising and falling delays around one 1000 ps pulse, as in the
+* delayline bench. A bisection finds the first code whose tau reaches 750 ps (tau rises with
+* the code), and the nearer of it and the code below is held for the rest of the run.
+let pulse = vector(10)
+let pulse[0] = 0
+let pulse[1] = 0
+let pulse[2] = 0.4n
+let pulse[3] = 0
+let pulse[4] = 0.46n
+let pulse[5] = vsupply
+let pulse[6] = 1.4n
+let pulse[7] = vsupply
+let pulse[8] = 1.46n
+let pulse[9] = 0
+alter @vsrc[pwl] = pulse
+set lo = -1
+set hi = 32
+let pass = 0
+while pass < 8
+  if pass < 6
+    let trial = -99
+    if $hi - $lo > 1
+      let trial = floor(($lo + $hi)/2)
+    end
+  else
+    if pass = 6
+      let trial = $hi
+    else
+      let trial = $hi - 1
+    end
+  end
+  set trial = "$&trial"
+  if $trial > 31 or $trial < 0
+    let tau = -1
+  else
+    let code = $trial
+    let cw0 = vector(4)
+    let cw0[0] = 0
+    let cw0[2] = 1n
+    let cw1 = cw0
+    let cw2 = cw0
+    let cw3 = cw0
+    let cw4 = cw0
+    let cw0[1] = vsupply*(floor(code/1) % 2)
+    let cw0[3] = cw0[1]
+    let cw1[1] = vsupply*(floor(code/2) % 2)
+    let cw1[3] = cw1[1]
+    let cw2[1] = vsupply*(floor(code/4) % 2)
+    let cw2[3] = cw2[1]
+    let cw3[1] = vsupply*(floor(code/8) % 2)
+    let cw3[3] = cw3[1]
+    let cw4[1] = vsupply*(floor(code/16) % 2)
+    let cw4[3] = cw4[1]
+    alter @vc0[pwl] = cw0
+    alter @vc1[pwl] = cw1
+    alter @vc2[pwl] = cw2
+    alter @vc3[pwl] = cw3
+    alter @vc4[pwl] = cw4
+    tran 5p 3.6n 0 20p
+    let vh = vsupply/2
+    let tmr = -1
+    let tdr = -1
+    let tmf = -1
+    let tdf = -1
+    meas tran tmr when v(m)=$&vh rise=1
+    meas tran tdr when v(xdut.md)=$&vh fall=1
+    meas tran tmf when v(m)=$&vh fall=1
+    meas tran tdf when v(xdut.md)=$&vh rise=1
+    if tmr < 0 or tdr < 0 or tmf < 0 or tdf < 0 or tdr < tmr or tdf < tmf or tdf < tdr
+      echo "decoder_tb error: no clean delay at code $trial in the search"
+      quit 1
+    end
+    let tau = (tdr - tmr + tdf - tmf)/2
+    set tauv = "$&tau"
+    setplot const
+    let tau = $tauv
+  end
+  if pass < 6 and trial > -99
+    if tau < 0
+      set hi = "$&trial"
+    else
+      if tau < 750p
+        set lo = "$&trial"
+      else
+        set hi = "$&trial"
+      end
+    end
+  end
+  if pass = 6
+    set tau_hi = "$&tau"
+  end
+  if pass = 7
+    set tau_lo = "$&tau"
+  end
+  let pass = pass + 1
 end
+if $hi > 31
+  set code = 31
+else
+  if $hi < 1
+    set code = 0
+  else
+    if abs($tau_lo - 750p) < abs($tau_hi - 750p)
+      let c = $hi - 1
+      set code = "$&c"
+    else
+      set code = $hi
+    end
+  end
+end
+setplot const
+let code = $code
+let cw0 = vector(4)
+let cw0[0] = 0
+let cw0[2] = 1n
+let cw1 = cw0
+let cw2 = cw0
+let cw3 = cw0
+let cw4 = cw0
+let cw0[1] = vsupply*(floor(code/1) % 2)
+let cw0[3] = cw0[1]
+let cw1[1] = vsupply*(floor(code/2) % 2)
+let cw1[3] = cw1[1]
+let cw2[1] = vsupply*(floor(code/4) % 2)
+let cw2[3] = cw2[1]
+let cw3[1] = vsupply*(floor(code/8) % 2)
+let cw3[3] = cw3[1]
+let cw4[1] = vsupply*(floor(code/16) % 2)
+let cw4[3] = cw4[1]
+alter @vc0[pwl] = cw0
+alter @vc1[pwl] = cw1
+alter @vc2[pwl] = cw2
+alter @vc3[pwl] = cw3
+alter @vc4[pwl] = cw4
 
 * ==============================================================================
 * schedule: clean calibration, data, calibration raised during data
@@ -356,6 +489,7 @@ let ringdiv_skew_ps   = skew[0]*1e12
 let rclk_jitter_pp_ps = jitter*1e12
 let q_setup_ps        = setup*1e12
 let q_hold_ps         = hold*1e12
+echo "code = $&code"
 echo "errors = $&errors"
 echo "bits = $&bits_compared"
 echo "dq_ps = $&dq_ps"
