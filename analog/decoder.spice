@@ -108,9 +108,10 @@ XD4  vref d4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XD5  d4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * ---- amplifier ----
-* pfet pair at 0.7 V common mode, so its tail keeps 0.2 V at ss -40 C
-XA1  ad  x    at VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA2  vbn vref at VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Short pfet pair at 0.7 V common mode. At L = 1 um its VSG reached 1.05 V at ss -40 C, the
+* tail ran out of headroom and the loop stayed off from a supply ramp.
+XA1  ad  x    at VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2  vbn vref at VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA3  ad  ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA4  vbn ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 15 uA tail
