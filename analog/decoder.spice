@@ -95,7 +95,7 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 p
 * Replica loop. The amplifier holds x at 0.4 VDD, so the resistor carries 0.6 VDD / R and the
 * stage current goes as VDD over R. A starved stage swings its load to a trip point near VDD/2,
 * so tau goes as R times C and the supply drops out.
-* R = 18 kohm (w = 0.69 um: 54 squares at 325 ohm, less the two heads), 60 uA at tt.
+* R = 15.8 kohm (46 squares at 325 ohm and two heads), 68 uA at tt.
 .subckt dec_bias vbn vbp VDD VSS
 XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=31.6
 
@@ -114,10 +114,10 @@ XA1  ad  x    at VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XA2  vbn vref at VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA3  ad  ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA4  vbn ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 15 uA tail
+XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 17 uA tail
 
 * ---- replica and mirrors ----
-* 15 uA/um at L = 0.5 um, VGS about 0.85 V at tt (devtables section 1)
+* 17 uA/um at L = 0.5 um, VGS about 0.87 V at tt (devtables section 1)
 XMR  x   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC  vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD  vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -138,8 +138,10 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * ---- delay stage ----
 
-* Current-starved inverter. The sources mirror 1.5 times the replica current (90 uA at tt). The
-* switches carry about three times that at full gate drive, so the source sets the node's slew.
+* Current-starved inverter. The sources mirror five times the replica current (about 340 uA at
+* tt) and set the node's slew. Six short stages keep each node's ramp well inside a 500 ps pulse.
+* Four longer stages left a node still settling when the next edge came, and an edge after a
+* 500 ps pulse ran 60 ps early.
 .subckt dec_stage a y vbn vbp VDD VSS
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -147,8 +149,9 @@ XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.
 XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends dec_stage
 
-* One unit capacitor behind a transmission gate on the stage node, so an off unit leaves only
-* two small drains there.
+* One unit behind a transmission gate on the stage node, so an off unit leaves only two small
+* drains there. 1.4 x 1.9 um, 6.3 fF at tt. A 1 x 1.07 um unit spread 1.73 times between the cap
+* corners, because the kit's edge bias dominates it.
 .subckt dec_unit top en enb VDD VSS wc=1.4 lc=1.9
 XSN top en c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -232,8 +235,8 @@ Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv
 
 * ---- delay line ----
-* Four stages keep code 0 near 480 ps at tt and 660 ps at ss -40 C. With the mux and the two
-* output inverters the loop inverts, so md is the complement of m.
+* Code 0 is about 490 ps at tt and code 31 about 1140 ps. With the mux and the two output
+* inverters the loop inverts, so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage
 Xs3  s2  s3  vbn vbp VDD VSS dec_stage
@@ -242,14 +245,14 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, which keeps the ring half-period within 10 ps of tau (9.6 ps in decoder_tb at tt)
+* divider gate, which keeps the ring half-period within 10 ps of tau (9.5 ps in decoder_tb at tt)
 Xob1 s6 md1 VDD VSS dec_inv wn=1.5 wp=3.8
 Xob2 md1 md VDD VSS dec_inv wn=5 wp=13
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
-* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 4) + 1, so every code adds one
-* unit and successive units rotate round the four stages.
+* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 6) + 1, so every code adds one
+* unit and successive units rotate round the six stages.
 Xr1  code2 code3 code4 r1n VDD VSS dec_nor3
 Xr2  code3 code4 r2n VDD VSS dec_nor2
 Xr3  code3 code2 code4 r3n VDD VSS dec_aoi21
