@@ -183,6 +183,43 @@ happened to be settled as cal rose, and an m edge caught by the mux while it swi
 detector's last gate now also takes the hold select delayed by four slow inverters (about 320 ps at tt). A hold-age
 chain at L = 0.8 um took 1.1 ns and was pulled below ground by the NAND4's Miller kick, so it uses L = 0.35 um.
 
+4.11 Binary bank and constant-gm bias replaced
+--------------------------------------------
+
+Notes 4.3 and 4.4 left the range at ff 105 C and the MSB step at ss -40 C open. The bank is now 31 equal units,
+thermometer-decoded inside the decoder and dealt round the stages, so every code adds one unit and no step carries
+a major carry. The bias is a replica loop that holds 0.6 VDD across a res_high_po, so the stage current goes as
+VDD over R and tau as R times C. The line's spread between its slowest and fastest corner is now 1.73 at code 0
+and 1.84 at code 31, counted over both temperature ends without mismatch, against 2.1 to 2.6 before. The resistor's spread alone is 1.44
+over the same corners and temperatures, and a 1 x 1.07 um MIM unit spreads 1.73 times between the cap corners
+because the kit's edge bias dominates so small a plate. The unit is therefore 1.4 x 1.9 um.
+
+4.12 Replica amplifier out of headroom at ss -40 C
+-------------------------------------------------
+
+The first amplifier had an L = 1 um pfet pair at 0.7 V common mode. Its VSG reached 1.05 V at ss -40 C, so its tail
+had no headroom. The operating point still converged through gmin stepping, but from a supply ramp the loop stayed
+off with vbn at 0.13 V. The pair now has L = 0.15 um, and the loop starts from a 1 us ramp at ss -40 C and at ff
+105 C, with x within 7 mV of its reference.
+
+4.13 Slow ramps and the edge after a short pulse
+------------------------------------------------
+
+With four stages an edge after a 500 ps pulse came 60 ps earlier than one after a 1000 ps pulse at tt (code 12),
+because each node ramped for most of the pulse and had not settled when the next edge arrived. Eight stages brought it
+to 8 ps but made code 0 too slow, and six stages are the compromise. The unit capacitors still lag their node
+behind the minimum transmission gates, and with the gates shorted out the difference at tt fell from 26 to 8 ps.
+Wider gates added their own capacitance to every node and made the difference larger. Decoupling of about 1.7 pF on
+each bias line keeps the sources' kick out of the delay, and a further 10 nF changed no delay by more than 1.5 ps.
+
+4.14 Temperature ends of a resistor-biased line
+-----------------------------------------------
+
+res_high_po rises 0.05 %/K, so the line is slower hot, unlike the logic. Code 31 is shortest at ff -40 C and code 0
+longest at ss 105 C, and these two ends set the range. The rise-fall difference also changes sign with
+temperature at ss, from 30 ps (falling edges slower) at -40 C to 23 ps the other way at 105 C, because the mux and
+output inverters follow the pfet-to-nfet ratio.
+
 5. Deserialiser
 ===============
 
