@@ -220,6 +220,15 @@ longest at ss 105 C, and these two ends set the range. The rise-fall difference 
 temperature at ss, from 30 ps (falling edges slower) at -40 C to 23 ps the other way at 105 C, because the mux and
 output inverters follow the pfet-to-nfet ratio.
 
+4.15 Supply slope of the line at ss
+-----------------------------------
+
+The replica makes the stage current go as VDD, but at ss -40 C the line still slows by 35.6 ps at code 6 (746 to
+781 ps) when VDD falls from 1.71 to 1.68 V, and by 24.4 ps at 105 C. Every stage and the mux slow by about 4 %, so
+the switches, not the sources, carry the current for much of each ramp, and their drive goes as VDD less a
+threshold. This is more than three times the 10 ps drift item and stays open. Wider switches, at the cost of
+range, are the fix to try first.
+
 5. Deserialiser
 ===============
 
