@@ -139,9 +139,9 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * ---- delay stage ----
 
 * Current-starved inverter. The sources mirror five times the replica current (about 340 uA at
-* tt) and set the node's slew. Six short stages keep each node's ramp well inside a 500 ps pulse.
-* Four longer stages left a node still settling when the next edge came, and an edge after a
-* 500 ps pulse ran 60 ps early.
+* tt) and set most of the node's slew. Six stages keep each node's ramp short. Four longer stages
+* left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
+* early.
 .subckt dec_stage a y vbn vbp VDD VSS
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
