@@ -245,9 +245,9 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, which keeps the ring half-period within 10 ps of tau (9.5 ps in decoder_tb at tt)
-Xob1 s6 md1 VDD VSS dec_inv wn=1.5 wp=3.8
-Xob2 md1 md VDD VSS dec_inv wn=5 wp=13
+* divider gate, which keeps the ring half-period within 10 ps of tau (9.6 ps in decoder_tb at tt)
+Xob1 s6 md1 VDD VSS dec_inv wn=1.8 wp=4.5
+Xob2 md1 md VDD VSS dec_inv wn=6 wp=16
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
