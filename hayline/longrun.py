@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -18,6 +19,9 @@ def keep(run, corner, commit, out):
     if not path.is_file():
         entry = {"corner": corner, "commit": commit, "failed": f"{path} was not written"}
     else:
+        # the whole record is kept for the plots, because the next corner's run empties the folder
+        (out / corner).mkdir(exist_ok=True)
+        shutil.copy(path, out / corner / "model.json")
         record = json.loads(path.read_text())
         figures = record["figures"]
         entry = {
