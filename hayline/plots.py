@@ -119,9 +119,9 @@ def model_plots(args):
     args.out.mkdir(parents=True, exist_ok=True)
     lanes = record["lanes"]
     training_trace(args.out / "training_trace.png", record["calibration"]["trace"], len(lanes),
-                   f"generated from the model and the RTL: calibration codes, {args.label}")
+                   f"calibration codes, generated from the model and the RTL\n{args.label}")
     bathtub(args.out / "bathtub.png", lanes,
-            f"generated from the model, 8 ps rms jitter a edge (estimate): {args.label}")
+            f"estimated rate, generated from the model with 8 ps rms a edge\n{args.label}")
 
 
 def main(argv=None):
