@@ -22,9 +22,9 @@ The table gives each corner's run, the model's speed and the margins of the wors
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 corner  commit   bits a lane  errors  early ps  late ps  cal wclk  bits/s a lane  drift ps  jitter ps rms
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
-tt      aee55fc  1000000      0       50.4      84.2     1618      8.22e+05       14.0      8
-ss      aee55fc  1000000      0       36.1      37.7     1618      7.9e+05        21.7      8
-ff      aee55fc  1000000      0       87.5      113.5    3 failed  9.51e+05       8.8       8
+tt      212b8c9  1000000      0       87.9      80.5     1618      9.19e+05       22.2      8
+ss      212b8c9  1000000      0       54.2      60.4     1 failed  8.55e+05       33.7      8
+ff      212b8c9  1000000      0       104.0     99.4     1618      8.15e+05       14.5      8
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 
 Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.
@@ -37,22 +37,22 @@ The table gives each lane's code and errors at each corner run.
 ====  =======  =======  =======  =========  =========  =========
 lane  tt code  ss code  ff code  tt errors  ss errors  ff errors
 ====  =======  =======  =======  =========  =========  =========
-0     13       3        29       0          0          0
-1     13       2        29       0          0          0
-2     15       4        31       0          0          0
-3     14       3        29       0          0          0
-4     13       2        30       0          0          0
-5     14       2        29       0          0          0
-6     15       4        31       0          0          0
-7     15       3        31       0          0          0
-8     14       3        31       0          0          0
-9     14       3        30       0          0          0
-10    15       3        30       0          0          0
-11    12       2        27       0          0          0
-12    14       3        28       0          0          0
-13    12       2        26       0          0          0
-14    12       2        27       0          0          0
-15    14       2        27       0          0          0
+0     15       6        22       0          0          0
+1     15       5        22       0          0          0
+2     15       7        23       0          0          0
+3     15       6        23       0          0          0
+4     15       6        23       0          0          0
+5     15       6        22       0          0          0
+6     15       7        23       0          0          0
+7     15       7        24       0          0          0
+8     15       7        23       0          0          0
+9     15       6        23       0          0          0
+10    15       6        23       0          0          0
+11    14       6        22       0          0          0
+12    15       6        23       0          0          0
+13    14       6        21       0          0          0
+14    14       6        22       0          0          0
+15    15       6        22       0          0          0
 ====  =======  =======  =======  =========  =========  =========
 
 3. Assumptions
@@ -63,7 +63,7 @@ The table gives the seeds and the drift slopes of each run.
 ======  ==========  ==============  =============  ======================
 corner  model seed  mismatch seeds  tau per C, ps  tau at VDD - 30 mV, ps
 ======  ==========  ==============  =============  ======================
-tt      1           11 12 13        -0.498         11.5
-ss      1           11 12 13        -0.468         19.3
-ff      1           11 12 13        -0.490         6.3
+tt      1           11 12 13        0.316          20.6
+ss      1           11 12 13        0.068          33.4
+ff      1           11 12 13        0.484          12.1
 ======  ==========  ==============  =============  ======================
