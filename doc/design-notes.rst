@@ -401,44 +401,46 @@ simulated nanosecond. The ring deck now averages md's half-periods in ring mode 
 two half-periods of settling at each code. ringdiv divides exactly these edges, so the figure is the same, but
 this deck does not check the divider itself (decoder_tb does).
 
-8.3 Margins on the first-cut line
----------------------------------
+8.3 Margins and their budget
+----------------------------
 
-With the first-cut delay line the model misses 60 ps on the early side at tt and ss and on the late side at ss
-(bench model, 10^6 bits a lane, commit aee55fc, with the reworked rxbuf). The table splits the worst lane's
-noise-free margin into the items of the timing budget, in ps. The centre is the trained tau's distance from
-750 ps, which the lane's own ring offset sets against the 7.4 ps offset that the target's reset value of 169
-assumes. The residual is half the lane's largest ring step next to its code plus two counts (4.5 ps a count).
-Distortion and interval belong to the one edge that sets the margin.
+The model misses 60 ps on the early side at ss and meets both sides at tt and ff (bench model, 10^6 bits a lane,
+commit 212b8c9, with the reworked rxbuf and line). The table splits the worst lane's noise-free margin into the
+items of the timing budget, in ps. The centre is the trained tau's distance from 750 ps, which the lane's own ring
+offset sets against the 7.4 ps offset that the target's reset value of 169 assumes. The residual is half the
+lane's largest ring step next to its code plus two counts (4.5 ps a count), or the realised residual where that is
+larger. Distortion and interval belong to the one edge that sets the margin.
 
 =================  =====  =====  =====  =====  =====  =====
 item               tt     tt     ss     ss     ff     ff
                    early  late   early  late   early  late
 =================  =====  =====  =====  =====  =====  =====
 window at 750 ps   250    250    250    250    250    250
-centre             -26.4  19.3   -18.7  -3.7   -22.8  9.6
-residual           -27.2  -21.4  -24.3  -32.1  -14.0  -17.0
-drift              -14.0  -14.0  -21.7  -21.7  -8.8   -8.8
-distortion         -37.1  -48.5  -58.5  -52.6  -27.9  -24.3
-interval           -15.4  -21.6  -11.3  -22.7  -9.5   -16.5
-noise-free margin  130.0  163.7  115.6  117.2  167.0  193.1
+centre             -1.3   -2.0   -5.1   6.9    -1.0   -2.6
+residual           -22.0  -21.4  -23.6  -25.6  -18.3  -18.3
+drift              -22.2  -22.2  -33.7  -33.7  -14.5  -14.5
+distortion         -21.7  -22.7  -42.7  -35.0  -23.2  -21.6
+interval           -15.4  -21.6  -11.1  -22.5  -9.5   -14.1
+noise-free margin  167.4  160.0  133.7  139.9  183.5  178.9
 random jitter      -79.5  -79.5  -79.5  -79.5  -79.5  -79.5
-margin             50.4   84.2   36.1   37.7   87.5   113.5
+margin             87.9   80.5   54.2   60.4   104.0  99.4
 =================  =====  =====  =====  =====  =====  =====
 
-The interval items are now within the 45 ps budget. With the first-cut rxbuf (commit a047f15) the early side at ss
-lost 94 ps to the interval from a mid-bit edge to the boundary edge after it, and its margin was 52.2 ps. Every
-other item that misses its budget belongs to the line. At ss a rising edge after a 500 ps pulse is 54 ps faster
-than the mean of the four data delays at code 2, and a falling edge after 1000 ps 51 ps slower, against 10 ps of
-distortion. The largest step next to a trained code is 46 ps, against 25 ps, and 30 mV of supply moves tau by
-19 ps, against 10 ps for all drift. The ring offset takes another 19 to 26 ps from the early side, because the ring
-runs after pulses of its own half-period while the data delays follow 500 and 1000 ps pulses. The fix is the
-reworked line of architecture section 4 (symmetric delays, a unary bank, a VDD over R bias), and this stays open
-until it lands. The flop aperture is not in these margins, since no sweep of the edge flops has been run.
+At ss the two items over budget are drift and distortion. 30 mV of supply moves tau at code 6 by 33 ps, against
+10 ps for all drift, while 5 C moves it by 0.3 ps. A rising edge after a 500 ps pulse is 35 ps faster than the mean
+of the four data delays at code 6 on the nominal line, and the worst lane's draw takes that to 43 ps, against
+10 ps. The residual (23.6 ps) is close to its 22 ps budget, and the interval at the decoder input is well inside
+45 ps. The flop aperture is not in these margins, since no sweep of the edge flops has been run.
 
-8.4 Lanes short of the target at ff
------------------------------------
+The same run on the first-cut line and rxbuf (commit a047f15) gave 57.2 and 85.7 ps at tt, 52.2 and 22.4 ps at
+ss and 78.7 and 99.6 ps at ff. Its early side at ss lost 94 ps to the interval from a mid-bit edge to the boundary
+edge after it, and its late side 53 ps to distortion and 32 ps to a 46 ps step.
 
-At ff three of the 16 lanes end in cal_fail, because their line draw (about 1.5 % rms of gain) leaves code 31
-below the trained ring half-period of 757 ps, against 786 ps on the nominal line. The bench then prints no
-calibration time, so the cal_time row fails at ff. This follows from the line's range at ff (note 4.3).
+8.4 A lane trained exactly to the target
+----------------------------------------
+
+At ss lane 1 ends in cal_fail on the reworked line. Its ring half-period at code 6 is within about 1 ps of the
+757 ps that the target's 169 counts stand for, so code 6 counts 169, and the counts at codes 5 and 6 (175 and 169)
+do not bracket the target under the logic's rule. The bench then prints no calibration time, so the cal_time row
+fails at ss. With the first-cut line the same happened at ff to three lanes, whose code 31 fell short of 757 ps.
+The bracket rule is the logic's (architecture section 5), and this stays open.
