@@ -444,3 +444,12 @@ At ss lane 1 ends in cal_fail on the reworked line. Its ring half-period at code
 do not bracket the target under the logic's rule. The bench then prints no calibration time, so the cal_time row
 fails at ss. With the first-cut line the same happened at ff to three lanes, whose code 31 fell short of 757 ps.
 The bracket rule is the logic's (architecture section 5), and this stays open.
+
+8.5 Model bench time on the reworked line
+-----------------------------------------
+
+The model bench took about 3.5 CPU minutes a corner on the first-cut line and about 11 on the reworked one
+(34 CPU minutes for ``make model-long`` at three corners, against 10.5), against an aim of 5. The decoder-alone
+decks carry most of it, because every code window and ring window now simulates six stages and the thermometer
+decoder. Fewer mismatch samples or a shorter ring average at each code would bring it back. Neither has been
+tried, so this stays open.
