@@ -309,6 +309,25 @@ def line_rest(env, first, pool):
     return nominal, mismatch, drift
 
 
+def run_nominal(env):
+    """Front-end fit and the nominal line trained by the logic, all the lane deck needs."""
+    # Lane 0 is the nominal line in the model bench too, and no lane's code depends on another's,
+    # so the mismatch and drift runs are left to that bench.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice")
+        first = line_delays(env)
+        guess = line.expected_half(first)
+        ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess)
+        fit, _ = front.result()
+
+    nominal = line.LineTable(first.codes, first.rise500, first.rise1000, first.fall500, first.fall1000,
+                             ring["ring_half"])
+    tables = [nominal] * model.LANES
+    calibration = calibrate(tables, env.folder / "logic")
+    figures = {"target": reset_target(), "front_fit_rms_ps": fit.residual_rms * 1e12}
+    return figures, {"fit": fit, "tables": tables, "calibration": calibration}
+
+
 def reset_target(root=ROOT):
     """The target register's reset value, read from the logic's package."""
     path = root / "rtl" / "logic_pkg.sv"
@@ -594,17 +613,20 @@ def main(argv=None):
         return 2
     try:
         env = environment()
-        figures, state = run_model(env)
         if argv[0] == "lane":
+            figures, state = run_nominal(env)
             figures.update(run_lane(env, state))
+        else:
+            figures, state = run_model(env)
     except (LaneError, line.LineError, frontend.FrontEndError, model.ModelError, margin.MarginError,
             ngspice.SimulationError, ValueError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("note: margins are the model's noise-free margins less 7.03 x sqrt(2) x 8 ps, so the 1e-12 "
-          "rate behind them is an estimate with 8 ps rms random jitter a edge; flop aperture not included")
+    if argv[0] == "model":
+        print("note: margins are the model's noise-free margins less 7.03 x sqrt(2) x 8 ps, so the 1e-12 "
+              "rate behind them is an estimate with 8 ps rms random jitter a edge; flop aperture not included")
     return 0
 
 

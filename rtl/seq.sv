@@ -205,12 +205,13 @@ module seq
             state_d = Decide;
           end else if (step_q < 3'd5) begin
 
-            // Binary search step
+            // Binary search step. The last trial dropped is always c + 1, so its count is
+            // kept, and a code is never measured twice with results on both sides of the target.
             if (keep) begin
               search_d    = code_q;
               count_low_d = count;
               low_valid_d = 1'b1;
-            end else if (trial_bit_q[0]) begin
+            end else begin
               count_high_d = count;
               high_valid_d = 1'b1;
             end
