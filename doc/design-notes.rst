@@ -381,6 +381,16 @@ The calibration entry point wrote the target register one wclk after reset relea
 reset synchroniser still held it in reset, so a target of 160 was dropped and the lanes trained to 169. The write
 now waits four wclk, and the entry point reads the register back and fails if it differs.
 
+7.6 One code measured twice
+---------------------------
+
+seq kept the count of a dropped trial only from the search's last window, so at ss a lane whose code 6 counts
+within one of the target measured code 6 twice. The search window read at most 169 and dropped it, and the sixth
+window read it above the target, so codes 5 and 6 no longer bracketed the target of 169 and the lane reported
+cal_fail (note 8.4, model bench at ss). The last trial dropped in a binary search is always c + 1, so seq now keeps the count of every
+dropped trial, and the sixth window runs only where no trial was kept (c = 0) or none was dropped (c = 31).
+A calibration then takes five windows, 1354 wclk, in the usual case.
+
 8. Model
 ========
 
@@ -439,11 +449,12 @@ edge after it, and its late side 53 ps to distortion and 32 ps to a 46 ps step.
 8.4 A lane trained exactly to the target
 ----------------------------------------
 
-At ss lane 1 ends in cal_fail on the reworked line. Its ring half-period at code 6 is within about 1 ps of the
-757 ps that the target's 169 counts stand for, so code 6 counts 169, and the counts at codes 5 and 6 (175 and 169)
-do not bracket the target under the logic's rule. The bench then prints no calibration time, so the cal_time row
-fails at ss. With the first-cut line the same happened at ff to three lanes, whose code 31 fell short of 757 ps.
-The bracket rule is the logic's (architecture section 5), and this stays open.
+At ss lane 1 ended in cal_fail on the reworked line. Its ring half-period at code 6 is within about 1 ps of the
+757 ps that the target's 169 counts stand for, so code 6 counts 169 or 170 by the window's phase. The sixth window
+measured code 6 a second time and read it above the target, so codes 5 and 6 did not bracket the target and the
+bench printed no calibration time. seq now keeps the count of every dropped trial (note 7.6). With the first-cut
+line three lanes at ff ended in cal_fail because their code 31 fell short of 757 ps, which is a true failure of
+the range.
 
 8.5 Model bench time on the reworked line
 -----------------------------------------

@@ -43,14 +43,15 @@ The table lists each finding with its failing case, severity, fix and cover.
      - serious
      - The edge flops are clocked straight from the decoder input, and the ring is the input mux and the line
        alone, so ring and tau differ only by the mux's two inputs.
-     - bench decoder_tb prints ring_minus_tau_ps at the code nearest 750 ps, held to 10 ps at tt by the row
-       ring_offset; the model's margin rows later.
+     - bench decoder_tb prints ring_minus_tau_ps at the code nearest 750 ps, held to 10 ps at every corner by
+       the row ring_offset; the model bench carries each lane's offset into margin_early and margin_late.
    * - R3
      - Deterministic jitter budgeted at half its peak to peak. Each side of the window spans two edges of
        opposite polarity, so duty-cycle distortion costs its whole size.
      - serious
      - The budget counts the full peak to peak (45 ps at m), and rxbuf is designed to a 455 ps eye.
-     - lane buf_eye_ps now; the model's margin rows and margin_error_pct later.
+     - lane buf_eye_ps; the model's margin rows, which take both edges of each side; the lane's
+       margin_error_pct.
    * - R4
      - A line of plain inverters and MIM loads spreads 2.1 to 2.6 times over corners, which forces steps of
        43 to 48 ps at ss.
@@ -63,7 +64,9 @@ The table lists each finding with its failing case, severity, fix and cover.
      - serious
      - The budget is written at ss, the bias cuts supply sensitivity, and the recalibration period bounds drift
        to 5 C and 30 mV.
-     - the model bench with tau slopes from block runs at each corner (not built yet).
+     - the model bench, with tau's slopes from runs of the line at both temperature ends and at VDD - 30 mV at
+       each corner (rows margin_early and margin_late). The flop aperture is not in the margins yet (pending
+       key model-aperture).
    * - R6
      - des4's 2:4 stage sampled a stream as it changed, its bits were valid together for only 2 ns, and the
        TX hand-off had no stated edge.
@@ -71,25 +74,27 @@ The table lists each finding with its failing case, severity, fix and cover.
      - des4 ends in a single-edge output rank, des16 captures on rxclk's falling edge, ser16 launches on
        txclk's rising edge and ser4 captures on ck250's falling edge.
      - the lane deck carries the logic's boundary flops as kit standard cells; bench des4_tb prints their
-       setup and hold; the flow's slack rows later.
+       setup and hold, and ser4_tb the TX hand-off's, at every corner; the flow's slack rows later.
    * - R7
      - While cal is high rclk carries runts that can leave des4's dividers and des16's pointers corrupt.
      - serious
      - des4 has a rst port, held by seq through calibration and 8 wclk after, released through a
        synchroniser on rclk.
-     - bench des4_tb pulses rst with runts on rclk and compares words after it; the logic bench's
-       recalibration-during-traffic case later.
+     - bench des4_tb pulses rst with runts on rclk and compares words after it; the logic bench's case
+       recalibration_in_traffic.
    * - R8
      - With no search trial kept, code 0 is never measured; at code 31 the sixth window wraps to 0.
      - moderate
      - The sixth window measures whichever of c and c + 1 has no count, without wrapping, and cal_fail is set
        unless the two counts bracket the target.
-     - logic bench cases with targets below tau(0), above tau(31) and between them (not built yet).
+     - the logic bench's case target_at_line_ends, with targets below tau(0), above tau(31) and between
+       tau(0) and tau(1).
    * - R9
      - Two synchronised Gray counters give two counts of error (10 ps), not one.
      - moderate
      - The budget carries two counts.
-     - the model's calibration residual over seeds (not built yet).
+     - the model bench's residual allowance, half the lane's largest step next to its code plus two counts
+       (rows margin_early and margin_late).
    * - R10
      - The slow corner was hot and the fast one cold, but at these supplies the kit's logic is slowest cold and
        fastest hot.
@@ -120,7 +125,8 @@ The table lists the five later cases. Each held for the plan as it stood.
      - idle is the far transmitter's state. seq raises a calibration request, the far side grants it and sends
        training words from the grant until des16 reports alignment, and a ready output tells the sender when
        payload may start.
-     - a cocotb case with a data request during calibration (not built yet; pending row case-recal-idle).
+     - the logic bench's case recalibration_in_traffic, in which every payload word arrives once and in order
+       across a recalibration.
    * - S2
      - The model takes one tau(code) curve per corner, so every lane shares the calibration error of one
        nominal line. A die whose nearest code is 15 ps off, with two counts and a moved offset, keeps 40 ps
@@ -128,7 +134,7 @@ The table lists the five later cases. Each held for the plan as it stood.
      - serious
      - The margin rows are computed at the worst calibration error: half the largest mismatched step, two
        counts and the ring-to-tau offset spread.
-     - the model's margin rows (not built yet; pending row case-margin-worst-residual).
+     - the model bench's rows margin_early and margin_late, at each lane's worst residual.
    * - S3
      - Closing the inverting ring while m toggles can trap three edges in the line, so the ring runs at three
        times its rate, a wrong code is kept and the search can end in cal_fail on a good lane.
@@ -143,14 +149,84 @@ The table lists the five later cases. Each held for the plan as it stood.
      - serious
      - Measure tau for both edges after 500 and 1000 ps pulses, carry both into the model, and add a
        line-distortion item to the timing budget.
-     - bench delayline prints both edges after both pulse lengths at code 16. At tt a falling m edge takes 60 to
-       70 ps longer than a rising one, and a rising edge after a 500 ps pulse about 60 ps less than after a
-       1000 ps pulse, so the case holds for this line. The model and the budget take it later (pending row
-       case-line-distortion).
+     - bench delayline prints the four data delays and the ring half-period at the code nearest 750 ps, and
+       the row line_distortion holds each within 10 ps of the ring half-period less the offset (R12). The model
+       takes each edge's own delay. The first cut delayed a falling m edge 60 to 70 ps longer than a rising
+       one at code 16, tt, so the case held. The reworked line is within 15.7 to 31.2 ps, and the row is
+       pending.
    * - S5
      - A target of 158 counts sets a ring half-period near 810 ps. The window is 256 x 16 ns = 4096 ns, and
        2 x 4096 / (64 x 0.75 ns) gives 171 counts with no offset and 168 with a 10 ps offset.
      - serious
      - The target's reset value is the formula's result for the measured offset (168 to 171), and the model's
        margin rows run from that reset value without writing the register.
-     - the logic's register block and the model bench (not built yet; pending row case-target-reset).
+     - the register block resets the target to 169 (ring offset 9.6 ps at tt, bench decoder_tb), and the
+       model bench reads that reset value from the logic and never writes it.
+
+4. Findings after the first lane
+================================
+
+The first lane landed with its delay line short of range at ff and over its step at ss, and its waveforms at the
+decoder input were measured. The plan's sections on the line, the logic and the budgets were changed and read
+again by a reader who had no part in the changes. The table lists the six findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R11
+     - With the first cut's corner spread of up to 2.1, a unary bank alone cannot give 25 ps steps: tau(0) at
+       most 700 ps at ss and tau(31) at least 800 ps at ff force steps of at least 31.6 ps at ss, and half a
+       step then leaves about 59 ps of margin.
+     - serious
+     - A unary bank of 31 equal units, thermometer-decoded and dealt round the stages, and a bias whose current
+       goes as VDD over a res_high_po through a replica loop, so tau follows R times C.
+     - bench delayline at both temperature ends with mismatch (rows delay_min, delay_max, delay_step,
+       delay_monotonic); the model bench's drift term from the line at VDD - 30 mV.
+   * - R12
+     - Half the spread of the four data delays does not bound the line's distortion, because the ring trains the
+       delay after pulses of about 760 ps. A line with equal rise and fall but 20 ps more delay after 1000 ps than
+       after 500 ps trains the 1000 ps delay to 750 ps and loses 20 ps on the early side. The bench also measured
+       at code 16 only, which is 990 ps at ss and 570 ps at ff.
+     - serious
+     - Each data delay must lie within 10 ps of the ring half-period less the offset, at the code nearest 750 ps,
+       at every corner and temperature end.
+     - bench delayline prints the four delays, the ring half-period and distortion_ps at the code nearest 750 ps
+       (row line_distortion).
+   * - R13
+     - At the grant the last payload word is still in flight. cal resets des16's write side with it inside, the
+       write pointer jumps to 0 while the read pointer stays, and two old words come out again after every
+       recalibration.
+     - serious
+     - cal rises only after des16 has delivered four training words after the grant, and both FIFO sides are
+       reset together.
+     - logic bench case: payload up to the grant, a recalibration, payload after ready, every word once and in
+       order.
+   * - R14
+     - A far sender that always has payload never grants, and nothing reports it. A time-out counted from
+       cal_req ends the search part way after a late grant. A failed recalibration leaves a trial code and des16
+       never aligns.
+     - serious
+     - The grant comes within 1024 wclk, pre-empting payload, grant_timeout is reported after 2048 wclk, the
+       4096 wclk time-out counts from the grant, and a failed recalibration restores the last good code.
+     - logic bench cases: a grant that never comes, a late grant, a recalibration that fails on a drifted line.
+   * - R15
+     - The target formula fixed the window at 4096 ns, but wclk follows the bit clock. At 1.25 Gb/s the window
+       is 3277 ns and a target of 210 trains tau to about 478 ps.
+     - moderate
+     - target = round(128 T / (0.75 T + offset)), in which only the offset depends on the rate.
+     - the target register's reset value in regs; the model's rate sweep and lane_fast later.
+   * - R16
+     - At ss the lane's waveform at the decoder input has mid-bit to boundary intervals up to 602 ps and
+       mid-bit to mid-bit intervals down to 936 ps, 102 and 64 ps from nominal against a budget of 45 ps, while
+       the far pad stays within 486 to 512 ps. rxbuf's high pulses are 73 ps shorter than its low ones.
+     - serious
+     - rxbuf is reworked to 45 ps at every corner, and the line to 10 ps of distortion.
+     - the lane prints interval_boundary_ps and interval_mid_ps (rows lane_interval_boundary and
+       lane_interval_mid, at most 45 ps at every corner); bench rxfront_tb prints the same with both
+       neighbours switching; the model's margin rows.
