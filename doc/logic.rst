@@ -15,10 +15,11 @@ from the same source, so the transmit word crosses into txclk without a synchron
 through the ``synchroniser`` module.
 
 seq trains the lane's delay line by a binary search over five windows of 256 wclk, MSB first, keeping a bit while
-the count of both ringdiv edges exceeds the target. A sixth window measures whichever of c and c + 1 has no count
-yet and is skipped when both have one. The code nearer the target is kept, and cal_fail is reported unless the
-two counts bracket it. In the logic bench a start-up calibration reported 1354 wclk after reset release when the
-sixth window was skipped and 1618 wclk when it ran.
+the count of both ringdiv edges exceeds the target. The last trial kept is c and the last trial dropped is c + 1,
+and seq keeps the count of each. A sixth window runs only when no trial was kept (code 0 has no count) or none was
+dropped (c is 31, and nothing lies above it). The code nearer the target is kept, and cal_fail is reported unless
+the two counts bracket it. In the logic bench a start-up calibration reports done 1354 wclk after reset release,
+and one with a sixth window takes 1618 wclk.
 
 A recalibration starts when the recal period has passed. seq raises cal_req and clears ready, the far sender
 answers with cal_grant and sends training words, and seq raises cal once four training words have left the FIFO.

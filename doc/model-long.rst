@@ -22,9 +22,9 @@ The table gives each corner's run, the model's speed and the margins of the wors
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 corner  commit   bits a lane  errors  early ps  late ps  cal wclk  bits/s a lane  drift ps  jitter ps rms
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
-tt      212b8c9  1000000      0       87.9      80.5     1618      9.19e+05       22.2      8
-ss      212b8c9  1000000      0       54.2      60.4     1 failed  8.55e+05       33.7      8
-ff      212b8c9  1000000      0       104.0     99.4     1618      8.15e+05       14.5      8
+tt      56d77e7  1000000      0       87.9      80.5     1354      8e+05          22.2      8
+ss      56d77e7  1000000      0       54.2      60.4     1354      8.03e+05       33.7      8
+ff      56d77e7  1000000      0       104.0     99.4     1354      8.06e+05       14.5      8
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 
 Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.
@@ -38,7 +38,7 @@ The table gives each lane's code and errors at each corner run.
 lane  tt code  ss code  ff code  tt errors  ss errors  ff errors
 ====  =======  =======  =======  =========  =========  =========
 0     15       6        22       0          0          0
-1     15       5        22       0          0          0
+1     15       6        22       0          0          0
 2     15       7        23       0          0          0
 3     15       6        23       0          0          0
 4     15       6        23       0          0          0
