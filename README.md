@@ -18,74 +18,140 @@ last TX flops and first RX flops are kit standard cells in the lane deck.
    ck250 ck500  ck1g                                                            q, rclk, ringdiv
 ```
 
+The table lists the cells.
+
 | cell | function |
 |---|---|
 | clkbuf | bench clock buffer from a 50 ohm source |
 | ser4 | 4:1 double-edge serialiser on ck250 and ck500 |
 | menc | glitch-free Manchester encoder, a ck1g mux of two retimed copies |
-| txdrv | tapered inverter driver, about 150 ohm out |
+| txdrv | tapered inverter driver, about 150 ohm out at tt |
 | pad | kit ESD diodes, about 100 fF |
 | term | res_high_po Thevenin termination to mid-rail |
-| rxbuf | MIM-coupled self-biased inverter and two inverters |
-| decoder | current-starved 5-bit delay line, edge flops, SR latch, recovered clock, ring mode, /32 divider |
+| rxbuf | MIM-coupled low-threshold inverter held at its trip point by a replica, and two inverters |
+| decoder | six current-starved stages with a unary bank of 31 MIM units and a VDD over R replica bias, edge flops, SR latch, recovered clock, ring mode, /32 divider |
 | des4 | 1:4 double-edge deserialiser with a single-edge output rank |
+
+The logic in `rtl/` (SystemVerilog) serves 16 lanes on a 62.5 MHz word clock: ser16, des16, a PRBS7 generator
+and checker, a register block, the grant logic for the far receiver's calibration requests, and `seq`, which trains
+each lane's delay line by counting ringdiv's edges over 256-wclk windows in a binary search. `doc/logic.rst`
+gives its ports, registers and bench. The 16-lane model in `hayline/` takes its parameters from block runs at the
+corner and runs the logic in Icarus to find each lane's code.
 
 ## 2. Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), with the kit's models at the
-named corner, from the run of `signoff run signoff/hayline.toml` in the CI run of this revision. A run of 136 bits
-proves no low error rate: it shows that those bits came through. The figures in this section were taken before
-the lane's delay-line code came from the logic, when it was the one nearest 750 ps in a tau sweep of the same run.
-Bench lane now uses lane 0's code from the logic's calibration on the 16-lane model at the same corner, and bench
-model prints the model's figures (`doc/design-notes.rst`, section 8, and `doc/model-long.rst`).
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 56d77e7 (schematic, no layout is
+drawn yet), with the kit's models at the named corner, unless a line names another run. A lane run compares 136
+bits, which shows that those bits came through and proves no low error rate. A rate from the model is an estimate
+with 8 ps rms of random jitter a edge and no other noise.
 
-The table gives the lane's figures (bench lane) with both neighbours switching.
+### 2.1 Lane
+
+The table gives bench lane's figures on transistors with both neighbours switching. The delay-line code is lane 0's
+code that the logic found on the model at the same corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| far-pad eye height, mV | at least 300 | 660 | 593 | 649 |
-| rxbuf output eye width, ps | at least 275 | 448 | 396 | 465 |
-| rclk jitter, peak to peak, ps | at most 120 | 77 | 104 | 65 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 13.2 | 10.6 | 16.3 |
-| delay-line code (tau, ps) | | 14 (750) | 3 (762) | 29 (752) |
+| delay-line code from the logic | | 15 | 6 | 22 |
+| far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
+| rxbuf output eye width, ps | at least 275 | 465 | 460 | 463 |
+| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 25.1 | 34.3 | 27.9 |
+| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 13.9 | 18.4 | 17.6 |
+| rclk jitter, peak to peak, ps | at most 120 | 43.0 | 75.2 | 39.6 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 14.3 | 11.2 | 18.0 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 7.8 | 8.1 | 17.0 |
+
+### 2.2 Model and logic
+
+Bench model fits the front end's edge times from a 116-bit transistor run at the corner, takes the line's four data
+delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch draw from
+three mismatch samples and its drift from runs at both temperature ends and at VDD - 30 mV, and runs the RTL in
+Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
+with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop aperture is not included yet.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| calibration of all 16 lanes, wclk | at most 2048 | 1354 | 1354 | 1354 |
+| margin, bit-boundary side, ps | at least 60 | 87.9 | 54.2 (missed) | 104.0 |
+| margin, next mid-bit side, ps | at least 60 | 80.5 | 60.4 | 99.4 |
+
+`make model-long` ran the model for 10^6 bits a lane at each corner on commit 56d77e7 (`doc/model-long.rst`), with
+0 errors in 16 x 10^6 bits at each corner and the same margins. The model runs at about 8 x 10^5 bits a second a
+lane. `doc/plots/training_trace.png` shows the 16 lanes' codes against wclk and `doc/plots/bathtub.png` the
+estimated rate against a shift of tau, both from bench model at tt (commit 35f8546).
+
+Bench logic (cocotb on Icarus, a stand-in line of 520 + 22 x code ps) ran 7 tests with 0 failed checks: start-up of
+16 lanes and 530,096 PRBS7 bits without error, a rate beyond the line's range reported as cal_fail on all 16 lanes,
+targets at both ends of the line, a recalibration in traffic with every word once and in order, a grant that never
+comes and a late one, and a failed recalibration that keeps the last good code. The reset test found 0 outputs
+unknown after reset.
+
+### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
 delayline). The table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 512 | 669 | 403 |
-| tau at code 31, ps | at least 800 | 971 | 1285 | 733 (missed) |
-| largest step, ps | at most 50 | 27.1 | 50.3 (missed) | 18.8 |
-| smallest step, ps | above 0 | 10.3 | 13.1 | 6.9 |
+| tau at code 0, ps | at most 700 | 519 | 660 | 421 |
+| tau at code 31, ps | at least 800 | 1101 | 1478 | 821 |
+| largest step, ps | at most 50 | 30.4 | 43.2 | 23.0 |
+| smallest step, ps | above 0 | 9.8 | 8.3 | 8.1 |
+| largest data delay from the ring half-period less 9.6 ps, ps | at most 10 (project) | 29.9 (missed) | see note | see note |
 
-The project adds rows for the design review's cases, run at tt: the ring half-period is 9.6 ps longer than tau at
-code 14 (at most 10 ps), a ring closed while m carries data runs within 5.4 ps of a clean start (at most 10 ps),
-the decoder alone makes no error in 64 bits, and menc shows no runt on 0,1,1 or 1,0,0.
+The distortion row was judged at tt alone in that run, because its samples had no corner list. It now names all
+three corners. The nominal line gave 26.1, 31.2 and 24.2 ps at tt, ss and ff in the line's own runs (commit
+7263c00).
 
-The block benches were run at tt with `make bench-NAME` (schematic). The table gives their main figures.
+Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
 
-| bench | figures at tt |
-|---|---|
-| clkbuf_tb | duty error 1.9 ps at 1 GHz, 1.6 ps at 250 MHz; delay 94 ps |
-| ser4_tb | q valid 888 ps of each bit; 0 errors in 48 bits from the kit flops |
-| menc_tb | no runt on 0,1,1 or 1,0,0; symbol width error 5 ps; 0 errors in 46 bits |
-| txdrv_tb | output resistance 148 ohm up, 149 ohm down; far swing 680 mV into the termination |
-| rxfront_tb | far swing 678 mV; rxbuf eye 467 ps, duty-cycle distortion 3.3 ps, delay 207 ps (quiet neighbours) |
-| decoder_tb | 0 errors in 64 bits at code 14; dq 192 ps; rclk jitter 47 ps; ring half-period minus tau 9.6 ps |
-| des4_tb | 0 errors in 144 bits across two resets; setup 1900 ps and hold 2062 ps at the kit flops |
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| code found | | 15 | 6 | 22 |
+| bit errors in 64 PRBS7 bits | 0 | 0 | 0 | 0 |
+| ring half-period minus tau, ps | within 10 | 9.6 | 6.8 | 7.8 |
+| ring closed on live data against a clean start, ps | at most 10 | 0.4 | 0.5 | 0.5 |
+| dq, ps | | 192 | 253 | 160 |
+| rclk jitter, decoder alone, ps | | 24.7 | 58.0 | 24.7 |
+
+### 2.4 Block benches
+
+The block benches run at each corner at -40 C and 105 C. The table gives the worst of the two temperatures.
+
+| bench | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| clkbuf_tb | duty error, ps | at most 15 | 4.7 | 5.5 | 5.9 |
+| ser4_tb | q valid, ps | at least 700 | 886 | 848 | 908 |
+| menc_tb | symbol width error, ps (runt on 0,1,1 and 1,0,0) | at most 20 (none) | 8 (none) | 15 (none) | 4 (none) |
+| txdrv_tb | output resistance up and down, ohm | 120 to 180 (project) | 145 to 173 | 158 to 207 (missed) | 86 to 158 (missed) |
+| des4_tb | bit errors in 144 bits across two resets | 0 | 0 | 0 | 0 |
+
+Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| far-pad eye height, mV | | 661 | 615 | 649 |
+| rxbuf output eye width, ps | at least 455 (project) | 473 | 466 | 469 |
+| mid-bit to boundary interval, ps | at most 45 (project) | 19.2 | 22.6 | 21.0 |
+| mid-bit to mid-bit interval, ps | at most 45 (project) | 17.8 | 15.2 | 12.4 |
+| duty-cycle distortion, ps | | 5.8 | 1.2 | 0.9 |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
 
-The lane deck costs 2.5 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns at each
-corner), against a goal of 2. Most of it is the device count of the nine cells and the logic's eight kit flops at
-about four Newton iterations a time point. The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8
-cores, the three lane corners in parallel) took 8 minutes 45 seconds of wall time and 38 minutes of CPU.
+### 2.5 Run time
+
+The lane deck costs 4.5 to 5.0 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
+corner), about twice the first lane's, because the reworked decoder and rxbuf carry more devices. The CI run above
+took 42 minutes of wall time and 259 CPU minutes on 8 cores, with a model run and plots sharing the machine. Both
+are over the project's budget of 30 minutes and 200 CPU minutes, and the item is on the pending list. The delay
+line's 30 mismatch runs, the lane and model benches at three corners and the model fault's three reruns take most
+of it.
 
 ## 3. Running it
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`.
+The project needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 (numpy, scipy, scikit-rf,
+matplotlib, pytest and cocotb, installed by the Makefile) and the sign-off command `signoff`.
 `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
@@ -93,11 +159,11 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment and runs the lane deck at tt (`CORNER=ss` for another corner), printing its figures |
+| `make lane` | builds the Python environment, trains the nominal line with the logic on the model and runs the lane deck at tt with that code (`CORNER=ss` for another corner), printing its figures |
 | `make test` | builds the environment, runs the tests (pytest) and `signoff run signoff/hayline.toml` |
 
-`make bench-NAME` runs one block bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `model`). `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+`make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
+`decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
 `doc/model-long.rst`. CI runs `.ci/run`, which calls `make test` and prints the pending list.
@@ -110,6 +176,8 @@ the channel's loss plot, the eye plots of the last lane run at tt and the model'
 | `bench/` | ngspice block benches and the delay-line sweep |
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
 | `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with project-written inputs in `tests/cases/` |
-| `doc/` | design review, design notes, device tables and plots |
+| `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, the logic's document, long model runs, attempt records, device tables and plots |
