@@ -53,9 +53,9 @@ Xtermb far_b   vdd_nbr  0  term
 .control
 
 * ==============================================================================
-* pattern: idle low, lead-in, then one whole PRBS7 period
+* pattern: idle low, settling bits, then one whole PRBS7 period
 * ==============================================================================
-* The lead-in is 40 bits, because rxbuf's bias settles in about 30 ns after
+* The settling run is 40 bits, because rxbuf's bias settles in about 30 ns after
 * the static line at the start.
 let tbit   = 1n
 let tsym   = 500p

@@ -121,7 +121,7 @@ neighbours moved it. A replica inverter with its input tied to its output now se
 point, and a 13 kohm res_high_po centres x on vb behind a 400 fF MIM. Nothing in the signal path feeds back to x, so
 the pad's mean lands on the trip point at every corner. The input inverter and its replica use nfet_01v8_lvt and
 pfet_01v8_lvt, which brings rxbuf's delay under 190 ps at ss. With the replica alone and regular devices the
-intervals at ss were still 81 and 68 ps off nominal (20 lead-in bits).
+intervals at ss were still 81 and 68 ps off nominal (20 settling bits).
 
 With a regular pfet in the second stage, rxbuf's own duty error still moved from about 1 ps at ss to 12 ps at ff,
 because that stage answered a rising y 23 ps later than a falling one at ff but 7 ps sooner at ss. Widening the
@@ -165,8 +165,8 @@ error from one corner to the other. It is not used.
 3.7 rxbuf bias settling
 -----------------------
 
-Rb times the capacitance at x is 6 to 7 ns, so x takes about 30 ns to settle after a static line. With 20 lead-in
-bits rxfront_tb measured edges still up to 20 ps off in its first 15 ns at ss. The bench now sends 40 lead-in bits.
+Rb times the capacitance at x is 6 to 7 ns, so x takes about 30 ns to settle after a static line. With 20 settling
+bits rxfront_tb measured edges still up to 20 ps off in its first 15 ns at ss. The bench now sends 40 settling bits.
 In the lane the line toggles from the first clock edge, about 30 ns before the measured window. A shorter time
 constant would settle sooner but moves x further within a 1 ns run.
 
