@@ -98,11 +98,11 @@ delayline). The table gives the worst of the ten runs at each corner.
 | tau at code 31, ps | at least 800 | 1101 | 1478 | 821 |
 | largest step, ps | at most 50 | 30.4 | 43.2 | 23.0 |
 | smallest step, ps | above 0 | 9.8 | 8.3 | 8.1 |
-| largest data delay from the ring half-period less 9.6 ps, ps | at most 10 (project) | 29.9 (missed) | see note | see note |
+| largest data delay from the ring half-period less 9.6 ps, ps | at most 10 (project) | see below | 41.1 (missed) | see below |
 
-The distortion row was judged at tt alone in that run, because its samples had no corner list. It now names all
-three corners. The nominal line gave 26.1, 31.2 and 24.2 ps at tt, ss and ff in the line's own runs (commit
-7263c00).
+The distortion row ran at tt alone in that run, because its samples had no corner list. It now names all three
+corners, and the CI run of commit a15e0bd gave 13.6 to 41.1 ps over its 30 runs, worst at ss 105 C. The nominal
+line gave 26.1, 31.2 and 24.2 ps at tt, ss and ff in the line's own runs (commit 7263c00).
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
 
