@@ -46,6 +46,9 @@ Cq    q       0 15f
 Crclk rclk    0 15f
 Cdiv  ringdiv 0 5f
 
+* KLU gives the same waveforms as the default sparse solver in less time
+.options klu
+
 .control
 set noaskquit
 

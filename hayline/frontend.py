@@ -180,6 +180,17 @@ def source(name, node, symbols, run, vdd):
     return f"V{name} {name}_src 0 pwl({pairs})\nR{name} {name}_src {node} 50\n"
 
 
+def neighbour(name, source_text):
+    """A neighbouring lane from its source to its far termination, on its own supply."""
+    return [
+        source_text,
+        f"X{name}drv {name}m_in {name}n vddn 0 txdrv",
+        f"X{name}padn {name}n vddn 0 pad",
+        f"X{name}padf {name}f vddn 0 pad",
+        f"X{name}term {name}f vddn 0 term",
+    ]
+
+
 def deck(env, run, victim, neighbours, channel):
     lines = [
         f"hayline front end at {env.corner}",
@@ -196,13 +207,7 @@ def deck(env, run, victim, neighbours, channel):
         "Xch padn padf an af bn bf 0 channel",
     ]
     for name, symbols in zip(("a", "b"), neighbours):
-        lines += [
-            source(f"{name}m", f"{name}m_in", symbols, run, env.vdd),
-            f"X{name}drv {name}m_in {name}n vddn 0 txdrv",
-            f"X{name}padn {name}n vddn 0 pad",
-            f"X{name}padf {name}f vddn 0 pad",
-            f"X{name}term {name}f vddn 0 term",
-        ]
+        lines += neighbour(name, source(f"{name}m", f"{name}m_in", symbols, run, env.vdd))
     lines += [
         "",
         "* ---- receiver, loaded by the decoder in data mode ----",

@@ -8,7 +8,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -195,13 +195,8 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
         "Xch padn padf an af bn bf 0 channel",
     ]
     for name, symbols in zip(("a", "b"), neighbours):
-        lines += [
-            pwl(f"{name}m", f"{name}m_in", symbols, timing, timing.first_symbol, 0.0, vdd, timing.bit / 2),
-            f"X{name}drv {name}m_in {name}n vddn 0 txdrv",
-            f"X{name}padn {name}n vddn 0 pad",
-            f"X{name}padf {name}f vddn 0 pad",
-            f"X{name}term {name}f vddn 0 term",
-        ]
+        lines += frontend.neighbour(name, pwl(f"{name}m", f"{name}m_in", symbols, timing, timing.first_symbol,
+                                              0.0, vdd, timing.bit / 2))
     lines += [
         "",
         "* ---- receiver ----",
@@ -294,8 +289,7 @@ def line_rest(env, first, pool):
         ends.append(line.run(env, folder, f"temp{temp:+.0f}", [centre], header=header)["delays"])
     supply = line.run(env, folder, "supply", [centre], vdd=env.vdd - model.DRIFT_SUPPLY)["delays"]
 
-    nominal = line.LineTable(first.codes, first.rise500, first.rise1000, first.fall500, first.fall1000,
-                             ring.result()["ring_half"])
+    nominal = replace(first, ring_half=ring.result()["ring_half"])
     mismatch = model.mismatch_from_samples(nominal, samples, near)
 
     def tau(delays):
@@ -320,8 +314,7 @@ def run_nominal(env):
         ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess)
         fit, _ = front.result()
 
-    nominal = line.LineTable(first.codes, first.rise500, first.rise1000, first.fall500, first.fall1000,
-                             ring["ring_half"])
+    nominal = replace(first, ring_half=ring["ring_half"])
     tables = [nominal] * model.LANES
     calibration = calibrate(tables, env.folder / "logic")
     figures = {"target": reset_target(), "front_fit_rms_ps": fit.residual_rms * 1e12}

@@ -15,9 +15,13 @@ SETTLE = 1.0e-9                 # code change to the window's first m edge
 PATTERN = (1, 0, 1, 0, 1, 0)
 PULSES = (1.0e-9, 1.0e-9, 0.5e-9, 0.5e-9, 1.0e-9)
 RING_SKIP = 2                   # md half-periods after a code change before the average
-RING_AVERAGE = 4                # md half-periods averaged at each code, two whole periods
+RING_AVERAGE = 2                # md half-periods averaged at each code, one whole period
 TAU_MAX = 1.8e-9                # longest delay a data window leaves room for
 WAVES = ("v(m)", "v(xdut.md)")
+
+# The print step caps ngspice's time step. At 50 ps the data delays read 6 to 9 ps long and the
+# ring 10 ps long against a 5 ps step (tt, schematic); 20 ps keeps both within 3 ps.
+STEP = 20e-12
 
 # Edge k of a window's pattern and the delay it measures. Edge 0 follows the long low
 # between windows and measures nothing.
@@ -72,7 +76,7 @@ XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 
 def data_window(tau_max):
     """Length of one code's data window for a line no slower than tau_max."""
-    return SETTLE + sum(PULSES) + tau_max + 0.5e-9
+    return SETTLE + sum(PULSES) + tau_max + 0.2e-9
 
 
 def ring_window(half_period):
@@ -143,7 +147,8 @@ def deck(header, netlist, vdd, data, ring, ring_start, stop, title):
         "Crclk rclk 0 15f",
         "Cdiv ringdiv 0 5f",
         "",
-        f".tran 50p {stop:.6e}",
+        ".options klu",
+        f".tran {STEP * 1e12:g}p {stop:.6e}",
         ".control",
         "run",
         "wrdata line.txt " + " ".join(WAVES),
@@ -264,14 +269,20 @@ def table(codes, delays, ring_half=None):
 
 
 def expected_half(table):
-    """Ring half-period to plan windows for: the slowest data delay, extrapolated where a code
-    lost its 500 ps pulse, with room to spare."""
+    """Ring half-period to plan windows for: the slowest data delay with room to spare.
+
+    A code that lost its 500 ps pulse is slower than every code that kept it, so it is planned
+    for the slowest finite delay, or for the straight line through the finite codes beyond the
+    last of them, whichever is longer. Interpolating between neighbours would plan a line whose
+    codes are out of order for a ring far faster than its own.
+    """
     slowest = np.fmax(np.fmax(table.rise1000, table.fall1000), np.fmax(table.rise500, table.fall500))
     good = np.flatnonzero(np.isfinite(slowest))
     if good.size < 2:
         raise LineError("fewer than two codes gave data delays")
     slope = max((slowest[good[-1]] - slowest[good[0]]) / (good[-1] - good[0]), 0.0)
-    filled = np.interp(np.arange(slowest.size), good, slowest[good])
-    beyond = np.arange(slowest.size) > good[-1]
-    filled[beyond] += slope * (np.arange(slowest.size)[beyond] - good[-1])
+    index = np.arange(slowest.size)
+    lost = ~np.isfinite(slowest)
+    extended = slowest[good[-1]] + slope * np.maximum(index - good[-1], 0)
+    filled = np.where(lost, np.maximum(extended, np.max(slowest[good])), slowest)
     return {int(code): 1.05 * value + 20e-12 for code, value in zip(table.codes, filled)}

@@ -82,6 +82,15 @@ def test_expected_half_fills_a_lost_code_above_the_rest():
     assert guess[2] > guess[1] > guess[0]
 
 
+def test_expected_half_plans_a_lost_code_between_fast_ones_as_the_slowest():
+    # code 1 lost its pulse between two fast codes, as in a line with two code bits swapped
+    values = np.array([600e-12, np.nan, 620e-12, 1100e-12])
+    table = line.LineTable(np.arange(4), values, values, values, values)
+    guess = line.expected_half(table)
+    assert guess[1] == pytest.approx(1.05 * 1100e-12 + 20e-12)
+    assert guess[0] == pytest.approx(1.05 * 600e-12 + 20e-12)
+
+
 def test_header_variant_sets_temperature_and_mismatch(tmp_path):
     header = tmp_path / "h.spice"
     header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n")
