@@ -12,7 +12,7 @@ MODEL_RUN   = build/signoff/hayline.sim.model/spec/model
 LONG_BITS   ?= 1000000
 LONG_CORNERS ?= tt ss ff
 
-.PHONY: all lane test pytest signoff devtables channel plots model-long bench-% clean
+.PHONY: all lane test pytest signoff devtables channel plots model-long crossed crossed-runs crossed-table bench-% clean
 
 all: test
 
@@ -65,6 +65,33 @@ model-long: $(VENV)/.done
 	  $(PYTHON) -m hayline.longrun keep $(MODEL_RUN)/$$corner $$corner --commit $(COMMIT); \
 	done
 	$(PYTHON) -m hayline.longrun write
+
+# ---- crossed corners, outside CI; one bench at one corner at a time ----
+
+CROSSED         := bench/crossed.toml
+CROSSED_CORNERS ?= ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high sf fs
+CROSSED_BENCHES ?= clkbuf_tb ser4_tb menc_tb txdrv_tb rxfront_tb des4_tb decoder_tb delayline
+
+crossed: crossed-runs
+	$(MAKE) crossed-table
+
+# The rows' own temperature lists are replaced by the corner's temperature (--at), and a
+# failed run is kept with its exit status for the table.
+crossed-runs: $(VENV)/.done
+	for corner in $(CROSSED_CORNERS); do \
+	  temp=$$($(PYTHON) bench/crossed.py temp $$corner) || exit 1; \
+	  rm -rf build/crossed/$$corner; mkdir -p build/crossed/$$corner; \
+	  git describe --always --dirty > build/crossed/$$corner/commit; \
+	  for bench in $(CROSSED_BENCHES); do \
+	    /usr/bin/time -f "%U %S %e" -o build/crossed/$$corner/$$bench.time \
+	      $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner --at temp=$$temp --samples 0 -j 1 \
+	      --out build/crossed/$$corner/$$bench > build/crossed/$$corner/$$bench.out 2>&1; \
+	    echo $$? > build/crossed/$$corner/$$bench.rc; \
+	  done; \
+	done
+
+crossed-table: $(VENV)/.done
+	$(PYTHON) bench/crossed.py table build/crossed > doc/crossed-table.rst
 
 # ---- tests and sign-off ----
 
