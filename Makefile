@@ -84,7 +84,7 @@ crossed-runs: $(VENV)/.done
 	  git describe --always --dirty > build/crossed/$$corner/commit; \
 	  for bench in $(CROSSED_BENCHES); do \
 	    /usr/bin/time -f "%U %S %e" -o build/crossed/$$corner/$$bench.time \
-	      $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner --at temp=$$temp --samples 0 -j 1 \
+	      env $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner --at temp=$$temp --samples 0 -j 1 \
 	      --out build/crossed/$$corner/$$bench > build/crossed/$$corner/$$bench.out 2>&1; \
 	    echo $$? > build/crossed/$$corner/$$bench.rc; \
 	  done; \
