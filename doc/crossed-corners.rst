@@ -50,8 +50,8 @@ the table script reads every figure from the runs' logs and judges it against it
 are those of the rows in the lane's configuration and the locked limits, unchanged.
 
 At ss_hot and ff_cold the block benches with a temperature list (clkbuf_tb, ser4_tb, menc_tb, txdrv_tb, des4_tb)
-meet the conditions that CI already runs at ss 105 C and ff -40 C. decoder_tb, rxfront_tb and the nominal
-delayline run at neither crossing in CI.
+meet the conditions that CI already runs at ss 105 C and ff -40 C. CI runs delayline there with mismatch samples
+alone, and decoder_tb and rxfront_tb at neither crossing.
 
 .. include:: crossed-table.rst
 
