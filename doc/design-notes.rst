@@ -474,5 +474,15 @@ the range.
 The model bench took about 3.5 CPU minutes a corner on the first-cut line and about 11 on the reworked one
 (34 CPU minutes for ``make model-long`` at three corners, against 10.5), against an aim of 5. The decoder-alone
 decks carry most of it, because every code window and ring window now simulates six stages and the thermometer
-decoder. Fewer mismatch samples or a shorter ring average at each code would bring it back. Neither has been
-tried, so this stays open.
+decoder. KLU, one whole ring period at each code in place of two, and a data window 0.3 ns shorter brought it to
+287, 261 and 185 CPU seconds at tt, ss and ff (commit 5034ab1, each run beside other runs on 8 cores), with the
+line decks at the finer 20 ps step of note 6.2.
+
+8.6 A swapped code line stopped the bench
+-----------------------------------------
+
+With code bits 0 and 4 swapped (the planted slip), odd codes below 16 turn on sixteen more units and lose their
+500 ps pulse at ss, and the ring windows were planned from delays interpolated between their fast neighbours. One
+such window held six md edges against the seven needed, and the bench stopped without margins, so the slip was not
+seen as a failing row at ss. A code that lost its pulse is now planned for the slowest delay that any code kept,
+and the patched decoder gives -294 ps early and -328 ps late at ss (commit 5034ab1).
