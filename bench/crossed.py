@@ -9,6 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hayline.rst import fitted  # noqa: E402
 CONFIG = ROOT / "bench" / "crossed.toml"
 ROWS = (ROOT / "signoff" / "hayline.toml", ROOT / "signoff" / "hayline.limits.toml")
 LOCKED = ("tt", "ss", "ff")
@@ -136,21 +139,6 @@ def prose(words):
     return textwrap.fill(words, width=114)
 
 
-def table(rows, widths):
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule]
-    for k, row in enumerate(rows):
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-        if k == 0:
-            lines.append(rule)
-    lines.append(rule)
-    return "\n".join(lines)
-
-
-def layout(rows):
-    return table(rows, [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))])
-
-
 def cpu(folder, names):
     total, wall = 0.0, 0.0
     for corner in names:
@@ -199,7 +187,7 @@ def write(folder):
                     continue
                 line.append(number(name, figures[name]))
             rows.append(tuple(line))
-        text += [layout(rows), ""]
+        text += [fitted(rows), ""]
         failed = [(corner, runs[corner][1]) for corner in present if runs[corner][0] is None]
         for corner, reason in failed:
             text += [prose(f"At {corner} the run printed no figures: ``{reason}``."), ""]
@@ -214,7 +202,7 @@ def write(folder):
     tail = ["4. Runs", "=======", ""]
     if missing:
         tail += [prose("The table lists every figure with a row that a run did not print."), ""]
-        tail += [layout([("crossing", "bench", "figure")] + missing), ""]
+        tail += [fitted([("crossing", "bench", "figure")] + missing), ""]
     else:
         tail += ["Every run printed every figure that has a row.", ""]
     tail += [prose(f"The runs took {user / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall time added "

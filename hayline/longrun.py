@@ -8,6 +8,8 @@ import shutil
 import sys
 from pathlib import Path
 
+from hayline.rst import fitted
+
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -44,17 +46,6 @@ def keep(run, corner, commit, out):
             "figures": figures,
         }
     (out / f"{corner}.json").write_text(json.dumps(entry, indent=1))
-
-
-def table(rows, widths):
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule]
-    for k, row in enumerate(rows):
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-        if k == 0:
-            lines.append(rule)
-    lines.append(rule)
-    return "\n".join(lines)
 
 
 def write(folder, out):
@@ -96,7 +87,7 @@ def write(folder, out):
                      f"{entry['margin_early_ps']:.1f}", f"{entry['margin_late_ps']:.1f}",
                      entry["cal_wordclocks"], f"{entry['speed']:.3g}", f"{entry['drift_ps']:.1f}",
                      f"{entry['random_jitter_ps']:g}"))
-    text.append(table(rows, [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))]))
+    text.append(fitted(rows))
     text += ["", "Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.", ""]
     if done:
         text += [
@@ -111,7 +102,7 @@ def write(folder, out):
         for lane in range(len(done[0]["errors"])):
             rows.append(tuple([lane] + [entry["codes"][lane] for entry in done]
                               + [entry["errors"][lane] for entry in done]))
-        text.append(table(rows, [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))]))
+        text.append(fitted(rows))
         text += [
             "",
             "3. Assumptions",
@@ -125,7 +116,7 @@ def write(folder, out):
             rows.append((entry["corner"], entry["seeds"]["model"],
                          " ".join(str(seed) for seed in entry["seeds"]["mismatch"]),
                          f"{entry['drift_temperature_ps_per_c']:.3f}", f"{entry['drift_supply_ps']:.1f}"))
-        text.append(table(rows, [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))]))
+        text.append(fitted(rows))
     missing = [corner for corner in CORNERS if corner not in [entry["corner"] for entry in entries]]
     if missing:
         text += ["", f"No long run was made at {', '.join(missing)}."]
