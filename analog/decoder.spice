@@ -82,12 +82,12 @@ XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.12 as=0.12 pd=1.42 ps=
 .ends dec_inv_slow
 
 * Enable devices sit next to the output, so a disabled branch's input cannot kick the line.
-* The pfets are three times the nfets, so l0's rising and falling delays agree within 1 ps.
-.subckt dec_tinv a en enb y VDD VSS
-XMPI xp a VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
-XMPE y enb xp VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
-XMNE y en xn VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* The pfets are three times the nfets, so l0's rising and falling delays agree within 1 ps at tt.
+.subckt dec_tinv a en enb y VDD VSS wn=1.2 wp=3.6
+XMPI xp a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPE y enb xp VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNE y en xn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends dec_tinv
 
 * ---- bias ----
@@ -95,9 +95,10 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 p
 * Replica loop. The amplifier holds x at 0.4 VDD, so the resistor carries 0.6 VDD / R and the
 * stage current goes as VDD over R. A starved stage swings its load to a trip point near VDD/2,
 * so tau goes as R times C and the supply drops out.
-* R = 15.8 kohm (46 squares at 325 ohm and two heads), 68 uA at tt.
+* R = 16.3 kohm (48 squares at 325 ohm and two heads), 66 uA at tt. Forty-six squares
+* left code 31 at 808 ps at ff -40 C once the mux was widened.
 .subckt dec_bias vbn vbp VDD VSS
-XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=31.6
+XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=33.4
 
 * ---- reference, 0.4 VDD ----
 * five equal legs, so the ratio holds at every corner and the heads cancel
@@ -138,7 +139,7 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * ---- delay stage ----
 
-* Current-starved inverter. The sources mirror five times the replica current (about 340 uA at
+* Current-starved inverter. The sources mirror five times the replica current (about 335 uA at
 * tt) and set most of the node's slew. Six stages keep each node's ramp short. Four longer stages
 * left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
 * early.
@@ -229,10 +230,15 @@ XN6 q  rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 Xbias vbn vbp VDD VSS dec_bias
 
 * ---- ring mux ----
-* Three equal branches on l0: data, ring and hold. The hold input is tied low, so l0 rests high.
-Xmuxd m    cal_n  cal   l0 VDD VSS dec_tinv
-Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv
-Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv
+* The mux's rise-fall difference swings from +25 to -24 ps between -40 and 105 C at ss, and
+* doubled data and ring branches take a quarter to a third off it. The ring branch is an eighth
+* stronger than the data branch, which trims the ring half-period to 5.5 to 5.8 ps over tau.
+* Equal branches gave 11 ps at tt and ss, because the ring's edges all follow pulses of about
+* 750 ps while tau averages edges after 500 and 1000 ps. The hold input is tied low, so l0
+* rests high, and a small hold branch keeps its drains off l0.
+Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=2.4  wp=7.2
+Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=2.7  wp=8.1
+Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
 * Code 0 is about 490 ps at tt and code 31 about 1140 ps. With the mux and the two output
@@ -245,8 +251,9 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, which keeps the ring half-period within 10 ps of tau (9.6 ps in decoder_tb at tt)
-Xob1 s6 md1 VDD VSS dec_inv wn=1.8 wp=4.5
+* divider gate. Xob1's strong nfet puts its trip point low on s6's slow ramp, which cancels the
+* falling edges' extra delay through the mux and stages at ss -40 C.
+Xob1 s6 md1 VDD VSS dec_inv wn=2.3 wp=4.5
 Xob2 md1 md VDD VSS dec_inv wn=6 wp=16
 
 * ---- thermometer decode ----

@@ -13,8 +13,8 @@ delayline: decoder delay line over its 32 codes, and data delays near 750 ps
 .csparam vsupply = {vdd}
 
 * Ring half-period less tau at the code nearest 750 ps, ring_minus_tau_ps of decoder_tb at tt
-* (schematic, commit 64782a1, code 15: 9.58 ps).
-.param offset = 9.6p
+* (schematic, ring branch an eighth stronger than the data branch, code 15: 5.47 ps).
+.param offset = 5.5p
 .csparam offset = {offset}
 
 * ---- stand-in for rxbuf's output stage ----
