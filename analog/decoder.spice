@@ -241,7 +241,7 @@ Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=2.7  wp=8.1
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
-* Code 0 is about 490 ps at tt and code 31 about 1140 ps. With the mux and the two output
+* Code 0 is about 470 ps at tt and code 31 about 1130 ps. With the mux and the two output
 * inverters the loop inverts, so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage

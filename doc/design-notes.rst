@@ -303,6 +303,68 @@ the switches, not the sources, carry the current for much of each ramp, and thei
 threshold. This is more than three times the 10 ps drift item and stays open. Wider switches, at the cost of
 range, are the fix to try first.
 
+4.16 Rise-fall difference through the mux at ss
+-----------------------------------------------
+
+At ss -40 C a falling edge of m took 27.6 ps longer through the line than a rising one (code 7, after 1000 ps
+pulses), and at ss 105 C 30.3 ps less (code 5). The figures in this note come from the model's line deck for one
+code at a 5 ps step, with every node's crossing timed (schematic, commit 5034ab1 and trial decks). The table gives
+the falling edge's delay less the rising edge's in each part of the line, in ps.
+
+=========  ========  ========  =====  ========
+part       ss -40 C  ss 105 C  tt     ff 105 C
+=========  ========  ========  =====  ========
+mux        25.2      -24.2     -1.1   -15.1
+stages     20.2      -3.8      20.9   12.6
+Xob1       -25.2     -1.2      -16.7  -1.5
+Xob2       7.5       -1.1      1.9    -4.0
+line       27.6      -30.3     5.1    -8.1
+=========  ========  ========  =====  ========
+
+The mux carries most of the swing with temperature. Its trip point lies 79 mV below VDD/2 at ss -40 C and 25 mV
+above at ss 105 C (DC sweep), and its pull-up is the slower side cold. The stages add delay to a falling edge
+because the chain starts from the mux's fast edge and a stage's pfet switch needs its input further from the rail
+than its nfet switch, and Xob1, whose trip point sits low on s6's slow ramp, takes most of it back. The mux's data
+and ring branches are now twice as wide and its hold branch is small, which brought the mux's part to 16.7 ps at
+-40 C and -18.7 ps at 105 C, and Xob1's nfet went from 1.8 to 2.3 um. Before the ring trim of note 4.17 the
+line's difference was then 3.8 ps at ss -40 C, -38.4 ps at ss 105 C, -10.9 ps at tt and -21.2 ps at ff 105 C, so
+the line is balanced where the margins were short and less so elsewhere. Widening Xob1's pfet instead doubled the
+difference, and a wider Xob2 pfet alone slowed Xob1 and reached 10 ps.
+
+4.17 Ring offset from the edges' history
+----------------------------------------
+
+With the widened mux and equal data and ring branches, decoder_tb read the ring half-period 11.0 ps over tau at tt
+(code 16) and 10.9 ps at ss (code 8), beyond the 10 ps row. Every ring edge follows a pulse of about 750 ps, while
+tau averages edges after 500 and 1000 ps, and an edge after 500 ps comes far earlier than one after 1000 ps (note
+4.13) while 750 and 1000 ps differ little. The ring branch is now an eighth stronger than the data branch, and
+decoder_tb reads 5.5 ps at tt (code 15), 5.6 ps at ss (code 8) and 5.8 ps at ff (code 23). A quarter stronger gave
+2.5 ps at tt and -0.1 ps at ss. The trim also lengthens tau at ss by about 6 ps against the 7.4 ps offset that the
+target's reset value assumes, which takes that much from the late margin (design note 8.3).
+
+4.18 Unit charge at the top of the swing at ss -40 C
+----------------------------------------------------
+
+At ss -40 C and code 8 an edge after a 500 ps pulse is 37 ps (rising m) and 25 ps (falling m) earlier than one
+after a 1000 ps pulse (line deck at a 5 ps step, commit ccee78a). On a rising node the transmission gate's nfet
+turns off as the unit passes about 0.9 V, so the rest of the unit's charge comes through the 0.42 um pfet alone,
+with a time constant of about 170 ps. The node itself stalls near 1.6 V while it feeds the unit. 500 ps after s2
+rose, s2 stood at 1.64 V and its unit at 1.45 V, against 1.70 and 1.69 V after 1000 ps, so the next falling edge
+starts with less charge and comes early, about 5 ps a unit. A 100 ohm switch across each enabled gate took the
+difference to 12 and 7 ps but made code 8 a quarter slower, so the gate also hides part of the unit from the ramp
+at ss -40 C. A 0.84 um pfet took 4 and 7 ps off and made code 8 9 % slower, and low-Vt gates took off 2 to 3 ps. A
+unit switched at its bottom plate by an nfet with its full gate drive, with the floating plate of note 4.1 given a
+defined level, is the next candidate.
+
+4.19 Pull-up switch and the supply slope
+----------------------------------------
+
+At ss -40 C the stage's 3 um pfet switch limits its pull-up: with the output held at VDD/2 it passes 212 uA against
+317 uA through the nfet side, and 5.2 % less at VDD - 30 mV, against 2.9 % with a 6 um switch (operating point,
+schematic, commit 5034ab1). A 6 um switch took only 2.3 ps off the line's 31 ps supply slope at code 7, because the
+mux, every stage and both output inverters each slow by 3.5 to 4.5 % for 30 mV, and it slowed the mux's edges into
+the first stage by 6 and 16 ps. It was not kept.
+
 5. Deserialiser
 ===============
 
