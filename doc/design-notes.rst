@@ -258,7 +258,7 @@ detector's last gate now also takes the hold select delayed by four slow inverte
 chain at L = 0.8 um took 1.1 ns and was pulled below ground by the NAND4's Miller kick, so it uses L = 0.35 um.
 
 4.11 Binary bank and constant-gm bias replaced
---------------------------------------------
+----------------------------------------------
 
 Notes 4.3 and 4.4 left the range at ff 105 C and the MSB step at ss -40 C open. The bank is now 31 equal units,
 thermometer-decoded inside the decoder and dealt round the stages, so every code adds one unit and no step carries
@@ -269,7 +269,7 @@ over the same corners and temperatures, and a 1 x 1.07 um MIM unit spreads 1.73 
 because the kit's edge bias dominates so small a plate. The unit is therefore 1.4 x 1.9 um.
 
 4.12 Replica amplifier out of headroom at ss -40 C
--------------------------------------------------
+--------------------------------------------------
 
 The first amplifier had an L = 1 um pfet pair at 0.7 V common mode. Its VSG reached 1.05 V at ss -40 C, so its tail
 had no headroom. The operating point still converged through gmin stepping, but from a supply ramp the loop stayed

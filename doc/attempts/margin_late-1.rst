@@ -2,9 +2,9 @@
 .. margin_late-1.rst    first attempt on the late margin at ss
 .. ==============================================================================
 
-====================================================
+======================================================
 margin_late, attempt 1: mux, line output and ring trim
-====================================================
+======================================================
 
 At commit 5034ab1 the model bench at ss gave 76.8 ps early and 55.0 ps late (schematic block runs, 20000 bits a
 lane). The worst late lane lost 32.6 ps to distortion, and about half of that was a rise-fall difference: a falling
@@ -85,4 +85,6 @@ before.
 The lane bench at tt on commit ccee78a (schematic, transistor deck at code 16) counted 0 errors in 136 PRBS7 bits
 and gave 14.3 pJ/bit, 53.2 ps of recovered-clock jitter, a far-pad eye of 658 mV, a buffer eye of 465 ps, 8.2 %
 between model and transistor margins, and decoder-input intervals 24.9 ps (boundary) and 13.9 ps (mid-bit) from
-nominal, so every lane row holds there.
+nominal, so every lane row holds there. At ss (code 8) it counted 0 errors in 136 bits with 84.7 ps of jitter,
+a 588 mV far-pad eye, a 459 ps buffer eye, 8.1 % between model and transistor margins and intervals of 34.3 and
+18.5 ps. The lane was not run at ff.
