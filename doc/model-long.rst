@@ -22,9 +22,9 @@ The table gives each corner's run, the model's speed and the margins of the wors
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 corner  commit   bits a lane  errors  early ps  late ps  cal wclk  bits/s a lane  drift ps  jitter ps rms
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
-tt      56d77e7  1000000      0       87.9      80.5     1354      8e+05          22.2      8
-ss      56d77e7  1000000      0       54.2      60.4     1354      8.03e+05       33.7      8
-ff      56d77e7  1000000      0       104.0     99.4     1354      8.06e+05       14.5      8
+tt      853672f  1000000      0       99.8      87.2     1354      1.92e+06       19.3      8
+ss      853672f  1000000      0       85.2      60.6     1354      1.55e+06       27.6      8
+ff      853672f  1000000      0       104.1     97.7     1354      1.68e+06       14.7      8
 ======  =======  ===========  ======  ========  =======  ========  =============  ========  =============
 
 Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.
@@ -37,22 +37,22 @@ The table gives each lane's code and errors at each corner run.
 ====  =======  =======  =======  =========  =========  =========
 lane  tt code  ss code  ff code  tt errors  ss errors  ff errors
 ====  =======  =======  =======  =========  =========  =========
-0     15       6        22       0          0          0
-1     15       6        22       0          0          0
-2     15       7        23       0          0          0
-3     15       6        23       0          0          0
-4     15       6        23       0          0          0
-5     15       6        22       0          0          0
-6     15       7        23       0          0          0
-7     15       7        24       0          0          0
-8     15       7        23       0          0          0
-9     15       6        23       0          0          0
-10    15       6        23       0          0          0
-11    14       6        22       0          0          0
-12    15       6        23       0          0          0
-13    14       6        21       0          0          0
-14    14       6        22       0          0          0
-15    15       6        22       0          0          0
+0     16       8        24       0          0          0
+1     16       8        24       0          0          0
+2     16       9        24       0          0          0
+3     16       8        24       0          0          0
+4     16       8        24       0          0          0
+5     16       8        24       0          0          0
+6     16       9        24       0          0          0
+7     16       8        24       0          0          0
+8     16       9        24       0          0          0
+9     16       8        24       0          0          0
+10    16       8        24       0          0          0
+11    16       8        23       0          0          0
+12    16       8        24       0          0          0
+13    16       8        23       0          0          0
+14    16       8        24       0          0          0
+15    16       8        23       0          0          0
 ====  =======  =======  =======  =========  =========  =========
 
 3. Assumptions
@@ -63,7 +63,7 @@ The table gives the seeds and the drift slopes of each run.
 ======  ==========  ==============  =============  ======================
 corner  model seed  mismatch seeds  tau per C, ps  tau at VDD - 30 mV, ps
 ======  ==========  ==============  =============  ======================
-tt      1           11 12 13        0.316          20.6
-ss      1           11 12 13        0.068          33.4
-ff      1           11 12 13        0.484          12.1
+tt      1           11 12 13        0.255          18.1
+ss      1           11 12 13        0.011          27.5
+ff      1           11 12 13        0.442          12.5
 ======  ==========  ==============  =============  ======================
