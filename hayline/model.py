@@ -53,24 +53,32 @@ def mismatch_from_samples(nominal, samples, codes):
     index = [int(np.flatnonzero(nominal.codes == code)[0]) for code in codes]
     centre = index[1]
     gains, steps, offsets, distortions = [], [], [], []
+    ring_gains, ring_steps = [], []
     for sample in samples:
         gains.append(sample.tau[1] / nominal.tau[centre] - 1)
+        ring_gains.append(sample.ring_half[1] / nominal.ring_half[centre] - 1)
         for k in (0, 1):
             steps.append((sample.tau[k + 1] - sample.tau[k]) - (nominal.tau[index[k + 1]] - nominal.tau[index[k]]))
+            ring_steps.append((sample.ring_half[k + 1] - sample.ring_half[k])
+                              - (nominal.ring_half[index[k + 1]] - nominal.ring_half[index[k]]))
         offsets.append(sample.offset[1] - nominal.offset[centre])
         for name in VARIANTS:
             own = getattr(sample, name)[1] - sample.tau[1]
             distortions.append(own - (getattr(nominal, name)[centre] - nominal.tau[centre]))
 
-    def rms(values):
-        # a code that lost a 500 ps pulse gives no delay, and its terms are left out
+    def rms(values, fallback=()):
+        # A code that lost a 500 ps pulse gives no delay, and its terms are left out. Where
+        # none is left, the ring half-period, which every code has, sizes the gain or step.
         values = np.asarray(values, dtype=float)
         values = values[np.isfinite(values)]
+        if values.size == 0:
+            values = np.asarray(fallback, dtype=float)
+            values = values[np.isfinite(values)]
         if values.size == 0:
             raise ModelError("the mismatch samples gave no delay at the codes drawn from")
         return float(np.sqrt(np.mean(np.square(values))))
 
-    return Mismatch(rms(gains), rms(steps), rms(offsets), rms(distortions), len(samples))
+    return Mismatch(rms(gains, ring_gains), rms(steps, ring_steps), rms(offsets), rms(distortions), len(samples))
 
 
 def draw_lines(nominal, mismatch, lanes=LANES, seed=1):

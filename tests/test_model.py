@@ -197,3 +197,17 @@ def test_mismatch_leaves_out_a_lost_code():
     with pytest.raises(model.ModelError):
         model.mismatch_from_samples(nominal, [LineTable(np.array(near), everything, everything, everything,
                                                         everything, everything)] * 2, near)
+
+
+def test_mismatch_steps_from_the_ring_when_both_neighbours_lost_their_pulse():
+    # a line with swapped code bits: the codes either side of the centre are far slower
+    nominal = linear_line()
+    near = [14, 15, 16]
+    tau = nominal.tau[near] * 1.01
+    lost = tau.copy()
+    lost[[0, 2]] = np.nan
+    ring = nominal.ring_half[near] * 1.01
+    samples = [LineTable(np.array(near), lost, lost, lost, lost, ring)] * 2
+    size = model.mismatch_from_samples(nominal, samples, near)
+    assert size.step == pytest.approx(0.01 * 16e-12)
+    assert size.gain == pytest.approx(0.01)
