@@ -488,37 +488,41 @@ ringdiv divides exactly these edges, so the figure is the same, but this deck do
 8.3 Margins and their budget
 ----------------------------
 
-The model misses 60 ps on the early side at ss and meets both sides at tt and ff (bench model, 10^6 bits a lane,
-commit 212b8c9, with the reworked rxbuf and line). The table splits the worst lane's noise-free margin into the
-items of the timing budget, in ps. The centre is the trained tau's distance from 750 ps, which the lane's own ring
-offset sets against the 7.4 ps offset that the target's reset value of 169 assumes. The residual is half the
-lane's largest ring step next to its code plus two counts (4.5 ps a count), or the realised residual where that is
-larger. Distortion and interval belong to the one edge that sets the margin.
+The model meets 60 ps on both sides at every corner, the late side at ss by 0.6 ps (bench model in the CI run of
+commit 1654529, 20000 bits a lane, with the decoder's mux and output trim of notes 4.16 and 4.17 and the line decks
+at the 20 ps step of note 6.2). The table splits the worst lane's noise-free margin into the items of the timing
+budget, in ps. The centre is the trained tau's distance from 750 ps, which the lane's own ring offset sets against
+the 7.4 ps offset that the target's reset value of 169 assumes. The residual is half the lane's largest ring step
+next to its code plus two counts (4.5 ps a count), or the realised residual where that is larger. Distortion and
+interval belong to the one edge that sets the margin.
 
 =================  =====  =====  =====  =====  =====  =====
 item               tt     tt     ss     ss     ff     ff
                    early  late   early  late   early  late
 =================  =====  =====  =====  =====  =====  =====
 window at 750 ps   250    250    250    250    250    250
-centre             -1.3   -2.0   -5.1   6.9    -1.0   -2.6
-residual           -22.0  -21.4  -23.6  -25.6  -18.3  -18.3
-drift              -22.2  -22.2  -33.7  -33.7  -14.5  -14.5
-distortion         -21.7  -22.7  -42.7  -35.0  -23.2  -21.6
-interval           -15.4  -21.6  -11.1  -22.5  -9.5   -14.1
-noise-free margin  167.4  160.0  133.7  139.9  183.5  178.9
+centre             1.5    -1.5   5.3    -9.8   -0.4   0.5
+residual           -21.1  -21.1  -23.8  -24.5  -17.4  -17.8
+drift              -19.3  -19.3  -27.6  -27.6  -14.7  -14.7
+distortion         -16.0  -24.5  -28.3  -25.6  -24.9  -26.5
+interval           -15.8  -16.9  -10.9  -22.5  -9.0   -14.3
+noise-free margin  179.3  166.7  164.8  140.1  183.6  177.2
 random jitter      -79.5  -79.5  -79.5  -79.5  -79.5  -79.5
-margin             87.9   80.5   54.2   60.4   104.0  99.4
+margin             99.8   87.2   85.2   60.6   104.1  97.7
 =================  =====  =====  =====  =====  =====  =====
 
-At ss the two items over budget are drift and distortion. 30 mV of supply moves tau at code 6 by 33 ps, against
-10 ps for all drift, while 5 C moves it by 0.3 ps. A rising edge after a 500 ps pulse is 35 ps faster than the mean
-of the four data delays at code 6 on the nominal line, and the worst lane's draw takes that to 43 ps, against
-10 ps. The residual (23.6 ps) is close to its 22 ps budget, and the interval at the decoder input is well inside
-45 ps. The flop aperture is not in these margins, since no sweep of the edge flops has been run.
+At ss the two items over budget are drift and distortion. 30 mV of supply moves tau at code 8 by about 28 ps,
+against 10 ps for all drift, and an edge after a 500 ps pulse still comes early because the units finish charging
+through the transmission gates' pfets (note 4.18). The ring trim of note 4.17 leaves the ring offset at ss near
+zero on lane 0, so the lanes train about 10 ps long there and the centre costs the late side 9.8 ps. The residual
+(24.5 ps) is close to its 22 ps budget, and the interval at the decoder input is well inside 45 ps. The flop
+aperture is not in these margins, since no sweep of the edge flops has been run.
 
-The same run on the first-cut line and rxbuf (commit a047f15) gave 57.2 and 85.7 ps at tt, 52.2 and 22.4 ps at
-ss and 78.7 and 99.6 ps at ff. Its early side at ss lost 94 ps to the interval from a mid-bit edge to the boundary
-edge after it, and its late side 53 ps to distortion and 32 ps to a 46 ps step.
+Before the trim, with the line decks at 50 ps, the same bench gave 54.2 ps early and 60.4 ps late at ss (commit
+212b8c9), and at 20 ps 76.8 and 55.0 ps (commit 5034ab1). The first-cut line and rxbuf (commit a047f15) gave 57.2
+and 85.7 ps at tt, 52.2 and 22.4 ps at ss and 78.7 and 99.6 ps at ff. Its early side at ss lost 94 ps to the
+interval from a mid-bit edge to the boundary edge after it, and its late side 53 ps to distortion and 32 ps to a
+46 ps step.
 
 8.4 A lane trained exactly to the target
 ----------------------------------------

@@ -152,8 +152,8 @@ The table lists the five later cases. Each held for the plan as it stood.
      - bench delayline prints the four data delays and the ring half-period at the code nearest 750 ps, and
        the row line_distortion holds each within 10 ps of the ring half-period less the offset (R12). The model
        takes each edge's own delay. The first cut delayed a falling m edge 60 to 70 ps longer than a rising
-       one at code 16, tt, so the case held. The reworked line is within 15.7 to 31.2 ps, and the row is
-       pending.
+       one at code 16, tt, so the case held. The reworked line gives 12.8 to 40.8 ps over the bench's 30
+       mismatch runs (CI run of commit 1654529), and the row is pending.
    * - S5
      - A target of 158 counts sets a ring half-period near 810 ps. The window is 256 x 16 ns = 4096 ns, and
        2 x 4096 / (64 x 0.75 ns) gives 171 counts with no offset and 168 with a 10 ps offset.

@@ -133,7 +133,7 @@ Lane registers sit at address lane x 16 + offset, and shared registers at 0x100 
    * - 0x100
      - read, write
      - 169
-     - target count, round(128 T / (0.75 T + offset)) with the 9.6 ps ring offset of the first cut
+     - target count, round(128 T / (0.75 T + offset)) with the 5.5 ps ring offset at tt (9.6 ps in the first cut)
    * - 0x101
      - read, write
      - 65536

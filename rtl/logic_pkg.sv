@@ -14,7 +14,8 @@ package logic_pkg;
   // A window of 256 wclk is 4096 T, and each of the two counters sees one edge
   // every 64 ring half-periods, so the count is 128 T / (tau + offset). The reset
   // value trains tau to 0.75 T: round(128 T / (0.75 T + offset)) with the ring
-  // offset measured at tt, 9.6 ps in the first cut, gives 169 (171 with none).
+  // offset measured at tt gives 169 for 5.5 ps (decoder_tb) as for the first
+  // cut's 9.6 ps, and 171 with none.
   parameter int unsigned TargetReset = 169;
 
   // Calibration timing in wclk

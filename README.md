@@ -40,7 +40,7 @@ corner and runs the logic in Icarus to find each lane's code.
 
 ## 2. Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 56d77e7 (schematic, no layout is
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1654529 (schematic, no layout is
 drawn yet), with the kit's models at the named corner, unless a line names another run. A lane run compares 136
 bits, which shows that those bits came through and proves no low error rate. A rate from the model is an estimate
 with 8 ps rms of random jitter a edge and no other noise.
@@ -53,14 +53,14 @@ code that the logic found on the model at the same corner.
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| delay-line code from the logic | | 15 | 6 | 22 |
+| delay-line code from the logic | | 16 | 8 | 24 |
 | far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
-| rxbuf output eye width, ps | at least 275 | 465 | 460 | 463 |
-| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 25.1 | 34.3 | 27.9 |
-| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 13.9 | 18.4 | 17.6 |
-| rclk jitter, peak to peak, ps | at most 120 | 43.0 | 75.2 | 39.6 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 14.3 | 11.2 | 18.0 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 7.8 | 8.1 | 17.0 |
+| rxbuf output eye width, ps | at least 275 | 465 | 459 | 463 |
+| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 24.9 | 34.3 | 27.3 |
+| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 13.9 | 18.5 | 17.2 |
+| rclk jitter, peak to peak, ps | at most 120 | 53.2 | 84.7 | 39.6 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 14.3 | 11.3 | 18.1 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 8.2 | 8.1 | 5.2 |
 
 ### 2.2 Model and logic
 
@@ -73,13 +73,17 @@ with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop apert
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | calibration of all 16 lanes, wclk | at most 2048 | 1354 | 1354 | 1354 |
-| margin, bit-boundary side, ps | at least 60 | 87.9 | 54.2 (missed) | 104.0 |
-| margin, next mid-bit side, ps | at least 60 | 80.5 | 60.4 | 99.4 |
+| margin, bit-boundary side, ps | at least 60 | 99.8 | 85.2 | 104.1 |
+| margin, next mid-bit side, ps | at least 60 | 87.2 | 60.6 | 97.7 |
+| codes of the 16 lanes | | 16 | 8 to 9 | 23 to 24 |
 
-`make model-long` ran the model for 10^6 bits a lane at each corner on commit 56d77e7 (`doc/model-long.rst`), with
-0 errors in 16 x 10^6 bits at each corner and the same margins. The model runs at about 8 x 10^5 bits a second a
-lane. `doc/plots/training_trace.png` shows the 16 lanes' codes against wclk and `doc/plots/bathtub.png` the
-estimated rate against a shift of tau, both from bench model at tt (commit 35f8546).
+The late margin at ss is met by 0.6 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits it into its
+items, of which the line's drift (27.6 ps) and distortion (25.6 ps) are each well over their 10 ps budgets.
+`make model-long` ran the model for 10^6 bits a lane at each corner on commit 853672f, whose circuits are those
+above (`doc/model-long.rst`), with 0 errors in 16 x 10^6 bits at each corner and the same margins. The model runs
+at 1.5 x 10^6 to 1.9 x 10^6 bits a second a lane there. `doc/plots/training_trace.png` shows the 16 lanes' codes
+against wclk and `doc/plots/bathtub.png` the estimated rate against a shift of tau, both from bench model at tt
+(commit 853672f).
 
 Bench logic (cocotb on Icarus, a stand-in line of 520 + 22 x code ps) ran 7 tests with 0 failed checks: start-up of
 16 lanes and 530,096 PRBS7 bits without error, a rate beyond the line's range reported as cal_fail on all 16 lanes,
@@ -94,26 +98,22 @@ delayline). The table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 519 | 660 | 421 |
-| tau at code 31, ps | at least 800 | 1101 | 1478 | 821 |
-| largest step, ps | at most 50 | 30.4 | 43.2 | 23.0 |
-| smallest step, ps | above 0 | 9.8 | 8.3 | 8.1 |
-| largest data delay from the ring half-period less 9.6 ps, ps | at most 10 (project) | see below | 41.1 (missed) | see below |
-
-The distortion row ran at tt alone in that run, because its samples had no corner list. It now names all three
-corners, and the CI run of commit a15e0bd gave 13.6 to 41.1 ps over its 30 runs, worst at ss 105 C. The nominal
-line gave 26.1, 31.2 and 24.2 ps at tt, ss and ff in the line's own runs (commit 7263c00).
+| tau at code 0, ps | at most 700 | 492 | 624 | 403 |
+| tau at code 31, ps | at least 800 | 1089 | 1450 | 814 |
+| largest step, ps | at most 50 | 30.9 | 43.6 | 21.8 |
+| smallest step, ps | above 0 | 8.8 | 11.7 | 5.2 |
+| largest data delay from the ring half-period less 5.5 ps, ps | at most 10 (project) | 35.7 (missed) | 40.8 (missed) | 29.1 (missed) |
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| code found | | 15 | 6 | 22 |
+| code found | | 15 | 8 | 23 |
 | bit errors in 64 PRBS7 bits | 0 | 0 | 0 | 0 |
-| ring half-period minus tau, ps | within 10 | 9.6 | 6.8 | 7.8 |
-| ring closed on live data against a clean start, ps | at most 10 | 0.4 | 0.5 | 0.5 |
-| dq, ps | | 192 | 253 | 160 |
-| rclk jitter, decoder alone, ps | | 24.7 | 58.0 | 24.7 |
+| ring half-period minus tau, ps | within 10 | 5.5 | 5.6 | 5.8 |
+| ring closed on live data against a clean start, ps | at most 10 | 0.4 | 0.9 | 0.5 |
+| dq, ps | | 194 | 255 | 161 |
+| rclk jitter, decoder alone, ps | | 25.3 | 64.6 | 22.2 |
 
 ### 2.4 Block benches
 
@@ -124,7 +124,7 @@ The block benches run at each corner at -40 C and 105 C. The table gives the wor
 | clkbuf_tb | duty error, ps | at most 15 | 4.7 | 5.5 | 5.9 |
 | ser4_tb | q valid, ps | at least 700 | 886 | 848 | 908 |
 | menc_tb | symbol width error, ps (runt on 0,1,1 and 1,0,0) | at most 20 (none) | 8 (none) | 15 (none) | 4 (none) |
-| txdrv_tb | output resistance up and down, ohm | 120 to 180 (project) | 145 to 173 | 158 to 207 (missed) | 86 to 158 (missed) |
+| txdrv_tb | output resistance up and down, ohm | 120 to 180 (project) | 124 to 173 | 158 to 207 (missed) | 86 to 158 (missed) |
 | des4_tb | bit errors in 144 bits across two resets | 0 | 0 | 0 | 0 |
 
 Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits.
@@ -139,14 +139,20 @@ Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
 
-### 2.5 Run time
+### 2.5 Crossed corners
 
-The lane deck costs 4.5 to 5.0 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
-corner), about twice the first lane's, because the reworked decoder and rxbuf carry more devices. The CI run above
-took 42 minutes of wall time and 259 CPU minutes on 8 cores, with a model run and plots sharing the machine. Both
-are over the project's budget of 30 minutes and 200 CPU minutes, and the item is on the pending list. The delay
-line's 30 mismatch runs, the lane and model benches at three corners and the model fault's three reruns take most
-of it.
+`make crossed` runs each block bench once, outside CI, at eight crossings of process, supply, temperature and
+passives that the three corners leave out (`doc/crossed-corners.rst`, commit 853672f, schematic). No block stops
+working at a crossing. Beyond the misses already pending, the ring half-period sits 13.8 ps over tau at ff with
+1.89 V, 105 C and high passives, against 10 ps, and that miss is on the pending list.
+
+### 2.6 Run time
+
+The lane deck costs 2.7 to 2.9 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
+corner) in the CI run above, with every core busy. Bench lane at tt on commit 5034ab1, before the decoder's mux
+trim and with three other runs on the machine, took 1.3 s. The CI run took 19.6 minutes of wall time and 139 CPU
+minutes on 8 cores, within the project's budget of 30 minutes and 200 CPU minutes. The delay line's 30 mismatch
+runs, the lane and model benches at three corners and the model fault's three reruns take most of it.
 
 ## 3. Running it
 
@@ -166,7 +172,9 @@ Two commands do all set-up on a fresh machine:
 `decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
-`doc/model-long.rst`. CI runs `.ci/run`, which calls `make test` and prints the pending list.
+`doc/model-long.rst`. `make crossed` runs the block benches at the crossed corners of `bench/crossed.toml`, one
+run at a time, and writes the table of `doc/crossed-corners.rst`. It is not part of CI. CI runs `.ci/run`, which
+calls `make test` and prints the pending list.
 
 ## 4. Files
 
