@@ -394,12 +394,13 @@ took nearly five minutes. Benches give a print step of 5 ps or more and a separa
 ----------------------------------------
 
 The model's line decks ran with a 50 ps print step, which also caps ngspice's step. Against a 5 ps step on the
-same 32-code deck (tt, schematic), their data delays read 6 to 9 ps long, up to 20 ps on single edges, and the
-ring half-period read 9.6 ps long. A 20 ps step reads the data delays 1 to 3 ps long and the ring 2.6 ps long, and
-a 10 ps step stays within 1 ps of 5 ps. The line decks now use 20 ps, the lane deck's step, so that the model and
-the lane read the line alike. The sweep in delayline went from 5 to 10 ps, which moved max_ps by 3 ps and step_ps
-by 0.7 ps at tt, and its data-edge classes keep 5 ps. KLU gives the same waveforms to the last printed digit and
-takes 17 % off a line deck and 43 % off decoder_tb. des4_tb is too small to gain from it.
+same 32-code data deck (tt, schematic, commit 3316d45), their data delays read 6 to 9 ps long, up to 20 ps on
+single edges, and against a 10 ps step on the ring deck the ring half-period read 9.6 ps long. A 20 ps step reads
+the data delays 1 to 3 ps long and the ring 2.6 ps long, and a 10 ps step stays within 1 ps of 5 ps on the data
+deck. The line decks now use 20 ps, the lane deck's step, so that the model and the lane read the line alike. The
+sweep in delayline went from 5 to 10 ps, which moved max_ps by 3 ps and step_ps by 0.7 ps at tt, and its data-edge
+classes keep 5 ps. KLU gives the same waveforms to the last printed digit and takes 17 % off a line deck and 43 %
+off decoder_tb. des4_tb is too small to gain from it.
 
 6.3 fT from the operating point
 -------------------------------
@@ -480,10 +481,10 @@ The model refuses a lane whose trained code has no data delays, and the mismatch
 
 The ring half-period was first read from one ringdiv period (64 half-periods) at each of the 32 codes. That deck
 took 181 CPU seconds at tt, most of the bench's budget, because the decoder alone costs about 0.25 CPU seconds a
-simulated nanosecond. The ring deck now averages md's half-periods in ring mode over one whole period, after
-two half-periods of settling at each code, which bring the period within 0.1 ps of its steady value (tt).
-ringdiv divides exactly these edges, so the figure is the same, but this deck does not check the divider itself
-(decoder_tb does).
+simulated nanosecond. The ring deck now averages md's half-periods in ring mode over one whole period, after two
+half-periods of settling at each code, which bring the period within 0.1 ps of its steady value (tt, commit
+3316d45). ringdiv divides exactly these edges, so the figure is the same, but this deck does not check the divider
+itself (decoder_tb does).
 
 8.3 Margins and their budget
 ----------------------------

@@ -19,8 +19,8 @@ RING_AVERAGE = 2                # md half-periods averaged at each code, one who
 TAU_MAX = 1.8e-9                # longest delay a data window leaves room for
 WAVES = ("v(m)", "v(xdut.md)")
 
-# The print step caps ngspice's time step. At 50 ps the data delays read 6 to 9 ps long and the
-# ring 10 ps long against a 5 ps step (tt, schematic); 20 ps keeps both within 3 ps.
+# The print step caps ngspice's time step. At 50 ps the data delays read 6 to 9 ps long against
+# a 5 ps step and the ring 10 ps long against 10 ps (tt, schematic); 20 ps keeps both within 3 ps.
 STEP = 20e-12
 
 # Edge k of a window's pattern and the delay it measures. Edge 0 follows the long low
