@@ -2,7 +2,6 @@
 # crossed.py          crossed-corner temperatures and result table
 # ==============================================================================
 
-import re
 import sys
 import textwrap
 import tomllib
@@ -11,12 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hayline.rst import fitted  # noqa: E402
+from hayline import ngspice  # noqa: E402
+from hayline.rst import table  # noqa: E402
+
 CONFIG = ROOT / "bench" / "crossed.toml"
 ROWS = (ROOT / "signoff" / "hayline.toml", ROOT / "signoff" / "hayline.limits.toml")
 LOCKED = ("tt", "ss", "ff")
 COUNTS = ("code", "code_750", "errors", "bits")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 # ---- figures shown, bench by bench ----
 # A figure with a row is shown beside the row's limit. The others help to read it.
@@ -120,8 +120,7 @@ def read_run(folder, corner, bench):
     for log in logs + [log.with_name("post.log") for log in logs]:
         if not log.is_file():
             continue
-        for match in FIGURE.finditer(log.read_text()):
-            figures[match.group(1)] = float(match.group(2))
+        figures.update(ngspice.figures(log.read_text()))
     if figures:
         return figures, None
     lines = [line.strip() for line in out.read_text().splitlines() if line.strip()]
@@ -146,8 +145,8 @@ def cpu(folder, names):
             words = path.read_text().split()
             try:
                 user, system, elapsed = (float(word) for word in words[-3:])
-            except ValueError:
-                continue
+            except ValueError as error:
+                raise ValueError(f"{path} holds no user, system and wall time") from error
             total += user + system
             wall += elapsed
     return total, wall
@@ -187,7 +186,7 @@ def write(folder):
                     continue
                 line.append(number(name, figures[name]))
             rows.append(tuple(line))
-        text += [fitted(rows), ""]
+        text += [table(rows), ""]
         failed = [(corner, runs[corner][1]) for corner in present if runs[corner][0] is None]
         for corner, reason in failed:
             text += [prose(f"At {corner} the run printed no figures: ``{reason}``."), ""]
@@ -202,7 +201,7 @@ def write(folder):
     tail = ["4. Runs", "=======", ""]
     if missing:
         tail += [prose("The table lists every figure with a row that a run did not print."), ""]
-        tail += [fitted([("crossing", "bench", "figure")] + missing), ""]
+        tail += [table([("crossing", "bench", "figure")] + missing), ""]
     else:
         tail += ["Every run printed every figure that has a row.", ""]
     tail += [prose(f"The runs took {user / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall time added "

@@ -553,3 +553,9 @@ With code bits 0 and 4 swapped (the planted slip), odd codes below 16 turn on si
 such window held six md edges against the seven needed, and the bench stopped without margins, so the slip was not
 seen as a failing row at ss. A code that lost its pulse is now planned for the slowest delay that any code kept,
 and the patched decoder gives -294 ps early and -328 ps late at ss (commit 5034ab1).
+
+On the trimmed decoder (CI run of commit 3981cc2) the patched line stopped the bench at ss a second time, because
+the codes on both sides of the centre lost their pulses in every mismatch sample, so no data delay was left to size
+the mismatch step. The gain and step are now sized from the ring half-period, which every code has, wherever no
+data delay is left, and the patched decoder gives -150 ps early and -170 ps late at ss (commit 1654529 with the
+slip applied).

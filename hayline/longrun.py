@@ -8,7 +8,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from hayline.rst import fitted
+from hayline.rst import table
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -87,7 +87,7 @@ def write(folder, out):
                      f"{entry['margin_early_ps']:.1f}", f"{entry['margin_late_ps']:.1f}",
                      entry["cal_wordclocks"], f"{entry['speed']:.3g}", f"{entry['drift_ps']:.1f}",
                      f"{entry['random_jitter_ps']:g}"))
-    text.append(fitted(rows))
+    text.append(table(rows))
     text += ["", "Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.", ""]
     if done:
         text += [
@@ -102,7 +102,7 @@ def write(folder, out):
         for lane in range(len(done[0]["errors"])):
             rows.append(tuple([lane] + [entry["codes"][lane] for entry in done]
                               + [entry["errors"][lane] for entry in done]))
-        text.append(fitted(rows))
+        text.append(table(rows))
         text += [
             "",
             "3. Assumptions",
@@ -116,7 +116,7 @@ def write(folder, out):
             rows.append((entry["corner"], entry["seeds"]["model"],
                          " ".join(str(seed) for seed in entry["seeds"]["mismatch"]),
                          f"{entry['drift_temperature_ps_per_c']:.3f}", f"{entry['drift_supply_ps']:.1f}"))
-        text.append(fitted(rows))
+        text.append(table(rows))
     missing = [corner for corner in CORNERS if corner not in [entry["corner"] for entry in entries]]
     if missing:
         text += ["", f"No long run was made at {', '.join(missing)}."]

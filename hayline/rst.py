@@ -3,8 +3,9 @@
 # ==============================================================================
 
 
-def table(rows, widths):
-    """A simple table with the first row as its heading."""
+def table(rows):
+    """A simple table with the first row as its heading, each column as wide as its widest cell."""
+    widths = [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule]
     for k, row in enumerate(rows):
@@ -13,8 +14,3 @@ def table(rows, widths):
             lines.append(rule)
     lines.append(rule)
     return "\n".join(lines)
-
-
-def fitted(rows):
-    """A simple table with each column as wide as its widest cell."""
-    return table(rows, [max(len(str(row[k])) for row in rows) for k in range(len(rows[0]))])

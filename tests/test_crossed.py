@@ -62,6 +62,13 @@ def test_run_missing_a_figure_is_listed(tmp_path):
     assert "duty error, ps" in text.split("4. Runs")[1]
 
 
+def test_garbled_time_file_fails(tmp_path):
+    run(tmp_path, "sf", "clkbuf_tb", "duty_error_ps = 4.0\n")
+    (tmp_path / "sf" / "clkbuf_tb.time").write_text("Command terminated by signal 9\n")
+    with pytest.raises(ValueError):
+        crossed.write(tmp_path)
+
+
 def test_no_runs_fail(tmp_path):
     with pytest.raises(ValueError):
         crossed.write(tmp_path)
