@@ -370,12 +370,23 @@ Xu31  s1 u31 u31n VDD VSS dec_unit
 * hold state has lasted longer than the detector takes to see an edge at l0. Without the age
 * term a line already settled when cal rises would close the ring at once, and an m edge caught
 * by the mux as it switches would be trapped with the ring's own edge.
-* Every node carries one detector input in every mode.
-Xdh1 l0  s2  s4  hi1_n VDD VSS dec_nand3
+* Every node carries one detector input in every mode: l0 and s1 to s5 each drive a small sense
+* inverter drawn beside its stage, and s6 the NAND with md beside the output buffer. The gates that
+* combine them sit away from the line, so their wires load the inverters and not the line; drawn
+* as direct taps they ran up to 140 um along the line and put 60 to 100 fF on the stage nodes
+* (design note 9.1). The sense inverters are as small as the NAND and NOR inputs they replace.
+Xsn0 l0 l0b VDD VSS dec_inv wn=0.42 wp=0.42
+Xsn1 s1 s1b VDD VSS dec_inv wn=0.42 wp=0.42
+Xsn2 s2 s2b VDD VSS dec_inv wn=0.42 wp=0.42
+Xsn3 s3 s3b VDD VSS dec_inv wn=0.42 wp=0.42
+Xsn4 s4 s4b VDD VSS dec_inv wn=0.42 wp=0.42
+Xsn5 s5 s5b VDD VSS dec_inv wn=0.42 wp=0.42
+* hi1 is high while l0, s2 and s4 are high; lo1_n is low while s1, s3 and s5 are low.
+Xdh1 l0b s2b s4b hi1 VDD VSS dec_nor3
 Xdh2 s6  md  hi2_n VDD VSS dec_nand2 wn=0.42 wp=0.42
-Xdl1 s1  s3  s5  lo1 VDD VSS dec_nor3
-Xdh3 hi1_n hi2_n hi VDD VSS dec_nor2
-Xdr  hi lo1 aged ready_n VDD VSS dec_nand3
+Xdl1 s1b s3b s5b lo1_n VDD VSS dec_nand3
+Xdh3 lo1_n hi2_n hl VDD VSS dec_nor2
+Xdr  hi1 hl aged ready_n VDD VSS dec_nand3
 Xdri ready_n ready VDD VSS dec_inv
 
 * hold age
@@ -437,7 +448,7 @@ Xro  xor rclk VDD VSS dec_inv wn=1.5 wp=3
 * The last stage rises later than it falls, and the output inverter is skewed the other way,
 * so ringdiv's two edges follow the ring by about the same delay.
 Xdg   md sel_rn dclk VDD VSS dec_nor2 wn=0.42 wp=0.84
-Xdr   sel_r div_rst VDD VSS dec_inv wn=0.84 wp=1.68
+Xdvr  sel_r div_rst VDD VSS dec_inv wn=0.84 wp=1.68
 Xdv1  dclk div_rst d1 VDD VSS dec_tspc_div
 Xdv2  d1   div_rst d2 VDD VSS dec_tspc_div
 Xdv3  d2   div_rst d3 VDD VSS dec_tspc_div
@@ -445,28 +456,4 @@ Xdv4  d3   div_rst d4 VDD VSS dec_tspc_div
 Xdv5  d4   div_rst d5 VDD VSS dec_tspc_div
 Xdvo  d5   ringdiv VDD VSS dec_inv wn=1.2 wp=0.84
 
-* ---- wire loads ----
-Cwm    m      VSS 3f    $ 60 um to both flops and the mux at 0.05 fF/um
-Cwmd   md     VSS 3f    $ 60 um back to the flops, the mux and the detector
-Cwl    l0     VSS 1f    $ 20 um mux to first stage
-Cws    s1     VSS 1f    $ 20 um stage pitch, each stage node below alike
-Cws2   s2     VSS 1f
-Cws3   s3     VSS 1f
-Cws4   s4     VSS 1f
-Cws5   s5     VSS 1f
-Cws6   s6     VSS 1f
-Cwq    qs     VSS 2f    $ 40 um latch to the xor and the q buffer
-Cwqb   qsb    VSS 2f    $ 40 um latch to the flops' resets and the xor
-Cwsn   set_n  VSS 1f    $ 20 um flop to latch
-Cwcl   clr    VSS 1f    $ 20 um flop to latch
-Cwtap  mh_tap VSS 2f    $ 40 um line tap to the xor buffers
-Cwx    xor    VSS 1f    $ 20 um
-Cwr    ready  VSS 2f    $ 40 um detector to mode control
-Cwsr   sel_r  VSS 2f    $ 40 um along the mux
-Cwsrn  sel_rn VSS 2f    $ 40 um along the mux and to the divider gate
-Cwdr   div_rst VSS 2f  $ 40 um along the divider
-Cwsh   sel_h  VSS 2f    $ 40 um along the mux and to the age chain
-Cwshn  sel_hn VSS 2f
-Cwcn   cal_n  VSS 2f    $ 40 um along the mux
-Cwdc   dclk   VSS 1f    $ 20 um gate to divider
 .ends decoder
