@@ -559,3 +559,61 @@ the codes on both sides of the centre lost their pulses in every mismatch sample
 the mismatch step. The gain and step are now sized from the ring half-period, which every code has, wherever no
 data delay is left, and the patched decoder gives -150 ps early and -170 ps late at ss (commit 1654529 with the
 slip applied).
+
+9. Layout
+=========
+
+The decoder is drawn by ``layout/decoder.py`` (gdstk) and judged alone in ``signoff/decoder.toml``: DRC in KLayout
+and Magic, LVS, and bench delayline on Magic's extraction (capacitance only). Figures below name this session's
+runs; the attempts on the drawn line are recorded in ``doc/attempts/drawn_line-1.rst`` to ``-3.rst``.
+
+9.1 The detector's taps loaded the line
+---------------------------------------
+
+The settle detector took l0 and the six stage nodes straight into a NAND3, a NOR3 and a NAND2. Drawn, those gates
+sit in the logic rows and their inputs ran up to 140 um along the line: the first extraction put 58 to 105 fF of
+wire on the stage nodes, against 1 fF estimated, and code 0 read 876 ps at tt -40 C against 464 ps on the
+schematic. l0 and s1 to s5 now drive 0.42/0.42 um sense inverters drawn beside their stages, as small as the gate
+inputs they replace, and the combining gates take the inverted levels: a NOR3 for l0, s2 and s4, a NAND3 for s1,
+s3 and s5, and a NOR2 of the latter with the s6 and md NAND, which stays beside the output buffer. The stage
+nodes fell to 10 to 13 fF.
+
+9.2 The first cut's line does not fit its drawn loads
+-----------------------------------------------------
+
+Even compact, each stage node carries 10.3 to 12.8 fF of drawn wire (commit 9e3bf9a's layout): about 0.75 fF for
+each unit's switch and its wires, about 4 fF for the stage's own drains, the next stage's gates and the
+neighbouring nodes, and about 1 fF of bus (attempt 2 gives the split). The first cut was sized
+against 1 fF, and its node held about 13 fF of devices, so the drawn line is nearly twice as slow at code 0: 803 to
+830 ps at tt and beyond the bench's windows at ss. Resizing the switches, current, units and mux for the drawn
+loads (attempt 3, not landed) brought tt to 615 ps but left ss at 805 ps and made the latch and m too slow when
+drawn. The lane therefore keeps simulating the schematic with the first cut's estimated wire loads
+(``analog/decoder.wires``, put inside the decoder by ``make netlists``), and the drawn decoder replaces it once its
+rows hold after extraction.
+
+9.3 Mirror fingers of different widths
+--------------------------------------
+
+The first drawing folded XMD into 2 um fingers and the stages' XP1 into 10 um fingers. The kit's models bin by
+width, so the mirror's ratio moved, and the extracted stages ran about 10 % slow with the wire removed from their
+nodes. Each mirror now uses one finger width: 16 um pfets (XMD one finger, XP1 five) and 4 um nfets (XMR and XMC
+one, XN1 five).
+
+9.4 Two instances named Xdr
+---------------------------
+
+The ready NAND and the divider's reset inverter were both named Xdr in the schematic. ngspice took both, but the
+name no longer told them apart in LVS reports; the divider's is now Xdvr.
+
+9.5 Tall pfets and the latch-up rule
+------------------------------------
+
+Magic's latch-up rule wants every p diffusion within 15 um of an ntap contact. The current sources' 16 um pfet
+fingers reach 17.9 um above the row's ntap, so p strips taller than 13 um carry a second ntap row above their gates.
+
+9.6 The bank's plate and the channel above it
+---------------------------------------------
+
+A MIM must lie 1.34 um from unrelated metal3 (Magic) and its plate 1.2 um (KLayout). The first channel above the
+line's row started 1.3 um over the capacitors, so its met3 columns violated both; the row's pin line now clears the
+plate by 1.5 um.

@@ -40,8 +40,9 @@ corner and runs the logic in Icarus to find each lane's code.
 
 ## 2. Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1654529 (schematic, no layout is
-drawn yet), with the kit's models at the named corner, unless a line names another run. A lane run compares 136
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 9e3bf9a, with the kit's models at
+the named corner, unless a line names another run. Sections 2.1 to 2.5 simulate the schematics (the decoder's with
+its estimated wire loads); section 2.7 gives the drawn decoder, extracted. A lane run compares 136
 bits, which shows that those bits came through and proves no low error rate. A rate from the model is an estimate
 with 8 ps rms of random jitter a edge and no other noise.
 
@@ -53,14 +54,14 @@ code that the logic found on the model at the same corner.
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| delay-line code from the logic | | 16 | 8 | 24 |
+| delay-line code from the logic | | 16 | 8 | 23 |
 | far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
 | rxbuf output eye width, ps | at least 275 | 465 | 459 | 463 |
 | mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 24.9 | 34.3 | 27.3 |
 | mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 13.9 | 18.5 | 17.2 |
-| rclk jitter, peak to peak, ps | at most 120 | 53.2 | 84.7 | 39.6 |
+| rclk jitter, peak to peak, ps | at most 120 | 52.9 | 85.2 | 39.6 |
 | energy, pJ/bit | at most 40 (stretch 25), at tt | 14.3 | 11.3 | 18.1 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 8.2 | 8.1 | 5.2 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 0.1 | 2.2 | 11.5 |
 
 ### 2.2 Model and logic
 
@@ -73,14 +74,14 @@ with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop apert
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | calibration of all 16 lanes, wclk | at most 2048 | 1354 | 1354 | 1354 |
-| margin, bit-boundary side, ps | at least 60 | 99.8 | 85.2 | 104.1 |
-| margin, next mid-bit side, ps | at least 60 | 87.2 | 60.6 | 97.7 |
-| codes of the 16 lanes | | 16 | 8 to 9 | 23 to 24 |
+| margin, bit-boundary side, ps | at least 60 | 101.4 | 83.8 | 106.6 |
+| margin, next mid-bit side, ps | at least 60 | 87.3 | 61.2 | 97.7 |
+| codes of the 16 lanes | | 15 to 16 | 8 | 23 to 24 |
 
-The late margin at ss is met by 0.6 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits it into its
-items, of which the line's drift (27.6 ps) and distortion (25.6 ps) are each well over their 10 ps budgets.
-`make model-long` ran the model for 10^6 bits a lane at each corner on commit 853672f, whose circuits are those
-above (`doc/model-long.rst`), with 0 errors in 16 x 10^6 bits at each corner and the same margins. The model runs
+The late margin at ss is met by 1.2 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits it into its
+items, of which the line's drift (28.3 ps) and distortion (25.6 ps) are each well over their 10 ps budgets.
+`make model-long` ran the model for 10^6 bits a lane at each corner on commit 853672f, before the settle detector
+read the line through sense inverters (`doc/model-long.rst`), with 0 errors in 16 x 10^6 bits at each corner. The model runs
 at 1.5 x 10^6 to 1.9 x 10^6 bits a second a lane there. `doc/plots/training_trace.png` shows the 16 lanes' codes
 against wclk and `doc/plots/bathtub.png` the estimated rate against a shift of tau, both from bench model at tt
 (commit 853672f).
@@ -98,22 +99,22 @@ delayline). The table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 492 | 624 | 403 |
-| tau at code 31, ps | at least 800 | 1089 | 1450 | 814 |
-| largest step, ps | at most 50 | 30.9 | 43.6 | 21.8 |
-| smallest step, ps | above 0 | 8.8 | 11.7 | 5.2 |
-| largest data delay from the ring half-period less 5.5 ps, ps | at most 10 (project) | 35.7 (missed) | 40.8 (missed) | 29.1 (missed) |
+| tau at code 0, ps | at most 700 | 498 | 626 | 404 |
+| tau at code 31, ps | at least 800 | 1094 | 1454 | 815 |
+| largest step, ps | at most 50 | 30.9 | 44.9 | 21.1 |
+| smallest step, ps | above 0 | 9.3 | 11.6 | 7.1 |
+| largest data delay from the ring half-period less 5.5 ps, ps | at most 10 (project) | 35.5 (missed) | 40.7 (missed) | 29.9 (missed) |
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| code found | | 15 | 8 | 23 |
+| code found | | 15 | 7 | 23 |
 | bit errors in 64 PRBS7 bits | 0 | 0 | 0 | 0 |
-| ring half-period minus tau, ps | within 10 | 5.5 | 5.6 | 5.8 |
-| ring closed on live data against a clean start, ps | at most 10 | 0.4 | 0.9 | 0.5 |
+| ring half-period minus tau, ps | within 10 | 5.2 | 3.1 | 5.0 |
+| ring closed on live data against a clean start, ps | at most 10 | 0.3 | 0.4 | 0.8 |
 | dq, ps | | 194 | 255 | 161 |
-| rclk jitter, decoder alone, ps | | 25.3 | 64.6 | 22.2 |
+| rclk jitter, decoder alone, ps | | 25.8 | 50.1 | 21.2 |
 
 ### 2.4 Block benches
 
@@ -148,11 +149,42 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 
 ### 2.6 Run time
 
-The lane deck costs 2.7 to 2.9 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
+The lane deck costs 2.3 to 2.6 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
 corner) in the CI run above, with every core busy. Bench lane at tt on commit 5034ab1, before the decoder's mux
-trim and with three other runs on the machine, took 1.3 s. The CI run took 19.6 minutes of wall time and 139 CPU
-minutes on 8 cores, within the project's budget of 30 minutes and 200 CPU minutes. The delay line's 30 mismatch
-runs, the lane and model benches at three corners and the model fault's three reruns take most of it.
+trim and with three other runs on the machine, took 1.3 s. The CI run took 17.0 minutes of wall time on 8 cores,
+within the project's budget of 30 minutes. The delay line's 30 mismatch runs, the lane and model
+benches at three corners and the model fault's three reruns take most of it; the drawn decoder's configuration
+(DRC, LVS, extraction, six delay-line runs and its layout fault) took under 2 minutes of it.
+
+### 2.7 Drawn decoder
+
+`layout/decoder.py` draws the decoder with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS by
+`layout/plot.py`), and `signoff/decoder.toml` judges it alone. The figures are from the same CI run, on Magic's
+extraction (capacitance only) of commit 9e3bf9a's layout.
+
+| figure | limit | value |
+|---|---|---|
+| area, um2 | | 24,585 (221.9 x 107.4 um) |
+| DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
+| LVS against `analog/decoder.spice` | match | 589 devices and 12 ports match |
+| wiring capacitance, fF | | 2901 in all; 10.3 to 12.8 on each stage node, 12.2 on l0, 85 on md, 30 on m |
+
+Bench delayline on the extracted decoder, without mismatch:
+
+| corner, temperature | tau at code 0, ps | tau at code 31, ps | largest step, ps (at most 50) | smallest step, ps |
+|---|---|---|---|---|
+| tt, -40 C | 803.3 | 1557.5 | 43.5 | 6.5 |
+| tt, 105 C | 830.3 | 1605.3 | 48.8 | 5.5 |
+| ss, -40 C | md edges leave the bench's window at code 29 | | not measured | |
+| ss, 105 C | 1056.7 | 1851.9 | 51.6, then the bench stops | -45.8 |
+| ff, -40 C | 637.1 | 1177.2 | 25.6 | 5.9 |
+| ff, 105 C | 672.7 | 1246.3 | 26.9 | 8.2 |
+
+Drawn, each stage node carries 10 to 13 fF of wire against the 1 fF that the first cut estimated, and the line is
+nearly twice as slow at code 0 as its schematic; it misses the delay rows at ss. The lane's rows in sections 2.1
+to 2.4 are therefore still judged on the schematic with the first cut's estimated wire loads, and the drawn decoder
+replaces it once its rows hold after extraction (`doc/design-notes.rst` section 9, `doc/attempts/drawn_line-1.rst`
+to `-3.rst`, pending rows `decoder:spec:delay_step` and `layout-decoder`).
 
 ## 3. Running it
 
@@ -166,11 +198,13 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment, trains the nominal line with the logic on the model and runs the lane deck at tt with that code (`CORNER=ss` for another corner), printing its figures |
-| `make test` | builds the environment, runs the tests (pytest) and `signoff run signoff/hayline.toml` |
+| `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
 `decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
+`make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
+`doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
 `make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
 `doc/model-long.rst`. `make crossed` runs the block benches at the crossed corners of `bench/crossed.toml`, one
 run at a time, and writes the table of `doc/crossed-corners.rst`. It is not part of CI. CI runs `.ci/run`, which
@@ -180,12 +214,13 @@ calls `make test` and prints the pending list.
 
 | folder | contents |
 |---|---|
-| `analog/` | one hand-written SPICE subcircuit a cell |
+| `analog/` | one hand-written SPICE subcircuit a cell, and the decoder's estimated wire loads (`decoder.wires`) |
+| `layout/` | the decoder's layout script (gdstk) and its plot script |
 | `bench/` | ngspice block benches and the delay-line sweep |
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
 | `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`hayline.toml` for the lane, `decoder.toml` for the drawn decoder), the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, the logic's document, long model runs, attempt records, device tables and plots |
