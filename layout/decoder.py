@@ -536,7 +536,7 @@ def column_units(k):
 
 
 def line_row():
-    """Row 0: the vbp diode, mux, six stages each followed by its column of units, output buffers.
+    """Row 0: mux, six stages each followed by its sense inverter and column of units, output buffers.
 
     A column pairs its units: one n strip and one p strip switch two units and share the stage node
     between them, so a column of six units is three pairs wide. Both strips of a pair run c_a, s,

@@ -151,10 +151,12 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 
 The lane deck costs 2.3 to 2.6 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
 corner) in the CI run above, with every core busy. Bench lane at tt on commit 5034ab1, before the decoder's mux
-trim and with three other runs on the machine, took 1.3 s. The CI run took 17.0 minutes of wall time on 8 cores,
-within the project's budget of 30 minutes. The delay line's 30 mismatch runs, the lane and model
-benches at three corners and the model fault's three reruns take most of it; the drawn decoder's configuration
-(DRC, LVS, extraction, six delay-line runs and its layout fault) took under 2 minutes of it.
+trim and with three other runs on the machine, took 1.3 s. The CI run took 17.0 minutes of wall time on 8
+cores, and the CI run of commit 4d4ab39, the same code with these documents, took 19.2 minutes and 134 CPU
+minutes (user and system time of `.ci/run`), within the project's budget of 30 minutes and 200 CPU minutes. The
+delay line's 30 mismatch runs, the lane and model benches at three corners and the model fault's three reruns take
+most of it; the drawn decoder's configuration (DRC, LVS, extraction, six delay-line runs and its layout fault)
+took about 2 minutes of wall time.
 
 ### 2.7 Drawn decoder
 
