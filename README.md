@@ -183,7 +183,8 @@ Bench delayline on the extracted decoder, without mismatch:
 | ff, 105 C | 672.7 | 1246.3 | 26.9 | 8.2 |
 
 Drawn, each stage node carries 10 to 13 fF of wire against the 1 fF that the first cut estimated, and the line is
-nearly twice as slow at code 0 as its schematic; it misses the delay rows at ss. The lane's rows in sections 2.1
+nearly twice as slow at code 0 as its schematic: it misses delay_min at tt and ss (803 and 1057 ps against
+700), and at ss the bench's windows too. The lane's rows in sections 2.1
 to 2.4 are therefore still judged on the schematic with the first cut's estimated wire loads, and the drawn decoder
 replaces it once its rows hold after extraction (`doc/design-notes.rst` section 9, `doc/attempts/drawn_line-1.rst`
 to `-3.rst`, pending rows `decoder:spec:delay_step` and `layout-decoder`).
