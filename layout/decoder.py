@@ -187,17 +187,12 @@ class Row:
         self.local = local or {}          # net -> bus height above the row origin (row 0 only)
         self.export = set()               # local nets brought up to the pin line once
         self.exported = set()
-        self.extra_height = extra_height
         h = max([it.w for it in items if it.kind in "np"] + [0])
         if any(it.kind == "r" for it in items):
             h = max(h, 1400)
-        self.hmax = h
         # p strips taller than TALL carry a second ntap above their gates (latch-up reach 15 um)
         top_tap = any(it.kind == "p" and it.w > TALL for it in items)
         self.pin_rel = YDEV + h + 850 + (1000 if top_tap else 0) + extra_height
-
-    def width(self):
-        return sum(it.width + it.gap for it in self.items)
 
 
 def draw_row(cv, row, x0, y0, right_edge):
@@ -210,15 +205,13 @@ def draw_row(cv, row, x0, y0, right_edge):
     vss_x = []         # x of li ties that land on the VSS rail
     bus_pins = {}      # local net -> (height, [x])
     row.exported = set()
-    x = x0
     for it in row.items:
-        x += it.gap_before
+        x = x0 + it.x
         if it.kind in "np":
             draw_strip(cv, it, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins)
             runs.append((it.kind, x, x + it.width, it.w))
         elif it.kind == "r":
             draw_resistor(cv, it, x, ydev, y0, ypin, pins, vss_x)
-        x += it.width + it.gap_after
     # ---- rails, taps, wells and implants ----
     cv.rect(M1, -3300, y0, right_edge, y0 + 480)                  # VSS rail, reaches the VSS spine
     cv.rect(M1, 0, y0 + 800, right_edge + 3300, y0 + 1280)       # VDD rail, reaches the VDD spine
@@ -609,13 +602,8 @@ def sources_row(line):
     Both mirrors use one finger width throughout: 16 um for the pfets (XMD 1, XP1 5 fingers) and
     4 um for the nfets (XMR and XMC 1, XN1 5 fingers), so the copies match the references.
     """
-    set_gaps(line)
-    x, at = 0, {}
-    for it in line.items:
-        x += it.gap_before
-        if getattr(it, "stage", None):
-            at[it.stage] = x
-        x += it.width
+    place(line)
+    at = {it.stage: it.x for it in line.items if getattr(it, "stage", None)}
     items = [fold("p", 16000, 500, "vbp", "vbp", "VDD", wmax=16000),      # XMD
              fold("n", 4000, 500, "bias_x", "vbn", "VSS", wmax=4000),     # XMR
              fold("n", 4000, 500, "vbp", "vbn", "VSS", wmax=4000)]        # XMC
@@ -738,22 +726,26 @@ PROBES = ["md", "sel_r"]           # inner nets the benches read, labelled in th
 GUARDED = ["md", "m"]              # long nets of the ring and the flops: run on met4, tracks free beside
 
 
-def set_gaps(row):
-    prev = None
+def place(row):
+    """Sets each item's left edge it.x in the row, with the spacing its neighbours need."""
+    prev, x = None, 500
     for it in row.items:
-        it.gap_before, it.gap_after = 0, 0
-        if prev is not None and it.kind in "np" and prev.kind in "np":
-            it.gap_before = GAP_SAME if it.kind == prev.kind else GAP_NP
-        elif prev is not None and it.kind == "r" and prev.kind == "r":
-            it.gap_before = 0
-        elif prev is not None and "s" not in (it.kind, prev.kind):
-            it.gap_before = GAP_NP
+        if prev is None or it.kind == "s" or prev.kind == "s":
+            gap = 0
+        elif it.kind in "np" and prev.kind in "np":
+            gap = GAP_SAME if it.kind == prev.kind else GAP_NP
+        elif it.kind == "r" and prev.kind == "r":
+            gap = 0
+        else:
+            gap = GAP_NP
+        it.x = x + gap
+        x = it.x + it.width
         prev = it
-    row.items[0].gap_before = 500
 
 
 def row_width(row):
-    return sum(it.gap_before + it.width for it in row.items) + 500
+    last = row.items[-1]
+    return last.x + last.width + 500
 
 
 def left_edge(intervals, space):
@@ -771,14 +763,9 @@ def left_edge(intervals, space):
     return out
 
 
-def draw_units(cv, row, y0, right_edge):
+def draw_units(cv, row, y0):
     """The bank's MIM capacitors over the unit pairs, and the VSS plate under them."""
     cy0 = y0 + CAP_Y
-    x = 0
-    for it in row.items:
-        x += it.gap_before
-        it.x = x
-        x += it.width
     caps = []                      # (centre x, unit or None for a dummy)
     pairs = {}
     for it in row.items:
@@ -835,7 +822,7 @@ def build(path=BUILD):
     line = line_row()
     rows = [line, sources_row(line)] + logic_rows()
     for r in rows:
-        set_gaps(r)
+        place(r)
     W = max(row_width(r) for r in rows)
     if VERBOSE:
         for r in rows:
@@ -848,7 +835,7 @@ def build(path=BUILD):
         cv = Canvas(f"decoder_{r.name}")
         pins = draw_row(cv, r, 0, 0, W)
         if k == 0:
-            draw_units(cv, r, 0, W)
+            draw_units(cv, r, 0)
         row_cells.append(cv)
         row_pins.append(pins)
     # ---- channels: which nets each one carries ----
