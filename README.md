@@ -140,6 +140,11 @@ Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
 
+`doc/datasheet.rst` is the lane's datasheet, which sets these figures against the specification's limits with
+its pins, registers, calibration and plots. `doc/timing_budget.rst` follows a bit from the far pad to the
+recovered clock and splits the decoder's window at tt, ss and ff into its items against their allotments and
+the model's margins.
+
 ### 2.5 Crossed corners
 
 `make crossed` runs each block bench once, outside CI, at eight crossings of process, supply, temperature and
@@ -226,4 +231,4 @@ calls `make test` and prints the pending list.
 | `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
 | `signoff/` | sign-off configurations (`hayline.toml` for the lane, `decoder.toml` for the drawn decoder), the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the logic's document, long model runs, attempt records, device tables and plots |
+| `doc/` | datasheet, timing budget, design review, design notes, the logic's document, long model runs, attempt records, device tables and plots |
