@@ -71,7 +71,7 @@ The top, ``hayline_logic``, has these ports. Vectors hold one field per lane, la
    * - ringdiv_i
      - in
      - 16
-     - the decoder's ring divided by 64
+     - the decoder's ring divided by 32
    * - cal_req_o, ready_o
      - out
      - 16
@@ -124,7 +124,7 @@ Lane registers sit at address lane x 16 + offset, and shared registers at 0x100 
      - bit 0 PRBS7 payload, bit 1 periodic recalibration, bit 2 calibrate now (reads 0)
    * - lane + 1
      - read
-     - 0
+     - 0x1008
      - bit 0 done, 1 fail, 2 grant_timeout, 3 busy, 4 aligned, 5 ready, 6 FIFO overflow, bits 12:8 code
    * - lane + 2
      - read, write

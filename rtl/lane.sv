@@ -184,7 +184,8 @@ module lane
   // ---------------------------------------------------------------------------
   // ringdiv is never sampled as data. Each of its edges clocks a Gray counter
   // in the ring's own domain, and seq reads both through synchronisers. The
-  // counters leave reset while ringdiv is held low, so their release is safe.
+  // counters leave reset while the open ring holds ringdiv high, so their
+  // release is safe.
 
   logic       ring_fall_clk;
   logic [9:0] ring_rise_gray, ring_fall_gray;
