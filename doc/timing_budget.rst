@@ -45,11 +45,11 @@ the rising edge is used. The table gives the delays along this path and names th
      - ff, ps
      - source and kind
    * - rxbuf, far pad to m
-     - not recorded
-     - under 190
-     - not recorded
-     - Design notes, note 3.5 (rxfront_tb, schematic, run not named). rxfront_tb prints buf_delay_ps at
-       every corner in CI, but no figure of it is recorded.
+     - 154.4
+     - 186.9
+     - 140.4
+     - rxfront_tb (buf_delay_ps), schematic, 127 bits, ``signoff sim`` at each corner on commit c0334c2,
+       whose circuits are those of commit 9e3bf9a.
    * - delay line, m to md at the trained code
      - 752.2
      - 754.3
@@ -78,10 +78,11 @@ the rising edge is used. The table gives the delays along this path and names th
      - not yet measured
      - The hold and setup slack of this hand-off will be measured by bench flow.
 
-decoder_tb also prints the shortest time from a change of q to the next rising edge of rclk (q_setup_ps) and
-from that edge to the following change of q (q_hold_ps), which give rclk's place in q's window. Neither figure
-is recorded yet. By design, at ss, q changes 255 ps after a mid-bit edge and rclk rises 500 ps later, and des4's
-samplers close 292 ps after rclk, which leaves about 208 ps before q changes again, before jitter.
+decoder_tb also gives rclk's place in q's window: the shortest time from a change of q to the next rising
+edge of rclk (q_setup_ps) is 517.7, 488.2 and 509.5 ps at tt, ss and ff, and the shortest time from that edge
+to the following change of q (q_hold_ps) is 469.6, 465.4 and 483.1 ps (schematic, 64 PRBS7 bits, ``signoff
+sim`` at each corner on commit c0334c2). At ss des4's samplers close 292 ps after rclk rises, which leaves
+173 ps of q_hold_ps before q changes again, before jitter.
 
 3. Items
 ========
@@ -305,14 +306,12 @@ measure each.
    * - setup and hold slack of the des4 to des16 and ser16 to ser4 hand-offs at ss_n40C_1v60 and
        ff_100C_1v95 with a 5 % derate
      - bench flow
-   * - rxbuf delay at each corner
-     - rxfront_tb (buf_delay_ps, printed in CI and not recorded)
    * - far-pad intervals at each corner
      - rxfront_tb's interval measurement applied to the far pad
    * - crosstalk jitter alone
      - rxfront_tb with the neighbours held, or the neighbour terms that bench model fits to the front end
-   * - delay from m to rclk's rising edge, and rclk's place in q's window
-     - decoder_tb (q_setup_ps and q_hold_ps, printed and not recorded)
+   * - delay from m to rclk's rising edge
+     - decoder_tb simulates the path and prints no figure for it
    * - every item on the extracted decoder
      - the lane with the drawn decoder, once its line holds its rows after extraction (pending key
        layout-decoder)
