@@ -517,7 +517,7 @@ against 10 ps for all drift, and an edge after a 500 ps pulse still comes early 
 through the transmission gates' pfets (note 4.18). The ring trim of note 4.17 leaves the ring offset at ss near
 zero on lane 0, so the lanes train about 10 ps long there and the centre costs the late side 9.8 ps. The residual
 (24.5 ps) is close to its 22 ps budget, and the interval at the decoder input is well inside 45 ps. The flop
-aperture is not in these margins, since no sweep of the edge flops has been run.
+aperture is not in these margins (section 10).
 
 Before the trim, with the line decks at 50 ps, the same bench gave 54.2 ps early and 60.4 ps late at ss (commit
 212b8c9), and at 20 ps 76.8 and 55.0 ps (commit 5034ab1). The first-cut line and rxbuf (commit a047f15) gave 57.2
@@ -617,3 +617,65 @@ fingers reach 17.9 um above the row's ntap, so p strips taller than 13 um carry 
 A MIM must lie 1.34 um from unrelated metal3 (Magic) and its plate 1.2 um (KLayout). The first channel above the
 line's row started 1.3 um over the capacitors, so its met3 columns violated both; the row's pin line now clears the
 plate by 1.5 um.
+
+10. Edge flop aperture
+======================
+
+Bench aperture (``bench/aperture.sp``) drives m alone and lets the decoder's own line make md. It places the m
+edge that samples an md edge at a distance x after the m edge that launched it, with x taken from m at the flops'
+clock pins to md at their D pins (50 % to 50 %), and bisects x in eight passes from 250 ps on either side, to a
+bracket of 1.95 ps. m comes through a copy of rxbuf's two restoring stages from a 50 ohm source, with edges of 30 to
+35 ps (20 to 80 %). The code is the one nearest 1000 ps (code 31 at ff), the late side's end, so that md reaches
+the sampling edge with m's pulses near a symbol long, as data brings it there.
+
+A trial on the side where the flop must act passes if the latch node qs crosses mid-rail within 1.1 times its
+settled clock-to-qs, taken with md 250 ps from the edge. A trial on the other side passes if qs stays within 10 %
+of the supply of its rail. This is the 10 % push-out criterion of flop characterisation. qs is judged rather than
+q, because it drives both q's buffer and rclk's XOR. Setup (md before the edge) is taken from the next mid-bit
+side of the window, and hold (md after the edge) from the bit-boundary side. The hold of the set flop on a falling
+md and of the clear flop on a rising md is not swept, because it needs two like edges of m less than tau apart,
+which no data pattern has.
+
+The table gives the figures of ``signoff sim`` at each corner on commit f4c21d8 (schematic with the estimated
+wire loads of ``analog/decoder.wires``), in ps. A negative setup means md may come after the edge and still be
+taken.
+
+==================================  =====  =====  =====
+figure                              tt     ss     ff
+==================================  =====  =====  =====
+setup, set flop, md rising          14.4   14.9   21.9
+hold, set flop, md rising           17.7   15.9   13.0
+setup, set flop, md falling         -47.2  -64.3  42.4
+setup, clear flop, md falling       69.6   71.8   61.8
+hold, clear flop, md falling        44.2   50.8   36.7
+setup, clear flop, md rising        -47.6  71.1   -31.5
+settled clock-to-qs, set flop       99.4   125.3  83.0
+settled clock-to-qs, clear flop     97.3   138.1  77.9
+dq, m to q                          194.0  261.4  160.2
+code                                27     16     31
+==================================  =====  =====  =====
+
+The worst setup is 69.6, 71.8 and 61.8 ps and the worst hold 44.2, 50.8 and 36.7 ps, against the 15 ps a side
+that the decoder's timing budget allows. Subtracted per side, they would take the model's margins at ss (83.8 ps
+early and 61.2 ps late, bench model in the CI run of commit 9e3bf9a) to 33.0 and -10.6 ps. Each corner's run took
+69 to 71 CPU seconds.
+
+10.1 The clear flop's output stack
+----------------------------------
+
+The clear flop's clock-to-qs grows slowly as md's falling edge nears the clock edge: 10 % is reached with md 70 ps
+ahead at tt, while the decision itself flips only with md 44 ps behind. While md is high, the node between the
+NOR4's clk and md pfets is left near 0.4 V, and once md falls it recharges through the md, b and reset pfets for
+about 200 ps. A probe of that node at tt on the same schematic read 1.65 V 50 ps before the edge with md 117 ps
+ahead, against 1.80 V with md 387 ps ahead, and clock-to-qs was 100.8 against 97.3 ps. By the schematic, the hold
+on the same edge is the time node b takes to charge through two series pfets after m falls, because the NOR4 also
+takes md. The NOR4 and NAND4 are those of note 4.5, and a change to them is open.
+
+10.2 Late wrong decisions
+-------------------------
+
+At ss the clear flop, with md rising up to 69 ps before m falls, still clears the latch 600 to 690 ps after the
+edge. At ff the set flop, with md falling up to 41 ps before m rises, sets it 560 to 630 ps after the edge. Each
+comes when md moves again while m still holds. By the schematic the output gate can switch then only if the
+flop's node b did not switch at the clock edge, so its node a had not yet followed md. These are wrong decisions,
+not slow ones, so the late side at ss loses about 71 ps under any criterion.

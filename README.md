@@ -69,7 +69,8 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch draw from
 three mismatch samples and its drift from runs at both temperature ends and at VDD - 30 mV, and runs the RTL in
 Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
-with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop aperture is not included yet.
+with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop aperture is not included yet. Subtracted
+per side, the sweep of section 2.3 would take the margins at ss to 33.0 ps early and -10.6 ps late.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -115,6 +116,21 @@ Bench decoder_tb finds the code nearest 750 ps at each corner by its own search 
 | ring closed on live data against a clean start, ps | at most 10 | 0.3 | 0.4 | 0.8 |
 | dq, ps | | 194 | 255 | 161 |
 | rclk jitter, decoder alone, ps | | 25.8 | 50.1 | 21.2 |
+
+Bench aperture bisects the time from a sampling edge of m to the md edge that the line launched, for both edge
+flops and both senses of md, at the code nearest 1000 ps (`signoff sim` at each corner on commit f4c21d8,
+schematic with estimated wire loads). Where the flop must act, the latch node's clock-to-q may grow by at most
+10 % over its settled value, and where it must not, that node must stay within 10 % of the supply of its rail.
+Setup (md before the edge) is taken from the next mid-bit side of the window and hold (md after it) from the
+bit-boundary side. `doc/design-notes.rst` (section 10) gives each case.
+
+| figure | budget | tt | ss | ff |
+|---|---|---|---|---|
+| setup, worst of both flops and senses, ps | 15 | 69.6 (clear flop) | 71.8 (clear flop) | 61.8 (clear flop) |
+| hold, worst of both flops, ps | 15 | 44.2 (clear flop) | 50.8 (clear flop) | 36.7 (clear flop) |
+| setup and hold of the set flop on a rising md, ps | | 14.4 and 17.7 | 14.9 and 15.9 | 21.9 and 13.0 |
+| dq, ps | | 194 | 261 | 160 |
+| CPU time, s | | 69 | 70 | 71 |
 
 ### 2.4 Block benches
 
@@ -204,7 +220,8 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+`decoder_tb`, `des4_tb`, `delayline`, `aperture`, `model`, `logic`), and `make logic-synth` synthesises the logic
+in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
 `doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
