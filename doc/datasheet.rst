@@ -1106,7 +1106,9 @@ one does. The table gives each with its reason in short.
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
    * - model-aperture
-     - the model's margins leave out the edge flops' aperture, because no sweep of the edge flops has run
+     - the model's margins leave out the edge flops' aperture. Bench aperture measures a worst setup of 71.8 ps
+       and hold of 50.8 ps at ss against 15 ps a side, which per side would take the ss margins to 33.0 ps
+       early and -10.6 ps late
    * - line-step-budget
      - the largest step at ss is 44.9 ps with mismatch, over the step that the timing budget allows; the
        locked delay_step row (50 ps) is met

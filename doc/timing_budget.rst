@@ -164,12 +164,14 @@ loses every item unless the row says otherwise. Rows marked over exceed their al
      - 5.0
      - decoder_tb, schematic, no mismatch. Its distance from the 7.4 ps that the target's reset value
        assumes is 2.2, 4.3 and 2.4 ps.
-   * - flop aperture, setup or hold, ps
+   * - flop aperture, hold (early side) and setup (late side), ps
      - 15
-     - not measured
-     - not measured
-     - not measured
-     - Bench aperture, a sweep of the decoder's edge flops, will measure it.
+     - 44.2 and 69.6 (over)
+     - 50.8 and 71.8 (over)
+     - 36.7 and 61.8 (over)
+     - aperture, schematic, worst of both edge flops and both senses of md at the code nearest 1000 ps,
+       ``signoff sim`` at each corner on commit f4c21d8 (Design notes, section 10). The clear flop sets
+       both figures at every corner.
    * - dq, m to q, ps
      - (not a margin item)
      - 194
@@ -200,7 +202,9 @@ of it the line's supply slope. At commit 853672f, 30 mV moved tau by 18.1, 27.5 
 against 20 ps, from a 44.9 ps step against the 39 ps that the allotment assumes (pending key line-step-budget).
 The deterministic jitter at ss is within its 35 ps by 0.7 ps. At the crossing ff_rc_high the ring offset reads
 13.8 ps (Crossed corners, section 5.1, commit 853672f, schematic), 6.4 ps from the 7.4 ps assumed, which would
-exceed its 5 ps spread. The flop aperture has no figure.
+exceed its 5 ps spread. The flop aperture is 2.4 to 4.8 times its 15 ps on each side at every corner. The
+clear flop's output gate recovers slowly after md falls and can decide late when md moves again (Design notes,
+section 10). The set flop alone stays within 13 to 22 ps.
 
 4. Sum against the model
 ========================
@@ -208,7 +212,8 @@ exceed its 5 ps spread. The flop aperture has no figure.
 The table adds the items of section 3 as a worst-case stack for each side at each corner and sets the result
 against the model's margin rows. Each item is taken at the worst that its bench found, on any edge, temperature
 end and mismatch sample. The ring offset's distance from 7.4 ps is charged to both sides, because its spread over
-lanes and samples has not been measured. The flop aperture is left out, since it has no figure.
+lanes and samples has not been measured. The flop aperture takes the hold from the early side and the setup
+from the late side.
 
 =========================  =======  =======  =======  =======  =======  =======
 item, ps                   tt       tt       ss       ss       ff       ff
@@ -222,13 +227,17 @@ half the largest step      -15.45   -15.45   -22.45   -22.45   -10.55   -10.55
 two counts                 -9.0     -9.0     -9.0     -9.0     -9.0     -9.0
 ring-to-tau offset         -2.2     -2.2     -4.3     -4.3     -2.4     -2.4
 drift                      -19.3    -19.3    -28.3    -28.3    -14.7    -14.7
-margin of the stack        64.15    75.15    31.45    47.25    76.65    86.75
+flop aperture              -44.2    -69.6    -50.8    -71.8    -36.7    -61.8
+margin of the stack        19.95    5.55     -19.35   -24.55   39.95    24.95
 model margin               101.4    87.3     83.8     61.2     106.6    97.7
+model less the aperture    57.2     17.7     33.0     -10.6    69.9     35.9
 =========================  =======  =======  =======  =======  =======  =======
 
 The model's margins are the rows margin_early and margin_late of bench model (README, section 2.2), each the
-worst of 16 lanes with drift applied against each side, less 79.5 ps of random jitter. The stack misses 60 ps on
-both sides at ss, and the model meets it on both. The difference is 10.95 to 52.35 ps, largest on the early side.
+worst of 16 lanes with drift applied against each side, less 79.5 ps of random jitter, and they leave out the
+flop aperture. The stack misses 60 ps on both sides at every corner. The model without the aperture meets it on
+both sides at every corner, and with the aperture subtracted per side it misses on the late side at every
+corner and on the early side at tt and ss.
 
 The stack adds each bench's worst as if all of them fell on one edge. The model applies each lane's line and
 front end edge by edge and reports the worst lane, so its items are those of the one edge that sets each margin.
@@ -245,9 +254,9 @@ half a step and two counts     -30        -31.45      -31.45      -23.8        -
 drift                          -10        -28.3       -28.3       -27.6        -27.6
 line distortion                -10        -40.7       -40.7       -28.3        -25.6
 interval at the decoder input  -35        -34.3       -18.5       -10.9        -22.5
-flop aperture                  -15        none        none        none         none
+flop aperture                  -15        -50.8       -71.8       none         none
 random jitter                  -80        -79.5       -79.5       -79.5        -79.5
-margin                         65         31.45       47.25       85.2         60.6
+margin                         65         -19.35      -24.55      85.2         60.6
 =============================  =========  ==========  ==========  ===========  ===========
 
 Three items account for the difference. The delay line's worst distortion (40.7 ps) is at ss 105 C with one
@@ -259,10 +268,12 @@ side 5.3 ps and takes 9.8 ps from the late side, because its lanes train long at
 The lane bench backs the model's noise-free margin at its own code, within 0.1, 2.2 and 11.5 % at tt, ss and
 ff (row margin_agreement).
 
-Neither the stack nor the model includes the flop aperture (pending key model-aperture). The model's late
-margin at ss is 1.2 ps over 60 ps, so any aperture above 1.2 ps takes that side below the specification's
-limit. At its 15 ps allotment the model's margins would be 86.4 and 72.3 ps at tt, 68.8 and 46.2 ps at ss,
-and 91.6 and 82.7 ps at ff.
+The model does not include the flop aperture yet (pending key model-aperture). Its late margin at ss is 1.2 ps
+over 60 ps, so any aperture above 1.2 ps takes that side below the specification's limit, and the measured
+setup of 71.8 ps takes it to -10.6 ps. Even at the 15 ps allotment the model's margins would be 86.4 and 72.3 ps
+at tt, 68.8 and 46.2 ps at ss, and 91.6 and 82.7 ps at ff. The clear flop's setup and hold, the line's
+distortion and its drift are therefore the items that the decoder's next design must bring down, in that
+order of size.
 
 5. Recovered-clock jitter
 =========================
@@ -299,8 +310,8 @@ measure each.
 
    * - figure
      - bench or run
-   * - flop aperture of the edge flops against md, setup and hold, and its place in the model's margins
-     - bench aperture, then bench model (pending key model-aperture)
+   * - the flop aperture in the model's margins, edge by edge
+     - bench model, from bench aperture's sweep (pending key model-aperture)
    * - the window and its items at 1.25 Gb/s, where tau trains to 600 ps and each side starts at 200 ps
      - bench lane_fast
    * - setup and hold slack of the des4 to des16 and ser16 to ser4 hand-offs at ss_n40C_1v60 and
