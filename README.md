@@ -210,6 +210,21 @@ to 2.4 are therefore still judged on the schematic with the first cut's estimate
 replaces it once its rows hold after extraction (`doc/design-notes.rst` section 9, `doc/attempts/drawn_line-1.rst`
 to `-3.rst`, pending rows `decoder:spec:delay_step` and `layout-decoder`).
 
+### 2.8 Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and each
+must turn a row that passes into one that fails. The table lists them.
+
+| patch | slip | configuration | row that catches it |
+|---|---|---|---|
+| `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early (bench model) |
+| `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors (bench des4_tb) |
+| `logic_search_comparison.patch` | the binary search keeps a bit when the ring is already too slow | hayline.toml | logic_failures (bench logic) |
+| `layout_island_height.patch` | one unit's via island drawn at its neighbour's bus height | decoder.toml | LVS |
+
+The des4 slip gave 22 and 5 errors in 144 bits at tt, -40 and 105 C (`signoff sim` of des4_tb on a patched
+copy of commit fd1c798, schematic).
+
 ## 3. Running it
 
 The project needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 (numpy, scipy, scikit-rf,
