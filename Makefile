@@ -12,7 +12,7 @@ MODEL_RUN   = build/signoff/hayline.sim.model/spec/model
 LONG_BITS   ?= 1000000
 LONG_CORNERS ?= tt ss ff
 
-.PHONY: all lane test pytest signoff netlists layout layout-plot devtables channel plots model-long crossed crossed-runs crossed-table bench-% clean
+.PHONY: all lane test pytest signoff netlists layout layout-plot devtables channel plots model-long rate-sweep crossed crossed-runs crossed-table bench-% clean
 
 all: test
 
@@ -65,6 +65,29 @@ model-long: $(VENV)/.done netlists
 	  $(PYTHON) -m hayline.longrun keep $(MODEL_RUN)/$$corner $$corner --commit $(COMMIT); \
 	done
 	$(PYTHON) -m hayline.longrun write
+
+# ---- the model's rate sweep, outside CI; one corner at a time on at most two cores ----
+
+RATES        := bench/rates.toml
+RATE_CORNERS ?= tt ss ff
+RATE_COMMIT  := $(shell git describe --always --dirty)
+
+# A corner whose run failed is written down as such in the document, and the target fails
+# once the document is written.
+rate-sweep: $(VENV)/.done netlists
+	rm -rf build/rate-sweep
+	for corner in $(RATE_CORNERS); do \
+	  mkdir -p build/rate-sweep/$$corner; \
+	  /usr/bin/time -f "%U %S %e" -o build/rate-sweep/$$corner/time \
+	    env $(SIGNOFF) sim $(RATES) rate_sweep --corner $$corner -j 1 --out build/rate-sweep/$$corner/run \
+	    > build/rate-sweep/$$corner/out 2>&1; \
+	  echo $$? > build/rate-sweep/$$corner/rc; \
+	  $(PYTHON) -m hayline.rates keep build/rate-sweep/$$corner/run/spec/rate_sweep/$$corner $$corner \
+	    build/rate-sweep/records --status $$(cat build/rate-sweep/$$corner/rc) || exit 1; \
+	done
+	$(PYTHON) -m hayline.rates write build/rate-sweep/records --commit $(RATE_COMMIT) > build/rate-sweep/rate-sweep.rst
+	cp build/rate-sweep/rate-sweep.rst doc/rate-sweep.rst
+	@! grep -qv '^0$$' build/rate-sweep/*/rc || { echo "rate-sweep: a corner's run failed; see build/rate-sweep" >&2; exit 1; }
 
 # ---- crossed corners, outside CI; one bench at one corner at a time ----
 

@@ -22,7 +22,6 @@ class FrontEndError(RuntimeError):
 class Run:
     bit: float = 1e-9
     edge: float = 60e-12
-    first_symbol: float = 2e-9
     lead_bits: int = 20             # rxbuf's bias settles
     fit_bits: int = 96
     step: float = 20e-12
@@ -30,6 +29,10 @@ class Run:
     @property
     def ui(self):
         return self.bit / 2
+
+    @property
+    def first_symbol(self):
+        return 2 * self.bit
 
     @property
     def bits(self):

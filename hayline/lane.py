@@ -20,10 +20,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 STDCELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkinv_1")
 STDCELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TAU_TARGET = 750e-12
 WAVES = ("v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)", "v(rw3)",
          "i(vlane)", "v(m)", "v(q)", "v(xdec.md)")
-BENCHES = ("model", "lane")
+BENCHES = ("model", "lane", "lane_fast")
+LANE_BITS = {"lane": 1e-9, "lane_fast": 0.8e-9}   # bit period of each lane bench
 TEMPERATURE_ENDS = (-40.0, 105.0)
 MISMATCH_SEEDS = (11, 12, 13)
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
@@ -40,18 +40,49 @@ class LaneError(RuntimeError):
 
 @dataclass(frozen=True)
 class Timing:
+    """Bench timing of the lane deck at one bit period.
+
+    The clock phases are fixed fractions of the bit. Only the cell delays from a ck1g source
+    edge to m (clkbuf and menc) and from ck250 to the ck500 mux's input are taken as absolute.
+    """
     bit: float = 1e-9               # bit period
     edge: float = 60e-12            # bench source edges, 0-100 %
     source_ohm: float = 50.0
-    ck1g_delay: float = 1.0e-9      # ck1g source: a serial bit starts on every rising edge
-    ck500_delay: float = 2.1e-9     # a quarter period after ck250, mid-bit on the ck250 muxes
-    ck250_delay: float = 1.5e-9     # launch edge of the TX flops; ser4 captures on the fall
-    word_delay: float = -0.5e-9     # words change on the ck250 fall before their launch edge
-    first_symbol: float = 7.24e-9   # bit 0 (d0 of word 0) at m: ck1g source edge at 7 ns plus clkbuf and menc
+    encoder_delay: float = 0.24e-9  # ck1g source edge to the symbol's edge at m, clkbuf and menc
+    mux_delay: float = 0.1e-9       # ck250 to the new bit at ser4's ck250 muxes
     lead_bits: int = 24             # settling of rxbuf bias, decoder and des4 before compare
     compare_bits: int = 132         # bits compared once the settling bits are past
-    reset_release: float = 22e-9    # des4 rst falls here
     step: float = 20e-12            # transient print step (also the largest step ngspice takes)
+
+    @property
+    def ck1g_delay(self):
+        """A serial bit starts on every rising edge of ck1g at its source."""
+        return self.bit
+
+    @property
+    def ck250_delay(self):
+        """Launch edge of the TX flops; ser4 captures on the fall."""
+        return 1.5 * self.bit
+
+    @property
+    def ck500_delay(self):
+        """A quarter period after ck250, so the ck250 muxes are read mid-bit."""
+        return self.ck250_delay + self.bit / 2 + self.mux_delay
+
+    @property
+    def word_delay(self):
+        """Words change on the ck250 fall before their launch edge."""
+        return -self.bit / 2
+
+    @property
+    def first_symbol(self):
+        """Bit 0 (d0 of word 0) at m, from the ck1g source edge of the seventh bit."""
+        return 7 * self.bit + self.encoder_delay
+
+    @property
+    def reset_release(self):
+        """des4 rst falls here."""
+        return 22 * self.bit
 
     @property
     def words(self):
@@ -247,11 +278,11 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
 # Block runs for the model
 # ------------------------------------------------------------------------------
 
-def nearest_code(table, target=TAU_TARGET):
+def nearest_code(table, tau):
     good = np.flatnonzero(np.isfinite(table.tau))
     if good.size == 0:
         raise LaneError("the line gave no data delay at any code")
-    return int(good[np.argmin(np.abs(table.tau[good] - target))])
+    return int(good[np.argmin(np.abs(table.tau[good] - tau))])
 
 
 def adjacent(code):
@@ -260,36 +291,43 @@ def adjacent(code):
     return [first, first + 1, first + 2]
 
 
-def line_delays(env):
+def line_delays(env, bit=model.BIT):
     """Data delays of the nominal line over every code."""
     codes = list(range(line.CODES))
-    data = line.run(env, env.folder / "line", "data", codes)
+    data = line.run(env, env.folder / "line", "data", codes, bit=bit)
     return line.table(codes, data["delays"])
 
 
-def line_rest(env, first, pool):
-    """Ring half-periods, the draw's sizes and the drift slopes; the ring runs beside the rest."""
+def line_rest(env, first, pool, bit=model.BIT, ring_half=None):
+    """Ring half-periods, the draw's sizes and the drift slopes; the ring runs beside the rest.
+
+    ring_half, when given, is the nominal ring from an earlier run at the corner, which no
+    bit period bears on, and the ring is not run again.
+    """
     codes = list(range(line.CODES))
     folder = env.folder / "line"
     guess = line.expected_half(first)
-    centre = nearest_code(first)
+    centre = nearest_code(first, model.TAU_SHARE * bit)
     near = adjacent(centre)
 
-    ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
+    if ring_half is None:
+        ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
 
     samples = []
     for seed in MISMATCH_SEEDS:
         header = line.header_variant(env.header, folder, f"mismatch{seed}", mismatch_seed=seed)
-        result = line.run(env, folder, f"mismatch{seed}", near, near, guess, header=header)
+        result = line.run(env, folder, f"mismatch{seed}", near, near, guess, header=header, bit=bit)
         samples.append(line.table(near, result["delays"], result["ring_half"]))
 
     ends = []
     for temp in TEMPERATURE_ENDS:
         header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
-        ends.append(line.run(env, folder, f"temp{temp:+.0f}", [centre], header=header)["delays"])
-    supply = line.run(env, folder, "supply", [centre], vdd=env.vdd - model.DRIFT_SUPPLY)["delays"]
+        ends.append(line.run(env, folder, f"temp{temp:+.0f}", [centre], header=header, bit=bit)["delays"])
+    supply = line.run(env, folder, "supply", [centre], vdd=env.vdd - model.DRIFT_SUPPLY, bit=bit)["delays"]
 
-    nominal = replace(first, ring_half=ring.result()["ring_half"])
+    if ring_half is None:
+        ring_half = ring.result()["ring_half"]
+    nominal = replace(first, ring_half=np.asarray(ring_half))
     mismatch = model.mismatch_from_samples(nominal, samples, near)
 
     def tau(delays):
@@ -303,22 +341,31 @@ def line_rest(env, first, pool):
     return nominal, mismatch, drift
 
 
-def run_nominal(env):
+def run_nominal(env, bit=model.BIT):
     """Front-end fit and the nominal line trained by the logic, all the lane deck needs."""
     # Lane 0 is the nominal line in the model bench too, and no lane's code depends on another's,
     # so the mismatch and drift runs are left to that bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice")
-        first = line_delays(env)
+        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
+                            frontend.Run(bit=bit))
+        first = line_delays(env, bit)
         guess = line.expected_half(first)
         ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess)
         fit, _ = front.result()
 
     nominal = replace(first, ring_half=ring["ring_half"])
     tables = [nominal] * model.LANES
-    calibration = calibrate(tables, env.folder / "logic")
-    figures = {"target": reset_target(), "front_fit_rms_ps": fit.residual_rms * 1e12}
-    return figures, {"fit": fit, "tables": tables, "calibration": calibration}
+    target = rate_target(bit)
+    calibration = calibrate(tables, env.folder / "logic", bit, target)
+    figures = {"target": target, "front_fit_rms_ps": fit.residual_rms * 1e12}
+    return figures, {"fit": fit, "tables": tables, "calibration": calibration, "bit": bit}
+
+
+def rate_target(bit):
+    """The target register at a bit period: its reset value at the lane's own rate."""
+    if bit == model.BIT:
+        return reset_target()
+    return model.rate_target(bit)
 
 
 def reset_target(root=ROOT):
@@ -332,13 +379,16 @@ def reset_target(root=ROOT):
     return int(found[0])
 
 
-def calibrate(tables, folder):
+def calibrate(tables, folder, bit=model.BIT, target=None):
+    """The logic's first calibration of every lane; a target equal to the reset value is not written."""
     try:
         from tb.calibrate import calibrate as run_logic
     except ImportError as error:
         raise LaneError(f"the logic's calibration entry point is missing: {error}") from error
+    if target == reset_target():
+        target = None
     ring_half = [[float(value) for value in table.ring_half] for table in tables]
-    return run_logic(ring_half, folder, bit=model.BIT, target=None, seed=MODEL_SEED)
+    return run_logic(ring_half, folder, bit=bit, target=target, seed=MODEL_SEED)
 
 
 def calibration_figures(calibration):
@@ -363,16 +413,22 @@ def model_bits():
     return bits
 
 
-def run_model(env):
-    """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
+def block_runs(env, bit=model.BIT, ring_half=None):
+    """Front-end fit and the nominal line with its draw sizes and drift, at one bit period."""
     # two ngspice runs at a time: the front end beside the line's data run, then the ring
     # beside the mismatch and drift runs
     with ThreadPoolExecutor(max_workers=2) as pool:
-        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice")
-        first = line_delays(env)
+        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
+                            frontend.Run(bit=bit))
+        first = line_delays(env, bit)
         fit, checks = front.result()
-        nominal, mismatch, drift = line_rest(env, first, pool)
+        nominal, mismatch, drift = line_rest(env, first, pool, bit, ring_half)
+    return fit, checks, nominal, mismatch, drift
 
+
+def run_model(env):
+    """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
+    fit, checks, nominal, mismatch, drift = block_runs(env)
     tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
     calibration = calibrate(tables, env.folder / "logic")
     target = reset_target()
@@ -474,7 +530,7 @@ def far_eye(wave, timing, victim_bits):
     """Far-pad eye height at the best delay, against the symbols sent."""
     # txdrv inverts, so the far pad carries the complement of m
     symbols = 1 - prbs.manchester(victim_bits)
-    delays = np.arange(0.0, 2e-9, 5e-12)
+    delays = np.arange(0.0, 2 * timing.bit, 5e-12)
     height, _ = eye.eye_height(wave["time"], wave["v(padf)"], symbols, timing.bit / 2,
                                timing.first_symbol, delays, skip=2 * timing.lead_bits)
     return height
@@ -541,7 +597,7 @@ def model_margins(beta, delays, index, symbols, neighbours, ui):
     """The model's noise-free margins on the same edges, at the lane's own delays."""
     times = frontend.edge_times(beta, symbols, *neighbours, index, ui)
     rising = frontend.transitions(symbols)[index] > 0
-    arrivals = times + margin.tau_of_edges(times, rising, delays)
+    arrivals = times + margin.tau_of_edges(times, rising, delays, 2 * ui)
     return margin.worst(times, arrivals, index % 2 == 1)
 
 
@@ -559,6 +615,8 @@ def agreement(model_side, transistor_side):
 # ------------------------------------------------------------------------------
 
 def run_lane(env, model_state, timing=Timing()):
+    if model_state["bit"] != timing.bit:
+        raise LaneError("the lane deck and the model it is compared with run at different bit periods")
     code = model_state["calibration"]["codes"][0]
     stdcells = kit_cells(env.folder)
     total = 4 * timing.words
@@ -606,9 +664,10 @@ def main(argv=None):
         return 2
     try:
         env = environment()
-        if argv[0] == "lane":
-            figures, state = run_nominal(env)
-            figures.update(run_lane(env, state))
+        if argv[0] in LANE_BITS:
+            bit = LANE_BITS[argv[0]]
+            figures, state = run_nominal(env, bit)
+            figures.update(run_lane(env, state, Timing(bit=bit)))
         else:
             figures, state = run_model(env)
     except (LaneError, line.LineError, frontend.FrontEndError, model.ModelError, margin.MarginError,

@@ -10,10 +10,11 @@ import numpy as np
 from hayline import eye, ngspice, waveform
 
 CODES = 32
+BIT = 1e-9
 EDGE = 60e-12
 SETTLE = 1.0e-9                 # code change to the window's first m edge
 PATTERN = (1, 0, 1, 0, 1, 0)
-PULSES = (1.0e-9, 1.0e-9, 0.5e-9, 0.5e-9, 1.0e-9)
+PULSE_BITS = (1.0, 1.0, 0.5, 0.5, 1.0)
 RING_SKIP = 2                   # md half-periods after a code change before the average
 RING_AVERAGE = 2                # md half-periods averaged at each code, one whole period
 TAU_MAX = 1.8e-9                # longest delay a data window leaves room for
@@ -24,7 +25,8 @@ WAVES = ("v(m)", "v(xdut.md)")
 STEP = 20e-12
 
 # Edge k of a window's pattern and the delay it measures. Edge 0 follows the long low
-# between windows and measures nothing.
+# between windows and measures nothing. The names give the pulse before the edge at 1 Gb/s;
+# at another rate the pulses are half a bit and a whole bit.
 VARIANTS = {
     "fall1000": (1, 5),
     "rise1000": (2,),
@@ -74,9 +76,13 @@ XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 """
 
 
-def data_window(tau_max):
+def pulses(bit):
+    return [share * bit for share in PULSE_BITS]
+
+
+def data_window(tau_max, bit=BIT):
     """Length of one code's data window for a line no slower than tau_max."""
-    return SETTLE + sum(PULSES) + tau_max + 0.2e-9
+    return SETTLE + sum(pulses(bit)) + tau_max + 0.2e-9
 
 
 def ring_window(half_period):
@@ -102,8 +108,9 @@ def code_sources(schedule, vdd):
     return lines
 
 
-def m_source(windows, vdd):
+def m_source(windows, vdd, bit=BIT):
     """m's bench source: in each data window the pattern's pulses after SETTLE."""
+    widths = pulses(bit)
     points = [(0.0, 0.0)]
     for start in windows:
         t = start + SETTLE
@@ -111,13 +118,13 @@ def m_source(windows, vdd):
         for k, new in enumerate(PATTERN):
             points += [(t, vdd * level), (t + EDGE, vdd * new)]
             level = new
-            if k < len(PULSES):
-                t += PULSES[k]
+            if k < len(widths):
+                t += widths[k]
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     return f"Vsrc src 0 pwl({text})"
 
 
-def deck(header, netlist, vdd, data, ring, ring_start, stop, title):
+def deck(header, netlist, vdd, data, ring, ring_start, stop, title, bit=BIT):
     """One decoder-alone deck: data windows (start, code), then ring windows (start, code)."""
     schedule = list(data) + list(ring)
     cal = "Vcal cals 0 0"
@@ -131,7 +138,7 @@ def deck(header, netlist, vdd, data, ring, ring_start, stop, title):
         f"Vdd VDD 0 {vdd:g}",
         "",
         "* ---- m: 50 ohm source and an inverter pair like rxbuf's output stage ----",
-        m_source([start for start, _ in data], vdd),
+        m_source([start for start, _ in data], vdd, bit),
         "Rsrc src drv 50",
         "Xdrv1 drv drvb VDD 0 bench_inv wn=1 wp=2",
         "Xdrv2 drvb m VDD 0 bench_inv wn=3 wp=6",
@@ -175,7 +182,7 @@ def data_delays(time, m, md, vdd, windows):
         if tm.size != len(PATTERN):
             raise LineError(f"window at {start:.4g} s: {tm.size} m edges, {len(PATTERN)} needed")
         if td.size != len(PATTERN):
-            # a 500 ps pulse swallowed by a long line leaves these delays undefined
+            # a half-bit pulse swallowed by a long line leaves these delays undefined
             for name in VARIANTS:
                 result[name].append(np.nan)
             continue
@@ -226,10 +233,10 @@ def header_variant(header, folder, name, temp=None, mismatch_seed=None):
     return path
 
 
-def plan(data_codes, ring_codes, tau_max, ring_guess):
+def plan(data_codes, ring_codes, tau_max, ring_guess, bit=BIT):
     """Window starts (start, code) of the data run and then the ring run."""
     data, t = [], 0.5e-9
-    width = data_window(tau_max)
+    width = data_window(tau_max, bit)
     for code in data_codes:
         data.append((t, code))
         t += width
@@ -243,13 +250,14 @@ def plan(data_codes, ring_codes, tau_max, ring_guess):
 
 
 def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=TAU_MAX, header=None,
-        vdd=None):
-    """Run one decoder-alone deck; return the data delays and ring half-periods by code."""
+        vdd=None, bit=BIT):
+    """Run one decoder-alone deck; return the data delays after pulses of half a bit and a
+    bit, and the ring half-periods, by code."""
     header = header or env.header
     vdd = env.vdd if vdd is None else vdd
-    data, width, ring, ring_start, stop = plan(data_codes, ring_codes, tau_max, ring_guess)
+    data, width, ring, ring_start, stop = plan(data_codes, ring_codes, tau_max, ring_guess, bit)
     text = deck(header, env.netlist, vdd, data, ring, ring_start, stop,
-                f"hayline delay line {name} at {env.corner}")
+                f"hayline delay line {name} at {env.corner}", bit)
     ngspice.run(text, folder / name, name)
     wave = waveform.read_wrdata(folder / name / "line.txt", WAVES)
     time = wave["time"]
@@ -271,7 +279,7 @@ def table(codes, delays, ring_half=None):
 def expected_half(table):
     """Ring half-period to plan windows for: the slowest data delay with room to spare.
 
-    A code that lost its 500 ps pulse is slower than every code that kept it, so it is planned
+    A code that lost its half-bit pulse is slower than every code that kept it, so it is planned
     for the slowest finite delay, or for the straight line through the finite codes beyond the
     last of them, whichever is longer. Interpolating between neighbours would plan a line whose
     codes are out of order for a ring far faster than its own.

@@ -27,16 +27,17 @@ def check_edges(times, arrivals, mid):
     return times, arrivals, mid
 
 
-def tau_of_edges(times, rising, table):
+def tau_of_edges(times, rising, table, bit=1e-9):
     """Each edge's delay: its own polarity's, after its own previous pulse.
 
-    table holds rise500, rise1000, fall500 and fall1000 in seconds. Pulse lengths between
-    500 and 1000 ps interpolate, and shorter or longer ones take the nearer end.
+    table holds rise500, rise1000, fall500 and fall1000 in seconds, the delays after pulses
+    of half a bit and a whole bit. Pulse lengths between the two interpolate, and shorter or
+    longer ones take the nearer end.
     """
     times = np.asarray(times, dtype=float)
     rising = np.asarray(rising, dtype=bool)
-    pulse = np.diff(times, prepend=times[0] - 1e-9)
-    share = np.clip((pulse - 500e-12) / 500e-12, 0.0, 1.0)
+    pulse = np.diff(times, prepend=times[0] - bit)
+    share = np.clip((pulse - bit / 2) / (bit / 2), 0.0, 1.0)
     after_500 = np.where(rising, table["rise500"], table["fall500"])
     after_1000 = np.where(rising, table["rise1000"], table["fall1000"])
     return after_500 + share * (after_1000 - after_500)

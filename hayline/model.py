@@ -11,7 +11,9 @@ from hayline.line import LineTable
 
 LANES = 16
 BIT = 1e-9
+TAU_SHARE = 0.75                # tau is trained to this share of the bit
 WINDOW_BITS = 128               # a calibration window counts 2 x 4096 T / 64 ring half-periods
+RING_OFFSET_TT = 5.5e-12        # ring half-period less tau at tt (decoder_tb), as the reset target takes it
 DRIFT_TEMP = 5.0                # C between calibrations
 DRIFT_SUPPLY = 0.03             # V between calibrations
 VARIANTS = ("rise500", "rise1000", "fall500", "fall1000")
@@ -37,7 +39,7 @@ class Mismatch:
 
 @dataclass(frozen=True)
 class Drift:
-    """tau's slopes at the code nearest 750 ps."""
+    """tau's slopes at the code nearest 0.75 T."""
     temperature: float          # s per C
     supply: float               # s for VDD less 30 mV
 
@@ -67,7 +69,7 @@ def mismatch_from_samples(nominal, samples, codes):
             distortions.append(own - (getattr(nominal, name)[centre] - nominal.tau[centre]))
 
     def rms(values, fallback=()):
-        # A code that lost a 500 ps pulse gives no delay, and its terms are left out. Where
+        # A code that lost a half-bit pulse gives no delay, and its terms are left out. Where
         # none is left, the ring half-period, which every code has, sizes the gain or step.
         values = np.asarray(values, dtype=float)
         values = values[np.isfinite(values)]
@@ -101,6 +103,11 @@ def draw_lines(nominal, mismatch, lanes=LANES, seed=1):
 # ------------------------------------------------------------------------------
 # Calibration residual
 # ------------------------------------------------------------------------------
+
+def rate_target(bit, offset=RING_OFFSET_TT):
+    """Target count that trains tau to 0.75 T at another bit period."""
+    return int(round(WINDOW_BITS * bit / (TAU_SHARE * bit + offset)))
+
 
 def trained_half(target, bit=BIT):
     """Ring half-period at which a window counts exactly the target."""
@@ -145,7 +152,7 @@ def lane_state(table, code, target, drift, counts=2, bit=BIT):
         raise ModelError(f"code {code} is outside the line")
     delays = table.at(code)
     if not all(np.isfinite(delays[name]) for name in VARIANTS):
-        raise ModelError(f"the line has no data delay at code {code} (a 500 ps pulse is lost)")
+        raise ModelError(f"the line has no data delay at code {code} (a half-bit pulse is lost)")
     tau = float(np.mean([delays[name] for name in VARIANTS]))
     offset = delays["ring_half"] - tau
     step = step_near(table, code)
@@ -189,21 +196,21 @@ def lane_edges(beta, bits, left, right, ui=BIT / 2, jitter=0.0, rng=None):
     return Edges(times, rising, mid)
 
 
-def arrivals(edges, delays):
-    return edges.times + margin.tau_of_edges(edges.times, edges.rising, delays)
+def arrivals(edges, delays, bit=BIT):
+    return edges.times + margin.tau_of_edges(edges.times, edges.rising, delays, bit)
 
 
-def lane_margins(edges, state):
+def lane_margins(edges, state, bit=BIT):
     """Noise-free worst early and late margins of one lane."""
-    early = np.min(margin.early(edges.times, arrivals(edges, state.short), edges.mid))
-    late = np.min(margin.late(edges.times, arrivals(edges, state.long), edges.mid))
+    early = np.min(margin.early(edges.times, arrivals(edges, state.short, bit), edges.mid))
+    late = np.min(margin.late(edges.times, arrivals(edges, state.long, bit), edges.mid))
     return float(early), float(late)
 
 
-def lane_errors(edges, state):
+def lane_errors(edges, state, bit=BIT):
     """Edges decoded wrong, the early side at its short delays and the late side at its long."""
-    short = arrivals(edges, state.short)
-    long = arrivals(edges, state.long)
+    short = arrivals(edges, state.short, bit)
+    long = arrivals(edges, state.long, bit)
     wrong = np.zeros(edges.times.size, dtype=bool)
     index, value = margin.early_pairs(edges.times, short, edges.mid)
     wrong[index[value <= 0]] = True
@@ -215,15 +222,15 @@ def lane_errors(edges, state):
 def budget(edges, state, target, bit=BIT):
     """Items that make up a lane's worst early and late margins, in seconds.
 
-    Each side's items add up to its noise-free margin: the nominal window at 750 ps, the
-    trained tau's distance from 750 ps, the residual allowance, drift, the line's distortion
+    Each side's items add up to its noise-free margin: the nominal window at 0.75 T, the
+    trained tau's distance from 0.75 T, the residual allowance, drift, the line's distortion
     of the edge that sets the margin, and that edge's interval error at the decoder input.
     """
-    ideal = 0.75 * bit
+    ideal = TAU_SHARE * bit
     centre = trained_half(target, bit) - state.offset
     items = {}
 
-    short = arrivals(edges, state.short)
+    short = arrivals(edges, state.short, bit)
     index, value = margin.early_pairs(edges.times, short, edges.mid)
     worst = index[np.argmin(value)]
     interval = edges.times[worst] - edges.times[worst - 1]
@@ -237,7 +244,7 @@ def budget(edges, state, target, bit=BIT):
         "interval": -(interval - bit / 2),
     }
 
-    long = arrivals(edges, state.long)
+    long = arrivals(edges, state.long, bit)
     index, value = margin.late_pairs(edges.times, long, edges.mid)
     pick = int(np.argmin(value))
     worst = index[pick]
@@ -269,7 +276,7 @@ class LaneResult:
     budget: dict
 
 
-def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER):
+def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER, bit=BIT):
     """Margins, their budgets and error counts of every lane over `bits` random bits each."""
     lanes = len(states)
     data = lane_bits(bits, lanes, seed)
@@ -278,8 +285,9 @@ def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER):
     for lane, state in enumerate(states):
         # row 0 and row lanes + 1 are the outer neighbours
         own, left, right = data[lane + 1], data[lane], data[lane + 2]
-        quiet = lane_edges(beta, own, left, right)
-        early, late = lane_margins(quiet, state)
-        noisy = lane_edges(beta, own, left, right, jitter=jitter, rng=rng)
-        results.append(LaneResult(early, late, lane_errors(noisy, state), bits, budget(quiet, state, target)))
+        quiet = lane_edges(beta, own, left, right, bit / 2)
+        early, late = lane_margins(quiet, state, bit)
+        noisy = lane_edges(beta, own, left, right, bit / 2, jitter=jitter, rng=rng)
+        results.append(LaneResult(early, late, lane_errors(noisy, state, bit), bits,
+                                  budget(quiet, state, target, bit)))
     return results

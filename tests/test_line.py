@@ -24,12 +24,13 @@ def square(times, senses, stop, start_level):
 def window_edges(start, delays):
     """m edges of one data window and md edges delayed by the edge's own delay."""
     t = start + line.SETTLE
+    widths = line.pulses(line.BIT)
     times, senses = [], []
     for k, level in enumerate(line.PATTERN):
         times.append(t)
         senses.append(1 if level else -1)
-        if k < len(line.PULSES):
-            t += line.PULSES[k]
+        if k < len(widths):
+            t += widths[k]
     times = np.array(times)
     return times, np.array(senses), times + np.array(delays)
 
