@@ -189,6 +189,40 @@ to 2.4 are therefore still judged on the schematic with the first cut's estimate
 replaces it once its rows hold after extraction (`doc/design-notes.rst` section 9, `doc/attempts/drawn_line-1.rst`
 to `-3.rst`, pending rows `decoder:spec:delay_step` and `layout-decoder`).
 
+### 2.8 Lane at 1.25 Gb/s
+
+Bench lane_fast runs the lane deck of section 2.1 at 1.25 Gb/s with bench clocks of 1.25 GHz, 625 MHz and
+312.5 MHz. The front end's fit and the line's data delays are taken at that rate, and the logic trained the
+nominal line on the model with the target round(128 T / (0.75 T + 5.5 ps)) for T = 800 ps, which is 169, the
+reset value. Its rows are stretch rows at tt alone, so signoff runs it at tt only. The figures below come from
+`signoff sim signoff/hayline.toml lane_fast --corner tt` on commit e26b703, on the schematics with the
+decoder's estimated wire loads, with both neighbours switching. The run took 579 CPU seconds (505 s of wall
+time beside other runs), of which the lane deck took 1.92 s a simulated bit.
+
+| figure | limit | tt |
+|---|---|---|
+| bit errors (bits compared) | 0 (at least 127), stretch | 0 (136) |
+| delay-line code from the logic | | 9 |
+| far-pad eye height, mV | | 639 |
+| rxbuf output eye width, ps (400 ps symbol) | | 369 |
+| mid-bit to boundary interval, worst against 400 ps, ps | | 21.6 |
+| mid-bit to mid-bit interval, worst against 800 ps, ps | | 11.8 |
+| rclk jitter, peak to peak, ps | | 43.5 |
+| energy, pJ/bit | | 11.8 |
+| noise-free margin on transistors, early and late, ps | | 174.9 and 167.1 |
+| model's noise-free margin on the same edges, early and late, ps | | 193.1 and 168.1 |
+| model against transistors, noise-free margin, worse side, % | | 0.6 |
+
+The 136 bits show that the lane runs at 1.25 Gb/s at tt and prove no low error rate. `make rate-sweep` ran
+the model from 0.8 to 1.4 Gb/s at the three corners on the same commit (`doc/rate-sweep.rst`, from the model
+with 8 ps rms of random jitter a edge). At 1.25 Gb/s every lane calibrates at tt, ss and ff, but the late
+margin is 44.3 ps at tt, 29.6 ps at ss and 53.2 ps at ff, against the 60 ps that the specification asks at
+1 Gb/s. Each side of the window starts at 200 ps in place of 250 ps, while the 79.5 ps of random jitter stays
+and the drift, residual and distortion shrink little with the shorter code (drift 16.9 ps at 1.25 Gb/s against
+19.5 ps at 1 Gb/s, tt). The line reaches 0.75 T at ss up to 1.25 Gb/s only, because its code 0 rings at 582 ps,
+and 13 of 16 lanes report cal_fail at 1.3 Gb/s. At ff its code 31 rings at 899 ps, short of the 943 ps that
+0.8 Gb/s asks, and every lane reports cal_fail there.
+
 ## 3. Running it
 
 The project needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 (numpy, scipy, scikit-rf,
@@ -204,13 +238,15 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+`decoder_tb`, `des4_tb`, `delayline`, `model`, `lane_fast`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
 `doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
 `make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
-`doc/model-long.rst`. `make crossed` runs the block benches at the crossed corners of `bench/crossed.toml`, one
-run at a time, and writes the table of `doc/crossed-corners.rst`. It is not part of CI. CI runs `.ci/run`, which
+`doc/model-long.rst`. `make rate-sweep` runs the model and the logic's calibration at eight rates from 0.8 to
+1.4 Gb/s at tt, ss and ff (`RATE_CORNERS`) through `bench/rates.toml`, on two cores, and writes
+`doc/rate-sweep.rst`. It took 116 CPU minutes and 79 minutes of wall time on commit e26b703. `make crossed`
+runs the block benches at the crossed corners of `bench/crossed.toml`, one run at a time, and writes the table of `doc/crossed-corners.rst`. It is not part of CI. CI runs `.ci/run`, which
 calls `make test` and prints the pending list.
 
 ## 4. Files
@@ -219,11 +255,11 @@ calls `make test` and prints the pending list.
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a cell, and the decoder's estimated wire loads (`decoder.wires`) |
 | `layout/` | the decoder's layout script (gdstk) and its plot script |
-| `bench/` | ngspice block benches and the delay-line sweep |
+| `bench/` | ngspice block benches, the delay-line sweep, and the configurations of the crossed corners and the rate sweep |
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
 | `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
 | `signoff/` | sign-off configurations (`hayline.toml` for the lane, `decoder.toml` for the drawn decoder), the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the logic's document, long model runs, attempt records, device tables and plots |
+| `doc/` | design review, design notes, the logic's document, long model runs, the rate sweep, attempt records, device tables and plots |
