@@ -222,7 +222,7 @@ again by a reader who had no part in the changes. The table lists the six findin
      - target = round(128 T / (0.75 T + offset)), in which only the offset depends on the rate.
      - the target register's reset value in regs; bench lane_fast trains on the model with 169 at 1.25 Gb/s
        and runs the lane there, and make rate-sweep trains the model at eight rates from 0.8 to 1.4 Gb/s
-       (doc/rate-sweep.rst).
+       (Rate sweep).
    * - R16
      - At ss the lane's waveform at the decoder input has mid-bit to boundary intervals up to 602 ps and
        mid-bit to mid-bit intervals down to 936 ps, 102 and 64 ps from nominal against a budget of 45 ps, while
