@@ -562,19 +562,19 @@ at a corner where its row is not judged.
      - 11.5
      - model and schematic
    * - rate_stretch
-     - stretch, bit errors at 1.25 Gb/s
+     - stretch, bit errors at 1.25 Gb/s (bits compared)
      - 0 at tt
-     - not yet measured (lane_fast)
+     - 0 (136)
      -
      -
-     -
+     - schematic, lane_fast
    * - rate_stretch_bits
      - stretch, bits compared at 1.25 Gb/s
      - at least 127 at tt
-     - not yet measured (lane_fast)
+     - 136
      -
      -
-     -
+     - schematic, lane_fast
    * - lane_interval_boundary (project)
      - worst mid-bit to boundary interval at the decoder input against 500 ps, ps
      - at most 45
@@ -704,7 +704,10 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch and drift
 from block runs, and runs the logic in Icarus to train the 16 lanes. A margin is the worst lane's noise-free
 margin less 7.03 x sqrt(2) x 8 ps, an estimate at a 1e-12 error rate with 8 ps rms of random jitter per edge
-and no other noise. The flop aperture is not included (pending key model-aperture). The table gives its rows.
+and no other noise. The flop aperture is not included (pending key model-aperture). Bench aperture measures
+the edge flops' worst setup at 69.6, 71.8 and 61.8 ps and worst hold at 44.2, 50.8 and 36.7 ps at tt, ss and ff
+(schematic, ``signoff sim`` on commit f4c21d8), against 15 ps a side in the timing budget. Subtracted per side,
+they would take the margins at ss to 33.0 ps early and -10.6 ps late. The table gives the model's rows.
 
 .. list-table::
    :header-rows: 1
@@ -964,6 +967,41 @@ Drawn, each stage node carries 10.3 to 12.8 fF of wire against the 1 fF that the
 line misses delay_min at tt and ss, and the decoder needs resizing for its drawn loads before it replaces the
 schematic in the lane (pending key layout-decoder).
 
+6.9 Operation at 1.25 Gb/s
+--------------------------
+
+Bench lane_fast runs the lane deck at 1.25 Gb/s at tt, with bench clocks of 1.25 GHz, 625 MHz and 312.5 MHz,
+and the code that the logic found on the model at that rate with the target round(128 T / (0.75 T + 5.5 ps)),
+which is 169 for T = 800 ps. The figures come from ``signoff sim`` on commit e26b703 (schematic, both neighbours
+switching, 136 bits). The table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - tt
+   * - bit errors (bits compared)
+     - 0 (136)
+   * - delay-line code from the logic
+     - 9
+   * - far-pad eye height, mV
+     - 639
+   * - rxbuf output eye width, ps (400 ps symbol)
+     - 369
+   * - rclk jitter, peak to peak, ps
+     - 43.5
+   * - energy, pJ/bit
+     - 11.8
+   * - model against transistors, noise-free margin, worse side, %
+     - 0.6
+
+The model's rate sweep (Rate sweep, ``make rate-sweep`` on commit e26b703, model with 8 ps rms of random jitter
+a edge) calibrates every lane at every rate from 0.8 to 1.4 Gb/s at tt, up to 1.25 Gb/s at ss and from 0.9 Gb/s
+up at ff. At 1.25 Gb/s its late margin is 44.3, 29.6 and 53.2 ps at tt, ss and ff, because each side of the
+window starts at 200 ps while the random-jitter allowance stays at 79.5 ps. The 60 ps margin rows apply at
+1 Gb/s.
+
 7. Calibration and recalibration
 ================================
 
@@ -1094,15 +1132,11 @@ one does. The table gives each with its reason in short.
    * - decoder:spec:delay_step
      - not measured at ss on the drawn decoder, whose md edges leave the bench's windows. Its stage nodes carry
        10 to 13 fF of wire against 1 fF estimated. Three attempts are recorded.
-   * - bench-lane_fast
-     - the lane at 1.25 Gb/s (stretch rows rate_stretch and rate_stretch_bits) and the model's rate sweep
    * - bench-flow
      - the logic through the stock OpenROAD flow at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate
    * - layout-decoder
      - the lane still simulates the decoder's schematic, because the drawn line misses delay_min at tt and ss
        and needs resizing for its drawn loads
-   * - fault-circuit
-     - the second planted circuit slip, in a block other than the decoder
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
    * - model-aperture
