@@ -312,8 +312,9 @@ measure each.
      - bench or run
    * - the flop aperture in the model's margins, edge by edge
      - bench model, from bench aperture's sweep (pending key model-aperture)
-   * - the window and its items at 1.25 Gb/s, where tau trains to 600 ps and each side starts at 200 ps
-     - bench lane_fast
+   * - the items of section 3 at 1.25 Gb/s, where tau trains to 600 ps and each side starts at 200 ps
+     - bench lane_fast gives the lane's figures and the model's margins at tt, and the rate sweep the model's
+       margins at every corner (section 7); no block bench runs at that rate
    * - setup and hold slack of the des4 to des16 and ser16 to ser4 hand-offs at ss_n40C_1v60 and
        ff_100C_1v95 with a 5 % derate
      - bench flow
@@ -326,3 +327,13 @@ measure each.
    * - every item on the extracted decoder
      - the lane with the drawn decoder, once its line holds its rows after extraction (pending key
        layout-decoder)
+
+7. At 1.25 Gb/s
+===============
+
+At 1.25 Gb/s the bit is 800 ps and tau trains to 600 ps, so each side of the window starts at 200 ps and the
+random-jitter allowance of 79.5 ps takes a larger share. Bench lane_fast ran the lane at tt with 0 errors in 136
+bits, and its noise-free margins were 174.9 ps early and 167.1 ps late on transistors against 193.1 and 168.1 ps
+in the model (``signoff sim`` on commit e26b703, schematic). The model's rate sweep on the same commit (Rate
+sweep, model with 8 ps rms of random jitter a edge) gives late margins at 1.25 Gb/s of 44.3, 29.6 and 53.2 ps
+at tt, ss and ff, against the 60 ps that the specification asks at 1 Gb/s only.
