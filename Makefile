@@ -42,6 +42,17 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv --top hayline_logic; synth -top hayline_logic; check -assert; stat"
 
+# ---- the logic through the stock OpenROAD flow (build/flow, never committed) ----
+
+.PHONY: flow flow-plot
+
+flow:
+	sh flow/run.sh
+
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot.py build/flow/results/sky130hd/hayline_logic/base/6_final.gds \
+	  doc/plots/logic_layout.png --label "$$(cat build/flow/commit)"
+
 # ---- generated views ----
 
 channel: $(VENV)/.done

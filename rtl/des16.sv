@@ -36,13 +36,13 @@ module des16 #(
   } align_e;
 
   align_e      align_q, align_d;
-  logic [19:0] stream_q;
+  logic [19:0] stream_q, stream_d;
   logic [1:0]  offset_q, offset_d;
   logic [1:0]  phase_q, phase_d;
-  logic [3:0]  match;
+  logic [3:0]  match_q, match_d;
   logic [15:0] window;
   logic        boundary;
-  logic        write;
+  logic        write_d, write_q;
   logic        full;
   logic        overflow_q, overflow_d;
 
@@ -52,10 +52,15 @@ module des16 #(
 
   // Bit-slip windows
   // The stream holds the oldest bit at 0 and the newest nibble at 19:16, and a
-  // word that ends in the newest nibble starts at bit 1, 2, 3 or 4.
+  // word that ends in the newest nibble starts at bit 1, 2, 3 or 4. The four
+  // comparisons are made on the stream's next value and registered with it, so
+  // that at the slow corner the alignment logic starts at flops (match_q is what
+  // the comparisons on stream_q would give).
+  assign stream_d = {bits_i, stream_q[19:4]};
+
   always_comb begin
     for (int b = 0; b < 4; b++) begin
-      match[b] = stream_q[1 + b +: 16] == TrainingWord;
+      match_d[b] = stream_d[1 + b +: 16] == TrainingWord;
     end
     window = stream_q[1 + offset_q +: 16];
   end
@@ -66,49 +71,55 @@ module des16 #(
     align_d  = align_q;
     offset_d = offset_q;
     phase_d  = phase_q + 2'd1;
-    write    = 1'b0;
 
     unique case (align_q)
       Search: begin
-        if (match != '0) begin
+        if (match_q != '0) begin
           align_d = Confirm;
           phase_d = '0;
           for (int b = 3; b >= 0; b--) begin
-            if (match[b]) begin
+            if (match_q[b]) begin
               offset_d = 2'(b);
             end
           end
         end
       end
       Confirm: begin
-        if (boundary && window == TrainingWord) begin
+        if (boundary && match_q[offset_q]) begin
           align_d = Aligned;
         end else if (boundary) begin
           align_d = Search;
         end
       end
       Aligned: begin
-        write = boundary;
       end
       default: align_d = Search;
     endcase
   end
 
+  // The FIFO's write strobe, at the word boundary once aligned, registered a
+  // cycle ahead from the next state and phase for the same reason.
+  assign write_d = align_d == Aligned && phase_d == 2'd3;
+
   assign full       = write_gray == {~read_gray_seen[2:1], read_gray_seen[0]};
-  assign overflow_d = overflow_q | (write & full);
+  assign overflow_d = overflow_q | (write_q & full);
 
   always_ff @(posedge capture_clk or negedge rx_rst_ni) begin
     if (!rx_rst_ni) begin
       align_q    <= Search;
       stream_q   <= '0;
+      match_q    <= '0;
       offset_q   <= '0;
       phase_q    <= '0;
+      write_q    <= 1'b0;
       overflow_q <= 1'b0;
     end else begin
       align_q    <= align_d;
-      stream_q   <= {bits_i, stream_q[19:4]};
+      stream_q   <= stream_d;
+      match_q    <= match_d;
       offset_q   <= offset_d;
       phase_q    <= phase_d;
+      write_q    <= write_d;
       overflow_q <= overflow_d;
     end
   end
@@ -118,7 +129,7 @@ module des16 #(
       for (int i = 0; i < 4; i++) begin
         memory_q[i] <= '0;
       end
-    end else if (write && !full) begin
+    end else if (write_q && !full) begin
       memory_q[write_binary[1:0]] <= window;
     end
   end
@@ -129,7 +140,7 @@ module des16 #(
     .clk_i    (capture_clk),
     .rst_ni   (rx_rst_ni),
     .clear_i  (1'b0),
-    .enable_i (write && !full),
+    .enable_i (write_q && !full),
     .binary_o (write_binary),
     .gray_o   (write_gray)
   );

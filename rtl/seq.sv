@@ -83,19 +83,33 @@ module seq
   logic        grant_timeout_q, grant_timeout_d;
 
   // Window count
-  logic [9:0]  rise_now, fall_now;
+  // Two registers follow the synchronisers, so that the window's decision at the slow corner
+  // waits on a comparison alone: the binary counts (rise_now_q, fall_now_q) and the count since
+  // the window's start (count_q). The start is taken a wclk before the end of Settle, so start
+  // and end both come two wclk late and the window keeps its 256 wclk.
+  logic [9:0]  rise_now_q, fall_now_q;
   logic [9:0]  rise_count, fall_count;
-  logic [10:0] count;
+  logic [10:0] count_q, count_d;
   logic        keep;
   logic        bracket;
   logic [10:0] above, below;
 
-  assign rise_now   = gray_to_binary(ring_rise_gray_i);
-  assign fall_now   = gray_to_binary(ring_fall_gray_i);
-  assign rise_count = rise_now - rise_start_q;
-  assign fall_count = fall_now - fall_start_q;
-  assign count      = {1'b0, rise_count} + {1'b0, fall_count};
-  assign keep       = count > {1'b0, target_i};
+  assign rise_count = rise_now_q - rise_start_q;
+  assign fall_count = fall_now_q - fall_start_q;
+  assign count_d    = {1'b0, rise_count} + {1'b0, fall_count};
+  assign keep       = count_q > {1'b0, target_i};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rise_now_q <= '0;
+      fall_now_q <= '0;
+      count_q    <= '0;
+    end else begin
+      rise_now_q <= gray_to_binary(ring_rise_gray_i);
+      fall_now_q <= gray_to_binary(ring_fall_gray_i);
+      count_q    <= count_d;
+    end
+  end
 
   // Result
   // count_low is the count at the search's code c, count_high the count at
@@ -113,6 +127,16 @@ module seq
   assign timing_out  = state_q == Drain || state_q == Start || state_q == Settle
                        || state_q == Measure;
   assign ring_closed = state_d == Start || state_d == Settle || state_d == Measure;
+
+  // A search starts only from Request on a grant at the first calibration, or from Drain once
+  // the training run is out and the time-out has not struck. Taken from these sources rather
+  // than from the next state, it waits on no window count.
+  logic fresh;
+  logic timed_out;
+
+  assign timed_out = since_grant_q == cal_timeout_i;
+  assign fresh     = (state_q == Request && grant_i && first_q)
+                     || (state_q == Drain && training_q == 3'(TrainingRun) && !timed_out);
 
   always_comb begin
     state_d         = state_q;
@@ -186,11 +210,13 @@ module seq
       end
 
       Settle: begin
+        if (timer_q == 16'(SettleWait - 2)) begin
+          rise_start_d = rise_now_q;
+          fall_start_d = fall_now_q;
+        end
         if (timer_q == 16'(SettleWait - 1)) begin
-          rise_start_d = rise_now;
-          fall_start_d = fall_now;
-          timer_d      = '0;
-          state_d      = Measure;
+          timer_d = '0;
+          state_d = Measure;
         end
       end
 
@@ -200,7 +226,7 @@ module seq
           step_d  = step_q + 1'b1;
           state_d = Settle;
 
-          if (count == '0) begin
+          if (count_q == '0) begin
             abort_d = 1'b1;
             state_d = Decide;
           end else if (step_q < 3'd5) begin
@@ -209,10 +235,10 @@ module seq
             // kept, and a code is never measured twice with results on both sides of the target.
             if (keep) begin
               search_d    = code_q;
-              count_low_d = count;
+              count_low_d = count_q;
               low_valid_d = 1'b1;
             end else begin
-              count_high_d = count;
+              count_high_d = count_q;
               high_valid_d = 1'b1;
             end
             trial_bit_d = trial_bit_q >> 1;
@@ -231,10 +257,10 @@ module seq
 
           end else begin
             if (code_q == search_q) begin
-              count_low_d = count;
+              count_low_d = count_q;
               low_valid_d = 1'b1;
             end else begin
-              count_high_d = count;
+              count_high_d = count_q;
               high_valid_d = 1'b1;
             end
             state_d = Decide;
@@ -297,13 +323,13 @@ module seq
     endcase
 
     // Calibration time-out, counted from the grant
-    if (timing_out && since_grant_q == cal_timeout_i) begin
+    if (timing_out && timed_out) begin
       abort_d = 1'b1;
       state_d = Decide;
     end
 
     // Fresh search
-    if (state_d == Start && state_q != Start) begin
+    if (fresh) begin
       code_d       = 5'd16;
       search_d     = '0;
       trial_bit_d  = 5'd16;

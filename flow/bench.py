@@ -1,0 +1,175 @@
+# ==============================================================================
+# bench.py            bench flow: the logic through the stock OpenROAD flow, and its figures
+# ==============================================================================
+# Runs flow/run.sh (make flow), then one openroad session for each library corner on each routed
+# design, the lane and the top (flow/timing.tcl), and prints the worst setup and hold slack over
+# them, the detailed router's violations in both and the derate that OpenROAD applied.
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "derate_pct")
+
+
+def results(nickname):
+    return WORK / "results" / "sky130hd" / nickname / "base"
+
+
+def logs(nickname):
+    return WORK / "logs" / "sky130hd" / nickname / "base"
+
+
+# The lane is hardened once and placed sixteen times: its own paths are timed on its layout with
+# its SDC, and the top's through the lane's model at the same corner.
+DESIGNS = {
+    "top": {"nickname": "hayline_logic", "sdc": ROOT / "flow" / "hayline_logic.sdc", "lane_model": True},
+    "lane": {"nickname": "hayline_logic_lane", "sdc": ROOT / "flow" / "lane" / "lane.sdc", "lane_model": False},
+}
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class FlowError(Exception):
+    """A figure that the run's logs and reports do not give."""
+
+
+def worst_slack(text, side):
+    """The slack of OpenSTA's 'worst slack max|min X' line; a missing or infinite one fails."""
+    found = re.findall(rf"^worst slack {side} (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} 'worst slack {side}' lines where one was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"worst slack {side} reads '{found[0]}', no number") from None
+    if not math.isfinite(value) or abs(value) >= 1e6:
+        raise FlowError(f"worst slack {side} is {found[0]}: no constrained path")
+    return value
+
+
+def derate_pct(sdc):
+    """The smallest derate, in percent, over the set_timing_derate lines of a written SDC.
+
+    Each early line counts 1 - factor and each late line factor - 1, so the figure is the
+    derate that holds on every delay the lines name. Both sides must be there."""
+    sides = {"early": [], "late": []}
+    for line in sdc.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        side = [word[1:] for word in words if word in ("-early", "-late")]
+        factors = [word for word in words[1:] if re.fullmatch(NUMBER, word)]
+        if len(side) != 1 or len(factors) != 1:
+            raise FlowError(f"unreadable derate line: {line.strip()}")
+        factor = float(factors[0])
+        sides[side[0]].append(1 - factor if side[0] == "early" else factor - 1)
+    missing = [side for side, values in sides.items() if not values]
+    if missing:
+        raise FlowError(f"no {' or '.join(missing)} derate in the applied SDC")
+    return 100 * min(min(values) for values in sides.values())
+
+
+def route_violations(log):
+    """The violation count after the detailed router's last iteration."""
+    if not re.search(r"DRT-0198|Complete detail routing", log):
+        raise FlowError("the detailed route log has no completion line")
+    found = re.findall(r"Number of violations = (\d+)", log)
+    if not found:
+        raise FlowError("the detailed route log gives no violation count")
+    return int(found[-1])
+
+
+def flow_time(text):
+    """Wall seconds and CPU minutes from run.sh's time.txt (GNU time)."""
+    values = {}
+    for name in ("wall_s", "user_s", "system_s"):
+        match = re.search(rf"^{name} = {NUMBER}\s*$", text, re.MULTILINE)
+        if not match:
+            raise FlowError(f"time.txt has no {name}")
+        values[name] = float(match.group(1))
+    return values["wall_s"], (values["user_s"] + values["system_s"]) / 60
+
+
+def design_area(text):
+    """Cell area in um2 and utilisation in percent from report_design_area."""
+    match = re.search(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.", text, re.MULTILINE)
+    if not match:
+        raise FlowError("no 'Design area' line")
+    return float(match.group(1)), float(match.group(2))
+
+
+def figures(timing_logs, applied_sdcs, route_logs):
+    """The bench's four figures: the worst slacks over every design and corner timed, the sum of
+    the designs' route violations and the smallest derate applied."""
+    if not timing_logs or not route_logs:
+        raise FlowError("no design was timed or routed")
+    setup = min(worst_slack(text, "max") for text in timing_logs.values())
+    hold = min(worst_slack(text, "min") for text in timing_logs.values())
+    derate = min(derate_pct(text) for text in applied_sdcs.values())
+    violations = sum(route_violations(text) for text in route_logs.values())
+    return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations,
+            "derate_pct": derate}
+
+
+def time_design(design, corner, out):
+    """One openroad session on a routed design at one library corner; its log's text."""
+    setup = DESIGNS[design]
+    libraries = [str(LIBRARY / CORNERS[corner])]
+    if setup["lane_model"]:
+        libraries.append(str(results(DESIGNS["lane"]["nickname"]) / f"lane_{corner}.lib"))
+    name = f"{design}_{corner}"
+    env = dict(os.environ, HAYLINE_LIBS=" ".join(libraries), HAYLINE_RESULTS=str(results(setup["nickname"])),
+               HAYLINE_SDC=str(setup["sdc"]), HAYLINE_OUT=str(out / f"applied_{name}.sdc"))
+    log = out / f"timing_{name}.log"
+    with open(log, "w") as stream:
+        status = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")],
+                                cwd=out, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise FlowError(f"openroad's timing of the {design} at the {corner} corner exited {status}; see {log}")
+    return log.read_text()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-run", action="store_true", help="time the last run of the flow again")
+    args = parser.parse_args(argv)
+    out = Path(os.environ.get("SIGNOFF_DIR") or WORK / "bench")
+    out.mkdir(parents=True, exist_ok=True)
+
+    if not args.no_run and subprocess.run(["sh", str(ROOT / "flow" / "run.sh")], cwd=ROOT).returncode:
+        print("flow: make flow failed", file=sys.stderr)
+        return 2
+    try:
+        timed = {f"{design}_{corner}": time_design(design, corner, out) for design in DESIGNS for corner in CORNERS}
+        sdcs = {name: (out / f"applied_{name}.sdc").read_text() for name in timed}
+        routes = {design: (logs(setup["nickname"]) / "5_2_route.log").read_text() for design, setup in DESIGNS.items()}
+        values = figures(timed, sdcs, routes)
+        wall, cpu = flow_time((WORK / "time.txt").read_text())
+        area, utilisation = design_area(timed["top_slow"])
+    except (FlowError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 2
+
+    for name in FIGURES:
+        print(f"{name} = {values[name]:g}")
+    for name, text in timed.items():
+        print(f"setup_slack_{name}_ns = {worst_slack(text, 'max'):g}")
+        print(f"hold_slack_{name}_ns = {worst_slack(text, 'min'):g}")
+    print(f"area_um2 = {area:g}")
+    print(f"utilisation_pct = {utilisation:g}")
+    print(f"wall_s = {wall:g}")
+    print(f"cpu_min = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

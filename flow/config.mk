@@ -1,0 +1,50 @@
+# ==============================================================================
+# config.mk           hayline_logic through the stock OpenROAD flow on sky130hd
+# ==============================================================================
+# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; flow/run.sh sets WORK_HOME to build/flow.
+# The sixteen lanes are one block (BLOCKS = lane, flow/lane/config.mk), hardened once by the
+# Makefile's BLOCKS rule and placed sixteen times; the top holds the registers, the reset
+# synchronisers and the wiring. Flat, the 32,066 cells took 16 CPU minutes in each of the two
+# pin-access passes (global and detailed route) and 9 in global placement (design note 10.1).
+
+HAYLINE_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+HAYLINE_ROOT := $(abspath $(HAYLINE_FLOW)/..)
+HAYLINE_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = hayline_logic
+export DESIGN_NICKNAME = hayline_logic
+export PLATFORM        = sky130hd
+export BLOCKS          = lane
+
+# SystemVerilog through slang, built into Yosys; the package first. The lane is a black box
+# here, through its Liberty model.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(HAYLINE_ROOT)/rtl/logic_pkg.sv \
+                       $(filter-out %/logic_pkg.sv,$(sort $(wildcard $(HAYLINE_ROOT)/rtl/*.sv)))
+export SDC_FILE      = $(HAYLINE_FLOW)/hayline_logic.sdc
+
+# Timing at the slow and fast library corners, the lane by its models at each
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(HAYLINE_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(HAYLINE_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib $(ADDITIONAL_FAST_LIBS)
+
+# Two rows of eight lanes, 20.24 um apart, around a 149.6 um band for the registers
+# (flow/macros.tcl); the die 2134.4 x 709.92 um
+export DIE_AREA  = 0 0 2134.4 709.92
+export CORE_AREA = 10.12 10.88 2124.28 699.04
+export MACRO_PLACEMENT_TCL = $(HAYLINE_FLOW)/macros.tcl
+export MACRO_PLACE_HALO    = 4 4
+export PLACE_DENSITY = 0.30
+
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(HAYLINE_ROOT)/flow/threads.tcl
+export PRE_GLOBAL_PLACE_TCL         = $(HAYLINE_ROOT)/flow/threads.tcl
+
+# Timing repair once the tree is built, against the SDC read again on it (flow/post_cts.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL      = $(HAYLINE_FLOW)/post_cts.tcl
+export HAYLINE_SDC       = $(SDC_FILE)
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_LAST_GASP    = 1
+export SKIP_REPORT_METRICS = 1
