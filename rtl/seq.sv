@@ -120,6 +120,15 @@ module seq
   assign above   = count_low_q - {1'b0, target_i};
   assign below   = {1'b0, target_i} - count_high_q;
 
+  // Recal period
+  // period_q < period_i - 1, without the decrement between the register input and the
+  // comparison: the same test as period_q + 1 < period_i, but for period_i = 0, where the
+  // decrement wraps to all ones.
+  logic period_running;
+
+  assign period_running = period_i == '0 ? period_q != '1
+                                         : {1'b0, period_q} + 25'd1 < {1'b0, period_i};
+
   // States of a calibration
   logic timing_out;
   logic ring_closed;
@@ -305,13 +314,13 @@ module seq
       // A new request waits for the last grant to drop, so that a grant
       // still high from the last calibration is never taken as the answer.
       Run: begin
-        if (period_q < period_i - 1'b1) begin
+        if (period_running) begin
           period_d = period_q + 1'b1;
         end
         if (calibrate_i) begin
           calibrate_d = 1'b1;
         end
-        if (!grant_i && (calibrate_d || (recal_enable_i && period_q >= period_i - 1'b1))) begin
+        if (!grant_i && (calibrate_d || (recal_enable_i && !period_running))) begin
           calibrate_d = 1'b0;
           request_d   = 1'b1;
           timer_d     = '0;

@@ -47,15 +47,22 @@ set_input_delay  -clock rxclk -min 0.102 [get_ports {rx_bits_i[*]}]
 # ------------------------------------------------------------------------------
 # The registers, the reset synchroniser and the user's logic launch and capture on the top's
 # wclk tree, which also ends at this lane's clk_i pin, so the budgets count from the clock at
-# that pin: 6 ns outside for the top's wires and the register block's read mux.
-set wclk_inputs [get_ports {rst_ni prbs_enable_i recal_enable_i calibrate_i errors_clear_i target_i[*]
-                            period_i[*] grant_timeout_i[*] cal_timeout_i[*] tx_data_i[*] tx_valid_i}]
-set wclk_outputs [get_ports {grant_timed_out_o busy_o aligned_o overflow_o errors_o[*] done_o fail_o
-                             tx_accept_o rx_data_o[*] rx_valid_o}]
-set_input_delay  -clock wclk -max 6.0 $wclk_inputs
-set_input_delay  -clock wclk -min 0.0 $wclk_inputs
-set_output_delay -clock wclk -max 6.0 $wclk_outputs
-set_output_delay -clock wclk -min 0.0 $wclk_outputs
+# that pin. The register block's outputs and the reset leave from its flops (3 ns for their
+# clock-to-q and the top's wires); the user's ports keep the top's 4.8 ns and 0.2 ns of wire;
+# what goes back to the register block passes its read mux to reg_read_data_o (6 ns).
+set registers_in [get_ports {rst_ni prbs_enable_i recal_enable_i calibrate_i errors_clear_i target_i[*]
+                             period_i[*] grant_timeout_i[*] cal_timeout_i[*]}]
+set user_in      [get_ports {tx_data_i[*] tx_valid_i}]
+set user_out     [get_ports {tx_accept_o rx_data_o[*] rx_valid_o done_o fail_o}]
+set registers_out [get_ports {grant_timed_out_o busy_o aligned_o overflow_o errors_o[*] code_o[*] ready_o}]
+set_input_delay  -clock wclk -max 3.0 $registers_in
+set_input_delay  -clock wclk -min 0.0 $registers_in
+set_input_delay  -clock wclk -max 5.0 $user_in
+set_input_delay  -clock wclk -min 0.0 $user_in
+set_output_delay -clock wclk -max 5.0 $user_out
+set_output_delay -clock wclk -min 0.0 $user_out
+set_output_delay -clock wclk -max 6.0 $registers_out
+set_output_delay -clock wclk -min 0.0 $registers_out
 
 # tx_rst_ni comes from the top's txclk reset synchroniser
 set_input_delay -clock txclk -max 1.0 [get_ports tx_rst_ni]
@@ -66,13 +73,14 @@ set_input_delay -clock txclk -min 0.0 [get_ports tx_rst_ni]
 # ------------------------------------------------------------------------------
 # The grant and the far side's request and ready cross the interposer from the far die, whose
 # wclk is not this one, each into a two-flop synchroniser (u_grant_sync, u_far_req_sync,
-# u_far_ready_sync); those sent back leave from wclk flops and the far die synchronises them.
+# u_far_ready_sync); those sent back leave from wclk flops and the far die synchronises them
+# (ready also goes to the register block, and is timed above for that).
 set_false_path -from [get_ports {cal_grant_i far_req_i far_ready_i}]
-set_false_path -to   [get_ports {far_grant_o cal_req_o ready_o}]
+set_false_path -to   [get_ports {far_grant_o cal_req_o}]
 
-# code, cal and des4's reset go to the lane's transistor blocks as asynchronous controls, each
-# from a flop of its own (rtl/seq.sv, rtl/lane.sv).
-set_false_path -to [get_ports {code_o[*] cal_o des4_rst_o}]
+# cal and des4's reset go to the lane's transistor blocks as asynchronous controls, each from a
+# flop of its own (rtl/seq.sv, rtl/lane.sv); code goes there too, and to the register block.
+set_false_path -to [get_ports {cal_o des4_rst_o}]
 
 # ------------------------------------------------------------------------------
 # Clock-domain crossings
