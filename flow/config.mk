@@ -48,3 +48,9 @@ export HAYLINE_SDC       = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_LAST_GASP    = 1
 export SKIP_REPORT_METRICS = 1
+
+# Routing: antenna diodes placed after global routing with margin (flow/antennas.tcl), and the
+# detailed router reuses global routing's pin access instead of computing it a second time
+export POST_GLOBAL_ROUTE_TCL        = $(HAYLINE_ROOT)/flow/antennas.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export DETAILED_ROUTE_ARGS          = -no_pin_access -verbose 1 -drc_report_iter_step 5

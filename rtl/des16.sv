@@ -36,10 +36,11 @@ module des16 #(
   } align_e;
 
   align_e      align_q, align_d;
-  logic [19:0] stream_q, stream_d;
+  logic [19:0] stream_q;
   logic [1:0]  offset_q, offset_d;
   logic [1:0]  phase_q, phase_d;
-  logic [3:0]  match_q, match_d;
+  logic [3:0]  head_q, head_d;
+  logic [3:0]  match;
   logic [15:0] window;
   logic        boundary;
   logic        write_d, write_q;
@@ -52,18 +53,17 @@ module des16 #(
 
   // Bit-slip windows
   // The stream holds the oldest bit at 0 and the newest nibble at 19:16, and a
-  // word that ends in the newest nibble starts at bit 1, 2, 3 or 4. The four
-  // comparisons are made on the stream's next value and registered with it, so
-  // that at the slow corner the alignment logic starts at flops (match_q is what
-  // the comparisons on stream_q would give).
-  assign stream_d = {bits_i, stream_q[19:4]};
-
-  always_comb begin
-    for (int b = 0; b < 4; b++) begin
-      match_d[b] = stream_d[1 + b +: 16] == TrainingWord;
-    end
-    window = stream_q[1 + offset_q +: 16];
+  // word that ends in the newest nibble starts at bit 1, 2, 3 or 4. Below the
+  // newest nibble, window b held bits 5 + b to 19 of the stream a cycle earlier,
+  // so that part is compared then and registered (head_q), and only the newest
+  // nibble is compared now: at the slow corner the alignment logic starts at
+  // flops, and des4's bits go straight into the stream.
+  for (genvar b = 0; b < 4; b++) begin : g_match
+    assign head_d[b] = stream_q[19:5 + b] == TrainingWord[14 - b:0];
+    assign match[b]  = head_q[b] && stream_q[16 +: b + 1] == TrainingWord[15 - b +: b + 1];
   end
+
+  assign window = stream_q[1 + offset_q +: 16];
 
   assign boundary = phase_q == 2'd3;
 
@@ -74,18 +74,18 @@ module des16 #(
 
     unique case (align_q)
       Search: begin
-        if (match_q != '0) begin
+        if (match != '0) begin
           align_d = Confirm;
           phase_d = '0;
           for (int b = 3; b >= 0; b--) begin
-            if (match_q[b]) begin
+            if (match[b]) begin
               offset_d = 2'(b);
             end
           end
         end
       end
       Confirm: begin
-        if (boundary && match_q[offset_q]) begin
+        if (boundary && match[offset_q]) begin
           align_d = Aligned;
         end else if (boundary) begin
           align_d = Search;
@@ -108,15 +108,15 @@ module des16 #(
     if (!rx_rst_ni) begin
       align_q    <= Search;
       stream_q   <= '0;
-      match_q    <= '0;
+      head_q     <= '0;
       offset_q   <= '0;
       phase_q    <= '0;
       write_q    <= 1'b0;
       overflow_q <= 1'b0;
     end else begin
       align_q    <= align_d;
-      stream_q   <= stream_d;
-      match_q    <= match_d;
+      stream_q   <= {bits_i, stream_q[19:4]};
+      head_q     <= head_d;
       offset_q   <= offset_d;
       phase_q    <= phase_d;
       write_q    <= write_d;

@@ -35,11 +35,12 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------------------------
 # ser4_tb setup_ps = 1900 and hold_ps = 2002, counted from the mean txclk arrival at the lane's
 # registers (ser16's), since ser4 captures 2 ns after ser16's launch; des4_tb clk_to_d_ps = 263
-# and clk_to_d_min_ps = 102, counted from rx_clk_i, which is des4's own ck250.
+# and clk_to_d_min_ps = 102, counted from rx_clk_i, which is des4's own ck250. The top's input
+# buffer and wire add up to 0.35 ns to the late one.
 set tx_edge [at_mean_arrival txclk]
 set_output_delay {*}$tx_edge -clock_fall -max 0.100  [get_ports {tx_bits_o[*]}]
 set_output_delay {*}$tx_edge -clock_fall -min -1.998 [get_ports {tx_bits_o[*]}]
-set_input_delay  -clock rxclk -max 0.263 [get_ports {rx_bits_i[*]}]
+set_input_delay  -clock rxclk -max 0.613 [get_ports {rx_bits_i[*]}]
 set_input_delay  -clock rxclk -min 0.102 [get_ports {rx_bits_i[*]}]
 
 # ------------------------------------------------------------------------------
@@ -48,7 +49,7 @@ set_input_delay  -clock rxclk -min 0.102 [get_ports {rx_bits_i[*]}]
 # The registers, the reset synchroniser and the user's logic launch and capture on the top's
 # wclk tree, which also ends at this lane's clk_i pin, so the budgets count from the clock at
 # that pin. The register block's outputs and the reset leave from its flops (3 ns for their
-# clock-to-q and the top's wires); the user's ports keep the top's 4.8 ns and 0.2 ns of wire;
+# clock-to-q and the top's wires); the user's ports keep the top's 3 ns and 0.5 ns of wire;
 # what goes back to the register block passes its read mux to reg_read_data_o (6 ns).
 set registers_in [get_ports {rst_ni prbs_enable_i recal_enable_i calibrate_i errors_clear_i target_i[*]
                              period_i[*] grant_timeout_i[*] cal_timeout_i[*]}]
@@ -57,9 +58,9 @@ set user_out     [get_ports {tx_accept_o rx_data_o[*] rx_valid_o done_o fail_o}]
 set registers_out [get_ports {grant_timed_out_o busy_o aligned_o overflow_o errors_o[*] code_o[*] ready_o}]
 set_input_delay  -clock wclk -max 3.0 $registers_in
 set_input_delay  -clock wclk -min 0.0 $registers_in
-set_input_delay  -clock wclk -max 5.0 $user_in
+set_input_delay  -clock wclk -max 3.5 $user_in
 set_input_delay  -clock wclk -min 0.0 $user_in
-set_output_delay -clock wclk -max 5.0 $user_out
+set_output_delay -clock wclk -max 3.5 $user_out
 set_output_delay -clock wclk -min 0.0 $user_out
 set_output_delay -clock wclk -max 6.0 $registers_out
 set_output_delay -clock wclk -min 0.0 $registers_out
