@@ -46,6 +46,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL      = $(HAYLINE_FLOW)/post_cts.tcl
 export HAYLINE_SDC       = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
 export SKIP_LAST_GASP    = 1
 export SKIP_REPORT_METRICS = 1
 

@@ -44,12 +44,14 @@ module des16 #(
   logic [15:0] window;
   logic        boundary;
   logic        write_d, write_q;
+  logic [3:0]  slot_write_d, slot_write_q;
   logic        full;
   logic        overflow_q, overflow_d;
 
   logic [2:0]  write_binary, write_gray;
   logic [2:0]  read_gray, read_gray_seen;
   logic [15:0] memory_q [4];
+  logic [15:0] memory_d [4];
 
   // Bit-slip windows
   // The stream holds the oldest bit at 0 and the newest nibble at 19:16, and a
@@ -98,29 +100,47 @@ module des16 #(
   end
 
   // The FIFO's write strobe, at the word boundary once aligned, registered a
-  // cycle ahead from the next state and phase for the same reason.
-  assign write_d = align_d == Aligned && phase_d == 2'd3;
+  // cycle ahead for the same reason: Aligned is never left, and a phase of 2 is
+  // followed by 3. No write falls in the cycle before one, so the write pointer
+  // still names the slot a cycle later, and each slot's strobe is registered too.
+  assign write_d = align_q == Aligned && phase_q == 2'd2;
+
+  always_comb begin
+    for (int i = 0; i < 4; i++) begin
+      slot_write_d[i] = write_d && write_binary[1:0] == 2'(i);
+    end
+  end
 
   assign full       = write_gray == {~read_gray_seen[2:1], read_gray_seen[0]};
   assign overflow_d = overflow_q | (write_q & full);
 
   always_ff @(posedge capture_clk or negedge rx_rst_ni) begin
     if (!rx_rst_ni) begin
-      align_q    <= Search;
-      stream_q   <= '0;
-      head_q     <= '0;
-      offset_q   <= '0;
-      phase_q    <= '0;
-      write_q    <= 1'b0;
-      overflow_q <= 1'b0;
+      align_q      <= Search;
+      stream_q     <= '0;
+      head_q       <= '0;
+      offset_q     <= '0;
+      phase_q      <= '0;
+      write_q      <= 1'b0;
+      slot_write_q <= '0;
+      overflow_q   <= 1'b0;
     end else begin
-      align_q    <= align_d;
-      stream_q   <= {bits_i, stream_q[19:4]};
-      head_q     <= head_d;
-      offset_q   <= offset_d;
-      phase_q    <= phase_d;
-      write_q    <= write_d;
-      overflow_q <= overflow_d;
+      align_q      <= align_d;
+      stream_q     <= {bits_i, stream_q[19:4]};
+      head_q       <= head_d;
+      offset_q     <= offset_d;
+      phase_q      <= phase_d;
+      write_q      <= write_d;
+      slot_write_q <= slot_write_d;
+      overflow_q   <= overflow_d;
+    end
+  end
+
+  // Each slot's next word is chosen from flops first, so that full, the latest
+  // signal here, only holds the slot as the last step.
+  always_comb begin
+    for (int i = 0; i < 4; i++) begin
+      memory_d[i] = slot_write_q[i] ? window : memory_q[i];
     end
   end
 
@@ -129,8 +149,10 @@ module des16 #(
       for (int i = 0; i < 4; i++) begin
         memory_q[i] <= '0;
       end
-    end else if (write_q && !full) begin
-      memory_q[write_binary[1:0]] <= window;
+    end else if (!full) begin
+      for (int i = 0; i < 4; i++) begin
+        memory_q[i] <= memory_d[i];
+      end
     end
   end
 

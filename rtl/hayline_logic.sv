@@ -41,21 +41,15 @@ module hayline_logic #(
 );
 
   // Reset release per clock
+  // wclk's here; txclk's in each lane, beside the ser16 that it releases, since a
+  // shared one could not reach sixteen lanes within a txclk at the slow corner.
   logic rst_n;
-  logic tx_rst_n;
 
   synchroniser u_reset_sync (
     .clk_i  (clk_i),
     .rst_ni (rst_ni),
     .d_i    (1'b1),
     .q_o    (rst_n)
-  );
-
-  synchroniser u_tx_reset_sync (
-    .clk_i  (tx_clk_i),
-    .rst_ni (rst_ni),
-    .d_i    (1'b1),
-    .q_o    (tx_rst_n)
   );
 
   // Registers
@@ -107,7 +101,7 @@ module hayline_logic #(
       .clk_i             (clk_i),
       .rst_ni            (rst_n),
       .tx_clk_i          (tx_clk_i),
-      .tx_rst_ni         (tx_rst_n),
+      .tx_rst_ni         (rst_ni),
       .rx_clk_i          (rx_clk_i[l]),
       .tx_bits_o         (tx_bits_o[4*l +: 4]),
       .rx_bits_i         (rx_bits_i[4*l +: 4]),

@@ -63,6 +63,7 @@ module lane
   logic [15:0] prbs_word;
   logic [15:0] tx_word_q;
   logic        tx_toggle_q;
+  logic        tx_rst_n;
 
   synchroniser u_far_req_sync (
     .clk_i  (clk_i),
@@ -104,9 +105,17 @@ module lane
 
   assign tx_accept_o = send_payload && !prbs_enable_i;
 
+  // tx_rst_ni is the top's reset input, released here on txclk
+  synchroniser u_tx_reset_sync (
+    .clk_i  (tx_clk_i),
+    .rst_ni (tx_rst_ni),
+    .d_i    (1'b1),
+    .q_o    (tx_rst_n)
+  );
+
   ser16 u_ser16 (
     .clk_i         (tx_clk_i),
-    .rst_ni        (tx_rst_ni),
+    .rst_ni        (tx_rst_n),
     .word_i        (tx_word_q),
     .word_toggle_i (tx_toggle_q),
     .bits_o        (tx_bits_o)

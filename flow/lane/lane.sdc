@@ -49,7 +49,7 @@ set_input_delay  -clock rxclk -min 0.102 [get_ports {rx_bits_i[*]}]
 # The registers, the reset synchroniser and the user's logic launch and capture on the top's
 # wclk tree, which also ends at this lane's clk_i pin, so the budgets count from the clock at
 # that pin. The register block's outputs and the reset leave from its flops (3 ns for their
-# clock-to-q and the top's wires); the user's ports keep the top's 3 ns and 0.5 ns of wire;
+# clock-to-q and the top's wires); the user's ports keep the top's 2.5 ns and 0.5 ns of wire;
 # what goes back to the register block passes its read mux to reg_read_data_o (6 ns).
 set registers_in [get_ports {rst_ni prbs_enable_i recal_enable_i calibrate_i errors_clear_i target_i[*]
                              period_i[*] grant_timeout_i[*] cal_timeout_i[*]}]
@@ -58,20 +58,21 @@ set user_out     [get_ports {tx_accept_o rx_data_o[*] rx_valid_o done_o fail_o}]
 set registers_out [get_ports {grant_timed_out_o busy_o aligned_o overflow_o errors_o[*] code_o[*] ready_o}]
 set_input_delay  -clock wclk -max 3.0 $registers_in
 set_input_delay  -clock wclk -min 0.0 $registers_in
-set_input_delay  -clock wclk -max 3.5 $user_in
+set_input_delay  -clock wclk -max 3.0 $user_in
 set_input_delay  -clock wclk -min 0.0 $user_in
-set_output_delay -clock wclk -max 3.5 $user_out
+set_output_delay -clock wclk -max 3.0 $user_out
 set_output_delay -clock wclk -min 0.0 $user_out
 set_output_delay -clock wclk -max 6.0 $registers_out
 set_output_delay -clock wclk -min 0.0 $registers_out
 
-# tx_rst_ni comes from the top's txclk reset synchroniser
-set_input_delay -clock txclk -max 1.0 [get_ports tx_rst_ni]
-set_input_delay -clock txclk -min 0.0 [get_ports tx_rst_ni]
 
 # ------------------------------------------------------------------------------
 # Asynchronous ports
 # ------------------------------------------------------------------------------
+# tx_rst_ni is the top's reset input: it asserts asynchronously and its release passes the
+# lane's two-flop synchroniser on txclk (u_tx_reset_sync).
+set_false_path -from [get_ports tx_rst_ni]
+
 # The grant and the far side's request and ready cross the interposer from the far die, whose
 # wclk is not this one, each into a two-flop synchroniser (u_grant_sync, u_far_req_sync,
 # u_far_ready_sync); those sent back leave from wclk flops and the far die synchronises them
