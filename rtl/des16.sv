@@ -51,7 +51,8 @@ module des16 #(
   logic [2:0]  write_binary, write_gray;
   logic [2:0]  read_gray, read_gray_seen;
   logic [15:0] memory_q [4];
-  logic [15:0] memory_d [4];
+  logic [3:0]  slot_load_q;
+  logic [15:0] word_load_q;
 
   // Bit-slip windows
   // The stream holds the oldest bit at 0 and the newest nibble at 19:16, and a
@@ -136,11 +137,17 @@ module des16 #(
     end
   end
 
-  // Each slot's next word is chosen from flops first, so that full, the latest
-  // signal here, only holds the slot as the last step.
-  always_comb begin
-    for (int i = 0; i < 4; i++) begin
-      memory_d[i] = slot_write_q[i] ? window : memory_q[i];
+  // The slot takes its word a cycle after the write, from registers, so that at
+  // the slow corner no full flag has to reach 64 flops within the cycle: the write
+  // decides and the pointer moves at the boundary, and the word follows one rxclk
+  // later, long before the pointer has crossed to wclk and the word is read.
+  always_ff @(posedge capture_clk or negedge rx_rst_ni) begin
+    if (!rx_rst_ni) begin
+      slot_load_q <= '0;
+      word_load_q <= '0;
+    end else begin
+      slot_load_q <= full ? '0 : slot_write_q;
+      word_load_q <= window;
     end
   end
 
@@ -149,9 +156,11 @@ module des16 #(
       for (int i = 0; i < 4; i++) begin
         memory_q[i] <= '0;
       end
-    end else if (!full) begin
+    end else begin
       for (int i = 0; i < 4; i++) begin
-        memory_q[i] <= memory_d[i];
+        if (slot_load_q[i]) begin
+          memory_q[i] <= word_load_q;
+        end
       end
     end
   end

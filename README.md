@@ -204,7 +204,9 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`), and `make logic-synth` synthesises the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+`decoder_tb`, `des4_tb`, `delayline`, `model`, `logic`, `flow`), and `make logic-synth` synthesises the logic in Yosys.
+`make flow` takes the logic through the stock OpenROAD flow on sky130hd into `build/flow` (never committed; one lane
+hardened and placed sixteen times), and `make flow-plot` renders `doc/plots/logic_layout.png` from its GDS. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
 `doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
@@ -223,6 +225,7 @@ calls `make test` and prints the pending list.
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
 | `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's OpenROAD flow: configurations of the top and the lane, their SDCs, hooks, the run script, bench flow and the layout plot script |
 | `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
 | `signoff/` | sign-off configurations (`hayline.toml` for the lane, `decoder.toml` for the drawn decoder), the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
