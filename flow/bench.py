@@ -1,9 +1,10 @@
 # ==============================================================================
 # bench.py            bench flow: the logic through the stock OpenROAD flow, and its figures
 # ==============================================================================
-# Runs flow/run.sh (make flow), then one openroad session for each library corner on each routed
-# design, the lane and the top (flow/timing.tcl), and prints the worst setup and hold slack over
-# them, the detailed router's violations in both and the derate that OpenROAD applied.
+# Runs flow/run.sh (make flow), then one OpenSTA session for each library corner on the routed top
+# with its sixteen routed lanes in place (flow/timing.tcl), and prints the worst setup and hold
+# slack over both corners, the detailed router's violations in the lane and the top, and the
+# derate that the timer applied.
 
 import argparse
 import math
@@ -28,12 +29,8 @@ def logs(nickname):
     return WORK / "logs" / "sky130hd" / nickname / "base"
 
 
-# The lane is hardened once and placed sixteen times: its own paths are timed on its layout with
-# its SDC, and the top's through the lane's model at the same corner.
-DESIGNS = {
-    "top": {"nickname": "hayline_logic", "sdc": ROOT / "flow" / "hayline_logic.sdc", "lane_model": True},
-    "lane": {"nickname": "hayline_logic_lane", "sdc": ROOT / "flow" / "lane" / "lane.sdc", "lane_model": False},
-}
+TOP = "hayline_logic"
+LANE = "hayline_logic_lane"
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -100,18 +97,18 @@ def flow_time(text):
 
 
 def design_area(text):
-    """Cell area in um2 and utilisation in percent from report_design_area."""
-    match = re.search(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.", text, re.MULTILINE)
-    if not match:
+    """Cell area in um2 and utilisation in percent from the last report_design_area of a log."""
+    found = re.findall(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.", text, re.MULTILINE)
+    if not found:
         raise FlowError("no 'Design area' line")
-    return float(match.group(1)), float(match.group(2))
+    return float(found[-1][0]), float(found[-1][1])
 
 
 def figures(timing_logs, applied_sdcs, route_logs):
-    """The bench's four figures: the worst slacks over every design and corner timed, the sum of
-    the designs' route violations and the smallest derate applied."""
+    """The bench's four figures: the worst slacks over every corner timed, the sum of the designs'
+    route violations and the smallest derate applied."""
     if not timing_logs or not route_logs:
-        raise FlowError("no design was timed or routed")
+        raise FlowError("nothing was timed or routed")
     setup = min(worst_slack(text, "max") for text in timing_logs.values())
     hold = min(worst_slack(text, "min") for text in timing_logs.values())
     derate = min(derate_pct(text) for text in applied_sdcs.values())
@@ -120,21 +117,17 @@ def figures(timing_logs, applied_sdcs, route_logs):
             "derate_pct": derate}
 
 
-def time_design(design, corner, out):
-    """One openroad session on a routed design at one library corner; its log's text."""
-    setup = DESIGNS[design]
-    libraries = [str(LIBRARY / CORNERS[corner])]
-    if setup["lane_model"]:
-        libraries.append(str(results(DESIGNS["lane"]["nickname"]) / f"lane_{corner}.lib"))
-    name = f"{design}_{corner}"
-    env = dict(os.environ, HAYLINE_LIBS=" ".join(libraries), HAYLINE_RESULTS=str(results(setup["nickname"])),
-               HAYLINE_SDC=str(setup["sdc"]), HAYLINE_OUT=str(out / f"applied_{name}.sdc"))
-    log = out / f"timing_{name}.log"
+def time_corner(corner, out):
+    """One OpenSTA session on the routed top at one library corner; its log's text."""
+    env = dict(os.environ, HAYLINE_LIBS=str(LIBRARY / CORNERS[corner]), HAYLINE_RESULTS=str(results(TOP)),
+               HAYLINE_LANE_RESULTS=str(results(LANE)), HAYLINE_SDC=str(ROOT / "flow" / "hayline_logic.sdc"),
+               HAYLINE_OUT=str(out / f"applied_{corner}.sdc"))
+    log = out / f"timing_{corner}.log"
     with open(log, "w") as stream:
-        status = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")],
+        status = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")],
                                 cwd=out, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
     if status:
-        raise FlowError(f"openroad's timing of the {design} at the {corner} corner exited {status}; see {log}")
+        raise FlowError(f"the timing at the {corner} corner exited {status}; see {log}")
     return log.read_text()
 
 
@@ -149,21 +142,21 @@ def main(argv=None):
         print("flow: make flow failed", file=sys.stderr)
         return 2
     try:
-        timed = {f"{design}_{corner}": time_design(design, corner, out) for design in DESIGNS for corner in CORNERS}
-        sdcs = {name: (out / f"applied_{name}.sdc").read_text() for name in timed}
-        routes = {design: (logs(setup["nickname"]) / "5_2_route.log").read_text() for design, setup in DESIGNS.items()}
+        timed = {corner: time_corner(corner, out) for corner in CORNERS}
+        sdcs = {corner: (out / f"applied_{corner}.sdc").read_text() for corner in CORNERS}
+        routes = {design: (logs(design) / "5_2_route.log").read_text() for design in (TOP, LANE)}
         values = figures(timed, sdcs, routes)
         wall, cpu = flow_time((WORK / "time.txt").read_text())
-        area, utilisation = design_area(timed["top_slow"])
+        area, utilisation = design_area(routes[TOP])
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 2
 
     for name in FIGURES:
         print(f"{name} = {values[name]:g}")
-    for name, text in timed.items():
-        print(f"setup_slack_{name}_ns = {worst_slack(text, 'max'):g}")
-        print(f"hold_slack_{name}_ns = {worst_slack(text, 'min'):g}")
+    for corner, text in timed.items():
+        print(f"setup_slack_{corner}_ns = {worst_slack(text, 'max'):g}")
+        print(f"hold_slack_{corner}_ns = {worst_slack(text, 'min'):g}")
     print(f"area_um2 = {area:g}")
     print(f"utilisation_pct = {utilisation:g}")
     print(f"wall_s = {wall:g}")

@@ -33,6 +33,9 @@ export FAST_LIB_FILES = $(HAYLINE_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib $(ADDI
 export DIE_AREA  = 0 0 2134.4 709.92
 export CORE_AREA = 10.12 10.88 2124.28 699.04
 export MACRO_PLACEMENT_TCL = $(HAYLINE_FLOW)/macros.tcl
+# The outputs leave straight from the lanes' and registers' own drivers: a second buffer at
+# the top cost ser16's bits 0.3 ns of the 1.9 that ser4 allows
+export BUFFER_PORTS_ARGS   = -inputs
 export MACRO_PLACE_HALO    = 4 4
 export PLACE_DENSITY = 0.30
 

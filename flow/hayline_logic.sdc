@@ -54,18 +54,29 @@ set_load 0.010 [all_outputs]
 # TX hand-off: ser16 to ser4 (tx_bits_o on txclk)
 # ------------------------------------------------------------------------------
 # ser16 launches on txclk rising and ser4 captures on ck250 falling, 2 ns after that launch
-# (architecture section 5); in ser4_tb the kit flops and ser4 share one ck250 node. The budget
-# therefore follows the tree: it counts from the mean txclk arrival at this block's registers
-# (at the top, the txclk reset synchroniser, whose tree also ends at each lane's tx_clk_i pin).
-# Bench ser4_tb, worst of tt, ss and ff at -40 and 105 C: setup_ps = 1900 (ss, -40 C) is ser4's
-# capture less the time its kit flops' bits change, so bits at ser4 within 1.900 ns of the
-# launching edge keep the kit flop's clock-to-q before the capture: -max = 2.000 - 1.900 ns
-# before the falling edge. hold_ps = 2002 (ff, -40 C) is the next word's change less the
-# capture: -min = 2.002 - 4.000, so the next word may not change before its own launching edge.
-set tx_bits [get_ports {tx_bits_o[*]}]
-set tx_edge [at_mean_arrival txclk]
-set_output_delay {*}$tx_edge -clock_fall -max 0.100  $tx_bits
-set_output_delay {*}$tx_edge -clock_fall -min -1.998 $tx_bits
+# (architecture section 5); in ser4_tb the kit flops and ser4 share one ck250 node. Each lane's
+# budget therefore counts from the clock at its own ser16 flop (bits_o[0]); in the top's own
+# flow, where the lane is its Liberty model, from the lane's tx_clk_i pin, which leaves the
+# lane's own tree inside the budget. Bench ser4_tb, worst of tt, ss and ff at -40 and 105 C:
+# setup_ps = 1900 (ss, -40 C) is ser4's capture less the time its kit flops' bits change, so
+# bits at ser4 within 1.900 ns of the launching edge keep the kit flop's clock-to-q before the
+# capture: -max = 2.000 - 1.900 ns before the falling edge. hold_ps = 2002 (ff, -40 C) is the
+# next word's change less the capture: -min = 2.002 - 4.000, so the next word may not change
+# before its own launching edge.
+for {set l 0} {$l < $lanes} {incr l} {
+  set bits [get_ports [list "tx_bits_o\[[expr {4 * $l}]\]" "tx_bits_o\[[expr {4 * $l + 1}]\]" \
+                            "tx_bits_o\[[expr {4 * $l + 2}]\]" "tx_bits_o\[[expr {4 * $l + 3}]\]"]]
+  set launch [get_pins -quiet "g_lane\\\[$l\\\].u_lane/u_ser16.bits_o\\\[0\\\]*/CLK"]
+  if {![llength $launch]} {
+    set launch [get_pins -quiet "g_lane\\\[$l\\\].u_lane/tx_clk_i"]
+  }
+  set tx_edge [list -clock txclk]
+  if {$tree_built && [llength $launch] == 1} {
+    lappend tx_edge -reference_pin $launch
+  }
+  set_output_delay {*}$tx_edge -clock_fall -max 0.100  $bits
+  set_output_delay {*}$tx_edge -clock_fall -min -1.998 $bits
+}
 
 # ------------------------------------------------------------------------------
 # RX hand-off: des4 to des16 (rx_bits_i on each rxclk)
@@ -131,12 +142,22 @@ for {set l 0} {$l < $lanes} {incr l} {
   # open and ringdiv held low (rtl/lane.sv), so no ringdiv edge meets the release.
   set_false_path -from [get_clocks wclk] -to [get_clocks ringdiv$l]
 
-  # rxclk to wclk and back: inside each lane, des16's Gray pointers and FIFO words, aligned and
-  # overflow, each into a two-flop synchroniser, and seq's rx reset into u_rx_reset_sync's
-  # asynchronous clear (flow/lane/lane.sdc bounds each on the lane's layout). Whatever of them
-  # reaches the lane's pins is held to one wclk, on the data path alone, with no hold check.
+  # rxclk to wclk: the FIFO's words are read two wclk or more after the Gray write pointer that
+  # announces them has passed its synchroniser, so one wclk bounds them; the pointer, aligned
+  # and overflow each enter a two-flop synchroniser and are held to one rxclk period (the
+  # lane's cells, where the lane is timed whole). Both on the data path alone, no hold check.
   set_max_delay -ignore_clock_latency 16.0 -from [get_clocks rxclk$l] -to [get_clocks wclk]
+  set lane "g_lane\\\[$l\\\].u_lane"
+  set syncs [get_cells -quiet [list "$lane/u_des16.u_write_pointer_sync.first_q*" \
+                                    "$lane/u_aligned_sync.first_q*" "$lane/u_overflow_sync.first_q*"]]
+  if {[llength $syncs]} {
+    set_max_delay -ignore_clock_latency 4.0 -from [get_clocks rxclk$l] -to $syncs
+  }
   set_false_path -hold -from [get_clocks rxclk$l] -to [get_clocks wclk]
+
+  # wclk to rxclk: des16's Gray read pointer into its synchroniser, which changes at most once
+  # a wclk, and the resets into the asynchronous clear of u_rx_reset_sync, whose release is
+  # synchronised: one wclk, on the data path alone, no hold check.
   set_max_delay -ignore_clock_latency 16.0 -from [get_clocks wclk] -to [get_clocks rxclk$l]
   set_false_path -hold -from [get_clocks wclk] -to [get_clocks rxclk$l]
 }

@@ -41,7 +41,7 @@ def render(gds, png, label="", width=1400):
     ruler.fmt = caption_text(gds, label)
     ruler.style = lay.Annotation.StyleLine
     ruler.outline = lay.Annotation.OutlineDiag
-    ruler.main_position = lay.Annotation.PosCenter
+    ruler.main_position = lay.Annotation.PositionCenter
     ruler.main_yalign = lay.Annotation.AlignBottom
     ruler.main_xalign = lay.Annotation.AlignCenter
     view.insert_annotation(ruler)
