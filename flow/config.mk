@@ -28,10 +28,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HAYLINE_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES = $(HAYLINE_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
-# Two rows of eight lanes, 20.24 um apart, around a 149.6 um band for the registers
-# (flow/macros.tcl); the die 2134.4 x 709.92 um
-export DIE_AREA  = 0 0 2134.4 709.92
-export CORE_AREA = 10.12 10.88 2124.28 699.04
+# Two rows of eight lanes, 20.24 um apart and 60.26 um in the middle, around a 149.6 um band
+# for the registers (flow/macros.tcl); the die 2174.42 x 709.92 um. The register port, the
+# clocks and the reset enter through the middle gap (flow/io.tcl), beside the registers.
+export DIE_AREA  = 0 0 2174.42 709.92
+export CORE_AREA = 10.12 10.88 2164.3 699.04
+export IO_CONSTRAINTS = $(HAYLINE_FLOW)/io.tcl
 export MACRO_PLACEMENT_TCL = $(HAYLINE_FLOW)/macros.tcl
 # The outputs leave straight from the lanes' and registers' own drivers: a second buffer at
 # the top cost ser16's bits 0.3 ns of the 1.9 that ser4 allows

@@ -96,15 +96,15 @@ for {set l 0} {$l < $lanes} {incr l} {
 # ------------------------------------------------------------------------------
 # The user's logic runs on the same wclk tree, so its budgets count from the mean clock
 # arrival at this block's registers (signoff's sdc.tcl, 'signoff help timing'). Outside on
-# each side: 2.5 ns, a flop's clock-to-q or setup (0.9 ns at the slow corner) and its wires,
-# so that the register port's combinational read (reg_address_i to reg_read_data_o), which
-# crosses the register band, keeps 11 ns; no hold time of its own.
+# each side: 2 ns, a flop's clock-to-q or setup (0.9 ns at the slow corner) and a short wire,
+# so that the register port's combinational read (reg_address_i to reg_read_data_o), whose
+# read mux spreads along the 2 mm register band, keeps 12 ns; no hold time of its own.
 set wclk_inputs  [get_ports {tx_data_i[*] tx_valid_i[*] reg_write_i reg_address_i[*] reg_write_data_i[*]}]
 set wclk_outputs [get_ports {tx_accept_o[*] rx_data_o[*] rx_valid_o[*] cal_done_o[*] cal_fail_o[*] reg_read_data_o[*]}]
 set outside [at_mean_arrival wclk]
-set_input_delay  {*}$outside -max 2.5 $wclk_inputs
+set_input_delay  {*}$outside -max 2.0 $wclk_inputs
 set_input_delay  {*}$outside -min 0.0 $wclk_inputs
-set_output_delay {*}$outside -max 2.5 $wclk_outputs
+set_output_delay {*}$outside -max 2.0 $wclk_outputs
 set_output_delay {*}$outside -min 0.0 $wclk_outputs
 
 # ------------------------------------------------------------------------------

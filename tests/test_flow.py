@@ -73,8 +73,10 @@ def test_garbled_time_file_fails():
         bench.flow_time("wall_s = 12\nuser_s = x\nsystem_s = 1\n")
 
 
-def test_design_area_and_utilisation():
+def test_design_area_and_utilisation_are_the_last_reported():
     assert bench.design_area(case("flow_timing_slow.log")) == (412345, 41)
+    later = case("flow_timing_slow.log") + "Design area 420000 um^2 43% utilization.\n"
+    assert bench.design_area(later) == (420000, 43)
     with pytest.raises(FlowError):
         bench.design_area("Design area um^2\n")
 
