@@ -8,6 +8,9 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
+# The cores this process may use, up to 8. OMP_NUM_THREADS, which signoff sets to 1 for its
+# benches, is left out of the count and out of the flow.
+unset OMP_NUM_THREADS OMP_THREAD_LIMIT
 cores=$(nproc)
 [ "$cores" -gt 8 ] && cores=8
 
