@@ -617,3 +617,116 @@ fingers reach 17.9 um above the row's ntap, so p strips taller than 13 um carry 
 A MIM must lie 1.34 um from unrelated metal3 (Magic) and its plate 1.2 um (KLayout). The first channel above the
 line's row started 1.3 um over the capacitors, so its met3 columns violated both; the row's pin line now clears the
 plate by 1.5 um.
+
+10. Logic through the flow
+==========================
+
+Figures in this section are from OpenROAD-flow-scripts on sky130hd on this machine, 8 cores shared with other
+work, and from OpenSTA at ss_n40C_1v60 (slow) and ff_100C_1v95 (fast) with the 5 % derate, unless a note says
+otherwise.
+
+10.1 The flat flow does not fit CI's budget
+-------------------------------------------
+
+The whole top through the flow as one netlist was 32,066 cells after synthesis. Global placement took 9.2 CPU
+minutes, pin access 15.5 CPU minutes in global routing and 16.8 again in detailed routing, and the detailed
+router's first iteration had not finished 80 % of the die after 10 minutes, against a budget of about 10 minutes
+and 40 CPU minutes for the whole flow. The sixteen lanes are the same netlist, so the flow now hardens one lane
+(``BLOCKS = lane``, ``flow/lane/config.mk``) and the top places it sixteen times around the register band
+(``flow/macros.tcl``), timing it through the lane's Liberty model at each corner. Bench flow times the lane's own
+layout with its SDC and the top with the models, and takes the worst of the four.
+
+10.2 The placer's threads wait on one another
+---------------------------------------------
+
+The lane's global placement took 49 s and 151 CPU seconds on 8 threads, and 0.7 s on one; the flat top's took
+2.6 minutes on 8. Both placement steps now run on one thread (``flow/threads.tcl``).
+
+10.3 Pin access twice
+---------------------
+
+Global routing computes pin access and the detailed router computed it again, 3.4 CPU minutes each for the lane.
+The detailed router now reuses global routing's (``-no_pin_access``); the lane still routes to 0 violations.
+
+10.4 seq's window decision at the slow corner
+---------------------------------------------
+
+At the end of a window seq converted both synchronised Gray counts to binary, subtracted the starts, added the two
+counts, compared the sum with the target and chose the next code, state and ring closure in the same wclk. Mapped
+with Yosys's abc pass, the adders were ripple chains and the conversion a chain of nine XORs, and the path took
+23 ns at the slow corner against 16. Synthesis of the lane now keeps Kogge-Stone adders (``SYNTH_ARGS = -noabc``),
+and seq registers the converted counts and the window count, so the decision starts at a comparison of two
+registers. Start and end are then both sampled two wclk later, and the start is taken one wclk before the end of
+Settle, so each window still spans 256 wclk. A search's start is decided from its two sources (Request on a
+first grant, Drain after the training run) instead of from the next state, and the recal period is compared as
+period + 1 < period_i (with period_i = 0 apart) instead of against period_i - 1, so no decrement sits on the
+register input. The logic bench gives the same figures as before (1354 wclk, 530,096 PRBS7 bits, 16 lanes
+reporting cal_fail).
+
+10.5 des16 at 250 MHz at the slow corner
+----------------------------------------
+
+des16's write side has one rxclk, 4 ns, from its falling edge: at the slow corner a flop's clock-to-q and setup
+take 1.4 ns of it. The alignment search compared the four bit-slip windows with the training word and chose the
+state, phase and offset in one cycle (0.9 ns short), and the FIFO's write enable combined the boundary, the slot,
+the full flag and a 4:1 window mux before 64 flops (0.4 ns short). Each window's part below the newest nibble is
+now compared a cycle early and registered, and the write strobe and each slot's strobe are registered a cycle ahead
+(Aligned is never left, and phase 2 is followed by 3), each the same function of the registers as before. Taking
+the word a cycle ahead as well, or holding the slot with the full flag last, still left 0.2 to 0.8 ns: Yosys's abc
+rebuilt the enable either way, and the full flag still reached 64 mux selects through its buffers. A slot now takes
+its word from two registers a cycle after the write (the write decides and the pointer moves at the boundary), one
+rxclk before the word could be read, since the pointer then has two wclk of synchroniser to pass.
+
+10.6 The pointer's bound caught the reset
+-----------------------------------------
+
+The first SDC bounded every wclk-to-rxclk path to one rxclk period, for des16's Gray read pointer. The same
+clock pair carries seq's rx reset into the asynchronous clear of the rx reset synchroniser, which ran 10.8 ns
+through the flat top's reset tree. A Gray pointer that changes at most once a wclk needs only one wclk, so that is
+now the bound for both.
+
+10.7 One txclk reset synchroniser for sixteen lanes
+---------------------------------------------------
+
+The top's txclk reset synchroniser sat behind seven of the tree builder's delay buffers, which matched it to the
+lanes' own trees, and its output then crossed 2 mm to the sixteen lanes: recovery missed by 1.15 ns at the slow
+corner. Each lane now releases its ser16 through its own synchroniser on the raw reset; every lane still leaves
+reset on the same txclk edge.
+
+10.8 The TX hand-off's reference
+--------------------------------
+
+Counted from the clock at the tx_clk_i port, ser4's setup needs ser16's bits within 1.9 ns of the edge, but at the
+slow corner the top's tree across the sixteen lanes and the lane's own reach ser16's flops 2.4 ns after it, before
+the flop's 0.8 ns. The architecture puts the capture 2 ns after ser16's launch, and ser4_tb clocks its kit flops
+and ser4 from one node, so each lane's budget now counts from the clock at its own ser16 flop (in the top's own
+flow, where the lane is its model, from the lane's tx_clk_i pin), as signoff's port budgets follow the tree. The
+RX hand-off keeps the port: des4 itself drives rx_clk_i. A second output buffer at the top then cost 0.3 ns of the
+1.9, so the top buffers its inputs only.
+
+10.9 The register port's combinational read
+-------------------------------------------
+
+reg_read_data_o follows reg_address_i through the register block's read mux without a clock, and the mux's inputs
+come from all sixteen lanes along the 2 mm band. With the ports placed by the flow, address and data each crossed
+about 1 mm of the die, and the read took 12.1 ns against the 11 ns that budgets of 2.5 ns outside left: 0.5 ns short
+at the slow corner. The register port, the clocks and the reset now enter through a 60 um gap in the middle of each
+row of lanes (``flow/io.tcl``), beside the register block, and the budgets outside are 2 ns, a flop's clock-to-q
+or setup and a short wire on each side, which leaves 12 ns.
+
+10.10 Antenna faults at the top
+-------------------------------
+
+After global routing the flow's repair and a second pass with a 30 % margin (``flow/antennas.tcl``) insert
+diodes, and the lane routes with no antenna fault. The top's long nets still break the rule on about 30 to 40
+nets after detailed routing (``drt_antennas.log``). The flow's repair after detailed routing would fix them, but
+it reroutes the whole top once or twice more with a fresh pin access, which took the flow to 19 minutes, so it is
+off. This stays open (pending row ``flow-antennas``); the detailed router's own count, which the route_violations
+row judges, is 0.
+
+10.11 signoff's thread limit
+----------------------------
+
+signoff sets OMP_NUM_THREADS to 1 for its benches, and ``nproc`` reports that limit, so the flow under bench flow
+first ran on one thread and had not left global routing of the top after 15 minutes. ``flow/run.sh`` now counts
+the cores that the process may use with OMP_NUM_THREADS unset, and leaves it unset for the flow.

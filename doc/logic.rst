@@ -180,8 +180,8 @@ table of half-periods. The logic's own cases use a stand-in line of 520 ps plus 
 ============
 
 Yosys 0.69 reads the RTL through read_slang and finds no latch. The table gives the size of the 16-lane top
-(``make logic-synth`` for the generic cells; the sky130_fd_sc_hd mapping used the tt 25 C 1.80 V Liberty and abc,
-outside the OpenROAD flow).
+(``make logic-synth`` for the generic cells; the sky130_fd_sc_hd rows are the OpenROAD flow's own synthesis with
+the tt 25 C 1.80 V Liberty, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +192,79 @@ outside the OpenROAD flow).
      - flip-flops
      - area
    * - Yosys generic gates
-     - 35318
-     - 7222
+     - 35104
+     - 8182
      - 
-   * - sky130_fd_sc_hd, tt
-     - 32534
-     - 7222
-     - 0.343 mm2
+   * - sky130_fd_sc_hd, one lane
+     - 2247
+     - 505
+     - 0.0254 mm2
+   * - sky130_fd_sc_hd, top without its lanes
+     - 676
+     - 132
+     - 0.0094 mm2
+
+6. Flow
+=======
+
+``make flow`` (``flow/run.sh``) runs OpenROAD-flow-scripts' own Makefile on ``flow/config.mk`` for platform sky130hd
+into ``build/flow``, and bench ``flow`` (``python3 -m flow.bench``) runs it and times the result. The sixteen lanes
+are one block: the Makefile's BLOCKS rule hardens ``lane`` once (``flow/lane/config.mk``, a 239.2 x 239.36 um die) and
+the top places it sixteen times in two rows around a band that holds the register block
+(``flow/macros.tcl``, a 2174.42 x 709.92 um die), timing each lane through its Liberty model. The flat netlist,
+32,066 cells, did not fit the budget (design note 10.1). Both read the SystemVerilog through slang, synthesise with
+the flow's own script (the lane with ``SYNTH_ARGS = -noabc``), repair setup and hold after the tree against the SDC
+read again on it (``flow/post_cts.tcl``), with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95) and margins of
+0.1 ns, and route with antenna diodes placed after global routing. ``flow/plot.py`` renders
+``doc/plots/logic_layout.png`` from the top's GDS (``make flow-plot``).
+
+Bench flow then times the top whole in OpenSTA at each corner: the top's routed netlist with every lane's routed
+netlist in place and each instance's parasitics from OpenRCX, the SDC ``flow/hayline_logic.sdc`` with its 5 %
+derate, the clocks propagated. The SDC holds wclk at 16 ns (62.5 MHz), and txclk and each lane's rxclk at 4 ns
+(250 MHz); the ser4 and des4 hand-offs take their delays from ser4_tb and des4_tb, and each asynchronous crossing
+has a bound or a false path with its reason. ``flow/lane/lane.sdc`` steers the lane's own flow.
+
+The table gives the figures of the bench run that ran the flow at commit 7c5981d (``signoff sim
+signoff/hayline.toml flow --corner tt``, 8 cores shared with other work).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - slow (ss_n40C_1v60)
+     - fast (ff_100C_1v95)
+   * - worst setup slack, ns (at least 0)
+     - 0.079
+     - 1.454
+   * - worst hold slack, ns (at least 0)
+     - 0.198
+     - 0.113
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - standard cells, fill and tap cells apart
+     - 43,610: 2,605 in each lane and 1,930 in the top; 8,212 flip-flops
+   * - area and utilisation
+     - 949,329 um2 of cells and lanes, 64 % of the top's core; each lane 31,066 um2, 60 % of its core
+   * - route violations after detailed routing (at most 0)
+     - 0 in the lane and 0 in the top
+   * - antenna faults after detailed routing
+     - 0 in the lane and 32 nets in the top (design note 10.10)
+   * - derate applied
+     - 5 %, early and late, cell and net delays
+   * - wall and CPU time of the flow
+     - 560 s and 27.2 CPU minutes (user and system); the bench's timing adds 40 s
+
+The worst setup path at the slow corner is des16's offset register in every lane (4 ns from rxclk's falling edge),
+and the worst hold at the fast corner is within a lane. Meeting the slow corner took RTL changes that keep every
+port's behaviour and the logic bench's figures (1354 wclk, 530,096 PRBS7 bits, 16 lanes reporting cal_fail, 0
+unknown outputs): seq registers the converted ring counts and the window count and takes a window's start one wclk
+earlier, decides a fresh search from its sources and compares the recal period without a decrement; des16 compares
+the bit-slip windows' older part a cycle early, registers its write strobes a cycle ahead and loads a FIFO slot a
+cycle after the write; and each lane releases its ser16 through its own txclk reset synchroniser (design notes
+10.4, 10.5 and 10.7).

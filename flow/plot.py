@@ -30,14 +30,23 @@ def render(gds, png, label="", width=1400):
     lyp = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd", "sky130hd.lyp")
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
+    # Routing and the lanes' outlines only: the cells' own layers, filled, would hide the wiring
+    # at a whole die's scale
+    shown_layers = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (235, 4)}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown_layers
+        view.set_layer_properties(layer, props)
+        layer.next()
     view.max_hier()
     box = view.active_cellview().cell.dbbox()
 
     # The caption is a ruler with no ticks or arrows, drawn as its label above the layout
-    margin = box.height() * 0.06
+    margin = box.height() * 0.08
     ruler = lay.Annotation()
-    ruler.p1 = db.DPoint(box.left, box.top + margin * 0.5)
-    ruler.p2 = db.DPoint(box.right, box.top + margin * 0.5)
+    ruler.p1 = db.DPoint(box.left, box.top + margin * 0.15)
+    ruler.p2 = db.DPoint(box.right, box.top + margin * 0.15)
     ruler.fmt = caption_text(gds, label)
     ruler.style = lay.Annotation.StyleLine
     ruler.outline = lay.Annotation.OutlineDiag

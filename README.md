@@ -92,6 +92,11 @@ targets at both ends of the line, a recalibration in traffic with every word onc
 comes and a late one, and a failed recalibration that keeps the last good code. The reset test found 0 outputs
 unknown after reset.
 
+Bench flow takes the logic through the stock OpenROAD flow on sky130hd, one lane hardened and placed sixteen times,
+and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.079 ns, hold slack 0.113 ns,
+0 route violations, in 560 s and 27.2 CPU minutes on 8 shared cores (commit 7c5981d, `doc/logic.rst` section 6,
+`doc/plots/logic_layout.png`). The top still breaks the antenna rule on 32 nets (pending row `flow-antennas`).
+
 ### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
