@@ -93,6 +93,11 @@ targets at both ends of the line, a recalibration in traffic with every word onc
 comes and a late one, and a failed recalibration that keeps the last good code. The reset test found 0 outputs
 unknown after reset.
 
+Bench flow takes the logic through the stock OpenROAD flow on sky130hd, one lane hardened and placed sixteen times,
+and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.079 ns, hold slack 0.113 ns,
+0 route violations, in 560 s and 27.2 CPU minutes on 8 shared cores (commit 7c5981d, `doc/logic.rst` section 6,
+`doc/plots/logic_layout.png`). The top still breaks the antenna rule on 32 nets (pending row `flow-antennas`).
+
 ### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
@@ -274,8 +279,10 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `aperture`, `model`, `lane_fast`, `logic`), and `make logic-synth` synthesises
-the logic in Yosys. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
+`decoder_tb`, `des4_tb`, `delayline`, `aperture`, `model`, `lane_fast`, `logic`, `flow`), and `make logic-synth`
+synthesises the logic in Yosys. `make flow` takes the logic through the stock OpenROAD flow on sky130hd into
+`build/flow` (never committed; one lane hardened and placed sixteen times), and `make flow-plot` renders
+`doc/plots/logic_layout.png` from its GDS. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
 the channel's loss plot, the eye plots of the last lane run at tt and the model's plots from a new model run at tt.
 `make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
 `doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
@@ -296,6 +303,7 @@ calls `make test` and prints the pending list.
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
 | `hayline/` | the lane and model script, the 16-lane model, device tables and measurements |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's OpenROAD flow: configurations of the top and the lane, their SDCs, hooks, the run script, bench flow and the layout plot script |
 | `tb/` | the logic's cocotb bench and harness, and the calibration entry point that the model calls |
 | `signoff/` | sign-off configurations (`hayline.toml` for the lane, `decoder.toml` for the drawn decoder), the locked limits and the pending list |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
