@@ -267,4 +267,4 @@ unknown outputs): seq registers the converted ring counts and the window count a
 earlier, decides a fresh search from its sources and compares the recal period without a decrement; des16 compares
 the bit-slip windows' older part a cycle early, registers its write strobes a cycle ahead and loads a FIFO slot a
 cycle after the write; and each lane releases its ser16 through its own txclk reset synchroniser (design notes
-10.4, 10.5 and 10.7).
+11.4, 11.5 and 11.7).
