@@ -758,8 +758,10 @@ long runs). A count of zero is an estimate of a rate below about one in the 10^6
 ------------------
 
 Bench logic runs the RTL in Icarus under cocotb against a stand-in line of 520 + 22 x code ps and a reset test.
-Bench flow, the logic through the stock OpenROAD flow on sky130hd, is not built yet. The table gives their
-rows, which stand at one corner.
+Bench flow takes the logic through the stock OpenROAD flow on sky130hd, with one lane hardened and placed sixteen
+times, and times the routed top whole in OpenSTA at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate (``signoff
+sim`` at commit 7c5981d, 560 s of wall time and 27.2 CPU minutes for the flow on 8 cores). The table gives the
+rows of both benches, which stand at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -793,25 +795,28 @@ rows, which stand at one corner.
    * - setup_slack
      - worst setup slack at ss_n40C_1v60 and ff_100C_1v95, 5 % derate, ns
      - at least 0
-     - not yet measured (flow)
-     -
+     - 0.079 (slow corner)
+     - routed layout
    * - hold_slack
      - worst hold slack, same corners, ns
      - at least 0
-     - not yet measured (flow)
-     -
+     - 0.113 (fast corner)
+     - routed layout
    * - route_violations
      - routing violations after detailed route
      - 0
-     - not yet measured (flow)
-     -
+     - 0
+     - routed layout
    * - flow_derate
      - derate applied in the flow's timing, %
      - at least 5
-     - not yet measured (flow)
-     -
+     - 5
+     - routed layout
 
-The start-up test of bench logic sent 530,096 PRBS7 bits without error on the stand-in line.
+The start-up test of bench logic sent 530,096 PRBS7 bits without error on the stand-in line. The routed top
+holds 43,610 standard cells (2,605 in each lane) in a 2174.42 x 709.92 um die, and still breaks the antenna
+rule on 32 nets after detailed routing, which the flow does not repair within its time (pending key
+flow-antennas).
 
 6.6 Blocks
 ----------
@@ -1106,6 +1111,13 @@ Icarus, commit 853672f, model.
 Figure 6. The drawn decoder, 221.9 x 107.4 um, rendered by ``layout/plot.py`` from the layout that
 ``layout/decoder.py`` draws at commit 9e3bf9a.
 
+.. image:: plots/logic_layout.png
+   :width: 600
+
+Figure 7. The 16-lane logic routed on sky130hd by the stock OpenROAD flow, sixteen hardened lanes in two rows
+around the register band, 2174.42 x 709.92 um, rendered by ``flow/plot.py`` from the flow's GDS at commit
+7c5981d.
+
 10. Open rows
 =============
 
@@ -1118,8 +1130,6 @@ one does. The table gives each with its reason in short.
 
    * - key
      - reason
-   * - hayline:spec:setup_slack, hold_slack, route_violations, flow_derate
-     - bench flow is not built yet
    * - hayline:spec:line_distortion
      - 40.7 ps at ss 105 C with mismatch against 10 ps, because edges after 500 ps pulses come early while the
        units finish charging through their switches' pfets, and the mux's rise-fall difference changes sign
@@ -1132,8 +1142,9 @@ one does. The table gives each with its reason in short.
    * - decoder:spec:delay_step
      - not measured at ss on the drawn decoder, whose md edges leave the bench's windows. Its stage nodes carry
        10 to 13 fF of wire against 1 fF estimated. Three attempts are recorded.
-   * - bench-flow
-     - the logic through the stock OpenROAD flow at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate
+   * - flow-antennas
+     - the top of the logic's flow breaks the antenna rule on 32 nets after detailed routing; the repair after
+       detailed routing would reroute the top once or twice more and is off to keep the flow within CI's time
    * - layout-decoder
      - the lane still simulates the decoder's schematic, because the drawn line misses delay_min at tt and ss
        and needs resizing for its drawn loads

@@ -73,10 +73,13 @@ the rising edge is used. The table gives the delays along this path and names th
      - 177
      - Design notes, note 5.1 (des4, schematic, run not named).
    * - des4 output rank to des16, captured on rxclk's falling edge
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - The hold and setup slack of this hand-off will be measured by bench flow.
+     - timed in the flow
+     - timed in the flow
+     - timed in the flow
+     - Bench flow times the hand-off with des4_tb's clock-to-d (0.263 ns at most, 0.102 ns at least) as
+       input delays at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate. Every path of the routed logic,
+       this one included, holds at least 0.079 ns of setup slack and 0.113 ns of hold slack (routed layout,
+       ``signoff sim`` at commit 7c5981d).
 
 decoder_tb also gives rclk's place in q's window: the shortest time from a change of q to the next rising
 edge of rclk (q_setup_ps) is 517.7, 488.2 and 509.5 ps at tt, ss and ff, and the shortest time from that edge
@@ -315,9 +318,6 @@ measure each.
    * - the items of section 3 at 1.25 Gb/s, where tau trains to 600 ps and each side starts at 200 ps
      - bench lane_fast gives the lane's figures and the model's margins at tt, and the rate sweep the model's
        margins at every corner (section 7); no block bench runs at that rate
-   * - setup and hold slack of the des4 to des16 and ser16 to ser4 hand-offs at ss_n40C_1v60 and
-       ff_100C_1v95 with a 5 % derate
-     - bench flow
    * - far-pad intervals at each corner
      - rxfront_tb's interval measurement applied to the far pad
    * - crosstalk jitter alone
