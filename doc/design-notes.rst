@@ -619,8 +619,7 @@ line's row started 1.3 um over the capacitors, so its met3 columns violated both
 plate by 1.5 um.
 
 10. Edge flop aperture
-===============
-
+======================
 
 Bench aperture (``bench/aperture.sp``) drives m alone and lets the decoder's own line make md. It places the m
 edge that samples an md edge at a distance x after the m edge that launched it, with x taken from m at the flops'
@@ -661,7 +660,7 @@ that the decoder's timing budget allows. Subtracted per side, they would take th
 early and 61.2 ps late, bench model in the CI run of commit 9e3bf9a) to 33.0 and -10.6 ps. Each corner's run took
 69 to 71 CPU seconds.
 
-11.1 The clear flop's output stack
+10.1 The clear flop's output stack
 ----------------------------------
 
 The clear flop's clock-to-qs grows slowly as md's falling edge nears the clock edge: 10 % is reached with md 70 ps
@@ -672,7 +671,7 @@ ahead, against 1.80 V with md 387 ps ahead, and clock-to-qs was 100.8 against 97
 on the same edge is the time node b takes to charge through two series pfets after m falls, because the NOR4 also
 takes md. The NOR4 and NAND4 are those of note 4.5, and a change to them is open.
 
-11.2 Late wrong decisions
+10.2 Late wrong decisions
 -------------------------
 
 At ss the clear flop, with md rising up to 69 ps before m falls, still clears the latch 600 to 690 ps after the
@@ -680,7 +679,17 @@ edge. At ff the set flop, with md falling up to 41 ps before m rises, sets it 56
 comes when md moves again while m still holds. By the schematic the output gate can switch then only if the
 flop's node b did not switch at the clock edge, so its node a had not yet followed md. These are wrong decisions,
 not slow ones, so the late side at ss loses about 71 ps under any criterion.
-=======
+
+
+10.3 The stand-in's lossless lines
+----------------------------------
+
+The aperture bench's known-answer test runs on an ideal stand-in decoder whose delays were ngspice's T lines. In a
+clean clone under CI's environment ngspice 45 aborted in 1 or 2 of the test's 5 runs ('free(): invalid next
+size'), and valgrind showed one invalid read 8 bytes past a 120-byte block at the first transient, in the T
+element's history table. The stand-in now models the same matched lossless lines as LTRA, which gave no invalid
+read under valgrind and passed 7 runs of the test out of 7 in that environment.
+
 11. Logic through the flow
 ==========================
 

@@ -31,12 +31,6 @@ def run(tmp_path, lines, include=True):
     return ngspice.figures(log)
 
 
-# Listed miss (signoff/pending, test-aperture-standin): ngspice 45's lossless line reads past
-# its history table in the stand-in (valgrind: 8 bytes after a 120-byte block at the first
-# transient), and in some environments ngspice then aborts. The case stays in and is reported
-# as xfail or xpass until the stand-in's delays no longer use that element.
-@pytest.mark.xfail(strict=False, raises=ngspice.SimulationError,
-                   reason="ngspice 45 lossless line reads past its history table in the stand-in")
 @pytest.mark.parametrize("t_set, t_clr", [(120, 60), (60, 120)])
 def test_known_setup_and_hold(tmp_path, t_set, t_clr):
     found = run(tmp_path, [f".param t_set={t_set}p t_clr={t_clr}p"])

@@ -30,25 +30,31 @@ M1 d g s b hl_p w={w*1u} l={l*1u}
 .ends sky130_fd_pr__pfet_01v8_lvt
 
 * ---- decoder ----
+* ngspice 45's T element read past its history table in this deck and aborted at random;
+* LTRA models of the same lines showed no invalid read under valgrind (case 120/60 ps).
+.model line500 ltra r=0 g=0 l={50*500p} c={500p/50} len=1
+.model line900 ltra r=0 g=0 l={50*900p} c={900p/50} len=1
+.model lineset ltra r=0 g=0 l={50*t_set} c={t_set/50} len=1
+.model lineclr ltra r=0 g=0 l={50*t_clr} c={t_clr/50} len=1
 .subckt decoder m code0 code1 code2 code3 code4 cal q rclk ringdiv VDD VSS
 Cm m VSS 150f
 
 * line, two matched lossless lines from one buffer
 Bm  mb VSS V=v(m)
 R6a mb l6 50
-T6  l6 VSS f6 VSS Z0=50 TD=500p
+O6  l6 VSS f6 VSS line500
 R6b f6 VSS 50
 R10a mb l10 50
-T10  l10 VSS f10 VSS Z0=50 TD=900p
+O10 l10 VSS f10 VSS line900
 R10b f10 VSS 50
 Bmd md VSS V=(1 - md_stuck)*(v(VDD) - 2*(open(v(code4) - 0.5*v(VDD))*v(f10) + open(0.5*v(VDD) - v(code4))*v(f6)))
 
 * flop clocks
 Rsa mb ls 50
-Ts  ls VSS cs VSS Z0=50 TD={t_set}
+Os  ls VSS cs VSS lineset
 Rsb cs VSS 50
 Rca mb lc 50
-Tc  lc VSS cc VSS Z0=50 TD={t_clr}
+Oc  lc VSS cc VSS lineclr
 Rcb cc VSS 50
 
 * samplers: each follows md while its flop is open and holds from the flop's edge
