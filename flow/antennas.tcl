@@ -1,10 +1,10 @@
 # ==============================================================================
-# antennas.tcl        antenna repair after global routing, with margin
+# antennas.tcl        antenna diodes after global routing, with margin
 # ==============================================================================
-# POST_GLOBAL_ROUTE_TCL of both configurations. The flow's own repair at this stage works to
-# the rule's limit, so the detailed router's wires broke it on 42 nets of the top and a second
-# detailed route followed, twice (design note 11.10). With a 30 % margin the diodes go in here,
-# and the detailed router keeps the pin access that global routing made.
+# POST_GLOBAL_ROUTE_TCL of both configurations, in place of the flow's own repair at this stage
+# (SKIP_ANTENNA_REPAIR). That repair hops long wires to a higher layer first, and the detailed
+# router did not keep those jumpers, so the top broke the rule on about 30 nets after detailed
+# routing (design note 11.10). Diodes beside the gates hold whatever route the wire takes.
 
-repair_antennas -ratio_margin 30 -iterations 5
+repair_antennas -diode_only -ratio_margin 30 -iterations 5
 check_placement -verbose

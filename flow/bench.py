@@ -3,8 +3,8 @@
 # ==============================================================================
 # Runs flow/run.sh (make flow), then one OpenSTA session for each library corner on the routed top
 # with its sixteen routed lanes in place (flow/timing.tcl), and prints the worst setup and hold
-# slack over both corners, the detailed router's violations in the lane and the top, and the
-# derate that the timer applied.
+# slack over both corners, the detailed router's violations and the nets that break the antenna
+# rule in the lane and the top, and the derate that the timer applied.
 
 import argparse
 import math
@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
-FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "derate_pct")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "antenna_nets", "derate_pct")
 
 
 def results(nickname):
@@ -85,6 +85,14 @@ def route_violations(log):
     return int(found[-1])
 
 
+def antenna_nets(log):
+    """Nets that break the antenna rule at the last check_antennas of a detailed route log."""
+    found = re.findall(r"ANT-0002\] Found (\d+) net violations", log)
+    if not found:
+        raise FlowError("the detailed route log has no antenna check")
+    return int(found[-1])
+
+
 def flow_time(text):
     """Wall seconds and CPU minutes from run.sh's time.txt (GNU time)."""
     values = {}
@@ -105,16 +113,17 @@ def design_area(text):
 
 
 def figures(timing_logs, applied_sdcs, route_logs):
-    """The bench's four figures: the worst slacks over every corner timed, the sum of the designs'
-    route violations and the smallest derate applied."""
+    """The bench's figures: the worst slacks over every corner timed, the sum of the designs'
+    route violations and antenna nets, and the smallest derate applied."""
     if not timing_logs or not route_logs:
         raise FlowError("nothing was timed or routed")
     setup = min(worst_slack(text, "max") for text in timing_logs.values())
     hold = min(worst_slack(text, "min") for text in timing_logs.values())
     derate = min(derate_pct(text) for text in applied_sdcs.values())
     violations = sum(route_violations(text) for text in route_logs.values())
+    antennas = sum(antenna_nets(text) for text in route_logs.values())
     return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations,
-            "derate_pct": derate}
+            "antenna_nets": antennas, "derate_pct": derate}
 
 
 def time_corner(corner, out):

@@ -41,22 +41,4 @@ export BUFFER_PORTS_ARGS   = -inputs
 export MACRO_PLACE_HALO    = 4 4
 export PLACE_DENSITY = 0.30
 
-export GPL_TIMING_DRIVEN      = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(HAYLINE_ROOT)/flow/threads.tcl
-export PRE_GLOBAL_PLACE_TCL         = $(HAYLINE_ROOT)/flow/threads.tcl
-
-# Timing repair once the tree is built, against the SDC read again on it (flow/post_cts.tcl)
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL      = $(HAYLINE_FLOW)/post_cts.tcl
-export HAYLINE_SDC       = $(SDC_FILE)
-export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
-export SKIP_LAST_GASP    = 1
-export SKIP_REPORT_METRICS = 1
-
-# Routing: antenna diodes placed after global routing with margin (flow/antennas.tcl), and the
-# detailed router reuses global routing's pin access instead of computing it a second time
-export POST_GLOBAL_ROUTE_TCL        = $(HAYLINE_ROOT)/flow/antennas.tcl
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export DETAILED_ROUTE_ARGS          = -no_pin_access -verbose 1 -drc_report_iter_step 5
+include $(HAYLINE_ROOT)/flow/common.mk

@@ -26,6 +26,8 @@ BENCHES = ("model", "lane", "lane_fast")
 LANE_BITS = {"lane": 1e-9, "lane_fast": 0.8e-9}   # bit period of each lane bench
 TEMPERATURE_ENDS = (-40.0, 105.0)
 MISMATCH_SEEDS = (11, 12, 13)
+# ngspice runs at a time in the line's mismatch and drift step, one thread each
+LINE_WORKERS = 4
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
 
@@ -298,8 +300,8 @@ def line_delays(env, bit=model.BIT):
     return line.table(codes, data["delays"])
 
 
-def line_rest(env, first, pool, bit=model.BIT, ring_half=None):
-    """Ring half-periods, the draw's sizes and the drift slopes; the ring runs beside the rest.
+def line_rest(env, first, bit=model.BIT, ring_half=None):
+    """Ring half-periods, the draw's sizes and the drift slopes, LINE_WORKERS runs at a time.
 
     ring_half, when given, is the nominal ring from an earlier run at the corner, which no
     bit period bears on, and the ring is not run again.
@@ -310,20 +312,30 @@ def line_rest(env, first, pool, bit=model.BIT, ring_half=None):
     centre = nearest_code(first, model.TAU_SHARE * bit)
     near = adjacent(centre)
 
-    if ring_half is None:
-        ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
+    with ThreadPoolExecutor(max_workers=LINE_WORKERS) as pool:
+        if ring_half is None:
+            ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
 
-    samples = []
-    for seed in MISMATCH_SEEDS:
-        header = line.header_variant(env.header, folder, f"mismatch{seed}", mismatch_seed=seed)
-        result = line.run(env, folder, f"mismatch{seed}", near, near, guess, header=header, bit=bit)
-        samples.append(line.table(near, result["delays"], result["ring_half"]))
+        sample_runs = []
+        for seed in MISMATCH_SEEDS:
+            header = line.header_variant(env.header, folder, f"mismatch{seed}", mismatch_seed=seed)
+            sample_runs.append(pool.submit(line.run, env, folder, f"mismatch{seed}", near, near, guess,
+                                           header=header, bit=bit))
 
-    ends = []
-    for temp in TEMPERATURE_ENDS:
-        header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
-        ends.append(line.run(env, folder, f"temp{temp:+.0f}", [centre], header=header, bit=bit)["delays"])
-    supply = line.run(env, folder, "supply", [centre], vdd=env.vdd - model.DRIFT_SUPPLY, bit=bit)["delays"]
+        end_runs = []
+        for temp in TEMPERATURE_ENDS:
+            header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
+            end_runs.append(pool.submit(line.run, env, folder, f"temp{temp:+.0f}", [centre],
+                                        header=header, bit=bit))
+        supply_run = pool.submit(line.run, env, folder, "supply", [centre],
+                                 vdd=env.vdd - model.DRIFT_SUPPLY, bit=bit)
+
+        samples = []
+        for run in sample_runs:
+            result = run.result()
+            samples.append(line.table(near, result["delays"], result["ring_half"]))
+        ends = [run.result()["delays"] for run in end_runs]
+        supply = supply_run.result()["delays"]
 
     if ring_half is None:
         ring_half = ring.result()["ring_half"]
@@ -415,14 +427,13 @@ def model_bits():
 
 def block_runs(env, bit=model.BIT, ring_half=None):
     """Front-end fit and the nominal line with its draw sizes and drift, at one bit period."""
-    # two ngspice runs at a time: the front end beside the line's data run, then the ring
-    # beside the mismatch and drift runs
+    # the front end beside the line's data run, then the ring, mismatch and drift runs together
     with ThreadPoolExecutor(max_workers=2) as pool:
         front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
                             frontend.Run(bit=bit))
         first = line_delays(env, bit)
         fit, checks = front.result()
-        nominal, mismatch, drift = line_rest(env, first, pool, bit, ring_half)
+    nominal, mismatch, drift = line_rest(env, first, bit, ring_half)
     return fit, checks, nominal, mismatch, drift
 
 

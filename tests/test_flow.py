@@ -20,10 +20,11 @@ def test_figures_are_the_worst_over_every_design_and_corner():
     logs = {"top_slow": case("flow_timing_slow.log"), "top_fast": case("flow_timing_fast.log"),
             "lane_slow": case("flow_timing_fast.log")}
     sdcs = {name: case("flow_applied.sdc") for name in logs}
-    routes = {"top": case("flow_route.log"), "lane": case("flow_route.log").replace("= 0.", "= 2.")}
+    lane = case("flow_route.log").replace("= 0.", "= 2.").replace("Found 0 net", "Found 3 net")
+    routes = {"top": case("flow_route.log"), "lane": lane}
     values = bench.figures(logs, sdcs, routes)
     assert values == {"setup_slack_ns": 0.412, "hold_slack_ns": 0.031, "route_violations": 2,
-                      "derate_pct": pytest.approx(5.0)}
+                      "antenna_nets": 3, "derate_pct": pytest.approx(5.0)}
 
 
 def test_negative_slack_is_read_with_its_sign():
@@ -60,6 +61,20 @@ def test_route_violations_are_the_last_iterations():
 def test_unfinished_or_countless_route_log_fails(log):
     with pytest.raises(FlowError):
         bench.route_violations(log)
+
+
+def test_antenna_nets_are_the_last_check():
+    assert bench.antenna_nets(case("flow_route.log")) == 0
+    swapped = case("flow_route.log").replace("Found 11 net", "Found 0 net", 1)
+    swapped = swapped[::-1].replace("Found 0 net"[::-1], "Found 11 net"[::-1], 1)[::-1]
+    assert bench.antenna_nets(swapped) == 11
+
+
+@pytest.mark.parametrize("log", ["", "[INFO DRT-0198] Complete detail routing.\n",
+                                 "[INFO ANT-0002] Found net violations.\n"])
+def test_route_log_without_antenna_check_fails(log):
+    with pytest.raises(FlowError):
+        bench.antenna_nets(log)
 
 
 def test_flow_time_gives_wall_seconds_and_cpu_minutes():
