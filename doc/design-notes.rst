@@ -789,12 +789,22 @@ or setup and a short wire on each side, which leaves 12 ns.
 11.10 Antenna faults at the top
 -------------------------------
 
-After global routing the flow's repair and a second pass with a 30 % margin (``flow/antennas.tcl``) insert
-diodes, and the lane routes with no antenna fault. The top's long nets still break the rule on about 30 to 40
-nets after detailed routing (``drt_antennas.log``). The flow's repair after detailed routing would fix them, but
-it reroutes the whole top once or twice more with a fresh pin access, which took the flow to 19 minutes, so it is
-off. This stays open (pending row ``flow-antennas``); the detailed router's own count, which the route_violations
-row judges, is 0.
+After global routing the flow's repair and a second pass with a 30 % margin inserted diodes, and the lane routed
+with no antenna fault, but the top's long nets still broke the rule on 25 to 42 nets after detailed routing
+(``drt_antennas.log``). The global router's repair first hops a long wire to a higher layer, and the detailed
+router did not keep those jumpers: many of the failing nets had no diode at all and ran 500 to 4,400 times their
+gate area in met3 side wall. The repair after detailed routing was off, because with the router's pin access taken
+from global routing it aborted on the new diodes (an assertion in the guide processor), and with a fresh pin access
+on the flat top it took the flow to 19 minutes.
+
+The flow's own repair after global routing is now skipped, and ``flow/antennas.tcl`` inserts diodes alone with a
+30 % margin (about 1,400 at the top and a few in the lane). The detailed router computes its own pin access again
+(13 s on the top with the lanes hardened), and the flow's repair after detailed routing runs for what is left, up
+to three passes. On commit 03a4977 with these settings (``make flow``, 8 threads, three other jobs on the machine)
+the top needed two passes (8 nets, then 1) and the lane one, and both end with no antenna fault and no routing
+violation. The flow took 637 s and 33.6 CPU minutes, and slack stayed positive: setup 0.083 ns and hold 0.085 ns,
+both at the slow corner. Bench flow prints the count as antenna_nets, and the project row flow_antennas holds it
+at 0.
 
 11.11 signoff's thread limit
 ----------------------------

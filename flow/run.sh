@@ -3,17 +3,16 @@
 # run.sh              the logic through the stock OpenROAD flow (make flow)
 # ==============================================================================
 # Runs OpenROAD-flow-scripts' own Makefile on flow/config.mk from a clean build/flow, on
-# nproc cores up to 4, and writes the flow's wall and CPU time to build/flow/time.txt.
+# nproc cores up to 8, and writes the flow's wall and CPU time to build/flow/time.txt.
 
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-# The cores this process may use, up to 4. OMP_NUM_THREADS, which signoff sets to 1 for its
-# benches, is left out of the count and out of the flow. Under signoff the flow shares the
-# machine with the benches, and on 8 threads its routers spent a third of their CPU waiting.
+# The cores this process may use, up to 8. OMP_NUM_THREADS, which signoff sets to 1 for its
+# benches, is left out of the count and out of the flow.
 unset OMP_NUM_THREADS OMP_THREAD_LIMIT
 cores=$(nproc)
-[ "$cores" -gt 4 ] && cores=4
+[ "$cores" -gt 8 ] && cores=8
 
 rm -rf "$work"
 mkdir -p "$work"

@@ -36,3 +36,9 @@ export IO_CONSTRAINTS = $(HAYLINE_LANE)/io.tcl
 export PDN_TCL = $(HAYLINE_LANE)/pdn.tcl
 
 include $(HAYLINE_ROOT)/flow/common.mk
+
+# The lane routes with no antenna fault once its diodes are in, so its detailed router takes its
+# pin access from global routing (55 s and 3.5 CPU minutes each time) and skips the repair after
+# detailed routing, which needs a fresh pin access for new diodes
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export DETAILED_ROUTE_ARGS          = -no_pin_access -verbose 1 -drc_report_iter_step 5
