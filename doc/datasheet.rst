@@ -760,7 +760,7 @@ long runs). A count of zero is an estimate of a rate below about one in the 10^6
 Bench logic runs the RTL in Icarus under cocotb against a stand-in line of 520 + 22 x code ps and a reset test.
 Bench flow takes the logic through the stock OpenROAD flow on sky130hd, with one lane hardened and placed sixteen
 times, and times the routed top whole in OpenSTA at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate (``signoff
-sim`` at commit 7c5981d, 560 s of wall time and 27.2 CPU minutes for the flow on 8 cores). The table gives the
+sim`` at commit a976622, 488 s of wall time and 24.2 CPU minutes for the flow on 8 cores). The table gives the
 rows of both benches, which stand at one corner.
 
 .. list-table::
@@ -795,7 +795,7 @@ rows of both benches, which stand at one corner.
    * - setup_slack
      - worst setup slack at ss_n40C_1v60 and ff_100C_1v95, 5 % derate, ns
      - at least 0
-     - 0.079 (slow corner)
+     - 0.083 (slow corner)
      - routed layout
    * - hold_slack
      - worst hold slack, same corners, ns
@@ -807,6 +807,11 @@ rows of both benches, which stand at one corner.
      - 0
      - 0
      - routed layout
+   * - flow_antennas
+     - nets that break the antenna rule after detailed routing
+     - 0
+     - 0
+     - routed layout
    * - flow_derate
      - derate applied in the flow's timing, %
      - at least 5
@@ -814,9 +819,8 @@ rows of both benches, which stand at one corner.
      - routed layout
 
 The start-up test of bench logic sent 530,096 PRBS7 bits without error on the stand-in line. The routed top
-holds 43,610 standard cells (2,605 in each lane) in a 2174.42 x 709.92 um die, and still breaks the antenna
-rule on 32 nets after detailed routing, which the flow does not repair within its time (pending key
-flow-antennas).
+holds 45,020 standard cells (2,606 in each lane, and 1,633 antenna diodes in the top) in a 2174.42 x 709.92 um
+die, and no net breaks the antenna rule after detailed routing.
 
 6.6 Blocks
 ----------
@@ -1116,7 +1120,7 @@ Figure 6. The drawn decoder, 221.9 x 107.4 um, rendered by ``layout/plot.py`` fr
 
 Figure 7. The 16-lane logic routed on sky130hd by the stock OpenROAD flow, sixteen hardened lanes in two rows
 around the register band, 2174.42 x 709.92 um, rendered by ``flow/plot.py`` from the flow's GDS at commit
-7c5981d.
+a976622.
 
 10. Open rows
 =============
@@ -1142,9 +1146,6 @@ one does. The table gives each with its reason in short.
    * - decoder:spec:delay_step
      - not measured at ss on the drawn decoder, whose md edges leave the bench's windows. Its stage nodes carry
        10 to 13 fF of wire against 1 fF estimated. Three attempts are recorded.
-   * - flow-antennas
-     - the top of the logic's flow breaks the antenna rule on 32 nets after detailed routing; the repair after
-       detailed routing would reroute the top once or twice more and is off to keep the flow within CI's time
    * - layout-decoder
      - the lane still simulates the decoder's schematic, because the drawn line misses delay_min at tt and ss
        and needs resizing for its drawn loads

@@ -798,13 +798,13 @@ from global routing it aborted on the new diodes (an assertion in the guide proc
 on the flat top it took the flow to 19 minutes.
 
 The flow's own repair after global routing is now skipped, and ``flow/antennas.tcl`` inserts diodes alone with a
-30 % margin (about 1,400 at the top and a few in the lane). The detailed router computes its own pin access again
-(13 s on the top with the lanes hardened), and the flow's repair after detailed routing runs for what is left, up
-to three passes. On commit 03a4977 with these settings (``make flow``, 8 threads, three other jobs on the machine)
-the top needed two passes (8 nets, then 1) and the lane one, and both end with no antenna fault and no routing
-violation. The flow took 637 s and 33.6 CPU minutes, and slack stayed positive: setup 0.083 ns and hold 0.085 ns,
-both at the slow corner. Bench flow prints the count as antenna_nets, and the project row flow_antennas holds it
-at 0.
+30 % margin. In the top the detailed router computes its own pin access again (13 to 17 s with the lanes
+hardened), and the flow's repair after detailed routing runs for what is left, up to three passes. The lane, which
+routes clean once its diodes are in, keeps global routing's pin access and skips that repair, because its pin
+access takes 55 s and 3.5 CPU minutes each time. In bench flow at commit a976622 (``signoff sim``, 8 threads, other
+work on the machine) the top took 1,619 diodes after global routing and 12 and then 2 after detailed routing, the
+lane 3, and both end with no antenna fault and no routing violation; setup slack is 0.083 ns and hold slack
+0.113 ns. Bench flow prints the count as antenna_nets, and the project row flow_antennas holds it at 0.
 
 11.11 signoff's thread limit
 ----------------------------
@@ -812,3 +812,16 @@ at 0.
 signoff sets OMP_NUM_THREADS to 1 for its benches, and ``nproc`` reports that limit, so the flow under bench flow
 first ran on one thread and had not left global routing of the top after 15 minutes. ``flow/run.sh`` now counts
 the cores that the process may use with OMP_NUM_THREADS unset, and leaves it unset for the flow.
+
+11.12 The flow on CI's critical path
+------------------------------------
+
+In CI's runs signoff starts the benches in the order of their first rows, and the locked rows put the flow after the
+delay line's 30 mismatch runs, the model and the logic. In the CI run of commit 03a4977 the flow started 11.7 minutes into
+the benches and ran 13.75 minutes beside them, alone for the last 7, and the whole run took 38.1 minutes and 216 CPU
+minutes against 30 and 200. Most of the flow's time was detailed routing of the top, whose first pass left 2,200
+violations beside the port gap, where the register block's cells packed tight. The top's cells are now padded by two
+sites in global placement and one in detailed placement, which halves that pass, and the lane's detailed route
+reuses global routing's pin access. The flow took 488 s and 24.2 CPU minutes in bench flow at commit a976622,
+against 637 s and 33.6 CPU minutes unpadded (``make flow`` on the tree of commit f76b7a6, eight threads). On four
+threads, in bench flow at commit f76b7a6, it took 731 s and 32.1 CPU minutes, so the flow keeps eight.

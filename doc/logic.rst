@@ -215,8 +215,8 @@ the top places it sixteen times in two rows around a band that holds the registe
 32,066 cells, did not fit the budget (design note 11.1). Both read the SystemVerilog through slang, synthesise with
 the flow's own script (the lane with ``SYNTH_ARGS = -noabc``), repair setup and hold after the tree against the SDC
 read again on it (``flow/post_cts.tcl``), with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95) and margins of
-0.1 ns, and route with antenna diodes placed after global routing. ``flow/plot.py`` renders
-``doc/plots/logic_layout.png`` from the top's GDS (``make flow-plot``).
+0.1 ns, and route with antenna diodes placed after global routing and, in the top, again after detailed routing
+(``flow/common.mk``). ``flow/plot.py`` renders ``doc/plots/logic_layout.png`` from the top's GDS (``make flow-plot``).
 
 Bench flow then times the top whole in OpenSTA at each corner: the top's routed netlist with every lane's routed
 netlist in place and each instance's parasitics from OpenRCX, the SDC ``flow/hayline_logic.sdc`` with its 5 %
@@ -224,7 +224,7 @@ derate, the clocks propagated. The SDC holds wclk at 16 ns (62.5 MHz), and txclk
 (250 MHz); the ser4 and des4 hand-offs take their delays from ser4_tb and des4_tb, and each asynchronous crossing
 has a bound or a false path with its reason. ``flow/lane/lane.sdc`` steers the lane's own flow.
 
-The table gives the figures of the bench run that ran the flow at commit 7c5981d (``signoff sim
+The table gives the figures of the bench run that ran the flow at commit a976622 (``signoff sim
 signoff/hayline.toml flow --corner tt``, 8 cores shared with other work).
 
 .. list-table::
@@ -235,10 +235,10 @@ signoff/hayline.toml flow --corner tt``, 8 cores shared with other work).
      - slow (ss_n40C_1v60)
      - fast (ff_100C_1v95)
    * - worst setup slack, ns (at least 0)
-     - 0.079
-     - 1.454
+     - 0.083
+     - 1.453
    * - worst hold slack, ns (at least 0)
-     - 0.198
+     - 0.155
      - 0.113
 
 .. list-table::
@@ -248,17 +248,17 @@ signoff/hayline.toml flow --corner tt``, 8 cores shared with other work).
    * - figure
      - value
    * - standard cells, fill and tap cells apart
-     - 43,610: 2,605 in each lane and 1,930 in the top; 8,212 flip-flops
+     - 45,020: 2,606 in each lane and 3,324 in the top, of which 1,633 are antenna diodes; 8,212 flip-flops
    * - area and utilisation
-     - 949,329 um2 of cells and lanes, 64 % of the top's core; each lane 31,066 um2, 60 % of its core
+     - 952,754 um2 of cells and lanes, 64 % of the top's core; each lane 31,069 um2, 60 % of its core
    * - route violations after detailed routing (at most 0)
      - 0 in the lane and 0 in the top
    * - antenna faults after detailed routing
-     - 0 in the lane and 32 nets in the top (design note 11.10)
+     - 0 in the lane and 0 in the top (design note 11.10)
    * - derate applied
      - 5 %, early and late, cell and net delays
    * - wall and CPU time of the flow
-     - 560 s and 27.2 CPU minutes (user and system); the bench's timing adds 40 s
+     - 488 s and 24.2 CPU minutes (user and system); the bench's timing adds 45 s
 
 The worst setup path at the slow corner is des16's offset register in every lane (4 ns from rxclk's falling edge),
 and the worst hold at the fast corner is within a lane. Meeting the slow corner took RTL changes that keep every

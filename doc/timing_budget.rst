@@ -78,8 +78,8 @@ the rising edge is used. The table gives the delays along this path and names th
      - timed in the flow
      - Bench flow times the hand-off with des4_tb's clock-to-d (0.263 ns at most, 0.102 ns at least) as
        input delays at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate. Every path of the routed logic,
-       this one included, holds at least 0.079 ns of setup slack and 0.113 ns of hold slack (routed layout,
-       ``signoff sim`` at commit 7c5981d).
+       this one included, holds at least 0.083 ns of setup slack and 0.113 ns of hold slack (routed layout,
+       ``signoff sim`` at commit a976622).
 
 decoder_tb also gives rclk's place in q's window: the shortest time from a change of q to the next rising
 edge of rclk (q_setup_ps) is 517.7, 488.2 and 509.5 ps at tt, ss and ff, and the shortest time from that edge

@@ -1,10 +1,10 @@
 # ==============================================================================
 # bench.py            bench flow: the logic through the stock OpenROAD flow, and its figures
 # ==============================================================================
-# Runs flow/run.sh (make flow), then one OpenSTA session for each library corner on the routed top
-# with its sixteen routed lanes in place (flow/timing.tcl), and prints the worst setup and hold
-# slack over both corners, the detailed router's violations and the nets that break the antenna
-# rule in the lane and the top, and the derate that the timer applied.
+# Runs flow/run.sh (make flow), then one OpenSTA session for each library corner, side by side,
+# on the routed top with its sixteen routed lanes in place (flow/timing.tcl), and prints the worst
+# setup and hold slack over both corners, the detailed router's violations and the nets that
+# break the antenna rule in the lane and the top, and the derate that the timer applied.
 
 import argparse
 import math
@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,7 +152,9 @@ def main(argv=None):
         print("flow: make flow failed", file=sys.stderr)
         return 2
     try:
-        timed = {corner: time_corner(corner, out) for corner in CORNERS}
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            runs = {corner: pool.submit(time_corner, corner, out) for corner in CORNERS}
+            timed = {corner: run.result() for corner, run in runs.items()}
         sdcs = {corner: (out / f"applied_{corner}.sdc").read_text() for corner in CORNERS}
         routes = {design: (logs(design) / "5_2_route.log").read_text() for design in (TOP, LANE)}
         values = figures(timed, sdcs, routes)

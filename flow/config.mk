@@ -40,8 +40,8 @@ export MACRO_PLACEMENT_TCL = $(HAYLINE_FLOW)/macros.tcl
 export BUFFER_PORTS_ARGS   = -inputs
 export MACRO_PLACE_HALO    = 4 4
 export PLACE_DENSITY = 0.30
-# Two sites of pad each side in global placement and one in detailed placement: the register block's logic beside the port gap left the
-# detailed router 2,200 violations to clear there on its first pass
+# Cells padded by two sites each side in global placement and one in detailed placement: packed
+# beside the port gap, the register block left the detailed router 2,200 violations to clear
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

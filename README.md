@@ -94,9 +94,9 @@ comes and a late one, and a failed recalibration that keeps the last good code. 
 unknown after reset.
 
 Bench flow takes the logic through the stock OpenROAD flow on sky130hd, one lane hardened and placed sixteen times,
-and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.079 ns, hold slack 0.113 ns,
-0 route violations, in 560 s and 27.2 CPU minutes on 8 shared cores (commit 7c5981d, `doc/logic.rst` section 6,
-`doc/plots/logic_layout.png`). The top still breaks the antenna rule on 32 nets (pending row `flow-antennas`).
+and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.083 ns, hold slack 0.113 ns,
+0 route violations and no net that breaks the antenna rule, in 488 s and 24.2 CPU minutes on 8 shared cores
+(commit a976622, `doc/logic.rst` section 6, `doc/plots/logic_layout.png`).
 
 ### 2.3 Delay line and decoder
 
@@ -176,13 +176,18 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 ### 2.6 Run time
 
 The lane deck costs 2.3 to 2.6 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
-corner) in the CI run above, with every core busy. Bench lane at tt on commit 5034ab1, before the decoder's mux
-trim and with three other runs on the machine, took 1.3 s. The CI run took 17.0 minutes of wall time on 8
-cores, and the CI run of commit 4d4ab39, the same code with these documents, took 19.2 minutes and 134 CPU
-minutes (user and system time of `.ci/run`), within the project's budget of 30 minutes and 200 CPU minutes. The
-delay line's 30 mismatch runs, the lane and model benches at three corners and the model fault's three reruns take
-most of it; the drawn decoder's configuration (DRC, LVS, extraction, six delay-line runs and its layout fault)
-took about 2 minutes of wall time.
+corner) in the CI run above, with every core busy.
+
+The CI run of commit 03a4977 took 38.1 minutes of wall time and 216 CPU minutes on 8 cores (user and system time of
+`.ci/run`), over the project's budget of 30 minutes and 200 CPU minutes. signoff starts the benches in the order of
+their first rows, so the flow started 11.7 minutes in, behind the delay line's 30 mismatch runs and the model, and
+set the end of the benches; the faults then reran the model at three corners for 9 minutes (design note 11.12).
+Since then the flow takes 488 s and 24.2 CPU minutes (bench flow at commit a976622, against 637 s and 33.6 CPU
+minutes before the top's cells were padded), the model bench runs its line's seven mismatch and drift decks four at
+a time (192 s at tt in `signoff sim` at commit f76b7a6 with other work on the machine, against 327 s in that CI
+run), and the model and des4 faults are judged at the typical corner alone (rows margin_early_typical and
+des4_errors_typical), which leaves out two model runs and four des4_tb runs. The drawn decoder's configuration
+(DRC, LVS, extraction, six delay-line runs and its layout fault) takes about 3 minutes.
 
 ### 2.7 Drawn decoder
 
@@ -256,11 +261,12 @@ must turn a row that passes into one that fails. The table lists them.
 
 | patch | slip | configuration | row that catches it |
 |---|---|---|---|
-| `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early (bench model) |
-| `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors (bench des4_tb) |
+| `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early_typical (bench model at tt) |
+| `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors_typical (bench des4_tb at tt) |
 | `logic_search_comparison.patch` | the binary search keeps a bit when the ring is already too slow | hayline.toml | logic_failures (bench logic) |
 | `layout_island_height.patch` | one unit's via island drawn at its neighbour's bus height | decoder.toml | LVS |
 
+The two typical-corner rows repeat margin_early and des4_errors at tt alone, so that the faults' runs stay short.
 The des4 slip gave 22 and 5 errors in 144 bits at tt, -40 and 105 C (`signoff sim` of des4_tb on a patched
 copy of commit fd1c798, schematic).
 
