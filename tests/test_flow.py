@@ -56,13 +56,6 @@ def test_route_violations_are_the_last_iterations():
     assert bench.route_violations(cut) == 7
 
 
-@pytest.mark.parametrize("log", ["", "[INFO DRT-0198] Complete detail routing.\n",
-                                 "[INFO DRT-0199]   Number of violations = 12.\n"])
-def test_unfinished_or_countless_route_log_fails(log):
-    with pytest.raises(FlowError):
-        bench.route_violations(log)
-
-
 def test_antenna_nets_are_the_last_check():
     assert bench.antenna_nets(case("flow_route.log")) == 0
     swapped = case("flow_route.log").replace("Found 11 net", "Found 0 net", 1)
@@ -70,11 +63,17 @@ def test_antenna_nets_are_the_last_check():
     assert bench.antenna_nets(swapped) == 11
 
 
-@pytest.mark.parametrize("log", ["", "[INFO DRT-0198] Complete detail routing.\n",
-                                 "[INFO ANT-0002] Found net violations.\n"])
-def test_route_log_without_antenna_check_fails(log):
+@pytest.mark.parametrize("reader, log", [
+    (bench.route_violations, ""),
+    (bench.route_violations, "[INFO DRT-0198] Complete detail routing.\n"),
+    (bench.route_violations, "[INFO DRT-0199]   Number of violations = 12.\n"),
+    (bench.antenna_nets, ""),
+    (bench.antenna_nets, "[INFO DRT-0198] Complete detail routing.\n"),
+    (bench.antenna_nets, "[INFO ANT-0002] Found net violations.\n"),
+])
+def test_unfinished_or_countless_route_log_fails(reader, log):
     with pytest.raises(FlowError):
-        bench.antenna_nets(log)
+        reader(log)
 
 
 def test_flow_time_gives_wall_seconds_and_cpu_minutes():
