@@ -825,3 +825,12 @@ sites in global placement and one in detailed placement, which halves that pass,
 reuses global routing's pin access. The flow took 488 s and 24.2 CPU minutes in bench flow at commit a976622,
 against 637 s and 33.6 CPU minutes unpadded (``make flow`` on the tree of commit f76b7a6, eight threads). On four
 threads, in bench flow at commit f76b7a6, it took 731 s and 32.1 CPU minutes, so the flow keeps eight.
+
+11.13 Three flows in one folder
+-------------------------------
+
+The row flow_antennas first named no corner, so signoff ran bench flow once at each of the three corners, side by
+side in one build folder. Each run.sh emptied the folder for its own run and the first flow failed on the files
+that the second removed (CI run of commit 57d7836, stopped). The row now keeps to the typical corner, as the
+specification's flow rows do, and ``tests/test_config.py`` fails when a row on a bench that sets its own conditions
+names more than one corner.
