@@ -178,16 +178,16 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 The lane deck costs 2.3 to 2.6 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
 corner) in the CI run above, with every core busy.
 
-The CI run of commit 03a4977 took 38.1 minutes of wall time and 216 CPU minutes on 8 cores (user and system time of
-`.ci/run`), over the project's budget of 30 minutes and 200 CPU minutes. signoff starts the benches in the order of
-their first rows, so the flow started 11.7 minutes in, behind the delay line's 30 mismatch runs and the model, and
-set the end of the benches; the faults then reran the model at three corners for 9 minutes (design note 11.12).
-Since then the flow takes 488 s and 24.2 CPU minutes (bench flow at commit a976622, against 637 s and 33.6 CPU
-minutes before the top's cells were padded), the model bench runs its line's seven mismatch and drift decks four at
-a time (192 s at tt in `signoff sim` at commit f76b7a6 with other work on the machine, against 327 s in that CI
-run), and the model and des4 faults are judged at the typical corner alone (rows margin_early_typical and
-des4_errors_typical), which leaves out two model runs and four des4_tb runs. The drawn decoder's configuration
-(DRC, LVS, extraction, six delay-line runs and its layout fault) takes about 3 minutes.
+The CI run of commit 2ada459 (a clean clone, empty HOME, with one other job on the machine at the lowest priority)
+took 27.6 minutes of wall time and 160 CPU minutes on 8 cores (user and system time of `.ci/run`), within the
+project's budget of 30 minutes and 200 CPU minutes: 2.9 minutes for the tests and the drawn decoder's
+configuration, 21.4 for the lane's benches and 3.3 for its faults.
+The flow took 616 s and 26.3 CPU minutes of it. The CI run of commit 03a4977 had taken 38.1 minutes and 216 CPU
+minutes. signoff starts the benches in the order of their first rows, so the flow starts about ten minutes in,
+behind the delay line's 30 mismatch runs and the model, and it set the end of the benches then too (design note
+11.12). Since then the flow's top is padded for the router, the model bench runs its line's seven mismatch and drift
+decks four at a time, and the model and des4 faults are judged at the typical corner alone (rows
+margin_early_typical and des4_errors_typical), which leaves out two model runs and four des4_tb runs.
 
 ### 2.7 Drawn decoder
 
