@@ -817,14 +817,16 @@ the cores that the process may use with OMP_NUM_THREADS unset, and leaves it uns
 ------------------------------------
 
 In CI's runs signoff starts the benches in the order of their first rows, and the locked rows put the flow after the
-delay line's 30 mismatch runs, the model and the logic. In the CI run of commit 03a4977 the flow started 11.7 minutes into
-the benches and ran 13.75 minutes beside them, alone for the last 7, and the whole run took 38.1 minutes and 216 CPU
-minutes against 30 and 200. Most of the flow's time was detailed routing of the top, whose first pass left 2,200
-violations beside the port gap, where the register block's cells packed tight. The top's cells are now padded by two
-sites in global placement and one in detailed placement, which halves that pass, and the lane's detailed route
-reuses global routing's pin access. The flow took 488 s and 24.2 CPU minutes in bench flow at commit a976622,
-against 637 s and 33.6 CPU minutes unpadded (``make flow`` on the tree of commit f76b7a6, eight threads). On four
-threads, in bench flow at commit f76b7a6, it took 731 s and 32.1 CPU minutes, so the flow keeps eight.
+delay line's 30 mismatch runs, the model and the logic. In the CI run of commit 03a4977 the flow started 11.7
+minutes into the benches and ran 13.75 minutes beside them, alone for the last 7, and the whole run took 38.1
+minutes and 216 CPU minutes against 30 and 200. Most of the flow's time was detailed routing of the top, whose
+first pass left 2,200 violations beside the port gap, where the register block's cells packed tight. The top's
+cells are now padded by two sites in global placement and one in detailed placement, which halves that pass, and
+the lane's detailed route reuses global routing's pin access. The flow took 488 s and 24.2 CPU minutes in bench
+flow at commit a976622, against 637 s and 33.6 CPU minutes unpadded (``make flow`` on the tree of commit f76b7a6,
+eight threads). On four threads, in bench flow at commit f76b7a6, it took 731 s and 32.1 CPU minutes, so the flow
+keeps eight. In the CI run of commit 2ada459 the flow started 10.8 minutes into the benches and took 616 s, and the
+whole run took 27.6 minutes and 160 CPU minutes.
 
 11.13 Three flows in one folder
 -------------------------------

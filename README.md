@@ -183,7 +183,7 @@ took 27.6 minutes of wall time and 160 CPU minutes on 8 cores (user and system t
 project's budget of 30 minutes and 200 CPU minutes: 2.9 minutes for the tests and the drawn decoder's
 configuration, 21.4 for the lane's benches and 3.3 for its faults.
 The flow took 616 s and 26.3 CPU minutes of it. The CI run of commit 03a4977 had taken 38.1 minutes and 216 CPU
-minutes. signoff starts the benches in the order of their first rows, so the flow starts about ten minutes in,
+minutes. signoff starts the benches in the order of their first rows, so the flow starts about 11 minutes in,
 behind the delay line's 30 mismatch runs and the model, and it set the end of the benches then too (design note
 11.12). Since then the flow's top is padded for the router, the model bench runs its line's seven mismatch and drift
 decks four at a time, and the model and des4 faults are judged at the typical corner alone (rows
