@@ -216,7 +216,7 @@ the top places it sixteen times in two rows around a band that holds the registe
 the flow's own script (the lane with ``SYNTH_ARGS = -noabc``), repair setup and hold after the tree against the SDC
 read again on it (``flow/post_cts.tcl``), with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95) and margins of
 0.1 ns, and route with antenna diodes placed after global routing and, in the top, again after detailed routing
-(``flow/common.mk``). ``flow/plot.py`` renders ``doc/plots/logic_layout.png`` from the top's GDS (``make flow-plot``).
+(``flow/common.mk``, ``flow/config.mk``). ``flow/plot.py`` renders ``doc/plots/logic_layout.png`` from the top's GDS (``make flow-plot``).
 
 Bench flow then times the top whole in OpenSTA at each corner: the top's routed netlist with every lane's routed
 netlist in place and each instance's parasitics from OpenRCX, the SDC ``flow/hayline_logic.sdc`` with its 5 %

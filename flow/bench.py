@@ -76,22 +76,26 @@ def derate_pct(sdc):
     return 100 * min(min(values) for values in sides.values())
 
 
+def last_count(log, pattern, missing):
+    """The number in the last line of a log that matches pattern; none fails with missing."""
+    found = re.findall(pattern, log)
+    if not found:
+        raise FlowError(missing)
+    return int(found[-1])
+
+
 def route_violations(log):
     """The violation count after the detailed router's last iteration."""
     if not re.search(r"DRT-0198|Complete detail routing", log):
         raise FlowError("the detailed route log has no completion line")
-    found = re.findall(r"Number of violations = (\d+)", log)
-    if not found:
-        raise FlowError("the detailed route log gives no violation count")
-    return int(found[-1])
+    return last_count(log, r"Number of violations = (\d+)",
+                      "the detailed route log gives no violation count")
 
 
 def antenna_nets(log):
     """Nets that break the antenna rule at the last check_antennas of a detailed route log."""
-    found = re.findall(r"ANT-0002\] Found (\d+) net violations", log)
-    if not found:
-        raise FlowError("the detailed route log has no antenna check")
-    return int(found[-1])
+    return last_count(log, r"ANT-0002\] Found (\d+) net violations",
+                      "the detailed route log has no antenna check")
 
 
 def flow_time(text):

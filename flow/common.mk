@@ -18,10 +18,7 @@ export SKIP_LAST_GASP     = 1
 export SKIP_REPORT_METRICS = 1
 
 # Antennas: diodes alone after global routing, with margin (flow/antennas.tcl), in place of the
-# flow's own repair, whose jumpers the detailed router did not keep; then the flow's repair after
-# detailed routing for what is left
-export SKIP_ANTENNA_REPAIR           = 1
-export POST_GLOBAL_ROUTE_TCL         = $(HAYLINE_ROOT)/flow/antennas.tcl
-export SKIP_ANTENNA_REPAIR_POST_DRT  = 0
-export MAX_REPAIR_ANTENNAS_ITER_DRT  = 3
-export DETAILED_ROUTE_ARGS           = -verbose 1 -drc_report_iter_step 5
+# flow's own repair, whose jumpers the detailed router did not keep. Each configuration sets its
+# own detailed route and repair after it.
+export SKIP_ANTENNA_REPAIR    = 1
+export POST_GLOBAL_ROUTE_TCL  = $(HAYLINE_ROOT)/flow/antennas.tcl

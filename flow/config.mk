@@ -46,3 +46,9 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 include $(HAYLINE_ROOT)/flow/common.mk
+
+# The detailed router computes its own pin access, and the flow's repair after detailed routing
+# takes what the diodes placed after global routing left, up to three passes
+export SKIP_ANTENNA_REPAIR_POST_DRT = 0
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
+export DETAILED_ROUTE_ARGS          = -verbose 1 -drc_report_iter_step 5

@@ -428,7 +428,7 @@ def model_bits():
 def block_runs(env, bit=model.BIT, ring_half=None):
     """Front-end fit and the nominal line with its draw sizes and drift, at one bit period."""
     # the front end beside the line's data run, then the ring, mismatch and drift runs together
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
                             frontend.Run(bit=bit))
         first = line_delays(env, bit)

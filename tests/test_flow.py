@@ -58,9 +58,9 @@ def test_route_violations_are_the_last_iterations():
 
 def test_antenna_nets_are_the_last_check():
     assert bench.antenna_nets(case("flow_route.log")) == 0
-    swapped = case("flow_route.log").replace("Found 11 net", "Found 0 net", 1)
-    swapped = swapped[::-1].replace("Found 0 net"[::-1], "Found 11 net"[::-1], 1)[::-1]
-    assert bench.antenna_nets(swapped) == 11
+    first, last = "[INFO ANT-0002] Found 0 net violations.\n", "[INFO ANT-0002] Found 11 net violations.\n"
+    assert bench.antenna_nets(first + last) == 11
+    assert bench.antenna_nets(last + first) == 0
 
 
 @pytest.mark.parametrize("reader, log", [
