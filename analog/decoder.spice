@@ -98,7 +98,7 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * R = 16.3 kohm (48 squares at 325 ohm and two heads), 66 uA at tt. Forty-six squares
 * left code 31 at 808 ps at ff -40 C once the mux was widened.
 .subckt dec_bias vbn vbp VDD VSS
-XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=33.4
+XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=18
 
 * ---- reference, 0.4 VDD ----
 * five equal legs, so the ratio holds at every corner and the heads cancel
@@ -144,19 +144,26 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
 * early.
 .subckt dec_stage a y vbn vbp VDD VSS
-XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
+XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dec_stage
 
-* One unit behind a transmission gate on the stage node, so an off unit leaves only two small
-* drains there. 1.4 x 1.9 um, 6.3 fF at tt. A 1 x 1.07 um unit spread 1.73 times between the cap
-* corners, because the kit's edge bias dominates it.
-.subckt dec_unit top en enb VDD VSS wc=1.4 lc=1.9
-XSN top en c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC c VSS sky130_fd_pr__cap_mim_m3_1 w={wc} l={lc}
+* One unit with its own enable, en = rb OR (ra AND k), so every unit of the bank is the same cell
+* and decodes itself from the row and column lines that run through the array. The MIM's plate
+* (met3) is the switched node and its top plate sits on VSS, so the plate is wired straight up from
+* the gate and the bank's VSS runs on met4 above it.
+* The 2.4 x 2.4 um MIM (about 12.5 fF at tt) is area-dominated: the 1.4 x 1.9 um unit spread 1.51
+* times over the cap corners, because its perimeter term moves from 0.03 to 0.35 fF/um.
+* The gate is twice the old 0.42 um pair and its pfet three times, so a unit finishes charging at
+* the top of the swing well inside 500 ps at ss -40 C (design note 4.18).
+.subckt dec_unit top ra k rb VDD VSS
+Xg  ra k rb enb VDD VSS dec_aoi21
+Xi  enb en VDD VSS dec_inv
+XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends dec_unit
 
 * ---- edge flops ----
@@ -236,8 +243,8 @@ Xbias vbn vbp VDD VSS dec_bias
 * Equal branches gave 11 ps at tt and ss, because the ring's edges all follow pulses of about
 * 750 ps while tau averages edges after 500 and 1000 ps. The hold input is tied low, so l0
 * rests high, and a small hold branch keeps its drains off l0.
-Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=2.4  wp=7.2
-Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=2.7  wp=8.1
+Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=3.6  wp=10.8
+Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=4.05 wp=12.15
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
@@ -281,89 +288,41 @@ Xk2i k2n k2 VDD VSS dec_inv
 Xk3  code0 code1 k3n VDD VSS dec_nand2
 Xk3i k3n k3 VDD VSS dec_inv
 
-* ---- unit enables ----
-* en(4 row + column) = r(row + 1) OR (r(row) AND k(column)), and en(4 row) = r(row)
-Xe01  r1 k1 u01n VDD VSS dec_nor2
-Xe01i u01n u01 VDD VSS dec_inv
-Xe02  r1 k2 u02n VDD VSS dec_nor2
-Xe02i u02n u02 VDD VSS dec_inv
-Xe03  r1 k3 u03n VDD VSS dec_nor2
-Xe03i u03n u03 VDD VSS dec_inv
-Xe05  r1 k1 r2 u05n VDD VSS dec_aoi21
-Xe05i u05n u05 VDD VSS dec_inv
-Xe06  r1 k2 r2 u06n VDD VSS dec_aoi21
-Xe06i u06n u06 VDD VSS dec_inv
-Xe07  r1 k3 r2 u07n VDD VSS dec_aoi21
-Xe07i u07n u07 VDD VSS dec_inv
-Xe09  r2 k1 r3 u09n VDD VSS dec_aoi21
-Xe09i u09n u09 VDD VSS dec_inv
-Xe10  r2 k2 r3 u10n VDD VSS dec_aoi21
-Xe10i u10n u10 VDD VSS dec_inv
-Xe11  r2 k3 r3 u11n VDD VSS dec_aoi21
-Xe11i u11n u11 VDD VSS dec_inv
-Xe13  r3 k1 r4 u13n VDD VSS dec_aoi21
-Xe13i u13n u13 VDD VSS dec_inv
-Xe14  r3 k2 r4 u14n VDD VSS dec_aoi21
-Xe14i u14n u14 VDD VSS dec_inv
-Xe15  r3 k3 r4 u15n VDD VSS dec_aoi21
-Xe15i u15n u15 VDD VSS dec_inv
-Xe17  r4 k1 r5 u17n VDD VSS dec_aoi21
-Xe17i u17n u17 VDD VSS dec_inv
-Xe18  r4 k2 r5 u18n VDD VSS dec_aoi21
-Xe18i u18n u18 VDD VSS dec_inv
-Xe19  r4 k3 r5 u19n VDD VSS dec_aoi21
-Xe19i u19n u19 VDD VSS dec_inv
-Xe21  r5 k1 r6 u21n VDD VSS dec_aoi21
-Xe21i u21n u21 VDD VSS dec_inv
-Xe22  r5 k2 r6 u22n VDD VSS dec_aoi21
-Xe22i u22n u22 VDD VSS dec_inv
-Xe23  r5 k3 r6 u23n VDD VSS dec_aoi21
-Xe23i u23n u23 VDD VSS dec_inv
-Xe25  r6 k1 r7 u25n VDD VSS dec_aoi21
-Xe25i u25n u25 VDD VSS dec_inv
-Xe26  r6 k2 r7 u26n VDD VSS dec_aoi21
-Xe26i u26n u26 VDD VSS dec_inv
-Xe27  r6 k3 r7 u27n VDD VSS dec_aoi21
-Xe27i u27n u27 VDD VSS dec_inv
-Xe29  r7 k1 u29n VDD VSS dec_nand2
-Xe29i u29n u29 VDD VSS dec_inv
-Xe30  r7 k2 u30n VDD VSS dec_nand2
-Xe30i u30n u30 VDD VSS dec_inv
-Xe31  r7 k3 u31n VDD VSS dec_nand2
-Xe31i u31n u31 VDD VSS dec_inv
-
 * ---- capacitor bank ----
-Xu01  s1 u01 u01n VDD VSS dec_unit
-Xu02  s2 u02 u02n VDD VSS dec_unit
-Xu03  s3 u03 u03n VDD VSS dec_unit
-Xu04  s4 r1 r1n VDD VSS dec_unit
-Xu05  s5 u05 u05n VDD VSS dec_unit
-Xu06  s6 u06 u06n VDD VSS dec_unit
-Xu07  s1 u07 u07n VDD VSS dec_unit
-Xu08  s2 r2 r2n VDD VSS dec_unit
-Xu09  s3 u09 u09n VDD VSS dec_unit
-Xu10  s4 u10 u10n VDD VSS dec_unit
-Xu11  s5 u11 u11n VDD VSS dec_unit
-Xu12  s6 r3 r3n VDD VSS dec_unit
-Xu13  s1 u13 u13n VDD VSS dec_unit
-Xu14  s2 u14 u14n VDD VSS dec_unit
-Xu15  s3 u15 u15n VDD VSS dec_unit
-Xu16  s4 r4 r4n VDD VSS dec_unit
-Xu17  s5 u17 u17n VDD VSS dec_unit
-Xu18  s6 u18 u18n VDD VSS dec_unit
-Xu19  s1 u19 u19n VDD VSS dec_unit
-Xu20  s2 r5 r5n VDD VSS dec_unit
-Xu21  s3 u21 u21n VDD VSS dec_unit
-Xu22  s4 u22 u22n VDD VSS dec_unit
-Xu23  s5 u23 u23n VDD VSS dec_unit
-Xu24  s6 r6 r6n VDD VSS dec_unit
-Xu25  s1 u25 u25n VDD VSS dec_unit
-Xu26  s2 u26 u26n VDD VSS dec_unit
-Xu27  s3 u27 u27n VDD VSS dec_unit
-Xu28  s4 r7 r7n VDD VSS dec_unit
-Xu29  s5 u29 u29n VDD VSS dec_unit
-Xu30  s6 u30 u30n VDD VSS dec_unit
-Xu31  s1 u31 u31n VDD VSS dec_unit
+* Unit i has en = r(row + 1) OR (r(row) AND k(column)) with i = 4 row + column, r0 high and r8
+* low, and a unit at column 0 follows r(row) alone.
+*     stage ra  k   rb
+Xu01  s1  VDD k1  r1  VDD VSS dec_unit
+Xu02  s2  VDD k2  r1  VDD VSS dec_unit
+Xu03  s3  VDD k3  r1  VDD VSS dec_unit
+Xu04  s4  VSS VSS r1  VDD VSS dec_unit
+Xu05  s5  r1  k1  r2  VDD VSS dec_unit
+Xu06  s6  r1  k2  r2  VDD VSS dec_unit
+Xu07  s1  r1  k3  r2  VDD VSS dec_unit
+Xu08  s2  VSS VSS r2  VDD VSS dec_unit
+Xu09  s3  r2  k1  r3  VDD VSS dec_unit
+Xu10  s4  r2  k2  r3  VDD VSS dec_unit
+Xu11  s5  r2  k3  r3  VDD VSS dec_unit
+Xu12  s6  VSS VSS r3  VDD VSS dec_unit
+Xu13  s1  r3  k1  r4  VDD VSS dec_unit
+Xu14  s2  r3  k2  r4  VDD VSS dec_unit
+Xu15  s3  r3  k3  r4  VDD VSS dec_unit
+Xu16  s4  VSS VSS r4  VDD VSS dec_unit
+Xu17  s5  r4  k1  r5  VDD VSS dec_unit
+Xu18  s6  r4  k2  r5  VDD VSS dec_unit
+Xu19  s1  r4  k3  r5  VDD VSS dec_unit
+Xu20  s2  VSS VSS r5  VDD VSS dec_unit
+Xu21  s3  r5  k1  r6  VDD VSS dec_unit
+Xu22  s4  r5  k2  r6  VDD VSS dec_unit
+Xu23  s5  r5  k3  r6  VDD VSS dec_unit
+Xu24  s6  VSS VSS r6  VDD VSS dec_unit
+Xu25  s1  r6  k1  r7  VDD VSS dec_unit
+Xu26  s2  r6  k2  r7  VDD VSS dec_unit
+Xu27  s3  r6  k3  r7  VDD VSS dec_unit
+Xu28  s4  VSS VSS r7  VDD VSS dec_unit
+Xu29  s5  r7  k1  VSS VDD VSS dec_unit
+Xu30  s6  r7  k2  VSS VDD VSS dec_unit
+Xu31  s1  r7  k3  VSS VDD VSS dec_unit
 
 * ---- settle detector ----
 * ready is high once l0, every stage and md sit at the levels the hold input gives them and the

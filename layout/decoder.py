@@ -1,33 +1,14 @@
-"""decoder.py          layout of the decoder, drawn with gdstk
-
-Writes build/layout/decoder.gds (never committed): `make layout`. With -v it also prints each
-row's width.
-
-The block is a stack of rows. Every row has its VSS rail and ptap strip at the bottom and its VDD
-rail above that, and the row's transistors stand on the rails as diffusion strips with vertical
-poly fingers; p strips sit in an nwell that reaches down over the VDD rail's ntap. Every terminal
-that leaves its strip rises to a met1 pin on the row's pin line, and the channel above the row
-joins those pins on met2 tracks. A net that has pins in more than one channel climbs between them
-on a met3 column. Tracks and columns are picked by the left-edge rule from the tables below;
-nothing else decides where a wire goes. m and md, the long nets of the ring and the flops, run on
-met4 with free tracks beside them.
-
-Row 0 is the delay line in signal order: the ring mux, then for each of the six stages its two
-switches, its sense inverter and the column of capacitor units that loads its output, then the
-output buffers. The units form one regular array, six to a column (the sixth slot of columns 2
-to 6 holds a dummy) with a dummy at each end of the bank. A column pairs its units on shared
-strips, and each unit's MIM sits over its pair on the bank's VSS plate (met3). The line's nodes
-never leave row 0: they run on short met2 buses at fixed heights inside the row. Row 1 holds
-each stage's current sources right above its switches, with the mirrors' reference devices.
-
-Units are nm throughout; the GDS is written in um.
-"""
+# ==============================================================================
+# decoder.py          the decoder drawn by hand with gdstk
+# ==============================================================================
 
 import math
 import os
 import sys
 
 import gdstk
+
+BUILD = "build/layout/decoder.gds"
 
 # ---- layers (GDS layer, datatype) ----
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -36,22 +17,20 @@ LI, MCON, M1, VIA, M2, VIA2, M3, VIA3, M4 = ((67, 20), (67, 44), (68, 20), (68, 
 NSDM, PSDM, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (95, 20), (86, 20), (66, 13), (89, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
-# ---- rules used (nm), from the kit's design rules ----
+# ---- rules used (nm) ----
 CT = 170          # licon and mcon
-P_SD = 800        # finger pitch at l = 0.15: gate and S/D pins 0.4 um apart on met1
-YDEV = 1900       # bottom of every diffusion strip above the row's origin
-GAP_SAME = 300    # between strips of one kind (diff spacing 0.27)
-GAP_NP = 600      # between an n strip and a p strip (nwell 0.18 over pdiff, 0.34 to ndiff)
-TRACK = 460       # met2 track pitch in a channel (via pads on neighbouring tracks)
-COLPITCH = 700    # met3 column pitch
-WMAX = 2400       # widest finger in a logic row
-TALL = 13000      # p fingers above this get an ntap over their gates
-
-BUILD = "build/layout/decoder.gds"
+P_SD = 800        # finger pitch at l = 0.15
+YDEV = 1900       # bottom of every diffusion strip above its band's origin
+GAP_SAME = 300
+GAP_NP = 600
+WMAX = 2400
+TALL = 13000      # p fingers above this carry an ntap over their gates
+LINE = 420        # pitch of the met1 lines above a band's pins
+FIRST = 600       # first line above the pin line
+SPACE = {M1: 140, M2: 140, M3: 300, M4: 300}
 
 
 def g5(v):
-    """Snap to the 5 nm grid."""
     return int(round(v / 5.0)) * 5
 
 
@@ -78,34 +57,11 @@ class Canvas:
 
 
 def mcon(cv, x, y):
-    """li to met1: met1 0.03 around, 0.06 at the ends."""
     cv.box(MCON, x, y, CT, CT)
     cv.box(M1, x, y, 230, 290)
 
 
-def via1(cv, x, y):
-    """met1 to met2, met2 lying along x."""
-    cv.box(VIA, x, y, 150, 150)
-    cv.box(M1, x, y, 260, 320)
-    cv.box(M2, x, y, 320, 260)
-
-
-def via2(cv, x, y):
-    """met2 to met3."""
-    cv.box(VIA2, x, y, 200, 200)
-    cv.box(M2, x, y, 370, 280)
-    cv.box(M3, x, y, 330, 330)
-
-
-def via3(cv, x, y):
-    """met3 to met4."""
-    cv.box(VIA3, x, y, 200, 200)
-    cv.box(M3, x, y, 380, 320)
-    cv.box(M4, x, y, 330, 330)
-
-
 def licon_column(cv, x, y0, y1):
-    """Contacts up a diffusion or tap column between y0 and y1 (the diffusion's edges)."""
     n = max(1, int((y1 - y0 - 120 + CT) // 340))
     span = n * CT + (n - 1) * CT
     yb = (y0 + y1) / 2 - span / 2
@@ -129,8 +85,8 @@ def mcon_column(cv, x, y0, y1):
 class Strip:
     """One diffusion strip: fingers of width w and length l, S/D nets between and beside them.
 
-    sds has one more entry than gates. An S/D net starting with '_' is a stack node inside the
-    strip and gets no contact; VSS on an n strip and VDD on a p strip go down to the rail.
+    An S/D net starting with '_' is a stack node with no contact. VSS on an n strip and VDD on a
+    p strip go down to the band's rail.
     """
 
     def __init__(self, kind, w, l, sds, gates):
@@ -144,7 +100,7 @@ class Strip:
 
 
 def fold(kind, w, l, d, g, s, wmax=WMAX):
-    """One transistor as fingers of at most wmax, drains inside: s d s d ..."""
+    """One transistor as fingers of at most wmax: s d s d ..."""
     nf = max(1, math.ceil(w / wmax - 1e-9))
     sds = [s if i % 2 == 0 else d for i in range(nf + 1)]
     return Strip(kind, w / nf, l, sds, [g] * nf)
@@ -154,7 +110,7 @@ def stack2(kind, w, a, xa, b, out, rail, wmax=WMAX):
     """Two series devices rail - a - x - b - out, folded: rail a x b out b x a rail ..."""
     nf = max(1, math.ceil(w / wmax - 1e-9))
     if nf == 1:
-        xa = "_" + xa                   # one stack: its middle node needs no contact
+        xa = "_" + xa
     sds, gates = [rail], []
     for i in range(nf):
         if i % 2 == 0:
@@ -167,7 +123,7 @@ def stack2(kind, w, a, xa, b, out, rail, wmax=WMAX):
 
 
 class Resistor:
-    """res_high_po stripe lying along x, heads with the kit's 0.19 x 2 um contact slot."""
+    """res_high_po stripe along x, heads with the kit's 0.19 x 2 um contact slot."""
     HEAD = 2080
 
     def __init__(self, w, l, a, b):
@@ -175,88 +131,86 @@ class Resistor:
         self.width = self.l + 2 * self.HEAD + 2 * 1000
 
 
+class Space:
+    def __init__(self, width):
+        self.kind, self.width, self.w = "s", width, 0
+
+
 # ==============================================================================
-# rows
+# bands: strips side by side on one pair of rails, every terminal up to the pin line
 # ==============================================================================
 
-class Row:
-    """Strips side by side on the row's rails. Collects pins for the channel above."""
+class Band:
+    """A row of strips drawn into a cell of its own. pins: net -> [x], in the band's coordinates."""
 
-    def __init__(self, name, items, local=None, extra_height=0):
+    def __init__(self, name, items, width=None, left=500):
         self.name, self.items = name, items
-        self.local = local or {}          # net -> bus height above the row origin (row 0 only)
-        self.export = set()               # local nets brought up to the pin line once
-        self.exported = set()
         h = max([it.w for it in items if it.kind in "np"] + [0])
         if any(it.kind == "r" for it in items):
             h = max(h, 1400)
-        # p strips taller than TALL carry a second ntap above their gates (latch-up reach 15 um)
         top_tap = any(it.kind == "p" and it.w > TALL for it in items)
-        self.pin_rel = YDEV + h + 850 + (1000 if top_tap else 0) + extra_height
+        self.ypin = YDEV + h + 850 + (1000 if top_tap else 0)
+        prev, x = None, left
+        for it in items:
+            if prev is None or it.kind == "s" or prev.kind == "s":
+                gap = 0
+            elif it.kind in "np" and prev.kind in "np":
+                gap = GAP_SAME if it.kind == prev.kind else GAP_NP
+            elif it.kind == "r" and prev.kind == "r":
+                gap = 0
+            else:
+                gap = GAP_NP
+            it.x = x + gap
+            x = it.x + it.width
+            prev = it
+        self.width = width or x + 500
+        assert x + 300 <= self.width, f"{name}: items run to {x}, past {self.width}"
+        self.cv = Canvas(name)
+        self.pins = {}
+        draw_band(self)
+
+    def pin(self, net, i=0):
+        return sorted(self.pins[net])[i]
 
 
-def draw_row(cv, row, x0, y0, right_edge):
-    """Draws the row with its origin at (x0, y0); returns the pins [(x, net)]."""
-    pins = []
-    ypin = y0 + row.pin_rel
-    ydev = y0 + YDEV
-    runs = []          # (kind, x_left, x_right, height)
-    ntap_x = []        # x of the ntap contacts: every S/D column of a p strip
-    vss_x = []         # x of li ties that land on the VSS rail
-    bus_pins = {}      # local net -> (height, [x])
-    row.exported = set()
-    for it in row.items:
-        x = x0 + it.x
+def draw_band(band):
+    cv, W, ypin = band.cv, band.width, band.ypin
+    pins, runs, ntap_x, vss_x = [], [], [], []
+    for it in band.items:
         if it.kind in "np":
-            draw_strip(cv, it, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins)
-            runs.append((it.kind, x, x + it.width, it.w))
+            draw_strip(cv, it, it.x, YDEV, 0, ypin, pins, ntap_x, vss_x)
+            runs.append((it.kind, it.x, it.x + it.width, it.w))
         elif it.kind == "r":
-            draw_resistor(cv, it, x, ydev, y0, ypin, pins, vss_x)
-    # ---- rails, taps, wells and implants ----
-    cv.rect(M1, -3300, y0, right_edge, y0 + 480)                  # VSS rail, reaches the VSS spine
-    cv.rect(M1, 0, y0 + 800, right_edge + 3300, y0 + 1280)       # VDD rail, reaches the VDD spine
-    cv.rect(TAP, 0, y0 + 120, right_edge, y0 + 360)
-    cv.rect(PSDM, -125, y0 - 5, right_edge + 125, y0 + 485)
-    cv.rect(LI, 0, y0 + 155, right_edge, y0 + 325)
-    for xt in range(500, right_edge - 300, 1000):
-        cv.rect(LICON, xt - 85, y0 + 155, xt + 85, y0 + 325)
+            draw_resistor(cv, it, it.x, YDEV, 0, ypin, pins, vss_x)
+    cv.rect(M1, 0, 0, W, 480)
+    cv.rect(M1, 0, 800, W, 1280)
+    cv.rect(TAP, 0, 120, W, 360)
+    cv.rect(PSDM, -125, -5, W + 125, 485)
+    cv.rect(LI, 0, 155, W, 325)
+    for xt in range(500, W - 300, 1000):
+        cv.rect(LICON, xt - 85, 155, xt + 85, 325)
         if all(abs(xt - xv) > 450 for xv in vss_x):
-            cv.box(MCON, xt, y0 + 240, CT, CT)
-    merged = merge_runs(runs)
-    for kind, xl, xr, h in merged:
+            cv.box(MCON, xt, 240, CT, CT)
+    for kind, xl, xr, h in merge_runs(runs):
         if kind == "n":
-            cv.rect(NSDM, xl - 125, ydev - 125, xr + 125, ydev + h + 125)
+            cv.rect(NSDM, xl - 125, YDEV - 125, xr + 125, YDEV + h + 125)
         else:
-            cv.rect(PSDM, xl - 125, ydev - 125, xr + 125, ydev + h + 125)
-            cv.rect(NWELL, xl - 180, y0 + 600, xr + 180, ydev + h + (1530 if h > TALL else 180))
-            cv.rect(TAP, xl, y0 + 835, xr, y0 + 1245)
-            cv.rect(NSDM, xl - 125, y0 + 710, xr + 125, y0 + 1370)
+            cv.rect(PSDM, xl - 125, YDEV - 125, xr + 125, YDEV + h + 125)
+            cv.rect(NWELL, xl - 180, 600, xr + 180, YDEV + h + (1530 if h > TALL else 180))
+            cv.rect(TAP, xl, 835, xr, 1245)
+            cv.rect(NSDM, xl - 125, 710, xr + 125, 1370)
     for xt in ntap_x:
-        cv.rect(LICON, xt - 85, y0 + 955, xt + 85, y0 + 1125)
-        cv.rect(LI, xt - 85, y0 + 875, xt + 85, y0 + 1205)
-        cv.box(MCON, xt, y0 + 1040, CT, CT)
-    # ---- local buses (row 0) ----
-    for net, (lev, xs) in bus_pins.items():
-        m2_line(cv, xs, y0 + lev)
-        if not net.startswith("c"):
-            cv.label(M2, net, min(xs), y0 + lev)
-    return pins
-
-
-def m2_line(cv, xs, y):
-    """A met2 wire along x through via pads at xs; pads closer than 0.6 um are joined whole."""
-    xs = sorted(xs)
-    cv.rect(M2, xs[0] - 160, y - 70, xs[-1] + 160, y + 70)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < 600:
-            cv.rect(M2, a, y - 130, b, y + 130)
+        cv.rect(LICON, xt - 85, 955, xt + 85, 1125)
+        cv.rect(LI, xt - 85, 875, xt + 85, 1205)
+        cv.box(MCON, xt, 1040, CT, CT)
+    for x, net in pins:
+        band.pins.setdefault(net, []).append(x)
 
 
 def merge_runs(runs):
-    """Consecutive strips of one kind share one implant box and one nwell."""
     out = []
     for kind, xl, xr, h in runs:
-        if out and out[-1][0] == kind:
+        if out and out[-1][0] == kind and xl - out[-1][2] < 2000:
             k, l0, r0, h0 = out[-1]
             out[-1] = (k, l0, xr, max(h0, h))
         else:
@@ -264,19 +218,18 @@ def merge_runs(runs):
     return out
 
 
-def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins):
-    local = dict(row.local, **getattr(s, "local_gates", {}))
+def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x):
     l, P = s.l, s.pitch
     top = ydev + s.w
-    dx0 = x                      # left edge of the diffusion
-    cv.rect(DIFF, dx0, ydev, dx0 + s.width, top)
+    cv.rect(DIFF, x, ydev, x + s.width, top)
     if s.kind == "p" and s.w > TALL:
-        cv.rect(TAP, dx0, top + 850, dx0 + s.width, top + 1350)
-        cv.rect(NSDM, dx0 - 125, top + 725, dx0 + s.width + 125, top + 1475)
-    xs = [dx0 + 145 + i * P for i in range(len(s.sds))]           # S/D column centres
-    xg = [xs[i] + P / 2 for i in range(len(s.gates))]            # finger centres
-    ygc = top + 250                                               # gate licon bottom
+        cv.rect(TAP, x, top + 850, x + s.width, top + 1350)
+        cv.rect(NSDM, x - 125, top + 725, x + s.width + 125, top + 1475)
+    xs = [x + 145 + i * P for i in range(len(s.sds))]
+    xg = [xs[i] + P / 2 for i in range(len(s.gates))]
+    ygc = top + 250
     one_gate = len(set(s.gates)) == 1 and s.gates[0] not in ("VDD", "VSS")
+
     # ---- poly ----
     for i, g in enumerate(s.gates):
         cv.rect(POLY, xg[i] - l / 2, ydev - 130, xg[i] + l / 2, top + 470)
@@ -290,40 +243,25 @@ def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins):
         cv.rect(LICON, cx - 85, ygc, cx + 85, ygc + CT)
         cv.rect(NPC, cx - 185, ygc - 100, cx + 185, ygc + CT + 100)
         if g in ("VDD", "VSS"):
-            # tie down over the finger to the rail
             yr = y0 + (240 if g == "VSS" else 1040)
             cv.rect(LI, cx - 85, yr - 85, cx + 85, ygc + CT + 80)
             cv.box(MCON, cx, yr, CT, CT)
             if g == "VSS":
                 vss_x.append(cx)
-        elif g in local:
-            yb = y0 + local[g]
-            cv.rect(LI, cx - 85, ygc - 80, cx + 85, yb + 85)
-            mcon(cv, cx, yb)
-            via1(cv, cx, yb)
-            bus_pins.setdefault(g, (local[g], []))[1].append(cx)
-            if g in row.export and g not in row.exported:
-                row.exported.add(g)
-                cv.rect(LI, cx - 85, yb, cx + 85, ypin + 85)
-                mcon(cv, cx, ypin)
-                pins.append((cx, g))
         else:
             cv.rect(LI, cx - 85, ygc - 80, cx + 85, ypin + 85)
             mcon(cv, cx, ypin)
             pins.append((cx, g))
-    # ---- S/D columns ----
-    # Columns of one net in a strip are joined by a met1 bar over the gates, and only the first
-    # rises to the pin line, where nothing between them reaches that high.
+
+    # ---- S/D columns; columns of one net in a strip share a met1 bar over the gates ----
     ybar = top + 750
     joined = {}
     for net in set(s.sds):
         idx = [i for i, n in enumerate(s.sds) if n == net]
-        if len(idx) < 2 or net.startswith("_") or net == s.rail_net() or net in local:
+        if len(idx) < 2 or net.startswith("_") or net == s.rail_net():
             continue
         between = s.sds[idx[0] + 1:idx[-1]]
-        gates = [s.gates[i] for i in contacted if idx[0] <= i < idx[-1]]
-        if all(n == net or n.startswith("_") or n == s.rail_net() for n in between) \
-                and not any(g in local for g in gates) and s.w <= TALL:
+        if all(n == net or n.startswith("_") or n == s.rail_net() for n in between) and s.w <= TALL:
             joined[net] = idx
             cv.rect(M1, xs[idx[0]] - 115, ybar - 115, xs[idx[-1]] + 115, ybar + 115)
     for i, net in enumerate(s.sds):
@@ -347,7 +285,7 @@ def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins):
             else:
                 cv.box(MCON, cx, yr, CT, CT)
                 vss_x.append(cx)
-                if s.w >= 1000:         # long columns get a met1 strap over the li
+                if s.w >= 1000:
                     mcon_column(cv, cx, lb, lt)
                     cv.rect(M1, cx - 115, lb - 60, cx + 115, lt + 60)
             continue
@@ -357,18 +295,6 @@ def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins):
         if net in joined and i != joined[net][0]:
             cv.rect(M1, cx - 115, lb - 60, cx + 115, ybar + 115)
             continue
-        ytop = lt + 60
-        if net in local:
-            yb = y0 + local[net]
-            via1(cv, cx, yb)
-            if yb > lt + 300:
-                cv.rect(LI, cx - 85, lt, cx + 85, yb + 85)
-                mcon(cv, cx, yb)
-            ytop = max(ytop, yb + 160)
-            bus_pins.setdefault(net, (local[net], []))[1].append(cx)
-            if net not in row.export or net in row.exported:
-                cv.rect(M1, cx - 115, lb - 60, cx + 115, ytop)
-                continue
         cv.rect(LI, cx - 85, lt, cx + 85, ypin + 85)
         cv.rect(M1, cx - 115, lb - 60, cx + 115, ypin + 145)
         mcon(cv, cx, ypin)
@@ -376,19 +302,17 @@ def draw_strip(cv, s, x, ydev, y0, ypin, pins, ntap_x, vss_x, row, bus_pins):
 
 
 def draw_resistor(cv, r, x, ydev, y0, ypin, pins, vss_x):
-    """Body along x from the left head to the right head; heads rise to the pin line or rail."""
     H = Resistor.HEAD
-    xl = x + 1000                        # poly's left end
+    xl = x + 1000
     xr = xl + r.l + 2 * H
     yc = ydev + 400 + r.w / 2
     cv.rect(POLY, xl, yc - r.w / 2, xr, yc + r.w / 2)
     cv.rect(POLYRES, xl + H, yc - r.w / 2, xr - H, yc + r.w / 2)
-    hr = max(r.w / 2 + 290, 635)                        # rpm at least 1.27 um wide
+    hr = max(r.w / 2 + 290, 635)
     cv.rect(RPM, xl - 200, yc - hr, xr + 200, yc + hr)
     cv.rect(PSDM, xl - 775, yc - hr - 485, xr + 775, yc + hr + 485)
     cv.rect(NPC, xl - 95, yc - r.w / 2 - 95, xr + 95, yc + r.w / 2 + 95)
     for net, xh in ((r.a, xl + 80), (r.b, xr - 80 - 2000)):
-        # 0.19 x 2.0 um slot, li and met1 over the head
         cv.rect(LICON, xh, yc - 95, xh + 2000, yc + 95)
         cv.rect(LI, xh - 80, yc - r.w / 2, xh + 2080, yc + r.w / 2)
         cv.rect(M1, xh - 55, yc - r.w / 2 + 25, xh + 2055, yc + r.w / 2 - 25)
@@ -406,23 +330,16 @@ def draw_resistor(cv, r, x, ydev, y0, ypin, pins, vss_x):
             pins.append((cx, net))
 
 
-class Space:
-    """An empty slot in a row (the bank's dummy units stand in these)."""
-
-    def __init__(self, width, unit=None):
-        self.kind, self.width, self.w, self.unit = "s", width, 0, unit
-
-
 # ==============================================================================
-# gates, each a list of strips as the schematic draws its transistors
+# gates, as the schematic draws their transistors
 # ==============================================================================
 
 def inv(a, y, wn=420, wp=840, l=150):
     return [fold("n", wn, l, y, a, "VSS"), fold("p", wp, l, y, a, "VDD")]
 
 
-def nand2(a, b, y, wn=840, wp=840, name=""):
-    return [Strip("n", wn, 150, [y, "_" + name + "x", "VSS"], [a, b]),
+def nand2(a, b, y, wn=840, wp=840):
+    return [Strip("n", wn, 150, [y, "_x", "VSS"], [a, b]),
             Strip("p", wp, 150, ["VDD", y, "VDD"], [a, b])]
 
 
@@ -431,7 +348,7 @@ def nand3(a, b, c, y, wn=420, wp=420):
             Strip("p", wp, 150, ["VDD", y, "VDD", y], [a, b, c])]
 
 
-def nor2(a, b, y, wn=420, wp=1680, name=""):
+def nor2(a, b, y, wn=420, wp=1680):
     return [Strip("n", wn, 150, [y, "VSS", y], [a, b]),
             Strip("p", wp, 150, ["VDD", "_x", y], [a, b])]
 
@@ -441,15 +358,15 @@ def nor3(a, b, c, y, wn=420, wp=420):
             Strip("p", wp, 150, ["VDD", "_1", "_2", y], [a, b, c])]
 
 
-def aoi21(a, b, c, y, name, wn=420, wp=840):
+def aoi21(a, b, c, y, x, wn=420, wp=840):
     """y = not (a b + c)"""
     return [Strip("n", wn, 150, [y, "_z", "VSS", y], [a, b, c]),
-            Strip("p", wp, 150, [name + "_x", "VDD", name + "_x", y], [a, b, c])]
+            Strip("p", wp, 150, [x, "VDD", x, y], [a, b, c])]
 
 
-def oai21(a, b, c, y, name, wn=420, wp=840):
+def oai21(a, b, c, y, z, wn=420, wp=840):
     """y = not ((a + b) c)"""
-    return [Strip("n", wn, 150, [name + "_z", y, name + "_z", "VSS"], [a, b, c]),
+    return [Strip("n", wn, 150, [z, y, z, "VSS"], [a, b, c]),
             Strip("p", wp, 150, ["VDD", "_x", y], [a, b]),
             Strip("p", wp / 2, 150, [y, "VDD"], [c])]
 
@@ -494,468 +411,589 @@ def tspc_div(clk, rst, q, name):
             Strip("p", 2400, 150, [q, "_x3", "VDD"], [b, rst])]
 
 
-# ==============================================================================
-# the decoder's gates, row by row (names as in analog/decoder.spice)
-# ==============================================================================
-
-def enables():
-    """Unit enables: en(4 row + column) = r(row + 1) + r(row) k(column); en(4 row) = r(row)."""
-    out = {}
-    k = {1: "k1", 2: "k2", 3: "k3"}
-    for i in range(1, 32):
-        row, col = divmod(i, 4)
-        if col == 0:
-            continue
-        name = f"Xe{i:02d}"
-        u = f"u{i:02d}"
-        if row == 0:
-            g = nor2("r1", k[col], u + "n", name=name)
-        elif row == 7:
-            g = nand2("r7", k[col], u + "n", name=name)
-        else:
-            g = aoi21(f"r{row}", k[col], f"r{row + 1}", u + "n", name)
-        out[i] = g + inv(u + "n", u)
-    return out
-
-
-def unit_nets(i):
-    if i % 4 == 0:
-        return f"r{i // 4}", f"r{i // 4}n"
-    return f"u{i:02d}", f"u{i:02d}n"
-
-
-def column_units(k):
-    return [k + 6 * j if k + 6 * j <= 31 else None for j in range(6)]
-
-
-def line_row():
-    """Row 0: mux, six stages each followed by its sense inverter and column of units, output buffers.
-
-    A column pairs its units: one n strip and one p strip switch two units and share the stage node
-    between them, so a column of six units is three pairs wide. Both strips of a pair run c_a, s,
-    c_b from left to right, so the two units' c wires are the same length.
-    """
-    items = [tinv("m", "cal_n", "cal", "l0", 2400, 7200, "Xmuxd")[0],
-              tinv("md", "sel_r", "sel_rn", "l0", 2700, 8100, "Xmuxr")[0],
-              tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")[0],
-              tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")[1],
-              tinv("md", "sel_r", "sel_rn", "l0", 2700, 8100, "Xmuxr")[1],
-              tinv("m", "cal_n", "cal", "l0", 2400, 7200, "Xmuxd")[1]]
-    items += inv("l0", "l0b", 420, 420)[::-1]             # sense inverter beside the mux
-    items.append(Space(UNIT, unit="dummy"))
-    prev = "l0"
-    for k in range(1, 7):
-        s, n, p = f"s{k}", f"n{k}", f"p{k}"
-        sw = [Strip("n", 750, 150, [n, s, n], [prev, prev]),
-              Strip("p", 1500, 150, [p, s, p], [prev, prev])]
-        sw[0].stage = k
-        items += sw
-        if k == 4:
-            items += inv("s4", "mh_tap", 600, 1600)[::-1]   # rclk's tap
-        if k < 6:
-            items += inv(s, s + "b", 420, 420)[::-1]      # sense inverter beside the stage
-        units = column_units(k)
-        for j in range(0, 6, 2):
-            a, b = units[j], units[j + 1]
-            ena, enba = unit_nets(a)
-            ca = f"c{a:02d}"
-            if b is None:
-                tn = Strip("n", TG_N, 150, [ca, s], [ena])
-                tp = Strip("p", TG_P, 150, [s, ca], [enba])
-                tn.unit, tp.unit = (a, None), (a, None)
-                items += [tn, tp, Space(2 * UNIT - 2780, unit="half")]
-                continue
-            enb_, enbb = unit_nets(b)
-            cb = f"c{b:02d}"
-            tn = Strip("n", TG_N, 150, [ca, s, cb], [ena, enb_])
-            tp = Strip("p", TG_P, 150, [ca, s, cb], [enba, enbb])
-            tn.unit, tp.unit = (a, b), (a, b)
-            items += [tn, tp] if j % 4 == 0 else [tp, tn]
-        prev = s
-    items.append(Space(UNIT, unit="dummy"))
-    items += nand2("s6", "md", "hi2_n", 420, 420, name="Xdh2")
-    items += [fold("n", 2300, 150, "md1", "s6", "VSS", wmax=1150),
-              fold("p", 4500, 150, "md1", "s6", "VDD", wmax=2250),
-              fold("p", 16000, 150, "md", "md1", "VDD", wmax=2400),
-              fold("n", 6000, 150, "md", "md1", "VSS", wmax=2000)]
-    local = {"l0": LEV_B, "md1": LEV_C}
-    for k in range(1, 7):
-        local[f"s{k}"] = LEV_A if k % 2 else LEV_B
-    for k in range(1, 7):
-        units = column_units(k)
-        for j in range(0, 6, 2):
-            local[f"c{units[j]:02d}"] = LEV_CAP2
-            if units[j + 1]:
-                local[f"c{units[j + 1]:02d}"] = LEV_CAP1
-    # the pin line clears the bank's VSS plate
-    # the mux's m and md fingers share a bus each, with one pin up to the channel
-    for it in items[:6]:
-        it.local_gates = {"m": LEV_C, "md": LEV_C + 500}
-    row = Row("line", items, local, extra_height=CAP_Y + CAP_L + 200 + 1500 - (YDEV + 2200 + 850))
-    row.export = {"m", "md"}
-    return row
-
-
-def sources_row(line):
-    """Row 1: each stage's current sources right above its switches, and the bias mirror's diode.
-
-    Both mirrors use one finger width throughout: 16 um for the pfets (XMD 1, XP1 5 fingers) and
-    4 um for the nfets (XMR and XMC 1, XN1 5 fingers), so the copies match the references.
-    """
-    place(line)
-    at = {it.stage: it.x for it in line.items if getattr(it, "stage", None)}
-    items = [fold("p", 16000, 500, "vbp", "vbp", "VDD", wmax=16000),      # XMD
-             fold("n", 4000, 500, "bias_x", "vbn", "VSS", wmax=4000),     # XMR
-             fold("n", 4000, 500, "vbp", "vbn", "VSS", wmax=4000)]        # XMC
-    x = 500 + sum(it.width for it in items) + GAP_NP + 2 * GAP_SAME
-    for k in range(1, 7):
-        xn1 = fold("n", 20000, 500, f"n{k}", "vbn", "VSS", wmax=4000)
-        xp1 = fold("p", 80000, 500, f"p{k}", "vbp", "VDD", wmax=16000)
-        want = at[k] - xn1.width - GAP_NP
-        if want > x + GAP_NP + 1000:
-            items.append(Space(want - x - GAP_NP))
-            x = want
-        items += [xn1, xp1]
-        x += xn1.width + xp1.width + GAP_NP + GAP_NP
-    return Row("sources", items)
-
-
-UNIT = 2340                 # unit pitch: a pair of strips and its gap per two units; MIM 1.4 + 0.84
-TG_N, TG_P = 420, 420       # the units' transmission gates
-CAP_W, CAP_L = 1400, 1900   # MIM unit, as the schematic's wc and lc
-LEV_CAP1, LEV_CAP2, LEV_A, LEV_B, LEV_C = 2850, 3350, 4150, 4650, 5150
-CAP_Y = 5600                # MIM bottom edge: 1.34 um over the units' via islands, over the buses
-
-
-def gates_row(*groups):
-    """A logic row from whole gates; every other gate is mirrored so like strips sit together."""
+def seq(*gates):
+    """Gates left to right, every other one mirrored so that like strips sit together."""
     items = []
-    for i, g in enumerate(groups):
+    for i, g in enumerate(gates):
         ns = [s for s in g if s.kind == "n"]
         ps = [s for s in g if s.kind == "p"]
         items += (ns + ps) if i % 2 == 0 else (ps + ns)
     return items
 
 
-def logic_rows():
-    e = enables()
-    mode = [inv("cal", "cal_n", 840, 1680),
-            nand2("cal", "ready", "close_n", name="Xcset"),
-            nand2("close_n", "open", "closed", name="Xcl1"),
-            nand2("closed", "cal", "open", name="Xcl2"),
-            nand2("cal", "closed", "sel_rn", 1260, 1260, name="Xcr"),
-            inv("sel_rn", "sel_r", 840, 1680),
-            nand2("cal", "open", "sel_hn", 1260, 1260, name="Xch"),
-            inv("sel_hn", "sel_h", 840, 1680)]
-    decode = [nor3("code2", "code3", "code4", "r1n"),
-              nor2("code3", "code4", "r2n"),
-              aoi21("code3", "code2", "code4", "r3n", "Xr3"),
-              inv("code4", "r4n"),
-              oai21("code3", "code2", "code4", "r5n", "Xr5"),
-              nand2("code4", "code3", "r6n", name="Xr6"),
-              nand3("code4", "code3", "code2", "r7n")]
-    decode += [inv(f"r{i}n", f"r{i}") for i in range(1, 8)]
-    decode += [nor2("code0", "code1", "k1n"), inv("k1n", "k1"),
-               inv("code1", "k2n"), inv("k2n", "k2"),
-               nand2("code0", "code1", "k3n", name="Xk3"), inv("k3n", "k3")]
-    detector = [nor3("l0b", "s2b", "s4b", "hi1"),
-                nand3("s1b", "s3b", "s5b", "lo1_n"),
-                nor2("lo1_n", "hi2_n", "hl"),
-                nand3("hi1", "hl", "aged", "ready_n"),
-                inv("ready_n", "ready"),
-                inv_slow("sel_h", "age1", 350), inv_slow("age1", "age2", 350),
-                inv_slow("age2", "age3", 350), inv_slow("age3", "aged", 350)]
-    flops = [tspc_set("m", "md", "qsb", "set_n", "Xfset"),
-             tspc_clr("m", "md", "qsb", "clr", "Xfclr"),
-             [Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"]),
-              Strip("n", 1500, 150, ["VSS", "qs"], ["clr"])],
-             inv("qs", "qsb", 840, 1680),
-             inv_slow("qsb", "qs", 800),
-             inv("qs", "qn", 840, 1680),
-             inv("qn", "q", 2500, 5000)]
-    rclk = [inv("mh_tap", "mhn", 650, 1300),
-            inv("mhn", "mh", 840, 1680),
-            inv("mh_tap", "mhp", 840, 1680),
-            [Strip("n", 840, 150, ["mhb", "mhp"], ["VDD"]),
-             Strip("p", 1680, 150, ["mhb", "mhp"], ["VSS"])],
-            [Strip("n", 420, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
-             Strip("p", 840, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])],
-            inv("xor", "rclk", 1500, 3000)]
-    divider = [nor2("md", "sel_rn", "dclk", 420, 840),
-               inv("sel_r", "div_rst", 840, 1680),
-               tspc_div("dclk", "div_rst", "d1", "Xdv1"),
-               tspc_div("d1", "div_rst", "d2", "Xdv2"),
-               tspc_div("d2", "div_rst", "d3", "Xdv3"),
-               tspc_div("d3", "div_rst", "d4", "Xdv4"),
-               tspc_div("d4", "div_rst", "d5", "Xdv5"),
-               inv("d5", "ringdiv", 1200, 840)]
-    bias = [[Strip("p", 2000, 150, ["bias_at", "bias_ad", "bias_at"], ["bias_x", "bias_x"]),
-             Strip("p", 2000, 150, ["bias_at", "vbn", "bias_at"], ["bias_vref", "bias_vref"]),
-             Strip("p", 2000, 500, ["VDD", "bias_at", "VDD"], ["vbp", "vbp"]),
-             Strip("p", 420, 8000, ["VDD", "bias_st"], ["VSS"])],
-            [Strip("n", 1000, 1000, ["bias_ad", "VSS", "vbn"], ["bias_ad", "bias_ad"]),
-             Strip("n", 1000, 500, ["VSS", "bias_st"], ["vbn"]),
-             Strip("n", 420, 500, ["VSS", "vbp"], ["bias_st"])]]
-    decap = [fold("n", 10000, 10000, "VSS", "vbn", "VSS", wmax=2000),
-             fold("n", 10000, 10000, "VSS", "vbn", "VSS", wmax=2000),
-             fold("p", 10000, 10000, "VDD", "vbp", "VDD", wmax=2000),
-             fold("p", 10000, 10000, "VDD", "vbp", "VDD", wmax=2000)]
-    res = [Resistor(690, 33400, "VDD", "bias_x"),
-           Resistor(350, 20000, "VDD", "bias_d1"), Resistor(350, 20000, "bias_d1", "bias_d2"),
-           Resistor(350, 20000, "bias_d2", "bias_vref"), Resistor(350, 20000, "bias_vref", "bias_d4"),
-           Resistor(350, 20000, "bias_d4", "VSS")]
-    cols = {k: [i for i in column_units(k) if i and i % 4] for k in range(1, 7)}
-    e14 = [e[i] for k in (1, 2, 3, 4) for i in cols[k]]
-    e56 = [e[i] for k in (5, 6) for i in cols[k]]
-    rows = [
-        Row("control", gates_row(*flops, *mode, *e14)),
-        Row("decode", gates_row(*decode, *e56, *rclk, *detector, *divider[:2])),
-        Row("divider_bias", gates_row(bias[1], bias[0]) + res[3:] + gates_row(*divider[2:])),
-        Row("decap", decap),
-        Row("res", res[:3]),
-    ]
-    return rows
+# ==============================================================================
+# wires: met1 lines along x above a band's pins, met2 risers and verticals along y
+# ==============================================================================
+
+class Wiring:
+    """Draws into a canvas and keeps every wire's net, so that wires of two nets can be checked apart."""
+
+    def __init__(self, cv):
+        self.cv, self.shapes = cv, []
+
+    def rect(self, layer, net, x0, y0, x1, y1):
+        x0, x1 = sorted((g5(x0), g5(x1)))
+        y0, y1 = sorted((g5(y0), g5(y1)))
+        self.cv.rect(layer, x0, y0, x1, y1)
+        self.shapes.append((layer, net, x0, y0, x1, y1))
+
+    def via1(self, net, x, y, along_x=False):
+        self.cv.box(VIA, x, y, 150, 150)
+        if along_x:
+            self.rect(M1, net, x - 160, y - 130, x + 160, y + 130)
+        else:
+            self.rect(M1, net, x - 130, y - 160, x + 130, y + 160)
+        self.rect(M2, net, x - 130, y - 160, x + 130, y + 160)
+
+    def via2(self, net, x, y):
+        self.cv.box(VIA2, x, y, 200, 200)
+        self.rect(M2, net, x - 140, y - 185, x + 140, y + 185)
+        self.rect(M3, net, x - 165, y - 165, x + 165, y + 165)
+
+    def via3(self, net, x, y):
+        self.cv.box(VIA3, x, y, 200, 200)
+        self.rect(M3, net, x - 190, y - 160, x + 190, y + 160)
+        self.rect(M4, net, x - 165, y - 165, x + 165, y + 165)
+
+    def line(self, net, y, x0, x1, w=140):
+        x0, x1 = sorted((x0, x1))
+        self.rect(M1, net, x0 - 160, y - w / 2, x1 + 160, y + w / 2)
+
+    def vertical(self, net, x, y0, y1, layer=M2, w=140):
+        self.rect(layer, net, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
+
+    def riser(self, net, x, ypin, y):
+        """From a pin pad at (x, ypin) to the line at height y, above or below it."""
+        self.via1(net, x, ypin)
+        self.vertical(net, x, ypin, y)
+        self.via1(net, x, y, along_x=True)
+
+    def net(self, net, y, pins, reach=()):
+        """A net's line at height y and a riser from every pin (x, ypin) to it; reach extends the line."""
+        xs = [x for x, _ in pins] + list(reach)
+        self.line(net, y, min(xs), max(xs))
+        for x, yp in pins:
+            self.riser(net, x, yp, y)
+
+    def check(self, name):
+        """Fails on two nets' wires closer than the layer's spacing."""
+        bad = []
+        for layer, gap in SPACE.items():
+            shapes = sorted((s for s in self.shapes if s[0] == layer), key=lambda s: s[2])
+            for i, a in enumerate(shapes):
+                for b in shapes[i + 1:]:
+                    if b[2] >= a[4] + gap:
+                        break
+                    if a[1] != b[1] and b[3] < a[5] + gap and a[3] < b[5] + gap:
+                        bad.append(f"{a[1]} and {b[1]} on {layer} near ({b[2] / 1000:.2f}, {b[3] / 1000:.2f})")
+        if bad:
+            raise SystemExit(f"layout {name}: {len(bad)} wire clashes\n  " + "\n  ".join(bad[:40]))
+
+
+def tracks(y0, band, names):
+    """Heights of a band's lines, in the order written: the first lies nearest the pins."""
+    return {net: y0 + band.ypin + FIRST + i * LINE for i, net in enumerate(names)}
+
+
+def pins_of(band, net, x0, y0):
+    return [(x0 + x, y0 + band.ypin) for x in band.pins.get(net, [])]
 
 
 # ==============================================================================
-# assembly: rows, channels, columns, the bank's capacitors, supplies and labels
+# the unit: enable gate, transmission gate and MIM, drawn once and placed as an array
 # ==============================================================================
+
+UNIT_W = 13140       # unit cell width; two units and the stage node's vertical make a column
+BUS_GAP = 1400       # between a column's two units, the node's vertical in the middle
+PITCH = 2 * UNIT_W + BUS_GAP
+ROW_PITCH = 10400    # array row pitch
+DUMMY_W = 4700
+CAP = 2400           # MIM side, as the schematic's w and l
+CAP_X, CAP_Y = 1000, 6800         # MIM's lower left corner in the unit
+PLATE = (700, 5100, 3700, 9500)   # the switched plate (met3) with its via tab
+TAB_X = 1445                      # via from the c line up to the plate
+STRAP = (7000, 9000)              # the row's met4 VSS strap over the MIM tops
+UNIT_LINES = ["top", "en", "enb", "c"]
+ARRAY_LINES = ["VSS", "VDD", "k1", "k2", "k3", "r_0", "r_1", "r_2", "r_3"]
+
+
+def unit_band():
+    items = (aoi21("ra", "k", "rb", "enb", "ux") + inv("enb", "en")[::-1]
+             + [Strip("n", 840, 150, ["c", "top"], ["en"]),
+                Strip("p", 1260, 150, ["top", "c"], ["enb"])])
+    return Band("decoder_unit", items, width=UNIT_W)
+
+
+def draw_mim(cv, plate):
+    """MIM with its top plate on the row's met4 strap; the plate is drawn by the caller."""
+    cv.rect(CAPM, CAP_X, CAP_Y, CAP_X + CAP, CAP_Y + CAP)
+    for dx in (-600, 0, 600):
+        for dy in (-600, 0, 600):
+            cv.box(VIA3, CAP_X + CAP / 2 + dx, CAP_Y + CAP / 2 + dy, 200, 200)
+    cv.rect(M4, CAP_X + 200, CAP_Y + 200, CAP_X + CAP - 200, CAP_Y + CAP - 200)
+
+
+def unit_cell():
+    band = unit_band()
+    w = Wiring(band.cv)
+    y = tracks(0, band, UNIT_LINES)
+    pin = lambda net: [(x, band.ypin) for x in band.pins[net]]
+    w.net("enb", y["enb"], pin("enb"))
+    w.net("en", y["en"], pin("en"))
+    w.net("c", y["c"], pin("c"), reach=[TAB_X])
+    w.net("top", y["top"], pin("top"), reach=[UNIT_W + BUS_GAP / 2])
+    w.via1("c", TAB_X, y["c"], along_x=True)
+    w.via2("c", TAB_X, y["c"] - 400)
+    w.rect(M2, "c", TAB_X - 140, y["c"] - 585, TAB_X + 140, y["c"] + 160)     # one pad for both vias
+    w.rect(M3, "c", *PLATE)
+    draw_mim(band.cv, PLATE)
+    w.check("unit")
+    return band
+
+
+def dummy_cell():
+    cv = Canvas("decoder_dummy")
+    cv.rect(M3, PLATE[0], PLATE[1], PLATE[2] + 500, PLATE[3])
+    draw_mim(cv, PLATE)
+    cv.box(VIA3, PLATE[2] + 200, (STRAP[0] + STRAP[1]) / 2, 200, 200)     # plate tied to VSS
+    cv.rect(M4, PLATE[2] + 35, STRAP[0], PLATE[2] + 365, STRAP[1])
+    return cv
+
+
+def unit_inputs(i):
+    """Row, column and line nets of unit i's enable: en = rb OR (ra AND k)."""
+    row, col = divmod(i, 4)
+    if col == 0:
+        return "VSS", "VSS", f"r{row}"
+    return ("VDD" if row == 0 else f"r{row}"), f"k{col}", ("VSS" if row == 7 else f"r{row + 1}")
+
+
+def array_line(net):
+    return f"r_{int(net[1:]) % 4}" if net[0] == "r" else net
+
+
+# ==============================================================================
+# the bands, left to right in signal order (names as in analog/decoder.spice)
+# ==============================================================================
+
+def mode_gates():
+    return seq(inv("cal", "cal_n", 840, 1680),
+               nand2("cal", "ready", "close_n"),
+               nand2("close_n", "open", "closed"),
+               nand2("closed", "cal", "open"),
+               nand2("cal", "closed", "sel_rn", 1260, 1260),
+               inv("sel_rn", "sel_r", 840, 1680),
+               nand2("cal", "open", "sel_hn", 1260, 1260),
+               inv("sel_hn", "sel_h", 840, 1680))
+
+
+def latch_gates():
+    """q buffer, recovered-clock gates, latch and edge flops, ending at the mux."""
+    xor = [Strip("n", 420, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
+           Strip("p", 840, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
+    pass_gate = [Strip("n", 840, 150, ["mhb", "mhp"], ["VDD"]),
+                 Strip("p", 1680, 150, ["mhb", "mhp"], ["VSS"])]
+    latch = [Strip("n", 1500, 150, ["VSS", "qs"], ["clr"]),
+             Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"])]
+    return seq(inv("qn", "q", 2500, 5000),
+               inv("qs", "qn", 840, 1680),
+               inv("xor", "rclk", 1500, 3000),
+               xor,
+               pass_gate,
+               inv("mh_tap", "mhp", 840, 1680),
+               inv("mhn", "mh", 840, 1680),
+               inv("mh_tap", "mhn", 650, 1300),
+               inv("qs", "qsb", 840, 1680),
+               inv_slow("qsb", "qs", 800),
+               latch,
+               tspc_set("m", "md", "qsb", "set_n", "Xfset"),
+               tspc_clr("m", "md", "qsb", "clr", "Xfclr"))
+
+
+def mux_gates():
+    d = tinv("m", "cal_n", "cal", "l0", 3600, 10800, "Xmuxd")
+    r = tinv("md", "sel_r", "sel_rn", "l0", 4050, 12150, "Xmuxr")
+    h = tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")
+    return [d[0], r[0], h[0], h[1], r[1], d[1]] + inv("l0", "l0b", 420, 420)[::-1]
+
+
+def stage_switches(k):
+    a, y = ("l0" if k == 1 else f"s{k - 1}"), f"s{k}"
+    items = [fold("n", 3000, 150, y, a, f"xs{k}_n", wmax=1500),
+             fold("p", 6000, 150, y, a, f"xs{k}_p", wmax=3000)]
+    if k < 6:
+        items += inv(y, f"s{k}b", 420, 420)[::-1]
+    if k == 4:
+        items += inv("s4", "mh_tap", 600, 1600)
+    return items
+
+
+def end_gates():
+    return (inv("s6", "md1", 2300, 4500)[::-1] + inv("md1", "md", 6000, 16000)
+            + seq(nand2("s6", "md", "hi2_n", 420, 420)[::-1],
+                  nor2("md", "sel_rn", "dclk", 420, 840),
+                  nor3("l0b", "s2b", "s4b", "hi1"),
+                  nand3("s1b", "s3b", "s5b", "lo1_n"),
+                  nor2("lo1_n", "hi2_n", "hl"),
+                  nand3("hi1", "hl", "aged", "ready_n"),
+                  inv("ready_n", "ready"),
+                  inv_slow("sel_h", "age1", 350),
+                  inv_slow("age1", "age2", 350),
+                  inv_slow("age2", "age3", 350),
+                  inv_slow("age3", "aged", 350)))
+
+
+def width_of(items):
+    """Width that a band's placement gives a run of items, from the first's left edge."""
+    band_items = list(items)
+    x, prev = 0, None
+    for it in band_items:
+        gap = 0
+        if prev is not None and it.kind in "np" and prev.kind in "np":
+            gap = GAP_SAME if it.kind == prev.kind else GAP_NP
+        x += gap + it.width
+        prev = it
+    return x
+
+
+def line_band():
+    """The line's band: mode control, latch and flops, mux, six stage columns, output and detector."""
+    left = mode_gates() + latch_gates() + mux_gates()
+    items = list(left)
+    items.append(Space(3000))
+    for k in range(1, 7):
+        sw = stage_switches(k)
+        items += sw
+        items.append(Space(PITCH - width_of(sw)))
+    items += end_gates()
+    return Band("decoder_line", items)
+
+
+def decoder_bands():
+    rows = [nor3("code2", "code3", "code4", "r1n"), inv("r1n", "r1"),
+            nor2("code3", "code4", "r2n"), inv("r2n", "r2"),
+            aoi21("code3", "code2", "code4", "r3n", "Xr3_x"), inv("r3n", "r3"),
+            inv("code4", "r4n"), inv("r4n", "r4"),
+            oai21("code3", "code2", "code4", "r5n", "Xr5_z"), inv("r5n", "r5"),
+            nand2("code4", "code3", "r6n"), inv("r6n", "r6"),
+            nand3("code4", "code3", "code2", "r7n"), inv("r7n", "r7")]
+    cols = [nor2("code0", "code1", "k1n"), inv("k1n", "k1"),
+            inv("code1", "k2n"), inv("k2n", "k2"),
+            nand2("code0", "code1", "k3n"), inv("k3n", "k3")]
+    return Band("decoder_rows", seq(*rows)), Band("decoder_columns", seq(*cols))
+
+
+def divider_band():
+    items = seq(inv("sel_r", "div_rst", 840, 1680),
+                tspc_div("dclk", "div_rst", "d1", "Xdv1"),
+                tspc_div("d1", "div_rst", "d2", "Xdv2"),
+                tspc_div("d2", "div_rst", "d3", "Xdv3"),
+                tspc_div("d3", "div_rst", "d4", "Xdv4"),
+                tspc_div("d4", "div_rst", "d5", "Xdv5"),
+                inv("d5", "ringdiv", 1200, 840))
+    return Band("decoder_divider", items)
+
+
+def source_band(x_columns):
+    """Bias devices and decoupling at the left, each stage's two current sources under its column."""
+    decap = [fold("n", 10000, 10000, "VSS", "vbn", "VSS", wmax=10000),
+             fold("n", 10000, 10000, "VSS", "vbn", "VSS", wmax=10000),
+             fold("p", 10000, 10000, "VDD", "vbp", "VDD", wmax=10000),
+             fold("p", 10000, 10000, "VDD", "vbp", "VDD", wmax=10000)]
+    bias = [fold("p", 16000, 500, "vbp", "vbp", "VDD", wmax=16000),        # XMD
+            fold("p", 4000, 500, "bias_at", "vbp", "VDD", wmax=4000),      # XA5
+            fold("p", 4000, 150, "bias_ad", "bias_x", "bias_at"),          # XA1
+            fold("p", 4000, 150, "vbn", "bias_vref", "bias_at"),           # XA2
+            Strip("p", 420, 8000, ["VDD", "bias_st"], ["VSS"]),            # XS1
+            Strip("n", 420, 500, ["VSS", "vbp"], ["bias_st"]),             # XS3
+            Strip("n", 1000, 500, ["VSS", "bias_st"], ["vbn"]),            # XS2
+            fold("n", 4000, 500, "vbp", "vbn", "VSS", wmax=4000),          # XMC
+            fold("n", 4000, 500, "bias_x", "vbn", "VSS", wmax=4000),       # XMR
+            fold("n", 1000, 1000, "vbn", "bias_ad", "VSS"),                # XA4
+            fold("n", 1000, 1000, "bias_ad", "bias_ad", "VSS")]            # XA3
+    items = decap + bias
+    x = 500 + width_of(items)
+    for k in range(1, 7):
+        src = [fold("p", 128000, 500, f"xs{k}_p", "vbp", "VDD", wmax=16000),
+               fold("n", 32000, 500, f"xs{k}_n", "vbn", "VSS", wmax=4000)]
+        items.append(Space(x_columns[k] - x))
+        items += src
+        x = x_columns[k] + width_of(src)
+    return Band("decoder_sources", items)
+
+
+def resistor_band():
+    return Band("decoder_bias_resistors",
+                [Resistor(690, 18000, "VDD", "bias_x"),
+                 Resistor(350, 20000, "VDD", "bias_d1"), Resistor(350, 20000, "bias_d1", "bias_d2"),
+                 Resistor(350, 20000, "bias_d2", "bias_vref"),
+                 Resistor(350, 20000, "bias_vref", "bias_d4"),
+                 Resistor(350, 20000, "bias_d4", "VSS")])
+
+
+# ==============================================================================
+# lines above each band, nearest the pins first (tracks chosen by hand from the pins' spans)
+# ==============================================================================
+
+LINE_TRACKS = [
+    ["close_n", "qn", "xor", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
+     "s1", "s3", "s5", "md1", "hi1", "age1"],
+    ["closed", "q", "rclk", "mhb", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
+     "age2"],
+    ["ready_n", "age3"],
+    ["open", "mh", "md", "hl"],
+    [],
+    ["aged"],
+    ["qs", "Xfset_b", "l0b"],
+    ["s1b"],
+    ["m", "s2b"],
+    ["s3b"],
+    ["qsb", "s4b"],
+    ["s5b"],
+    ["cal_n", "dclk"],
+    ["cal"],
+    ["ready"],
+    ["sel_r"],
+    ["sel_rn"],
+    ["sel_h"],
+    ["clr"],
+    ["sel_hn"],
+    ["mh_tap"],
+    ["hi2_n"],
+]
+ROWS_TRACKS = [["r1n", "r2n", "r3n", "r4n", "r5n", "r6n", "r7n"], ["Xr5_z"], ["code2"], ["code3"],
+               ["code4"], ["r1"], ["r2"], ["r3"], ["r4"], ["r5"], ["r6"], ["r7"]]
+COLUMNS_TRACKS = [["k1n", "k2n", "k3n"], ["code0"], ["code1"], ["k1"], ["k2"], ["k3"]]
+DIVIDER_TRACKS = [["sel_r", "Xdv1_a", "Xdv2_a", "Xdv3_a", "Xdv4_a", "Xdv5_a", "ringdiv"],
+                  ["dclk", "Xdv2_b", "Xdv3_b", "Xdv4_b", "Xdv5_b"],
+                  ["Xdv1_b", "d2", "d4"],
+                  ["d1", "d3", "d5"],
+                  ["div_rst"]]
+SOURCE_TRACKS = [["vbn"], ["vbp"], ["bias_at", "bias_st"] + [f"xs{k}_p" for k in range(1, 7)],
+                 ["bias_x"] + [f"xs{k}_n" for k in range(1, 7)], ["bias_ad"]]
+RESISTOR_TRACKS = [["bias_d1", "bias_d2", "bias_d4"], ["bias_x"], ["bias_vref"]]
+
+# the r lines each array row carries, by slot (unit inputs ra and rb)
+ROW_R = [{"r_1": "r1", "r_2": "r2", "r_3": "r3"},
+         {"r_3": "r3", "r_0": "r4", "r_1": "r5", "r_2": "r6"},
+         {"r_2": "r6", "r_3": "r7"}]
+FEEDERS = ["r1", "r2", "r3", "r4", "r5", "r6", "r7", "k1", "k2", "k3"]
 
 PORTS = ["m", "code0", "code1", "code2", "code3", "code4", "cal", "q", "rclk", "ringdiv"]
-PROBES = ["md", "sel_r"]           # inner nets the benches read, labelled in the top cell
-GUARDED = ["md", "m"]              # long nets of the ring and the flops: run on met4, tracks free beside
+PROBES = ["md", "sel_r"]
 
 
-def place(row):
-    """Sets each item's left edge it.x in the row, with the spacing its neighbours need."""
-    prev, x = None, 500
-    for it in row.items:
-        if prev is None or it.kind == "s" or prev.kind == "s":
-            gap = 0
-        elif it.kind in "np" and prev.kind in "np":
-            gap = GAP_SAME if it.kind == prev.kind else GAP_NP
-        elif it.kind == "r" and prev.kind == "r":
-            gap = 0
-        else:
-            gap = GAP_NP
-        it.x = x + gap
-        x = it.x + it.width
-        prev = it
+def heights(y0, band, table):
+    y = {}
+    for i, nets in enumerate(table):
+        for net in nets:
+            y[net] = y0 + band.ypin + FIRST + i * LINE
+    return y, y0 + band.ypin + FIRST + (len(table) - 1) * LINE + FIRST
 
 
-def row_width(row):
-    last = row.items[-1]
-    return last.x + last.width + 500
+def draw_lines(w, band, x0, y0, table, reach=None, skip=()):
+    """Every net of the table on its line, with risers from its pins; reach adds x to a line."""
+    y, top = heights(y0, band, table)
+    reach = reach or {}
+    for net, yl in y.items():
+        if net in skip:
+            continue
+        w.net(net, yl, pins_of(band, net, x0, y0), reach.get(net, ()))
+    for net in band.pins:
+        assert net in y or net in skip or net.startswith(("ux", "Xr3_x", "bias_vref")) or \
+            net.startswith("xs") or net in ("bias_x",), f"{band.name}: net {net} has no line"
+    return y, top
 
 
-def left_edge(intervals, space):
-    """Tracks for (left, right, key) intervals; returns key -> track index."""
-    ends, out = [], {}
-    for left, right, key in sorted(intervals):
-        for t, end in enumerate(ends):
-            if end + space <= left:
-                ends[t] = right
-                out[key] = t
-                break
-        else:
-            ends.append(right)
-            out[key] = len(ends) - 1
-    return out
+def label(top, layer, net, x, y):
+    top.label(layer, net, x, y)
 
 
-def draw_units(cv, row, y0):
-    """The bank's MIM capacitors over the unit pairs, and the VSS plate under them."""
-    cy0 = y0 + CAP_Y
-    caps = []                      # (centre x, unit or None for a dummy)
-    pairs = {}
-    for it in row.items:
-        u = getattr(it, "unit", None)
-        if u == "dummy":
-            caps.append((it.x + UNIT / 2, None))
-        elif u == "half":
-            caps.append((it.x - 2780 + 3 * UNIT / 2 - 150, None))
-        elif u is not None:
-            pairs.setdefault(u, []).append(it)
-    for (a, b), its in pairs.items():
-        its = sorted(its, key=lambda t: t.x)
-        left = its[0].x
-        for u, mx in ((a, left + UNIT / 2 - 150), (b, left + 3 * UNIT / 2 - 150)):
-            if u is None:
-                continue
-            net = f"c{u:02d}"
-            cols = [t.x + 145 + i * t.pitch for t in its for i, n in enumerate(t.sds) if n == net]
-            x1, x2 = min(cols), max(cols)
-            yi = y0 + row.local[net]
-            cv.rect(M2, x1, yi - 130, x2, yi + 130)
-            xi = mx if x1 + 200 <= mx <= x2 - 200 else (x1 + x2) / 2
-            via2(cv, xi, yi)
-            cv.box(M3, xi, yi, 500, 500)
-            cv.box(VIA3, xi, yi, 200, 200)
-            cv.box(M4, xi, yi, 500, 500)
-            if xi == mx:
-                cv.rect(M4, xi - 200, yi, xi + 200, cy0 + 400)
-            else:
-                yj = cy0 - 700
-                cv.rect(M4, xi - 200, yi, xi + 200, yj + 200)
-                cv.rect(M4, min(xi, mx) - 200, yj - 200, max(xi, mx) + 200, yj + 200)
-                cv.rect(M4, mx - 200, yj - 200, mx + 200, cy0 + 400)
-            caps.append((mx, u))
-    xs = []
-    for xc, u in caps:
-        xs.append(xc)
-        cv.rect(CAPM, xc - CAP_W / 2, cy0, xc + CAP_W / 2, cy0 + CAP_L)
-        nv = int((CAP_L - 600) // 600) + 1
-        for vx in (xc - 300, xc + 300):
-            for j in range(nv):
-                cv.box(VIA3, vx, cy0 + 400 + j * 600, 200, 200)
-        cv.rect(M4, xc - 465, cy0 + 235, xc + 465, cy0 + 565 + (nv - 1) * 600)
-        if u is None:
-            # a dummy's top plate is tied to the VSS plate beside it
-            cv.rect(M4, xc, cy0 + 835, xc + 1055, cy0 + 1165)
-            via3(cv, xc + 1050, cy0 + 1000)
-    # VSS plate: one met3 strip under the whole bank, out to the VSS spine
-    cv.rect(M3, -3500, cy0 - 200, max(xs) + 1500, cy0 + CAP_L + 200)
-    via2(cv, -3250, cy0 + CAP_L / 2)
-
+# ==============================================================================
+# assembly
+# ==============================================================================
 
 def build(path=BUILD):
-    line = line_row()
-    rows = [line, sources_row(line)] + logic_rows()
-    for r in rows:
-        place(r)
-    W = max(row_width(r) for r in rows)
-    if VERBOSE:
-        for r in rows:
-            print(f"  row {r.name}: {row_width(r) / 1000:.1f} um")
     lib = gdstk.Library("hayline", unit=1e-6, precision=1e-9)
     top = Canvas("decoder")
-    # ---- pass 1: rows into their own cells, pins relative to each row ----
-    row_cells, row_pins = [], []
-    for k, r in enumerate(rows):
-        cv = Canvas(f"decoder_{r.name}")
-        pins = draw_row(cv, r, 0, 0, W)
-        if k == 0:
-            draw_units(cv, r, 0)
-        row_cells.append(cv)
-        row_pins.append(pins)
-    # ---- channels: which nets each one carries ----
-    chan = [{} for _ in rows]
-    for k, pins in enumerate(row_pins):
-        for x, net in pins:
-            chan[k].setdefault(net, []).append(x)
-    span = {}
-    for k, nets in enumerate(chan):
-        for net in nets:
-            lo, hi = span.get(net, (k, k))
-            span[net] = (min(lo, k), max(hi, k))
-    # ---- met3 columns for nets in more than one channel ----
-    grid = list(range(1000, W - 1000, COLPITCH))
-    taken = {g: [] for g in grid}
-    colx = {}
-    multi = sorted((n for n, (lo, hi) in span.items() if hi > lo),
-                   key=lambda n: (n not in GUARDED, -(span[n][1] - span[n][0])))
-    # keep columns clear of the guarded nets' via stacks
-    for k, nets in enumerate(chan):
-        for gnet in GUARDED:
-            for x in nets.get(gnet, []):
-                for g in grid:
-                    if abs(g - x) < 800:
-                        taken[g].append((k, k, gnet))
-    for net in multi:
-        xs = sorted(x for k in range(len(rows)) for x in chan[k].get(net, []))
-        want = xs[len(xs) // 2]
-        lo, hi = span[net]
-        for g in sorted(grid, key=lambda g: abs(g - want)):
-            if all(hi < a or lo > b for a, b, who in taken[g]):
-                taken[g].append((lo, hi, net))
-                if net in GUARDED:          # its via pads are wider than a column
-                    for g2 in (g - COLPITCH, g + COLPITCH):
-                        taken.setdefault(g2, []).append((lo, hi, net))
-                colx[net] = g
-                break
-        else:
-            raise SystemExit(f"layout: no met3 column left for {net}")
-    # ---- tracks ----
-    tracks = []
-    for k, nets in enumerate(chan):
-        iv = []
-        for net, xs in nets.items():
-            xs = xs + ([colx[net]] if net in colx else [])
-            if net not in GUARDED:
-                iv.append((min(xs) - 200, max(xs) + 200, net))
-        t = left_edge(iv, 300)
-        top_t = max(t.values(), default=-1)
-        for net in GUARDED:
-            if net in nets:
-                top_t += 3                  # empty tracks on each side
-                t[net] = top_t
-        if any(net in nets for net in GUARDED):
-            top_t += 1
-            t[None] = top_t                 # keeps the channel one track taller
-        tracks.append(t)
-    # ---- pass 2: stack rows and channels ----
-    y = 0
-    ypin, ytrack, yrows = [], [], []
-    for k, r in enumerate(rows):
-        yrows.append(y)
-        top.cell.add(gdstk.Reference(row_cells[k].cell, (0, y / 1000)))
-        ypin.append(y + r.pin_rel)
-        base = y + r.pin_rel + 500
-        ytrack.append(base)
-        ntr = max(tracks[k].values(), default=-1) + 1
-        y = base + max(ntr - 1, 0) * TRACK + 500 + 300
-    ytop = y
-    for k, nets in enumerate(chan):
-        for net, xs in nets.items():
-            t = tracks[k][net]
-            yt = ytrack[k] + t * TRACK
-            allx = xs + ([colx[net]] if net in colx else [])
-            for x in xs:
-                top.rect(M1, x - 115, ypin[k], x + 115, yt)
-                via1(top, x, yt)
-            if net in GUARDED:
-                # the run lies on met4, above every other wire of the channel
-                top.rect(M4, min(allx) - 200, yt - 150, max(allx) + 200, yt + 150)
-                for x in xs:
-                    via2(top, x, yt)
-                    via3(top, x, yt)
-                    top.box(M3, x, yt, 500, 500)
-                if net in colx and all(abs(colx[net] - x) > 700 for x in xs):
-                    via3(top, colx[net], yt)
-                    top.box(M3, colx[net], yt, 500, 500)
+    w = Wiring(top)
+
+    # ---- bands ----
+    line = line_band()
+    x_col = {k: [it.x for it in line.items if it.kind == "n" and len(it.sds) == 3
+                 and it.sds[1] == f"s{k}"][0] for k in range(1, 7)}
+    bus = {k: x_col[k] + 12000 for k in x_col}
+    src = source_band(x_col)
+    res = resistor_band()
+    rows, cols = decoder_bands()
+    div = divider_band()
+    unit = unit_cell()
+    dummy = dummy_cell()
+
+    res_y = 0
+    _, res_top = heights(res_y, res, RESISTOR_TRACKS)
+    src_y = res_top + 300
+    _, src_top = heights(src_y, src, SOURCE_TRACKS)
+    line_y = src_top + 400
+    _, line_top = heights(line_y, line, LINE_TRACKS)
+    array_y = line_top + 250
+    array_left = bus[1] - BUS_GAP / 2 - UNIT_W - DUMMY_W
+    array_right = bus[6] + BUS_GAP / 2 + UNIT_W + DUMMY_W
+    rows_y, cols_y = array_y + 4900, array_y + 17000
+    div_x = array_right + 8000
+    W = max(line.width, src.width, res.width, div_x + div.width)
+    feeder_x = {net: array_left - 600 - i * 500 for i, net in enumerate(FEEDERS)}
+    vss_x, vdd_x = array_left - 6000, array_left - 7200
+
+    for band, x, y in ((res, 0, res_y), (src, 0, src_y), (line, 0, line_y), (rows, 0, rows_y),
+                       (cols, 0, cols_y), (div, div_x, array_y)):
+        top.cell.add(gdstk.Reference(band.cv.cell, (x / 1000, y / 1000)))
+
+    # ---- lines of the bands ----
+    draw_lines(w, res, 0, res_y, RESISTOR_TRACKS,
+               reach={"bias_x": [src.pin("bias_x")], "bias_vref": [src.pin("bias_vref")]})
+    ys, _ = draw_lines(w, src, 0, src_y, SOURCE_TRACKS,
+                       reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in x_col for s in "np"})
+    yl, _ = draw_lines(w, line, 0, line_y, LINE_TRACKS,
+                       reach=dict({f"s{k}": [bus[k]] for k in x_col},
+                                  dclk=[div_x - 400], sel_r=[div_x + 300]))
+    yr, _ = draw_lines(w, rows, 0, rows_y, ROWS_TRACKS,
+                       reach={f"r{j}": [feeder_x[f"r{j}"]] for j in range(1, 8)})
+    yc, _ = draw_lines(w, cols, 0, cols_y, COLUMNS_TRACKS,
+                       reach={f"k{j}": [feeder_x[f"k{j}"]] for j in range(1, 4)})
+    yd, _ = draw_lines(w, div, div_x, array_y, DIVIDER_TRACKS,
+                       reach={"dclk": [div_x - 400], "sel_r": [div_x + 300]})
+
+    # ---- verticals between bands ----
+    # bias resistor taps up to the amplifier, stage sources up to their switches
+    for net in ("bias_x", "bias_vref"):
+        x = src.pin(net)
+        w.riser(net, x, src_y + src.ypin, heights(res_y, res, RESISTOR_TRACKS)[0][net])
+    for k in x_col:
+        for s in "np":
+            net = f"xs{k}_{s}"
+            for x in line.pins[net]:
+                w.riser(net, x, line_y + line.ypin, ys[net])
+    # ring select and divider clock up to the divider
+    w.vertical("dclk", div_x - 400, yl["dclk"], yd["dclk"])
+    w.via1("dclk", div_x - 400, yl["dclk"], along_x=True)
+    w.via1("dclk", div_x - 400, yd["dclk"], along_x=True)
+    w.vertical("sel_r", div_x + 300, yl["sel_r"], yd["sel_r"])
+    w.via1("sel_r", div_x + 300, yl["sel_r"], along_x=True)
+    w.via1("sel_r", div_x + 300, yd["sel_r"], along_x=True)
+
+    # ---- the bank: two units a column, the stage node's vertical between them ----
+    ulines = {net: unit.ypin + FIRST + i * LINE for i, net in enumerate(UNIT_LINES + ARRAY_LINES)}
+    for k in x_col:
+        for j in range(6):
+            i = k + 6 * j
+            row, side = divmod(j, 2)
+            y0 = array_y + row * ROW_PITCH
+            if side == 0:
+                ox, sign, ref = bus[k] - BUS_GAP / 2 - UNIT_W, 1, {}
             else:
-                m2_line(top, allx, yt)
-                if net in colx:
-                    via2(top, colx[net], yt)
-            if net in PORTS + PROBES and k == span[net][0]:
-                top.label(M4 if net in GUARDED else M2, net, min(xs), yt)
-    for net, xc in colx.items():
-        lo, hi = span[net]
-        y0 = ytrack[lo] + tracks[lo][net] * TRACK
-        y1 = ytrack[hi] + tracks[hi][net] * TRACK
-        top.rect(M3, xc - 165, y0 - 165, xc + 165, y1 + 165)
-    # ---- supply spines ----
-    top.rect(M2, -3500, 0, -3000, ytop)
-    top.rect(M2, W + 3000, 0, W + 3500, ytop)
-    for yr in yrows:
-        via1(top, -3250, yr + 240)
-        via1(top, W + 3250, yr + 1040)
-    top.label(M2, "VSS", -3250, 500)
-    top.label(M2, "VDD", W + 3250, 500)
-    for cv in row_cells:
+                ox, sign, ref = bus[k] + BUS_GAP / 2 + UNIT_W, -1, {"rotation": math.pi, "x_reflection": True}
+            if i > 31:
+                top.cell.add(gdstk.Reference(dummy.cell, (ox / 1000, y0 / 1000), **ref))
+                continue
+            top.cell.add(gdstk.Reference(unit.cv.cell, (ox / 1000, y0 / 1000), **ref))
+            for pin, net in zip(("ra", "k", "rb"), unit_inputs(i)):
+                for x in unit.pins[pin]:
+                    w.riser(net, ox + sign * x, y0 + unit.ypin, y0 + ulines[array_line(net)])
+            w.via1(f"s{k}", bus[k], y0 + ulines["top"], along_x=True)
+        rows_of_k = 3 if k == 1 else 3
+        w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + 2 * ROW_PITCH + ulines["top"])
+        w.via1(f"s{k}", bus[k], yl[f"s{k}"], along_x=True)
+    for row in range(3):
+        y0 = array_y + row * ROW_PITCH
+        top.cell.add(gdstk.Reference(dummy.cell, (array_left / 1000, y0 / 1000)))
+        top.cell.add(gdstk.Reference(dummy.cell, (array_right / 1000, y0 / 1000),
+                                     rotation=math.pi, x_reflection=True))
+        # rails across the row, out to the supply verticals
+        w.rect(M1, "VSS", vss_x - 300, y0, array_right, y0 + 480)
+        w.rect(M1, "VDD", vdd_x - 300, y0 + 800, array_right, y0 + 1280)
+        # lines through the row
+        for name in ARRAY_LINES:
+            net = ROW_R[row].get(name) if name.startswith("r_") else name
+            if net is None:
+                continue
+            yline = y0 + ulines[name]
+            x0 = {"VSS": vss_x, "VDD": vdd_x}.get(net, feeder_x.get(net))
+            w.line(net, yline, x0, array_right - 300)
+            if net in ("VSS", "VDD"):
+                w.via1(net, x0, yline, along_x=True)
+                w.via2(net, x0, yline)
+                w.via3(net, x0, yline)
+            else:
+                w.via1(net, x0, yline, along_x=True)
+        # MIM tops on met4, down to VSS at the left
+        w.rect(M4, "VSS", vss_x - 300, y0 + STRAP[0], array_right, y0 + STRAP[1])
+        # supplies of the row from the verticals
+        for net, x, yr_ in (("VSS", vss_x, y0 + 240), ("VDD", vdd_x, y0 + 1040)):
+            w.via1(net, x, yr_, along_x=True)
+            w.via2(net, x, yr_)
+            w.via3(net, x, yr_)
+
+    # ---- row and column feeders ----
+    for net, x in feeder_x.items():
+        ys_net = [y for y in (yr.get(net), yc.get(net)) if y]
+        for row in range(3):
+            y0 = array_y + row * ROW_PITCH
+            if net in ROW_R[row].values() or net.startswith("k"):
+                ys_net.append(y0 + ulines[array_line(net)])
+        w.vertical(net, x, min(ys_net), max(ys_net))
+        for y in (yr.get(net), yc.get(net)):
+            if y:
+                w.via1(net, x, y, along_x=True)
+
+    # ---- supplies: the bank's verticals on met4 down to the line band's rails ----
+    top_y = array_y + 2 * ROW_PITCH + ROW_PITCH
+    w.vertical("VSS", vss_x, line_y + 240, array_y + 2 * ROW_PITCH + STRAP[1], layer=M4, w=600)
+    w.vertical("VDD", vdd_x, line_y + 1040, array_y + 2 * ROW_PITCH + ulines["VDD"], layer=M4, w=600)
+    for net, x, yr_ in (("VSS", vss_x, line_y + 240), ("VDD", vdd_x, line_y + 1040)):
+        w.via1(net, x, yr_, along_x=True)
+        w.via2(net, x, yr_)
+        w.via3(net, x, yr_)
+    # spines at both sides; every band's rails reach them
+    y_lo, y_hi = res_y, top_y
+    w.rect(M2, "VSS", -3500, y_lo, -3000, y_hi)
+    w.rect(M2, "VDD", -2500, y_lo, -2000, y_hi)
+    w.rect(M2, "VDD", W + 2000, y_lo, W + 2500, y_hi)
+    w.rect(M2, "VSS", W + 3000, y_lo, W + 3500, y_hi)
+    for band, x, y, sides in ((res, 0, res_y, "lr"), (src, 0, src_y, "lr"), (line, 0, line_y, "lr"),
+                              (rows, 0, rows_y, "l"), (cols, 0, cols_y, "l"), (div, div_x, array_y, "r")):
+        if "l" in sides:
+            w.rect(M1, "VSS", -3500, y, x, y + 480)
+            w.rect(M1, "VDD", -2500, y + 800, x, y + 1280)
+            w.via1("VSS", -3250, y + 240, along_x=True)
+            w.via1("VDD", -2250, y + 1040, along_x=True)
+        if "r" in sides:
+            w.rect(M1, "VSS", x + band.width, y, W + 3500, y + 480)
+            w.rect(M1, "VDD", x + band.width, y + 800, W + 2500, y + 1280)
+            w.via1("VSS", W + 3250, y + 240, along_x=True)
+            w.via1("VDD", W + 2250, y + 1040, along_x=True)
+
+    # ---- ports and probes ----
+    for net in PORTS + PROBES:
+        for ys_, band in ((yl, line), (yr, rows), (yc, cols), (yd, div)):
+            if net in ys_:
+                x = min(xx for xx, _ in pins_of(band, net, div_x if band is div else 0, 0))
+                top.label(M1, net, x, ys_[net])
+                break
+    top.label(M2, "VSS", -3250, y_lo + 500)
+    top.label(M2, "VDD", -2250, y_lo + 500)
+
+    w.check("decoder")
+    for cv in (res.cv, src.cv, line.cv, rows.cv, cols.cv, div.cv, unit.cv):
         lib.add(cv.cell)
+    lib.add(dummy.cell)
     lib.add(top.cell)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     lib.write_gds(path)
-    area = (W + 7000) * ytop / 1e6
-    print(f"decoder: {W / 1000:.1f} x {ytop / 1000:.1f} um, {area:.0f} um2, {len(rows)} rows, "
-          f"{sum(len(t) for t in tracks)} channel nets, {len(colx)} met3 columns -> {path}")
+    height = top_y + 500
+    print(f"decoder: {(W + 7000) / 1000:.1f} x {height / 1000:.1f} um -> {path}")
     return path
 
 
-VERBOSE = False
-
 if __name__ == "__main__":
-    args = [a for a in sys.argv[1:] if a != "-v"]
-    VERBOSE = "-v" in sys.argv[1:]
-    build(args[0] if args else BUILD)
+    build(sys.argv[1] if len(sys.argv) > 1 else BUILD)

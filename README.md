@@ -259,7 +259,7 @@ must turn a row that passes into one that fails. The table lists them.
 | `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early (bench model) |
 | `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors (bench des4_tb) |
 | `logic_search_comparison.patch` | the binary search keeps a bit when the ring is already too slow | hayline.toml | logic_failures (bench logic) |
-| `layout_island_height.patch` | one unit's via island drawn at its neighbour's bus height | decoder.toml | LVS |
+| `layout_unit_gate_phase.patch` | the unit's transmission-gate pfet drawn on en in place of enb | decoder.toml | LVS |
 
 The des4 slip gave 22 and 5 errors in 144 bits at tt, -40 and 105 C (`signoff sim` of des4_tb on a patched
 copy of commit fd1c798, schematic).
