@@ -98,7 +98,7 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * R = 16.3 kohm (48 squares at 325 ohm and two heads), 66 uA at tt. Forty-six squares
 * left code 31 at 808 ps at ff -40 C once the mux was widened.
 .subckt dec_bias vbn vbp VDD VSS
-XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=18
+XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=14
 
 * ---- reference, 0.4 VDD ----
 * five equal legs, so the ratio holds at every corner and the heads cancel
@@ -145,8 +145,8 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * early.
 .subckt dec_stage a y vbn vbp VDD VSS
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
-XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dec_stage
 
@@ -161,8 +161,8 @@ XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps
 .subckt dec_unit top ra k rb VDD VSS
 Xg  ra k rb enb VDD VSS dec_aoi21
 Xi  enb en VDD VSS dec_inv
-XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends dec_unit
 
@@ -243,8 +243,8 @@ Xbias vbn vbp VDD VSS dec_bias
 * Equal branches gave 11 ps at tt and ss, because the ring's edges all follow pulses of about
 * 750 ps while tau averages edges after 500 and 1000 ps. The hold input is tied low, so l0
 * rests high, and a small hold branch keeps its drains off l0.
-Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=3.6  wp=10.8
-Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=4.05 wp=12.15
+Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=5.4  wp=16.2
+Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.1  wp=18.3
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
@@ -260,8 +260,8 @@ Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
 * divider gate. Xob1's strong nfet puts its trip point low on s6's slow ramp, which cancels the
 * falling edges' extra delay through the mux and stages at ss -40 C.
-Xob1 s6 md1 VDD VSS dec_inv wn=2.3 wp=4.5
-Xob2 md1 md VDD VSS dec_inv wn=6 wp=16
+Xob1 s6 md1 VDD VSS dec_inv wn=4.6 wp=9
+Xob2 md1 md VDD VSS dec_inv wn=9 wp=24
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]

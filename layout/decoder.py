@@ -143,9 +143,9 @@ class Space:
 class Band:
     """A row of strips drawn into a cell of its own. pins: net -> [x], in the band's coordinates."""
 
-    def __init__(self, name, items, width=None, left=500):
+    def __init__(self, name, items, width=None, left=500, height=0):
         self.name, self.items = name, items
-        h = max([it.w for it in items if it.kind in "np"] + [0])
+        h = max([it.w for it in items if it.kind in "np"] + [height])
         if any(it.kind == "r" for it in items):
             h = max(h, 1400)
         top_tap = any(it.kind == "p" and it.w > TALL for it in items)
@@ -520,8 +520,8 @@ ARRAY_LINES = ["VSS", "VDD", "k1", "k2", "k3", "r_0", "r_1", "r_2", "r_3"]
 def unit_band():
     items = (aoi21("ra", "k", "rb", "enb", "ux") + inv("enb", "en")[::-1]
              + [Strip("n", 840, 150, ["c", "top"], ["en"]),
-                Strip("p", 1260, 150, ["top", "c"], ["enb"])])
-    return Band("decoder_unit", items, width=UNIT_W)
+                Strip("p", 840, 150, ["top", "c"], ["enb"])])
+    return Band("decoder_unit", items, width=UNIT_W, height=1260)
 
 
 def draw_mim(cv, plate):
@@ -544,10 +544,12 @@ def unit_cell():
     w.net("top", y["top"], pin("top"), reach=[UNIT_W + BUS_GAP / 2])
     w.via1("c", TAB_X, y["c"], along_x=True)
     w.via2("c", TAB_X, y["c"] - 400)
-    w.rect(M2, "c", TAB_X - 140, y["c"] - 585, TAB_X + 140, y["c"] + 160)     # one pad for both vias
+    w.rect(M2, "c", TAB_X - 130, y["c"] - 400, TAB_X + 130, y["c"])
     w.rect(M3, "c", *PLATE)
     draw_mim(band.cv, PLATE)
     w.check("unit")
+    band.shapes = w.shapes + [(M1, net, x - 130, band.ypin - 160, x + 130, band.ypin + 160)
+                              for net, xs in band.pins.items() for x in xs]
     return band
 
 
@@ -611,16 +613,16 @@ def latch_gates():
 
 
 def mux_gates():
-    d = tinv("m", "cal_n", "cal", "l0", 3600, 10800, "Xmuxd")
-    r = tinv("md", "sel_r", "sel_rn", "l0", 4050, 12150, "Xmuxr")
+    d = tinv("m", "cal_n", "cal", "l0", 5400, 16200, "Xmuxd")
+    r = tinv("md", "sel_r", "sel_rn", "l0", 6100, 18300, "Xmuxr")
     h = tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")
     return [d[0], r[0], h[0], h[1], r[1], d[1]] + inv("l0", "l0b", 420, 420)[::-1]
 
 
 def stage_switches(k):
     a, y = ("l0" if k == 1 else f"s{k - 1}"), f"s{k}"
-    items = [fold("n", 3000, 150, y, a, f"xs{k}_n", wmax=1500),
-             fold("p", 6000, 150, y, a, f"xs{k}_p", wmax=3000)]
+    items = [fold("n", 4500, 150, y, a, f"xs{k}_n", wmax=2250),
+             fold("p", 9000, 150, y, a, f"xs{k}_p", wmax=3000)]
     if k < 6:
         items += inv(y, f"s{k}b", 420, 420)[::-1]
     if k == 4:
@@ -629,7 +631,7 @@ def stage_switches(k):
 
 
 def end_gates():
-    return (inv("s6", "md1", 2300, 4500)[::-1] + inv("md1", "md", 6000, 16000)
+    return (inv("s6", "md1", 4600, 9000)[::-1] + inv("md1", "md", 9000, 24000)
             + seq(nand2("s6", "md", "hi2_n", 420, 420)[::-1],
                   nor2("md", "sel_rn", "dclk", 420, 840),
                   nor3("l0b", "s2b", "s4b", "hi1"),
@@ -724,7 +726,7 @@ def source_band(x_columns):
 
 def resistor_band():
     return Band("decoder_bias_resistors",
-                [Resistor(690, 18000, "VDD", "bias_x"),
+                [Resistor(690, 14000, "VDD", "bias_x"),
                  Resistor(350, 20000, "VDD", "bias_d1"), Resistor(350, 20000, "bias_d1", "bias_d2"),
                  Resistor(350, 20000, "bias_d2", "bias_vref"),
                  Resistor(350, 20000, "bias_vref", "bias_d4"),
@@ -897,6 +899,10 @@ def build(path=BUILD):
                 top.cell.add(gdstk.Reference(dummy.cell, (ox / 1000, y0 / 1000), **ref))
                 continue
             top.cell.add(gdstk.Reference(unit.cv.cell, (ox / 1000, y0 / 1000), **ref))
+            names = dict(zip(("ra", "k", "rb"), unit_inputs(i)), top=f"s{k}")
+            for layer, net, x0, ya, x1, yb in unit.shapes:
+                xa, xb = sorted((ox + sign * x0, ox + sign * x1))
+                w.shapes.append((layer, names.get(net, f"u{i}_{net}"), xa, y0 + ya, xb, y0 + yb))
             for pin, net in zip(("ra", "k", "rb"), unit_inputs(i)):
                 for x in unit.pins[pin]:
                     w.riser(net, ox + sign * x, y0 + unit.ypin, y0 + ulines[array_line(net)])
