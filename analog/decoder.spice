@@ -143,10 +143,10 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * tt) and set most of the node's slew. Six stages keep each node's ramp short. Four longer stages
 * left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
 * early.
-.subckt dec_stage a y vbn vbp VDD VSS
+.subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
-XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XP2 y a p VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XN2 y a n VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dec_stage
 
@@ -265,8 +265,8 @@ Xob2 md1 md VDD VSS dec_inv wn=9 wp=24
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
-* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 6) + 1, so every code adds one
-* unit and successive units rotate round the six stages.
+* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 5) + 2, so every code adds one
+* unit and successive units rotate round stages 2 to 6.
 Xr1  code2 code3 code4 r1n VDD VSS dec_nor3
 Xr2  code3 code4 r2n VDD VSS dec_nor2
 Xr3  code3 code2 code4 r3n VDD VSS dec_aoi21
@@ -292,37 +292,37 @@ Xk3i k3n k3 VDD VSS dec_inv
 * Unit i has en = r(row + 1) OR (r(row) AND k(column)) with i = 4 row + column, r0 high and r8
 * low, and a unit at column 0 follows r(row) alone.
 *     stage ra  k   rb
-Xu01  s1  VDD k1  r1  VDD VSS dec_unit
-Xu02  s2  VDD k2  r1  VDD VSS dec_unit
-Xu03  s3  VDD k3  r1  VDD VSS dec_unit
-Xu04  s4  VSS VSS r1  VDD VSS dec_unit
-Xu05  s5  r1  k1  r2  VDD VSS dec_unit
-Xu06  s6  r1  k2  r2  VDD VSS dec_unit
-Xu07  s1  r1  k3  r2  VDD VSS dec_unit
-Xu08  s2  VSS VSS r2  VDD VSS dec_unit
-Xu09  s3  r2  k1  r3  VDD VSS dec_unit
-Xu10  s4  r2  k2  r3  VDD VSS dec_unit
-Xu11  s5  r2  k3  r3  VDD VSS dec_unit
-Xu12  s6  VSS VSS r3  VDD VSS dec_unit
-Xu13  s1  r3  k1  r4  VDD VSS dec_unit
-Xu14  s2  r3  k2  r4  VDD VSS dec_unit
-Xu15  s3  r3  k3  r4  VDD VSS dec_unit
-Xu16  s4  VSS VSS r4  VDD VSS dec_unit
-Xu17  s5  r4  k1  r5  VDD VSS dec_unit
-Xu18  s6  r4  k2  r5  VDD VSS dec_unit
-Xu19  s1  r4  k3  r5  VDD VSS dec_unit
-Xu20  s2  VSS VSS r5  VDD VSS dec_unit
-Xu21  s3  r5  k1  r6  VDD VSS dec_unit
-Xu22  s4  r5  k2  r6  VDD VSS dec_unit
-Xu23  s5  r5  k3  r6  VDD VSS dec_unit
-Xu24  s6  VSS VSS r6  VDD VSS dec_unit
-Xu25  s1  r6  k1  r7  VDD VSS dec_unit
+Xu01  s2  VDD k1  r1  VDD VSS dec_unit
+Xu02  s3  VDD k2  r1  VDD VSS dec_unit
+Xu03  s4  VDD k3  r1  VDD VSS dec_unit
+Xu04  s5  VSS VSS r1  VDD VSS dec_unit
+Xu05  s6  r1  k1  r2  VDD VSS dec_unit
+Xu06  s2  r1  k2  r2  VDD VSS dec_unit
+Xu07  s3  r1  k3  r2  VDD VSS dec_unit
+Xu08  s4  VSS VSS r2  VDD VSS dec_unit
+Xu09  s5  r2  k1  r3  VDD VSS dec_unit
+Xu10  s6  r2  k2  r3  VDD VSS dec_unit
+Xu11  s2  r2  k3  r3  VDD VSS dec_unit
+Xu12  s3  VSS VSS r3  VDD VSS dec_unit
+Xu13  s4  r3  k1  r4  VDD VSS dec_unit
+Xu14  s5  r3  k2  r4  VDD VSS dec_unit
+Xu15  s6  r3  k3  r4  VDD VSS dec_unit
+Xu16  s2  VSS VSS r4  VDD VSS dec_unit
+Xu17  s3  r4  k1  r5  VDD VSS dec_unit
+Xu18  s4  r4  k2  r5  VDD VSS dec_unit
+Xu19  s5  r4  k3  r5  VDD VSS dec_unit
+Xu20  s6  VSS VSS r5  VDD VSS dec_unit
+Xu21  s2  r5  k1  r6  VDD VSS dec_unit
+Xu22  s3  r5  k2  r6  VDD VSS dec_unit
+Xu23  s4  r5  k3  r6  VDD VSS dec_unit
+Xu24  s5  VSS VSS r6  VDD VSS dec_unit
+Xu25  s6  r6  k1  r7  VDD VSS dec_unit
 Xu26  s2  r6  k2  r7  VDD VSS dec_unit
 Xu27  s3  r6  k3  r7  VDD VSS dec_unit
 Xu28  s4  VSS VSS r7  VDD VSS dec_unit
 Xu29  s5  r7  k1  VSS VDD VSS dec_unit
 Xu30  s6  r7  k2  VSS VDD VSS dec_unit
-Xu31  s1  r7  k3  VSS VDD VSS dec_unit
+Xu31  s2  r7  k3  VSS VDD VSS dec_unit
 
 * ---- settle detector ----
 * ready is high once l0, every stage and md sit at the levels the hold input gives them and the
@@ -383,7 +383,7 @@ Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 * ---- recovered clock ----
 * mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
 * complement of m, so one inverter follows it.
-Xtap  s4  mh_tap VDD VSS dec_inv wn=0.6 wp=1.6
+Xtap  s4  mh_tap VDD VSS dec_inv wn=0.42 wp=1.12
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the

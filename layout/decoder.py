@@ -452,7 +452,7 @@ class Wiring:
 
     def via3(self, net, x, y):
         self.cv.box(VIA3, x, y, 200, 200)
-        self.rect(M3, net, x - 190, y - 160, x + 190, y + 160)
+        self.rect(M3, net, x - 250, y - 250, x + 250, y + 250)
         self.rect(M4, net, x - 165, y - 165, x + 165, y + 165)
 
     def line(self, net, y, x0, x1, w=140):
@@ -626,7 +626,7 @@ def stage_switches(k):
     if k < 6:
         items += inv(y, f"s{k}b", 420, 420)[::-1]
     if k == 4:
-        items += inv("s4", "mh_tap", 600, 1600)
+        items += inv("s4", "mh_tap", 420, 1120)
     return items
 
 
@@ -777,8 +777,11 @@ RESISTOR_TRACKS = [["bias_d1", "bias_d2", "bias_d4"], ["bias_x"], ["bias_vref"]]
 
 # the r lines each array row carries, by slot (unit inputs ra and rb)
 ROW_R = [{"r_1": "r1", "r_2": "r2", "r_3": "r3"},
-         {"r_3": "r3", "r_0": "r4", "r_1": "r5", "r_2": "r6"},
-         {"r_2": "r6", "r_3": "r7"}]
+         {"r_2": "r2", "r_3": "r3", "r_0": "r4", "r_1": "r5"},
+         {"r_1": "r5", "r_2": "r6", "r_3": "r7"},
+         {"r_3": "r7"}]
+LOADED = range(2, 7)       # stages that carry units; the first, after the mux, carries none
+ROWS = 4
 FEEDERS = ["r1", "r2", "r3", "r4", "r5", "r6", "r7", "k1", "k2", "k3"]
 
 PORTS = ["m", "code0", "code1", "code2", "code3", "code4", "cal", "q", "rclk", "ringdiv"]
@@ -839,7 +842,7 @@ def build(path=BUILD):
     line_y = src_top + 400
     _, line_top = heights(line_y, line, LINE_TRACKS)
     array_y = line_top + 250
-    array_left = bus[1] - BUS_GAP / 2 - UNIT_W - DUMMY_W
+    array_left = bus[LOADED[0]] - BUS_GAP / 2 - UNIT_W - DUMMY_W
     array_right = bus[6] + BUS_GAP / 2 + UNIT_W + DUMMY_W
     rows_y, cols_y = array_y + 4900, array_y + 17000
     div_x = array_right + 8000
@@ -857,7 +860,7 @@ def build(path=BUILD):
     ys, _ = draw_lines(w, src, 0, src_y, SOURCE_TRACKS,
                        reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in x_col for s in "np"})
     yl, _ = draw_lines(w, line, 0, line_y, LINE_TRACKS,
-                       reach=dict({f"s{k}": [bus[k]] for k in x_col},
+                       reach=dict({f"s{k}": [bus[k]] for k in LOADED},
                                   dclk=[div_x - 400], sel_r=[div_x + 300]))
     yr, _ = draw_lines(w, rows, 0, rows_y, ROWS_TRACKS,
                        reach={f"r{j}": [feeder_x[f"r{j}"]] for j in range(1, 8)})
@@ -886,9 +889,9 @@ def build(path=BUILD):
 
     # ---- the bank: two units a column, the stage node's vertical between them ----
     ulines = {net: unit.ypin + FIRST + i * LINE for i, net in enumerate(UNIT_LINES + ARRAY_LINES)}
-    for k in x_col:
-        for j in range(6):
-            i = k + 6 * j
+    for k in LOADED:
+        for j in range(2 * ROWS):
+            i = k - 1 + len(LOADED) * j
             row, side = divmod(j, 2)
             y0 = array_y + row * ROW_PITCH
             if side == 0:
@@ -907,10 +910,10 @@ def build(path=BUILD):
                 for x in unit.pins[pin]:
                     w.riser(net, ox + sign * x, y0 + unit.ypin, y0 + ulines[array_line(net)])
             w.via1(f"s{k}", bus[k], y0 + ulines["top"], along_x=True)
-        rows_of_k = 3 if k == 1 else 3
-        w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + 2 * ROW_PITCH + ulines["top"])
+        top_row = (max(j for j in range(2 * ROWS) if k - 1 + len(LOADED) * j <= 31)) // 2
+        w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + top_row * ROW_PITCH + ulines["top"])
         w.via1(f"s{k}", bus[k], yl[f"s{k}"], along_x=True)
-    for row in range(3):
+    for row in range(ROWS):
         y0 = array_y + row * ROW_PITCH
         top.cell.add(gdstk.Reference(dummy.cell, (array_left / 1000, y0 / 1000)))
         top.cell.add(gdstk.Reference(dummy.cell, (array_right / 1000, y0 / 1000),
@@ -943,7 +946,7 @@ def build(path=BUILD):
     # ---- row and column feeders ----
     for net, x in feeder_x.items():
         ys_net = [y for y in (yr.get(net), yc.get(net)) if y]
-        for row in range(3):
+        for row in range(ROWS):
             y0 = array_y + row * ROW_PITCH
             if net in ROW_R[row].values() or net.startswith("k"):
                 ys_net.append(y0 + ulines[array_line(net)])
@@ -953,9 +956,9 @@ def build(path=BUILD):
                 w.via1(net, x, y, along_x=True)
 
     # ---- supplies: the bank's verticals on met4 down to the line band's rails ----
-    top_y = array_y + 2 * ROW_PITCH + ROW_PITCH
-    w.vertical("VSS", vss_x, line_y + 240, array_y + 2 * ROW_PITCH + STRAP[1], layer=M4, w=600)
-    w.vertical("VDD", vdd_x, line_y + 1040, array_y + 2 * ROW_PITCH + ulines["VDD"], layer=M4, w=600)
+    top_y = array_y + ROWS * ROW_PITCH
+    w.vertical("VSS", vss_x, line_y + 240, top_y - ROW_PITCH + STRAP[1], layer=M4, w=600)
+    w.vertical("VDD", vdd_x, line_y + 1040, top_y - ROW_PITCH + ulines["VDD"], layer=M4, w=600)
     for net, x, yr_ in (("VSS", vss_x, line_y + 240), ("VDD", vdd_x, line_y + 1040)):
         w.via1(net, x, yr_, along_x=True)
         w.via2(net, x, yr_)
