@@ -274,23 +274,26 @@ Xr4  code4 r4n VDD VSS dec_inv
 Xr5  code3 code2 code4 r5n VDD VSS dec_oai21
 Xr6  code4 code3 r6n VDD VSS dec_nand2
 Xr7  code4 code3 code2 r7n VDD VSS dec_nand3
-Xr1i r1n r1 VDD VSS dec_inv
-Xr2i r2n r2 VDD VSS dec_inv
-Xr3i r3n r3 VDD VSS dec_inv
-Xr4i r4n r4 VDD VSS dec_inv
-Xr5i r5n r5 VDD VSS dec_inv
-Xr6i r6n r6 VDD VSS dec_inv
-Xr7i r7n r7 VDD VSS dec_inv
+Xr1i r1n r1 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr2i r2n r2 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr3i r3n r3 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr4i r4n r4 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr5i r5n r5 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr6i r6n r6 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr7i r7n r7 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk1  code0 code1 k1n VDD VSS dec_nor2
-Xk1i k1n k1 VDD VSS dec_inv
+Xk1i k1n k1 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk2  code1 k2n VDD VSS dec_inv
-Xk2i k2n k2 VDD VSS dec_inv
+Xk2i k2n k2 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk3  code0 code1 k3n VDD VSS dec_nand2
-Xk3i k3n k3 VDD VSS dec_inv
+Xk3i k3n k3 VDD VSS dec_inv wn=4.2 wp=8.4
 
 * ---- capacitor bank ----
 * Unit i has en = r(row + 1) OR (r(row) AND k(column)) with i = 4 row + column, r0 high and r8
 * low, and a unit at column 0 follows r(row) alone.
+* The row and column lines cross the whole array, 70 to 170 fF each when drawn, and must settle
+* within the 0.4 ns between a code change and the next edge of m, so the inverters that drive them
+* (Xr1i to Xr7i, Xk1i to Xk3i) are ten times the minimum.
 *     stage ra  k   rb
 Xu01  s2  VDD k1  r1  VDD VSS dec_unit
 Xu02  s3  VDD k2  r1  VDD VSS dec_unit

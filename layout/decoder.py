@@ -672,16 +672,16 @@ def line_band():
 
 
 def decoder_bands():
-    rows = [nor3("code2", "code3", "code4", "r1n"), inv("r1n", "r1"),
-            nor2("code3", "code4", "r2n"), inv("r2n", "r2"),
-            aoi21("code3", "code2", "code4", "r3n", "Xr3_x"), inv("r3n", "r3"),
-            inv("code4", "r4n"), inv("r4n", "r4"),
-            oai21("code3", "code2", "code4", "r5n", "Xr5_z"), inv("r5n", "r5"),
-            nand2("code4", "code3", "r6n"), inv("r6n", "r6"),
-            nand3("code4", "code3", "code2", "r7n"), inv("r7n", "r7")]
-    cols = [nor2("code0", "code1", "k1n"), inv("k1n", "k1"),
-            inv("code1", "k2n"), inv("k2n", "k2"),
-            nand2("code0", "code1", "k3n"), inv("k3n", "k3")]
+    rows = [nor3("code2", "code3", "code4", "r1n"), inv("r1n", "r1", 4200, 8400),
+            nor2("code3", "code4", "r2n"), inv("r2n", "r2", 4200, 8400),
+            aoi21("code3", "code2", "code4", "r3n", "Xr3_x"), inv("r3n", "r3", 4200, 8400),
+            inv("code4", "r4n"), inv("r4n", "r4", 4200, 8400),
+            oai21("code3", "code2", "code4", "r5n", "Xr5_z"), inv("r5n", "r5", 4200, 8400),
+            nand2("code4", "code3", "r6n"), inv("r6n", "r6", 4200, 8400),
+            nand3("code4", "code3", "code2", "r7n"), inv("r7n", "r7", 4200, 8400)]
+    cols = [nor2("code0", "code1", "k1n"), inv("k1n", "k1", 4200, 8400),
+            inv("code1", "k2n"), inv("k2n", "k2", 4200, 8400),
+            nand2("code0", "code1", "k3n"), inv("k3n", "k3", 4200, 8400)]
     return Band("decoder_rows", seq(*rows)), Band("decoder_columns", seq(*cols))
 
 
