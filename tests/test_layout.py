@@ -32,8 +32,17 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(gds):
 def test_bank_has_31_units_and_dummies_at_its_edges(gds):
     flat = [c for c in gds.top_level() if c.name == "decoder"][0].copy("flat")
     flat.flatten()
-    caps = sorted(p.bounding_box()[0][0] for p in flat.polygons if (p.layer, p.datatype) == (89, 44))
-    # 31 units, the five sixth slots of columns 2 to 6 and one dummy at each end of the bank
-    assert len(caps) == 31 + 5 + 2
-    pitch = {round(b - a, 3) for a, b in zip(caps, caps[1:])}
-    assert min(pitch) >= 1.5 + 0.84 - 1e-6        # capm spacing holds between neighbours
+    caps = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == (89, 44)]
+    # 31 units, the nine empty slots of the four rows of five columns, a dummy at each row's ends
+    assert len(caps) == 31 + 9 + 2 * 4
+    sizes = {(round(b[1][0] - b[0][0], 3), round(b[1][1] - b[0][1], 3)) for b in caps}
+    assert sizes == {(2.4, 2.4)}
+    left = min(b[0][0] for b in caps)
+    right = max(b[1][0] for b in caps)
+    for a in caps:
+        for b in caps:
+            if a is not b:
+                gap = max(b[0][0] - a[1][0], a[0][0] - b[1][0], b[0][1] - a[1][1], a[0][1] - b[1][1])
+                assert gap >= 0.84 - 1e-6
+    assert sum(abs(b[0][0] - left) < 0.01 for b in caps) == 4
+    assert sum(abs(b[1][0] - right) < 0.01 for b in caps) == 4
