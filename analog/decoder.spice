@@ -95,8 +95,9 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * Replica loop. The amplifier holds x at 0.4 VDD, so the resistor carries 0.6 VDD / R and the
 * stage current goes as VDD over R. A starved stage swings its load to a trip point near VDD/2,
 * so tau goes as R times C and the supply drops out.
-* R = 16.3 kohm (48 squares at 325 ohm and two heads), 66 uA at tt. Forty-six squares
-* left code 31 at 808 ps at ff -40 C once the mux was widened.
+* R = 7.3 kohm (20 squares at 325 ohm and two heads), about 148 uA at tt. At ss -40 C the
+* amplifier's tail is then near the edge of its headroom and x sits 16 mV above vref (operating
+* point, extracted decoder, design note 12.6).
 .subckt dec_bias vbn vbp VDD VSS
 XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=14
 
@@ -118,7 +119,7 @@ XA4  vbn ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 17 uA tail
 
 * ---- replica and mirrors ----
-* 17 uA/um at L = 0.5 um, VGS about 0.87 V at tt (devtables section 1)
+* 37 uA/um at L = 0.5 um, VGS about 1.0 V at tt (operating point, extracted decoder)
 XMR  x   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC  vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD  vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -139,10 +140,11 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * ---- delay stage ----
 
-* Current-starved inverter. The sources mirror five times the replica current (about 335 uA at
-* tt) and set most of the node's slew. Six stages keep each node's ramp short. Four longer stages
-* left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
-* early.
+* Current-starved inverter. The sources mirror eight times the replica current (about 1.2 mA at
+* tt). Drawn, the switches still set most of the node's slew at code 0: halving them made code 0
+* a third slower, and 1.5 times the current with a wider mux took a tenth off it (design note
+* 12.2). Six stages keep each node's ramp short. Four longer stages left a node still settling
+* when the next edge came, and an edge after a 500 ps pulse ran 60 ps early.
 .subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -154,15 +156,16 @@ XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps
 * and decodes itself from the row and column lines that run through the array. The MIM's plate
 * (met3) is the switched node and its top plate sits on VSS, so the plate is wired straight up from
 * the gate and the bank's VSS runs on met4 above it.
-* The 2.4 x 2.4 um MIM (about 12.5 fF at tt) is area-dominated: the 1.4 x 1.9 um unit spread 1.51
-* times over the cap corners, because its perimeter term moves from 0.03 to 0.35 fF/um.
-* The gate is twice the old 0.42 um pair and its pfet three times, so a unit finishes charging at
-* the top of the swing well inside 500 ps at ss -40 C (design note 4.18).
+* The 2.4 x 2.4 um MIM (about 12.5 fF at tt, and 7 fF of drawn plate and wire) is area-dominated:
+* the 1.4 x 1.9 um unit spread 1.51 times over the cap corners, because its perimeter term moves
+* from 0.03 to 0.35 fF/um. The gate's pfet is four times the old 0.42 um one: 500 ps after its node
+* rose at ss -40 C the plate lags the node by 87 mV, against 222 mV with a 0.84 um pfet (design
+* note 12.5).
 .subckt dec_unit top ra k rb VDD VSS
 Xg  ra k rb enb VDD VSS dec_aoi21
 Xi  enb en VDD VSS dec_inv
 XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends dec_unit
 
@@ -238,18 +241,20 @@ Xbias vbn vbp VDD VSS dec_bias
 
 * ---- ring mux ----
 * The mux's rise-fall difference swings from +25 to -24 ps between -40 and 105 C at ss, and
-* doubled data and ring branches take a quarter to a third off it. The ring branch is an eighth
-* stronger than the data branch, which trims the ring half-period to 5.5 to 5.8 ps over tau.
-* Equal branches gave 11 ps at tt and ss, because the ring's edges all follow pulses of about
-* 750 ps while tau averages edges after 500 and 1000 ps. The hold input is tied low, so l0
-* rests high, and a small hold branch keeps its drains off l0.
+* doubled data and ring branches take a quarter to a third off it. Equal branches gave 11 ps of
+* ring half-period over tau at tt and ss, because the ring's edges all follow pulses of about
+* 750 ps while tau averages edges after 500 and 1000 ps. Both branches are 1.5 times the first
+* cut's doubled ones, because l0 carries 30 fF of drawn wire, and the ring branch is a quarter
+* stronger than the data branch: an eighth left the resized line at 10.3 ps over tau at tt
+* (decoder_tb, schematic), a quarter at 7.9 ps. The hold input is tied low, so l0 rests high,
+* and a small hold branch keeps its drains off l0.
 Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=5.4  wp=16.2
-Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.1  wp=18.3
+Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.75 wp=20.25
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
-* Code 0 is about 470 ps at tt and code 31 about 1130 ps. With the mux and the two output
-* inverters the loop inverts, so md is the complement of m.
+* Drawn and extracted, code 0 is about 650 ps at tt and code 31 about 1250 ps (design note 12).
+* With the mux and the two output inverters the loop inverts, so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage
 Xs3  s2  s3  vbn vbp VDD VSS dec_stage
@@ -258,8 +263,9 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate. Xob1's strong nfet puts its trip point low on s6's slow ramp, which cancels the
-* falling edges' extra delay through the mux and stages at ss -40 C.
+* divider gate, and twice the first cut's for md's 53 fF of drawn wire. Xob1's strong nfet puts
+* its trip point low on s6's slow ramp, which cancels the falling edges' extra delay through the
+* mux and stages at ss -40 C.
 Xob1 s6 md1 VDD VSS dec_inv wn=4.6 wp=9
 Xob2 md1 md VDD VSS dec_inv wn=9 wp=24
 
@@ -385,7 +391,8 @@ Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
 * mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
-* complement of m, so one inverter follows it.
+* complement of m, so one inverter follows it, as small as the units' gates allow so that s4 is
+* loaded like the other stage nodes.
 Xtap  s4  mh_tap VDD VSS dec_inv wn=0.42 wp=1.12
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after

@@ -13,8 +13,8 @@ delayline: decoder delay line over its 32 codes, and data delays near 750 ps
 .csparam vsupply = {vdd}
 
 * Ring half-period less tau at the code nearest 750 ps, ring_minus_tau_ps of decoder_tb at tt
-* (schematic, ring branch an eighth stronger than the data branch, code 15: 5.47 ps).
-.param offset = 5.5p
+* (schematic, ring branch a quarter stronger than the data branch, code 27: 7.95 ps).
+.param offset = 7.9p
 .csparam offset = {offset}
 
 * ---- stand-in for rxbuf's output stage ----

@@ -520,8 +520,8 @@ ARRAY_LINES = ["VSS", "VDD", "k1", "k2", "k3", "r_0", "r_1", "r_2", "r_3"]
 def unit_band():
     items = (aoi21("ra", "k", "rb", "enb", "ux") + inv("enb", "en")[::-1]
              + [Strip("n", 840, 150, ["c", "top"], ["en"]),
-                Strip("p", 840, 150, ["top", "c"], ["enb"])])
-    return Band("decoder_unit", items, width=UNIT_W, height=1260)
+                Strip("p", 1680, 150, ["top", "c"], ["enb"])])
+    return Band("decoder_unit", items, width=UNIT_W, height=1680)
 
 
 def draw_mim(cv, plate):
@@ -614,7 +614,7 @@ def latch_gates():
 
 def mux_gates():
     d = tinv("m", "cal_n", "cal", "l0", 5400, 16200, "Xmuxd")
-    r = tinv("md", "sel_r", "sel_rn", "l0", 6100, 18300, "Xmuxr")
+    r = tinv("md", "sel_r", "sel_rn", "l0", 6750, 20250, "Xmuxr")
     h = tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")
     return [d[0], r[0], h[0], h[1], r[1], d[1]] + inv("l0", "l0b", 420, 420)[::-1]
 
