@@ -936,8 +936,10 @@ table gives its rows and its other figures.
 6.8 Drawn decoder
 -----------------
 
-``layout/decoder.py`` draws the decoder, and its own configuration judges it alone on Magic's extraction
-(capacitance only) of commit 9e3bf9a's layout. The lane does not yet use it. The table gives its figures.
+``layout/decoder.py`` draws the decoder by hand, and its own configuration judges it alone on Magic's extraction
+(capacitance only) of commit 7ea469d's layout, with five mismatch samples at each corner and at -40 and 105 C
+(``signoff run signoff/decoder.toml``). The lane does not yet use it. The table gives its figures, each the worst
+over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -948,29 +950,29 @@ table gives its rows and its other figures.
      - value
    * - area, um2
      -
-     - 24,585 (221.9 x 107.4 um)
+     - 35,664
    * - DRC violations, KLayout deck and Magic full rules
      - 0
      - 0 and 0
    * - LVS against the schematic
      - match
-     - 589 devices and 12 ports match
-   * - largest step (row delay_step) at -40 and 105 C, tt, ps
+     - match
+   * - largest step (row delay_step), tt, ss and ff, ps
      - at most 50
-     - 43.5 and 48.8
-   * - largest step at -40 and 105 C, ss, ps
-     - at most 50
-     - not measured (md edges leave the bench's window at -40 C; 51.6 ps at 105 C before the bench stops)
-   * - largest step at -40 and 105 C, ff, ps
-     - at most 50
-     - 25.6 and 26.9
-   * - tau at code 0 at -40 and 105 C, tt, ss and ff, ps
-     - (delay_min, at most 700)
-     - 803.3 and 830.3, not measured and 1056.7, 637.1 and 672.7
+     - 32.4, 47.5 and 26.3
+   * - tau at code 0, worst at ss, ps
+     - (architecture target, at most 660)
+     - 895.4
+   * - tau at code 31, least at ff, ps
+     - (architecture target, at least 840)
+     - 1026.0
+   * - wire on a loaded stage node, fF
+     - (4 plus 1 a unit)
+     - 22.8 to 26.0
 
-Drawn, each stage node carries 10.3 to 12.8 fF of wire against the 1 fF that the schematic estimates, so the
-line misses delay_min at tt and ss, and the decoder needs resizing for its drawn loads before it replaces the
-schematic in the lane (pending key layout-decoder).
+Drawn, each loaded stage node carries about twice its wire budget, so the line's fixed load leaves code 0 at ss
+235 ps above the architecture's target, and the decoder needs a narrower unit and shorter nodes before it replaces
+the schematic in the lane (pending key layout-decoder, design notes section 12).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
@@ -1139,15 +1141,12 @@ one does. The table gives each with its reason in short.
        corners.
    * - hayline:spec:txdrv_rout_down
      - 86 ohm at ff -40 C and 207 ohm at ss 105 C. The output nfet's triode resistance spreads 2.4 times.
-   * - decoder:spec:delay_step
-     - not measured at ss on the drawn decoder, whose md edges leave the bench's windows. Its stage nodes carry
-       10 to 13 fF of wire against 1 fF estimated. Three attempts are recorded.
    * - flow-antennas
      - the top of the logic's flow breaks the antenna rule on 32 nets after detailed routing; the repair after
        detailed routing would reroute the top once or twice more and is off to keep the flow within CI's time
    * - layout-decoder
-     - the lane still simulates the decoder's schematic, because the drawn line misses delay_min at tt and ss
-       and needs resizing for its drawn loads
+     - the lane still simulates the decoder's schematic, because the drawn line's code 0 runs 895 ps at ss
+       against the 660 ps target while its stage nodes carry about twice their wire budget
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
    * - model-aperture

@@ -802,3 +802,169 @@ row judges, is 0.
 signoff sets OMP_NUM_THREADS to 1 for its benches, and ``nproc`` reports that limit, so the flow under bench flow
 first ran on one thread and had not left global routing of the top after 15 minutes. ``flow/run.sh`` now counts
 the cores that the process may use with OMP_NUM_THREADS unset, and leaves it unset for the flow.
+
+12. The decoder drawn by hand
+=============================
+
+``layout/decoder.py`` now draws the decoder by hand. Each band is a row of strips on its own rails with every
+terminal raised to a pin line, and the nets above it run on met1 lines along x with met2 risers, on lines that the
+script's tables give net by net. From the bottom the bands are the bias resistors, the bias devices and each
+stage's two current sources, the line itself (mode control, q buffer, recovered-clock gates, latch and edge flops,
+mux, the six stage columns, output buffers and settle detector), and above the line the row and column decoders,
+the bank and the divider. The bank is one cell, a unit with its own enable gate, transmission gate and MIM, placed
+two to a row on either side of its stage node's met2 vertical, four rows high, with dummy units at both ends of
+every row and in the empty slots of the top row. The unit's plate (met3) is the switched node and its top plate
+sits on a met4 VSS strap. Figures in this section come from bench delayline of ``signoff/decoder.toml`` on Magic's
+extraction (capacitance only) of the commit named, without mismatch unless a table says otherwise, or from a
+probe deck that times every line node for one rising and one falling edge of m on the same extracted netlist.
+
+12.1 Wire on the line's nodes over its budget
+---------------------------------------------
+
+The table gives the extracted wiring capacitance of the budgeted nets at commit 7ea469d, read with
+``python3 -m hayline.netcap`` from ``signoff extract``'s netlist, against the budgets of the architecture.
+
+========  =====  ==========  ============
+net       units  budget, fF  drawn, fF
+========  =====  ==========  ============
+s1        0      4           9.9
+s2        7      11          26.0
+s3 to s5  6      10          22.8 to 25.1
+s6        6      10          25.9
+m                20          26.4
+md               40          53.4
+qs               8           14.4
+qsb              8           18.1
+========  =====  ==========  ============
+
+Every budget is missed. A loaded stage node runs a column pitch (27.7 um) along the line's band to the next
+stage's switches and 31 to 42 um up its column of units, and about 8 fF of that is to ground. Each unit adds its
+transmission gate's drains, its own line to the node's vertical and 0.45 fF of coupling to its plate's wire. md
+runs 250 um from the output buffer back to the mux and the flops, and its neighbours' lines take a third of it.
+Moving the line's nodes, m and md onto met3 over the met1 lines made them worse (md 55 against 48 fF), because
+the wider met3 line gains more to ground than it loses to its neighbours, and it was not kept. The fix is a
+narrower unit whose gate and switch stack under its MIM, so that a column holds one unit a row and the stage's
+switches sit under it, and a second output buffer beside the mux so that md drives the mux and flops over a short
+wire.
+
+12.2 The switches, not the sources, set the ramp
+------------------------------------------------
+
+The line was resized on its own extraction in steps. The table gives code 0 and code 31 at the lane's three
+corners, each at -40 and 105 C, in ps, without mismatch.
+
+=======  =================================================  =============  =============  =============
+run      change                                             tt             ss             ff
+=======  =================================================  =============  =============  =============
+first    2.4 um MIM, 3/6 um switches, 28 um resistor        833/863,       leaves the     658/706,
+         (not committed)                                    1826/1883      windows        1400/1506
+d825814  18 um resistor, mux 1.5 times                      738/783,       leaves the     591/642,
+         (an earlier order of the line's lines)             1631/1725      windows        1249/1371
+424bb01  4.5/9 um switches, 14 um resistor, stronger mux    650/682,       845/860,       517/561,
+         and output buffers                                 1216/1273      1595/1589      944/1023
+e596af1  units on stages 2 to 6, line drivers 10 times      647/676,       838/851,       515/556,
+                                                            1239/1300      1619/1600      957/1041
+=======  =================================================  =============  =============  =============
+
+Each cell gives code 0 at -40 and 105 C, then code 31 at -40 and 105 C. A probe at tt -40 C on the extraction of
+commit d825814 timed the stages at 72 to 94 ps each, the mux 99 to 113 ps and the output buffers 123 to 146 ps.
+Halving the stages' switches made code 0 a third slower (736 to 977 ps), and 1.5 times the current with a 1.5
+times wider mux took only a tenth off it (833 to 738 ps), so the switches, not the sources, carry the current for
+most of each ramp. Halving the wire on l0 and the stage nodes in the same deck took 134 ps off code 0. Code 0 stays
+at 838 to 851 ps at ss against the 660 ps target, which cannot be met while each loaded node carries 23 to 26 fF
+of wire (note 12.1).
+
+12.3 Short steps from late unit enables
+---------------------------------------
+
+At commit 00a2feb the steps to codes 1, 6 and 26 read -4 to 7 ps at tt against 16 to 25 ps for the others,
+and the smallest step was negative at every corner but ff 105 C. The row and column lines (k1 to k3, r1 to r7)
+cross the whole array and carry 68 to 168 fF of drawn wire each, and their drivers were minimum inverters, so a
+unit switched on with its code was not yet on when the bench's first edge of m came 0.4 ns later. The same probe
+with the code held from the start gave a step of 14 ps at code 1. The drivers are now ten times the minimum, and
+every step is positive (4.6 to 12.3 ps the smallest, commit e596af1). Moving the units off the first stage
+(commit 00a2feb), tried first for the same symptom, took stage 1's wire from 21 to 10 fF and is kept.
+
+12.4 Uneven steps
+-----------------
+
+At commit e596af1 the largest step is 1.46 to 1.70 times the average at ss (42.9 ps against 25.2 ps at -40 C),
+against the 1.3 that the architecture asks. The longest steps belong to stage 4's units (codes 3, 13, 18, 23 at
+34 to 43 ps at ss -40 C). s4 also drives the tap inverter for the recovered clock and carries 25 fF of wire, so
+its units slow both s4 and stage 5's input. The tap inverter is now as small as the units' gates allow. An equal
+load on every loaded node, or the tap taken after the line, is the fix.
+
+12.5 Units that lag their node
+------------------------------
+
+With a 0.84 um pfet in each unit's gate, a probe at ss -40 C and code 31 found unit 2's plate 222 mV below its
+node 500 ps after the node rose (commit e596af1's layout with the ring change of note 12.7), the lag of note 4.18.
+A 1.68 um pfet takes it to 87 mV, at the cost of a larger off load on every node.
+
+12.6 Replica amplifier at ss -40 C with a short resistor
+---------------------------------------------------------
+
+With the resistor at 14 um the replica carries about 148 uA at tt, and at ss -40 C the amplifier's tail is left
+with 60 mV across it, so x settles 16 mV above vref (operating point, extracted decoder of commit e596af1). An
+11 um resistor took another 16 ps off code 0 at tt but left x 20 mV high, and was not kept. The amplifier's pair
+needs a lower common mode before the current can rise further.
+
+12.7 Ring offset after the resize
+---------------------------------
+
+With the ring branch an eighth stronger than the data branch, decoder_tb read the ring half-period 10.3 ps over
+tau at tt (schematic with the estimated wire loads, commit 1b6c92c), beyond the 10 ps row. A quarter stronger
+gives 7.9 ps at tt (code 27), 1.8 ps at ss and 5.0 ps at ff, with no error on 64 bits at each corner (schematic
+before the 1.68 um pfet of note 12.5).
+
+12.8 The unit's pin line
+------------------------
+
+With every strip in the unit at most 0.84 um wide, the unit band's pin line fell by 0.42 um and LVS found VDD
+joined to the column lines and 54 pfet bodies off VDD. The script's own check of wires against each other found
+no clash, and the cause was not found. The unit's pin line is held at the height of its tallest strip, 1.68 um.
+
+12.9 The ratio against its prediction
+-------------------------------------
+
+Signed off at commit 7ea469d (``signoff run signoff/decoder.toml``, bench delayline on the extraction, five
+mismatch samples at each corner and temperature), the line holds delay_step with 47.5 ps at worst (ss 105 C), and
+its range falls short of the architecture's targets. The table gives the extremes over the five samples, in ps.
+
+=======  ============  ============  =============  ==============  ===============
+corner   temperature   tau(0)        tau(31)        largest step    ratio
+=======  ============  ============  =============  ==============  ===============
+tt       -40 C         669.7-677.9   1332.4-1354.0  29.5-32.4       1.984-1.997
+tt       105 C         701.6-709.1   1425.3-1447.0  27.9-30.2       2.031-2.041
+ss       -40 C         869.3-884.3   1752.9-1774.8  43.3-46.0       2.004-2.016
+ss       105 C         883.7-895.4   1763.4-1780.0  41.0-47.5       1.982-2.011
+ff       -40 C         529.8-534.9   1026.0-1043.2  21.2-26.2       1.937-1.952
+ff       105 C         577.2-585.4   1137.9-1152.8  24.3-26.3       1.969-1.977
+=======  ============  ============  =============  ==============  ===============
+
+tau(31) holds the 840 ps target at ff with 186 ps to spare, but tau(0) at ss is 895 ps against 660, and the
+largest step runs to 1.66 times the average at ss against 1.3 (note 12.4). The corner spread k is 895.4 / 529.8 =
+1.69, so the ratio at ff must reach 840 k / 660 = 2.15.
+
+The terms of the architecture's ratio were taken from the same extraction at ff -40 C. F is the part of tau(0)
+outside the loaded stages (mux, stage 1 and the output buffers), timed node by node with the probe deck at code
+0. Cf and Cu are the small-signal capacitance of s3 held at mid-rail at 100 MHz, at code 0 and at code 31, less
+each other. The table gives them, with the ratio they predict.
+
+===============================================  ===========
+term (ff, -40 C, commit 7ea469d, extracted)      value
+===============================================  ===========
+tau(0), probe deck                               527.3 ps
+F, mux, stage 1 and output buffers               222.2 ps
+Cf, s3 (s5 alike)                                82.8 fF
+Cu, six units on s3                              131.2 fF
+Cu a unit                                        21.9 fF
+Cu / Cf, 6.2 units a loaded node                 1.64
+ratio predicted by the architecture's formula     1.95
+ratio measured, bench delayline, five samples    1.937-1.952
+===============================================  ===========
+
+The prediction holds within 1 %. Reaching 2.15 at this F needs Cu / Cf of 1.99, so Cf must fall by a fifth with
+the units as they are, or the units grow by a fifth, which the step row (47.5 against 50 ps) does not allow
+until the steps are even. Of Cf, 23 fF is wire (note 12.1), so the wire budgets are the first fix for the range
+as well.
