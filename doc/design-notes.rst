@@ -883,7 +883,8 @@ cross the whole array and carry 68 to 168 fF of drawn wire each, and their drive
 unit switched on with its code was not yet on when the bench's first edge of m came 0.4 ns later. The same probe
 with the code held from the start gave a step of 14 ps at code 1. The drivers are now ten times the minimum, and
 every step is positive (4.6 to 12.3 ps the smallest, commit e596af1). Moving the units off the first stage
-(commit 00a2feb), tried first for the same symptom, took stage 1's wire from 21 to 10 fF and is kept.
+(commit 00a2feb), tried first for the same symptom, took stage 1's wire from 21 to 10 fF and is kept, and the
+first stage after the mux does follow its input more than its load (note 12.10).
 
 12.4 Uneven steps
 -----------------
@@ -968,3 +969,17 @@ The prediction holds within 1 %. Reaching 2.15 at this F needs Cu / Cf of 1.99, 
 the units as they are, or the units grow by a fifth, which the step row (47.5 against 50 ps) does not allow
 until the steps are even. Of Cf, 23 fF is wire (note 12.1), so the wire budgets are the first fix for the range
 as well.
+
+12.10 Four stages
+-----------------
+
+Each loaded stage adds about 83 fF of fixed load at mid-rail (note 12.9), so a trial dropped stages 5 and 6,
+kept the output buffers on s4, dealt the units round all four stages and took the detector's inputs from l0
+to s4. On its extraction (not committed) the probe deck gave code 0 at 451 ps and code 31 at 971 ps at ff
+-40 C, a ratio of 2.15, and bench delayline at ss -40 C without mismatch gave code 0 at 751 ps (six stages: 869
+to 884 ps with mismatch), with a largest step of 40.8 ps. The first stage's units, now behind the mux again, stepped
+only 13 to 21 ps against 25 to 41 ps for the others, code 31 stepped -8.9 ps, and the distortion figure read
+38.5 ps, so the trial was not kept. The first stage after the mux follows l0's slow edge (83 to 91 ps from m at
+ff) more than its own load, which is why the six-stage line leaves its first stage unloaded. A faster l0, from a
+mux with less drain on l0 or a buffer behind it with one output inverter fewer, would let four loaded stages
+keep even steps.
