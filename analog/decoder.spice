@@ -246,8 +246,8 @@ Xbias vbn vbp VDD VSS dec_bias
 * 750 ps while tau averages edges after 500 and 1000 ps. Both branches are 1.5 times the first
 * cut's doubled ones, because l0 carries 30 fF of drawn wire, and the ring branch is a quarter
 * stronger than the data branch: an eighth left the resized line at 10.3 ps over tau at tt
-* (decoder_tb, schematic), a quarter at 7.9 ps. The hold input is tied low, so l0 rests high,
-* and a small hold branch keeps its drains off l0.
+* (decoder_tb, schematic), a quarter at 3.3 ps with the units' wider pfets. The hold input is
+* tied low, so l0 rests high, and a small hold branch keeps its drains off l0.
 Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=5.4  wp=16.2
 Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.75 wp=20.25
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2

@@ -13,8 +13,8 @@ delayline: decoder delay line over its 32 codes, and data delays near 750 ps
 .csparam vsupply = {vdd}
 
 * Ring half-period less tau at the code nearest 750 ps, ring_minus_tau_ps of decoder_tb at tt
-* (schematic, ring branch a quarter stronger than the data branch, code 27: 7.95 ps).
-.param offset = 7.9p
+* (schematic, ring branch a quarter stronger than the data branch, code 22: 3.28 ps).
+.param offset = 3.3p
 .csparam offset = {offset}
 
 * ---- stand-in for rxbuf's output stage ----

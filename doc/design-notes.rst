@@ -915,8 +915,10 @@ needs a lower common mode before the current can rise further.
 
 With the ring branch an eighth stronger than the data branch, decoder_tb read the ring half-period 10.3 ps over
 tau at tt (schematic with the estimated wire loads, commit 1b6c92c), beyond the 10 ps row. A quarter stronger
-gives 7.9 ps at tt (code 27), 1.8 ps at ss and 5.0 ps at ff, with no error on 64 bits at each corner (schematic
-before the 1.68 um pfet of note 12.5).
+gave 7.9 ps at tt (code 27), 1.8 ps at ss and 5.0 ps at ff before the 1.68 um pfet of note 12.5, and with it
+3.3 ps at tt (code 22), -3.5 ps at ss (code 12) and 2.2 ps at ff (code 31), with no error on 64 bits and the
+ring closed on live data within 0.4 ps at each corner (decoder_tb, schematic, commit 7ea469d). Bench delayline's
+offset follows the figure at tt.
 
 12.8 The unit's pin line
 ------------------------
@@ -969,6 +971,10 @@ The prediction holds within 1 %. Reaching 2.15 at this F needs Cu / Cf of 1.99, 
 the units as they are, or the units grow by a fifth, which the step row (47.5 against 50 ps) does not allow
 until the steps are even. Of Cf, 23 fF is wire (note 12.1), so the wire budgets are the first fix for the range
 as well.
+
+The same runs printed the bench's distortion figure on the extraction, 24.7 to 64.1 ps at the code nearest 750
+ps (the offset was then 7.9 ps), against the 10 ps that row line_distortion asks of the schematic. No drift run
+was made on the extraction.
 
 12.10 Four stages
 -----------------
