@@ -521,10 +521,12 @@ def unit_band():
     items = (aoi21("ra", "k", "rb", "enb", "ux") + inv("enb", "en")[::-1]
              + [Strip("n", 840, 150, ["c", "top"], ["en"]),
                 Strip("p", 1680, 150, ["top", "c"], ["enb"])])
+    # The pin line is held at the tallest strip's: 0.42 um lower, LVS joined VDD to the column
+    # lines, and the cause was not found (design note 12.8).
     return Band("decoder_unit", items, width=UNIT_W, height=1680)
 
 
-def draw_mim(cv, plate):
+def draw_mim(cv):
     """MIM with its top plate on the row's met4 strap; the plate is drawn by the caller."""
     cv.rect(CAPM, CAP_X, CAP_Y, CAP_X + CAP, CAP_Y + CAP)
     for dx in (-600, 0, 600):
@@ -546,7 +548,7 @@ def unit_cell():
     w.via2("c", TAB_X, y["c"] - 400)
     w.rect(M2, "c", TAB_X - 130, y["c"] - 400, TAB_X + 130, y["c"])
     w.rect(M3, "c", *PLATE)
-    draw_mim(band.cv, PLATE)
+    draw_mim(band.cv)
     w.check("unit")
     band.shapes = w.shapes + [(M1, net, x - 130, band.ypin - 160, x + 130, band.ypin + 160)
                               for net, xs in band.pins.items() for x in xs]
@@ -556,7 +558,7 @@ def unit_cell():
 def dummy_cell():
     cv = Canvas("decoder_dummy")
     cv.rect(M3, PLATE[0], PLATE[1], PLATE[2] + 500, PLATE[3])
-    draw_mim(cv, PLATE)
+    draw_mim(cv)
     cv.box(VIA3, PLATE[2] + 200, (STRAP[0] + STRAP[1]) / 2, 200, 200)     # plate tied to VSS
     cv.rect(M4, PLATE[2] + 35, STRAP[0], PLATE[2] + 365, STRAP[1])
     return cv
@@ -796,22 +798,18 @@ def heights(y0, band, table):
     return y, y0 + band.ypin + FIRST + (len(table) - 1) * LINE + FIRST
 
 
-def draw_lines(w, band, x0, y0, table, reach=None, skip=()):
-    """Every net of the table on its line, with risers from its pins; reach adds x to a line."""
+def draw_lines(w, band, x0, y0, table, reach=None, alone=()):
+    """Every net of the table on its line, with risers from its pins; reach adds x to a line.
+
+    Nets in alone have no line in this band: a single pin, or pins reached from another band.
+    """
     y, top = heights(y0, band, table)
     reach = reach or {}
     for net, yl in y.items():
-        if net in skip:
-            continue
         w.net(net, yl, pins_of(band, net, x0, y0), reach.get(net, ()))
     for net in band.pins:
-        assert net in y or net in skip or net.startswith(("ux", "Xr3_x", "bias_vref")) or \
-            net.startswith("xs") or net in ("bias_x",), f"{band.name}: net {net} has no line"
+        assert net in y or net in alone, f"{band.name}: net {net} has no line"
     return y, top
-
-
-def label(top, layer, net, x, y):
-    top.label(layer, net, x, y)
 
 
 # ==============================================================================
@@ -858,12 +856,14 @@ def build(path=BUILD):
     draw_lines(w, res, 0, res_y, RESISTOR_TRACKS,
                reach={"bias_x": [src.pin("bias_x")], "bias_vref": [src.pin("bias_vref")]})
     ys, _ = draw_lines(w, src, 0, src_y, SOURCE_TRACKS,
-                       reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in x_col for s in "np"})
+                       reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in x_col for s in "np"},
+                       alone={"bias_vref"})
     yl, _ = draw_lines(w, line, 0, line_y, LINE_TRACKS,
                        reach=dict({f"s{k}": [bus[k]] for k in LOADED},
-                                  dclk=[div_x - 400], sel_r=[div_x + 300]))
+                                  dclk=[div_x - 400], sel_r=[div_x + 300]),
+                       alone={f"xs{k}_{s}" for k in x_col for s in "np"})
     yr, _ = draw_lines(w, rows, 0, rows_y, ROWS_TRACKS,
-                       reach={f"r{j}": [feeder_x[f"r{j}"]] for j in range(1, 8)})
+                       reach={f"r{j}": [feeder_x[f"r{j}"]] for j in range(1, 8)}, alone={"Xr3_x"})
     yc, _ = draw_lines(w, cols, 0, cols_y, COLUMNS_TRACKS,
                        reach={f"k{j}": [feeder_x[f"k{j}"]] for j in range(1, 4)})
     yd, _ = draw_lines(w, div, div_x, array_y, DIVIDER_TRACKS,
