@@ -840,7 +840,7 @@ qsb              8           18.1
 Every budget is missed. A loaded stage node runs a column pitch (27.7 um) along the line's band to the next
 stage's switches and 31 to 42 um up its column of units, and about 8 fF of that is to ground. Each unit adds its
 transmission gate's drains, its own line to the node's vertical and 0.45 fF of coupling to its plate's wire. md
-runs 250 um from the output buffer back to the mux and the flops, and its neighbours' lines take a third of it.
+runs 250 um from the output buffer back to the mux and the flops, and other signal nets take two fifths of it.
 Moving the line's nodes, m and md onto met3 over the met1 lines made them worse (md 55 against 48 fF), because
 the wider met3 line gains more to ground than it loses to its neighbours, and it was not kept. The fix is a
 narrower unit whose gate and switch stack under its MIM, so that a column holds one unit a row and the stage's
@@ -871,18 +871,18 @@ commit d825814 timed the stages at 72 to 94 ps each, the mux 99 to 113 ps and th
 Halving the stages' switches made code 0 a third slower (736 to 977 ps), and 1.5 times the current with a 1.5
 times wider mux took only a tenth off it (833 to 738 ps), so the switches, not the sources, carry the current for
 most of each ramp. Halving the wire on l0 and the stage nodes in the same deck took 134 ps off code 0. Code 0 stays
-at 838 to 851 ps at ss against the 660 ps target, which cannot be met while each loaded node carries 23 to 26 fF
+at 838 to 851 ps at ss (commit e596af1) against the 660 ps target, which cannot be met while each loaded node carries 23 to 26 fF
 of wire (note 12.1).
 
 12.3 Short steps from late unit enables
 ---------------------------------------
 
-At commit 00a2feb the steps to codes 1, 6 and 26 read -4 to 7 ps at tt against 16 to 25 ps for the others,
-and the smallest step was negative at every corner but ff 105 C. The row and column lines (k1 to k3, r1 to r7)
+At commit 00a2feb the steps to codes 1, 6 and 26 read -4 to 7 ps at tt -40 C against 11 to 33 ps for the
+others, and the smallest step was negative at tt and ss. The row and column lines (k1 to k3, r1 to r7)
 cross the whole array and carry 68 to 168 fF of drawn wire each, and their drivers were minimum inverters, so a
 unit switched on with its code was not yet on when the bench's first edge of m came 0.4 ns later. The same probe
 with the code held from the start gave a step of 14 ps at code 1. The drivers are now ten times the minimum, and
-every step is positive (4.6 to 12.3 ps the smallest, commit e596af1). Moving the units off the first stage
+every step is positive (3.9 to 12.3 ps the smallest, commit e596af1). Moving the units off the first stage
 (commit 00a2feb), tried first for the same symptom, took stage 1's wire from 21 to 10 fF and is kept, and the
 first stage after the mux does follow its input more than its load (note 12.10).
 
@@ -892,8 +892,8 @@ first stage after the mux does follow its input more than its load (note 12.10).
 At commit e596af1 the largest step is 1.46 to 1.70 times the average at ss (42.9 ps against 25.2 ps at -40 C),
 against the 1.3 that the architecture asks. The longest steps belong to stage 4's units (codes 3, 13, 18, 23 at
 34 to 43 ps at ss -40 C). s4 also drives the tap inverter for the recovered clock and carries 25 fF of wire, so
-its units slow both s4 and stage 5's input. The tap inverter is now as small as the units' gates allow. An equal
-load on every loaded node, or the tap taken after the line, is the fix.
+its units slow both s4 and stage 5's input. The tap inverter was already cut to 0.42/1.12 um (commit 00a2feb).
+An equal load on every loaded node, or the tap taken after the line, is the fix, and is not made yet.
 
 12.5 Units that lag their node
 ------------------------------
