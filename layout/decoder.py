@@ -500,30 +500,37 @@ def pins_of(band, net, x0, y0):
 
 
 # ==============================================================================
-# the unit: enable gate, transmission gate and MIM, drawn once and placed as an array
+# the unit: enable gate, transmission gate and MIM in one narrow cell
 # ==============================================================================
 
-UNIT_W = 13140       # unit cell width; two units and the stage node's vertical make a column
-BUS_GAP = 1400       # between a column's two units, the node's vertical in the middle
-PITCH = 2 * UNIT_W + BUS_GAP
-ROW_PITCH = 10400    # array row pitch
-DUMMY_W = 4700
+# The unit is drawn like a standard cell, its n devices over the row's VSS rail and its p
+# devices under the VDD rail, each gate one poly column through both, and its MIM over the
+# devices. The cell's right edge faces its stage node, a met3 vertical, so the node spans
+# one column of units and no more.
+UNIT_W = 7300
+NODE_X = 7550        # stage node from the unit's left edge
+ROW_PITCH = 4200
+COLUMN = 8600        # stage column pitch
+SD = [450, 1250, 2050, 2850, 3650, 4450, 5250, 6050, 6850]
+G_RA, G_K, G_RB, G_ENB, G_EN, G_EN2 = 850, 1650, 2450, 4050, 5650, 6450
+ISLANDS = [(305, 2995), (3505, 4595), (5105, 6995)]
+NY = (760, 1180)     # n diffusion, 0.42 um
+PY = (2320, 3160)    # p diffusion, 0.84 um
+PAD_Y = 1645         # gate contacts, licon bottom
+Y_LI = (1225, 1395)  # enb along the n side
+X_LI = (2065, 2235)  # the aoi21's p stack node
+C_LI = (495, 665)    # plate side, under the n diffusion
+EN_BAR = (450, 600)
+ENB_BAR = (3235, 3385)
+VSS_RAIL = (0, 480)
+VDD_RAIL = (3445, 3925)
+NWELL_Y = (2140, 4070)
+LANDING = 3150       # vias of the node and the plate
+LINES_Y = [760 + 370 * i for i in range(6)]
 CAP = 2400           # MIM side, as the schematic's w and l
-CAP_X, CAP_Y = 1000, 6800         # MIM's lower left corner in the unit
-PLATE = (700, 5100, 3700, 9500)   # the switched plate (met3) with its via tab
-TAB_X = 1445                      # via from the c line up to the plate
-STRAP = (7000, 9000)              # the row's met4 VSS strap over the MIM tops
-UNIT_LINES = ["top", "en", "enb", "c"]
-ARRAY_LINES = ["VSS", "VDD", "k1", "k2", "k3", "r_0", "r_1", "r_2", "r_3"]
-
-
-def unit_band():
-    items = (aoi21("ra", "k", "rb", "enb", "ux") + inv("enb", "en")[::-1]
-             + [Strip("n", 840, 150, ["c", "top"], ["en"]),
-                Strip("p", 1680, 150, ["top", "c"], ["enb"])])
-    # The pin line is held at the tallest strip's: 0.42 um lower, LVS joined VDD to the column
-    # lines, and the cause was not found (design note 12.8).
-    return Band("decoder_unit", items, width=UNIT_W, height=1680)
+CAP_X, CAP_Y = 3000, 500          # 1.38 um from the row below's met3
+PLATE = (2800, 300, 5600, 3320)   # the switched plate (met3), clear of the top line
+STRAP = (1000, 2400)              # the row's met4 VSS strap over the MIM tops
 
 
 def draw_mim(cv):
@@ -535,33 +542,147 @@ def draw_mim(cv):
     cv.rect(M4, CAP_X + 200, CAP_Y + 200, CAP_X + CAP - 200, CAP_Y + CAP - 200)
 
 
+def gate_contact(cv, x):
+    cv.rect(POLY, x - 165, PAD_Y - 50, x + 165, PAD_Y + CT + 50)
+    cv.rect(LICON, x - 85, PAD_Y, x + 85, PAD_Y + CT)
+    cv.rect(NPC, x - 185, PAD_Y - 100, x + 185, PAD_Y + CT + 100)
+    cv.rect(LI, x - 85, PAD_Y - 80, x + 85, PAD_Y + CT + 80)
+
+
+def sd_contacts(cv, x, y0, y1, wide=False):
+    """Licons of one source/drain column with li over them, returning the licon span. A wide li
+    covers the licons alone, so a line can pass 0.17 um above or below it."""
+    lb, lt = licon_column(cv, x, y0, y1)
+    if wide:
+        cv.rect(LI, x - 165, lb, x + 165, lt)
+    else:
+        cv.rect(LI, x - 85, lb - 80, x + 85, lt + 80)
+    return lb, lt
+
+
 def unit_cell():
-    band = unit_band()
-    w = Wiring(band.cv)
-    y = tracks(0, band, UNIT_LINES)
-    pin = lambda net: [(x, band.ypin) for x in band.pins[net]]
-    w.net("enb", y["enb"], pin("enb"))
-    w.net("en", y["en"], pin("en"))
-    w.net("c", y["c"], pin("c"), reach=[TAB_X])
-    w.net("top", y["top"], pin("top"), reach=[UNIT_W + BUS_GAP / 2])
-    w.via1("c", TAB_X, y["c"], along_x=True)
-    w.via2("c", TAB_X, y["c"] - 400)
-    w.rect(M2, "c", TAB_X - 130, y["c"] - 400, TAB_X + 130, y["c"])
+    cv = Canvas("decoder_unit")
+    w = Wiring(cv)
+
+    # ---- diffusion and implants ----
+    for x0, x1 in ISLANDS:
+        cv.rect(DIFF, x0, NY[0], x1, NY[1])
+        cv.rect(DIFF, x0, PY[0], x1, PY[1])
+    cv.rect(NSDM, ISLANDS[0][0] - 125, NY[0] - 125, ISLANDS[-1][1] + 125, NY[1] + 125)
+    cv.rect(PSDM, ISLANDS[0][0] - 125, PY[0] - 125, ISLANDS[-1][1] + 125, PY[1] + 125)
+    cv.rect(NWELL, ISLANDS[0][0] - 180, NWELL_Y[0], ISLANDS[-1][1] + 180, NWELL_Y[1])
+
+    # ---- poly: aoi21 and inverter gates through both diffusions ----
+    for x in (G_RA, G_K, G_RB):
+        cv.rect(POLY, x - 75, NY[0] - 130, x + 75, PY[1] + 130)
+        gate_contact(cv, x)
+    cv.rect(POLY, G_ENB - 75, NY[0] - 130, G_ENB + 75, ENB_BAR[1])
+    gate_contact(cv, G_ENB)
+
+    # ---- poly: transmission gate, n gates on en, p gates on enb ----
+    cv.rect(POLY, G_EN - 75, EN_BAR[0], G_EN + 75, PAD_Y)
+    gate_contact(cv, G_EN)
+    cv.rect(POLY, G_EN2 - 75, EN_BAR[0], G_EN2 + 75, NY[1] + 130)
+    cv.rect(POLY, G_EN - 75, EN_BAR[0], G_EN2 + 75, EN_BAR[1])
+    for x in (G_EN, G_EN2):
+        cv.rect(POLY, x - 75, PY[0] - 130, x + 75, ENB_BAR[1])
+    cv.rect(POLY, G_ENB - 75, ENB_BAR[0], G_EN2 + 75, ENB_BAR[1])
+
+    # ---- source and drain columns ----
+    n_lb, n_lt = {}, {}
+    for i, x in enumerate(SD):
+        if i != 1:
+            n_lb[i], n_lt[i] = sd_contacts(cv, x, *NY, wide=True)
+        p_lb, p_lt = sd_contacts(cv, x, *PY)
+
+    # supplies: VSS at columns 2 and 4 down, VDD at columns 1 and 4 up
+    for i in (2, 4):
+        cv.rect(LI, SD[i] - 85, VSS_RAIL[0] + 155, SD[i] + 85, n_lt[i])
+    for i in (1, 4):
+        cv.rect(LI, SD[i] - 85, p_lb, SD[i] + 85, VDD_RAIL[0] + 75)
+
+    # enb: aoi21 outputs (n at 0 and 3, p at 3), to the inverter's gate
+    cv.rect(LI, SD[0] - 85, n_lb[0], SD[0] + 85, Y_LI[1])
+    cv.rect(LI, SD[0] - 85, Y_LI[0], SD[3] + 85, Y_LI[1])
+    cv.rect(LI, SD[3] - 85, n_lb[3], SD[3] + 85, PY[1])
+    cv.rect(LI, SD[3] - 85, PAD_Y, G_ENB, PAD_Y + CT)
+
+    # aoi21 stack node x, p columns 0 and 2
+    for i in (0, 2):
+        cv.rect(LI, SD[i] - 85, X_LI[0], SD[i] + 85, PY[1])
+    cv.rect(LI, SD[0] - 85, X_LI[0], SD[2] + 85, X_LI[1])
+
+    # en: inverter output to the transmission gate's n gates
+    cv.rect(LI, SD[5] - 85, n_lb[5], SD[5] + 85, PY[1])
+    cv.rect(LI, SD[5], PAD_Y, G_EN, PAD_Y + CT)
+
+    # c: columns 6 and 8 under the n diffusion, column 8 through to p, column 6 on met1
+    for i in (6, 8):
+        cv.rect(LI, SD[i] - 85, C_LI[0], SD[i] + 85, n_lt[i])
+    cv.rect(LI, SD[6] - 85, C_LI[0], SD[8] + 85, C_LI[1])
+    cv.rect(LI, SD[8] - 85, n_lb[8], SD[8] + 85, PY[1])
+    for i, net in ((6, "c"), (7, "top")):
+        x = SD[i]
+        mcon_column(cv, x, n_lb[i], n_lt[i])
+        mcon_column(cv, x, p_lb, p_lt)
+        w.rect(M1, net, x - 115, n_lb[i] - 60, x + 115, LANDING + 130)
+
+    # top out to the node, c up to the plate
+    w.rect(M1, "top", SD[7], LANDING - 130, NODE_X + 160, LANDING + 130)
+    via1_x(w, "top", NODE_X, LANDING)
+    via2_x(w, "top", NODE_X, LANDING)
+    via1_x(w, "c", SD[6], LANDING)
+    via2_x(w, "c", SD[6], LANDING)
     w.rect(M3, "c", *PLATE)
-    draw_mim(band.cv)
+    draw_mim(cv)
+
+    # input pads, met1 over the gate contacts
+    for net, x in (("ra", G_RA), ("k", G_K), ("rb", G_RB)):
+        cv.box(MCON, x, PAD_Y + 85, CT, CT)
+        w.rect(M1, net, x - 115, PAD_Y - 60, x + 115, PAD_Y + CT + 60)
     w.check("unit")
-    band.shapes = w.shapes + [(M1, net, x - 130, band.ypin - 160, x + 130, band.ypin + 160)
-                              for net, xs in band.pins.items() for x in xs]
-    return band
+    return cv, w.shapes
+
+
+def via1_x(w, net, x, y):
+    """via1 with both pads long along x, to sit on a line along x."""
+    w.cv.box(VIA, x, y, 150, 150)
+    w.rect(M1, net, x - 160, y - 130, x + 160, y + 130)
+    w.rect(M2, net, x - 160, y - 130, x + 160, y + 130)
+
+
+def via2_x(w, net, x, y):
+    w.cv.box(VIA2, x, y, 200, 200)
+    w.rect(M2, net, x - 185, y - 140, x + 185, y + 140)
+    w.rect(M3, net, x - 165, y - 165, x + 165, y + 165)
 
 
 def dummy_cell():
     cv = Canvas("decoder_dummy")
-    cv.rect(M3, PLATE[0], PLATE[1], PLATE[2] + 500, PLATE[3])
+    cv.rect(M3, PLATE[0], PLATE[1], PLATE[2] + 800, PLATE[3])
     draw_mim(cv)
-    cv.box(VIA3, PLATE[2] + 200, (STRAP[0] + STRAP[1]) / 2, 200, 200)     # plate tied to VSS
-    cv.rect(M4, PLATE[2] + 35, STRAP[0], PLATE[2] + 365, STRAP[1])
+    cv.box(VIA3, PLATE[2] + 500, (STRAP[0] + STRAP[1]) / 2, 200, 200)     # plate tied to VSS
+    cv.rect(M4, PLATE[2] + 335, STRAP[0], PLATE[2] + 665, STRAP[1])
     return cv
+
+
+def row_supplies(w, x0, x1, y0):
+    """Rails, taps, well and implants of one array row from x0 to x1."""
+    cv = w.cv
+    w.rect(M1, "VSS", x0, y0 + VSS_RAIL[0], x1, y0 + VSS_RAIL[1])
+    w.rect(M1, "VDD", x0, y0 + VDD_RAIL[0], x1, y0 + VDD_RAIL[1])
+    cv.rect(TAP, x0, y0 + 120, x1, y0 + 360)
+    cv.rect(PSDM, x0 - 125, y0 - 125, x1 + 125, y0 + 485)
+    cv.rect(LI, x0, y0 + 155, x1, y0 + 325)
+    cv.rect(TAP, x0, y0 + 3480, x1, y0 + 3890)
+    cv.rect(NSDM, x0 - 125, y0 + 3355, x1 + 125, y0 + 4015)
+    cv.rect(LI, x0, y0 + 3520, x1, y0 + 3850)
+    cv.rect(NWELL, x0 - 180, y0 + NWELL_Y[0], x1 + 180, y0 + NWELL_Y[1])
+    for xt in range(x0 + 300, x1 - 200, 1000):
+        cv.rect(LICON, xt - 85, y0 + 155, xt + 85, y0 + 325)
+        cv.box(MCON, xt, y0 + 240, CT, CT)
+        cv.rect(LICON, xt - 85, y0 + 3600, xt + 85, y0 + 3770)
+        cv.box(MCON, xt, y0 + 3685, CT, CT)
 
 
 def unit_inputs(i):
@@ -570,10 +691,6 @@ def unit_inputs(i):
     if col == 0:
         return "VSS", "VSS", f"r{row}"
     return ("VDD" if row == 0 else f"r{row}"), f"k{col}", ("VSS" if row == 7 else f"r{row + 1}")
-
-
-def array_line(net):
-    return f"r_{int(net[1:]) % 4}" if net[0] == "r" else net
 
 
 # ==============================================================================
@@ -599,16 +716,16 @@ def latch_gates():
                  Strip("p", 1680, 150, ["mhb", "mhp"], ["VSS"])]
     latch = [Strip("n", 1500, 150, ["VSS", "qs"], ["clr"]),
              Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"])]
-    return seq(inv("qn", "q", 2500, 5000),
-               inv("qs", "qn", 840, 1680),
-               inv("xor", "rclk", 1500, 3000),
-               xor,
-               pass_gate,
-               inv("mh_tap", "mhp", 840, 1680),
-               inv("mhn", "mh", 840, 1680),
+    return seq(inv("xor", "rclk", 1500, 3000),
                inv("mh_tap", "mhn", 650, 1300),
-               inv("qs", "qsb", 840, 1680),
+               inv("mhn", "mh", 840, 1680),
+               inv("mh_tap", "mhp", 840, 1680),
+               pass_gate,
+               inv("qn", "q", 2500, 5000),
+               xor,
+               inv("qs", "qn", 840, 1680),
                inv_slow("qsb", "qs", 800),
+               inv("qs", "qsb", 840, 1680),
                latch,
                tspc_set("m", "md", "qsb", "set_n", "Xfset"),
                tspc_clr("m", "md", "qsb", "clr", "Xfclr"))
@@ -618,7 +735,7 @@ def mux_gates():
     d = tinv("m", "cal_n", "cal", "l0", 5400, 16200, "Xmuxd")
     r = tinv("md", "sel_r", "sel_rn", "l0", 6750, 20250, "Xmuxr")
     h = tinv("VSS", "sel_h", "sel_hn", "l0", 420, 1200, "Xmuxh")
-    return [d[0], r[0], h[0], h[1], r[1], d[1]] + inv("l0", "l0b", 420, 420)[::-1]
+    return [d[1], d[0], h[0], h[1], r[0], r[1]] + inv("l0", "l0b", 420, 420)[::-1]
 
 
 def stage_switches(k):
@@ -660,17 +777,23 @@ def width_of(items):
     return x
 
 
+STAGE_W = {1: 11000, 2: 11000, 3: 11000, 4: 12000, 5: 11000, 6: 11000}
+
+
 def line_band():
     """The line's band: mode control, latch and flops, mux, six stage columns, output and detector."""
-    left = mode_gates() + latch_gates() + mux_gates()
-    items = list(left)
-    items.append(Space(3000))
+    items = mode_gates() + latch_gates() + mux_gates()
+    items.append(Space(1500))
+    first = {}
     for k in range(1, 7):
         sw = stage_switches(k)
+        first[k] = sw[0]
         items += sw
-        items.append(Space(PITCH - width_of(sw)))
+        items.append(Space(STAGE_W[k] - width_of(sw)))
     items += end_gates()
-    return Band("decoder_line", items)
+    band = Band("decoder_line", items)
+    band.stage_x = {k: it.x for k, it in first.items()}
+    return band
 
 
 def decoder_bands():
@@ -718,8 +841,8 @@ def source_band(x_columns):
     items = decap + bias
     x = 500 + width_of(items)
     for k in range(1, 7):
-        src = [fold("p", 128000, 500, f"xs{k}_p", "vbp", "VDD", wmax=16000),
-               fold("n", 32000, 500, f"xs{k}_n", "vbn", "VSS", wmax=4000)]
+        src = [fold("n", 32000, 500, f"xs{k}_n", "vbn", "VSS", wmax=10700),
+               fold("p", 128000, 500, f"xs{k}_p", "vbp", "VDD", wmax=25600)]
         items.append(Space(x_columns[k] - x))
         items += src
         x = x_columns[k] + width_of(src)
@@ -740,14 +863,14 @@ def resistor_band():
 # ==============================================================================
 
 LINE_TRACKS = [
-    ["close_n", "qn", "xor", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
+    ["close_n", "qn", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
      "s1", "s3", "s5", "md1", "hi1", "age1"],
-    ["closed", "q", "rclk", "mhb", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
+    ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
      "age2"],
     ["ready_n", "age3"],
     ["open", "mh", "md", "hl"],
-    [],
-    ["aged"],
+    ["xor"],
+    ["mhb", "aged"],
     ["qs", "Xfset_b", "l0b"],
     ["s1b"],
     ["m", "s2b"],
@@ -777,13 +900,16 @@ SOURCE_TRACKS = [["vbn"], ["vbp"], ["bias_at", "bias_st"] + [f"xs{k}_p" for k in
                  ["bias_x"] + [f"xs{k}_n" for k in range(1, 7)], ["bias_ad"]]
 RESISTOR_TRACKS = [["bias_d1", "bias_d2", "bias_d4"], ["bias_x"], ["bias_vref"]]
 
-# the r lines each array row carries, by slot (unit inputs ra and rb)
-ROW_R = [{"r_1": "r1", "r_2": "r2", "r_3": "r3"},
-         {"r_2": "r2", "r_3": "r3", "r_0": "r4", "r_1": "r5"},
-         {"r_1": "r5", "r_2": "r6", "r_3": "r7"},
-         {"r_3": "r7"}]
+# Array row j holds units 5j + 1 to 5j + 5, one in each loaded stage's column. Its row and
+# column lines, by slot from the bottom (LINES_Y):
+ROW_LINES = [["k1", "k2", "k3", "r1", "r2"],
+             ["k1", "k2", "k3", "r1", "r2", "r3"],
+             ["k1", "k2", "k3", "r2", "r3", "r4"],
+             ["k1", "k2", "k3", "r4", "r5"],
+             ["k1", "k2", "k3", "r5", "r6", "r7"],
+             ["k1", "k2", "k3", "r6", "r7"],
+             ["k3", "r7"]]
 LOADED = range(2, 7)       # stages that carry units; the first, after the mux, carries none
-ROWS = 4
 FEEDERS = ["r1", "r2", "r3", "r4", "r5", "r6", "r7", "k1", "k2", "k3"]
 
 PORTS = ["m", "code0", "code1", "code2", "code3", "code4", "cal", "q", "rclk", "ringdiv"]
@@ -825,12 +951,13 @@ def build(path=BUILD):
     line = line_band()
     x_col = {k: [it.x for it in line.items if it.kind == "n" and len(it.sds) == 3
                  and it.sds[1] == f"s{k}"][0] for k in range(1, 7)}
-    bus = {k: x_col[k] + 12000 for k in x_col}
-    src = source_band(x_col)
+    bus = {k: line.stage_x[k + 1] - 400 for k in range(2, 6)}
+    bus[6] = line.stage_x[6] + 7600
+    src = source_band(line.stage_x)
     res = resistor_band()
     rows, cols = decoder_bands()
     div = divider_band()
-    unit = unit_cell()
+    unit, unit_shapes = unit_cell()
     dummy = dummy_cell()
 
     res_y = 0
@@ -839,14 +966,20 @@ def build(path=BUILD):
     _, src_top = heights(src_y, src, SOURCE_TRACKS)
     line_y = src_top + 400
     _, line_top = heights(line_y, line, LINE_TRACKS)
-    array_y = line_top + 250
-    array_left = bus[LOADED[0]] - BUS_GAP / 2 - UNIT_W - DUMMY_W
-    array_right = bus[6] + BUS_GAP / 2 + UNIT_W + DUMMY_W
-    rows_y, cols_y = array_y + 4900, array_y + 17000
+    array_y = line_top + 500
+    ux = {k: bus[k] - NODE_X for k in LOADED}
+    array_left = ux[2] - COLUMN
+    array_right = ux[6] + COLUMN + UNIT_W
+    vss_x, vdd_x = array_left - 600, array_left - 1800
+    feeder_x = {net: vdd_x - 1200 - i * 700 for i, net in enumerate(FEEDERS)}
+    _, rows_top = heights(0, rows, ROWS_TRACKS)
+    _, cols_top = heights(0, cols, COLUMNS_TRACKS)
+    top_y = array_y + len(ROW_LINES) * ROW_PITCH
+    rows_y = top_y + 800
+    cols_y = rows_y + rows_top + 400
     div_x = array_right + 8000
     W = max(line.width, src.width, res.width, div_x + div.width)
-    feeder_x = {net: array_left - 600 - i * 500 for i, net in enumerate(FEEDERS)}
-    vss_x, vdd_x = array_left - 6000, array_left - 7200
+    assert max(rows.width, cols.width) + 1500 < min(feeder_x.values()), "decoders run into the feeders"
 
     for band, x, y in ((res, 0, res_y), (src, 0, src_y), (line, 0, line_y), (rows, 0, rows_y),
                        (cols, 0, cols_y), (div, div_x, array_y)):
@@ -887,84 +1020,69 @@ def build(path=BUILD):
     w.via1("sel_r", div_x + 300, yl["sel_r"], along_x=True)
     w.via1("sel_r", div_x + 300, yd["sel_r"], along_x=True)
 
-    # ---- the bank: two units a column, the stage node's vertical between them ----
-    ulines = {net: unit.ypin + FIRST + i * LINE for i, net in enumerate(UNIT_LINES + ARRAY_LINES)}
-    for k in LOADED:
-        for j in range(2 * ROWS):
-            i = k - 1 + len(LOADED) * j
-            row, side = divmod(j, 2)
-            y0 = array_y + row * ROW_PITCH
-            if side == 0:
-                ox, sign, ref = bus[k] - BUS_GAP / 2 - UNIT_W, 1, {}
+    # ---- the bank: one unit a row in each loaded stage's column ----
+    n_rows = len(ROW_LINES)
+    line_end = {}
+    for i in range(1, 32):
+        j, k = (i - 1) // 5, (i - 1) % 5 + 2
+        x0, y0 = ux[k], array_y + j * ROW_PITCH
+        top.cell.add(gdstk.Reference(unit.cell, (x0 / 1000, y0 / 1000)))
+        names = dict(zip(("ra", "k", "rb"), unit_inputs(i)), top=f"s{k}")
+        for layer, net, xa, ya, xb, yb in unit_shapes:
+            w.shapes.append((layer, names.get(net, f"u{i}_{net}"), x0 + xa, y0 + ya, x0 + xb, y0 + yb))
+        for pin, x in (("ra", G_RA), ("k", G_K), ("rb", G_RB)):
+            net, xp, yp = names[pin], x0 + x, y0 + PAD_Y + 85
+            if net == "VDD":
+                w.rect(M1, net, xp - 70, yp, xp + 70, y0 + VDD_RAIL[0] + 10)
+            elif net == "VSS":
+                w.rect(M1, net, xp - 70, y0 + VSS_RAIL[1] - 10, xp + 70, yp)
             else:
-                ox, sign, ref = bus[k] + BUS_GAP / 2 + UNIT_W, -1, {"rotation": math.pi, "x_reflection": True}
-            if i > 31:
-                top.cell.add(gdstk.Reference(dummy.cell, (ox / 1000, y0 / 1000), **ref))
-                continue
-            top.cell.add(gdstk.Reference(unit.cv.cell, (ox / 1000, y0 / 1000), **ref))
-            names = dict(zip(("ra", "k", "rb"), unit_inputs(i)), top=f"s{k}")
-            for layer, net, x0, ya, x1, yb in unit.shapes:
-                xa, xb = sorted((ox + sign * x0, ox + sign * x1))
-                w.shapes.append((layer, names.get(net, f"u{i}_{net}"), xa, y0 + ya, xb, y0 + yb))
-            for pin, net in zip(("ra", "k", "rb"), unit_inputs(i)):
-                for x in unit.pins[pin]:
-                    w.riser(net, ox + sign * x, y0 + unit.ypin, y0 + ulines[array_line(net)])
-            w.via1(f"s{k}", bus[k], y0 + ulines["top"], along_x=True)
-        top_row = (max(j for j in range(2 * ROWS) if k - 1 + len(LOADED) * j <= 31)) // 2
-        w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + top_row * ROW_PITCH + ulines["top"])
-        w.via1(f"s{k}", bus[k], yl[f"s{k}"], along_x=True)
-    for row in range(ROWS):
-        y0 = array_y + row * ROW_PITCH
-        top.cell.add(gdstk.Reference(dummy.cell, (array_left / 1000, y0 / 1000)))
-        top.cell.add(gdstk.Reference(dummy.cell, (array_right / 1000, y0 / 1000),
-                                     rotation=math.pi, x_reflection=True))
-        # rails across the row, out to the supply verticals
-        w.rect(M1, "VSS", vss_x - 300, y0, array_right, y0 + 480)
-        w.rect(M1, "VDD", vdd_x - 300, y0 + 800, array_right, y0 + 1280)
-        # lines through the row
-        for name in ARRAY_LINES:
-            net = ROW_R[row].get(name) if name.startswith("r_") else name
-            if net is None:
-                continue
-            yline = y0 + ulines[name]
-            x0 = {"VSS": vss_x, "VDD": vdd_x}.get(net, feeder_x.get(net))
-            w.line(net, yline, x0, array_right - 300)
-            if net in ("VSS", "VDD"):
-                w.via1(net, x0, yline, along_x=True)
-                w.via2(net, x0, yline)
-                w.via3(net, x0, yline)
-            else:
-                w.via1(net, x0, yline, along_x=True)
-        # MIM tops on met4, down to VSS at the left
+                yline = y0 + LINES_Y[ROW_LINES[j].index(net)]
+                w.rect(M1, net, xp - 70, yp, xp + 70, yline)
+                via1_x(w, net, xp, yline)
+                line_end[j, net] = max(line_end.get((j, net), xp), xp)
+    empty = [(j, k) for j in range(n_rows) for k in LOADED if 5 * j + k - 1 > 31]
+    for j in range(n_rows):
+        y0 = array_y + j * ROW_PITCH
+        for x in [array_left, ux[6] + COLUMN] + [ux[k] for jj, k in empty if jj == j]:
+            top.cell.add(gdstk.Reference(dummy.cell, (x / 1000, y0 / 1000)))
+        row_supplies(w, vdd_x - 300, array_right, y0)
         w.rect(M4, "VSS", vss_x - 300, y0 + STRAP[0], array_right, y0 + STRAP[1])
-        # supplies of the row from the verticals
-        for net, x, yr_ in (("VSS", vss_x, y0 + 240), ("VDD", vdd_x, y0 + 1040)):
+        for net, x, yr_ in (("VSS", vss_x, y0 + 240), ("VDD", vdd_x, y0 + (VDD_RAIL[0] + VDD_RAIL[1]) / 2)):
             w.via1(net, x, yr_, along_x=True)
             w.via2(net, x, yr_)
             w.via3(net, x, yr_)
+        for s, net in enumerate(ROW_LINES[j]):
+            yline = y0 + LINES_Y[s]
+            w.rect(M2, net, feeder_x[net] - 185, yline - 70, line_end[j, net] + 160, yline + 70)
+            via2_x(w, net, feeder_x[net], yline)
 
-    # ---- row and column feeders ----
+    # stage nodes up their columns on met3
+    for k in LOADED:
+        j_top = max((i - 1) // 5 for i in range(1, 32) if (i - 1) % 5 + 2 == k)
+        w.via1(f"s{k}", bus[k], yl[f"s{k}"], along_x=True)
+        w.via2(f"s{k}", bus[k], yl[f"s{k}"])
+        w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + j_top * ROW_PITCH + LANDING + 165,
+                   layer=M3, w=300)
+
+    # ---- row and column feeders on met3 ----
     for net, x in feeder_x.items():
-        ys_net = [y for y in (yr.get(net), yc.get(net)) if y]
-        for row in range(ROWS):
-            y0 = array_y + row * ROW_PITCH
-            if net in ROW_R[row].values() or net.startswith("k"):
-                ys_net.append(y0 + ulines[array_line(net)])
-        w.vertical(net, x, min(ys_net), max(ys_net))
-        for y in (yr.get(net), yc.get(net)):
-            if y:
-                w.via1(net, x, y, along_x=True)
+        y_band = yr.get(net) or yc.get(net)
+        y_rows = [array_y + j * ROW_PITCH + LINES_Y[ROW_LINES[j].index(net)]
+                  for j in range(n_rows) if net in ROW_LINES[j]]
+        w.vertical(net, x, min(y_rows + [y_band]), max(y_rows + [y_band]), layer=M3, w=300)
+        w.via1(net, x, y_band, along_x=True)
+        w.via2(net, x, y_band)
 
     # ---- supplies: the bank's verticals on met4 down to the line band's rails ----
-    top_y = array_y + ROWS * ROW_PITCH
     w.vertical("VSS", vss_x, line_y + 240, top_y - ROW_PITCH + STRAP[1], layer=M4, w=600)
-    w.vertical("VDD", vdd_x, line_y + 1040, top_y - ROW_PITCH + ulines["VDD"], layer=M4, w=600)
+    w.vertical("VDD", vdd_x, line_y + 1040, top_y - ROW_PITCH + VDD_RAIL[1], layer=M4, w=600)
     for net, x, yr_ in (("VSS", vss_x, line_y + 240), ("VDD", vdd_x, line_y + 1040)):
         w.via1(net, x, yr_, along_x=True)
         w.via2(net, x, yr_)
         w.via3(net, x, yr_)
     # spines at both sides; every band's rails reach them
-    y_lo, y_hi = res_y, top_y
+    y_lo, y_hi = res_y, cols_y + cols_top
     w.rect(M2, "VSS", -3500, y_lo, -3000, y_hi)
     w.rect(M2, "VDD", -2500, y_lo, -2000, y_hi)
     w.rect(M2, "VDD", W + 2000, y_lo, W + 2500, y_hi)
@@ -993,13 +1111,13 @@ def build(path=BUILD):
     top.label(M2, "VDD", -2250, y_lo + 500)
 
     w.check("decoder")
-    for cv in (res.cv, src.cv, line.cv, rows.cv, cols.cv, div.cv, unit.cv):
+    for cv in (res.cv, src.cv, line.cv, rows.cv, cols.cv, div.cv, unit):
         lib.add(cv.cell)
     lib.add(dummy.cell)
     lib.add(top.cell)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     lib.write_gds(path)
-    height = top_y + 500
+    height = y_hi + 500
     print(f"decoder: {(W + 7000) / 1000:.1f} x {height / 1000:.1f} um -> {path}")
     return path
 
