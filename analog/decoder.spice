@@ -154,9 +154,10 @@ XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps
 
 * One unit with its own enable, en = rb OR (ra AND k), so every unit of the bank is the same cell
 * and decodes itself from the row and column lines that run through the array. The MIM's plate
-* (met3) is the switched node and its top plate sits on VSS, so the plate is wired straight up from
-* the gate and the bank's VSS runs on met4 above it.
-* The 2.4 x 2.4 um MIM (about 12.5 fF at tt, and 7 fF of drawn plate and wire) is area-dominated:
+* (met3) is the switched node and its top plate sits on VSS, so the MIM lies over the unit's own
+* devices and the bank's VSS runs on met4 above it.
+* The 2.4 x 2.4 um MIM (about 12.5 fF at tt; drawn, a unit adds 18.1 fF to its node at ff -40 C,
+* design note 13.4) is area-dominated:
 * the 1.4 x 1.9 um unit spread 1.51 times over the cap corners, because its perimeter term moves
 * from 0.03 to 0.35 fF/um. The gate's pfet is four times the old 0.42 um one: 500 ps after its node
 * rose at ss -40 C the plate lags the node by 87 mV, against 222 mV with a 0.84 um pfet (design
@@ -253,7 +254,7 @@ Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.75 wp=20.25
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
-* Drawn and extracted, code 0 is about 650 ps at tt and code 31 about 1250 ps (design note 12).
+* Drawn and extracted, code 0 is 623 to 659 ps at tt and code 31 1187 to 1286 ps (design note 13).
 * With the mux and the two output inverters the loop inverts, so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage
@@ -263,7 +264,7 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, and twice the first cut's for md's 53 fF of drawn wire. Xob1's strong nfet puts
+* divider gate, and twice the first cut's for md's drawn wire (53 fF, now 43 fF). Xob1's strong nfet puts
 * its trip point low on s6's slow ramp, which cancels the falling edges' extra delay through the
 * mux and stages at ss -40 C.
 Xob1 s6 md1 VDD VSS dec_inv wn=4.6 wp=9

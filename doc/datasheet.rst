@@ -936,10 +936,10 @@ table gives its rows and its other figures.
 6.8 Drawn decoder
 -----------------
 
-``layout/decoder.py`` draws the decoder by hand, and its own configuration judges it alone on Magic's extraction
-(capacitance only) of commit 7ea469d's layout, with five mismatch samples at each corner and at -40 and 105 C
-(``signoff run signoff/decoder.toml``). The lane does not yet use it. The table gives its figures, each the worst
-over the samples.
+``layout/decoder.py`` draws the decoder by hand, one narrow unit a row in each stage's column, and its own
+configuration judges it alone on Magic's extraction (capacitance only) of commit c3aca03's layout, at each corner
+and at -40 and 105 C without mismatch (``signoff run signoff/decoder.toml``). The lane does not yet use it. The
+table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -950,7 +950,7 @@ over the samples.
      - value
    * - area, um2
      -
-     - 35,664
+     - 32,635
    * - DRC violations, KLayout deck and Magic full rules
      - 0
      - 0 and 0
@@ -959,20 +959,20 @@ over the samples.
      - match
    * - largest step (row delay_step), tt, ss and ff, ps
      - at most 50
-     - 32.4, 47.5 and 26.3
+     - 25.4, 37.1 and 23.9
    * - tau at code 0, worst at ss, ps
      - (architecture target, at most 660)
-     - 895.4
+     - 827.0
    * - tau at code 31, least at ff, ps
      - (architecture target, at least 840)
-     - 1026.0
+     - 913.1
    * - wire on a loaded stage node, fF
      - (4 plus 1 a unit)
-     - 22.8 to 26.0
+     - 19.5 to 21.9
 
-Drawn, each loaded stage node carries about twice its wire budget, so the line's fixed load leaves code 0 at ss
-235 ps above the architecture's target, and the decoder needs a narrower unit and shorter nodes before it replaces
-the schematic in the lane (pending key layout-decoder, design notes section 12).
+Drawn, each loaded stage node still carries about twice its wire budget, and code 0 at ss stays 167 ps above the
+architecture's target. The decoder does not replace the schematic in the lane until its line meets its range
+(pending keys layout-decoder and line-range-drawn, design notes section 13).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
@@ -1145,8 +1145,16 @@ one does. The table gives each with its reason in short.
      - the top of the logic's flow breaks the antenna rule on 32 nets after detailed routing; the repair after
        detailed routing would reroute the top once or twice more and is off to keep the flow within CI's time
    * - layout-decoder
-     - the lane still simulates the decoder's schematic, because the drawn line's code 0 runs 895 ps at ss
+     - the lane still simulates the decoder's schematic, because the drawn line's code 0 runs 827 ps at ss
        against the 660 ps target while its stage nodes carry about twice their wire budget
+   * - line-range-drawn
+     - the drawn line's code 0 runs 827.0 ps at ss 105 C against at most 660 ps, and its ratio at ff is 1.83
+       against the 2.11 that the corner spread asks (commit c3aca03, without mismatch)
+   * - line-step-evenness
+     - the drawn line's largest step at ss is 1.45 times the average step, against 1.3
+   * - decoder-wire-budgets
+     - the drawn stage nodes carry 19.5 to 21.9 fF of wire against 10 to 11 fF, and m, md, qs and qsb are over
+       their budgets
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
    * - model-aperture

@@ -989,3 +989,94 @@ only 13 to 21 ps against 25 to 41 ps for the others, code 31 stepped -8.9 ps, an
 ff) more than its own load, which is why the six-stage line leaves its first stage unloaded. A faster l0, from a
 mux with less drain on l0 or a buffer behind it with one output inverter fewer, would let four loaded stages
 keep even steps.
+
+13. The decoder's second floorplan
+==================================
+
+``layout/decoder.py`` now gives each loaded stage a column of its own, 11 um wide (12 um for stage 4, which also
+holds the tap inverter), with the stage's switches and sense inverter in the line's band and one unit a row above
+them. The unit is a narrow cell (7.3 x 4.2 um) drawn like a standard cell: its n devices sit over the row's VSS
+rail and its p devices under the VDD rail, each gate is one poly column through both, and its MIM lies over the
+devices. The cell's right edge faces the stage node, a met3 vertical that runs up the column from the node's line
+in the band. The row and column lines run along each array row on met2, fed by met3 verticals at the array's
+left from the row and column decoders above it. Unit i sits in row (i - 1) / 5 of stage ((i - 1) mod 5) + 2, so
+each row holds five consecutive units and needs at most six lines. Stage 1 carries no units and takes a column of
+the same width. Figures in this section come from ``signoff run signoff/decoder.toml`` or from this session's runs
+of bench delayline on Magic's extraction (capacitance only) of the commit named, without mismatch.
+
+13.1 Wire left on the stage nodes
+---------------------------------
+
+The new floorplan took the loaded stage nodes from 22.8 to 26.0 fF of wire to 19.5 to 21.9 fF at the same sizes
+(commit c3aca03, ``python3 -m hayline.netcap``), against budgets of 10 and 11 fF. The node's own length is now
+short (11 um along the band and 25 to 29 um up its column), and most of what is left is coupling that the
+length does not set. The table gives the largest terms on s3.
+
+===========================================================  ========
+term (s3, commit c3aca03, extracted)                         fF
+===========================================================  ========
+to VSS, mostly the line band's rails and tracks              5.1
+to VDD                                                       3.2
+the stage's own switch sources (xs3_p, xs3_n)                2.1
+neighbouring stage nodes s2 and s4 in the band               1.9
+the row and column lines the node's met3 crosses (36)        1.9
+the units' plates and enables, 0.55 fF a unit                3.3
+the sense inverter's output s3b                              1.2
+===========================================================  ========
+
+The band's part (switch pins, sense inverter, the node's line among the other tracks) is about 10 fF and was
+not changed by this floorplan. Meeting the budget needs the band itself redrawn per column, so that a stage node
+meets no other net's track, and the switches' source and drain pins kept apart.
+
+13.2 Tap spacing of the current sources
+---------------------------------------
+
+To fit each stage's two current sources under its column, their fingers were first drawn 32 um (p) and 16 um (n)
+long. Magic's DRC then flagged LU.2 and LU.3, because the middle of a finger lay more than 15 um from a tap. The
+sources are now five 25.6 um p fingers, with an n tap above and below, and three 10.7 um n fingers over the band's
+p tap.
+
+13.3 The unit's well
+--------------------
+
+With the row's n well drawn only in the array's cell and not in the unit, Magic's DRC of a trial row read the
+unit's p diffusion as p tap (poly.5, diff/tap.11 and hvi.5 errors). The unit now draws its own well, and the
+row's well overlaps it.
+
+13.4 The ratio against its prediction
+-------------------------------------
+
+The terms of the architecture's ratio were taken again from the extraction of commit c3aca03 at ff -40 C, as in
+note 12.9: F from a probe deck that times l0, s1, s6 and md for one rising edge of m at code 0, and Cf and Cu
+from the small-signal capacitance of s3 held at mid-rail at 100 MHz at code 0 and code 31.
+
+==================================================  ============  ============
+term (ff, -40 C, extracted)                          7ea469d       c3aca03
+==================================================  ============  ============
+tau(0), probe deck                                   527.3 ps      488.7 ps
+F, mux, stage 1 and output buffers                   222.2 ps      220.7 ps
+Cf, s3                                               82.8 fF       77.3 fF
+Cu a unit                                            21.9 fF       18.1 fF
+Cu / Cf, 6.2 units a loaded node                     1.64          1.45
+ratio predicted by the architecture's formula        1.95          1.80
+ratio measured, bench delayline                      1.94-1.95     1.83
+==================================================  ============  ============
+
+The 7ea469d ratio was measured with five mismatch samples and the c3aca03 ratio without. The prediction holds
+within 2 %. The narrow unit's plate and its wire are shorter, so each unit lost 3.8 fF, and that loss is a larger
+share of Cu than the 5.5 fF the node lost is of Cf. The ratio therefore fell. The corner spread is k = 827.0 /
+498.9 = 1.66 (tau(0) at ss 105 C over ff -40 C, signoff run of commit c3aca03), so the ratio at ff must reach
+840 k / 660 = 2.11, which needs Cu / Cf of 2.0 at this F, about 25 fF a unit.
+
+13.5 Sizing on the extraction
+-----------------------------
+
+The resize was probed on the extraction of commit c3aca03 by scaling device widths in the extracted netlist, with
+the wire left as drawn (``doc/attempts/hand_line-2.rst`` and ``-3.rst``). Wider switches alone, or switches and
+sources together, cut tau(0) at ss (by 31 and 103 ps) but cut the units' part of tau(31) at ff still more, and a
+larger MIM lengthens the largest step at ss, where a unit's plate lags its node. No probe met tau(0) at ss and
+tau(31) at ff together, and none was drawn, because the schematic's sizes also set the lane's rows, which run on
+the schematic and were not rerun here. With five mismatch samples (bench delayline on the extraction of commit
+c3aca03) the drawn line gave, at ss 105 C, tau(0) of 827.9 to 830.1 ps, tau(31) of 1615.8 to 1627.7 ps and a
+largest step of 35.5 to 40.3 ps, and at ff -40 C tau(0) of 496.2 to 501.4 ps, tau(31) of 912.3 to 918.6 ps and a
+largest step of 19.5 to 24.7 ps. The other four corner and temperature points were run without mismatch only.

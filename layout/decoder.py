@@ -490,11 +490,6 @@ class Wiring:
             raise SystemExit(f"layout {name}: {len(bad)} wire clashes\n  " + "\n  ".join(bad[:40]))
 
 
-def tracks(y0, band, names):
-    """Heights of a band's lines, in the order written: the first lies nearest the pins."""
-    return {net: y0 + band.ypin + FIRST + i * LINE for i, net in enumerate(names)}
-
-
 def pins_of(band, net, x0, y0):
     return [(x0 + x, y0 + band.ypin) for x in band.pins.get(net, [])]
 
@@ -510,7 +505,7 @@ def pins_of(band, net, x0, y0):
 UNIT_W = 7300
 NODE_X = 7550        # stage node from the unit's left edge
 ROW_PITCH = 4200
-COLUMN = 8600        # stage column pitch
+COLUMN = 8600        # the end dummies from their neighbouring columns
 SD = [450, 1250, 2050, 2850, 3650, 4450, 5250, 6050, 6850]
 G_RA, G_K, G_RB, G_ENB, G_EN, G_EN2 = 850, 1650, 2450, 4050, 5650, 6450
 ISLANDS = [(305, 2995), (3505, 4595), (5105, 6995)]

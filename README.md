@@ -181,45 +181,45 @@ trim and with three other runs on the machine, took 1.3 s. The CI run took 17.0 
 cores, and the CI run of commit 4d4ab39, the same code with these documents, took 19.2 minutes and 134 CPU
 minutes (user and system time of `.ci/run`), within the project's budget of 30 minutes and 200 CPU minutes. The
 delay line's 30 mismatch runs, the lane and model benches at three corners and the model fault's three reruns take
-most of it. The drawn decoder's configuration then ran six delay-line runs in about 2 minutes of wall time; it now
-runs thirty, with five mismatch samples at each corner and temperature, which took 936 s of wall time on three
-cores in `signoff run signoff/decoder.toml` on commit 7ea469d, and no CI run has timed it yet.
+most of it. The drawn decoder's configuration runs six delay-line runs without mismatch samples, because thirty
+runs with five samples at each corner and temperature cost about 47 CPU minutes (936 s of wall time on three cores
+in `signoff run signoff/decoder.toml` on commit 7ea469d). No CI run has timed the six runs yet.
 
 ### 2.7 Drawn decoder
 
 `layout/decoder.py` draws the decoder by hand with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS
-by `layout/plot.py`): bands of strips with their nets on lines given net by net, the stage columns in signal order,
-and the bank of units with their own enable gates above the line. `signoff/decoder.toml` judges it alone. The
-figures are from `signoff run signoff/decoder.toml` on commit 7ea469d, on Magic's extraction (capacitance only),
-with the wire per net read by `python3 -m hayline.netcap` from `signoff extract`'s netlist.
+by `layout/plot.py`). Each loaded stage has a column of its own, with its switches and sense inverter in the line's
+band and one unit a row above them, and the unit is a narrow cell drawn like a standard cell with its MIM over its
+devices. `signoff/decoder.toml` judges the block alone. The figures are from `signoff run signoff/decoder.toml` on
+commit c3aca03, on Magic's extraction (capacitance only), with the wire per net read by `python3 -m hayline.netcap`.
 
 | figure | limit | value |
 |---|---|---|
-| area, um2 | | 35,664 |
+| area, um2 | | 32,635 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
 | LVS against `analog/decoder.spice` | match | match |
-| wire on the loaded stage nodes (s2 to s6), fF | 4 plus 1 a unit (10 or 11) | 22.8 to 26.0 |
-| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 9.9, 30.7, 26.4, 53.4 |
-| wire on qs and qsb, fF | 8 each | 14.4 and 18.1 |
-| wiring capacitance in all, fF | | 2970 |
+| wire on the loaded stage nodes (s2 to s6), fF | 4 plus 1 a unit (10 or 11) | 19.5 to 21.9 |
+| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 8.5, 30.5, 23.8, 43.3 |
+| wire on qs and qsb, fF | 8 each | 12.9 and 17.6 |
+| wiring capacitance in all, fF | | 2325 |
 | layout fault (`layout_unit_gate_phase.patch`) | caught | caught by LVS |
 
-Bench delayline on the extracted decoder, with five mismatch samples at each corner and temperature (extremes over
-the samples):
+Bench delayline on the extracted decoder, without mismatch:
 
 | corner, temperature | tau at code 0, ps | tau at code 31, ps | largest step, ps (at most 50) |
 |---|---|---|---|
-| tt, -40 C | 669.7 to 677.9 | 1332.4 to 1354.0 | 29.5 to 32.4 |
-| tt, 105 C | 701.6 to 709.1 | 1425.3 to 1447.0 | 27.9 to 30.2 |
-| ss, -40 C | 869.3 to 884.3 | 1752.9 to 1774.8 | 43.3 to 46.0 |
-| ss, 105 C | 883.7 to 895.4 | 1763.4 to 1780.0 | 41.0 to 47.5 |
-| ff, -40 C | 529.8 to 534.9 | 1026.0 to 1043.2 | 21.2 to 26.2 |
-| ff, 105 C | 577.2 to 585.4 | 1137.9 to 1152.8 | 24.3 to 26.3 |
+| tt, -40 C | 622.6 | 1187.3 | 25.4 |
+| tt, 105 C | 659.4 | 1286.1 | 25.1 |
+| ss, -40 C | 810.8 | 1549.4 | 31.2 |
+| ss, 105 C | 827.0 | 1618.6 | 37.1 |
+| ff, -40 C | 498.9 | 913.1 | 23.9 |
+| ff, 105 C | 541.3 | 1023.3 | 19.9 |
 
 The row delay_step holds at every corner. The line misses the architecture's range targets (tau at code 0 at most
-660 ps at ss, against 895 ps), its stage nodes carry about twice their wire budget, and its largest step runs to 1.66
-times the average at ss against 1.3 (`doc/design-notes.rst` section 12). The lane's rows in sections 2.1 to 2.4 are
-therefore still judged on the schematic with the first cut's estimated wire loads (pending key `layout-decoder`).
+660 ps at ss, against 827 ps), its stage nodes carry about twice their wire budget, and its largest step at ss runs
+to 1.45 times the average against 1.3 (`doc/design-notes.rst` section 13, pending keys `line-range-drawn`,
+`line-step-evenness` and `decoder-wire-budgets`). The lane's rows in sections 2.1 to 2.4 are therefore still
+judged on the schematic with the first cut's estimated wire loads (pending key `layout-decoder`).
 
 ### 2.8 Lane at 1.25 Gb/s
 
