@@ -1028,6 +1028,11 @@ The band's part (switch pins, sense inverter, the node's line among the other tr
 not changed by this floorplan. Meeting the budget needs the band itself redrawn per column, so that a stage node
 meets no other net's track, and the switches' source and drain pins kept apart.
 
+md's second output inverter still sits at the line's far end, beside the detector's NAND and the divider's NOR
+that also take md, so md runs back over the six columns to the mux and the flops. The narrow columns shortened
+that run, and md carries 43.3 fF against its 40 fF budget. Moving the inverter beside the mux would leave md1 on
+the long run and needs the detector and divider fed from a third inverter at the far end, which was not drawn.
+
 13.2 Tap spacing of the current sources
 ---------------------------------------
 
