@@ -95,10 +95,11 @@ XMNI xn a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * Replica loop. The amplifier holds x at 0.4 VDD, so the resistor carries 0.6 VDD / R and the
 * stage current goes as VDD over R. A starved stage swings its load to a trip point near VDD/2,
 * so tau goes as R times C and the supply drops out.
-* R = 16.3 kohm (48 squares at 325 ohm and two heads), 66 uA at tt. Forty-six squares
-* left code 31 at 808 ps at ff -40 C once the mux was widened.
+* R = 7.3 kohm (20 squares at 325 ohm and two heads), about 148 uA at tt. At ss -40 C the
+* amplifier's tail is then near the edge of its headroom and x sits 16 mV above vref (operating
+* point, extracted decoder, design note 12.6).
 .subckt dec_bias vbn vbp VDD VSS
-XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=33.4
+XR   VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=14
 
 * ---- reference, 0.4 VDD ----
 * five equal legs, so the ratio holds at every corner and the heads cancel
@@ -118,7 +119,7 @@ XA4  vbn ad  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XA5  at  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 17 uA tail
 
 * ---- replica and mirrors ----
-* 17 uA/um at L = 0.5 um, VGS about 0.87 V at tt (devtables section 1)
+* 37 uA/um at L = 0.5 um, VGS about 1.0 V at tt (operating point, extracted decoder)
 XMR  x   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC  vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD  vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -139,24 +140,34 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * ---- delay stage ----
 
-* Current-starved inverter. The sources mirror five times the replica current (about 335 uA at
-* tt) and set most of the node's slew. Six stages keep each node's ramp short. Four longer stages
-* left a node still settling when the next edge came, and an edge after a 500 ps pulse ran 60 ps
-* early.
-.subckt dec_stage a y vbn vbp VDD VSS
-XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XP2 y a p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN2 y a n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Current-starved inverter. The sources mirror eight times the replica current (about 1.2 mA at
+* tt). Drawn, the switches still set most of the node's slew at code 0: halving them made code 0
+* a third slower, and 1.5 times the current with a wider mux took a tenth off it (design note
+* 12.2). Six stages keep each node's ramp short. Four longer stages left a node still settling
+* when the next edge came, and an edge after a 500 ps pulse ran 60 ps early.
+.subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9
+XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
+XP2 y a p VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XN2 y a n VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dec_stage
 
-* One unit behind a transmission gate on the stage node, so an off unit leaves only two small
-* drains there. 1.4 x 1.9 um, 6.3 fF at tt. A 1 x 1.07 um unit spread 1.73 times between the cap
-* corners, because the kit's edge bias dominates it.
-.subckt dec_unit top en enb VDD VSS wc=1.4 lc=1.9
-XSN top en c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC c VSS sky130_fd_pr__cap_mim_m3_1 w={wc} l={lc}
+* One unit with its own enable, en = rb OR (ra AND k), so every unit of the bank is the same cell
+* and decodes itself from the row and column lines that run through the array. The MIM's plate
+* (met3) is the switched node and its top plate sits on VSS, so the MIM lies over the unit's own
+* devices and the bank's VSS runs on met4 above it.
+* The 2.4 x 2.4 um MIM (about 12.5 fF at tt; drawn, a unit adds 18.1 fF to its node at ff -40 C,
+* design note 13.4) is area-dominated:
+* the 1.4 x 1.9 um unit spread 1.51 times over the cap corners, because its perimeter term moves
+* from 0.03 to 0.35 fF/um. The gate's pfet is four times the old 0.42 um one: 500 ps after its node
+* rose at ss -40 C the plate lags the node by 87 mV, against 222 mV with a 0.84 um pfet (design
+* note 12.5).
+.subckt dec_unit top ra k rb VDD VSS
+Xg  ra k rb enb VDD VSS dec_aoi21
+Xi  enb en VDD VSS dec_inv
+XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends dec_unit
 
 * ---- edge flops ----
@@ -231,18 +242,20 @@ Xbias vbn vbp VDD VSS dec_bias
 
 * ---- ring mux ----
 * The mux's rise-fall difference swings from +25 to -24 ps between -40 and 105 C at ss, and
-* doubled data and ring branches take a quarter to a third off it. The ring branch is an eighth
-* stronger than the data branch, which trims the ring half-period to 5.5 to 5.8 ps over tau.
-* Equal branches gave 11 ps at tt and ss, because the ring's edges all follow pulses of about
-* 750 ps while tau averages edges after 500 and 1000 ps. The hold input is tied low, so l0
-* rests high, and a small hold branch keeps its drains off l0.
-Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=2.4  wp=7.2
-Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=2.7  wp=8.1
+* doubled data and ring branches take a quarter to a third off it. Equal branches gave 11 ps of
+* ring half-period over tau at tt and ss, because the ring's edges all follow pulses of about
+* 750 ps while tau averages edges after 500 and 1000 ps. Both branches are 1.5 times the first
+* cut's doubled ones, because l0 carries 30 fF of drawn wire, and the ring branch is a quarter
+* stronger than the data branch: an eighth left the resized line at 10.3 ps over tau at tt
+* (decoder_tb, schematic), a quarter at 3.3 ps with the units' wider pfets. The hold input is
+* tied low, so l0 rests high, and a small hold branch keeps its drains off l0.
+Xmuxd m    cal_n  cal    l0 VDD VSS dec_tinv wn=5.4  wp=16.2
+Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.75 wp=20.25
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
-* Code 0 is about 470 ps at tt and code 31 about 1130 ps. With the mux and the two output
-* inverters the loop inverts, so md is the complement of m.
+* Drawn and extracted, code 0 is 623 to 659 ps at tt and code 31 1187 to 1286 ps (design note 13).
+* With the mux and the two output inverters the loop inverts, so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
 Xs2  s1  s2  vbn vbp VDD VSS dec_stage
 Xs3  s2  s3  vbn vbp VDD VSS dec_stage
@@ -251,15 +264,16 @@ Xs5  s4  s5  vbn vbp VDD VSS dec_stage
 Xs6  s5  s6  vbn vbp VDD VSS dec_stage
 
 * line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate. Xob1's strong nfet puts its trip point low on s6's slow ramp, which cancels the
-* falling edges' extra delay through the mux and stages at ss -40 C.
-Xob1 s6 md1 VDD VSS dec_inv wn=2.3 wp=4.5
-Xob2 md1 md VDD VSS dec_inv wn=6 wp=16
+* divider gate, and twice the first cut's for md's drawn wire (53 fF, now 43 fF). Xob1's strong nfet puts
+* its trip point low on s6's slow ramp, which cancels the falling edges' extra delay through the
+* mux and stages at ss -40 C.
+Xob1 s6 md1 VDD VSS dec_inv wn=4.6 wp=9
+Xob2 md1 md VDD VSS dec_inv wn=9 wp=24
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
-* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 6) + 1, so every code adds one
-* unit and successive units rotate round the six stages.
+* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 5) + 2, so every code adds one
+* unit and successive units rotate round stages 2 to 6.
 Xr1  code2 code3 code4 r1n VDD VSS dec_nor3
 Xr2  code3 code4 r2n VDD VSS dec_nor2
 Xr3  code3 code2 code4 r3n VDD VSS dec_aoi21
@@ -267,103 +281,58 @@ Xr4  code4 r4n VDD VSS dec_inv
 Xr5  code3 code2 code4 r5n VDD VSS dec_oai21
 Xr6  code4 code3 r6n VDD VSS dec_nand2
 Xr7  code4 code3 code2 r7n VDD VSS dec_nand3
-Xr1i r1n r1 VDD VSS dec_inv
-Xr2i r2n r2 VDD VSS dec_inv
-Xr3i r3n r3 VDD VSS dec_inv
-Xr4i r4n r4 VDD VSS dec_inv
-Xr5i r5n r5 VDD VSS dec_inv
-Xr6i r6n r6 VDD VSS dec_inv
-Xr7i r7n r7 VDD VSS dec_inv
+Xr1i r1n r1 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr2i r2n r2 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr3i r3n r3 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr4i r4n r4 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr5i r5n r5 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr6i r6n r6 VDD VSS dec_inv wn=4.2 wp=8.4
+Xr7i r7n r7 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk1  code0 code1 k1n VDD VSS dec_nor2
-Xk1i k1n k1 VDD VSS dec_inv
+Xk1i k1n k1 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk2  code1 k2n VDD VSS dec_inv
-Xk2i k2n k2 VDD VSS dec_inv
+Xk2i k2n k2 VDD VSS dec_inv wn=4.2 wp=8.4
 Xk3  code0 code1 k3n VDD VSS dec_nand2
-Xk3i k3n k3 VDD VSS dec_inv
-
-* ---- unit enables ----
-* en(4 row + column) = r(row + 1) OR (r(row) AND k(column)), and en(4 row) = r(row)
-Xe01  r1 k1 u01n VDD VSS dec_nor2
-Xe01i u01n u01 VDD VSS dec_inv
-Xe02  r1 k2 u02n VDD VSS dec_nor2
-Xe02i u02n u02 VDD VSS dec_inv
-Xe03  r1 k3 u03n VDD VSS dec_nor2
-Xe03i u03n u03 VDD VSS dec_inv
-Xe05  r1 k1 r2 u05n VDD VSS dec_aoi21
-Xe05i u05n u05 VDD VSS dec_inv
-Xe06  r1 k2 r2 u06n VDD VSS dec_aoi21
-Xe06i u06n u06 VDD VSS dec_inv
-Xe07  r1 k3 r2 u07n VDD VSS dec_aoi21
-Xe07i u07n u07 VDD VSS dec_inv
-Xe09  r2 k1 r3 u09n VDD VSS dec_aoi21
-Xe09i u09n u09 VDD VSS dec_inv
-Xe10  r2 k2 r3 u10n VDD VSS dec_aoi21
-Xe10i u10n u10 VDD VSS dec_inv
-Xe11  r2 k3 r3 u11n VDD VSS dec_aoi21
-Xe11i u11n u11 VDD VSS dec_inv
-Xe13  r3 k1 r4 u13n VDD VSS dec_aoi21
-Xe13i u13n u13 VDD VSS dec_inv
-Xe14  r3 k2 r4 u14n VDD VSS dec_aoi21
-Xe14i u14n u14 VDD VSS dec_inv
-Xe15  r3 k3 r4 u15n VDD VSS dec_aoi21
-Xe15i u15n u15 VDD VSS dec_inv
-Xe17  r4 k1 r5 u17n VDD VSS dec_aoi21
-Xe17i u17n u17 VDD VSS dec_inv
-Xe18  r4 k2 r5 u18n VDD VSS dec_aoi21
-Xe18i u18n u18 VDD VSS dec_inv
-Xe19  r4 k3 r5 u19n VDD VSS dec_aoi21
-Xe19i u19n u19 VDD VSS dec_inv
-Xe21  r5 k1 r6 u21n VDD VSS dec_aoi21
-Xe21i u21n u21 VDD VSS dec_inv
-Xe22  r5 k2 r6 u22n VDD VSS dec_aoi21
-Xe22i u22n u22 VDD VSS dec_inv
-Xe23  r5 k3 r6 u23n VDD VSS dec_aoi21
-Xe23i u23n u23 VDD VSS dec_inv
-Xe25  r6 k1 r7 u25n VDD VSS dec_aoi21
-Xe25i u25n u25 VDD VSS dec_inv
-Xe26  r6 k2 r7 u26n VDD VSS dec_aoi21
-Xe26i u26n u26 VDD VSS dec_inv
-Xe27  r6 k3 r7 u27n VDD VSS dec_aoi21
-Xe27i u27n u27 VDD VSS dec_inv
-Xe29  r7 k1 u29n VDD VSS dec_nand2
-Xe29i u29n u29 VDD VSS dec_inv
-Xe30  r7 k2 u30n VDD VSS dec_nand2
-Xe30i u30n u30 VDD VSS dec_inv
-Xe31  r7 k3 u31n VDD VSS dec_nand2
-Xe31i u31n u31 VDD VSS dec_inv
+Xk3i k3n k3 VDD VSS dec_inv wn=4.2 wp=8.4
 
 * ---- capacitor bank ----
-Xu01  s1 u01 u01n VDD VSS dec_unit
-Xu02  s2 u02 u02n VDD VSS dec_unit
-Xu03  s3 u03 u03n VDD VSS dec_unit
-Xu04  s4 r1 r1n VDD VSS dec_unit
-Xu05  s5 u05 u05n VDD VSS dec_unit
-Xu06  s6 u06 u06n VDD VSS dec_unit
-Xu07  s1 u07 u07n VDD VSS dec_unit
-Xu08  s2 r2 r2n VDD VSS dec_unit
-Xu09  s3 u09 u09n VDD VSS dec_unit
-Xu10  s4 u10 u10n VDD VSS dec_unit
-Xu11  s5 u11 u11n VDD VSS dec_unit
-Xu12  s6 r3 r3n VDD VSS dec_unit
-Xu13  s1 u13 u13n VDD VSS dec_unit
-Xu14  s2 u14 u14n VDD VSS dec_unit
-Xu15  s3 u15 u15n VDD VSS dec_unit
-Xu16  s4 r4 r4n VDD VSS dec_unit
-Xu17  s5 u17 u17n VDD VSS dec_unit
-Xu18  s6 u18 u18n VDD VSS dec_unit
-Xu19  s1 u19 u19n VDD VSS dec_unit
-Xu20  s2 r5 r5n VDD VSS dec_unit
-Xu21  s3 u21 u21n VDD VSS dec_unit
-Xu22  s4 u22 u22n VDD VSS dec_unit
-Xu23  s5 u23 u23n VDD VSS dec_unit
-Xu24  s6 r6 r6n VDD VSS dec_unit
-Xu25  s1 u25 u25n VDD VSS dec_unit
-Xu26  s2 u26 u26n VDD VSS dec_unit
-Xu27  s3 u27 u27n VDD VSS dec_unit
-Xu28  s4 r7 r7n VDD VSS dec_unit
-Xu29  s5 u29 u29n VDD VSS dec_unit
-Xu30  s6 u30 u30n VDD VSS dec_unit
-Xu31  s1 u31 u31n VDD VSS dec_unit
+* Unit i has en = r(row + 1) OR (r(row) AND k(column)) with i = 4 row + column, r0 high and r8
+* low, and a unit at column 0 follows r(row) alone.
+* The row and column lines cross the whole array, 70 to 170 fF each when drawn, and must settle
+* within the 0.4 ns between a code change and the next edge of m, so the inverters that drive them
+* (Xr1i to Xr7i, Xk1i to Xk3i) are ten times the minimum.
+*     stage ra  k   rb
+Xu01  s2  VDD k1  r1  VDD VSS dec_unit
+Xu02  s3  VDD k2  r1  VDD VSS dec_unit
+Xu03  s4  VDD k3  r1  VDD VSS dec_unit
+Xu04  s5  VSS VSS r1  VDD VSS dec_unit
+Xu05  s6  r1  k1  r2  VDD VSS dec_unit
+Xu06  s2  r1  k2  r2  VDD VSS dec_unit
+Xu07  s3  r1  k3  r2  VDD VSS dec_unit
+Xu08  s4  VSS VSS r2  VDD VSS dec_unit
+Xu09  s5  r2  k1  r3  VDD VSS dec_unit
+Xu10  s6  r2  k2  r3  VDD VSS dec_unit
+Xu11  s2  r2  k3  r3  VDD VSS dec_unit
+Xu12  s3  VSS VSS r3  VDD VSS dec_unit
+Xu13  s4  r3  k1  r4  VDD VSS dec_unit
+Xu14  s5  r3  k2  r4  VDD VSS dec_unit
+Xu15  s6  r3  k3  r4  VDD VSS dec_unit
+Xu16  s2  VSS VSS r4  VDD VSS dec_unit
+Xu17  s3  r4  k1  r5  VDD VSS dec_unit
+Xu18  s4  r4  k2  r5  VDD VSS dec_unit
+Xu19  s5  r4  k3  r5  VDD VSS dec_unit
+Xu20  s6  VSS VSS r5  VDD VSS dec_unit
+Xu21  s2  r5  k1  r6  VDD VSS dec_unit
+Xu22  s3  r5  k2  r6  VDD VSS dec_unit
+Xu23  s4  r5  k3  r6  VDD VSS dec_unit
+Xu24  s5  VSS VSS r6  VDD VSS dec_unit
+Xu25  s6  r6  k1  r7  VDD VSS dec_unit
+Xu26  s2  r6  k2  r7  VDD VSS dec_unit
+Xu27  s3  r6  k3  r7  VDD VSS dec_unit
+Xu28  s4  VSS VSS r7  VDD VSS dec_unit
+Xu29  s5  r7  k1  VSS VDD VSS dec_unit
+Xu30  s6  r7  k2  VSS VDD VSS dec_unit
+Xu31  s2  r7  k3  VSS VDD VSS dec_unit
 
 * ---- settle detector ----
 * ready is high once l0, every stage and md sit at the levels the hold input gives them and the
@@ -423,8 +392,9 @@ Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
 * mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
-* complement of m, so one inverter follows it.
-Xtap  s4  mh_tap VDD VSS dec_inv wn=0.6 wp=1.6
+* complement of m, so one inverter follows it, as small as the units' gates allow so that s4 is
+* loaded like the other stage nodes.
+Xtap  s4  mh_tap VDD VSS dec_inv wn=0.42 wp=1.12
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the

@@ -940,8 +940,10 @@ table gives its rows and its other figures.
 6.8 Drawn decoder
 -----------------
 
-``layout/decoder.py`` draws the decoder, and its own configuration judges it alone on Magic's extraction
-(capacitance only) of commit 9e3bf9a's layout. The lane does not yet use it. The table gives its figures.
+``layout/decoder.py`` draws the decoder by hand, one narrow unit a row in each stage's column, and its own
+configuration judges it alone on Magic's extraction (capacitance only) of commit c3aca03's layout, at each corner
+and at -40 and 105 C without mismatch (``signoff run signoff/decoder.toml``). The lane does not yet use it. The
+table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -952,29 +954,29 @@ table gives its rows and its other figures.
      - value
    * - area, um2
      -
-     - 24,585 (221.9 x 107.4 um)
+     - 32,635
    * - DRC violations, KLayout deck and Magic full rules
      - 0
      - 0 and 0
    * - LVS against the schematic
      - match
-     - 589 devices and 12 ports match
-   * - largest step (row delay_step) at -40 and 105 C, tt, ps
+     - match
+   * - largest step (row delay_step), tt, ss and ff, ps
      - at most 50
-     - 43.5 and 48.8
-   * - largest step at -40 and 105 C, ss, ps
-     - at most 50
-     - not measured (md edges leave the bench's window at -40 C; 51.6 ps at 105 C before the bench stops)
-   * - largest step at -40 and 105 C, ff, ps
-     - at most 50
-     - 25.6 and 26.9
-   * - tau at code 0 at -40 and 105 C, tt, ss and ff, ps
-     - (delay_min, at most 700)
-     - 803.3 and 830.3, not measured and 1056.7, 637.1 and 672.7
+     - 25.4, 37.1 and 23.9
+   * - tau at code 0, worst at ss, ps
+     - (architecture target, at most 660)
+     - 827.0
+   * - tau at code 31, least at ff, ps
+     - (architecture target, at least 840)
+     - 913.1
+   * - wire on a loaded stage node, fF
+     - (4 plus 1 a unit)
+     - 19.5 to 21.9
 
-Drawn, each stage node carries 10.3 to 12.8 fF of wire against the 1 fF that the schematic estimates, so the
-line misses delay_min at tt and ss, and the decoder needs resizing for its drawn loads before it replaces the
-schematic in the lane (pending key layout-decoder).
+Drawn, each loaded stage node still carries about twice its wire budget, and code 0 at ss stays 167 ps above the
+architecture's target. The decoder does not replace the schematic in the lane until its line meets its range
+(pending keys layout-decoder and line-range-drawn, design notes section 13).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
@@ -1143,12 +1145,17 @@ one does. The table gives each with its reason in short.
        corners.
    * - hayline:spec:txdrv_rout_down
      - 86 ohm at ff -40 C and 207 ohm at ss 105 C. The output nfet's triode resistance spreads 2.4 times.
-   * - decoder:spec:delay_step
-     - not measured at ss on the drawn decoder, whose md edges leave the bench's windows. Its stage nodes carry
-       10 to 13 fF of wire against 1 fF estimated. Three attempts are recorded.
    * - layout-decoder
-     - the lane still simulates the decoder's schematic, because the drawn line misses delay_min at tt and ss
-       and needs resizing for its drawn loads
+     - the lane still simulates the decoder's schematic, because the drawn line's code 0 runs 827 ps at ss
+       against the 660 ps target while its stage nodes carry about twice their wire budget
+   * - line-range-drawn
+     - the drawn line's code 0 runs 827.0 ps at ss 105 C against at most 660 ps, and its ratio at ff is 1.83
+       against the 2.11 that the corner spread asks (commit c3aca03, without mismatch)
+   * - line-step-evenness
+     - the drawn line's largest step at ss is 1.45 times the average step, against 1.3
+   * - decoder-wire-budgets
+     - the drawn stage nodes carry 19.5 to 21.9 fF of wire against 10 to 11 fF, and m, md, qs and qsb are over
+       their budgets
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
    * - model-aperture

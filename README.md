@@ -191,34 +191,39 @@ margin_early_typical and des4_errors_typical), which leaves out two model runs a
 
 ### 2.7 Drawn decoder
 
-`layout/decoder.py` draws the decoder with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS by
-`layout/plot.py`), and `signoff/decoder.toml` judges it alone. The figures are from the same CI run, on Magic's
-extraction (capacitance only) of commit 9e3bf9a's layout.
+`layout/decoder.py` draws the decoder by hand with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS
+by `layout/plot.py`). Each loaded stage has a column of its own, with its switches and sense inverter in the line's
+band and one unit a row above them, and the unit is a narrow cell drawn like a standard cell with its MIM over its
+devices. `signoff/decoder.toml` judges the block alone. The figures are from `signoff run signoff/decoder.toml` on
+commit c3aca03, on Magic's extraction (capacitance only), with the wire per net read by `python3 -m hayline.netcap`.
 
 | figure | limit | value |
 |---|---|---|
-| area, um2 | | 24,585 (221.9 x 107.4 um) |
+| area, um2 | | 32,635 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
-| LVS against `analog/decoder.spice` | match | 589 devices and 12 ports match |
-| wiring capacitance, fF | | 2901 in all; 10.3 to 12.8 on each stage node, 12.2 on l0, 85 on md, 30 on m |
+| LVS against `analog/decoder.spice` | match | match |
+| wire on the loaded stage nodes (s2 to s6), fF | 4 plus 1 a unit (10 or 11) | 19.5 to 21.9 |
+| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 8.5, 30.5, 23.8, 43.3 |
+| wire on qs and qsb, fF | 8 each | 12.9 and 17.6 |
+| wiring capacitance in all, fF | | 2325 |
+| layout fault (`layout_unit_gate_phase.patch`) | caught | caught by LVS |
 
 Bench delayline on the extracted decoder, without mismatch:
 
-| corner, temperature | tau at code 0, ps | tau at code 31, ps | largest step, ps (at most 50) | smallest step, ps |
-|---|---|---|---|---|
-| tt, -40 C | 803.3 | 1557.5 | 43.5 | 6.5 |
-| tt, 105 C | 830.3 | 1605.3 | 48.8 | 5.5 |
-| ss, -40 C | md edges leave the bench's window at code 29 | | not measured | |
-| ss, 105 C | 1056.7 | 1851.9 | 51.6, then the bench stops | -45.8 |
-| ff, -40 C | 637.1 | 1177.2 | 25.6 | 5.9 |
-| ff, 105 C | 672.7 | 1246.3 | 26.9 | 8.2 |
+| corner, temperature | tau at code 0, ps | tau at code 31, ps | largest step, ps (at most 50) |
+|---|---|---|---|
+| tt, -40 C | 622.6 | 1187.3 | 25.4 |
+| tt, 105 C | 659.4 | 1286.1 | 25.1 |
+| ss, -40 C | 810.8 | 1549.4 | 31.2 |
+| ss, 105 C | 827.0 | 1618.6 | 37.1 |
+| ff, -40 C | 498.9 | 913.1 | 23.9 |
+| ff, 105 C | 541.3 | 1023.3 | 19.9 |
 
-Drawn, each stage node carries 10 to 13 fF of wire against the 1 fF that the first cut estimated, and the line is
-nearly twice as slow at code 0 as its schematic: it misses delay_min at tt and ss (803 and 1057 ps against
-700), and at ss the bench's windows too. The lane's rows in sections 2.1
-to 2.4 are therefore still judged on the schematic with the first cut's estimated wire loads, and the drawn decoder
-replaces it once its rows hold after extraction (`doc/design-notes.rst` section 9, `doc/attempts/drawn_line-1.rst`
-to `-3.rst`, pending rows `decoder:spec:delay_step` and `layout-decoder`).
+The row delay_step holds at every corner. The line misses the architecture's range targets (tau at code 0 at most
+660 ps at ss, against 827 ps), its stage nodes carry about twice their wire budget, and its largest step at ss runs
+to 1.45 times the average against 1.3 (`doc/design-notes.rst` section 13, pending keys `line-range-drawn`,
+`line-step-evenness` and `decoder-wire-budgets`). The lane's rows in sections 2.1 to 2.4 are therefore still
+judged on the schematic with the first cut's estimated wire loads (pending key `layout-decoder`).
 
 ### 2.8 Lane at 1.25 Gb/s
 
@@ -264,7 +269,7 @@ must turn a row that passes into one that fails. The table lists them.
 | `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early_typical (bench model at tt) |
 | `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors_typical (bench des4_tb at tt) |
 | `logic_search_comparison.patch` | the binary search keeps a bit when the ring is already too slow | hayline.toml | logic_failures (bench logic) |
-| `layout_island_height.patch` | one unit's via island drawn at its neighbour's bus height | decoder.toml | LVS |
+| `layout_unit_gate_phase.patch` | the unit's transmission-gate pfet drawn on en in place of enb | decoder.toml | LVS |
 
 The two typical-corner rows repeat margin_early and des4_errors at tt alone, so that the faults' runs stay short.
 The des4 slip gave 22 and 5 errors in 144 bits at tt, -40 and 105 C (`signoff sim` of des4_tb on a patched
