@@ -12,7 +12,7 @@ MODEL_RUN   = build/signoff/hayline.sim.model/spec/model
 LONG_BITS   ?= 1000000
 LONG_CORNERS ?= tt ss ff
 
-.PHONY: all lane test pytest signoff netlists layout layout-plot devtables channel plots model-long rate-sweep crossed crossed-runs crossed-table bench-% clean
+.PHONY: all lane test pytest signoff layout layout-plot devtables channel plots model-long rate-sweep crossed crossed-runs crossed-table bench-% clean
 
 all: test
 
@@ -25,10 +25,10 @@ $(VENV)/.done: requirements.txt
 
 # ---- lane ----
 
-lane: $(VENV)/.done netlists
+lane: $(VENV)/.done layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
-bench-%: $(VENV)/.done netlists
+bench-%: $(VENV)/.done layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # ---- logic ----
@@ -61,7 +61,7 @@ channel: $(VENV)/.done
 devtables: $(VENV)/.done
 	$(PYTHON) -m hayline.devtables --corner tt --out doc/devtables-tt.txt
 
-plots: $(VENV)/.done netlists
+plots: $(VENV)/.done layout
 	$(PYTHON) channel/ladder.py --plot
 	$(PYTHON) -m hayline.plots lane build/signoff/hayline.sim.lane/spec/lane/tt --label "lane at tt"
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
@@ -69,7 +69,7 @@ plots: $(VENV)/.done netlists
 
 # ---- long model runs, one corner at a time; a failed corner is recorded as failed ----
 
-model-long: $(VENV)/.done netlists
+model-long: $(VENV)/.done layout
 	rm -rf build/model-long
 	for corner in $(LONG_CORNERS); do \
 	  HAYLINE_MODEL_BITS=$(LONG_BITS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner; \
@@ -85,7 +85,7 @@ RATE_COMMIT  := $(shell git describe --always --dirty)
 
 # A corner whose run failed is written down as such in the document, and the target fails
 # once the document is written.
-rate-sweep: $(VENV)/.done netlists
+rate-sweep: $(VENV)/.done layout
 	rm -rf build/rate-sweep
 	for corner in $(RATE_CORNERS); do \
 	  mkdir -p build/rate-sweep/$$corner; \
@@ -111,7 +111,7 @@ crossed: crossed-runs
 
 # The rows' own temperature lists are replaced by the corner's temperature (--at), and a
 # failed run is kept with its exit status for the table.
-crossed-runs: $(VENV)/.done netlists
+crossed-runs: $(VENV)/.done layout
 	for corner in $(CROSSED_CORNERS); do \
 	  temp=$$($(PYTHON) bench/crossed.py temp $$corner) || exit 1; \
 	  rm -rf build/crossed/$$corner; mkdir -p build/crossed/$$corner; \
@@ -133,19 +133,12 @@ pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ runs whole; one that fails fails the target after all have run
-signoff: $(VENV)/.done layout netlists
+signoff: $(VENV)/.done layout
 	@status=0; for c in signoff/*.toml; do \
 	    case $$c in *.limits.toml) continue;; esac; \
 	    echo "==== signoff run $$c ===="; \
 	    $(SIGNOFF) run $$c || status=1; \
 	done; exit $$status
-
-# ---- the decoder's schematic with its estimated wire loads, for the lane's benches ----
-
-netlists: build/netlist/decoder.spice
-
-build/netlist/decoder.spice: analog/decoder.spice analog/decoder.wires hayline/wires.py
-	python3 -m hayline.wires analog/decoder.spice analog/decoder.wires $@
 
 # ---- layout: the drawn decoder (never committed) and its plot ----
 
