@@ -232,3 +232,75 @@ again by a reader who had no part in the changes. The table lists the six findin
      - the lane prints interval_boundary_ps and interval_mid_ps (rows lane_interval_boundary and
        lane_interval_mid, at most 45 ps at every corner); bench rxfront_tb prints the same with both
        neighbours switching; the model's margin rows.
+
+5. Findings after the first drawing
+===================================
+
+The first drawing of the decoder came out twice as slow at code 0 as its schematic. The plan's sections on the
+line's range, the budgets and the layout were changed and worked through again by readers who had no part in the
+change (R17 to R21). The same reading took in the layout script and the extracted netlist of the landed drawing
+(R22, R23). The table lists the seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R17
+     - The corner spread k was taken at -40 C alone. res_high_po rises 7.8 % from -40 to 105 C and the drawn
+       lines ran 3.4 to 8.2 % slower hot, so k across the rows' conditions is 1.70 to 1.77, and the 660 and
+       840 ps targets need a ratio tau(31) / tau(0) of 2.09 to 2.25 at ff rather than 1.87 to 2.0.
+     - serious
+     - k is the slowest tau(0) at ss at either temperature end over the fastest at ff, and the ratio target is
+       840 k / 660.
+     - bench delayline on the extracted decoder at both temperature ends with five mismatch samples at every
+       corner (rows delay_min and delay_max); the bench prints ratio, and the design notes give k.
+   * - R18
+     - A fixed load below the units' capacitance does not give a ratio of 2. The mux, l0 and the output buffers
+       carry no unit, and the first drawing had Cu / Cf near 1.0 with a ratio of 1.85.
+     - serious
+     - Cu / Cf at least (ratio - 1) tau(0) / (tau(0) - F), with F and Cf taken from the extraction.
+     - the same delayline runs; the design notes give F, Cf and Cu from the extraction and the ratio that they
+       predict against the measured one.
+   * - R19
+     - The 25 ps step budget cannot close with 31 small units. The 1.4 x 1.9 um unit spreads 1.51 times over the
+       cap corners and 1.94 times with R, and the bank's largest step ran 1.5 to 1.9 times its average.
+     - serious
+     - A larger unit whose area term dominates, the largest step within 1.3 times the average (about 39 ps at
+       ss), and half a step budgeted at 20 ps.
+     - row delay_step at every corner on the extracted decoder with mismatch, in both configurations; the
+       pending key line-step-budget against the new budget.
+   * - R20
+     - An 8 fF wire budget on a stage node sits below the first drawing's own floor of 3.7 to 5.5 fF with the
+       stages abutted plus about 0.75 fF a unit.
+     - moderate
+     - 4 fF plus 1 fF for each unit on the node, taken into Cf.
+     - each budgeted net's wire from the extracted netlist (``python3 -m hayline.netcap``), in the README's
+       drawn-decoder table.
+   * - R21
+     - Once half a step follows the units' spread the margin budget does not close, and the schematic's late
+       margin at ss (61.2 ps) fails with any flop aperture above 1.2 ps.
+     - moderate
+     - The budget re-summed with the front end at 35 ps and half a step at 20 ps, 65 ps left.
+     - bench model subtracts the edge flops' setup and hold, swept on the extracted decoder at the corner, from
+       its margins (rows margin_early and margin_late).
+   * - R22
+     - The layout script was a row-and-channel generator that picked tracks and met3 columns by the left-edge
+       rule. It sent every net up to a channel and back, which put 30 fF on m, 85 fF on md and 32 and 40 fF on
+       qs and qsb.
+     - serious
+     - The block is drawn by hand, each device, repeated cell and net's wire written out in the block's own
+       coordinates, with each stage in its own column.
+     - the layout script itself; signoff/decoder.toml (DRC, LVS, delay_step) and the extracted wire per net in
+       the README.
+   * - R23
+     - Every other cell's wire estimate uses the 0.05 fF/um over guessed lengths that the drawing showed 10 to
+       28 times low, so rxbuf, menc, ser4, des4, txdrv and clkbuf are judged on optimistic loads.
+     - serious
+     - Every schematic's estimate is taken from the drawn decoder's extraction per kind of node.
+     - not covered yet: every block bench and the lane rerun on the new estimates (pending key
+       schematic-wire-estimates).
