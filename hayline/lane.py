@@ -28,6 +28,8 @@ TEMPERATURE_ENDS = (-40.0, 105.0)
 MISMATCH_SEEDS = (11, 12, 13)
 # ngspice runs at a time in the line's mismatch and drift step, one thread each
 LINE_WORKERS = 4
+# decks that the nominal line's 32 codes are split into, run side by side
+LINE_PARTS = 2
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
 
@@ -296,7 +298,7 @@ def adjacent(code):
 def line_delays(env, bit=model.BIT):
     """Data delays of the nominal line over every code."""
     codes = list(range(line.CODES))
-    data = line.run(env, env.folder / "line", "data", codes, bit=bit)
+    data = line.run(env, env.folder / "line", "data", codes, bit=bit, parts=LINE_PARTS)
     return line.table(codes, data["delays"])
 
 
@@ -314,7 +316,7 @@ def line_rest(env, first, bit=model.BIT, ring_half=None):
 
     with ThreadPoolExecutor(max_workers=LINE_WORKERS) as pool:
         if ring_half is None:
-            ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
+            ring = pool.submit(line.run, env, folder, "ring", [], codes, guess, parts=LINE_PARTS)
 
         sample_runs = []
         for seed in MISMATCH_SEEDS:
@@ -362,7 +364,8 @@ def run_nominal(env, bit=model.BIT):
                             frontend.Run(bit=bit))
         first = line_delays(env, bit)
         guess = line.expected_half(first)
-        ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess)
+        ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess,
+                        parts=LINE_PARTS)
         fit, _ = front.result()
 
     nominal = replace(first, ring_half=ring["ring_half"])

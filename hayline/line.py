@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -250,9 +251,17 @@ def plan(data_codes, ring_codes, tau_max, ring_guess, bit=BIT):
 
 
 def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=TAU_MAX, header=None,
-        vdd=None, bit=BIT):
+        vdd=None, bit=BIT, parts=1):
     """Run one decoder-alone deck; return the data delays after pulses of half a bit and a
-    bit, and the ring half-periods, by code."""
+    bit, and the ring half-periods, by code.
+
+    parts > 1 splits the codes into that many decks of consecutive codes, run side by side.
+    Each window starts from the line at rest, so a deck's first code reads as it does after
+    another code's window.
+    """
+    if parts > 1:
+        return run_parts(env, folder, name, list(data_codes), list(ring_codes), ring_guess, tau_max,
+                         header, vdd, bit, parts)
     header = header or env.header
     vdd = env.vdd if vdd is None else vdd
     data, width, ring, ring_start, stop = plan(data_codes, ring_codes, tau_max, ring_guess, bit)
@@ -269,6 +278,25 @@ def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=T
         spans = list(zip([start for start, _ in ring], ends))
         result["ring_half"] = ring_halves(time, wave["v(xdut.md)"], vdd, spans)
     return result
+
+
+def run_parts(env, folder, name, data_codes, ring_codes, ring_guess, tau_max, header, vdd, bit, parts):
+    def split(codes):
+        size = -(-len(codes) // parts)
+        return [codes[i * size:(i + 1) * size] for i in range(parts)]
+
+    pieces = [(data, ring) for data, ring in zip(split(data_codes), split(ring_codes)) if data or ring]
+    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+        runs = [pool.submit(run, env, folder, f"{name}{index}", data, ring, ring_guess, tau_max, header, vdd, bit)
+                for index, (data, ring) in enumerate(pieces)]
+        results = [job.result() for job in runs]
+    delays = {variant: np.concatenate([result["delays"][variant] for result in results])
+              for variant in VARIANTS}
+    ring_half = None
+    if ring_codes:
+        ring_half = np.concatenate([result["ring_half"] for result in results
+                                    if result["ring_half"] is not None])
+    return {"delays": delays, "ring_half": ring_half}
 
 
 def table(codes, delays, ring_half=None):

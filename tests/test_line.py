@@ -144,3 +144,28 @@ def test_header_without_mismatch_switch_fails(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(line.LineError):
         line.header_variant(header, tmp_path, "mm", mismatch_seed=12)
+
+
+def test_parts_keep_the_codes_in_order(monkeypatch):
+    import time
+
+    calls = []
+
+    def fake(env, folder, name, data, ring=(), guess=None, tau_max=None, header=None, vdd=None, bit=None):
+        calls.append((name, list(data), list(ring)))
+        time.sleep(0.05 if name.endswith("0") else 0.0)      # the first piece ends last
+        delays = {variant: np.array(data, dtype=float) * 1e-12 + offset
+                  for offset, variant in enumerate(line.VARIANTS)}
+        return {"delays": delays, "ring_half": np.array(ring, dtype=float) * 2e-12 if ring else None}
+
+    monkeypatch.setattr(line, "run", fake)
+    result = line.run_parts(None, None, "data", list(range(5)), list(range(5)), None, None, None, None, None, 2)
+    assert [call[:2] for call in sorted(calls)] == [("data0", [0, 1, 2]), ("data1", [3, 4])]
+    assert list(result["delays"]["fall1000"] * 1e12) == pytest.approx([0, 1, 2, 3, 4])
+    assert list(result["ring_half"] * 1e12) == pytest.approx([0, 2, 4, 6, 8])
+
+    calls.clear()
+    result = line.run_parts(None, None, "ring", [], list(range(32)), None, None, None, None, None, 2)
+    assert [len(call[2]) for call in sorted(calls)] == [16, 16]
+    assert result["delays"]["rise500"].size == 0
+    assert list(result["ring_half"] * 1e12) == pytest.approx([2 * code for code in range(32)])
