@@ -370,8 +370,11 @@ Xcal  cal cal_n VDD VSS dec_inv wn=0.84 wp=1.68
 Xcset cal ready close_n VDD VSS dec_nand2
 Xcl1  close_n open closed VDD VSS dec_nand2
 Xcl2  closed cal open VDD VSS dec_nand2
-Xcr   cal closed sel_rn VDD VSS dec_nand2 wn=1.26 wp=1.26
-Xcri  sel_rn sel_r VDD VSS dec_inv wn=0.84 wp=1.68
+* sel_r and sel_rn carry the ring branch's enable gates and 50 to 60 fF of drawn wire. Closing
+* with the first cut's sizes, sel_rn was still high when the ring's first md edge came, so the
+* divider lost it and ringdiv ran two ring half-periods late (design note 16.2).
+Xcr   cal closed sel_rn VDD VSS dec_nand2 wn=3.36 wp=3.36
+Xcri  sel_rn sel_r VDD VSS dec_inv wn=2.52 wp=5.04
 Xch   cal open sel_hn VDD VSS dec_nand2 wn=1.26 wp=1.26
 Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 
@@ -391,26 +394,28 @@ Xq1   qs  qn  VDD VSS dec_inv wn=0.84 wp=1.68
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
-* complement of m, so one inverter follows it, as small as the units' gates allow so that s4 is
-* loaded like the other stage nodes.
-Xtap  s4  mh_tap VDD VSS dec_inv wn=0.42 wp=1.12
+* mh_tap is m delayed to s3 and one inverter, so rclk rises about T/2 + dq after a mid-bit edge.
+* Drawn, q follows a mid-bit edge of m by 200 to 300 ps at tt and the gates from the tap to rclk
+* take about 240 ps, against the 150 ps and one inverter that a tap at s4 was placed for, and
+* that tap's 0.42/1.12 um inverter drove 27 fF of wire back to these gates, so rclk's rising
+* edges spread 180 ps (design note 16.1). Xtap loads s3 about as a unit does.
+Xtap  s3 mh_tap VDD VSS dec_inv wn=1 wp=2.5
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
-* a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the
-* second inverter of the true path.
-Xth1  mh_tap mhn    VDD VSS dec_inv wn=0.65 wp=1.3
-Xth2  mhn    mh     VDD VSS dec_inv wn=0.84 wp=1.68
-Xth3  mh_tap mhp    VDD VSS dec_inv wn=0.84 wp=1.68
-XThn  mhb VDD mhp VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XThp  mhb VSS mhp VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* a 1 as after a 0. mh passes an inverter and a gate held on, in place of the second inverter
+* of mhb's path.
+Xth1  mh_tap mhn    VDD VSS dec_inv wn=1 wp=2
+Xth2  mhn    mhb    VDD VSS dec_inv wn=1.68 wp=3.36
+Xth3  mh_tap mhp    VDD VSS dec_inv wn=1.68 wp=3.36
+XThn  mh VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XThp  mh VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 
 * xor = q ? mhb : mh, so rclk = NOT (q XOR mh)
-XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xro  xor rclk VDD VSS dec_inv wn=1.5 wp=3
+XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xro  xor rclk VDD VSS dec_inv wn=3 wp=6
 
 * ---- ring divider ----
 * The NOR keeps the same load on md in both modes. While the ring is open it holds the clock

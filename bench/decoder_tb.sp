@@ -198,7 +198,9 @@ let tsym   = 500p
 let tedge  = 60p
 let vh     = vsupply/2
 let tcal1  = 0.5n
-let tring  = 2.5n + 32*ring_max
+* Each calibration holds cal for the ring's closure, 32 half-periods and the divider's ripple.
+* Drawn, the closure takes 2.7 ns at tt and ringdiv follows md by 1.5 ns through the five stages.
+let tring  = 4.5n + 32*ring_max
 let tstart = tcal1 + tring + 0.5n
 let nlead  = 3
 let ncmp   = 64

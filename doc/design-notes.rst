@@ -1119,3 +1119,40 @@ the schematic and were not rerun here. With five mismatch samples (bench delayli
 c3aca03) the drawn line gave, at ss 105 C, tau(0) of 827.9 to 830.1 ps, tau(31) of 1615.8 to 1627.7 ps and a
 largest step of 35.5 to 40.3 ps, and at ff -40 C tau(0) of 496.2 to 501.4 ps, tau(31) of 912.3 to 918.6 ps and a
 largest step of 19.5 to 24.7 ps. The other four corner and temperature points were run without mismatch only.
+
+16. The lane on the extracted decoder
+=====================================
+
+The lane's configuration now simulates Magic's extraction of the drawn decoder (capacitance only) in every bench.
+Figures in this section are from ``signoff sim`` of the bench named on the extraction of the commit named, or from
+a probe deck that drives the extracted decoder alone with 80 bits of Manchester PRBS7 at a fixed code and times
+its nodes.
+
+16.1 The recovered clock's tap
+------------------------------
+
+On the extraction of commit 3d4cd6f the lane at tt lost rclk edges (bench lane: 116 bits received against the 127
+that a comparison needs) and decoder_tb stopped on a missing rclk rising edge. The probe at code 9, tt, found
+mh_tap swinging only from 0.25 to 1.65 V. Its 0.42/1.12 um inverter at s4 drove 27.2 fF of wire back to the
+recovered-clock gates beside the flops, and rclk's rising edges spread 180 ps about a 1 GHz grid. q also follows a
+mid-bit edge of m later than planned. The same probe timed q 190 to 300 ps after the edge at the decoder's pin
+and the gates from the tap to rclk at about 240 ps, against the 150 ps and the single inverter that a tap at s4
+was placed for.
+
+Three taps were tried in the probe before the one kept. The line's output md with one inverter gave clean edges
+and 21 ps of spread, but put rclk's rising edge 1.0 ns after the mid-bit edge that it belongs to, past the next
+mid-bit edge. s5 and s4 through two inverters, the first one small so that the stage node sees about a unit's
+gate, put it 0.94 and 0.86 ns after. The tap is now s3 with one 1.0/2.5 um inverter, with the gates after it
+about twice as wide as before. The probe then timed rclk's rising edge 700 to 760 ps after the mid-bit edge at the
+pin, and decoder_tb at tt (commit of this note, extraction) read 0 errors in 64 bits, rclk jitter 57.2 ps, and q
+valid 242 ps before and 610 ps after rclk's rising edge.
+
+16.2 The ring's closure
+-----------------------
+
+With the tap mended, decoder_tb at tt stopped on its ring schedule: ringdiv completed 16 ring periods 29.5 ns after
+cal rose, against the 28.6 ns that the bench allowed. sel_r and sel_rn carry 50 and 61 fF of drawn wire and the
+ring branch's enable gates, and the first cut's 1.26/1.26 um NAND and 0.84/1.68 um inverter closed the ring 2.7 ns
+after cal rose. ringdiv then follows md by 1.5 ns through the divider's five ripple stages. Those drivers are now
+3.36/3.36 and 2.52/5.04 um, and the bench holds cal for the closure, 32 ring half-periods and 4.5 ns, in place of
+2.5 ns.

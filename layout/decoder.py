@@ -697,24 +697,24 @@ def mode_gates():
                nand2("cal", "ready", "close_n"),
                nand2("close_n", "open", "closed"),
                nand2("closed", "cal", "open"),
-               nand2("cal", "closed", "sel_rn", 1260, 1260),
-               inv("sel_rn", "sel_r", 840, 1680),
+               nand2("cal", "closed", "sel_rn", 3360, 3360),
+               inv("sel_rn", "sel_r", 2520, 5040),
                nand2("cal", "open", "sel_hn", 1260, 1260),
                inv("sel_hn", "sel_h", 840, 1680))
 
 
 def latch_gates():
     """q buffer, recovered-clock gates, latch and edge flops, ending at the mux."""
-    xor = [Strip("n", 420, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
-           Strip("p", 840, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
-    pass_gate = [Strip("n", 840, 150, ["mhb", "mhp"], ["VDD"]),
-                 Strip("p", 1680, 150, ["mhb", "mhp"], ["VSS"])]
+    xor = [Strip("n", 1680, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
+           Strip("p", 3360, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
+    pass_gate = [Strip("n", 1680, 150, ["mh", "mhp"], ["VDD"]),
+                 Strip("p", 3360, 150, ["mh", "mhp"], ["VSS"])]
     latch = [Strip("n", 1500, 150, ["VSS", "qs"], ["clr"]),
              Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"])]
-    return seq(inv("xor", "rclk", 1500, 3000),
-               inv("mh_tap", "mhn", 650, 1300),
-               inv("mhn", "mh", 840, 1680),
-               inv("mh_tap", "mhp", 840, 1680),
+    return seq(inv("xor", "rclk", 3000, 6000),
+               inv("mh_tap", "mhn", 1000, 2000),
+               inv("mhn", "mhb", 1680, 3360),
+               inv("mh_tap", "mhp", 1680, 3360),
                pass_gate,
                inv("qn", "q", 2500, 5000),
                xor,
@@ -737,10 +737,10 @@ def stage_switches(k):
     a, y = ("l0" if k == 1 else f"s{k - 1}"), f"s{k}"
     items = [fold("n", 4500, 150, y, a, f"xs{k}_n", wmax=2250),
              fold("p", 9000, 150, y, a, f"xs{k}_p", wmax=3000)]
+    if k == 3:
+        items += inv("s3", "mh_tap", 1000, 2500)[::-1]
     if k < 6:
         items += inv(y, f"s{k}b", 420, 420)[::-1]
-    if k == 4:
-        items += inv("s4", "mh_tap", 420, 1120)
     return items
 
 
@@ -772,7 +772,7 @@ def width_of(items):
     return x
 
 
-STAGE_W = {1: 11000, 2: 11000, 3: 11000, 4: 12000, 5: 11000, 6: 11000}
+STAGE_W = {1: 11000, 2: 11000, 3: 14000, 4: 11000, 5: 11000, 6: 11000}
 
 
 def line_band():
