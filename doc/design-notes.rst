@@ -1152,7 +1152,7 @@ valid 242 ps before and 610 ps after rclk's rising edge.
 
 With the tap mended, decoder_tb at tt stopped on its ring schedule: ringdiv completed 16 ring periods 29.5 ns after
 cal rose, against the 28.6 ns that the bench allowed. sel_r and sel_rn carry 50 and 61 fF of drawn wire and the
-ring branch's enable gates, and the first cut's 1.26/1.26 um NAND and 0.84/1.68 um inverter closed the ring 2.7 ns
-after cal rose. ringdiv then follows md by 1.5 ns through the divider's five ripple stages. Those drivers are now
-3.36/3.36 and 2.52/5.04 um, and the bench holds cal for the closure, 32 ring half-periods and 4.5 ns, in place of
-2.5 ns.
+ring branch's enable gates, and with the first cut's 1.26/1.26 um NAND and 0.84/1.68 um inverter sel_r rose 3.0 ns
+after cal. Those drivers are now 3.36/3.36 and 2.52/5.04 um, and sel_r rises 2.7 ns after cal, most of it the
+settle detector's hold age. ringdiv then follows md by 1.5 ns through the divider's five ripple stages, so the
+bench now holds cal for the closure, 32 ring half-periods and 4.5 ns, in place of 2.5 ns.
