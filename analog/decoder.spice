@@ -142,24 +142,25 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * Current-starved inverter. The sources mirror eight times the replica current (about 1.2 mA at
 * tt). Drawn, the switches still set most of the node's slew at code 0: halving them made code 0
-* a third slower, and 1.5 times the current with a wider mux took a tenth off it (design note
-* 12.2). Six stages keep each node's ramp short. Four longer stages left a node still settling
-* when the next edge came, and an edge after a 500 ps pulse ran 60 ps early.
-.subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9
-XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6
+* a third slower (design note 12.2). A stronger loaded stage takes about twice as much off code 31
+* at ff as off code 0 at ss, so the loaded stages' sources go to 1.3 times the first stage's only
+* with the units' larger MIM, which gives code 31 at ff back (design note 14.3).
+.subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9 wsn=32 wsp=128
+XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w={wsp} l=0.5 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XN2 y a n VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w={wsn} l=0.5 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
 .ends dec_stage
 
 * One unit with its own enable, en = rb OR (ra AND k), so every unit of the bank is the same cell
 * and decodes itself from the row and column lines that run through the array. The MIM's plate
 * (met3) is the switched node and its top plate sits on VSS, so the MIM lies over the unit's own
 * devices and the bank's VSS runs on met4 above it.
-* The 2.4 x 2.4 um MIM (about 12.5 fF at tt; drawn, a unit adds 18.1 fF to its node at ff -40 C,
-* design note 13.4) is area-dominated:
+* The 2.88 x 2.4 um MIM (about 15 fF at tt; drawn, a unit adds 19.8 fF to its node at ff -40 C,
+* design note 14.4) is area-dominated:
 * the 1.4 x 1.9 um unit spread 1.51 times over the cap corners, because its perimeter term moves
-* from 0.03 to 0.35 fF/um. The gate's pfet is four times the old 0.42 um one: 500 ps after its node
+* from 0.03 to 0.35 fF/um. It is 1.2 times the 2.4 um square, which adds to code 31 at ff and not
+* to code 0 at ss, and grows along x only because its plate's via2 sits just above it. The gate's pfet is four times the old 0.42 um one: 500 ps after its node
 * rose at ss -40 C the plate lags the node by 87 mV, against 222 mV with a 0.84 um pfet (design
 * note 12.5).
 .subckt dec_unit top ra k rb VDD VSS
@@ -167,7 +168,7 @@ Xg  ra k rb enb VDD VSS dec_aoi21
 Xi  enb en VDD VSS dec_inv
 XSN top en  c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSP top enb c VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.4
 .ends dec_unit
 
 * ---- edge flops ----
@@ -254,26 +255,26 @@ Xmuxr md   sel_r  sel_rn l0 VDD VSS dec_tinv wn=6.75 wp=20.25
 Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 
 * ---- delay line ----
-* Drawn and extracted, code 0 is 623 to 659 ps at tt and code 31 1187 to 1286 ps (design note 13).
-* With the mux and the two output inverters the loop inverts, so md is the complement of m.
+* Five stages, the first unloaded behind the mux and four loaded. Each loaded stage adds about
+* 80 fF of fixed load, so the sixth stage and the second output inverter were dropped together,
+* which took code 0 at ss from 827 to 722 ps on the extraction and raised code 31 over code 0 at
+* ff from 1.83 to 1.97 (design note 14.1). With the mux and the output inverter the loop inverts,
+* so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
-Xs2  s1  s2  vbn vbp VDD VSS dec_stage
-Xs3  s2  s3  vbn vbp VDD VSS dec_stage
-Xs4  s3  s4  vbn vbp VDD VSS dec_stage
-Xs5  s4  s5  vbn vbp VDD VSS dec_stage
-Xs6  s5  s6  vbn vbp VDD VSS dec_stage
+Xs2  s1  s2  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
+Xs3  s2  s3  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
+Xs4  s3  s4  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
+Xs5  s4  s5  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
 
-* line output, sized so md's edge is as steep as the pin's under the flops, mux, detector and
-* divider gate, and twice the first cut's for md's drawn wire (53 fF, now 43 fF). Xob1's strong nfet puts
-* its trip point low on s6's slow ramp, which cancels the falling edges' extra delay through the
-* mux and stages at ss -40 C.
-Xob1 s6 md1 VDD VSS dec_inv wn=4.6 wp=9
-Xob2 md1 md VDD VSS dec_inv wn=9 wp=24
+* line output, one inverter on s5. Its strong nfet puts its trip point low on s5's slow ramp,
+* which cancels the falling edges' extra delay through the mux and stages at ss -40 C. At 1.5
+* times the old first inverter it took 9 ps off code 0 at ss; a third more again took nothing.
+Xob  s5 md VDD VSS dec_inv wn=6.9 wp=13.5
 
 * ---- thermometer decode ----
 * Unit i (1 to 31) is on when code >= i. With i = 4 row + column, rows come from code[4:2]
-* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 5) + 2, so every code adds one
-* unit and successive units rotate round stages 2 to 6.
+* and columns from code[1:0]. Unit i sits on stage ((i - 1) mod 4) + 2, so every code adds one
+* unit and successive units rotate round stages 2 to 5, eight units a stage and seven on s5.
 Xr1  code2 code3 code4 r1n VDD VSS dec_nor3
 Xr2  code3 code4 r2n VDD VSS dec_nor2
 Xr3  code3 code2 code4 r3n VDD VSS dec_aoi21
@@ -306,33 +307,33 @@ Xu01  s2  VDD k1  r1  VDD VSS dec_unit
 Xu02  s3  VDD k2  r1  VDD VSS dec_unit
 Xu03  s4  VDD k3  r1  VDD VSS dec_unit
 Xu04  s5  VSS VSS r1  VDD VSS dec_unit
-Xu05  s6  r1  k1  r2  VDD VSS dec_unit
-Xu06  s2  r1  k2  r2  VDD VSS dec_unit
-Xu07  s3  r1  k3  r2  VDD VSS dec_unit
-Xu08  s4  VSS VSS r2  VDD VSS dec_unit
-Xu09  s5  r2  k1  r3  VDD VSS dec_unit
-Xu10  s6  r2  k2  r3  VDD VSS dec_unit
-Xu11  s2  r2  k3  r3  VDD VSS dec_unit
-Xu12  s3  VSS VSS r3  VDD VSS dec_unit
-Xu13  s4  r3  k1  r4  VDD VSS dec_unit
-Xu14  s5  r3  k2  r4  VDD VSS dec_unit
-Xu15  s6  r3  k3  r4  VDD VSS dec_unit
-Xu16  s2  VSS VSS r4  VDD VSS dec_unit
-Xu17  s3  r4  k1  r5  VDD VSS dec_unit
-Xu18  s4  r4  k2  r5  VDD VSS dec_unit
-Xu19  s5  r4  k3  r5  VDD VSS dec_unit
-Xu20  s6  VSS VSS r5  VDD VSS dec_unit
+Xu05  s2  r1  k1  r2  VDD VSS dec_unit
+Xu06  s3  r1  k2  r2  VDD VSS dec_unit
+Xu07  s4  r1  k3  r2  VDD VSS dec_unit
+Xu08  s5  VSS VSS r2  VDD VSS dec_unit
+Xu09  s2  r2  k1  r3  VDD VSS dec_unit
+Xu10  s3  r2  k2  r3  VDD VSS dec_unit
+Xu11  s4  r2  k3  r3  VDD VSS dec_unit
+Xu12  s5  VSS VSS r3  VDD VSS dec_unit
+Xu13  s2  r3  k1  r4  VDD VSS dec_unit
+Xu14  s3  r3  k2  r4  VDD VSS dec_unit
+Xu15  s4  r3  k3  r4  VDD VSS dec_unit
+Xu16  s5  VSS VSS r4  VDD VSS dec_unit
+Xu17  s2  r4  k1  r5  VDD VSS dec_unit
+Xu18  s3  r4  k2  r5  VDD VSS dec_unit
+Xu19  s4  r4  k3  r5  VDD VSS dec_unit
+Xu20  s5  VSS VSS r5  VDD VSS dec_unit
 Xu21  s2  r5  k1  r6  VDD VSS dec_unit
 Xu22  s3  r5  k2  r6  VDD VSS dec_unit
 Xu23  s4  r5  k3  r6  VDD VSS dec_unit
 Xu24  s5  VSS VSS r6  VDD VSS dec_unit
-Xu25  s6  r6  k1  r7  VDD VSS dec_unit
-Xu26  s2  r6  k2  r7  VDD VSS dec_unit
-Xu27  s3  r6  k3  r7  VDD VSS dec_unit
-Xu28  s4  VSS VSS r7  VDD VSS dec_unit
-Xu29  s5  r7  k1  VSS VDD VSS dec_unit
-Xu30  s6  r7  k2  VSS VDD VSS dec_unit
-Xu31  s2  r7  k3  VSS VDD VSS dec_unit
+Xu25  s2  r6  k1  r7  VDD VSS dec_unit
+Xu26  s3  r6  k2  r7  VDD VSS dec_unit
+Xu27  s4  r6  k3  r7  VDD VSS dec_unit
+Xu28  s5  VSS VSS r7  VDD VSS dec_unit
+Xu29  s2  r7  k1  VSS VDD VSS dec_unit
+Xu30  s3  r7  k2  VSS VDD VSS dec_unit
+Xu31  s4  r7  k3  VSS VDD VSS dec_unit
 
 * ---- settle detector ----
 * ready is high once l0, every stage and md sit at the levels the hold input gives them and the
@@ -340,7 +341,7 @@ Xu31  s2  r7  k3  VSS VDD VSS dec_unit
 * term a line already settled when cal rises would close the ring at once, and an m edge caught
 * by the mux as it switches would be trapped with the ring's own edge.
 * Every node carries one detector input in every mode: l0 and s1 to s5 each drive a small sense
-* inverter drawn beside its stage, and s6 the NAND with md beside the output buffer. The gates that
+* inverter drawn beside its stage, and md an inverter beside the output buffer. The gates that
 * combine them sit away from the line, so their wires load the inverters and not the line; drawn
 * as direct taps they ran up to 140 um along the line and put 60 to 100 fF on the stage nodes
 * (design note 9.1). The sense inverters are as small as the NAND and NOR inputs they replace.
@@ -350,9 +351,10 @@ Xsn2 s2 s2b VDD VSS dec_inv wn=0.42 wp=0.42
 Xsn3 s3 s3b VDD VSS dec_inv wn=0.42 wp=0.42
 Xsn4 s4 s4b VDD VSS dec_inv wn=0.42 wp=0.42
 Xsn5 s5 s5b VDD VSS dec_inv wn=0.42 wp=0.42
-* hi1 is high while l0, s2 and s4 are high; lo1_n is low while s1, s3 and s5 are low.
+* hi1 is high while l0, s2 and s4 are high, lo1_n is low while s1, s3 and s5 are low, and hi2_n
+* is low while md is high.
 Xdh1 l0b s2b s4b hi1 VDD VSS dec_nor3
-Xdh2 s6  md  hi2_n VDD VSS dec_nand2 wn=0.42 wp=0.42
+Xdh2 md  hi2_n VDD VSS dec_inv wn=0.42 wp=0.42
 Xdl1 s1b s3b s5b lo1_n VDD VSS dec_nand3
 Xdh3 lo1_n hi2_n hl VDD VSS dec_nor2
 Xdr  hi1 hl aged ready_n VDD VSS dec_nand3
@@ -391,10 +393,12 @@ Xq1   qs  qn  VDD VSS dec_inv wn=0.84 wp=1.68
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is m delayed, tapped where rclk rises midway between changes of q. s4 carries the
-* complement of m, so one inverter follows it, as small as the units' gates allow so that s4 is
-* loaded like the other stage nodes.
-Xtap  s4  mh_tap VDD VSS dec_inv wn=0.42 wp=1.12
+* mh_tap is m delayed, tapped where rclk rises midway between changes of q. s3 carries m, so two
+* inverters follow it, the first as small as the units' gates allow so that s3 is loaded like the
+* other stage nodes. On the five-stage line s4 lies three quarters of the way along, and a tap there
+* put rclk's edges into the next bit at tt (decoder_tb, extracted).
+Xtap  s3      mh_tapn VDD VSS dec_inv wn=0.42 wp=1.12
+Xtapb mh_tapn mh_tap  VDD VSS dec_inv wn=0.84 wp=1.68
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the

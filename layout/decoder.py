@@ -522,19 +522,20 @@ VDD_RAIL = (3445, 3925)
 NWELL_Y = (2140, 4070)
 LANDING = 3150       # vias of the node and the plate
 LINES_Y = [760 + 370 * i for i in range(6)]
-CAP = 2400           # MIM side, as the schematic's w and l
+CAP_W, CAP_H = 2880, 2400       # MIM, as the schematic's w and l; it grows along x only, because
+                                 # the plate's via2 sits just above it
 CAP_X, CAP_Y = 3000, 500          # 1.38 um from the row below's met3
-PLATE = (2800, 300, 5600, 3320)   # the switched plate (met3), clear of the top line
+PLATE = (2800, 300, 6050, 3320)   # the switched plate (met3), clear of the top line
 STRAP = (1000, 2400)              # the row's met4 VSS strap over the MIM tops
 
 
 def draw_mim(cv):
     """MIM with its top plate on the row's met4 strap; the plate is drawn by the caller."""
-    cv.rect(CAPM, CAP_X, CAP_Y, CAP_X + CAP, CAP_Y + CAP)
+    cv.rect(CAPM, CAP_X, CAP_Y, CAP_X + CAP_W, CAP_Y + CAP_H)
     for dx in (-600, 0, 600):
         for dy in (-600, 0, 600):
-            cv.box(VIA3, CAP_X + CAP / 2 + dx, CAP_Y + CAP / 2 + dy, 200, 200)
-    cv.rect(M4, CAP_X + 200, CAP_Y + 200, CAP_X + CAP - 200, CAP_Y + CAP - 200)
+            cv.box(VIA3, CAP_X + CAP_W / 2 + dx, CAP_Y + CAP_H / 2 + dy, 200, 200)
+    cv.rect(M4, CAP_X + 200, CAP_Y + 200, CAP_X + CAP_W - 200, CAP_Y + CAP_H - 200)
 
 
 def gate_contact(cv, x):
@@ -735,18 +736,18 @@ def mux_gates():
 
 def stage_switches(k):
     a, y = ("l0" if k == 1 else f"s{k - 1}"), f"s{k}"
-    items = [fold("n", 4500, 150, y, a, f"xs{k}_n", wmax=2250),
-             fold("p", 9000, 150, y, a, f"xs{k}_p", wmax=3000)]
-    if k < 6:
-        items += inv(y, f"s{k}b", 420, 420)[::-1]
-    if k == 4:
-        items += inv("s4", "mh_tap", 420, 1120)
+    wn, wp = SWITCH[k]
+    items = [fold("n", wn, 150, y, a, f"xs{k}_n", wmax=2250),
+             fold("p", wp, 150, y, a, f"xs{k}_p", wmax=3000)]
+    items += inv(y, f"s{k}b", 420, 420)[::-1]
+    if k == 3:
+        items += inv("s3", "mh_tapn", 420, 1120) + inv("mh_tapn", "mh_tap", 840, 1680)[::-1]
     return items
 
 
 def end_gates():
-    return (inv("s6", "md1", 4600, 9000)[::-1] + inv("md1", "md", 9000, 24000)
-            + seq(nand2("s6", "md", "hi2_n", 420, 420)[::-1],
+    return (inv("s5", "md", OB_N, OB_P)[::-1]
+            + seq(inv("md", "hi2_n", 420, 420)[::-1],
                   nor2("md", "sel_rn", "dclk", 420, 840),
                   nor3("l0b", "s2b", "s4b", "hi1"),
                   nand3("s1b", "s3b", "s5b", "lo1_n"),
@@ -772,15 +773,21 @@ def width_of(items):
     return x
 
 
-STAGE_W = {1: 11000, 2: 11000, 3: 11000, 4: 12000, 5: 11000, 6: 11000}
+# ---- stage sizes, as the schematic's ----
+STAGES = range(1, 6)
+SWITCH = {1: (4500, 9000), 2: (4500, 9000), 3: (4500, 9000), 4: (4500, 9000), 5: (4500, 9000)}
+SOURCE = {1: (32000, 128000), 2: (41600, 166400), 3: (41600, 166400), 4: (41600, 166400),
+          5: (41600, 166400)}
+STAGE_W = {1: 11000, 2: 14500, 3: 15300, 4: 14500, 5: 14500}
+OB_N, OB_P = 6900, 13500
 
 
 def line_band():
-    """The line's band: mode control, latch and flops, mux, six stage columns, output and detector."""
+    """The line's band: mode control, latch and flops, mux, five stage columns, output and detector."""
     items = mode_gates() + latch_gates() + mux_gates()
     items.append(Space(1500))
     first = {}
-    for k in range(1, 7):
+    for k in STAGES:
         sw = stage_switches(k)
         first[k] = sw[0]
         items += sw
@@ -835,9 +842,10 @@ def source_band(x_columns):
             fold("n", 1000, 1000, "bias_ad", "bias_ad", "VSS")]            # XA3
     items = decap + bias
     x = 500 + width_of(items)
-    for k in range(1, 7):
-        src = [fold("n", 32000, 500, f"xs{k}_n", "vbn", "VSS", wmax=10700),
-               fold("p", 128000, 500, f"xs{k}_p", "vbp", "VDD", wmax=25600)]
+    for k in STAGES:
+        wn, wp = SOURCE[k]
+        src = [fold("n", wn, 500, f"xs{k}_n", "vbn", "VSS", wmax=12800),
+               fold("p", wp, 500, f"xs{k}_p", "vbp", "VDD", wmax=25600)]
         items.append(Space(x_columns[k] - x))
         items += src
         x = x_columns[k] + width_of(src)
@@ -859,10 +867,10 @@ def resistor_band():
 
 LINE_TRACKS = [
     ["close_n", "qn", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
-     "s1", "s3", "s5", "md1", "hi1", "age1"],
-    ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
+     "s1", "s3", "s5", "hi1", "age1"],
+    ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "lo1_n",
      "age2"],
-    ["ready_n", "age3"],
+    ["ready_n", "mh_tapn", "age3"],
     ["open", "mh", "md", "hl"],
     ["xor"],
     ["mhb", "aged"],
@@ -891,20 +899,22 @@ DIVIDER_TRACKS = [["sel_r", "Xdv1_a", "Xdv2_a", "Xdv3_a", "Xdv4_a", "Xdv5_a", "r
                   ["Xdv1_b", "d2", "d4"],
                   ["d1", "d3", "d5"],
                   ["div_rst"]]
-SOURCE_TRACKS = [["vbn"], ["vbp"], ["bias_at", "bias_st"] + [f"xs{k}_p" for k in range(1, 7)],
-                 ["bias_x"] + [f"xs{k}_n" for k in range(1, 7)], ["bias_ad"]]
+SOURCE_TRACKS = [["vbn"], ["vbp"], ["bias_at", "bias_st"] + [f"xs{k}_p" for k in STAGES],
+                 ["bias_x"] + [f"xs{k}_n" for k in STAGES], ["bias_ad"]]
 RESISTOR_TRACKS = [["bias_d1", "bias_d2", "bias_d4"], ["bias_x"], ["bias_vref"]]
 
-# Array row j holds units 5j + 1 to 5j + 5, one in each loaded stage's column. Its row and
-# column lines, by slot from the bottom (LINES_Y):
-ROW_LINES = [["k1", "k2", "k3", "r1", "r2"],
-             ["k1", "k2", "k3", "r1", "r2", "r3"],
-             ["k1", "k2", "k3", "r2", "r3", "r4"],
+# Array row j holds units 4j + 1 to 4j + 4, one in each loaded stage's column, so it takes
+# decoder row j's three column units and row j + 1's first. Its row and column lines, by slot
+# from the bottom (LINES_Y):
+ROW_LINES = [["k1", "k2", "k3", "r1"],
+             ["k1", "k2", "k3", "r1", "r2"],
+             ["k1", "k2", "k3", "r2", "r3"],
+             ["k1", "k2", "k3", "r3", "r4"],
              ["k1", "k2", "k3", "r4", "r5"],
-             ["k1", "k2", "k3", "r5", "r6", "r7"],
+             ["k1", "k2", "k3", "r5", "r6"],
              ["k1", "k2", "k3", "r6", "r7"],
-             ["k3", "r7"]]
-LOADED = range(2, 7)       # stages that carry units; the first, after the mux, carries none
+             ["k1", "k2", "k3", "r7"]]
+LOADED = range(2, 6)       # stages that carry units; the first, after the mux, carries none
 FEEDERS = ["r1", "r2", "r3", "r4", "r5", "r6", "r7", "k1", "k2", "k3"]
 
 PORTS = ["m", "code0", "code1", "code2", "code3", "code4", "cal", "q", "rclk", "ringdiv"]
@@ -944,10 +954,8 @@ def build(path=BUILD):
 
     # ---- bands ----
     line = line_band()
-    x_col = {k: [it.x for it in line.items if it.kind == "n" and len(it.sds) == 3
-                 and it.sds[1] == f"s{k}"][0] for k in range(1, 7)}
-    bus = {k: line.stage_x[k + 1] - 400 for k in range(2, 6)}
-    bus[6] = line.stage_x[6] + 7600
+    bus = {k: line.stage_x[k + 1] - 400 for k in range(2, 5)}
+    bus[5] = line.stage_x[5] + STAGE_W[5] - 400
     src = source_band(line.stage_x)
     res = resistor_band()
     rows, cols = decoder_bands()
@@ -964,7 +972,7 @@ def build(path=BUILD):
     array_y = line_top + 500
     ux = {k: bus[k] - NODE_X for k in LOADED}
     array_left = ux[2] - COLUMN
-    array_right = ux[6] + COLUMN + UNIT_W
+    array_right = ux[5] + COLUMN + UNIT_W
     vss_x, vdd_x = array_left - 600, array_left - 1800
     feeder_x = {net: vdd_x - 1200 - i * 700 for i, net in enumerate(FEEDERS)}
     _, rows_top = heights(0, rows, ROWS_TRACKS)
@@ -972,7 +980,7 @@ def build(path=BUILD):
     top_y = array_y + len(ROW_LINES) * ROW_PITCH
     rows_y = top_y + 800
     cols_y = rows_y + rows_top + 400
-    div_x = array_right + 8000
+    div_x = array_right + 11000
     W = max(line.width, src.width, res.width, div_x + div.width)
     assert max(rows.width, cols.width) + 1500 < min(feeder_x.values()), "decoders run into the feeders"
 
@@ -984,12 +992,12 @@ def build(path=BUILD):
     draw_lines(w, res, 0, res_y, RESISTOR_TRACKS,
                reach={"bias_x": [src.pin("bias_x")], "bias_vref": [src.pin("bias_vref")]})
     ys, _ = draw_lines(w, src, 0, src_y, SOURCE_TRACKS,
-                       reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in x_col for s in "np"},
+                       reach={f"xs{k}_{s}": line.pins[f"xs{k}_{s}"] for k in STAGES for s in "np"},
                        alone={"bias_vref"})
     yl, _ = draw_lines(w, line, 0, line_y, LINE_TRACKS,
                        reach=dict({f"s{k}": [bus[k]] for k in LOADED},
                                   dclk=[div_x - 400], sel_r=[div_x + 300]),
-                       alone={f"xs{k}_{s}" for k in x_col for s in "np"})
+                       alone={f"xs{k}_{s}" for k in STAGES for s in "np"})
     yr, _ = draw_lines(w, rows, 0, rows_y, ROWS_TRACKS,
                        reach={f"r{j}": [feeder_x[f"r{j}"]] for j in range(1, 8)}, alone={"Xr3_x"})
     yc, _ = draw_lines(w, cols, 0, cols_y, COLUMNS_TRACKS,
@@ -1002,7 +1010,7 @@ def build(path=BUILD):
     for net in ("bias_x", "bias_vref"):
         x = src.pin(net)
         w.riser(net, x, src_y + src.ypin, heights(res_y, res, RESISTOR_TRACKS)[0][net])
-    for k in x_col:
+    for k in STAGES:
         for s in "np":
             net = f"xs{k}_{s}"
             for x in line.pins[net]:
@@ -1019,7 +1027,7 @@ def build(path=BUILD):
     n_rows = len(ROW_LINES)
     line_end = {}
     for i in range(1, 32):
-        j, k = (i - 1) // 5, (i - 1) % 5 + 2
+        j, k = (i - 1) // 4, (i - 1) % 4 + 2
         x0, y0 = ux[k], array_y + j * ROW_PITCH
         top.cell.add(gdstk.Reference(unit.cell, (x0 / 1000, y0 / 1000)))
         names = dict(zip(("ra", "k", "rb"), unit_inputs(i)), top=f"s{k}")
@@ -1036,10 +1044,10 @@ def build(path=BUILD):
                 w.rect(M1, net, xp - 70, yp, xp + 70, yline)
                 via1_x(w, net, xp, yline)
                 line_end[j, net] = max(line_end.get((j, net), xp), xp)
-    empty = [(j, k) for j in range(n_rows) for k in LOADED if 5 * j + k - 1 > 31]
+    empty = [(j, k) for j in range(n_rows) for k in LOADED if 4 * j + k - 1 > 31]
     for j in range(n_rows):
         y0 = array_y + j * ROW_PITCH
-        for x in [array_left, ux[6] + COLUMN] + [ux[k] for jj, k in empty if jj == j]:
+        for x in [array_left, ux[5] + COLUMN] + [ux[k] for jj, k in empty if jj == j]:
             top.cell.add(gdstk.Reference(dummy.cell, (x / 1000, y0 / 1000)))
         row_supplies(w, vdd_x - 300, array_right, y0)
         w.rect(M4, "VSS", vss_x - 300, y0 + STRAP[0], array_right, y0 + STRAP[1])
@@ -1054,7 +1062,7 @@ def build(path=BUILD):
 
     # stage nodes up their columns on met3
     for k in LOADED:
-        j_top = max((i - 1) // 5 for i in range(1, 32) if (i - 1) % 5 + 2 == k)
+        j_top = max((i - 1) // 4 for i in range(1, 32) if (i - 1) % 4 + 2 == k)
         w.via1(f"s{k}", bus[k], yl[f"s{k}"], along_x=True)
         w.via2(f"s{k}", bus[k], yl[f"s{k}"])
         w.vertical(f"s{k}", bus[k], yl[f"s{k}"], array_y + j_top * ROW_PITCH + LANDING + 165,

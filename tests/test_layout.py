@@ -33,10 +33,10 @@ def test_bank_has_31_units_and_dummies_at_its_edges(gds):
     flat = [c for c in gds.top_level() if c.name == "decoder"][0].copy("flat")
     flat.flatten()
     caps = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == (89, 44)]
-    # 31 units, the four empty slots of the seven rows of five columns, a dummy at each row's ends
-    assert len(caps) == 31 + 4 + 2 * 7
+    # 31 units, the one empty slot of the eight rows of four columns, a dummy at each row's ends
+    assert len(caps) == 31 + 1 + 2 * 8
     sizes = {(round(b[1][0] - b[0][0], 3), round(b[1][1] - b[0][1], 3)) for b in caps}
-    assert sizes == {(2.4, 2.4)}
+    assert sizes == {(2.88, 2.4)}
     left = min(b[0][0] for b in caps)
     right = max(b[1][0] for b in caps)
     for a in caps:
@@ -44,5 +44,5 @@ def test_bank_has_31_units_and_dummies_at_its_edges(gds):
             if a is not b:
                 gap = max(b[0][0] - a[1][0], a[0][0] - b[1][0], b[0][1] - a[1][1], a[0][1] - b[1][1])
                 assert gap >= 0.84 - 1e-6
-    assert sum(abs(b[0][0] - left) < 0.01 for b in caps) == 7
-    assert sum(abs(b[1][0] - right) < 0.01 for b in caps) == 7
+    assert sum(abs(b[0][0] - left) < 0.01 for b in caps) == 8
+    assert sum(abs(b[1][0] - right) < 0.01 for b in caps) == 8
