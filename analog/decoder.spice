@@ -156,7 +156,7 @@ XN1 n vbn VSS VSS sky130_fd_pr__nfet_01v8 w={wsn} l=0.5 ad={0.29*wsn} as={0.29*w
 * and decodes itself from the row and column lines that run through the array. The MIM's plate
 * (met3) is the switched node and its top plate sits on VSS, so the MIM lies over the unit's own
 * devices and the bank's VSS runs on met4 above it.
-* The 2.88 x 2.4 um MIM (about 15 fF at tt; drawn, a unit adds 19.8 fF to its node at ff -40 C,
+* The 2.88 x 2.4 um MIM (about 15 fF at tt; drawn, a unit adds 19.1 fF to its node at ff -40 C,
 * design note 14.4) is area-dominated:
 * the 1.4 x 1.9 um unit spread 1.51 times over the cap corners, because its perimeter term moves
 * from 0.03 to 0.35 fF/um. It is 1.2 times the 2.4 um square, which adds to code 31 at ff and not

@@ -940,10 +940,11 @@ table gives its rows and its other figures.
 6.8 Drawn decoder
 -----------------
 
-``layout/decoder.py`` draws the decoder by hand, one narrow unit a row in each stage's column, and its own
-configuration judges it alone on Magic's extraction (capacitance only) of commit c3aca03's layout, at each corner
-and at -40 and 105 C without mismatch (``signoff run signoff/decoder.toml``). The lane does not yet use it. The
-table gives its figures.
+``layout/decoder.py`` draws the decoder by hand, with five stages behind the mux, the first unloaded, one output
+inverter, and one narrow unit a row in each loaded stage's column. Its own configuration judges it alone on
+Magic's extraction (capacitance only) of commit 400f22a's layout, at each corner and at -40 and 105 C without
+mismatch (``signoff run signoff/decoder.toml``), and the lane's configuration runs bench delayline on the same
+extraction with five mismatch samples. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -954,29 +955,29 @@ table gives its figures.
      - value
    * - area, um2
      -
-     - 32,635
+     - 34,902
    * - DRC violations, KLayout deck and Magic full rules
      - 0
      - 0 and 0
    * - LVS against the schematic
      - match
      - match
-   * - largest step (row delay_step), tt, ss and ff, ps
+   * - largest step without mismatch (row delay_step), tt, ss and ff, ps
      - at most 50
-     - 25.4, 37.1 and 23.9
-   * - tau at code 0, worst at ss, ps
-     - (architecture target, at most 660)
-     - 827.0
-   * - tau at code 31, least at ff, ps
-     - (architecture target, at least 840)
-     - 913.1
+     - 24.9, 33.9 and 20.4
+   * - tau at code 0, worst at ss with mismatch, ps
+     - at most 700 (architecture target 660)
+     - 697.5
+   * - tau at code 31, least at ff with mismatch, ps
+     - at least 800 (architecture target 840)
+     - 828.2
    * - wire on a loaded stage node, fF
      - (4 plus 1 a unit)
-     - 19.5 to 21.9
+     - 21.1 to 25.3
 
-Drawn, each loaded stage node still carries about twice its wire budget, and code 0 at ss stays 167 ps above the
-architecture's target. The decoder does not replace the schematic in the lane until its line meets its range
-(pending keys layout-decoder and line-range-drawn, design notes section 13).
+The drawn line holds rows delay_min, delay_max, delay_step and delay_monotonic at every corner. Its stage nodes
+still carry about twice their wire budget, and code 0 at ss stays 37.5 ps above the architecture's target (pending
+keys line-range-drawn and decoder-wire-budgets, design notes section 14).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
@@ -1137,24 +1138,24 @@ one does. The table gives each with its reason in short.
    * - key
      - reason
    * - hayline:spec:line_distortion
-     - 40.7 ps at ss 105 C with mismatch against 10 ps, because edges after 500 ps pulses come early while the
-       units finish charging through their switches' pfets, and the mux's rise-fall difference changes sign
-       with temperature at ss. Three attempts are recorded.
+     - 51.3 ps at ff -40 C with mismatch on the extraction against 10 ps, because edges after 500 ps pulses
+       come early while the units finish charging through their switches' pfets, and the mux's rise-fall
+       difference changes sign with temperature at ss. Three attempts are recorded.
    * - hayline:spec:txdrv_rout_up
      - 199 ohm at ss -40 C against 120 to 180 ohm. The output pfet's triode resistance spreads 1.6 times over
        corners.
    * - hayline:spec:txdrv_rout_down
      - 86 ohm at ff -40 C and 207 ohm at ss 105 C. The output nfet's triode resistance spreads 2.4 times.
    * - layout-decoder
-     - the lane still simulates the decoder's schematic, because the drawn line's code 0 runs 827 ps at ss
-       against the 660 ps target while its stage nodes carry about twice their wire budget
+     - the lane simulates the drawn decoder's extraction, but its benches other than delayline and decoder_tb
+       were not rerun on the five-stage line
    * - line-range-drawn
-     - the drawn line's code 0 runs 827.0 ps at ss 105 C against at most 660 ps, and its ratio at ff is 1.83
-       against the 2.11 that the corner spread asks (commit c3aca03, without mismatch)
+     - the drawn line's code 0 runs 697.5 ps at ss 105 C against the 660 ps target, and code 31 828.2 ps at ff
+       -40 C against 840 ps (commit 400f22a, with mismatch)
    * - line-step-evenness
-     - the drawn line's largest step at ss is 1.45 times the average step, against 1.3
+     - the drawn line's largest step is 1.61 times the average step at ff -40 C, against 1.3
    * - decoder-wire-budgets
-     - the drawn stage nodes carry 19.5 to 21.9 fF of wire against 10 to 11 fF, and m, md, qs and qsb are over
+     - the drawn stage nodes carry 21.1 to 25.3 fF of wire against 11 to 12 fF, and m, md, qs and qsb are over
        their budgets
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
@@ -1163,5 +1164,5 @@ one does. The table gives each with its reason in short.
        and hold of 50.8 ps at ss against 15 ps a side, which per side would take the ss margins to 33.0 ps
        early and -10.6 ps late
    * - line-step-budget
-     - the largest step at ss is 44.9 ps with mismatch, over the step that the timing budget allows; the
+     - the largest step at ss is 35.2 ps with mismatch, over the step that the timing budget allows; the
        locked delay_step row (50 ps) is met

@@ -1119,3 +1119,170 @@ the schematic and were not rerun here. With five mismatch samples (bench delayli
 c3aca03) the drawn line gave, at ss 105 C, tau(0) of 827.9 to 830.1 ps, tau(31) of 1615.8 to 1627.7 ps and a
 largest step of 35.5 to 40.3 ps, and at ff -40 C tau(0) of 496.2 to 501.4 ps, tau(31) of 912.3 to 918.6 ps and a
 largest step of 19.5 to 24.7 ps. The other four corner and temperature points were run without mismatch only.
+
+14. The line resized for the lane
+=================================
+
+The line now has five stages behind the mux, the first unloaded as note 12.10 asks and four loaded ones that
+carry the 31 units, eight on each of s2 to s4 and seven on s5. One inverter (Xob, 6.9/13.5 um) drives md from s5,
+and the detector takes md through a small inverter in place of the NAND on s6 and md. Unit i sits in array row
+(i - 1) / 4 of stage ((i - 1) mod 4) + 2, so each array row holds four consecutive units on at most five row and
+column lines, and the bank is eight rows high. The loaded stages' current sources are 1.3 times the first stage's
+(41.6 and 166.4 um) in columns 14.5 um wide (15.3 um for stage 3, which also holds the recovered clock's tap),
+and each unit's MIM is 2.88 x 2.4 um, 1.2 times the old area. Figures in this section come from bench delayline
+on Magic's extraction (capacitance only), from ``signoff sim signoff/hayline.toml delayline`` with its five
+mismatch samples where a table says so, and otherwise from this session's runs of the same bench on one extracted
+netlist without mismatch. A probe is such a run on a copy of the extracted netlist with device widths scaled or
+devices taken out, and the wire left as drawn.
+
+14.1 The fixed load of the sixth stage
+--------------------------------------
+
+Each loaded stage adds about 80 fF of fixed load at mid-rail and a stage delay to F, while the units' share of
+the delay does not depend on how many stages carry them. A probe on the extraction of commit c3aca03, with stage 6
+and the second output inverter taken out and the units dealt round stages 2 to 5, gave tau(0) of 712.4 ps at ss
+105 C and tau(31) of 885.2 ps at ff -40 C, against 827.0 and 913.1 ps as drawn. Drawn (not committed), the
+five-stage line gave 722.2 and 855.8 ps, because a column of eight units carries 1.5 to 2.9 fF more wire than
+one of six, and the ratio at ff came to 1.97 against the probe's 2.06.
+
+14.2 A wider mux, drawn
+-----------------------
+
+A probe with a mux 1.5 times wider and a first stage 1.5 times stronger took 17.7 ps off tau(0) at ss 105 C for
+6 ps of tau(31) at ff. Drawn, the same sizes made the line slower at both ends (tau(0) 732.1 ps at ss 105 C and
+439.2 ps at ff -40 C), because the mux's folded strips spread its outputs over half as much width again, and l0
+went from 30.5 to 42.5 fF of wire, m from 23.8 to 29.0 fF and md from 37.6 to 44.2 fF. The probe could not see
+the wire. The mux and the first stage keep their sizes.
+
+14.3 Stage current against the ratio
+------------------------------------
+
+With F near its floor, the loaded stages' current is left to trade, and it takes about twice as much off tau(31)
+at ff as off tau(0) at ss. The table gives the probes and drawings on the five-stage line, without mismatch
+unless a row says so, in ps. Each row after the third adds to the one above it.
+
+================================================================  ===============  ===============
+change from the five-stage drawing                                tau(0), ss 105   tau(31), ff -40
+================================================================  ===============  ===============
+none                                                              722.2            855.8
+units' transmission gate pfets halved                             706.5            803.0
+output inverter 1.5 times, replica transistor 0.87 times          702.9            819.5
+output inverter 1.5 times, loaded sources 1.15 times              695.8            810.5
+the same, drawn                                                   698.5            814.4
+and the output inverter a third larger again                      699.1            809.6
+and the loaded sources 1.2 times                                  693.8            801.4
+drawn at 1.19 times, with mismatch (attempt record delay_max-1)   691.7-697.6      798.1-815.4
+MIM 1.2 times the area, loaded sources 1.3 times                  686.1            831.6
+the same, drawn, with mismatch (commit 400f22a)                   687.5-697.5      828.2-843.5
+================================================================  ===============  ===============
+
+The larger output inverter took 9.7 ps off tau(0) at ss in the first probe, and a third more took nothing.
+Halving the units' pfets cut tau(31) at ff by 53 ps for 16 ps of tau(0) at ss, so the transmission gate still
+limits a unit at ff and was left at 0.84/1.68 um. With the sources at 1.19 times the mismatch samples spread
+tau(31) at ff -40 C over 17 ps, and two of five fell under 800 ps. A 1.2 times larger MIM adds to tau(31) at ff
+and nothing to tau(0) at ss, and it buys the stronger sources that take tau(0) down. It was grown along x only,
+because the plate's via2 sits 0.15 um above the MIM.
+
+14.4 The ratio against its prediction
+-------------------------------------
+
+The terms of the architecture's ratio were taken from the extraction of the drawn line at ff -40 C, as in note
+13.4: F from the probe deck that times l0, s1, s5 and md for one rising and one falling edge of m at code 0, and
+Cf and Cu from the small-signal capacitance of a loaded node held at mid-rail at 100 MHz at code 0 and code 31.
+That node is s3 on the old line and s4 on this one, because s3 now drives the recovered clock's tap (note 14.7).
+The table gives them with the ratio they predict.
+
+===============================================  ============  ============
+term (ff, -40 C, extracted)                       c3aca03       400f22a
+===============================================  ============  ============
+tau(0), probe deck                                488.7 ps      408.0 ps
+F, mux, stage 1 and output inverters              220.7 ps      181.5 ps
+Cf, s3 and s4                                     77.3 fF       81.2 fF
+Cu a unit                                         18.1 fF       19.1 fF
+units a loaded node                               6.2           7.75
+Cu / Cf a loaded node                             1.45          1.82
+ratio predicted by the architecture's formula     1.80          2.01
+ratio measured, bench delayline                   1.83          2.00-2.02
+===============================================  ============  ============
+
+The c3aca03 ratio was measured without mismatch and the 400f22a ratio with five samples. The prediction holds
+within 2 %. The corner spread is k = 697.5 / 414.4 = 1.68 (tau(0) at ss 105 C over ff -40 C, worst samples), so
+the ratio at ff must reach 800 k / 700 = 1.92 for the rows and 840 k / 660 = 2.14 for the architecture's
+targets. Held at mid-rail, s3 reads 97.5 fF at code 0, because the tap's first inverter is then in its
+high-gain region, but its stage delay at code 0 (64 and 53 ps at ff -40 C) is that of the other loaded stages.
+
+14.5 The line with mismatch
+---------------------------
+
+The table gives bench delayline of ``signoff sim signoff/hayline.toml delayline`` at each corner (commit
+400f22a, extracted), the extremes over the five mismatch samples, in ps. Evenness is the largest step over the
+average step.
+
+=======  ===========  =============  =============  ===========  ============  ===========
+corner   temperature  tau(0)         tau(31)        step_ps      ratio         evenness
+=======  ===========  =============  =============  ===========  ============  ===========
+tt       -40 C        517.3-525.0    1079.5-1102.6  23.4-25.9    2.082-2.101   1.29-1.40
+tt       105 C        548.3-554.7    1169.8-1189.8  24.9-25.2    2.127-2.146   1.22-1.26
+ss       -40 C        674.1-684.8    1379.1-1415.9  30.7-32.3    2.036-2.068   1.35-1.38
+ss       105 C        687.5-697.5    1405.0-1445.3  32.6-35.2    2.039-2.073   1.41-1.46
+ff       -40 C        414.4-418.4    828.2-843.5    20.1-22.0    1.997-2.020   1.51-1.61
+ff       105 C        451.4-456.5    930.6-945.1    18.9-20.5    2.058-2.075   1.21-1.33
+=======  ===========  =============  =============  ===========  ============  ===========
+
+Rows delay_min, delay_max, delay_step and delay_monotonic hold at every corner and temperature: tau(0) is 697.5 ps
+at worst against 700, tau(31) 828.2 ps at least against 800, the largest step 35.2 ps against 50 and the smallest
+5.5 ps (ff -40 C). The architecture's targets are still missed: tau(0) at ss by 37.5 ps against 660, tau(31) at ff
+by 11.8 ps against 840, and the largest step runs to 1.61 times the average at ff -40 C against 1.3. The same runs
+read the distortion figure (row line_distortion) at 25.2 to 51.3 ps, against 10 ps. One run of the bench on the
+extraction took 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average over each corner's ten runs,
+on a shared machine), so the row's 30 runs take about 47 CPU minutes.
+
+14.6 Wire on the budgeted nets
+------------------------------
+
+The table gives the extracted wire of the budgeted nets, read with ``python3 -m hayline.netcap``, against the
+budgets and the drawing of commit c3aca03.
+
+========  ==========  ==========  ==========
+net       budget, fF  c3aca03     400f22a
+========  ==========  ==========  ==========
+s1        4           8.5         8.5
+s2 to s4  12          19.8-21.9   23.0-25.3
+s5        11          19.5        21.1
+m         20          23.8        23.8
+md        40          43.3        40.6
+qs        8           12.9        12.9
+qsb       8           17.6        17.6
+========  ==========  ==========  ==========
+
+The loaded nodes grew with their eighth unit and the wider columns. md lost 3 fF with the sixth column and is now
+0.6 fF over its budget. The line band was not redrawn per column (note 13.1), so the band's share of each stage
+node, about 10 fF, is still there.
+
+14.7 The recovered clock's tap
+------------------------------
+
+On the five-stage line s4 lies about three quarters of the way from m to md, against about three fifths on the
+six-stage line, so the tap inverter on s4 moved rclk's rising edge later. Bench decoder_tb on the extraction
+(``signoff sim signoff/hayline.toml decoder_tb``) then found an rclk edge in the next bit at tt and a runt on rclk
+at ff. The tap now takes s3, which carries m, through two inverters (0.42/1.12 um on s3 and 0.84/1.68 um driving
+mh_tap), and stage 3's column is 15.3 um wide to hold them. With it, the same bench still fails at each corner,
+as on the extraction of commit 690ff3b, which was run the same way for comparison. The table gives the first
+error each run printed.
+
+=======  ================================================  ================================================
+corner   commit 690ff3b, extracted                         commit 400f22a, extracted
+=======  ================================================  ================================================
+tt       rclk crosses 20 % of the supply 63 times rising   rclk crosses 20 % of the supply 65 times rising
+         against 64 bits                                   against 64 bits
+ss       q does not follow m within a symbol in bit 7      q does not follow m within a symbol in bit 7
+ff       none (code 15, 0 errors, ring offset -4.1 ps)     ringdiv does not complete 16 ring periods in
+                                                           calibration 0
+=======  ================================================  ================================================
+
+At ff the ring closes 2.35 ns after cal rises and ringdiv falls 1.15 ns after md, on both lines, so ringdiv's
+rise comes 4.2 ns plus 32 ring half-periods after cal, while the bench allows 2.5 ns plus 32 times 800 ps. The
+line's ring half-period at the code the search found is 747 ps against 734 ps on the old line, and ringdiv rose
+90 ps after the bench's window. The tt and ss failures appear on the extraction of commit 690ff3b too, and their
+causes were not traced here. Bench delayline's offset keeps its 3.3 ps, because decoder_tb printed no ring offset
+at tt on the extraction.

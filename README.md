@@ -101,15 +101,19 @@ and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup sla
 ### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
-delayline). The table gives the worst of the ten runs at each corner.
+delayline, `signoff sim signoff/hayline.toml delayline`, on the extraction of the drawn decoder at commit 400f22a).
+The table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 498 | 626 | 404 |
-| tau at code 31, ps | at least 800 | 1094 | 1454 | 815 |
-| largest step, ps | at most 50 | 30.9 | 44.9 | 21.1 |
-| smallest step, ps | above 0 | 9.3 | 11.6 | 7.1 |
-| largest data delay from the ring half-period less 5.5 ps, ps | at most 10 (project) | 35.5 (missed) | 40.7 (missed) | 29.9 (missed) |
+| tau at code 0, ps | at most 700 | 554.7 | 697.5 | 456.5 |
+| tau at code 31, ps | at least 800 | 1079.5 | 1379.1 | 828.2 |
+| largest step, ps | at most 50 | 25.9 | 35.2 | 22.0 |
+| smallest step, ps | above 0 | 8.4 | 11.1 | 5.5 |
+| largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 43.2 (missed) | 48.6 (missed) | 51.3 (missed) |
+
+One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
+over each corner's ten runs, on a shared machine), so the row's 30 runs take about 47 CPU minutes.
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
 
@@ -121,6 +125,11 @@ Bench decoder_tb finds the code nearest 750 ps at each corner by its own search 
 | ring closed on live data against a clean start, ps | at most 10 | 0.3 | 0.4 | 0.8 |
 | dq, ps | | 194 | 255 | 161 |
 | rclk jitter, decoder alone, ps | | 25.8 | 50.1 | 21.2 |
+
+These figures come from the schematic with estimated wire loads. On the extraction of the five-stage line (commit
+400f22a) the bench stops at every corner before it prints them: rclk crosses 20 % of the supply once too often at
+tt, q does not follow m in one bit at ss, and ringdiv's sixteenth ring period ends 90 ps after the bench's
+calibration window at ff. The tt and ss stops appear on the extraction of commit 690ff3b too (design note 14.7).
 
 Bench aperture bisects the time from a sampling edge of m to the md edge that the line launched, for both edge
 flops and both senses of md, at the code nearest 1000 ps (`signoff sim` at each corner on commit f4c21d8,
@@ -192,38 +201,31 @@ margin_early_typical and des4_errors_typical), which leaves out two model runs a
 ### 2.7 Drawn decoder
 
 `layout/decoder.py` draws the decoder by hand with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS
-by `layout/plot.py`). Each loaded stage has a column of its own, with its switches and sense inverter in the line's
-band and one unit a row above them, and the unit is a narrow cell drawn like a standard cell with its MIM over its
-devices. `signoff/decoder.toml` judges the block alone. The figures are from `signoff run signoff/decoder.toml` on
-commit c3aca03, on Magic's extraction (capacitance only), with the wire per net read by `python3 -m hayline.netcap`.
+by `layout/plot.py`). The line has five stages behind the mux, the first unloaded and four loaded, and one output
+inverter. Each loaded stage has a column of its own, with its switches and sense inverter in the line's band and
+one unit a row above them, and the unit is a narrow cell drawn like a standard cell with its MIM over its devices.
+`signoff/decoder.toml` judges the block alone, and the lane's configuration simulates its extraction. The figures
+are from `signoff run signoff/decoder.toml` on commit 400f22a, on Magic's extraction (capacitance only), with the
+wire per net read by `python3 -m hayline.netcap`.
 
 | figure | limit | value |
 |---|---|---|
-| area, um2 | | 32,635 |
+| area, um2 | | 34,902 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
 | LVS against `analog/decoder.spice` | match | match |
-| wire on the loaded stage nodes (s2 to s6), fF | 4 plus 1 a unit (10 or 11) | 19.5 to 21.9 |
-| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 8.5, 30.5, 23.8, 43.3 |
+| largest step without mismatch (row delay_step), tt, ss and ff, ps | at most 50 | 24.9, 33.9 and 20.4 |
+| wire on the loaded stage nodes s2 to s4 and s5, fF | 4 plus 1 a unit (12 and 11) | 23.0 to 25.3 and 21.1 |
+| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 8.5, 30.4, 23.8, 40.6 |
 | wire on qs and qsb, fF | 8 each | 12.9 and 17.6 |
-| wiring capacitance in all, fF | | 2325 |
+| wiring capacitance in all, fF | | 2341 |
 | layout fault (`layout_unit_gate_phase.patch`) | caught | caught by LVS |
 
-Bench delayline on the extracted decoder, without mismatch:
-
-| corner, temperature | tau at code 0, ps | tau at code 31, ps | largest step, ps (at most 50) |
-|---|---|---|---|
-| tt, -40 C | 622.6 | 1187.3 | 25.4 |
-| tt, 105 C | 659.4 | 1286.1 | 25.1 |
-| ss, -40 C | 810.8 | 1549.4 | 31.2 |
-| ss, 105 C | 827.0 | 1618.6 | 37.1 |
-| ff, -40 C | 498.9 | 913.1 | 23.9 |
-| ff, 105 C | 541.3 | 1023.3 | 19.9 |
-
-The row delay_step holds at every corner. The line misses the architecture's range targets (tau at code 0 at most
-660 ps at ss, against 827 ps), its stage nodes carry about twice their wire budget, and its largest step at ss runs
-to 1.45 times the average against 1.3 (`doc/design-notes.rst` section 13, pending keys `line-range-drawn`,
-`line-step-evenness` and `decoder-wire-budgets`). The lane's rows in sections 2.1 to 2.4 are therefore still
-judged on the schematic with the first cut's estimated wire loads (pending key `layout-decoder`).
+The line holds rows delay_min, delay_max, delay_step and delay_monotonic at every corner with mismatch (section
+2.3). It misses the architecture's range targets (tau at code 0 at most 660 ps at ss, against 697.5 ps, and tau at
+code 31 at least 840 ps at ff, against 828.2 ps), its stage nodes carry about twice their wire budget, and its
+largest step runs to 1.61 times the average at ff -40 C against 1.3 (`doc/design-notes.rst` section 14, pending
+keys `line-range-drawn`, `line-step-evenness` and `decoder-wire-budgets`). The lane's benches other than delayline
+and decoder_tb were not rerun on the new line (pending key `layout-decoder`).
 
 ### 2.8 Lane at 1.25 Gb/s
 
