@@ -173,16 +173,23 @@ XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.4
 
 * ---- edge flops ----
 
-* Rising-edge set flop. The TSPC front end leaves b high through clk high when d was high at the
-* edge. The output NAND also takes d, because b is still precharged for a moment after the edge
-* and a gate on clk and b alone pulses low when d is low. While rstb is low (q = 1) qb stays high.
+* Rising-edge flop, one for each edge of m. The TSPC front end leaves b high through clk high
+* when d was high at the edge, and the output NAND also takes d, because b is still precharged
+* for a moment after the edge and a gate on clk and b alone pulses low when d is low. While rstb is
+* low qb stays high.
+* When d falls just before the edge, a must reach the rail before clk closes its pull-up, or b is
+* left partly charged and the NAND fires once d comes back while clk holds (design notes, note
+* 15.4). a's pull-up is 2.4 um for that, though it took only 2 ps off, and N2 and N3 are 1.68 um
+* so that b still falls from a partly raised a. N1 sets how long after the edge a rising d can
+* still stop b, which is the flop's hold. The NAND keeps the old flop's 1.2 um stacks into XLs
+* and 9 fF of drawn set_n.
 .subckt dec_tspc_set clk d rstb qb VDD VSS
-XP1 x1 d    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XP2 a  clk  x1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP3 b  clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN2 b  a    x2  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XN3 x2 clk  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XP1 x1 d    VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XP2 a  clk  x1  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP3 b  clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ a whole clk-low phase to precharge
+XN2 b  a    x2  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN3 x2 clk  VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---- output, static NAND4, clk next to the output and d next to clk ----
 XPC qb clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -194,27 +201,6 @@ XND x3 d    x4  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.9
 XNB x4 b    x5  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 XNR x5 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 .ends dec_tspc_set
-
-* Falling-edge clear flop, the dual. b stays low through clk low when d was low at the edge, and
-* the output NOR4 rises. While rstb is high (q = 0) qb stays low.
-.subckt dec_tspc_clr clk d rstb qb VDD VSS
-XN1 x1 d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2 a  clk  x1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP1 a  d    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN3 b  clk  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 b  a    x2  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XP3 x2 clk  VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-
-* ---- output, static NOR4, clk next to the output and d next to clk ----
-XNC qb clk  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB qb b    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XND qb d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNR qb rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC qb clk  x3  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPD x3 d    x4  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPB x4 b    x5  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPR x5 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-.ends dec_tspc_clr
 
 * Rising-edge TSPC toggle, a divide-by-2. While rst is high q is held low, so the first clock
 * edge after release ripples through every stage.
@@ -384,39 +370,49 @@ Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 * md is the complement of m delayed, so the set flop sets on md high and the clear flop clears
 * on md low. Both flops are released and reset from qsb, which follows qs only after the latch
 * has flipped, so a set or clear pulse always outlasts the flip.
-Xfset m md qsb set_n VDD VSS dec_tspc_set
-Xfclr m md qsb clr   VDD VSS dec_tspc_clr
+* Both flops are the same rising-edge flop, the set flop on m and md and the clear flop on mb
+* and mdi (m and md inverted), so the clear flop decides on nfets as the set flop does. Its
+* pfet-stacked dual held setup and hold of 37 and 30 ps and fired late when md moved again
+* (design notes, section 15). mdi's nfet is strong, so a's pull-up in the clear flop starts early
+* when md rises just before m falls, and its pfet keeps mdi's rise close to mb's fall.
+Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ the clear flop's clk, 7 um of gates and 17 fF
+Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ the clear flop's d, 16 fF of wire
+Xfen  qsb   qsbb  VDD VSS dec_inv                    $ rstb only, no edge to time
+Xfset m     md    qsb  set_n VDD VSS dec_tspc_set
+Xfclr mb    mdi   qsbb clr_n VDD VSS dec_tspc_set
+Xfco  clr_n clr   VDD VSS dec_inv wn=1.68 wp=3.36
 XLs   qs set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLc   qs clr   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XLc   qs clr   VSS VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLi   qs  qsb VDD VSS dec_inv wn=0.84 wp=1.68
 XLk   qsb qs  VDD VSS dec_inv_slow        $ keeper, overdriven by XLs and XLc
 
 * q buffer, fanout about 3 a stage into 15 fF
-Xq1   qs  qn  VDD VSS dec_inv wn=0.84 wp=1.68
+Xq1   qs  qn  VDD VSS dec_inv wn=1.26 wp=2.52
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is m delayed to s3 and one inverter, so rclk rises about T/2 + dq after a mid-bit edge.
-* Drawn, q follows a mid-bit edge of m by 200 to 300 ps at tt and the gates from the tap to rclk
-* take about 240 ps, against the 150 ps and one inverter that a tap at s4 was placed for, and
-* that tap's 0.42/1.12 um inverter drove 27 fF of wire back to these gates, so rclk's rising
-* edges spread 180 ps (design note 16.1). Xtap loads s3 about as a unit does.
-Xtap  s3 mh_tap VDD VSS dec_inv wn=1 wp=2.5
+* mh_tap is m delayed, tapped where rclk rises between changes of q. s3 carries m, so two inverters
+* follow it, the first as small as the units' gates allow so that s3 is loaded like the other stage
+* nodes, the second for mh_tap's 27 fF of wire back to these gates. Drawn, q follows a mid-bit edge
+* of m by 250 to 400 ps at tt, not the 150 ps that the first cut's tap at s4 was placed for, and
+* that tap's single 0.42/1.12 um inverter spread rclk's rising edges over 180 ps (design note 16.1).
+Xtap  s3      mh_tapn VDD VSS dec_inv wn=0.42 wp=1.12
+Xtapb mh_tapn mh_tap  VDD VSS dec_inv wn=0.84 wp=1.68
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
-* a 1 as after a 0. mh passes an inverter and a gate held on, in place of the second inverter
-* of mhb's path.
+* a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the
+* second inverter of the true path.
 Xth1  mh_tap mhn    VDD VSS dec_inv wn=1 wp=2
-Xth2  mhn    mhb    VDD VSS dec_inv wn=1.68 wp=3.36
+Xth2  mhn    mh     VDD VSS dec_inv wn=1.68 wp=3.36
 Xth3  mh_tap mhp    VDD VSS dec_inv wn=1.68 wp=3.36
-XThn  mh VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XThp  mh VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XThn  mhb VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XThp  mhb VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 
 * xor = q ? mhb : mh, so rclk = NOT (q XOR mh)
-XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xro  xor rclk VDD VSS dec_inv wn=3 wp=6
 
 * ---- ring divider ----

@@ -382,22 +382,12 @@ def tinv(a, en, enb, y, wn, wp, name):
 
 def tspc_set(clk, d, rstb, qb, name):
     a, b = name + "_a", name + "_b"
-    return [Strip("n", 420, 150, ["VSS", a], [d]),
-            Strip("n", 1200, 150, [b, "_x2", "VSS"], [a, clk]),
+    return [Strip("n", 840, 150, ["VSS", a], [d]),
+            Strip("n", 1680, 150, [b, "_x2", "VSS"], [a, clk]),
             Strip("n", 1200, 150, [qb, "_3", "_4", "_5", "VSS"], [clk, d, b, rstb]),
-            Strip("p", 840, 150, ["VDD", "_x1", a], [d, clk]),
+            Strip("p", 2400, 150, ["VDD", "_x1", a], [d, clk]),
             Strip("p", 840, 150, ["VDD", b], [clk]),
             Strip("p", 840, 150, ["VDD", qb, "VDD", qb, "VDD"], [clk, b, d, rstb])]
-
-
-def tspc_clr(clk, d, rstb, qb, name):
-    a, b = name + "_a", name + "_b"
-    return [Strip("n", 420, 150, ["VSS", "_x1", a], [d, clk]),
-            Strip("n", 420, 150, ["VSS", b], [clk]),
-            Strip("n", 420, 150, ["VSS", qb, "VSS", qb, "VSS"], [clk, b, d, rstb]),
-            Strip("p", 840, 150, ["VDD", a], [d]),
-            Strip("p", 2400, 150, [b, "_x2", "VDD"], [a, clk]),
-            Strip("p", 2400, 150, [qb, "_3", "_4", "_5", "VDD"], [clk, d, b, rstb])]
 
 
 def tspc_div(clk, rst, q, name):
@@ -706,25 +696,29 @@ def mode_gates():
 
 def latch_gates():
     """q buffer, recovered-clock gates, latch and edge flops, ending at the mux."""
-    xor = [Strip("n", 1680, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
-           Strip("p", 3360, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
-    pass_gate = [Strip("n", 1680, 150, ["mh", "mhp"], ["VDD"]),
-                 Strip("p", 3360, 150, ["mh", "mhp"], ["VSS"])]
-    latch = [Strip("n", 1500, 150, ["VSS", "qs"], ["clr"]),
+    xor = [Strip("n", 840, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
+           Strip("p", 1680, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
+    pass_gate = [Strip("n", 1680, 150, ["mhb", "mhp"], ["VDD"]),
+                 Strip("p", 3360, 150, ["mhb", "mhp"], ["VSS"])]
+    latch = [Strip("n", 3000, 150, ["VSS", "qs"], ["clr"]),
              Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"])]
     return seq(inv("xor", "rclk", 3000, 6000),
                inv("mh_tap", "mhn", 1000, 2000),
-               inv("mhn", "mhb", 1680, 3360),
+               inv("mhn", "mh", 1680, 3360),
                inv("mh_tap", "mhp", 1680, 3360),
                pass_gate,
                inv("qn", "q", 2500, 5000),
                xor,
-               inv("qs", "qn", 840, 1680),
+               inv("qs", "qn", 1260, 2520),
                inv_slow("qsb", "qs", 800),
                inv("qs", "qsb", 840, 1680),
                latch,
+               inv("clr_n", "clr", 1680, 3360),
+               tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr"),
+               inv("qsb", "qsbb"),
                tspc_set("m", "md", "qsb", "set_n", "Xfset"),
-               tspc_clr("m", "md", "qsb", "clr", "Xfclr"))
+               inv("m", "mb", 2400, 4800),
+               inv("md", "mdi", 3000, 3600))
 
 
 def mux_gates():
@@ -741,7 +735,7 @@ def stage_switches(k):
              fold("p", wp, 150, y, a, f"xs{k}_p", wmax=3000)]
     items += inv(y, f"s{k}b", 420, 420)[::-1]
     if k == 3:
-        items += inv("s3", "mh_tap", 1000, 2500)[::-1]
+        items += inv("s3", "mh_tapn", 420, 1120) + inv("mh_tapn", "mh_tap", 840, 1680)[::-1]
     return items
 
 
@@ -866,15 +860,15 @@ def resistor_band():
 # ==============================================================================
 
 LINE_TRACKS = [
-    ["close_n", "qn", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
+    ["close_n", "qn", "mhp", "set_n", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
      "s1", "s3", "s5", "hi1", "age1"],
     ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "lo1_n",
      "age2"],
-    ["ready_n", "age3"],
-    ["open", "mh", "md", "hl"],
-    ["xor"],
-    ["mhb", "aged"],
-    ["qs", "Xfset_b", "l0b"],
+    ["ready_n", "clr_n", "mh_tapn", "age3"],
+    ["open", "mh", "Xfclr_a", "md", "hl"],
+    ["xor", "mdi"],
+    ["mhb", "mb", "aged"],
+    ["qs", "qsbb", "Xfset_b", "l0b"],
     ["s1b"],
     ["m", "s2b"],
     ["s3b"],
