@@ -391,22 +391,23 @@ Xq1   qs  qn  VDD VSS dec_inv wn=1.26 wp=2.52
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is m delayed, tapped where rclk rises between changes of q. s3 carries m, so two inverters
-* follow it, the first as small as the units' gates allow so that s3 is loaded like the other stage
-* nodes, the second for mh_tap's 27 fF of wire back to these gates. Drawn, q follows a mid-bit edge
-* of m by 250 to 400 ps at tt, not the 150 ps that the first cut's tap at s4 was placed for, and
-* that tap's single 0.42/1.12 um inverter spread rclk's rising edges over 180 ps (design note 16.1).
-Xtap  s3      mh_tapn VDD VSS dec_inv wn=0.42 wp=1.12
+* mh_tap is the complement of m delayed to s2 and two inverters, so rclk rises between changes of
+* q. The first inverter is as small as the units' gates allow so that s2 is loaded like the other
+* stage nodes, and the second drives mh_tap's wire back to these gates. Drawn, q follows a mid-bit
+* edge of m by 250 to 400 ps at tt and the gates from the tap to rclk take about 240 ps, against
+* the 150 ps and one inverter that the first cut's tap at s4 was placed for, and that tap's single
+* 0.42/1.12 um inverter spread rclk's rising edges over 180 ps (design note 16.1).
+Xtap  s2      mh_tapn VDD VSS dec_inv wn=0.42 wp=1.12
 Xtapb mh_tapn mh_tap  VDD VSS dec_inv wn=0.84 wp=1.68
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
-* a 1 as after a 0. The complement passes an inverter and a gate held on, in place of the
-* second inverter of the true path.
+* a 1 as after a 0. mh passes an inverter and a gate held on, in place of the second inverter
+* of mhb's path.
 Xth1  mh_tap mhn    VDD VSS dec_inv wn=1 wp=2
-Xth2  mhn    mh     VDD VSS dec_inv wn=1.68 wp=3.36
+Xth2  mhn    mhb    VDD VSS dec_inv wn=1.68 wp=3.36
 Xth3  mh_tap mhp    VDD VSS dec_inv wn=1.68 wp=3.36
-XThn  mhb VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XThp  mhb VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XThn  mh VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XThp  mh VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 
 * xor = q ? mhb : mh, so rclk = NOT (q XOR mh)
 XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94

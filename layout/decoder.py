@@ -698,13 +698,13 @@ def latch_gates():
     """q buffer, recovered-clock gates, latch and edge flops, ending at the mux."""
     xor = [Strip("n", 840, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
            Strip("p", 1680, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
-    pass_gate = [Strip("n", 1680, 150, ["mhb", "mhp"], ["VDD"]),
-                 Strip("p", 3360, 150, ["mhb", "mhp"], ["VSS"])]
+    pass_gate = [Strip("n", 1680, 150, ["mh", "mhp"], ["VDD"]),
+                 Strip("p", 3360, 150, ["mh", "mhp"], ["VSS"])]
     latch = [Strip("n", 3000, 150, ["VSS", "qs"], ["clr"]),
              Strip("p", 1500, 150, ["VDD", "qs", "VDD"], ["set_n", "set_n"])]
     return seq(inv("xor", "rclk", 3000, 6000),
                inv("mh_tap", "mhn", 1000, 2000),
-               inv("mhn", "mh", 1680, 3360),
+               inv("mhn", "mhb", 1680, 3360),
                inv("mh_tap", "mhp", 1680, 3360),
                pass_gate,
                inv("qn", "q", 2500, 5000),
@@ -734,8 +734,8 @@ def stage_switches(k):
     items = [fold("n", wn, 150, y, a, f"xs{k}_n", wmax=2250),
              fold("p", wp, 150, y, a, f"xs{k}_p", wmax=3000)]
     items += inv(y, f"s{k}b", 420, 420)[::-1]
-    if k == 3:
-        items += inv("s3", "mh_tapn", 420, 1120) + inv("mh_tapn", "mh_tap", 840, 1680)[::-1]
+    if k == 2:
+        items += inv("s2", "mh_tapn", 420, 1120) + inv("mh_tapn", "mh_tap", 840, 1680)[::-1]
     return items
 
 
@@ -772,7 +772,7 @@ STAGES = range(1, 6)
 SWITCH = {1: (4500, 9000), 2: (4500, 9000), 3: (4500, 9000), 4: (4500, 9000), 5: (4500, 9000)}
 SOURCE = {1: (32000, 128000), 2: (41600, 166400), 3: (41600, 166400), 4: (41600, 166400),
           5: (41600, 166400)}
-STAGE_W = {1: 11000, 2: 14500, 3: 15300, 4: 14500, 5: 14500}
+STAGE_W = {1: 11000, 2: 15300, 3: 14500, 4: 14500, 5: 14500}
 OB_N, OB_P = 6900, 13500
 
 
