@@ -391,14 +391,13 @@ Xq1   qs  qn  VDD VSS dec_inv wn=1.26 wp=2.52
 Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 
 * ---- recovered clock ----
-* mh_tap is the complement of m delayed to s2 and two inverters, so rclk rises between changes of
-* q. The first inverter is as small as the units' gates allow so that s2 is loaded like the other
-* stage nodes, and the second drives mh_tap's wire back to these gates. Drawn, q follows a mid-bit
-* edge of m by 250 to 400 ps at tt and the gates from the tap to rclk take about 240 ps, against
-* the 150 ps and one inverter that the first cut's tap at s4 was placed for, and that tap's single
-* 0.42/1.12 um inverter spread rclk's rising edges over 180 ps (design note 16.1).
-Xtap  s2      mh_tapn VDD VSS dec_inv wn=0.42 wp=1.12
-Xtapb mh_tapn mh_tap  VDD VSS dec_inv wn=0.84 wp=1.68
+* mh_tap is the complement of m delayed to s3 and one inverter, so rclk rises between changes of q.
+* Drawn, q follows a mid-bit edge of m by 250 to 400 ps at tt and the gates from the tap to rclk
+* take about 240 ps, against the 150 ps and one inverter that the first cut's tap at s4 was placed
+* for, and that tap's 0.42/1.12 um inverter, driving 27 fF of wire back to these gates, spread
+* rclk's rising edges over 180 ps. Taps at s3 and s2 through a small inverter and a driver put
+* rclk's edge in the next bit at tt and spread it over 103 ps (design note 16.1).
+Xtap  s3 mh_tap VDD VSS dec_inv wn=1 wp=2.5
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. mh passes an inverter and a gate held on, in place of the second inverter

@@ -734,8 +734,8 @@ def stage_switches(k):
     items = [fold("n", wn, 150, y, a, f"xs{k}_n", wmax=2250),
              fold("p", wp, 150, y, a, f"xs{k}_p", wmax=3000)]
     items += inv(y, f"s{k}b", 420, 420)[::-1]
-    if k == 2:
-        items += inv("s2", "mh_tapn", 420, 1120) + inv("mh_tapn", "mh_tap", 840, 1680)[::-1]
+    if k == 3:
+        items += inv("s3", "mh_tap", 1000, 2500)[::-1]
     return items
 
 
@@ -772,7 +772,7 @@ STAGES = range(1, 6)
 SWITCH = {1: (4500, 9000), 2: (4500, 9000), 3: (4500, 9000), 4: (4500, 9000), 5: (4500, 9000)}
 SOURCE = {1: (32000, 128000), 2: (41600, 166400), 3: (41600, 166400), 4: (41600, 166400),
           5: (41600, 166400)}
-STAGE_W = {1: 11000, 2: 15300, 3: 14500, 4: 14500, 5: 14500}
+STAGE_W = {1: 11000, 2: 14500, 3: 15300, 4: 14500, 5: 14500}
 OB_N, OB_P = 6900, 13500
 
 
@@ -864,7 +864,7 @@ LINE_TRACKS = [
      "s1", "s3", "s5", "hi1", "age1"],
     ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "lo1_n",
      "age2"],
-    ["ready_n", "clr_n", "mh_tapn", "age3"],
+    ["ready_n", "clr_n", "age3"],
     ["open", "mh", "Xfclr_a", "md", "hl"],
     ["xor", "mdi"],
     ["mhb", "mb", "aged"],
