@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from hayline import bits as bitcheck
-from hayline import energy, eye, frontend, intervals, jitter, line, margin, model, ngspice, prbs, waveform
+from hayline import aperture, energy, eye, frontend, intervals, jitter, line, margin, model, ngspice, prbs, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -300,8 +300,8 @@ def line_delays(env, bit=model.BIT):
     return line.table(codes, data["delays"])
 
 
-def line_rest(env, first, bit=model.BIT, ring_half=None):
-    """Ring half-periods, the draw's sizes and the drift slopes, LINE_WORKERS runs at a time.
+def line_rest(env, first, bit=model.BIT, ring_half=None, workers=LINE_WORKERS):
+    """Ring half-periods, the draw's sizes and the drift slopes, workers runs at a time.
 
     ring_half, when given, is the nominal ring from an earlier run at the corner, which no
     bit period bears on, and the ring is not run again.
@@ -312,7 +312,7 @@ def line_rest(env, first, bit=model.BIT, ring_half=None):
     centre = nearest_code(first, model.TAU_SHARE * bit)
     near = adjacent(centre)
 
-    with ThreadPoolExecutor(max_workers=LINE_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         if ring_half is None:
             ring = pool.submit(line.run, env, folder, "ring", [], codes, guess)
 
@@ -425,7 +425,7 @@ def model_bits():
     return bits
 
 
-def block_runs(env, bit=model.BIT, ring_half=None):
+def block_runs(env, bit=model.BIT, ring_half=None, workers=LINE_WORKERS):
     """Front-end fit and the nominal line with its draw sizes and drift, at one bit period."""
     # the front end beside the line's data run, then the ring, mismatch and drift runs together
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -433,13 +433,17 @@ def block_runs(env, bit=model.BIT, ring_half=None):
                             frontend.Run(bit=bit))
         first = line_delays(env, bit)
         fit, checks = front.result()
-    nominal, mismatch, drift = line_rest(env, first, bit, ring_half)
+    nominal, mismatch, drift = line_rest(env, first, bit, ring_half, workers)
     return fit, checks, nominal, mismatch, drift
 
 
 def run_model(env):
     """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
-    fit, checks, nominal, mismatch, drift = block_runs(env)
+    # bench aperture beside the block runs, which give up one of their line workers to it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        flops = pool.submit(aperture.run, env, env.folder / "aperture")
+        fit, checks, nominal, mismatch, drift = block_runs(env, workers=LINE_WORKERS - 1)
+        flops = flops.result()
     tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
     calibration = calibrate(tables, env.folder / "logic")
     target = reset_target()
@@ -454,11 +458,18 @@ def run_model(env):
     allowance = margin.jitter_allowance()
     early = [result.early for result in lanes]
     late = [result.late for result in lanes]
+    setup, hold = flops["setup_ps"] * 1e-12, flops["hold_ps"] * 1e-12
+    margin_early, margin_late = margin.less_aperture(min(early) - allowance, min(late) - allowance, setup, hold)
     offsets = [state.offset for state in states]
     figures = calibration_figures(calibration)
     figures.update({
-        "margin_early_ps": (min(early) - allowance) * 1e12,
-        "margin_late_ps": (min(late) - allowance) * 1e12,
+        "margin_early_ps": margin_early * 1e12,
+        "margin_late_ps": margin_late * 1e12,
+        "aperture_setup_ps": flops["setup_ps"],
+        "aperture_hold_ps": flops["hold_ps"],
+        "aperture_tcq_set_ps": flops["tcq_set_ps"],
+        "aperture_tcq_clear_ps": flops["tcq_clear_ps"],
+        "aperture_code": flops["code"],
         "target": target,
         "code_lane0": calibration["codes"][0],
         "code_min": min(calibration["codes"]),
@@ -506,6 +517,7 @@ def run_model(env):
         "drift_supply_ps": drift.supply * 1e12,
         "jitter_allowance_ps": allowance * 1e12,
         "random_jitter_ps": margin.RANDOM_JITTER * 1e12,
+        "aperture_ps": flops,
         "seeds": {"model": MODEL_SEED, "mismatch": list(MISMATCH_SEEDS)},
         "bits_per_lane": bits,
         "speed_bits_per_s_lane": speed,
@@ -689,7 +701,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if argv[0] == "model":
         print("note: margins are the model's noise-free margins less 7.03 x sqrt(2) x 8 ps, so the 1e-12 "
-              "rate behind them is an estimate with 8 ps rms random jitter a edge; flop aperture not included")
+              "rate behind them is an estimate with 8 ps rms random jitter a edge, and less the edge flops' "
+              "hold (early side) and setup (late side) from bench aperture on the corner's decoder netlist")
     return 0
 
 

@@ -76,6 +76,12 @@ def worst(times, arrivals, mid):
     return float(np.min(early(times, arrivals, mid))), float(np.min(late(times, arrivals, mid)))
 
 
+def less_aperture(early, late, setup, hold):
+    """Margins less the edge flops' aperture: the hold off the early side and the setup off the
+    late side, each only where it is positive."""
+    return early - max(hold, 0.0), late - max(setup, 0.0)
+
+
 def jitter_allowance(rms=RANDOM_JITTER):
     """Two edges of Gaussian jitter at the 1e-12 tail."""
     return Q_1E12 * np.sqrt(2.0) * rms
