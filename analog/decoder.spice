@@ -172,16 +172,20 @@ XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 
 * ---- edge flops ----
 
-* Rising-edge set flop. The TSPC front end leaves b high through clk high when d was high at the
-* edge. The output NAND also takes d, because b is still precharged for a moment after the edge
-* and a gate on clk and b alone pulses low when d is low. While rstb is low (q = 1) qb stays high.
-.subckt dec_tspc_set clk d rstb qb VDD VSS
-XP1 x1 d    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XP2 a  clk  x1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Rising-edge flop, one for each edge of m. The TSPC front end leaves b high through clk high
+* when d was high at the edge, and the output NAND also takes d, because b is still precharged
+* for a moment after the edge and a gate on clk and b alone pulses low when d is low. While rstb is
+* low qb stays high.
+* b must fall within a few ps of the edge when d was low, or the flop fires late if d comes back
+* while clk holds (design notes, section 15), so N2 and N3 are 1.4 times the old 1.2 um and a's
+* pull-up is 2.4 um against N2's gate. N1 sets how long a late d can still stop b.
+.subckt dec_tspc_set clk d rstb qb VDD VSS wn1=0.84
+XP1 x1 d    VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XP2 a  clk  x1  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*wn1+0.58} ps={2*wn1+0.58}
 XP3 b  clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN2 b  a    x2  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XN3 x2 clk  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XN2 b  a    x2  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN3 x2 clk  VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---- output, static NAND4, clk next to the output and d next to clk ----
 XPC qb clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -193,27 +197,6 @@ XND x3 d    x4  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.9
 XNB x4 b    x5  VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 XNR x5 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 .ends dec_tspc_set
-
-* Falling-edge clear flop, the dual. b stays low through clk low when d was low at the edge, and
-* the output NOR4 rises. While rstb is high (q = 0) qb stays low.
-.subckt dec_tspc_clr clk d rstb qb VDD VSS
-XN1 x1 d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2 a  clk  x1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP1 a  d    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN3 b  clk  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 b  a    x2  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XP3 x2 clk  VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-
-* ---- output, static NOR4, clk next to the output and d next to clk ----
-XNC qb clk  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB qb b    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XND qb d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNR qb rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC qb clk  x3  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPD x3 d    x4  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPB x4 b    x5  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XPR x5 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-.ends dec_tspc_clr
 
 * Rising-edge TSPC toggle, a divide-by-2. While rst is high q is held low, so the first clock
 * edge after release ripples through every stage.
@@ -379,8 +362,20 @@ Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 * md is the complement of m delayed, so the set flop sets on md high and the clear flop clears
 * on md low. Both flops are released and reset from qsb, which follows qs only after the latch
 * has flipped, so a set or clear pulse always outlasts the flip.
-Xfset m md qsb set_n VDD VSS dec_tspc_set
-Xfclr m md qsb clr   VDD VSS dec_tspc_clr
+* Both flops are the same rising-edge flop, the clear flop on mb and mdi (m and md inverted) and
+* the set flop on mbb and mdd (inverted again), so each sees its clock and data through sharp
+* local edges and the same number of gates. The flop's window is then about 12 ps wide at tt,
+* against 30 ps on m's own 45 ps edges, and its place is set by the inverters' delays. mdi's
+* nfet is strong, so a's pull-up starts early when md rises just before m falls. mdd is the slow
+* inverter that puts the set flop's window on mbb's edge.
+Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ mbb's input and the clear flop's clk
+Xfbb  mb    mbb   VDD VSS dec_inv wn=1.5  wp=3       $ set flop's clk, 9 um of gates
+Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ fast edges both ways, see above
+Xfdd  mdi   mdd   VDD VSS dec_inv wn=0.7  wp=1.4     $ set flop's d, the slow one
+Xfen  qsb   qsbb  VDD VSS dec_inv                    $ rstb only, no edge to time
+Xfset mbb   mdd   qsb  set_n VDD VSS dec_tspc_set
+Xfclr mb    mdi   qsbb clr_n VDD VSS dec_tspc_set
+Xfco  clr_n clr   VDD VSS dec_inv wn=0.84 wp=1.68    $ drives XLc as the old NOR4 did
 XLs   qs set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLc   qs clr   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XLi   qs  qsb VDD VSS dec_inv wn=0.84 wp=1.68

@@ -380,24 +380,14 @@ def tinv(a, en, enb, y, wn, wp, name):
             stack2("p", wp, a, name + "_xp", enb, y, "VDD")]
 
 
-def tspc_set(clk, d, rstb, qb, name):
+def tspc_set(clk, d, rstb, qb, name, wn1):
     a, b = name + "_a", name + "_b"
-    return [Strip("n", 420, 150, ["VSS", a], [d]),
-            Strip("n", 1200, 150, [b, "_x2", "VSS"], [a, clk]),
+    return [Strip("n", wn1, 150, ["VSS", a], [d]),
+            Strip("n", 1680, 150, [b, "_x2", "VSS"], [a, clk]),
             Strip("n", 1200, 150, [qb, "_3", "_4", "_5", "VSS"], [clk, d, b, rstb]),
-            Strip("p", 840, 150, ["VDD", "_x1", a], [d, clk]),
+            Strip("p", 2400, 150, ["VDD", "_x1", a], [d, clk]),
             Strip("p", 840, 150, ["VDD", b], [clk]),
             Strip("p", 840, 150, ["VDD", qb, "VDD", qb, "VDD"], [clk, b, d, rstb])]
-
-
-def tspc_clr(clk, d, rstb, qb, name):
-    a, b = name + "_a", name + "_b"
-    return [Strip("n", 420, 150, ["VSS", "_x1", a], [d, clk]),
-            Strip("n", 420, 150, ["VSS", b], [clk]),
-            Strip("n", 420, 150, ["VSS", qb, "VSS", qb, "VSS"], [clk, b, d, rstb]),
-            Strip("p", 840, 150, ["VDD", a], [d]),
-            Strip("p", 2400, 150, [b, "_x2", "VDD"], [a, clk]),
-            Strip("p", 2400, 150, [qb, "_3", "_4", "_5", "VDD"], [clk, d, b, rstb])]
 
 
 def tspc_div(clk, rst, q, name):
@@ -722,8 +712,14 @@ def latch_gates():
                inv_slow("qsb", "qs", 800),
                inv("qs", "qsb", 840, 1680),
                latch,
-               tspc_set("m", "md", "qsb", "set_n", "Xfset"),
-               tspc_clr("m", "md", "qsb", "clr", "Xfclr"))
+               inv("clr_n", "clr", 840, 1680),
+               tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr", 840),
+               inv("qsb", "qsbb"),
+               tspc_set("mbb", "mdd", "qsb", "set_n", "Xfset", 840),
+               inv("mb", "mbb", 1500, 3000),
+               inv("mdi", "mdd", 700, 1400),
+               inv("m", "mb", 2400, 4800),
+               inv("md", "mdi", 3000, 3600))
 
 
 def mux_gates():
@@ -858,15 +854,15 @@ def resistor_band():
 # ==============================================================================
 
 LINE_TRACKS = [
-    ["close_n", "qn", "mhp", "set_n", "Xfclr_a", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
+    ["close_n", "qn", "mhp", "set_n", "Xmuxd_xn", "Xmuxr_xn", "Xmuxr_xp", "Xmuxd_xp",
      "s1", "s3", "s5", "md1", "hi1", "age1"],
     ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
      "age2"],
-    ["ready_n", "age3"],
-    ["open", "mh", "md", "hl"],
-    ["xor"],
-    ["mhb", "aged"],
-    ["qs", "Xfset_b", "l0b"],
+    ["ready_n", "clr_n", "mdd", "age3"],
+    ["open", "mh", "Xfclr_a", "mbb", "md", "hl"],
+    ["xor", "mdi"],
+    ["mhb", "mb", "aged"],
+    ["qs", "qsbb", "Xfset_b", "l0b"],
     ["s1b"],
     ["m", "s2b"],
     ["s3b"],
