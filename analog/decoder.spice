@@ -362,18 +362,15 @@ Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 * md is the complement of m delayed, so the set flop sets on md high and the clear flop clears
 * on md low. Both flops are released and reset from qsb, which follows qs only after the latch
 * has flipped, so a set or clear pulse always outlasts the flip.
-* Both flops are the same rising-edge flop, the clear flop on mb and mdi (m and md inverted) and
-* the set flop on mbb and mdd (inverted again), so each sees its clock and data through sharp
-* local edges and the same number of gates. The flop's window is then about 12 ps wide at tt,
-* against 30 ps on m's own 45 ps edges, and its place is set by the inverters' delays. mdi's
-* nfet is strong, so a's pull-up starts early when md rises just before m falls. mdd is the slow
-* inverter that puts the set flop's window on mbb's edge.
-Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ mbb's input and the clear flop's clk
-Xfbb  mb    mbb   VDD VSS dec_inv wn=1.5  wp=3       $ set flop's clk, 9 um of gates
-Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ fast edges both ways, see above
-Xfdd  mdi   mdd   VDD VSS dec_inv wn=0.7  wp=1.4     $ set flop's d, the slow one
+* Both flops are the same rising-edge flop, the set flop on m and md and the clear flop on mb
+* and mdi (m and md inverted), so the clear flop decides on nfets as the set flop does. Its
+* pfet-stacked dual held setup and hold of 37 and 30 ps and fired late when md moved again
+* (design notes, section 15). mdi's nfet is strong, so a's pull-up in the clear flop starts early
+* when md rises just before m falls, and its pfet keeps mdi's rise close to mb's fall.
+Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ the clear flop's clk, 7 um of gates and 17 fF
+Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ the clear flop's d, 16 fF of wire
 Xfen  qsb   qsbb  VDD VSS dec_inv                    $ rstb only, no edge to time
-Xfset mbb   mdd   qsb  set_n VDD VSS dec_tspc_set
+Xfset m     md    qsb  set_n VDD VSS dec_tspc_set
 Xfclr mb    mdi   qsbb clr_n VDD VSS dec_tspc_set
 Xfco  clr_n clr   VDD VSS dec_inv wn=0.84 wp=1.68    $ drives XLc as the old NOR4 did
 XLs   qs set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

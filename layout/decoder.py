@@ -715,9 +715,7 @@ def latch_gates():
                inv("clr_n", "clr", 840, 1680),
                tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr", 840),
                inv("qsb", "qsbb"),
-               tspc_set("mbb", "mdd", "qsb", "set_n", "Xfset", 840),
-               inv("mb", "mbb", 1500, 3000),
-               inv("mdi", "mdd", 700, 1400),
+               tspc_set("m", "md", "qsb", "set_n", "Xfset", 840),
                inv("m", "mb", 2400, 4800),
                inv("md", "mdi", 3000, 3600))
 
@@ -858,8 +856,8 @@ LINE_TRACKS = [
      "s1", "s3", "s5", "md1", "hi1", "age1"],
     ["closed", "q", "rclk", "mhn", "Xfset_a", "Xfclr_b", "l0", "s2", "s4", "s6", "lo1_n",
      "age2"],
-    ["ready_n", "clr_n", "mdd", "age3"],
-    ["open", "mh", "Xfclr_a", "mbb", "md", "hl"],
+    ["ready_n", "clr_n", "age3"],
+    ["open", "mh", "Xfclr_a", "md", "hl"],
     ["xor", "mdi"],
     ["mhb", "mb", "aged"],
     ["qs", "qsbb", "Xfset_b", "l0b"],
