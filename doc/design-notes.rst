@@ -1119,3 +1119,109 @@ the schematic and were not rerun here. With five mismatch samples (bench delayli
 c3aca03) the drawn line gave, at ss 105 C, tau(0) of 827.9 to 830.1 ps, tau(31) of 1615.8 to 1627.7 ps and a
 largest step of 35.5 to 40.3 ps, and at ff -40 C tau(0) of 496.2 to 501.4 ps, tau(31) of 912.3 to 918.6 ps and a
 largest step of 19.5 to 24.7 ps. The other four corner and temperature points were run without mismatch only.
+
+15. Edge flops redrawn for their aperture
+=========================================
+
+Both edge flops are now the same rising-edge TSPC flop (``dec_tspc_set``). The set flop samples md on m's rising
+edge as before. The clear flop samples mdi, md inverted, on the rising edge of mb, m inverted, and drives the
+latch's XLc through one inverter from its active-low output. Both flops are released and reset from qsb, the clear
+flop through one more inverter (qsbb). The pfet-stacked clear flop (``dec_tspc_clr``) is gone. In the flop, the
+evaluation pair N2 and N3 is 1.68 um (was 1.2 um) and a's pull-up 2.4 um (was 0.84 um). Figures in this section
+come from bench aperture (``bench/aperture.sp``) on Magic's extraction (capacitance only), either through
+``make bench-aperture`` on the commit named, or from scratch runs that took the extraction of commit 690ff3b, cut
+out the old flops' devices and put a candidate in as a schematic with no wire of its own. The scratch runs were
+not committed, and their figures are only a guide, because the drawn candidate's own wire later moved every
+window by 15 to 40 ps.
+
+The table gives the drawn flops' figures at each corner, in ps, on the extraction of commit 6d9e9b6. Setup is the
+worst of both flops and both senses of md, and hold the worst of both flops.
+
+At ss bench aperture stopped with no figures ("search 2 never failed, so its edge lies beyond its bracket"): with md
+falling up to 250 ps after m's rising edge in case 1, the set flop still did not move qs by a tenth of the supply,
+so that search's far end never failed within the bench's 250 ps reach. The ss clock-to-qs figures below are read
+from the run's first pass (``tq`` less ``tem``), which completed.
+
+==================================  ======  ======  ======
+figure                              tt      ss      ff
+==================================  ======  ======  ======
+setup, set flop, md rising          18.9    --      17.1
+hold, set flop, md rising           6.0     --      8.2
+setup, set flop, md falling         -110.4  < -250  -74.1
+setup, clear flop, md falling       29.7    --      27.1
+hold, clear flop, md falling        -7.8    --      -10.8
+setup, clear flop, md rising        60.6    --      43.6
+worst setup                         60.6    --      43.6
+worst hold                          6.0     --      8.2
+settled clock-to-qs, set flop       203.7   263     167.8
+settled clock-to-qs, clear flop     291.6   373     243.9
+dq, m to q                          435.1   --      362.7
+code                                22      --      31
+==================================  ======  ======  ======
+
+Against the extraction of commit 690ff3b at tt, the worst setup fell from 103.6 to 60.6 ps and the worst hold from
+29.5 to 6.0 ps, while clock-to-qs rose from 178.2 to 203.7 ps (set) and from 286.8 to 291.6 ps (clear). The worst
+setup is still the clear flop's late clear of note 15.4, about four times its 15 ps, and the clear flop's setup on
+a falling md is about twice it. The ss and ff runs took 143 and 168 CPU seconds (with the layout build and
+extraction). The drawn block passes
+``signoff run signoff/decoder.toml`` on commit 6d9e9b6 (DRC, LVS, extraction, the layout fault, and delay_step at
+36.9 ps at worst without mismatch). On that extraction m carries 19.8 fF of wire (23.8 fF before), md 42.3 fF
+(43.3 fF), qs 12.9 fF and qsb 18.7 fF (17.6 fF), and the stage nodes are unchanged.
+
+15.1 The drawn flops before the change
+--------------------------------------
+
+On the extraction of commit 690ff3b (``make bench-aperture CORNER=tt``) the clear flop's clock-to-qs was 286.8 ps
+and the set flop's 178.2 ps, against 97.3 and 99.4 ps on the schematic, and m's edges at the flops were 46 and 53
+ps (20 to 80 %). The clear flop's worst setup was 103.6 ps (md rising, late wrong clears) and its hold 29.5 ps. The
+set flop's setup and hold on a rising md were 18.1 and 8.0 ps, the nearest of any flop to the budget.
+
+15.2 Sense-amplifier flops, not kept
+------------------------------------
+
+A StrongARM flop with md against a self-biased inverter at 0.71 V did not resolve when md was low: the reference
+side's nfet had too little overdrive, and an md edge 250 ps after m's rising edge still set the latch (scratch, tt).
+Against a local complement of md it resolved in about 50 ps, and the set flop's window was -4.7 to 23.1 ps, but
+its output reached set_n 121 ps after m and qs 100 ps later, so clock-to-qs was 208 ps. The clear flop on a
+local mb then sat 47 to 60 ps late (setup -51.4, hold 113.9 ps). A pfet-input StrongARM on m for the clear flop
+charged clr through four series pfets: at ss -40 C clr took 400 ps to rise, m's next edge cut it short, and the
+latch was left near 0.7 V, which stopped the bench. None of these was drawn.
+
+15.3 The clear flop as the set flop on inverted clock and data
+--------------------------------------------------------------
+
+With the clear flop made from the set flop on mb and mdi, the scratch runs gave setup and hold of 14.3 and 16.7 ps
+for the set flop and -0.1 and 19.8 ps for the clear flop at tt, and 8.1 and 13.7 ps and -4.9 and 17.4 ps at ss.
+Both windows were within or near the budget. The clear flop's setup on a rising md stayed at 55.1 ps at tt and
+73.1 ps at ss (note 15.4).
+
+15.4 Late clears when md rises just before m falls
+--------------------------------------------------
+
+When md rises a few tens of ps before m falls, mdi falls just before mb rises, and the flop's node a (pulled up
+through the d and clk pfets only while mb is low) reaches only 0.3 to 0.8 V. Node b then stays partly charged, the
+output NAND is held off by mdi, and 500 ps later, when md falls again and mdi returns high while mb still holds,
+the NAND fires and clears the latch. This is the late wrong decision of note 10.2 in the new flop. A faster
+mdi fall shortens it (mdi's nfet at 0.42, 0.84 and 3 um gave 84.1, 55.3 and 30.1 ps in scratch runs at tt), and a
+stronger a pull-up barely does (0.84 to 2.4 um took 55.1 to 52.9 ps). The fix that was not drawn is an output stage
+that does not take d, so that the flop acts only on what b holds at the edge.
+
+15.5 Sharp local clocks and their wire
+--------------------------------------
+
+On m's own 45 ps edges the flop's window (setup plus hold) was 30 to 33 ps wide at tt. A set flop on mbb and mdd
+(m and md through two inverters each) and the clear flop on mb and mdi narrowed both windows to about 12 ps in the
+scratch runs, which put setup and hold within 15 ps for both flops at tt, the late clears of note 15.4 aside (30.1
+ps). Drawn, the four inverters' outputs carry 9 to 17 fF of wire each, and on the extraction of commit 333048f
+(with the keeper shortened in the netlist, note 15.6) the set flop's clock-to-qs was 342 ps and its window moved to
+51.8 and -23.4 ps. The set flop went back to m and md (commit 6d9e9b6).
+
+15.6 The latch held at mid-rail
+-------------------------------
+
+On the extraction of commit 333048f bench aperture stopped at tt: a clear pulse cut short at the edge of the window
+left qs at 1.30 V until the next trial. The path from qs through qsb, qsbb, the clear flop's NAND and clr back to XLc
+is a negative loop, and with the long-channel keeper it outgained the latch's own loop. A short-channel keeper
+(0.42 um, l = 0.15 um) removed the stop but added 30 to 50 ps to clock-to-qs. With the set flop back on m and md,
+the long-channel keeper ran without a stop at tt (scratch run of the same extraction with the netlist edited), so
+it was kept.

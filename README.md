@@ -123,19 +123,20 @@ Bench decoder_tb finds the code nearest 750 ps at each corner by its own search 
 | rclk jitter, decoder alone, ps | | 25.8 | 50.1 | 21.2 |
 
 Bench aperture bisects the time from a sampling edge of m to the md edge that the line launched, for both edge
-flops and both senses of md, at the code nearest 1000 ps (`signoff sim` at each corner on commit f4c21d8,
-schematic with estimated wire loads). Where the flop must act, the latch node's clock-to-q may grow by at most
-10 % over its settled value, and where it must not, that node must stay within 10 % of the supply of its rail.
-Setup (md before the edge) is taken from the next mid-bit side of the window and hold (md after it) from the
-bit-boundary side. `doc/design-notes.rst` (section 10) gives each case.
+flops and both senses of md, at the code nearest 1000 ps (`make bench-aperture` at each corner on commit 6d9e9b6,
+Magic's extraction). Where the flop must act, the latch node's clock-to-q may grow by at most 10 % over its
+settled value, and where it must not, that node must stay within 10 % of the supply of its rail. Setup (md
+before the edge) is taken from the next mid-bit side of the window and hold (md after it) from the bit-boundary
+side. At ss the bench stops without figures, because the set flop does not act within its 250 ps reach.
+`doc/design-notes.rst` (sections 10 and 15) gives each case.
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| setup, worst of both flops and senses, ps | 15 | 69.6 (clear flop) | 71.8 (clear flop) | 61.8 (clear flop) |
-| hold, worst of both flops, ps | 15 | 44.2 (clear flop) | 50.8 (clear flop) | 36.7 (clear flop) |
-| setup and hold of the set flop on a rising md, ps | | 14.4 and 17.7 | 14.9 and 15.9 | 21.9 and 13.0 |
-| dq, ps | | 194 | 261 | 160 |
-| CPU time, s | | 69 | 70 | 71 |
+| setup, worst of both flops and senses, ps | 15 | 60.6 (clear flop) | (bench stopped) | 43.6 (clear flop) |
+| hold, worst of both flops, ps | 15 | 6.0 (set flop) | (bench stopped) | 8.2 (set flop) |
+| setup and hold of the set flop on a rising md, ps | | 18.9 and 6.0 | | 17.1 and 8.2 |
+| settled clock-to-qs, set and clear flop, ps | | 203.7 and 291.6 | 263 and 373 | 167.8 and 243.9 |
+| dq, ps | | 435 | | 363 |
 
 ### 2.4 Block benches
 
