@@ -1225,3 +1225,16 @@ is a negative loop, and with the long-channel keeper it outgained the latch's ow
 (0.42 um, l = 0.15 um) removed the stop but added 30 to 50 ps to clock-to-qs. With the set flop back on m and md,
 the long-channel keeper ran without a stop at tt (scratch run of the same extraction with the netlist edited), so
 it was kept.
+
+15.7 The model's margins with the aperture
+------------------------------------------
+
+Bench model now runs bench aperture on the corner's decoder netlist beside its block runs, and takes the worst hold
+off the early margin and the worst setup off the late margin, each only where it is positive. On commit 6d9e9b6
+(``make bench-model``, 20000 bits a lane, extracted decoder) the margins were 119.4 ps early and 11.6 ps late at tt,
+and 109.5 ps early and 41.0 ps late at ff, against 60 ps. Before the aperture the same runs' late margins were 72.2
+and 84.6 ps, so the clear flop's late clear (60.6 and 43.6 ps of setup) takes the late side below its limit at both
+corners. The aperture runs inside bench model gave the same figures as ``make bench-aperture`` within 0.2 ps. No
+model run was made at ss, where bench aperture stops (section 15) and the line's tau(0) lies above the range that
+calibration aims at (section 13).
+

@@ -169,12 +169,12 @@ loses every item unless the row says otherwise. Rows marked over exceed their al
        assumes is 2.2, 4.3 and 2.4 ps.
    * - flop aperture, hold (early side) and setup (late side), ps
      - 15
-     - 44.2 and 69.6 (over)
-     - 50.8 and 71.8 (over)
-     - 36.7 and 61.8 (over)
-     - aperture, schematic, worst of both edge flops and both senses of md at the code nearest 1000 ps,
-       ``signoff sim`` at each corner on commit f4c21d8 (Design notes, section 10). The clear flop sets
-       both figures at every corner.
+     - 6.0 and 60.6 (over)
+     - (bench stopped)
+     - 8.2 and 43.6 (over)
+     - aperture, extracted, worst of both edge flops and both senses of md at the code nearest 1000 ps,
+       ``make bench-aperture`` at each corner on commit 6d9e9b6 (Design notes, section 15). The set flop
+       sets the hold and the clear flop's late clear the setup. At ss the bench stops without figures.
    * - dq, m to q, ps
      - (not a margin item)
      - 194
@@ -205,9 +205,9 @@ of it the line's supply slope. At commit 853672f, 30 mV moved tau by 18.1, 27.5 
 against 20 ps, from a 44.9 ps step against the 39 ps that the allotment assumes (pending key line-step-budget).
 The deterministic jitter at ss is within its 35 ps by 0.7 ps. At the crossing ff_rc_high the ring offset reads
 13.8 ps (Crossed corners, section 5.1, commit 853672f, schematic), 6.4 ps from the 7.4 ps assumed, which would
-exceed its 5 ps spread. The flop aperture is 2.4 to 4.8 times its 15 ps on each side at every corner. The
-clear flop's output gate recovers slowly after md falls and can decide late when md moves again (Design notes,
-section 10). The set flop alone stays within 13 to 22 ps.
+exceed its 5 ps spread. The flop aperture's setup is 2.9 and 4.0 times its 15 ps at
+ff and tt, and its hold is within 15 ps. The clear flop still decides late when md rises just before m falls and
+moves again while m holds (Design notes, note 15.4).
 
 4. Sum against the model
 ========================
@@ -271,11 +271,11 @@ side 5.3 ps and takes 9.8 ps from the late side, because its lanes train long at
 The lane bench backs the model's noise-free margin at its own code, within 0.1, 2.2 and 11.5 % at tt, ss and
 ff (row margin_agreement).
 
-The model does not include the flop aperture yet (pending key model-aperture). Its late margin at ss is 1.2 ps
-over 60 ps, so any aperture above 1.2 ps takes that side below the specification's limit, and the measured
-setup of 71.8 ps takes it to -10.6 ps. Even at the 15 ps allotment the model's margins would be 86.4 and 72.3 ps
-at tt, 68.8 and 46.2 ps at ss, and 91.6 and 82.7 ps at ff. The clear flop's setup and hold, the line's
-distortion and its drift are therefore the items that the decoder's next design must bring down, in that
+The model now takes the flop aperture from bench aperture at the corner. On the extracted decoder of commit
+6d9e9b6 (``make bench-model``, 20000 bits a lane) its margins are 119.4 ps early and 11.6 ps late at tt and 109.5
+ps early and 41.0 ps late at ff, so the late side misses 60 ps at both corners, by the clear flop's setup of 60.6
+and 43.6 ps (Design notes, note 15.7). No model run was made at ss, where bench aperture stops. The clear flop's
+setup, the line's distortion and its drift are the items that the decoder's next design must bring down, in that
 order of size.
 
 5. Recovered-clock jitter

@@ -69,8 +69,11 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch draw from
 three mismatch samples and its drift from runs at both temperature ends and at VDD - 30 mV, and runs the RTL in
 Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
-with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop aperture is not included yet. Subtracted
-per side, the sweep of section 2.3 would take the margins at ss to 33.0 ps early and -10.6 ps late.
+with drift applied against each side, less 7.03 x sqrt(2) x 8 ps, and less the edge flops' worst hold (early side)
+and worst setup (late side) from a run of bench aperture on the corner's decoder netlist, each only where positive.
+The table's figures predate the aperture. On the extracted decoder of commit 6d9e9b6 (`make bench-model`, 20000
+bits a lane) the margins are 119.4 ps early and 11.6 ps late at tt and 109.5 ps early and 41.0 ps late at ff, the
+late side below its limit at both corners because of the clear flop's setup (design notes, note 15.7).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
