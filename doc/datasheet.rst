@@ -704,10 +704,11 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch and drift
 from block runs, and runs the logic in Icarus to train the 16 lanes. A margin is the worst lane's noise-free
 margin less 7.03 x sqrt(2) x 8 ps, an estimate at a 1e-12 error rate with 8 ps rms of random jitter per edge
-and no other noise. The flop aperture is not included (pending key model-aperture). Bench aperture measures
-the edge flops' worst setup at 69.6, 71.8 and 61.8 ps and worst hold at 44.2, 50.8 and 36.7 ps at tt, ss and ff
-(schematic, ``signoff sim`` on commit f4c21d8), against 15 ps a side in the timing budget. Subtracted per side,
-they would take the margins at ss to 33.0 ps early and -10.6 ps late. The table gives the model's rows.
+and no other noise, less the edge flops' worst hold (early side) and worst setup (late side) from a run of bench
+aperture on the corner's decoder netlist, each only where positive. On the extracted decoder of commit 6d9e9b6
+(``make bench-model``, 20000 bits a lane) the margins are 119.4 ps early and 11.6 ps late at tt and 109.5 ps
+early and 41.0 ps late at ff, with worst setups of 60.6 and 43.6 ps and worst holds of 6.0 and 8.0 ps against 15
+ps a side in the timing budget. At ss bench aperture stops without figures (Design notes, section 15). The table gives the model's rows.
 
 .. list-table::
    :header-rows: 1
@@ -1114,8 +1115,8 @@ Icarus, commit 853672f, model.
 .. image:: plots/decoder_layout.png
    :width: 600
 
-Figure 6. The drawn decoder, 221.9 x 107.4 um, rendered by ``layout/plot.py`` from the layout that
-``layout/decoder.py`` draws at commit 9e3bf9a.
+Figure 6. The drawn decoder, 326.1 x 105.3 um, rendered by ``layout/plot.py`` from the layout that
+``layout/decoder.py`` draws at commit 6d9e9b6.
 
 .. image:: plots/logic_layout.png
    :width: 600
@@ -1158,10 +1159,9 @@ one does. The table gives each with its reason in short.
        their budgets
    * - crossed-ring-offset
      - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
-   * - model-aperture
-     - the model's margins leave out the edge flops' aperture. Bench aperture measures a worst setup of 71.8 ps
-       and hold of 50.8 ps at ss against 15 ps a side, which per side would take the ss margins to 33.0 ps
-       early and -10.6 ps late
+   * - flop-aperture
+     - the edge flops' worst setup is 60.6 ps at tt and 43.6 ps at ff, from late clears, and their worst hold 6.0
+       and 8.2 ps, against 15 ps a side (extracted, commit 6d9e9b6); at ss bench aperture stops without figures
    * - line-step-budget
      - the largest step at ss is 44.9 ps with mismatch, over the step that the timing budget allows; the
        locked delay_step row (50 ps) is met
