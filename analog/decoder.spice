@@ -182,10 +182,10 @@ XC  VSS c sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 * so that b still falls from a partly raised a. N1 sets how long after the edge a rising d can
 * still stop b, which is the flop's hold. The NAND keeps the old flop's 1.2 um stacks into XLs
 * and 9 fF of drawn set_n.
-.subckt dec_tspc_set clk d rstb qb VDD VSS wn1=0.84
+.subckt dec_tspc_set clk d rstb qb VDD VSS
 XP1 x1 d    VDD VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
 XP2 a  clk  x1  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*wn1+0.58} ps={2*wn1+0.58}
+XN1 a  d    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP3 b  clk  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ a whole clk-low phase to precharge
 XN2 b  a    x2  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN3 x2 clk  VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94

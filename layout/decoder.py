@@ -380,9 +380,9 @@ def tinv(a, en, enb, y, wn, wp, name):
             stack2("p", wp, a, name + "_xp", enb, y, "VDD")]
 
 
-def tspc_set(clk, d, rstb, qb, name, wn1):
+def tspc_set(clk, d, rstb, qb, name):
     a, b = name + "_a", name + "_b"
-    return [Strip("n", wn1, 150, ["VSS", a], [d]),
+    return [Strip("n", 840, 150, ["VSS", a], [d]),
             Strip("n", 1680, 150, [b, "_x2", "VSS"], [a, clk]),
             Strip("n", 1200, 150, [qb, "_3", "_4", "_5", "VSS"], [clk, d, b, rstb]),
             Strip("p", 2400, 150, ["VDD", "_x1", a], [d, clk]),
@@ -713,9 +713,9 @@ def latch_gates():
                inv("qs", "qsb", 840, 1680),
                latch,
                inv("clr_n", "clr", 840, 1680),
-               tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr", 840),
+               tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr"),
                inv("qsb", "qsbb"),
-               tspc_set("m", "md", "qsb", "set_n", "Xfset", 840),
+               tspc_set("m", "md", "qsb", "set_n", "Xfset"),
                inv("m", "mb", 2400, 4800),
                inv("md", "mdi", 3000, 3600))
 
