@@ -1127,7 +1127,8 @@ Both edge flops are now the same rising-edge TSPC flop (``dec_tspc_set``). The s
 edge as before. The clear flop samples mdi, md inverted, on the rising edge of mb, m inverted, and drives the
 latch's XLc through one inverter from its active-low output. Both flops are released and reset from qsb, the clear
 flop through one more inverter (qsbb). The pfet-stacked clear flop (``dec_tspc_clr``) is gone. In the flop, the
-evaluation pair N2 and N3 is 1.68 um (was 1.2 um) and a's pull-up 2.4 um (was 0.84 um). Figures in this section
+evaluation pair N2 and N3 is 1.68 um (was 1.2 um), a's pull-up 2.4 um (was 0.84 um) and N1 0.84 um (was
+0.42 um). Figures in this section
 come from bench aperture (``bench/aperture.sp``) on Magic's extraction (capacitance only), either through
 ``make bench-aperture`` on the commit named, or from scratch runs that took the extraction of commit 690ff3b, cut
 out the old flops' devices and put a candidate in as a schematic with no wire of its own. The scratch runs were
