@@ -143,8 +143,8 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * Current-starved inverter. The sources mirror eight times the replica current (about 1.2 mA at
 * tt). Drawn, the switches still set most of the node's slew at code 0: halving them made code 0
 * a third slower (design note 12.2). A stronger loaded stage takes about twice as much off code 31
-* at ff as off code 0 at ss, so the loaded stages' sources go to 1.3 times the first stage's only
-* with the units' larger MIM, which gives code 31 at ff back (design note 14.3).
+* at ff as off code 0 at ss, so the loaded stages' sources go to 1.45 times the first stage's only
+* with the units' larger MIM, which gives code 31 at ff back (design notes 14.3 and 16.3).
 .subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9 wsn=32 wsp=128
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w={wsp} l=0.5 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
 XP2 y a p VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -247,10 +247,10 @@ Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 * ff from 1.83 to 1.97 (design note 14.1). With the mux and the output inverter the loop inverts,
 * so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
-Xs2  s1  s2  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
-Xs3  s2  s3  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
-Xs4  s3  s4  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
-Xs5  s4  s5  vbn vbp VDD VSS dec_stage wsn=41.6 wsp=166.4
+Xs2  s1  s2  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
+Xs3  s2  s3  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
+Xs4  s3  s4  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
+Xs5  s4  s5  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
 
 * line output, one inverter on s5. Its strong nfet puts its trip point low on s5's slow ramp,
 * which cancels the falling edges' extra delay through the mux and stages at ss -40 C. At 1.5

@@ -770,8 +770,8 @@ def width_of(items):
 # ---- stage sizes, as the schematic's ----
 STAGES = range(1, 6)
 SWITCH = {1: (4500, 9000), 2: (4500, 9000), 3: (4500, 9000), 4: (4500, 9000), 5: (4500, 9000)}
-SOURCE = {1: (32000, 128000), 2: (41600, 166400), 3: (41600, 166400), 4: (41600, 166400),
-          5: (41600, 166400)}
+SOURCE = {1: (32000, 128000), 2: (46400, 185600), 3: (46400, 185600), 4: (46400, 185600),
+          5: (46400, 185600)}
 STAGE_W = {1: 11000, 2: 14500, 3: 15300, 4: 14500, 5: 14500}
 OB_N, OB_P = 6900, 13500
 
@@ -839,7 +839,7 @@ def source_band(x_columns):
     for k in STAGES:
         wn, wp = SOURCE[k]
         src = [fold("n", wn, 500, f"xs{k}_n", "vbn", "VSS", wmax=12800),
-               fold("p", wp, 500, f"xs{k}_p", "vbp", "VDD", wmax=25600)]
+               fold("p", wp, 500, f"xs{k}_p", "vbp", "VDD", wmax=26600)]
         items.append(Space(x_columns[k] - x))
         items += src
         x = x_columns[k] + width_of(src)
