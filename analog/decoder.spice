@@ -408,11 +408,12 @@ Xth3  mh_tap mhp    VDD VSS dec_inv wn=1.68 wp=3.36
 XThn  mh VDD mhp VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XThp  mh VSS mhp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 
-* xor = q ? mhb : mh, so rclk = NOT (q XOR mh)
-XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* xor = q ? mhb : mh, so rclk = NOT (q XOR mh). At ss q changes only 360 ps before mh, and pass
+* gates of 0.84/1.68 um left xor part way up then, so rclk's low pulse was a runt (note 16.3).
+XTa1 xor qsb mhb VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XTa2 xor qs  mhb VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTb1 xor qs  mh  VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+XTb2 xor qsb mh  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xro  xor rclk VDD VSS dec_inv wn=3 wp=6
 
 * ---- ring divider ----

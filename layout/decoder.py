@@ -696,8 +696,8 @@ def mode_gates():
 
 def latch_gates():
     """q buffer, recovered-clock gates, latch and edge flops, ending at the mux."""
-    xor = [Strip("n", 840, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
-           Strip("p", 1680, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
+    xor = [Strip("n", 1680, 150, ["mhb", "xor", "mh"], ["qs", "qsb"]),
+           Strip("p", 3360, 150, ["mhb", "xor", "mh"], ["qsb", "qs"])]
     pass_gate = [Strip("n", 1680, 150, ["mh", "mhp"], ["VDD"]),
                  Strip("p", 3360, 150, ["mh", "mhp"], ["VSS"])]
     latch = [Strip("n", 3000, 150, ["VSS", "qs"], ["clr"]),
