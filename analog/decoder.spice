@@ -143,7 +143,7 @@ XS3 vbp st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * Current-starved inverter. The sources mirror eight times the replica current (about 1.2 mA at
 * tt). Drawn, the switches still set most of the node's slew at code 0: halving them made code 0
 * a third slower (design note 12.2). A stronger loaded stage takes about twice as much off code 31
-* at ff as off code 0 at ss, so the loaded stages' sources go to 1.45 times the first stage's only
+* at ff as off code 0 at ss, so the loaded stages' sources go to 1.5 times the first stage's only
 * with the units' larger MIM, which gives code 31 at ff back (design notes 14.3 and 16.3).
 .subckt dec_stage a y vbn vbp VDD VSS wn=4.5 wp=9 wsn=32 wsp=128
 XP1 p vbp VDD VDD sky130_fd_pr__pfet_01v8 w={wsp} l=0.5 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
@@ -247,10 +247,10 @@ Xmuxh VSS  sel_h  sel_hn l0 VDD VSS dec_tinv wn=0.42 wp=1.2
 * ff from 1.83 to 1.97 (design note 14.1). With the mux and the output inverter the loop inverts,
 * so md is the complement of m.
 Xs1  l0  s1  vbn vbp VDD VSS dec_stage
-Xs2  s1  s2  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
-Xs3  s2  s3  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
-Xs4  s3  s4  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
-Xs5  s4  s5  vbn vbp VDD VSS dec_stage wsn=46.4 wsp=185.6
+Xs2  s1  s2  vbn vbp VDD VSS dec_stage wsn=48 wsp=192
+Xs3  s2  s3  vbn vbp VDD VSS dec_stage wsn=48 wsp=192
+Xs4  s3  s4  vbn vbp VDD VSS dec_stage wsn=48 wsp=192
+Xs5  s4  s5  vbn vbp VDD VSS dec_stage wsn=48 wsp=192
 
 * line output, one inverter on s5. Its strong nfet puts its trip point low on s5's slow ramp,
 * which cancels the falling edges' extra delay through the mux and stages at ss -40 C. At 1.5
@@ -375,7 +375,7 @@ Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 * pfet-stacked dual held setup and hold of 37 and 30 ps and fired late when md moved again
 * (design notes, section 15). mdi's nfet is strong, so a's pull-up in the clear flop starts early
 * when md rises just before m falls, and its pfet keeps mdi's rise close to mb's fall.
-Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ the clear flop's clk, 7 um of gates and 17 fF
+Xfmb  m     mb    VDD VSS dec_inv wn=1.68 wp=3.36    $ the clear flop's clk, 7 um of gates and 17 fF; m is the line's input too
 Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ the clear flop's d, 16 fF of wire
 Xfen  qsb   qsbb  VDD VSS dec_inv                    $ rstb only, no edge to time
 Xfset m     md    qsb  set_n VDD VSS dec_tspc_set
@@ -396,8 +396,9 @@ Xq2   qn  q   VDD VSS dec_inv wn=2.5  wp=5
 * take about 240 ps, against the 150 ps and one inverter that the first cut's tap at s4 was placed
 * for, and that tap's 0.42/1.12 um inverter, driving 27 fF of wire back to these gates, spread
 * rclk's rising edges over 180 ps. Taps at s3 and s2 through a small inverter and a driver put
-* rclk's edge in the next bit at tt and spread it over 103 ps (design note 16.1).
-Xtap  s3 mh_tap VDD VSS dec_inv wn=1 wp=2.5
+* rclk's edge in the next bit at tt and spread it over 103 ps (design note 16.1). The inverter is
+* 0.84/2.1 um, so s3 carries about what a unit adds.
+Xtap  s3 mh_tap VDD VSS dec_inv wn=0.84 wp=2.1
 
 * Both phases of mh reach the xor with equal delay, so rclk's rising edge comes as early after
 * a 1 as after a 0. mh passes an inverter and a gate held on, in place of the second inverter

@@ -717,7 +717,7 @@ def latch_gates():
                tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr"),
                inv("qsb", "qsbb"),
                tspc_set("m", "md", "qsb", "set_n", "Xfset"),
-               inv("m", "mb", 2400, 4800),
+               inv("m", "mb", 1680, 3360),
                inv("md", "mdi", 3000, 3600))
 
 
@@ -735,7 +735,7 @@ def stage_switches(k):
              fold("p", wp, 150, y, a, f"xs{k}_p", wmax=3000)]
     items += inv(y, f"s{k}b", 420, 420)[::-1]
     if k == 3:
-        items += inv("s3", "mh_tap", 1000, 2500)[::-1]
+        items += inv("s3", "mh_tap", 840, 2100)[::-1]
     return items
 
 
@@ -770,8 +770,8 @@ def width_of(items):
 # ---- stage sizes, as the schematic's ----
 STAGES = range(1, 6)
 SWITCH = {1: (4500, 9000), 2: (4500, 9000), 3: (4500, 9000), 4: (4500, 9000), 5: (4500, 9000)}
-SOURCE = {1: (32000, 128000), 2: (46400, 185600), 3: (46400, 185600), 4: (46400, 185600),
-          5: (46400, 185600)}
+SOURCE = {1: (32000, 128000), 2: (48000, 192000), 3: (48000, 192000), 4: (48000, 192000),
+          5: (48000, 192000)}
 STAGE_W = {1: 11000, 2: 14500, 3: 15300, 4: 14500, 5: 14500}
 OB_N, OB_P = 6900, 13500
 
@@ -839,7 +839,7 @@ def source_band(x_columns):
     for k in STAGES:
         wn, wp = SOURCE[k]
         src = [fold("n", wn, 500, f"xs{k}_n", "vbn", "VSS", wmax=12800),
-               fold("p", wp, 500, f"xs{k}_p", "vbp", "VDD", wmax=26600)]
+               fold("p", wp, 500, f"xs{k}_p", "vbp", "VDD", wmax=27500)]
         items.append(Space(x_columns[k] - x))
         items += src
         x = x_columns[k] + width_of(src)
