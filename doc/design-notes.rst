@@ -1448,3 +1448,31 @@ leave out the aperture (pending key model-aperture) until the clear flop acts on
 
 16. The lane on the extracted decoder
 ==============================
+16.3 The line and rclk after the flops
+--------------------------------------
+
+With the edge flops of note 15 and the tap of note 16.1 on the five-stage line of note 14, bench delayline at ss
+(five mismatch samples, commit 5a30789, extracted) read tau(0) up to 707.8 ps at 105 C, against 700, and 697.5 ps
+before. The clear flop's clock and data inverters load m and md, and the tap inverter loads s3. Probes that
+halved the clear flop's inverters, shrank the tap inverter to 0.42/1.12 um or made the output inverter 1.3 times
+wider each took 1.3 to 2.8 ps off that sample. The loaded stages' sources went to 1.45 times the first stage's
+(700.7 ps at ss, one sample of ten over, and tau(31) at ff down from 841.9 to 821.3 ps), and then to 1.5 times
+with the clear flop's clock inverter at 1.68/3.36 um and the tap inverter at 0.84/2.1 um (commit b1bdc7d). The
+first stage's sources could not grow, because a sixth p finger does not fit its column.
+
+The probe deck at ss, code 4, on commit 5a30789's extraction found rclk's low pulse a runt (down to 0.9 V) after a
+change of q: at ss q changes only about 360 ps before mh, and the xor's 0.84/1.68 um pass gates left xor part way
+up when mh moved. That runt lost des4 a word in the lane at ss (bench lane: 116 bits received). With the pass gates
+at 1.68/3.36 um the same probe found every rclk low pulse full and its rising edges within 31 ps (commit e486db2).
+
+16.4 Run time on the extraction
+-------------------------------
+
+The extraction makes every decoder deck slower. One delayline run takes 87 to 100 s of CPU time against about 50 s on
+the schematic, decoder_tb 3 to 4 minutes against 12 s, and the lane deck 4.8 to 5.4 s a simulated bit on a loaded
+machine against 2.3 to 2.6 s. Two changes keep the repeated runs down. The model and lane benches at one corner
+run the same front-end deck and the same nominal line decks, and ``hayline/ngspice.py`` now reuses a run whose deck
+and included files (comments aside) are the same as an earlier one's, keyed by their hash, from ``build/reuse``.
+The front-end, data and ring decks of the lane and model benches at tt gave equal keys (commit 3d4cd6f), so the
+model bench takes those three runs from the lane bench when it runs second, as signoff orders them. The nominal line's 32 codes also run as two decks side by side, which gave the same margins and code at
+tt and took the model bench from 8.6 to 5.6 minutes of wall time.

@@ -286,8 +286,8 @@ change (R17 to R21). The same reading took in the layout script and the extracte
        margin at ss (61.2 ps) fails with any flop aperture above 1.2 ps.
      - moderate
      - The budget re-summed with the front end at 35 ps and half a step at 20 ps, 65 ps left.
-     - bench model subtracts the edge flops' setup and hold, swept on the extracted decoder at the corner, from
-       its margins (rows margin_early and margin_late).
+     - not covered yet: bench aperture sweeps the extracted edge flops, and the model's margins leave the aperture
+       out (pending key model-aperture) until the clear flop's late clear is mended.
    * - R22
      - The layout script was a row-and-channel generator that picked tracks and met3 columns by the left-edge
        rule. It sent every net up to a channel and back, which put 30 fF on m, 85 fF on md and 32 and 40 fF on

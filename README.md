@@ -40,28 +40,36 @@ corner and runs the logic in Icarus to find each lane's code.
 
 ## 2. Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 9e3bf9a, with the kit's models at
-the named corner, unless a line names another run. Sections 2.1 to 2.5 simulate the schematics (the decoder's with
-its estimated wire loads); section 2.7 gives the drawn decoder, extracted. A lane run compares 136
-bits, which shows that those bits came through and proves no low error rate. A rate from the model is an estimate
-with 8 ps rms of random jitter a edge and no other noise.
+The lane's configuration now simulates the drawn decoder, extracted, in every bench; the other cells are
+schematics with estimated wire loads. Each table names the run behind it: `signoff sim` of one bench at one corner on
+the commit named, or the CI run of `.ci/run` on a clean clone of commit 9e3bf9a where a figure comes from the
+schematic decoder and has not been rerun. A lane run compares 136 bits, which shows that those bits came through
+and proves no low error rate. A rate from the model is an estimate with 8 ps rms of random jitter a edge and no
+other noise.
 
 ### 2.1 Lane
 
-The table gives bench lane's figures on transistors with both neighbours switching. The delay-line code is lane 0's
-code that the logic found on the model at the same corner.
+The table gives bench lane's figures on transistors with both neighbours switching, with the decoder extracted
+(`signoff sim signoff/hayline.toml lane` at tt and ff on commit 5a30789). The delay-line code is lane 0's code that
+the logic found on the model at the same corner. At ss the same run stopped with 116 bits received, because a runt
+on rclk lost des4 a word (design note 16.3); the mended decoder (commit b1bdc7d) was not run through the lane at ss
+before the CI run. The last column gives the schematic decoder at ss in the CI run of commit 9e3bf9a.
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt | ff | ss, schematic |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| delay-line code from the logic | | 16 | 8 | 23 |
-| far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
-| rxbuf output eye width, ps | at least 275 | 465 | 459 | 463 |
-| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 24.9 | 34.3 | 27.3 |
-| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 13.9 | 18.5 | 17.2 |
-| rclk jitter, peak to peak, ps | at most 120 | 52.9 | 85.2 | 39.6 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 14.3 | 11.3 | 18.1 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 0.1 | 2.2 | 11.5 |
+| delay-line code from the logic | | 14 | 21 | 8 |
+| far-pad eye height, mV | at least 300 | 658 | 648 | 588 |
+| rxbuf output eye width, ps | at least 275 | 469 | 468 | 459 |
+| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 21.4 | 22.4 | 34.3 |
+| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.3 | 12.1 | 18.5 |
+| rclk jitter, peak to peak, ps | at most 120 | 61.4 | 59.6 | 85.2 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 16.8 | 21.2 | 11.3 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 1.3 | 9.0 | 2.2 |
+
+The lane deck on the extracted decoder cost 4.8 and 5.4 s of ngspice analysis time per simulated bit
+(cpu_s_per_bit) at tt and ff, with the machine loaded about twice over, against 2.3 to 2.6 s on the schematic in
+the CI run of commit 9e3bf9a with every core busy.
 
 ### 2.2 Model and logic
 
@@ -115,21 +123,23 @@ The table gives the worst of the ten runs at each corner.
 One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
 over each corner's ten runs, on a shared machine), so the row's 30 runs take about 47 CPU minutes.
 
-Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone.
+Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone
+(`signoff sim` on commit 5a30789, extracted).
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| code found | | 15 | 7 | 23 |
-| bit errors in 64 PRBS7 bits | 0 | 0 | 0 | 0 |
-| ring half-period minus tau, ps | within 10 | 5.2 | 3.1 | 5.0 |
-| ring closed on live data against a clean start, ps | at most 10 | 0.3 | 0.4 | 0.8 |
-| dq, ps | | 194 | 255 | 161 |
-| rclk jitter, decoder alone, ps | | 25.8 | 50.1 | 21.2 |
+| figure | limit | tt | ff |
+|---|---|---|---|
+| code found | | 13 | 20 |
+| bit errors in 64 PRBS7 bits | 0 | 0 | 0 |
+| ring half-period minus tau, ps | within 10 | 6.2 | 8.7 |
+| ring closed on live data against a clean start, ps | at most 10 | 0.06 | 0.22 |
+| dq, m to q, ps | | 375 | 311 |
+| rclk jitter, decoder alone, ps | | 34.4 | 41.7 |
+| q valid before and after rclk's rising edge, ps | | 415 and 549 | 392 and 571 |
 
-These figures come from the schematic with estimated wire loads. On the extraction of the five-stage line (commit
-400f22a) the bench stops at every corner before it prints them: rclk crosses 20 % of the supply once too often at
-tt, q does not follow m in one bit at ss, and ringdiv's sixteenth ring period ends 90 ps after the bench's
-calibration window at ff. The tt and ss stops appear on the extraction of commit 690ff3b too (design note 14.7).
+At ss the bench stops before it prints: it needs q to follow a mid-bit edge of m within a symbol, and on the
+extraction q follows by 502 ps at bit 14 (rows ring_offset, ring_closed_on_live_data and decoder_errors stand
+pending at ss, with three attempts in `doc/attempts/decoder_ss-1.rst` to `-3.rst`). The edge flops' clock-to-qs,
+373 ps at ss, takes most of it (design notes 15 and 16.1).
 
 Bench aperture bisects the time from a sampling edge of m to the md edge that the line launched, for both edge
 flops and both senses of md, at the code nearest 1000 ps (`signoff sim` at each corner on commit f4c21d8,
@@ -201,31 +211,29 @@ margin_early_typical and des4_errors_typical), which leaves out two model runs a
 ### 2.7 Drawn decoder
 
 `layout/decoder.py` draws the decoder by hand with gdstk (`doc/plots/decoder_layout.png`, rendered from the GDS
-by `layout/plot.py`). The line has five stages behind the mux, the first unloaded and four loaded, and one output
-inverter. Each loaded stage has a column of its own, with its switches and sense inverter in the line's band and
-one unit a row above them, and the unit is a narrow cell drawn like a standard cell with its MIM over its devices.
-`signoff/decoder.toml` judges the block alone, and the lane's configuration simulates its extraction. The figures
-are from `signoff run signoff/decoder.toml` on commit 400f22a, on Magic's extraction (capacitance only), with the
-wire per net read by `python3 -m hayline.netcap`.
+by `layout/plot.py`). Each loaded stage has a column of its own, with its switches and sense inverter in the line's
+band and one unit a row above them, and each unit is a narrow cell that decodes its own enable from the row and
+column lines under its MIM. The line has five stages behind the mux, the first unloaded, and one output inverter.
+The lane's configuration simulates Magic's extraction of this drawing (capacitance only, 2,431 capacitors and
+2,461 fF of wire in all) in every bench, and `signoff/decoder.toml` judges the block alone. The table's figures are
+from `signoff run signoff/decoder.toml` on commit 5a30789, with the wire per net read by
+`python3 -m hayline.netcap` from the extraction of commit COMMIT_SRC.
 
 | figure | limit | value |
 |---|---|---|
-| area, um2 | | 34,902 |
+| area, um2 | | 37,415 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
 | LVS against `analog/decoder.spice` | match | match |
-| largest step without mismatch (row delay_step), tt, ss and ff, ps | at most 50 | 24.9, 33.9 and 20.4 |
-| wire on the loaded stage nodes s2 to s4 and s5, fF | 4 plus 1 a unit (12 and 11) | 23.0 to 25.3 and 21.1 |
-| wire on s1 (no units), l0, m and md, fF | 4, none, 20, 40 | 8.5, 30.4, 23.8, 40.6 |
-| wire on qs and qsb, fF | 8 each | 12.9 and 17.6 |
-| wiring capacitance in all, fF | | 2341 |
+| wire on s2, s3 and s4 (eight units each), fF | 12 each | 24.5, 25.6 and 23.5 |
+| wire on s5 (seven units), fF | 11 | 21.6 |
+| wire on s1 (no units) and l0, fF | 4 and none | 9.0 and 32.0 |
+| wire on m and md, fF | 20 and 40 | 20.5 and 40.4 |
+| wire on qs and qsb, fF | 8 each | 13.5 and 19.3 |
 | layout fault (`layout_unit_gate_phase.patch`) | caught | caught by LVS |
 
-The line holds rows delay_min, delay_max, delay_step and delay_monotonic at every corner with mismatch (section
-2.3). It misses the architecture's range targets (tau at code 0 at most 660 ps at ss, against 697.5 ps, and tau at
-code 31 at least 840 ps at ff, against 828.2 ps), its stage nodes carry about twice their wire budget, and its
-largest step runs to 1.61 times the average at ff -40 C against 1.3 (`doc/design-notes.rst` section 14, pending
-keys `line-range-drawn`, `line-step-evenness` and `decoder-wire-budgets`). The lane's benches other than delayline
-and decoder_tb were not rerun on the new line (pending key `layout-decoder`).
+Every stage node carries about twice its wire budget, and qs and qsb more than that (pending key
+`decoder-wire-budgets`); about 10 fF of each stage node is coupling inside the line's band (design notes 13.1 and
+14.6). Section 2.3 gives bench delayline on this extraction at every corner.
 
 ### 2.8 Lane at 1.25 Gb/s
 
@@ -268,12 +276,14 @@ must turn a row that passes into one that fails. The table lists them.
 
 | patch | slip | configuration | row that catches it |
 |---|---|---|---|
-| `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped at the line's thermometer decoder | hayline.toml | margin_early_typical (bench model at tt) |
+| `circuit_code_bits_reversed.patch` | code bits 0 and 4 swapped in the decoder's port list, which the extraction follows | hayline.toml | margin_early_typical (bench model at tt) |
 | `des4_retime_phase.patch` | des4's retiming flop clocked on the early sampler's phases | hayline.toml | des4_errors_typical (bench des4_tb at tt) |
 | `logic_search_comparison.patch` | the binary search keeps a bit when the ring is already too slow | hayline.toml | logic_failures (bench logic) |
 | `layout_unit_gate_phase.patch` | the unit's transmission-gate pfet drawn on en in place of enb | decoder.toml | LVS |
 
 The two typical-corner rows repeat margin_early and des4_errors at tt alone, so that the faults' runs stay short.
+The code-bit slip took margin_early_typical to -56.8 ps and margin_late to -86.1 ps at tt (`signoff sim` of bench
+model on a patched copy of commit 5a30789, extracted decoder).
 The des4 slip gave 22 and 5 errors in 144 bits at tt, -40 and 105 C (`signoff sim` of des4_tb on a patched
 copy of commit fd1c798, schematic).
 
@@ -289,7 +299,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment, trains the nominal line with the logic on the model and runs the lane deck at tt with that code (`CORNER=ss` for another corner), printing its figures |
-| `make test` | builds the environment, draws the decoder (`make layout`), writes the decoder's netlist with its estimated wire loads (`make netlists`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
+| `make test` | builds the environment, draws the decoder (`make layout`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
 `decoder_tb`, `des4_tb`, `delayline`, `aperture`, `model`, `lane_fast`, `logic`, `flow`), and `make logic-synth`
@@ -310,7 +320,7 @@ calls `make test` and prints the pending list.
 
 | folder | contents |
 |---|---|
-| `analog/` | one hand-written SPICE subcircuit a cell, and the decoder's estimated wire loads (`decoder.wires`) |
+| `analog/` | one hand-written SPICE subcircuit a cell |
 | `layout/` | the decoder's layout script (gdstk) and its plot script |
 | `bench/` | ngspice block benches, the delay-line sweep, and the configurations of the crossed corners and the rate sweep |
 | `channel/` | the interposer ladder's generator, its netlist and its S-parameter tools |
