@@ -375,7 +375,7 @@ Xchi  sel_hn sel_h VDD VSS dec_inv wn=0.84 wp=1.68
 * pfet-stacked dual held setup and hold of 37 and 30 ps and fired late when md moved again
 * (design notes, section 15). mdi's nfet is strong, so a's pull-up in the clear flop starts early
 * when md rises just before m falls, and its pfet keeps mdi's rise close to mb's fall.
-Xfmb  m     mb    VDD VSS dec_inv wn=1.68 wp=3.36    $ the clear flop's clk, 7 um of gates and 17 fF; m is the line's input too
+Xfmb  m     mb    VDD VSS dec_inv wn=2.4  wp=4.8     $ the clear flop's clk, 7 um of gates and 17 fF
 Xfmi  md    mdi   VDD VSS dec_inv wn=3    wp=3.6     $ the clear flop's d, 16 fF of wire
 Xfen  qsb   qsbb  VDD VSS dec_inv                    $ rstb only, no edge to time
 Xfset m     md    qsb  set_n VDD VSS dec_tspc_set

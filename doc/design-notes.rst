@@ -1457,8 +1457,10 @@ before. The clear flop's clock and data inverters load m and md, and the tap inv
 halved the clear flop's inverters, shrank the tap inverter to 0.42/1.12 um or made the output inverter 1.3 times
 wider each took 1.3 to 2.8 ps off that sample. The loaded stages' sources went to 1.45 times the first stage's
 (700.7 ps at ss, one sample of ten over, and tau(31) at ff down from 841.9 to 821.3 ps), and then to 1.5 times
-with the clear flop's clock inverter at 1.68/3.36 um and the tap inverter at 0.84/2.1 um (commit b1bdc7d). The
-first stage's sources could not grow, because a sixth p finger does not fit its column.
+with the tap inverter at 0.84/2.1 um. The first stage's sources could not grow, because a sixth p finger does not
+fit its column. A clear flop's clock inverter of 1.68/3.36 um, tried with them, took m's load down and tau with
+it, and decoder_tb read the ring half-period 10.02 ps over tau at ff against 10 (commit b1bdc7d), so it is back at
+2.4/4.8 um.
 
 The probe deck at ss, code 4, on commit 5a30789's extraction found rclk's low pulse a runt (down to 0.9 V) after a
 change of q: at ss q changes only about 360 ps before mh, and the xor's 0.84/1.68 um pass gates left xor part way

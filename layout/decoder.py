@@ -717,7 +717,7 @@ def latch_gates():
                tspc_set("mb", "mdi", "qsbb", "clr_n", "Xfclr"),
                inv("qsb", "qsbb"),
                tspc_set("m", "md", "qsb", "set_n", "Xfset"),
-               inv("m", "mb", 1680, 3360),
+               inv("m", "mb", 2400, 4800),
                inv("md", "mdi", 3000, 3600))
 
 
