@@ -50,26 +50,25 @@ other noise.
 ### 2.1 Lane
 
 The table gives bench lane's figures on transistors with both neighbours switching, with the decoder extracted
-(`signoff sim signoff/hayline.toml lane` at tt and ff on commit 5a30789). The delay-line code is lane 0's code that
-the logic found on the model at the same corner. At ss the same run stopped with 116 bits received, because a runt
-on rclk lost des4 a word (design note 16.3); the mended decoder (commit b1bdc7d) was not run through the lane at ss
-before the CI run. The last column gives the schematic decoder at ss in the CI run of commit 9e3bf9a.
+(`signoff sim signoff/hayline.toml lane`: tt and ff on commit 5a30789, ss on commit b1bdc7d, whose xor gates end a
+runt on rclk that lost des4 a word at ss on commit 5a30789, design note 16.3). The delay-line code is lane 0's code
+that the logic found on the model at the same corner. The CI run of the final commit judges every row again.
 
-| figure | limit | tt | ff | ss, schematic |
+| figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| delay-line code from the logic | | 14 | 21 | 8 |
-| far-pad eye height, mV | at least 300 | 658 | 648 | 588 |
-| rxbuf output eye width, ps | at least 275 | 469 | 468 | 459 |
-| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 21.4 | 22.4 | 34.3 |
-| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.3 | 12.1 | 18.5 |
-| rclk jitter, peak to peak, ps | at most 120 | 61.4 | 59.6 | 85.2 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 16.8 | 21.2 | 11.3 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 1.3 | 9.0 | 2.2 |
+| delay-line code from the logic | | 14 | 6 | 21 |
+| far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
+| rxbuf output eye width, ps | at least 275 | 469 | 460 | 468 |
+| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 21.4 | 34.0 | 22.4 |
+| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.3 | 18.0 | 12.1 |
+| rclk jitter, peak to peak, ps | at most 120 | 61.4 | 63.8 | 59.6 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 16.8 | 13.1 | 21.2 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 1.3 | 4.0 | 9.0 |
 
-The lane deck on the extracted decoder cost 4.8 and 5.4 s of ngspice analysis time per simulated bit
-(cpu_s_per_bit) at tt and ff, with the machine loaded about twice over, against 2.3 to 2.6 s on the schematic in
-the CI run of commit 9e3bf9a with every core busy.
+The lane deck on the extracted decoder cost 4.8, 3.6 and 5.4 s of ngspice analysis time per simulated bit
+(cpu_s_per_bit) at tt, ss and ff, with the machine loaded one and a half to two times over, against 2.3 to 2.6 s
+on the schematic in the CI run of commit 9e3bf9a with every core busy.
 
 ### 2.2 Model and logic
 
@@ -109,16 +108,17 @@ and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup sla
 ### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
-delayline, `signoff sim signoff/hayline.toml delayline`, on the extraction of the drawn decoder at commit 400f22a).
-The table gives the worst of the ten runs at each corner.
+delayline, `signoff sim signoff/hayline.toml delayline`, on the extraction of the drawn decoder: ss and ff at
+commit 27ed5e3, tt at commit 5a30789, whose loaded sources were 1.3 times the first stage's in place of 1.5). The
+table gives the worst of the ten runs at each corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 554.7 | 697.5 | 456.5 |
-| tau at code 31, ps | at least 800 | 1079.5 | 1379.1 | 828.2 |
-| largest step, ps | at most 50 | 25.9 | 35.2 | 22.0 |
-| smallest step, ps | above 0 | 8.4 | 11.1 | 5.5 |
-| largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 43.2 (missed) | 48.6 (missed) | 51.3 (missed) |
+| tau at code 0, ps | at most 700 | 555.0 | 690.4 | 452.9 |
+| tau at code 31, ps | at least 800 | 1068.6 | 1352.2 | 807.7 |
+| largest step, ps | at most 50 | 25.6 | 34.9 | 21.3 |
+| smallest step, ps | above 0 | 9.6 | 11.1 | 3.6 |
+| largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 37.5 (missed) | 47.5 (missed) | 42.3 (missed) |
 
 One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
 over each corner's ten runs, on a shared machine), so the row's 30 runs take about 47 CPU minutes.
@@ -217,18 +217,18 @@ column lines under its MIM. The line has five stages behind the mux, the first u
 The lane's configuration simulates Magic's extraction of this drawing (capacitance only, 2,431 capacitors and
 2,461 fF of wire in all) in every bench, and `signoff/decoder.toml` judges the block alone. The table's figures are
 from `signoff run signoff/decoder.toml` on commit 5a30789, with the wire per net read by
-`python3 -m hayline.netcap` from the extraction of commit COMMIT_SRC.
+`python3 -m hayline.netcap` from the extraction of commit 27ed5e3, which is 1.8 um taller than commit 5a30789's.
 
 | figure | limit | value |
 |---|---|---|
 | area, um2 | | 37,415 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
 | LVS against `analog/decoder.spice` | match | match |
-| wire on s2, s3 and s4 (eight units each), fF | 12 each | 24.5, 25.6 and 23.5 |
+| wire on s2, s3 and s4 (eight units each), fF | 12 each | 24.5, 25.4 and 23.5 |
 | wire on s5 (seven units), fF | 11 | 21.6 |
 | wire on s1 (no units) and l0, fF | 4 and none | 9.0 and 32.0 |
 | wire on m and md, fF | 20 and 40 | 20.5 and 40.4 |
-| wire on qs and qsb, fF | 8 each | 13.5 and 19.3 |
+| wire on qs and qsb, fF | 8 each | 13.1 and 18.9 |
 | layout fault (`layout_unit_gate_phase.patch`) | caught | caught by LVS |
 
 Every stage node carries about twice its wire budget, and qs and qsb more than that (pending key
