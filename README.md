@@ -76,17 +76,23 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch draw from
 three mismatch samples and its drift from runs at both temperature ends and at VDD - 30 mV, and runs the RTL in
 Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
-with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The flop aperture is not included yet. Subtracted
-per side, the sweep of section 2.3 would take the margins at ss to 33.0 ps early and -10.6 ps late.
+with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The edge flops' aperture is not included yet
+(pending key model-aperture, design note 15.7). The figures are `signoff sim signoff/hayline.toml model` at each
+corner on commit 27ed5e3, with the decoder extracted.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | calibration of all 16 lanes, wclk | at most 2048 | 1354 | 1354 | 1354 |
-| margin, bit-boundary side, ps | at least 60 | 101.4 | 83.8 | 106.6 |
-| margin, next mid-bit side, ps | at least 60 | 87.3 | 61.2 | 97.7 |
-| codes of the 16 lanes | | 15 to 16 | 8 | 23 to 24 |
+| margin, bit-boundary side, ps | at least 60 | 99.8 | 102.4 | 100.9 |
+| margin, next mid-bit side, ps | at least 60 | 74.2 | 46.6 (missed) | 95.2 |
+| codes of the 16 lanes | | 15 | 6 | 22 to 23 |
+| ring half-period less tau at lane 0's code, ps | | 3.0 | -12.8 | 5.5 |
 
-The late margin at ss is met by 1.2 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits it into its
+On the extraction the late margin at ss misses by 13.4 ps and stands pending with three recorded attempts
+(`doc/attempts/margin_late-1.rst` to `-3.rst`). Its worst lane gives 250 ps less 21.4 ps of centring (the ring
+trains tau 12.8 ps long there), 20.7 ps of residual, 30.4 ps of drift, 51.3 ps of distortion and interval, and
+79.5 ps of random jitter. On the schematic with the first cut's wire estimates (CI run of commit 9e3bf9a) it was
+61.2 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits the schematic's late margin into its
 items, of which the line's drift (28.3 ps) and distortion (25.6 ps) are each well over their 10 ps budgets.
 `make model-long` ran the model for 10^6 bits a lane at each corner on commit 853672f, before the settle detector
 read the line through sense inverters (`doc/model-long.rst`), with 0 errors in 16 x 10^6 bits at each corner. The model runs
@@ -194,19 +200,18 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 
 ### 2.6 Run time
 
-The lane deck costs 2.3 to 2.6 s of ngspice analysis time per simulated bit on one thread (cpu_s_per_bit, 173 ns a
-corner) in the CI run above, with every core busy.
+The CI run of commit c324a57, the last on the schematic decoder (a clean clone, empty HOME, nothing else on the
+machine), took 29.7 minutes of wall time and 169 CPU minutes on 8 cores (user and system time of `.ci/run`),
+within the project's budget of 30 minutes and 200 CPU minutes. signoff starts the benches in the order of their
+first rows, so the flow starts about 11 minutes in, behind the delay line's 30 mismatch runs and the model, and
+sets the end of the benches (design note 11.12).
 
-The CI run of commit 2ada459 (a clean clone, empty HOME, with one other job on the machine at the lowest priority)
-took 27.6 minutes of wall time and 160 CPU minutes on 8 cores (user and system time of `.ci/run`), within the
-project's budget of 30 minutes and 200 CPU minutes: 2.9 minutes for the tests and the drawn decoder's
-configuration, 21.4 for the lane's benches and 3.3 for its faults.
-The flow took 616 s and 26.3 CPU minutes of it. The CI run of commit 03a4977 had taken 38.1 minutes and 216 CPU
-minutes. signoff starts the benches in the order of their first rows, so the flow starts about 11 minutes in,
-behind the delay line's 30 mismatch runs and the model, and it set the end of the benches then too (design note
-11.12). Since then the flow's top is padded for the router, the model bench runs its line's seven mismatch and drift
-decks four at a time, and the model and des4 faults are judged at the typical corner alone (rows
-margin_early_typical and des4_errors_typical), which leaves out two model runs and four des4_tb runs.
+The extracted decoder makes each of its decks slower (design note 16.4): a delay-line run takes 87 to 100 s of CPU
+time against about 50 s, so the 30 runs of the delay rows take about 47 CPU minutes; decoder_tb takes 3 to 4
+minutes a corner against 12 s; and the lane deck 3.6 to 5.4 s a simulated bit on a loaded machine against 2.3 to
+2.6 s. The lane and model benches at one corner share their front-end and nominal line decks through
+`build/reuse`, and the nominal line runs as two decks side by side. No CI run on the extracted decoder is
+recorded here yet.
 
 ### 2.7 Drawn decoder
 
