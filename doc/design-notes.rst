@@ -1153,7 +1153,11 @@ ff       20      0       44.7 ps       7.0 ps       346.8 ps       575.7 ps
 =======  ======  ======  ============  ===========  =============  ============
 
 At ss the bench stopped because q followed the first change of the data 657 ps after m, against the 500 ps the
-bench allows: the clear flop acts slowly after a long run of ones (note 10.1).
+bench allows: the clear flop acts slowly after a long run of ones (note 10.1). The flops of note 15 and a wider
+latch took that to 502 ps (``doc/attempts/decoder_ss-1.rst`` to ``-3.rst``). The tap inverter is now 0.84/2.1 um
+(note 16.3). With it decoder_tb on the extraction read 0 errors at tt and ff, a ring offset of 6.5 ps and rclk
+jitter of 53.0 ps at tt (commit b1bdc7d, which differs only in the clear flop's clock inverter) and a ring offset
+of 9.4 ps at ff (commit 27ed5e3).
 
 16.2 The ring's closure
 -----------------------

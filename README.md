@@ -49,26 +49,26 @@ other noise.
 
 ### 2.1 Lane
 
-The table gives bench lane's figures on transistors with both neighbours switching, with the decoder extracted
-(`signoff sim signoff/hayline.toml lane`: tt and ff on commit 5a30789, ss on commit b1bdc7d, whose xor gates end a
-runt on rclk that lost des4 a word at ss on commit 5a30789, design note 16.3). The delay-line code is lane 0's code
-that the logic found on the model at the same corner. The CI run of the final commit judges every row again.
+The table gives bench lane's figures on transistors with both neighbours switching, with the decoder extracted,
+from the CI run of commit 5d45dfd. The delay-line code is lane 0's code that the logic found on the model at the
+same corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) |
-| delay-line code from the logic | | 14 | 6 | 21 |
+| delay-line code from the logic | | 15 | 6 | 22 |
 | far-pad eye height, mV | at least 300 | 658 | 588 | 648 |
 | rxbuf output eye width, ps | at least 275 | 469 | 460 | 468 |
-| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 21.4 | 34.0 | 22.4 |
-| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.3 | 18.0 | 12.1 |
-| rclk jitter, peak to peak, ps | at most 120 | 61.4 | 63.8 | 59.6 |
-| energy, pJ/bit | at most 40 (stretch 25), at tt | 16.8 | 13.1 | 21.2 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 1.3 | 4.0 | 9.0 |
+| mid-bit to boundary interval, worst against 500 ps, ps | at most 45 (project) | 21.4 | 34.1 | 22.4 |
+| mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.2 | 18.1 | 12.1 |
+| rclk jitter, peak to peak, ps | at most 120 | 63.4 | 68.0 | 64.6 |
+| energy, pJ/bit | at most 40 (stretch 25), at tt | 16.9 | 13.1 | 21.3 |
+| model against transistors, noise-free margin, worse side, % | at most 20 | 16.1 | 4.2 | 9.9 |
 
-The lane deck on the extracted decoder cost 4.8, 3.6 and 5.4 s of ngspice analysis time per simulated bit
-(cpu_s_per_bit) at tt, ss and ff, with the machine loaded one and a half to two times over, against 2.3 to 2.6 s
-on the schematic in the CI run of commit 9e3bf9a with every core busy.
+The lane deck on the extracted decoder cost 3.6, 3.5 and 3.7 s of ngspice analysis time per simulated bit
+(cpu_s_per_bit) at tt, ss and ff in that run, against 2.3 to 2.6 s on the schematic in the CI run of commit 9e3bf9a,
+both with every core busy. The schematic's decoder had given a model-against-transistor difference of 0.1 % at tt
+there; on the extraction it is 16.1 %, within the 20 % row.
 
 ### 2.2 Model and logic
 
@@ -78,7 +78,7 @@ three mismatch samples and its drift from runs at both temperature ends and at V
 Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
 with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The edge flops' aperture is not included yet
 (pending key model-aperture, design note 15.7). The figures are `signoff sim signoff/hayline.toml model` at each
-corner on commit 27ed5e3, with the decoder extracted.
+corner on commit 27ed5e3 and in the CI run of commit 5d45dfd (the same figures), with the decoder extracted.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -114,36 +114,34 @@ and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup sla
 ### 2.3 Delay line and decoder
 
 The delay line was run alone over its 32 codes with 5 mismatch samples at -40 C and 105 C at each corner (bench
-delayline, `signoff sim signoff/hayline.toml delayline`, on the extraction of the drawn decoder: ss and ff at
-commit 27ed5e3, tt at commit 5a30789, whose loaded sources were 1.3 times the first stage's in place of 1.5). The
-table gives the worst of the ten runs at each corner.
+delayline on the extracted decoder, CI run of commit 5d45dfd). The table gives the worst of the ten runs at each
+corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tau at code 0, ps | at most 700 | 555.0 | 690.4 | 452.9 |
-| tau at code 31, ps | at least 800 | 1068.6 | 1352.2 | 807.7 |
-| largest step, ps | at most 50 | 25.6 | 34.9 | 21.3 |
-| smallest step, ps | above 0 | 9.6 | 11.1 | 3.6 |
-| largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 37.5 (missed) | 47.5 (missed) | 42.3 (missed) |
+| tau at code 0, ps | at most 700 | 549.2 | 690.4 | 452.9 |
+| tau at code 31, ps | at least 800 | 1047.9 | 1352.2 | 807.7 |
+| largest step, ps | at most 50 | 25.0 | 34.9 | 21.3 |
+| smallest step, ps | above 0 | 9.9 | 11.1 | 3.6 |
+| largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 34.5 (missed) | 47.5 (missed) | 42.3 (missed) |
 
 One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
 over each corner's ten runs, on a shared machine), so the row's 30 runs take about 47 CPU minutes.
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone
-(`signoff sim` on commit 5a30789, extracted).
+(CI run of commit 5d45dfd, extracted).
 
 | figure | limit | tt | ff |
 |---|---|---|---|
-| code found | | 13 | 20 |
+| code found | | 14 | 22 |
 | bit errors in 64 PRBS7 bits | 0 | 0 | 0 |
-| ring half-period minus tau, ps | within 10 | 6.2 | 8.7 |
-| ring closed on live data against a clean start, ps | at most 10 | 0.06 | 0.22 |
-| dq, m to q, ps | | 375 | 311 |
-| rclk jitter, decoder alone, ps | | 34.4 | 41.7 |
-| q valid before and after rclk's rising edge, ps | | 415 and 549 | 392 and 571 |
+| ring half-period minus tau, ps | within 10 | 5.8 | 9.4 |
+| ring closed on live data against a clean start, ps | at most 10 | 0.005 | 0.16 |
+| dq, m to q, ps | | 378 | 314 |
+| rclk jitter, decoder alone, ps | | 52.5 | 45.4 |
 
 At ss the bench stops before it prints: it needs q to follow a mid-bit edge of m within a symbol, and on the
-extraction q follows by 502 ps at bit 14 (rows ring_offset, ring_closed_on_live_data and decoder_errors stand
+extraction q follows by 502 ps at bit 7 (rows ring_offset, ring_closed_on_live_data and decoder_errors stand
 pending at ss, with three attempts in `doc/attempts/decoder_ss-1.rst` to `-3.rst`). The edge flops' clock-to-qs,
 373 ps at ss, takes most of it (design notes 15 and 16.1).
 
@@ -206,12 +204,15 @@ within the project's budget of 30 minutes and 200 CPU minutes. signoff starts th
 first rows, so the flow starts about 11 minutes in, behind the delay line's 30 mismatch runs and the model, and
 sets the end of the benches (design note 11.12).
 
-The extracted decoder makes each of its decks slower (design note 16.4): a delay-line run takes 87 to 100 s of CPU
-time against about 50 s, so the 30 runs of the delay rows take about 47 CPU minutes; decoder_tb takes 3 to 4
-minutes a corner against 12 s; and the lane deck 3.6 to 5.4 s a simulated bit on a loaded machine against 2.3 to
-2.6 s. The lane and model benches at one corner share their front-end and nominal line decks through
-`build/reuse`, and the nominal line runs as two decks side by side. No CI run on the extracted decoder is
-recorded here yet.
+The CI run of commit 5d45dfd, the first with the extracted decoder in every bench (same set-up, nothing else on the
+machine), ended with exit 0 but took 40.6 minutes of wall time and 259 CPU minutes, over the budget of 30 minutes
+and 200 CPU minutes. The tests and the decoder's own configuration took about 4 minutes, the lane's benches 31.4
+minutes and its faults 5.5 minutes. The extraction makes each decoder deck slower (design note 16.4): a delay-line
+run takes 87 to 100 s of CPU time against about 50 s, decoder_tb 3 to 4 minutes a corner against 12 s, and the lane
+deck 3.5 to 3.7 s a simulated bit against 2.3 to 2.6 s. The four lane benches ran from the start to 18.4 minutes
+and the delay line's 30 runs to 21.2 minutes, so the flow started 20.1 minutes in and set the end at 31.4 minutes.
+The model benches took their front-end and nominal line runs from the lane benches through `build/reuse` and ran
+in about 2 minutes each.
 
 ### 2.7 Drawn decoder
 
@@ -221,12 +222,13 @@ band and one unit a row above them, and each unit is a narrow cell that decodes 
 column lines under its MIM. The line has five stages behind the mux, the first unloaded, and one output inverter.
 The lane's configuration simulates Magic's extraction of this drawing (capacitance only, 2,431 capacitors and
 2,461 fF of wire in all) in every bench, and `signoff/decoder.toml` judges the block alone. The table's figures are
-from `signoff run signoff/decoder.toml` on commit 5a30789, with the wire per net read by
-`python3 -m hayline.netcap` from the extraction of commit 27ed5e3, which is 1.8 um taller than commit 5a30789's.
+from `signoff run signoff/decoder.toml` in the CI run of commit 5d45dfd (SIGNOFF PASS, delay_step at every corner and
+both temperature ends), with the wire per net read by `python3 -m hayline.netcap` from the extraction of commit
+27ed5e3, the same drawing.
 
 | figure | limit | value |
 |---|---|---|
-| area, um2 | | 37,415 |
+| area, um2 | | 38,041 |
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 and 0 |
 | LVS against `analog/decoder.spice` | match | match |
 | wire on s2, s3 and s4 (eight units each), fF | 12 each | 24.5, 25.4 and 23.5 |
