@@ -160,6 +160,10 @@ bit-boundary side. `doc/design-notes.rst` (section 10) gives each case.
 | dq, ps | | 194 | 261 | 160 |
 | CPU time, s | | 69 | 70 | 71 |
 
+These are the first cut's flops. The flops now drawn (design note 15, `make bench-aperture` on the extraction of
+commit 6d9e9b6) give a worst setup of 60.6 ps at tt and 43.6 ps at ff, the clear flop's late clear, and a worst
+hold of 6.0 and 8.2 ps; at ss the bench stops because its search never brackets the set flop's falling-md case.
+
 ### 2.4 Block benches
 
 The block benches run at each corner at -40 C and 105 C. The table gives the worst of the two temperatures.
