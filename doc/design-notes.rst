@@ -1121,54 +1121,6 @@ largest step of 35.5 to 40.3 ps, and at ff -40 C tau(0) of 496.2 to 501.4 ps, ta
 largest step of 19.5 to 24.7 ps. The other four corner and temperature points were run without mismatch only.
 
 
-The lane's configuration now simulates Magic's extraction of the drawn decoder (capacitance only) in every bench.
-Figures in this section are from ``signoff sim`` of the bench named on the extraction of the commit named, or from
-a probe deck that drives the extracted decoder alone with 80 bits of Manchester PRBS7 at a fixed code and times
-its nodes.
-
-16.1 The recovered clock's tap
-------------------------------
-
-On the extraction of commit 3d4cd6f the lane at tt lost rclk edges (bench lane: 116 bits received against the 127
-that a comparison needs) and decoder_tb stopped on a missing rclk rising edge. The probe at code 9, tt, found
-mh_tap swinging only from 0.25 to 1.65 V. Its 0.42/1.12 um inverter at s4 drove 27.2 fF of wire back to the
-recovered-clock gates beside the flops, and rclk's rising edges spread 180 ps about a 1 GHz grid. q also follows a
-mid-bit edge of m later than planned. The same probe timed q 190 to 300 ps after the edge at the decoder's pin
-and the gates from the tap to rclk at about 240 ps, against the 150 ps and the single inverter that a tap at s4
-was placed for.
-
-Three taps were tried in the probe before the one kept. The line's output md with one inverter gave clean edges
-and 21 ps of spread, but put rclk's rising edge 1.0 ns after the mid-bit edge that it belongs to, past the next
-mid-bit edge. s5 and s4 through two inverters, the first one small so that the stage node sees about a unit's
-gate, put it 0.94 and 0.86 ns after. The tap is now s3 with one 1.0/2.5 um inverter, and the gates after it are
-about twice as wide as before (Xth1 to Xth3, the held-on gate, the xor's pass gates and Xro). On the five-stage
-line of note 14, s3 lies a little further along, and bench decoder_tb on the extraction (``signoff sim``, commit
-of the merge of both changes) read:
-
-=======  ======  ======  ============  ===========  =============  ============
-corner   code    errors  rclk jitter   ring offset  q before rclk  q after rclk
-=======  ======  ======  ============  ===========  =============  ============
-tt       13      0       41.9 ps       3.7 ps       317.8 ps       560.4 ps
-ff       20      0       44.7 ps       7.0 ps       346.8 ps       575.7 ps
-=======  ======  ======  ============  ===========  =============  ============
-
-At ss the bench stopped because q followed the first change of the data 657 ps after m, against the 500 ps the
-bench allows: the clear flop acts slowly after a long run of ones (note 10.1). The flops of note 15 and a wider
-latch took that to 502 ps (``doc/attempts/decoder_ss-1.rst`` to ``-3.rst``). The tap inverter is now 0.84/2.1 um
-(note 16.3). With it decoder_tb on the extraction read 0 errors at tt and ff, a ring offset of 6.5 ps and rclk
-jitter of 53.0 ps at tt (commit b1bdc7d, which differs only in the clear flop's clock inverter) and a ring offset
-of 9.4 ps at ff (commit 27ed5e3).
-
-16.2 The ring's closure
------------------------
-
-With the tap mended, decoder_tb at tt stopped on its ring schedule: ringdiv completed 16 ring periods 29.5 ns after
-cal rose, against the 28.6 ns that the bench allowed. sel_r and sel_rn carry 50 and 61 fF of drawn wire and the
-ring branch's enable gates, and with the first cut's 1.26/1.26 um NAND and 0.84/1.68 um inverter sel_r rose 3.0 ns
-after cal. Those drivers are now 3.36/3.36 and 2.52/5.04 um, and sel_r rises 2.7 ns after cal, most of it the
-settle detector's hold age. ringdiv then follows md by 1.5 ns through the divider's five ripple stages, so the
-bench now holds cal for the closure, 32 ring half-periods and 4.5 ns, in place of 2.5 ns.
-=======
 14. The line resized for the lane
 =================================
 
@@ -1451,7 +1403,56 @@ late side below its limit, and at ss bench aperture stops. The trial is not kept
 leave out the aperture (pending key model-aperture) until the clear flop acts only on what it holds at its edge.
 
 16. The lane on the extracted decoder
-==============================
+=====================================
+
+The lane's configuration now simulates Magic's extraction of the drawn decoder (capacitance only) in every bench.
+Figures in this section are from ``signoff sim`` of the bench named on the extraction of the commit named, or from
+a probe deck that drives the extracted decoder alone with 80 bits of Manchester PRBS7 at a fixed code and times
+its nodes.
+
+16.1 The recovered clock's tap
+------------------------------
+
+On the extraction of commit 3d4cd6f the lane at tt lost rclk edges (bench lane: 116 bits received against the 127
+that a comparison needs) and decoder_tb stopped on a missing rclk rising edge. The probe at code 9, tt, found
+mh_tap swinging only from 0.25 to 1.65 V. Its 0.42/1.12 um inverter at s4 drove 27.2 fF of wire back to the
+recovered-clock gates beside the flops, and rclk's rising edges spread 180 ps about a 1 GHz grid. q also follows a
+mid-bit edge of m later than planned. The same probe timed q 190 to 300 ps after the edge at the decoder's pin
+and the gates from the tap to rclk at about 240 ps, against the 150 ps and the single inverter that a tap at s4
+was placed for.
+
+Three taps were tried in the probe before the one kept. The line's output md with one inverter gave clean edges
+and 21 ps of spread, but put rclk's rising edge 1.0 ns after the mid-bit edge that it belongs to, past the next
+mid-bit edge. s5 and s4 through two inverters, the first one small so that the stage node sees about a unit's
+gate, put it 0.94 and 0.86 ns after. The tap is now s3 with one 1.0/2.5 um inverter, and the gates after it are
+about twice as wide as before (Xth1 to Xth3, the held-on gate, the xor's pass gates and Xro). On the five-stage
+line of note 14, s3 lies a little further along, and bench decoder_tb on the extraction (``signoff sim``, commit
+of the merge of both changes) read:
+
+=======  ======  ======  ============  ===========  =============  ============
+corner   code    errors  rclk jitter   ring offset  q before rclk  q after rclk
+=======  ======  ======  ============  ===========  =============  ============
+tt       13      0       41.9 ps       3.7 ps       317.8 ps       560.4 ps
+ff       20      0       44.7 ps       7.0 ps       346.8 ps       575.7 ps
+=======  ======  ======  ============  ===========  =============  ============
+
+At ss the bench stopped because q followed the first change of the data 657 ps after m, against the 500 ps the
+bench allows: the clear flop acts slowly after a long run of ones (note 10.1). The flops of note 15 and a wider
+latch took that to 502 ps (``doc/attempts/decoder_ss-1.rst`` to ``-3.rst``). The tap inverter is now 0.84/2.1 um
+(note 16.3). With it decoder_tb on the extraction read 0 errors at tt and ff, a ring offset of 6.5 ps and rclk
+jitter of 53.0 ps at tt (commit b1bdc7d, which differs only in the clear flop's clock inverter) and a ring offset
+of 9.4 ps at ff (commit 27ed5e3).
+
+16.2 The ring's closure
+-----------------------
+
+With the tap mended, decoder_tb at tt stopped on its ring schedule: ringdiv completed 16 ring periods 29.5 ns after
+cal rose, against the 28.6 ns that the bench allowed. sel_r and sel_rn carry 50 and 61 fF of drawn wire and the
+ring branch's enable gates, and with the first cut's 1.26/1.26 um NAND and 0.84/1.68 um inverter sel_r rose 3.0 ns
+after cal. Those drivers are now 3.36/3.36 and 2.52/5.04 um, and sel_r rises 2.7 ns after cal, most of it the
+settle detector's hold age. ringdiv then follows md by 1.5 ns through the divider's five ripple stages, so the
+bench now holds cal for the closure, 32 ring half-periods and 4.5 ns, in place of 2.5 ns.
+
 16.3 The line and rclk after the flops
 --------------------------------------
 
