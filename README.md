@@ -252,26 +252,25 @@ Bench lane_fast runs the lane deck of section 2.1 at 1.25 Gb/s with bench clocks
 312.5 MHz. The front end's fit and the line's data delays are taken at that rate, and the logic trained the
 nominal line on the model with the target round(128 T / (0.75 T + 5.5 ps)) for T = 800 ps, which is 169, the
 reset value. Its rows are stretch rows at tt alone, so signoff runs it at tt only. The figures below come from
-`signoff sim signoff/hayline.toml lane_fast --corner tt` on commit e26b703, on the schematics with the
-decoder's estimated wire loads, with both neighbours switching. The run took 579 CPU seconds (505 s of wall
-time beside other runs), of which the lane deck took 1.92 s a simulated bit.
+the CI run of commit 5d45dfd, with the decoder extracted and both neighbours switching. Its lane deck took 3.28 s a
+simulated bit.
 
 | figure | limit | tt |
 |---|---|---|
 | bit errors (bits compared) | 0 (at least 127), stretch | 0 (136) |
-| delay-line code from the logic | | 9 |
+| delay-line code from the logic | | 7 |
 | far-pad eye height, mV | | 639 |
-| rxbuf output eye width, ps (400 ps symbol) | | 369 |
-| mid-bit to boundary interval, worst against 400 ps, ps | | 21.6 |
-| mid-bit to mid-bit interval, worst against 800 ps, ps | | 11.8 |
-| rclk jitter, peak to peak, ps | | 43.5 |
-| energy, pJ/bit | | 11.8 |
-| noise-free margin on transistors, early and late, ps | | 174.9 and 167.1 |
-| model's noise-free margin on the same edges, early and late, ps | | 193.1 and 168.1 |
-| model against transistors, noise-free margin, worse side, % | | 0.6 |
+| rxbuf output eye width, ps (400 ps symbol) | | 373 |
+| mid-bit to boundary interval, worst against 400 ps, ps | | 16.7 |
+| mid-bit to mid-bit interval, worst against 800 ps, ps | | 15.6 |
+| rclk jitter, peak to peak, ps | | 70.5 |
+| energy, pJ/bit | | 14.0 |
+| noise-free margin on transistors, early and late, ps | | 177.5 and 149.9 |
+| model's noise-free margin on the same edges, early and late, ps | | 204.8 and 149.2 |
+| model against transistors, noise-free margin, worse side, % | | 0.5 |
 
 The 136 bits show that the lane runs at 1.25 Gb/s at tt and prove no low error rate. `make rate-sweep` ran
-the model from 0.8 to 1.4 Gb/s at the three corners on the same commit (`doc/rate-sweep.rst`, from the model
+the model from 0.8 to 1.4 Gb/s at the three corners on commit e26b703, with the schematic decoder (`doc/rate-sweep.rst`, from the model
 with 8 ps rms of random jitter a edge). At 1.25 Gb/s every lane calibrates at tt, ss and ff, but the late
 margin is 44.3 ps at tt, 29.6 ps at ss and 53.2 ps at ff, against the 60 ps that the specification asks at
 1 Gb/s. Each side of the window starts at 200 ps in place of 250 ps, while the 79.5 ps of random jitter stays
