@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -121,7 +120,7 @@ def test_parse_figures():
 # One real ngspice point
 # ------------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+# fails, never skips, without ngspice on PATH
 def test_nfet_moderate_inversion(tmp_path):
     curves = devtables.sweep_device(devtables.load_corner("tt"), "nfet", tmp_path)
     short = curves[0]
@@ -130,3 +129,9 @@ def test_nfet_moderate_inversion(tmp_path):
     assert 1 < density < 20
     assert 10 < gmid < 20
     assert math.isclose(devtables.at_density(short, density, "gmid"), gmid, rel_tol=0.02)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        devtables.sweep_device(devtables.load_corner("tt"), "nfet", tmp_path)
