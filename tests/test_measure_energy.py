@@ -2,8 +2,6 @@
 # test_measure_energy.py     supply energy per bit and its sign
 # ==============================================================================
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -34,9 +32,9 @@ def test_absorbing_supply_is_refused():
         energy_per_bit(T, [np.full(11, 2e-3)], 1.8, 0, 10e-9, 10)
 
 
-def test_ngspice_supply_charging_a_capacitor():
+def test_ngspice_supply_charging_a_capacitor(wrdata_case):
     # 1.8 V through 1k into 100 fF from nearly zero delivers C V (1.8 - v0)
-    data = read_wrdata(Path(__file__).parent / "cases" / "wrdata_rc.txt", ["a", "c", "ivdd"])
+    data = read_wrdata(wrdata_case, ["a", "c", "ivdd"])
     t = data["time"]
     expected = 1.8 * 100e-15 * (1.8 - data["c"][0])
     assert energy_per_bit(t, [data["ivdd"]], 1.8, t[0], t[-1], 1) == pytest.approx(expected, rel=0.01)

@@ -1,19 +1,12 @@
 # ==============================================================================
-# test_measure_waveform.py   wrdata reader on captured and garbled files
+# test_measure_waveform.py   wrdata reader on ngspice and garbled files
 # ==============================================================================
-
-import os
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hayline.waveform import read_wrdata
 
-CASES = Path(__file__).parent / "cases"
-CASE = CASES / "wrdata_rc.txt"
 NAMES = ["a", "c", "ivdd"]
 
 
@@ -22,34 +15,20 @@ def write_lines(path, lines):
     return path
 
 
-# ---- captured ngspice case ----
+# ---- ngspice case ----
 
-def test_case_columns_land_on_their_names():
-    data = read_wrdata(CASE, NAMES)
+def test_case_columns_land_on_their_names(wrdata_case):
+    data = read_wrdata(wrdata_case, NAMES)
     assert set(data) == {"time", "a", "c", "ivdd"}
-    assert all(data[name].shape == (173,) for name in data)
+    assert len({data[name].shape for name in data}) == 1
+    assert data["time"].size > 100
+    assert data["time"][-1] == pytest.approx(3e-9)
     assert np.interp(1.0e-9, data["time"], data["a"]) == pytest.approx(1.8)
+    assert np.interp(0.4e-9, data["time"], data["a"]) == pytest.approx(0.0)
     assert np.interp(0.1e-9, data["time"], data["c"]) == pytest.approx(1.8 * (1 - np.exp(-1)), rel=0.01)
     # supply current is (vc - 1.8) / 1k, negative while it delivers
     assert np.allclose(data["ivdd"], (data["c"] - 1.8) / 1e3, atol=1e-9)
     assert data["ivdd"][0] < 0
-
-
-def test_case_matches_a_fresh_ngspice_run(tmp_path):
-    shutil.copy(CASES / "wrdata_rc.sp", tmp_path)
-    done = subprocess.run(
-        ["ngspice", "-b", "wrdata_rc.sp"],
-        cwd=tmp_path,
-        env=dict(os.environ, HOME=str(tmp_path)),
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert done.returncode == 0, done.stdout + done.stderr
-    fresh = read_wrdata(tmp_path / "wrdata_rc.txt", NAMES)
-    stored = read_wrdata(CASE, NAMES)
-    for name in stored:
-        assert np.allclose(fresh[name], stored[name], rtol=1e-6, atol=1e-15)
 
 
 # ---- bad input ----
@@ -59,41 +38,41 @@ def test_missing_file(tmp_path):
         read_wrdata(tmp_path / "absent.txt", NAMES)
 
 
-def test_truncated_last_row(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_truncated_last_row(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     lines[-1] = lines[-1][:40]
     with pytest.raises(ValueError, match="columns"):
         read_wrdata(write_lines(tmp_path / "cut.txt", lines), NAMES)
 
 
-def test_wrong_vector_count():
+def test_wrong_vector_count(wrdata_case):
     with pytest.raises(ValueError, match="columns"):
-        read_wrdata(CASE, ["a", "c"])
+        read_wrdata(wrdata_case, ["a", "c"])
 
 
-def test_non_numeric_line(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_non_numeric_line(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     lines[50] = lines[50].replace("e-", "x-", 1)
     with pytest.raises(ValueError, match="non-numeric"):
         read_wrdata(write_lines(tmp_path / "text.txt", lines), NAMES)
 
 
-def test_time_going_back(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_time_going_back(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     lines[10], lines[11] = lines[11], lines[10]
     with pytest.raises(ValueError, match="does not increase"):
         read_wrdata(write_lines(tmp_path / "back.txt", lines), NAMES)
 
 
-def test_time_repeated(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_time_repeated(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     lines.insert(40, lines[40])
     with pytest.raises(ValueError, match="does not increase"):
         read_wrdata(write_lines(tmp_path / "twice.txt", lines), NAMES)
 
 
-def test_time_columns_disagree(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_time_columns_disagree(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     fields = lines[20].split()
     fields[2] = "9.9e-10"
     lines[20] = " ".join(fields)
@@ -101,16 +80,16 @@ def test_time_columns_disagree(tmp_path):
         read_wrdata(write_lines(tmp_path / "skew.txt", lines), NAMES)
 
 
-def test_too_few_rows(tmp_path):
-    lines = CASE.read_text().splitlines()[:1]
+def test_too_few_rows(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()[:1]
     with pytest.raises(ValueError, match="rows"):
         read_wrdata(write_lines(tmp_path / "short.txt", lines), NAMES)
     with pytest.raises(ValueError, match="rows"):
         read_wrdata(write_lines(tmp_path / "empty.txt", []), NAMES)
 
 
-def test_nan_value(tmp_path):
-    lines = CASE.read_text().splitlines()
+def test_nan_value(tmp_path, wrdata_case):
+    lines = wrdata_case.read_text().splitlines()
     fields = lines[30].split()
     fields[3] = "nan"
     lines[30] = " ".join(fields)
@@ -118,8 +97,8 @@ def test_nan_value(tmp_path):
         read_wrdata(write_lines(tmp_path / "nan.txt", lines), NAMES)
 
 
-def test_bad_names():
+def test_bad_names(wrdata_case):
     with pytest.raises(ValueError, match="names"):
-        read_wrdata(CASE, ["a", "a", "c"])
+        read_wrdata(wrdata_case, ["a", "a", "c"])
     with pytest.raises(ValueError, match="names"):
-        read_wrdata(CASE, [])
+        read_wrdata(wrdata_case, [])
