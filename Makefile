@@ -67,15 +67,22 @@ plots: $(VENV)/.done layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m hayline.plots model $(MODEL_RUN)/tt --label "bench model at tt, commit $(COMMIT)"
 
-# ---- long model runs, one corner at a time; a failed corner is recorded as failed ----
+# ---- long model runs, one corner at a time ----
 
+# A corner whose run failed is written down as such in the document, and the target fails
+# once the document is written. signoff sim also exits non-zero when a row misses.
 model-long: $(VENV)/.done layout
 	rm -rf build/model-long
 	for corner in $(LONG_CORNERS); do \
-	  HAYLINE_MODEL_BITS=$(LONG_BITS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner; \
-	  $(PYTHON) -m hayline.longrun keep $(MODEL_RUN)/$$corner $$corner --commit $(COMMIT); \
+	  mkdir -p build/model-long/$$corner; \
+	  HAYLINE_MODEL_BITS=$(LONG_BITS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner \
+	    > build/model-long/$$corner/out 2>&1; \
+	  echo $$? > build/model-long/$$corner/rc; \
+	  $(PYTHON) -m hayline.longrun keep $(MODEL_RUN)/$$corner $$corner --commit $(COMMIT) \
+	    --status $$(cat build/model-long/$$corner/rc) || exit 1; \
 	done
 	$(PYTHON) -m hayline.longrun write
+	@! grep -qv '^0$$' build/model-long/*/rc || { echo "model-long: a corner's run failed; see build/model-long" >&2; exit 1; }
 
 # ---- the model's rate sweep, outside CI; one corner at a time on at most two cores ----
 

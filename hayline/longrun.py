@@ -13,38 +13,46 @@ from hayline.rst import table
 CORNERS = ("tt", "ss", "ff")
 
 
-def keep(run, corner, commit, out):
-    """Copy the parts of a model run's record that the long-run table needs."""
+def summary(record):
+    """The parts of a model run's record that the long-run table needs."""
+    figures = record["figures"]
+    lanes = record["lanes"]
+    return {
+        "bits_per_lane": record["bits_per_lane"],
+        "speed": record["speed_bits_per_s_lane"],
+        "errors": [lane["errors"] for lane in lanes],
+        "codes": [lane["code"] for lane in lanes],
+        "early": [lane["early_ps"] for lane in lanes],
+        "late": [lane["late_ps"] for lane in lanes],
+        "margin_early_ps": figures["margin_early_ps"],
+        "margin_late_ps": figures["margin_late_ps"],
+        "cal_wordclocks": figures.get("cal_wordclocks", f"{figures['cal_failed_lanes']} failed"),
+        "drift_ps": record["drift_ps"],
+        "drift_temperature_ps_per_c": record["drift_temperature_ps_per_c"],
+        "drift_supply_ps": record["drift_supply_ps"],
+        "random_jitter_ps": record["random_jitter_ps"],
+        "seeds": record["seeds"],
+        "figures": figures,
+    }
+
+
+def keep(run, corner, commit, status, out):
+    """Record one corner's run with its exit status, or write down why it has no figures."""
     path = Path(run) / "model.json"
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    entry = {"corner": corner, "commit": commit, "status": status}
     if not path.is_file():
-        entry = {"corner": corner, "commit": commit, "failed": f"{path} was not written"}
+        entry["failed"] = f"the bench exited with status {status} and wrote no model.json"
     else:
-        # the whole record is kept for the plots, because the next corner's run empties the folder
-        (out / corner).mkdir(exist_ok=True)
-        shutil.copy(path, out / corner / "model.json")
-        record = json.loads(path.read_text())
-        figures = record["figures"]
-        entry = {
-            "corner": corner,
-            "commit": commit,
-            "bits_per_lane": record["bits_per_lane"],
-            "speed": record["speed_bits_per_s_lane"],
-            "errors": [lane["errors"] for lane in record["lanes"]],
-            "codes": [lane["code"] for lane in record["lanes"]],
-            "early": [lane["early_ps"] for lane in record["lanes"]],
-            "late": [lane["late_ps"] for lane in record["lanes"]],
-            "margin_early_ps": figures["margin_early_ps"],
-            "margin_late_ps": figures["margin_late_ps"],
-            "cal_wordclocks": figures.get("cal_wordclocks", f"{figures['cal_failed_lanes']} failed"),
-            "drift_ps": record["drift_ps"],
-            "drift_temperature_ps_per_c": record["drift_temperature_ps_per_c"],
-            "drift_supply_ps": record["drift_supply_ps"],
-            "random_jitter_ps": record["random_jitter_ps"],
-            "seeds": record["seeds"],
-            "figures": figures,
-        }
+        try:
+            entry.update(summary(json.loads(path.read_text())))
+        except (ValueError, KeyError, TypeError) as error:
+            entry["failed"] = f"the bench exited with status {status} and its model.json is unreadable ({error!r})"
+        else:
+            # the whole record is kept for the plots, because the next corner's run empties the folder
+            (out / corner).mkdir(exist_ok=True)
+            shutil.copy(path, out / corner / "model.json")
     (out / f"{corner}.json").write_text(json.dumps(entry, indent=1))
 
 
@@ -69,7 +77,7 @@ def write(folder, out):
         "bits run, with that jitter and no other noise. Drift is applied against each side of the window at",
         "its worst (5 C and 30 mV at the slopes given), and the calibration residual at the worst that half",
         "the step and two counts allow. The flop aperture is not included. The block runs behind each row",
-        "simulate the schematic cells of the commit it names, at that corner.",
+        "simulate the cells of the commit it names as the lane's configuration gives them, at that corner.",
         "",
         "1. Runs",
         "=======",
@@ -81,7 +89,7 @@ def write(folder, out):
              "bits/s a lane", "drift ps", "jitter ps rms")]
     for entry in entries:
         if "failed" in entry:
-            rows.append((entry["corner"], entry["commit"], "failed", entry["failed"], "", "", "", "", "", ""))
+            rows.append((entry["corner"], entry["commit"], "failed", "", "", "", "", "", "", ""))
             continue
         rows.append((entry["corner"], entry["commit"], entry["bits_per_lane"], sum(entry["errors"]),
                      f"{entry['margin_early_ps']:.1f}", f"{entry['margin_late_ps']:.1f}",
@@ -89,6 +97,12 @@ def write(folder, out):
                      f"{entry['random_jitter_ps']:g}"))
     text.append(table(rows))
     text += ["", "Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.", ""]
+    for entry in entries:
+        if "failed" in entry:
+            text += [f"The run at {entry['corner']} failed: {entry['failed']}.", ""]
+        elif entry["status"] != 0:
+            text += [f"The run at {entry['corner']} exited with status {entry['status']}, which signoff sim gives "
+                     "when a row misses or a run fails. Its figures are those that it wrote.", ""]
     if done:
         text += [
             "2. Lanes",
@@ -130,6 +144,7 @@ def main(argv=None):
     one.add_argument("run", type=Path)
     one.add_argument("corner", choices=CORNERS)
     one.add_argument("--commit", required=True)
+    one.add_argument("--status", type=int, required=True, help="exit status of the corner's run")
     one.add_argument("--out", type=Path, default=Path("build/model-long"))
     record = sub.add_parser("write")
     record.add_argument("--folder", type=Path, default=Path("build/model-long"))
@@ -137,7 +152,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.step == "keep":
-            keep(args.run, args.corner, args.commit, args.out)
+            keep(args.run, args.corner, args.commit, args.status, args.out)
         else:
             write(args.folder, args.out)
     except (ValueError, KeyError) as error:

@@ -20,21 +20,73 @@ def record(folder, errors):
     }))
 
 
+def row_of(text, corner):
+    return next(line for line in text.splitlines() if line.startswith(corner + " "))
+
+
 def test_record_counts_every_lanes_errors(tmp_path):
     record(tmp_path / "run", [0] * 15 + [3])
-    longrun.keep(tmp_path / "run", "tt", "abc1234", tmp_path / "long")
+    longrun.keep(tmp_path / "run", "tt", "abc1234", 0, tmp_path / "long")
     longrun.write(tmp_path / "long", tmp_path / "long.rst")
     text = (tmp_path / "long.rst").read_text()
-    row = next(line for line in text.splitlines() if line.startswith("tt "))
-    assert row.split()[:4] == ["tt", "abc1234", "1000000", "3"]
+    assert row_of(text, "tt").split()[:4] == ["tt", "abc1234", "1000000", "3"]
     assert "No long run was made at ss, ff." in text
+    assert "status" not in text
 
 
 def test_missing_run_is_recorded_as_failed(tmp_path):
-    longrun.keep(tmp_path / "absent", "ss", "abc1234", tmp_path / "long")
+    longrun.keep(tmp_path / "absent", "ss", "abc1234", 1, tmp_path / "long")
     longrun.write(tmp_path / "long", tmp_path / "long.rst")
-    row = next(line for line in (tmp_path / "long.rst").read_text().splitlines() if line.startswith("ss "))
-    assert "failed" in row
+    text = (tmp_path / "long.rst").read_text()
+    assert row_of(text, "ss").split()[:3] == ["ss", "abc1234", "failed"]
+    assert "The run at ss failed: the bench exited with status 1 and wrote no model.json." in text
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace('"lanes"', '"lane"'),
+    lambda text: "",
+])
+def test_garbled_record_is_recorded_as_failed(tmp_path, garble):
+    record(tmp_path / "run", [0] * 16)
+    path = tmp_path / "run" / "model.json"
+    path.write_text(garble(path.read_text()))
+    longrun.keep(tmp_path / "run", "ff", "abc1234", 0, tmp_path / "long")
+    longrun.write(tmp_path / "long", tmp_path / "long.rst")
+    text = (tmp_path / "long.rst").read_text()
+    assert row_of(text, "ff").split()[2] == "failed"
+    assert "unreadable" in text
+    assert not (tmp_path / "long" / "ff" / "model.json").exists()
+
+
+def test_failed_corner_leaves_the_others_written(tmp_path):
+    record(tmp_path / "tt", [0] * 16)
+    record(tmp_path / "ff", [1] + [0] * 15)
+    longrun.keep(tmp_path / "tt", "tt", "abc1234", 0, tmp_path / "long")
+    longrun.keep(tmp_path / "absent", "ss", "abc1234", 1, tmp_path / "long")
+    longrun.keep(tmp_path / "ff", "ff", "abc1234", 0, tmp_path / "long")
+    longrun.write(tmp_path / "long", tmp_path / "long.rst")
+    text = (tmp_path / "long.rst").read_text()
+    assert row_of(text, "tt").split()[3] == "0"
+    assert row_of(text, "ff").split()[3] == "1"
+    assert row_of(text, "ss").split()[2] == "failed"
+
+
+def test_nonzero_status_with_a_record_is_written_down(tmp_path):
+    record(tmp_path / "run", [0] * 16)
+    longrun.keep(tmp_path / "run", "ss", "abc1234", 1, tmp_path / "long")
+    longrun.write(tmp_path / "long", tmp_path / "long.rst")
+    text = (tmp_path / "long.rst").read_text()
+    assert row_of(text, "ss").split()[3] == "0"
+    assert "The run at ss exited with status 1" in text
+
+
+def test_status_is_required_on_the_command_line(tmp_path, capsys):
+    record(tmp_path / "run", [0] * 16)
+    with pytest.raises(SystemExit):
+        longrun.main(["keep", str(tmp_path / "run"), "tt", "--commit", "abc1234", "--out", str(tmp_path / "long")])
+    assert longrun.main(["keep", str(tmp_path / "run"), "tt", "--commit", "abc1234", "--status", "0",
+                         "--out", str(tmp_path / "long")]) == 0
 
 
 def test_nothing_to_write_fails(tmp_path):
