@@ -108,24 +108,57 @@ def limit_text(rows):
     return f"at most {high:g}"
 
 
+def read_status(folder, corner, bench):
+    """A run's exit status from the .rc file that make crossed-runs writes, or the reason it has none."""
+    path = folder / corner / f"{bench}.rc"
+    if not path.is_file():
+        return None, "no exit status was written"
+    text = path.read_text().strip()
+    try:
+        return int(text), None
+    except ValueError:
+        return None, f"exit status unreadable ({text[:40]!r})"
+
+
 def read_run(folder, corner, bench):
-    """Figures printed by one run's deck and post script, or the reason there are none."""
+    """Figures printed by one run's deck and post script, its exit status, and what is wrong with it."""
     out = folder / corner / f"{bench}.out"
-    if not out.is_file():
-        return None, "not run"
+    rc = folder / corner / f"{bench}.rc"
+    if not out.is_file() and not rc.is_file():
+        return None, None, "not run"
+    status, problem = read_status(folder, corner, bench)
+    if status is None:
+        return None, None, problem
     logs = sorted((folder / corner / bench / "spec" / bench).glob("*/run.log"))
     if len(logs) > 1:
-        return None, f"{len(logs)} runs where one was expected"
+        return None, status, f"{len(logs)} runs where one was expected"
     figures = {}
     for log in logs + [log.with_name("post.log") for log in logs]:
         if not log.is_file():
             continue
         figures.update(ngspice.figures(log.read_text()))
-    if figures:
-        return figures, None
-    lines = [line.strip() for line in out.read_text().splitlines() if line.strip()]
+    lines = [line.strip() for line in out.read_text().splitlines() if line.strip()] if out.is_file() else []
     errors = [line for line in lines if "error" in line.lower() or "fail" in line.lower()]
-    return None, (errors or lines or ["no output"])[0]
+    first = (errors or lines or ["no output"])[0]
+    if not figures:
+        return None, status, first
+    if status != 0:
+        return figures, status, first
+    return figures, status, None
+
+
+def read_time(folder, corner, bench):
+    """User, system and wall seconds of one run, or the reason they are unknown."""
+    path = folder / corner / f"{bench}.time"
+    if not path.is_file():
+        return None, "no time file"
+    lines = path.read_text().strip().splitlines()
+    words = lines[-1].split() if lines else []
+    try:
+        user, system, elapsed = (float(word) for word in words)
+    except ValueError:
+        return None, f"time file unreadable ({(lines or [''])[-1][:40]!r})"
+    return (user, system, elapsed), None
 
 
 def number(name, value):
@@ -138,21 +171,8 @@ def prose(words):
     return textwrap.fill(words, width=114)
 
 
-def cpu(folder, names):
-    total, wall = 0.0, 0.0
-    for corner in names:
-        for path in (folder / corner).glob("*.time"):
-            words = path.read_text().split()
-            try:
-                user, system, elapsed = (float(word) for word in words[-3:])
-            except ValueError as error:
-                raise ValueError(f"{path} holds no user, system and wall time") from error
-            total += user + system
-            wall += elapsed
-    return total, wall
-
-
 def write(folder):
+    """The results and runs sections, and every run that failed or whose status or time is unknown."""
     crossings = [name for name in corners() if name not in LOCKED]
     present = [name for name in crossings if (folder / name).is_dir()]
     if not present:
@@ -162,6 +182,9 @@ def write(folder):
     bounds = limits()
     text = []
     missing = []
+    failed = []
+    times = []
+    untimed = []
 
     section = 0
     for bench, (about, shown) in BENCHES.items():
@@ -175,9 +198,9 @@ def write(folder):
             rows_of = bounds.get(f"{bench}.{name}", [])
             line = [words, limit_text(rows_of)]
             for corner in present:
-                figures, reason = runs[corner]
+                figures, status, reason = runs[corner]
                 if figures is None:
-                    line.append("no run")
+                    line.append("not run" if reason == "not run" else "failed")
                     continue
                 if name not in figures:
                     line.append("none")
@@ -187,16 +210,30 @@ def write(folder):
                 line.append(number(name, figures[name]))
             rows.append(tuple(line))
         text += [table(rows), ""]
-        failed = [(corner, runs[corner][1]) for corner in present if runs[corner][0] is None]
-        for corner, reason in failed:
-            text += [prose(f"At {corner} the run printed no figures: ``{reason}``."), ""]
-            missing.append((corner, bench, "every figure"))
+
+        for corner in present:
+            figures, status, reason = runs[corner]
+            if reason == "not run":
+                continue
+            seconds, problem = read_time(folder, corner, bench)
+            if seconds is None:
+                untimed.append((corner, bench, problem))
+            else:
+                times.append(seconds)
+            if figures is None:
+                text += [prose(f"At {corner} the run printed no figures: ``{reason}``."), ""]
+                missing.append((corner, bench, "every figure"))
+                failed.append((corner, bench, "unknown" if status is None else str(status), reason))
+            elif status != 0:
+                text += [prose(f"At {corner} the run exited with status {status}, which signoff sim gives when a "
+                               f"row misses or a run fails: ``{reason}``."), ""]
+                failed.append((corner, bench, str(status), reason))
 
     head = ["3. Results", "==========", "",
             prose("This section is generated by ``make crossed-table`` from the runs of ``make crossed`` "
-                  f"at commit {', '.join(commits) or 'unknown'}, on the schematic. Each figure stands beside "
-                  "the limit of its row at the locked corners, for reading, and section 5 names the misses."), ""]
-    user, wall = cpu(folder, present)
+                  f"at commit {', '.join(commits) or 'unknown'}, with the cells that the lane's configuration "
+                  "of that commit simulates. Each figure stands beside the limit of its row at the locked "
+                  "corners, for reading, and section 5 names the misses."), ""]
     absent = [name for name in crossings if name not in present]
     tail = ["4. Runs", "=======", ""]
     if missing:
@@ -204,11 +241,25 @@ def write(folder):
         tail += [table([("crossing", "bench", "figure")] + missing), ""]
     else:
         tail += ["Every run printed every figure that has a row.", ""]
-    tail += [prose(f"The runs took {user / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall time added "
-                   "over the runs, each ngspice run on one thread."), ""]
+    if failed:
+        tail += [prose("The table lists every run that did not exit with status 0, or whose status is unknown."), ""]
+        tail += [table([("crossing", "bench", "status", "first error")]
+                       + [(corner, bench, status, reason[:60]) for corner, bench, status, reason in failed]), ""]
+    else:
+        tail += ["Every run exited with status 0.", ""]
+    user = sum(seconds[0] + seconds[1] for seconds in times)
+    wall = sum(seconds[2] for seconds in times)
+    counted = "The runs" if not untimed else f"The runs with a known time ({len(times)} of {len(times) + len(untimed)})"
+    tail += [prose(f"{counted} took {user / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall time added over "
+                   "the runs, each ngspice run on one thread."), ""]
+    if untimed:
+        tail += [prose("The table lists the runs whose time is unknown, which the sum above leaves out."), ""]
+        tail += [table([("crossing", "bench", "time")] + untimed), ""]
     if absent:
         tail += [f"No run was made at {', '.join(absent)}.", ""]
-    return "\n".join(head + text + tail)
+    problems = [(corner, bench, f"status {status}: {reason}") for corner, bench, status, reason in failed]
+    problems += untimed
+    return "\n".join(head + text + tail), problems
 
 
 def main():
@@ -221,11 +272,15 @@ def main():
         return 0
     if len(sys.argv) == 3 and sys.argv[1] == "table":
         try:
-            print(write(Path(sys.argv[2])), end="")
+            text, problems = write(Path(sys.argv[2]))
         except (ValueError, OSError) as error:
             print(f"crossed: {error}", file=sys.stderr)
             return 2
-        return 0
+        print(text, end="")
+        # the table is written in full first, so a failed run is on record
+        for corner, bench, problem in problems:
+            print(f"crossed: {bench} at {corner}: {problem}", file=sys.stderr)
+        return 1 if problems else 0
     print("usage: crossed.py temp CORNER | table FOLDER", file=sys.stderr)
     return 2
 
