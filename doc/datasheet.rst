@@ -704,7 +704,7 @@ Bench model fits the front end's edge times from a 116-bit transistor run at the
 delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch and drift
 from block runs, and runs the logic in Icarus to train the 16 lanes. A margin is the worst lane's noise-free
 margin less 7.03 x sqrt(2) x 8 ps, an estimate at a 1e-12 error rate with 8 ps rms of random jitter per edge
-and no other noise. The flop aperture is not included (pending key model-aperture). Bench aperture measures
+and no other noise. The flop aperture is not included. Bench aperture measures
 the edge flops' worst setup at 69.6, 71.8 and 61.8 ps and worst hold at 44.2, 50.8 and 36.7 ps at tt, ss and ff
 (schematic, ``signoff sim`` on commit f4c21d8), against 15 ps a side in the timing budget. Subtracted per side,
 they would take the margins at ss to 33.0 ps early and -10.6 ps late. The table gives the model's rows.
@@ -976,8 +976,8 @@ extraction with five mismatch samples. The table gives its figures.
      - 21.1 to 25.3
 
 The drawn line holds rows delay_min, delay_max, delay_step and delay_monotonic at every corner. Its stage nodes
-still carry about twice their wire budget, and code 0 at ss stays 37.5 ps above the architecture's target (pending
-keys line-range-drawn and decoder-wire-budgets, design notes section 14).
+still carry about twice their wire budget, and code 0 at ss stays 37.5 ps above the architecture's target (Design
+notes, section 14).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
@@ -1128,41 +1128,5 @@ a976622.
 10. Open rows
 =============
 
-A row that is not met or a part that is not built stands in ``signoff/pending``, and no release is cut while
-one does. The table gives each with its reason in short.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - key
-     - reason
-   * - hayline:spec:line_distortion
-     - 51.3 ps at ff -40 C with mismatch on the extraction against 10 ps, because edges after 500 ps pulses
-       come early while the units finish charging through their switches' pfets, and the mux's rise-fall
-       difference changes sign with temperature at ss. Three attempts are recorded.
-   * - hayline:spec:txdrv_rout_up
-     - 199 ohm at ss -40 C against 120 to 180 ohm. The output pfet's triode resistance spreads 1.6 times over
-       corners.
-   * - hayline:spec:txdrv_rout_down
-     - 86 ohm at ff -40 C and 207 ohm at ss 105 C. The output nfet's triode resistance spreads 2.4 times.
-   * - layout-decoder
-     - the lane simulates the drawn decoder's extraction, but its benches other than delayline and decoder_tb
-       were not rerun on the five-stage line
-   * - line-range-drawn
-     - the drawn line's code 0 runs 697.5 ps at ss 105 C against the 660 ps target, and code 31 828.2 ps at ff
-       -40 C against 840 ps (commit 400f22a, with mismatch)
-   * - line-step-evenness
-     - the drawn line's largest step is 1.61 times the average step at ff -40 C, against 1.3
-   * - decoder-wire-budgets
-     - the drawn stage nodes carry 21.1 to 25.3 fF of wire against 11 to 12 fF, and m, md, qs and qsb are over
-       their budgets
-   * - crossed-ring-offset
-     - the ring half-period sits 13.8 ps over tau at the crossing ff_rc_high against 10 ps (commit 853672f)
-   * - model-aperture
-     - the model's margins leave out the edge flops' aperture. Bench aperture measures a worst setup of 71.8 ps
-       and hold of 50.8 ps at ss against 15 ps a side, which per side would take the ss margins to 33.0 ps
-       early and -10.6 ps late
-   * - line-step-budget
-     - the largest step at ss is 35.2 ps with mismatch, over the step that the timing budget allows; the
-       locked delay_step row (50 ps) is met
+Every row that is not met and every part that is not built stands in ``signoff/pending`` with its best figure
+and reason, and no release is cut while one does.
