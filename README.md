@@ -40,10 +40,10 @@ corner and runs the logic in Icarus to find each lane's code.
 
 ## 2. Results
 
-The lane's configuration now simulates the drawn decoder, extracted, in every bench; the other cells are
-schematics with estimated wire loads. Each table names the run behind it: `signoff sim` of one bench at one corner on
-the commit named, or the CI run of `.ci/run` on a clean clone of commit 9e3bf9a where a figure comes from the
-schematic decoder and has not been rerun. A lane run compares 136 bits, which shows that those bits came through
+The lane's configuration simulates the drawn decoder, extracted, in every bench, and the other cells are
+schematics with estimated wire loads. Each table names the run behind it, either the CI run of `.ci/run` on a
+clean clone of the commit named or `signoff sim` of one bench on that commit, and whether it comes from the model,
+the schematic or the extraction. A lane run compares 136 bits, which shows that those bits came through
 and proves no low error rate. A rate from the model is an estimate with 8 ps rms of random jitter a edge and no
 other noise.
 
@@ -100,11 +100,11 @@ at 1.5 x 10^6 to 1.9 x 10^6 bits a second a lane there. `doc/plots/training_trac
 against wclk and `doc/plots/bathtub.png` the estimated rate against a shift of tau, both from bench model at tt
 (commit 853672f).
 
-Bench logic (cocotb on Icarus, a stand-in line of 520 + 22 x code ps) ran 7 tests with 0 failed checks: start-up of
-16 lanes and 530,096 PRBS7 bits without error, a rate beyond the line's range reported as cal_fail on all 16 lanes,
-targets at both ends of the line, a recalibration in traffic with every word once and in order, a grant that never
-comes and a late one, and a failed recalibration that keeps the last good code. The reset test found 0 outputs
-unknown after reset.
+In the CI run of commit 56d77e7, bench logic (cocotb on Icarus, RTL, a stand-in line of 520 + 22 x code ps) ran 7
+tests with 0 failed checks: start-up of 16 lanes and 530,096 PRBS7 bits without error, a rate beyond the line's
+range reported as cal_fail on all 16 lanes, targets at both ends of the line, a recalibration in traffic with every
+word once and in order, a grant that never comes and a late one, and a failed recalibration that keeps the last good
+code. The reset test found 0 outputs unknown after reset. des16 and seq have been retimed for the flow since.
 
 Bench flow takes the logic through the stock OpenROAD flow on sky130hd, one lane hardened and placed sixteen times,
 and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.083 ns, hold slack 0.113 ns,
@@ -126,7 +126,8 @@ corner.
 | largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 34.5 (missed) | 47.5 (missed) | 42.3 (missed) |
 
 One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
-over each corner's ten runs, on a shared machine), so the row's 30 runs take about 47 CPU minutes.
+over each corner's ten runs of `signoff sim` on the extraction of commit 400f22a, on a shared machine), so the row's
+30 runs take about 47 CPU minutes.
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone
 (CI run of commit 5d45dfd, extracted).
@@ -166,7 +167,9 @@ hold of 6.0 and 8.2 ps; at ss the bench stops because its search never brackets 
 
 ### 2.4 Block benches
 
-The block benches run at each corner at -40 C and 105 C. The table gives the worst of the two temperatures.
+The block benches run at each corner at -40 C and 105 C. The table gives the worst of the two temperatures, from
+the CI run of commit 56d77e7 (schematic), txdrv_tb's row from that of commit 1654529. These cells and their benches
+have not changed since.
 
 | bench | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -176,7 +179,9 @@ The block benches run at each corner at -40 C and 105 C. The table gives the wor
 | txdrv_tb | output resistance up and down, ohm | 120 to 180 (project) | 124 to 173 | 158 to 207 (missed) | 86 to 158 (missed) |
 | des4_tb | bit errors in 144 bits across two resets | 0 | 0 | 0 | 0 |
 
-Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits.
+Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits. The table
+gives its figures from the CI run of commit 56d77e7 (schematic), and the cells and the bench have not changed since
+except for a comment.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
