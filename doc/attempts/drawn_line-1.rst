@@ -9,8 +9,8 @@ Drawn delay line, attempt 1: the first cut drawn as it was
 The first drawing of layout/decoder.py put the first-cut schematic into rows as it stood: the current sources in
 the line's row beside their switches, one unit a slot between the stages, and the settle detector's NAND and NOR
 gates in the logic rows with direct taps on l0 and the six stage nodes. It passed DRC in KLayout and Magic and
-matched the schematic in LVS. Magic's extraction (capacitance only, this session's run of ``signoff extract
-signoff/decoder.toml decoder``) gave, in fF of wire:
+matched the schematic in LVS. Magic's extraction (capacitance only, a run of ``signoff extract
+signoff/decoder.toml decoder`` made for this attempt) gave, in fF of wire:
 
 =====  ====  ====  ====  =====  ====  ====  ===  ===
 l0     s1    s2    s3    s4     s5    s6    md   m

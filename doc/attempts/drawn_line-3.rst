@@ -7,7 +7,7 @@ Drawn delay line, attempt 3: the line resized for its wires
 ============================================================
 
 The third attempt resized the circuit for the drawn loads, drew it and extracted it. It was not committed; the
-figures are this session's runs of bench delayline and decoder_tb on its extraction.
+figures are runs of bench delayline and decoder_tb on its extraction, made for this attempt.
 
 - stage switches 3.3 times wider (XN2 5 um, XP2 12 um);
 - four times the current: bias resistor 10 squares, sources mirrored from 10 um nfet and 12 um pfet fingers

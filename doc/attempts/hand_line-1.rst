@@ -43,7 +43,7 @@ ff       -40 C         498.9     913.1      23.9         13.4
 ff       105 C         541.3     1023.3     19.9         15.1
 =======  ============  ========  =========  ===========  ==============
 
-With five mismatch samples at ss 105 C (this session's runs on the same extraction) tau(0) read 827.9 to 830.1 ps,
+With five mismatch samples at ss 105 C (runs made for this attempt on the same extraction) tau(0) read 827.9 to 830.1 ps,
 against 883.7 to 895.4 ps for the drawing of commit 7ea469d (design note 12.9).
 
 Outcome: every budget is still missed. tau(0) at ss is 827 ps against 660, while tau(31) at ff -40 C holds 913

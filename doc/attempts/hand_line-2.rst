@@ -8,8 +8,8 @@ Hand-drawn delay line, attempt 2: switches and unit size
 
 The second attempt sized the stage switches and the units on the extraction of commit c3aca03. Each probe scaled
 device widths (and their junction areas) in the extracted netlist and left its wire as drawn, so a probe reads
-the trend of a resize and not a drawn result. Nothing of it was committed. The figures are this session's runs of
-bench delayline on the probed netlists, without mismatch, in ps.
+the trend of a resize and not a drawn result. Nothing of it was committed. The figures are runs of bench
+delayline made for this attempt on the probed netlists, without mismatch, in ps.
 
 The first three columns are at ss 105 C and the last three at ff -40 C.
 

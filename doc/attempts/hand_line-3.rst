@@ -9,8 +9,8 @@ Hand-drawn delay line, attempt 3: the fixed delay and the stage current
 The third attempt went after the part of tau(0) that the units do not set: the mux and output buffers (F, 220.7
 ps of 488.7 ps at ff -40 C, design note 13.4) and the stage current. As in attempt 2, each probe scaled device
 widths in the extraction of commit c3aca03 and left its wire as drawn, and nothing was committed. The figures are
-this session's runs of bench delayline on the probed netlists, without mismatch, in ps. The first three columns
-are at ss 105 C and the last three at ff -40 C.
+runs of bench delayline made for this attempt on the probed netlists, without mismatch, in ps. The first three
+columns are at ss 105 C and the last three at ff -40 C.
 
 ============================================  ======  =======  =======  ======  =======  =======
 probe                                         tau(0)  tau(31)  step_ps  tau(0)  tau(31)  step_ps
@@ -29,6 +29,6 @@ transmission gates as the limit once the stage is faster (not probed alone).
 Outcome: no probe holds both ends. The best tau(0) at ss is 699.4 ps against 660, with tau(31) at ff 787.0 ps
 against 840, so the targets stay missed and stand in signoff/pending (keys line-range-drawn and
 line-step-evenness) with the figures of commit c3aca03. These probes left the schematic alone, because a resize
-moves the lane's rows that run on the schematic, and those could not be rerun in this session. The next step is
+moves the lane's rows that run on the schematic, and those were not rerun for this attempt. The next step is
 the ratio itself: a larger unit with a transmission gate sized to it, and a line band redrawn per column so that
 Cf loses the 10 fF of band coupling on each stage node (design note 13.1).
