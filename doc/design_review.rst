@@ -9,11 +9,12 @@ hayline design review
 1. Scope
 ========
 
-The plan was worked through by readers who had no part in it and were given only the requirement and the plan.
-They worked concrete cases step by step and reported only faults they could show. A second reading of the plan
-added five cases (S1 to S5). Each finding below is fixed in the plan or in the circuits, and names the test or run
-that covers it, either built now or in the step that builds the part it concerns. Severity is serious where the
-lane would fail a row or lose data, and moderate where a figure would be wrong without an error.
+The plan was worked through on concrete cases, step by step, against the requirement and the plan alone, and
+only faults that a case showed are listed. A second reading of the plan added five cases (S1 to S5). Each finding
+below is fixed in the plan or in the circuits, and names the test or run that covers it, either built now or in
+the step that builds the part it concerns. A cover that begins with open names the change to the circuit that must
+come first. Severity is serious where the lane would fail a row or lose data, and moderate where a figure would be
+wrong without an error.
 
 2. Findings on the first plan
 =============================
@@ -65,8 +66,7 @@ The table lists each finding with its failing case, severity, fix and cover.
      - The budget is written at ss, the bias cuts supply sensitivity, and the recalibration period bounds drift
        to 5 C and 30 mV.
      - the model bench, with tau's slopes from runs of the line at both temperature ends and at VDD - 30 mV at
-       each corner (rows margin_early and margin_late). The flop aperture is not in the margins yet (pending
-       key model-aperture).
+       each corner (rows margin_early and margin_late). The flop aperture enters the margins with R26's cover.
    * - R6
      - des4's 2:4 stage sampled a stream as it changed, its bits were valid together for only 2 ns, and the
        TX hand-off had no stated edge.
@@ -167,8 +167,8 @@ The table lists the five later cases. Each held for the plan as it stood.
 ================================
 
 The first lane landed with its delay line short of range at ff and over its step at ss, and its waveforms at the
-decoder input were measured. The plan's sections on the line, the logic and the budgets were changed and read
-again by a reader who had no part in the changes. The table lists the six findings.
+decoder input were measured. The plan's sections on the line, the logic and the budgets were changed, and the
+changed parts were worked through again on concrete cases. The table lists the six findings.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +237,9 @@ again by a reader who had no part in the changes. The table lists the six findin
 ===================================
 
 The first drawing of the decoder came out twice as slow at code 0 as its schematic. The plan's sections on the
-line's range, the budgets and the layout were changed and worked through again by readers who had no part in the
-change (R17 to R21). The same reading took in the layout script and the extracted netlist of the landed drawing
-(R22, R23). The table lists the seven findings.
+line's range, the budgets and the layout were changed and worked through again on concrete cases (R17 to R21).
+The layout script and the extracted netlist of the landed drawing were read as well (R22, R23). The table lists
+the seven findings.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +286,8 @@ change (R17 to R21). The same reading took in the layout script and the extracte
        margin at ss (61.2 ps) fails with any flop aperture above 1.2 ps.
      - moderate
      - The budget re-summed with the front end at 35 ps and half a step at 20 ps, 65 ps left.
-     - not covered yet: bench aperture sweeps the extracted edge flops, and the model's margins leave the aperture
-       out (pending key model-aperture) until the clear flop's late clear is mended.
+     - bench model with the flops' aperture in its margins (R26's cover); bench aperture sweeps the extracted
+       edge flops.
    * - R22
      - The layout script was a row-and-channel generator that picked tracks and met3 columns by the left-edge
        rule. It sent every net up to a channel and back, which put 30 fF on m, 85 fF on md and 32 and 40 fF on
@@ -304,3 +304,152 @@ change (R17 to R21). The same reading took in the layout script and the extracte
      - Every schematic's estimate is taken from the drawn decoder's extraction per kind of node.
      - not covered yet: every block bench and the lane rerun on the new estimates (pending key
        schematic-wire-estimates).
+
+6. Findings after the extracted decoder
+=======================================
+
+The lane simulates the drawn decoder's extraction in every bench. On it the late margin at ss misses (46.6 ps
+without the edge flops' aperture), bench decoder_tb stops at ss, and the CI run of commit 5d45dfd took 40.6 minutes
+and 259 CPU minutes. The decoder's netlist, its design notes and attempt records, the model's margin method and the
+project's files were read against the plan and the project's rules (R24 to R33). The plan's sections on the line,
+the logic, the model, the budgets, the benches and the layout were changed, and the changed parts were worked
+through concrete cases by reading and with small decks on the kit's models that are not part of the project (R34
+to R38). The lane's own waveforms at the decoder's input and md were timed at every corner (R39). The table lists
+the sixteen findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R24
+     - The edge flop's output NAND takes d while its node b is dynamic. An Md edge within about 60 ps before m
+       falls leaves b part-charged, and the flop later clears the latch wrongly when Md falls again while the
+       clock holds. Setup is 60.6 ps at tt and 43.6 ps at ff on the extraction, and the clear flop's clock to
+       latch is 373 ps at ss, so benches aperture and decoder_tb stop at ss.
+     - serious
+     - Flops whose output stage takes only the clock and the captured node, on matched local copies of m and Md,
+       reset outside the stack, with the latch's nodes buffered.
+     - bench aperture at tt, ss and ff on the extraction, with the rows aperture_window (worst setup plus hold)
+       and clock_to_latch; decoder_tb's rows at ss.
+   * - R25
+     - The target trains the line's delay to 750 ps, but the decoder blanks until its flops decide, (setup -
+       hold) / 2 later. With the extracted flops the blanking runs about 27 ps long at tt.
+     - moderate
+     - The target centres the decoder's blanking, with each flop's decision point taken on its own polarity.
+     - the target register's reset value, and bench model's per-polarity aperture items from the same offset.
+   * - R26
+     - The model's margins leave out the flops' aperture, so margin_late reads met at tt and ff. With the aperture
+       it falls to about 14 ps at tt.
+     - serious
+     - Setup is taken off the late side and hold off the early side, per flop and polarity, from a sweep of the
+       extracted flops at the corner.
+     - bench model at tt, ss and ff with the aperture in its margins (rows margin_early and margin_late), which
+       retires the pending key model-aperture.
+   * - R27
+     - The model's mismatch is sized from three samples at one temperature, its temperature drift is a secant over
+       -40 to 105 C (0.011 ps/C at ss while the rise-fall difference swings 53 ps), supply is measured one way
+       only, the 30 mV is tied to no RTL constant, and the agreement row compares on the pattern that the front
+       end was fitted on, unsigned.
+     - moderate
+     - Ten draws of the model's own, per-delay slopes at VDD +- 30 mV and both temperature ends, the drift
+       interval from the RTL's constants, and agreement on an unseen pattern, signed in ps.
+     - bench model's printed draws, drift interval and slopes; the lane's agreement row (R39).
+   * - R28
+     - A unit switched by a transmission gate finishes charging through its pfet, so data delays after 500 ps
+       pulses come early. Line distortion is 34.5, 47.5 and 42.3 ps at tt, ss and ff against 10 ps.
+     - serious
+     - Units switched at their bottom plate by an nfet to VSS.
+     - open: the line redrawn with bottom-plate switches. Then delayline's row line_distortion at every corner
+       and temperature end with mismatch.
+   * - R29
+     - The stages' switches turn on at threshold on the previous node's slow ramp and carry the current, so tau
+       follows the supply: 35.6 ps for 30 mV at ss -40 C, and 30.4 ps of drift in the model against 10 ps.
+     - serious
+     - Restoring inverters starved from the same bias, or a shorter recalibration period for what remains.
+     - open: the line redrawn with restoring stages. Then a drift figure from the line at the trained code at
+       every corner, and the model's drift item.
+   * - R30
+     - The mux's ring branch is a quarter stronger than its data branch, a trim made on the schematic at tt, and
+       Md returns to the mux over 40 fF from the line's far end. The ring half-period sits 3.0, -12.8 and 5.5 ps
+       from tau at tt, ss and ff, which costs 21.4 ps of centring on the late side at ss.
+     - moderate
+     - The line folds so that Md ends beside the mux and the flops, and the two branches are equal.
+     - open: the line redrawn with a fold and equal branches. Then row ring_offset at tt, ss and ff, and the ring
+       offset of ``make crossed``.
+   * - R31
+     - The second drawing keeps a row-and-channel band for the line. Every pin rises to a shared met1 channel
+       whose tracks are chosen by hand, and about 10 fF of each stage node is coupling there.
+     - moderate
+     - The line is one stage cell placed as an array, with its node local to the cell, and folded.
+     - open: the line redrawn as an array of one stage cell with a fold. Then the extracted wire per stage node
+       against its budget.
+   * - R32
+     - The lane and model benches share ngspice runs through a cache keyed by the decks' hash, which the
+       project's rules forbid, and the CI run's time (40.6 minutes, 259 CPU minutes) depends on it.
+     - serious
+     - Each bench runs its own decks. The decks are made cheaper, never shorter than their rows need, within a
+       budget of 45 minutes and 200 CPU minutes on 8 cores.
+     - the CI run on a clean clone with no runs shared between benches.
+   * - R33
+     - The datasheet keeps its own list of open items that disagrees with the pending list (a key removed, four
+       misses absent, older figures), and the timing budget describes the six-stage schematic line.
+     - moderate
+     - One list of unmet figures, and the datasheet and timing budget from the extraction's run.
+     - the datasheet's section 10, which points to ``signoff/pending`` and keeps no list of its own. The timing
+       budget on the extraction's run is open.
+   * - R34
+     - A device that holds an off unit's plate brings the history back. Held to VSS it forward-biases the
+       switch's junction on every falling edge (13.3 against 17.7 fC after 500 and 1000 ps pulses at ss), and
+       held to mid-rail it lifts the plate to 2.4 to 2.5 V.
+     - serious
+     - No holder. The plate's own junction clamps it once after a code change, and an off unit is counted in Cf.
+     - open: the line redrawn with bottom-plate switches and no holder. Then delayline's code 0 against code 1
+       and the four data delays at code 0.
+   * - R35
+     - The two flops see opposite polarities of Md, and their decision points differ by 12 to 14 ps (set 6.5 ps,
+       clear 18.8 ps at tt). One reset value centres only one of them, and the worst setup plus the worst hold
+       (35.7 ps) exceeds the window that each flop alone meets.
+     - serious
+     - The flop rows bound the worst setup plus the worst hold over both flops. The target centres the mean of
+       both decision points and the mux's rise-fall trim the rest, and the model applies each flop to its own
+       polarity.
+     - bench aperture's row aperture_window at every corner; the target register's reset value and bench
+       model's per-polarity aperture items.
+   * - R36
+     - Neither drift fix alone meets 10 ps. Switches that carry no current would need 44 and 173 um a stage, and
+       five unstarved restoring inverters and the mux slow by 11 to 18 ps for 30 mV at ss -40 C.
+     - serious
+     - Restoring inverters starved from vbn and vbp, and a shorter default recalibration period for what
+       remains, with its cost in link time stated.
+     - open: the line redrawn with restoring stages starved from the bias, and the recalibration period
+       shortened. Then the drift figure at ss and the datasheet's recalibration section.
+   * - R37
+     - The range arithmetic used F of about 120 ps, but the drawn lines measured 180 to 222 ps, and five restoring
+       inverters push it to about 260 ps, which asks Cu / Cf of 3.6 to 4.2 against the drawn 1.82. With every
+       stage non-inverting the loop's parity flips and the ring would not oscillate.
+     - serious
+     - The stage count is chosen from the arithmetic with the measured F (three loaded stages ask 2.8 to 3.2),
+       the loop is counted to invert, and the last stage is a cell of its own.
+     - open: the line redrawn with three loaded restoring stages and an inverting loop. Then delayline's ratio
+       and k on the extraction, and decoder_tb's ring at every corner.
+   * - R38
+     - The delayline row's ten samples a corner are five draws, seeded alike at every corner and temperature, so
+       sigma rests on four degrees of freedom. Rerunning them in bench model costs 47 CPU minutes.
+     - moderate
+     - Bench model draws ten seeds of its own at the codes next to the trained one and prints how many.
+     - bench model's printed draws, drift interval and slopes.
+   * - R39
+     - The lane's own waveforms at the trained code (CI run of commit 4586db1, extracted decoder), timed at the
+       decoder's input and md, give noise-free early margins of 200.9, 201.7 and 197.3 ps at tt, ss and ff where
+       the model gives 233.3, 245.2 and 216.9 ps on the same edges. The model's early side is 20 to 43 ps wide,
+       so its margin_early of 102.4 ps at ss stands near 60 ps on transistors. The agreement row took the worse
+       side only and read 4.2 % at ss.
+     - serious
+     - Agreement on each side apart, the row taking the larger error. The model's data delays are measured with
+       rxbuf's own edges and over two pulses of history.
+     - the lane bench's per-side agreement at tt, ss and ff, and the model's margin_early against the lane's.
