@@ -29,6 +29,8 @@ def test_bank_has_31_units_and_dummies_at_its_edges(gds):
 
     # 31 units, a dummy in the one empty slot of the eight rows of four, a dummy at each row's ends
     assert len(caps) == 31 + 1 + 2 * 8
+    sizes = {(round(b[1][0] - b[0][0], 3), round(b[1][1] - b[0][1], 3)) for b in caps}
+    assert sizes == {(2.88, 2.4)}
     left = min(b[0][0] for b in caps)
     right = max(b[1][0] for b in caps)
     assert sum(abs(b[0][0] - left) < 0.01 for b in caps) == 8
