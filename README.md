@@ -229,9 +229,10 @@ in about 2 minutes each.
 by `layout/plot.py`). Each loaded stage has a column of its own, with its switches and sense inverter in the line's
 band and one unit a row above them, and each unit is a narrow cell that decodes its own enable from the row and
 column lines under its MIM. The line has five stages behind the mux, the first unloaded, and one output inverter.
-The lane's configuration simulates Magic's extraction of this drawing (capacitance only, 2,431 capacitors and
-2,461 fF of wire in all) in every bench, and `signoff/decoder.toml` judges the block alone. The table's figures are
-from `signoff run signoff/decoder.toml` in the CI run of commit 5d45dfd (SIGNOFF PASS, delay_step at every corner and
+The lane's configuration simulates Magic's extraction of this drawing (capacitance only) in every bench, and
+`signoff/decoder.toml` judges the block alone. Commit e9d25cc recorded 2,431 capacitors and 2,461 fF of wire in
+all for an extraction of an earlier state of this drawing, without naming the run that read them. The table's
+figures are from `signoff run signoff/decoder.toml` in the CI run of commit 5d45dfd (SIGNOFF PASS, delay_step at every corner and
 both temperature ends), with the wire per net read by `python3 -m hayline.netcap` from the extraction of commit
 27ed5e3, the same drawing.
 
