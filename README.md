@@ -232,9 +232,9 @@ column lines under its MIM. The line has five stages behind the mux, the first u
 The lane's configuration simulates Magic's extraction of this drawing (capacitance only) in every bench, and
 `signoff/decoder.toml` judges the block alone. Commit e9d25cc recorded 2,431 capacitors and 2,461 fF of wire in
 all for an extraction of an earlier state of this drawing, without naming the run that read them. The table's
-figures are from `signoff run signoff/decoder.toml` in the CI run of commit 5d45dfd (SIGNOFF PASS, delay_step at every corner and
-both temperature ends), with the wire per net read by `python3 -m hayline.netcap` from the extraction of commit
-27ed5e3, the same drawing.
+figures are from `signoff run signoff/decoder.toml` in the CI run of commit 5d45dfd (SIGNOFF PASS, delay_step at
+every corner and both temperature ends), with the wire per net read by `python3 -m hayline.netcap` from the
+extraction of commit 27ed5e3, the same drawing.
 
 | figure | limit | value |
 |---|---|---|
