@@ -314,8 +314,9 @@ and 259 CPU minutes. The decoder's netlist, its design notes and attempt records
 project's files were read against the plan and the project's rules (R24 to R33). The plan's sections on the line,
 the logic, the model, the budgets, the benches and the layout were changed, and the changed parts were worked
 through concrete cases by reading and with small decks on the kit's models that are not part of the project (R34
-to R38). The lane's own waveforms at the decoder's input and md were timed at every corner (R39). The table lists
-the sixteen findings.
+to R38). The lane's own waveforms at the decoder's input and md were timed at every corner (R39). A figure below
+comes from the CI run of commit 5d45dfd on the extracted decoder unless its row names another source, and the
+figures of R34 and R36 come from those small decks. The table lists the sixteen findings.
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +330,8 @@ the sixteen findings.
    * - R24
      - The edge flop's output NAND takes d while its node b is dynamic. An Md edge within about 60 ps before m
        falls leaves b part-charged, and the flop later clears the latch wrongly when Md falls again while the
-       clock holds. Setup is 60.6 ps at tt and 43.6 ps at ff on the extraction, and the clear flop's clock to
-       latch is 373 ps at ss, so benches aperture and decoder_tb stop at ss.
+       clock holds. Setup is 60.6 ps at tt and 43.6 ps at ff, and the clear flop's clock to latch is 373 ps at ss
+       (bench aperture on the extraction of commit 6d9e9b6), so benches aperture and decoder_tb stop at ss.
      - serious
      - Flops whose output stage takes only the clock and the captured node, on matched local copies of m and Md,
        reset outside the stack, with the latch's nodes buffered.
@@ -338,21 +339,23 @@ the sixteen findings.
        and clock_to_latch; decoder_tb's rows at ss.
    * - R25
      - The target trains the line's delay to 750 ps, but the decoder blanks until its flops decide, (setup -
-       hold) / 2 later. With the extracted flops the blanking runs about 27 ps long at tt.
+       hold) / 2 later. With the extracted flops (bench aperture, commit 6d9e9b6) the blanking runs about 27 ps
+       long at tt.
      - moderate
      - The target centres the decoder's blanking, with each flop's decision point taken on its own polarity.
      - the target register's reset value, and bench model's per-polarity aperture items from the same offset.
    * - R26
-     - The model's margins leave out the flops' aperture, so margin_late reads met at tt and ff. With the aperture
-       it falls to about 14 ps at tt.
+     - The model's margins leave out the flops' aperture, so margin_late reads met at tt and ff. Less the 60.6 ps
+       setup of bench aperture (commit 6d9e9b6) it falls from 74.2 to about 14 ps at tt.
      - serious
      - Setup is taken off the late side and hold off the early side, per flop and polarity, from a sweep of the
        extracted flops at the corner.
      - bench model at tt, ss and ff with the aperture in its margins (rows margin_early and margin_late), which
        retires the pending key model-aperture.
    * - R27
-     - The model's mismatch is sized from three samples at one temperature, its temperature drift is a secant over
-       -40 to 105 C (0.011 ps/C at ss while the rise-fall difference swings 53 ps), supply is measured one way
+     - The model's mismatch is sized from three samples at one temperature, and its temperature drift is a secant
+       over -40 to 105 C (0.011 ps/C at ss in the long model runs of commit 853672f) although the line's rise-fall
+       difference changes sign between the two ends at ss (Design notes, section 4.16). Supply is measured one way
        only, the 30 mV is tied to no RTL constant, and the agreement row compares on the pattern that the front
        end was fitted on, unsigned.
      - moderate
@@ -368,22 +371,25 @@ the sixteen findings.
        and temperature end with mismatch.
    * - R29
      - The stages' switches turn on at threshold on the previous node's slow ramp and carry the current, so tau
-       follows the supply: 35.6 ps for 30 mV at ss -40 C, and 30.4 ps of drift in the model against 10 ps.
+       follows the supply: 35.6 ps for 30 mV at ss -40 C (Design notes, section 4.15), and 30.4 ps of drift in
+       bench model against 10 ps.
      - serious
      - Restoring inverters starved from the same bias, or a shorter recalibration period for what remains.
      - open: the line redrawn with restoring stages. Then a drift figure from the line at the trained code at
        every corner, and the model's drift item.
    * - R30
      - The mux's ring branch is a quarter stronger than its data branch, a trim made on the schematic at tt, and
-       Md returns to the mux over 40 fF from the line's far end. The ring half-period sits 3.0, -12.8 and 5.5 ps
-       from tau at tt, ss and ff, which costs 21.4 ps of centring on the late side at ss.
+       Md returns to the mux over 40 fF from the line's far end (extraction of commit 27ed5e3). The ring
+       half-period sits 3.0, -12.8 and 5.5 ps from tau at tt, ss and ff in bench model, which costs 21.4 ps of
+       centring on the late side at ss.
      - moderate
      - The line folds so that Md ends beside the mux and the flops, and the two branches are equal.
      - open: the line redrawn with a fold and equal branches. Then row ring_offset at tt, ss and ff, and the ring
        offset of ``make crossed``.
    * - R31
      - The second drawing keeps a row-and-channel band for the line. Every pin rises to a shared met1 channel
-       whose tracks are chosen by hand, and about 10 fF of each stage node is coupling there.
+       whose tracks are chosen by hand, and about 10 fF of each stage node is coupling there (Design notes,
+       sections 13.1 and 14.6).
      - moderate
      - The line is one stage cell placed as an array, with its node local to the cell, and folded.
      - open: the line redrawn as an array of one stage cell with a fold. Then the extracted wire per stage node
@@ -412,8 +418,8 @@ the sixteen findings.
        and the four data delays at code 0.
    * - R35
      - The two flops see opposite polarities of Md, and their decision points differ by 12 to 14 ps (set 6.5 ps,
-       clear 18.8 ps at tt). One reset value centres only one of them, and the worst setup plus the worst hold
-       (35.7 ps) exceeds the window that each flop alone meets.
+       clear 18.8 ps at tt, bench aperture on the extraction of commit 6d9e9b6). One reset value centres only one
+       of them, and the worst setup plus the worst hold (35.7 ps) exceeds the window that each flop alone meets.
      - serious
      - The flop rows bound the worst setup plus the worst hold over both flops. The target centres the mean of
        both decision points and the mux's rise-fall trim the rest, and the model applies each flop to its own
@@ -429,9 +435,10 @@ the sixteen findings.
      - open: the line redrawn with restoring stages starved from the bias, and the recalibration period
        shortened. Then the drift figure at ss and the datasheet's recalibration section.
    * - R37
-     - The range arithmetic used F of about 120 ps, but the drawn lines measured 180 to 222 ps, and five restoring
-       inverters push it to about 260 ps, which asks Cu / Cf of 3.6 to 4.2 against the drawn 1.82. With every
-       stage non-inverting the loop's parity flips and the ring would not oscillate.
+     - The range arithmetic used F of about 120 ps, but the drawn lines measured 180 to 222 ps (Design notes,
+       sections 13 and 14), and five restoring inverters push it to about 260 ps, which asks Cu / Cf of 3.6 to
+       4.2 against the drawn 1.82. With every stage non-inverting the loop's parity flips and the ring would not
+       oscillate.
      - serious
      - The stage count is chosen from the arithmetic with the measured F (three loaded stages ask 2.8 to 3.2),
        the loop is counted to invert, and the last stage is a cell of its own.
@@ -439,7 +446,8 @@ the sixteen findings.
        and k on the extraction, and decoder_tb's ring at every corner.
    * - R38
      - The delayline row's ten samples a corner are five draws, seeded alike at every corner and temperature, so
-       sigma rests on four degrees of freedom. Rerunning them in bench model costs 47 CPU minutes.
+       sigma rests on four degrees of freedom. Rerunning them in bench model costs 47 CPU minutes (runs of bench
+       delayline on the extraction of commit 400f22a).
      - moderate
      - Bench model draws ten seeds of its own at the codes next to the trained one and prints how many.
      - bench model's printed draws, drift interval and slopes.
