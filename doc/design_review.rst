@@ -436,9 +436,9 @@ figures of R34 and R36 come from those small decks. The table lists the sixteen 
        shortened. Then the drift figure at ss and the datasheet's recalibration section.
    * - R37
      - The range arithmetic used F of about 120 ps, but the drawn lines measured 180 to 222 ps (Design notes,
-       sections 13 and 14), and five restoring inverters push it to about 260 ps, which asks Cu / Cf of 3.6 to
-       4.2 against the drawn 1.82. With every stage non-inverting the loop's parity flips and the ring would not
-       oscillate.
+       sections 12.9, 13.4 and 14.4), and five restoring inverters push it to about 260 ps, which asks Cu / Cf of
+       3.6 to 4.2 against the drawn 1.82. With every stage non-inverting the loop's parity flips and the ring
+       would not oscillate.
      - serious
      - The stage count is chosen from the arithmetic with the measured F (three loaded stages ask 2.8 to 3.2),
        the loop is counted to invert, and the last stage is a cell of its own.
