@@ -326,10 +326,13 @@ the channel's loss plot, the eye plots of the last lane run at tt and the model'
 `make layout` draws the decoder into `build/layout/decoder.gds` (never committed) and `make layout-plot` renders
 `doc/plots/decoder_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
 `make model-long` runs the model for 10^6 bits a lane at tt, ss and ff (`LONG_CORNERS`, `LONG_BITS`) and writes
-`doc/model-long.rst`. `make rate-sweep` runs the model and the logic's calibration at eight rates from 0.8 to
+`doc/model-long.rst`, in which a corner whose run exited non-zero is marked, and the target then fails. signoff sim
+also exits non-zero when a row misses. `make rate-sweep` runs the model and the logic's calibration at eight rates from 0.8 to
 1.4 Gb/s at tt, ss and ff (`RATE_CORNERS`) through `bench/rates.toml`, on two cores, and writes
 `doc/rate-sweep.rst`. It took 116 CPU minutes and 79 minutes of wall time on commit e26b703. `make crossed`
-runs the block benches at the crossed corners of `bench/crossed.toml`, one run at a time, and writes the table of `doc/crossed-corners.rst`. It is not part of CI. CI runs `.ci/run`, which
+runs the block benches at the crossed corners of `bench/crossed.toml`, one run at a time, and writes the table of
+`doc/crossed-corners.rst` with each run's exit status and time. It fails after writing the table when a run exited
+non-zero or its status or time is unknown. It is not part of CI. CI runs `.ci/run`, which
 calls `make test` and prints the pending list.
 
 ## 4. Files
