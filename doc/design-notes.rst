@@ -564,8 +564,8 @@ slip applied).
 =========
 
 The decoder is drawn by ``layout/decoder.py`` (gdstk) and judged alone in ``signoff/decoder.toml``: DRC in KLayout
-and Magic, LVS, and bench delayline on Magic's extraction (capacitance only). Figures below name this session's
-runs; the attempts on the drawn line are recorded in ``doc/attempts/drawn_line-1.rst`` to ``-3.rst``.
+and Magic, LVS, and bench delayline on Magic's extraction (capacitance only). Figures below name the runs that
+made them; the attempts on the drawn line are recorded in ``doc/attempts/drawn_line-1.rst`` to ``-3.rst``.
 
 9.1 The detector's taps loaded the line
 ---------------------------------------
@@ -1035,7 +1035,7 @@ devices. The cell's right edge faces the stage node, a met3 vertical that runs u
 in the band. The row and column lines run along each array row on met2, fed by met3 verticals at the array's
 left from the row and column decoders above it. Unit i sits in row (i - 1) / 5 of stage ((i - 1) mod 5) + 2, so
 each row holds five consecutive units and needs at most six lines. Stage 1 carries no units and takes a column of
-the same width. Figures in this section come from ``signoff run signoff/decoder.toml`` or from this session's runs
+the same width. Figures in this section come from ``signoff run signoff/decoder.toml`` or from runs
 of bench delayline on Magic's extraction (capacitance only) of the commit named, without mismatch.
 
 13.1 Wire left on the stage nodes
@@ -1132,7 +1132,7 @@ column lines, and the bank is eight rows high. The loaded stages' current source
 (41.6 and 166.4 um) in columns 14.5 um wide (15.3 um for stage 3, which also holds the recovered clock's tap),
 and each unit's MIM is 2.88 x 2.4 um, 1.2 times the old area. Figures in this section come from bench delayline
 on Magic's extraction (capacitance only), from ``signoff sim signoff/hayline.toml delayline`` with its five
-mismatch samples where a table says so, and otherwise from this session's runs of the same bench on one extracted
+mismatch samples where a table says so, and otherwise from runs of the same bench on one extracted
 netlist without mismatch. A probe is such a run on a copy of the extracted netlist with device widths scaled or
 devices taken out, and the wire left as drawn.
 
