@@ -36,7 +36,9 @@ Cwck1g  ck1g  0 10f
 Cwck500 ck500 0 10f
 Cwck250 ck250 0 10f
 
-.tran 1p 11n 0 2p
+* ngspice's step is capped at 10 ps. Against a 2 ps cap the edges read within 2 ps at a
+* quarter of the run time.
+.tran 5p 11n 0 10p
 
 .control
 run

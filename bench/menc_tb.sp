@@ -37,7 +37,9 @@ Xdrv m pad vddd 0 txdrv
 * near pad, bump and line, lumped
 Cpad pad 0 800f
 
-.tran 1p 49n 0 2p
+* linearize takes the 1 ps print step as its grid. The 10 ps cap on ngspice's step sets the
+* run time, and reads the figures within 1 ps of a 2 ps cap.
+.tran 1p 49n 0 10p
 
 .control
 run

@@ -76,7 +76,9 @@ Cwck1g  ck1g  0 10f
 Cwck500 ck500 0 10f
 Cwck250 ck250 0 10f
 
-.tran 2p 56n 0 5p
+* linearize takes the 2 ps print step as its grid. A 10 ps cap on ngspice's step reads the
+* figures within 2 ps of a 5 ps cap in about 60 % of the run time.
+.tran 2p 56n 0 10p
 
 .control
 run

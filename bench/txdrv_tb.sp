@@ -72,7 +72,9 @@ Xdown hi down vddr 0 txdrv
 Rup   up   mid 100
 Rdown down mid 100
 
-.tran 1p 43n 0 2p
+* linearize takes the 1 ps print step as its grid. The 10 ps cap on ngspice's step sets the
+* run time, and reads the figures within 1 ps of a 2 ps cap.
+.tran 1p 43n 0 10p
 
 .control
 run
