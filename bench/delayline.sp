@@ -121,8 +121,10 @@ alter @vc2[pwl] = cw2
 alter @vc3[pwl] = cw3
 alter @vc4[pwl] = cw4
 let tstop = nw*tw
-* A 10 ps step reads the sweep's delays within 1 ps of a 5 ps step (tt, schematic) at
-* three quarters of its time. The class figures below keep 5 ps.
+* Only m and md are read. Keeping every node of the extraction cost about 8 % of the run.
+save v(m) v(xdut.md)
+* The fourth argument alone caps ngspice's step, at 40 ps here and 20 ps for the classes
+* below. The print step does not bear on the time points once a cap is given.
 tran 10p $&tstop 0 40p
 
 let swing = vecmax(v(m)) - vecmin(v(m))
