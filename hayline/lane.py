@@ -267,6 +267,8 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
         "",
         "* KLU takes about a third off this deck's run time against the default sparse solver",
         ".options klu",
+        "* Only the waves written below are kept, so that the extraction's nodes stay out of memory",
+        ".save " + " ".join(WAVES),
         f".tran {timing.step * 1e12:g}p {timing.stop * 1e12:.0f}p",
         ".control",
         "run",

@@ -123,6 +123,13 @@ def test_word_sources_carry_the_prbs_in_order(tmp_path):
     assert prbs.prbs7(4 * timing.words).reshape(-1, 4)[:, 0][0] == 0
 
 
+def test_deck_keeps_only_the_waves_it_writes(tmp_path):
+    rows = deck_text(tmp_path).splitlines()
+    saved = next(row for row in rows if row.startswith(".save ")).split()[1:]
+    written = next(row for row in rows if row.startswith("wrdata ")).split()[2:]
+    assert saved == written == list(lane.WAVES)
+
+
 # ---- figures ----
 
 def synthetic_far_pad(timing, bits, delay, upright):
