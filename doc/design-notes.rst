@@ -415,6 +415,76 @@ comes from the small-signal gate current at 1 MHz.
 Parsing every field of a 130,000-row waveform in Python took 2.3 s. The reader uses numpy's loader and goes line
 by line only after a failure, to name the bad line.
 
+6.5 The step cap, not the print step
+------------------------------------
+
+Notes 6.1 and 6.2 took the print step as a cap on ngspice's step. That holds only for a transient that gives no
+largest step. Once one is given, the print step does not bear on the time points. clkbuf_tb at tt -40 C read every
+figure the same to the last digit with a 1 ps and a 5 ps print step under a 20 ps cap, and a delayline deck at tt
+27 C with print steps of 40 and 20 ps in place of 10 and 5 ps took 3,386 and 1,801 time points against 3,388 and
+1,803 and read every figure the same to 0.001 ps. delayline's class figures, which note 6.2 placed at a 5 ps step,
+have been read at its 20 ps cap. In a deck that gives a cap, the cap alone sets the cost and the accuracy.
+
+These were probe runs at commit 4586db1, each run alone by ngspice with only the tran line changed. The clkbuf_tb
+probe was the run.sp that ``signoff sim`` wrote for the bench (schematic). The delayline probe was the bench's deck
+behind the header and netlist that ``signoff sim`` wrote for bench lane at tt (extracted decoder, no mismatch).
+
+6.6 Block benches on 2 and 5 ps caps
+------------------------------------
+
+clkbuf_tb, menc_tb and txdrv_tb capped ngspice's step at 2 ps, ser4_tb and rxfront_tb at 5 ps and des4_tb at
+20 ps, so most of their time points fell between edges, where nothing moves. The caps are now 10 ps, and 30 ps in
+des4_tb. Print steps that linearize reads as its grid stay as they were (1 ps in menc_tb, txdrv_tb and des4_tb,
+2 ps in ser4_tb and rxfront_tb). A 20 ps cap in clkbuf_tb and ser4_tb, and a 40 ps cap in des4_tb, moved figures
+by 3 to 6 ps in probe runs and were not kept.
+
+The table compares ``signoff sim signoff/hayline.toml BENCH --corner tt`` before (commit 4586db1) and after
+(commits 1edf446 and f461a58), with the user CPU time of the whole command at both temperature ends where the
+rows name them. The cells are schematic. Each pair ran on 8 cores shared with other simulations, so a time can
+read up to about a third high, and the later runs of ser4_tb and des4_tb met the heavier load.
+
+==========  ====  ============  ===========  =========================================
+bench       runs  CPU before    CPU after    largest change of a printed figure
+==========  ====  ============  ===========  =========================================
+clkbuf_tb   2     69.3 s        23.9 s       1.6 ps (rise_250m_ps at -40 C)
+ser4_tb     2     167.0 s       125.4 s      2 ps (hold_ps)
+menc_tb     2     39.4 s        12.0 s       1 ps (symbol_error_ps at -40 C)
+txdrv_tb    2     29.5 s        8.5 s        0.3 ps (fall_ps), 3 mV (far_swing_mv)
+rxfront_tb  1     36.4 s        20.6 s       0.13 ps (interval_boundary_ps)
+des4_tb     2     271.1 s       195.8 s      2 ps (hold_ps at -40 C)
+==========  ====  ============  ===========  =========================================
+
+Every row met before is met after, with the same bits and errors. As a probe, one ser4_tb run at -40 C took
+46.7 s against about 80 s in the bench, and des4_tb at the 30 ps cap took 10,117 time points against 12,939.
+
+6.7 Waves kept by the decoder decks
+-----------------------------------
+
+delayline and the lane deck kept every node of the extracted decoder, the channel and the other cells at every time
+point, though they read two and twelve waves. Each now saves only those waves. Bench delayline at tt (ten runs,
+``signoff sim signoff/hayline.toml delayline --corner tt``, extracted) took 1,858 CPU seconds on commit 83c6114
+against 1,988 on commit 4586db1, the two benches running side by side, and read all 540 printed figures the same.
+The lane deck of bench lane at tt, run alone as a probe with the same change, read every transistor figure that
+the bench prints (errors, bits, eyes, rclk jitter, energy, intervals and margins) the same to four digits.
+
+6.8 Steps and methods tried on the decoder decks
+------------------------------------------------
+
+Three changes to the decoder decks cost accuracy or time and were not kept. Each was a probe of the decks that
+``signoff sim`` wrote at tt on commit 4586db1, extracted, against the same deck unchanged.
+
+==============================  ================================  =======================================
+change                          time                              figures
+==============================  ================================  =======================================
+delayline sweep, 80 ps cap      6 % less, 24 % fewer time points  max_ps 6.8 ps and step_ps 2.6 ps higher
+lane deck, 40 ps cap            6 % less CPU time                 rclk_jitter_ps 3.8 ps higher, lane_margin_late_ps 3.0 ps lower
+delayline, Gear integration     35 % more, 19 % more time points  not compared
+==============================  ================================  =======================================
+
+In both decks the time goes to the edges, where the truncation error and not the cap sets the step. The sweep
+takes 4.4 Newton iterations a time point and spends three quarters of its time loading the devices (ngspice's
+rusage), so a larger cap saves only the cheap steps between windows.
+
 7. Logic
 ========
 
