@@ -121,7 +121,7 @@ alter @vc2[pwl] = cw2
 alter @vc3[pwl] = cw3
 alter @vc4[pwl] = cw4
 let tstop = nw*tw
-* Only m and md are read. Keeping every node of the extraction cost about 8 % of the run.
+* Only m and md are read. Keeping every node of the extraction cost about 6 % of the run.
 save v(m) v(xdut.md)
 * The fourth argument alone caps ngspice's step, at 40 ps here and 20 ps for the classes
 * below. The print step does not bear on the time points once a cap is given.
