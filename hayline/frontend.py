@@ -243,7 +243,7 @@ def patterns(run):
 def characterise(env, folder, channel, run=Run()):
     """Run the front end at the corner and fit its edge terms; also return the check figures."""
     victim, neighbours = patterns(run)
-    ngspice.run(deck(env, run, victim, neighbours, channel), folder / "front", "front", reuse=ngspice.REUSE)
+    ngspice.run(deck(env, run, victim, neighbours, channel), folder / "front", "front")
     wave = waveform.read_wrdata(folder / "front" / "front.txt", WAVES)
     start, stop = run.window
     times, senses = eye.crossings(wave["time"], wave["v(mr)"], env.vdd / 2, start, stop)

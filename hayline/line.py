@@ -267,7 +267,7 @@ def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=T
     data, width, ring, ring_start, stop = plan(data_codes, ring_codes, tau_max, ring_guess, bit)
     text = deck(header, env.netlist, vdd, data, ring, ring_start, stop,
                 f"hayline delay line {name} at {env.corner}", bit)
-    ngspice.run(text, folder / name, name, reuse=ngspice.REUSE)
+    ngspice.run(text, folder / name, name)
     wave = waveform.read_wrdata(folder / name / "line.txt", WAVES)
     time = wave["time"]
 

@@ -2,10 +2,8 @@
 # ngspice.py          batch ngspice runs and their printed figures
 # ==============================================================================
 
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -33,31 +31,16 @@ class SimulationError(RuntimeError):
     pass
 
 
-# Runs that any bench may reuse, by the hash of their deck and included files
-REUSE = Path(__file__).resolve().parent.parent / "build" / "reuse"
-
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.IGNORECASE)
 
 
-def run(deck, folder, name, minutes=40, reuse=None):
-    """Run one deck in batch mode in its own folder; return the log text.
-
-    reuse names a folder of earlier runs. A deck whose text and every included file are the same
-    as an earlier run's takes that run's log and output files instead of running again, so two
-    benches at one corner simulate the decoder's line once.
-    """
+def run(deck, folder, name, minutes=40):
+    """Run one deck in batch mode in its own folder; return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    key = deck_key(deck, folder) if reuse else None
-    if key and restore(Path(reuse) / key, folder, name):
-        log = (folder / f"{name}.log").read_text()
-        check(log, f"{name} (reused; see {folder / name}.log)")
-        return log
-    before = {entry.name: entry.stat().st_mtime_ns for entry in folder.iterdir() if entry.is_file()}
     env = dict(os.environ, HOME=str(folder))
     try:
         done = subprocess.run(
@@ -77,97 +60,7 @@ def run(deck, folder, name, minutes=40, reuse=None):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
     check(log, f"{name} (see {folder / name}.log)")
-    if key:
-        written = [entry for entry in folder.iterdir() if entry.is_file()
-                   and before.get(entry.name) != entry.stat().st_mtime_ns and entry.name != path.name]
-        store(Path(reuse) / key, written)
     return log
-
-
-# ------------------------------------------------------------------------------
-# Runs reused between benches
-# ------------------------------------------------------------------------------
-
-def deck_key(deck, folder):
-    """Hash of a deck with each included file's content in place of its path, or None when an
-    included file is missing, so that the run is made and nothing is reused."""
-    digest = hashlib.sha256()
-    digest.update(version().encode())
-    digest.update(SPICEINIT.encode())
-    try:
-        digest.update(resolved(deck, Path(folder), {}).encode())
-    except FileNotFoundError:
-        return None
-    return digest.hexdigest()
-
-
-def resolved(text, base, seen):
-    """text with every .include and .lib path replaced by the hash of that file, nested
-    includes resolved against the including file's folder. Comment lines are left out, because
-    signoff heads each bench's copy of the cells with the bench's name."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            target = Path(match.group(1))
-            target = target if target.is_absolute() else base / target
-            line = line.replace(match.group(1), file_hash(target.resolve(), seen))
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def file_hash(path, seen):
-    if path not in seen:
-        if not path.is_file():
-            raise FileNotFoundError(path)
-        seen[path] = "in-progress"
-        text = path.read_text(errors="replace")
-        seen[path] = hashlib.sha256(resolved(text, path.parent, seen).encode()).hexdigest()
-    return seen[path]
-
-
-_VERSION = []
-
-
-def version():
-    """ngspice's version line, so that runs of another ngspice are never reused."""
-    if not _VERSION:
-        try:
-            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-        except FileNotFoundError as error:
-            raise SimulationError("ngspice is not on PATH") from error
-        _VERSION.append(done.stdout.strip())
-    return _VERSION[0]
-
-
-def store(entry, files):
-    """Keep a run's output files under entry; the marker is written last, so a half-written
-    entry is never read."""
-    partial = entry.with_name(f"{entry.name}.{os.getpid()}")
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir(parents=True)
-    for path in files:
-        shutil.copy2(path, partial / path.name)
-    (partial / "complete").write_text("\n".join(sorted(path.name for path in files)) + "\n")
-    try:
-        partial.rename(entry)
-    except OSError:
-        shutil.rmtree(partial, ignore_errors=True)     # another run stored the same deck first
-
-
-def restore(entry, folder, name):
-    """Copy a stored run's files into folder; False when there is no complete entry."""
-    marker = entry / "complete"
-    if not marker.is_file():
-        return False
-    names = marker.read_text().split()
-    if f"{name}.log" not in names or not all((entry / item).is_file() for item in names):
-        return False
-    for item in names:
-        shutil.copy2(entry / item, folder / item)
-    return True
 
 
 def check(log, where):

@@ -39,13 +39,12 @@ def test_later_figures_replace_earlier_ones():
     assert ngspice.figures("tau_ps = \n") == {}
 
 
-# ---- runs reused between benches ----
+# ---- a run in its own folder ----
 
 RC = """rc step
-.include {include}
 V1 a 0 pwl(0 0 1n 0 1.1n 1)
 R1 a b 1k
-C1 b 0 {{cap}}
+C1 b 0 1p
 .control
 tran 10p 5n
 wrdata out.txt v(b)
@@ -54,53 +53,15 @@ wrdata out.txt v(b)
 """
 
 
-def write_include(folder, cap, nested="1p"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "inner.spice").write_text(f".param base={nested}\n")
-    (folder / "outer.spice").write_text(f".include inner.spice\n.param cap={cap}\n")
-    return folder / "outer.spice"
-
-
-def test_an_identical_deck_is_reused_without_running(tmp_path, monkeypatch):
-    reuse = tmp_path / "reuse"
-    deck = RC.format(include=write_include(tmp_path / "a", "1p"))
-    first = ngspice.run(deck, tmp_path / "run1", "rc", reuse=reuse)
-    expected = (tmp_path / "run1" / "out.txt").read_text()
-
-    other = RC.format(include=write_include(tmp_path / "b", "1p"))
-    calls = []
-    monkeypatch.setattr(ngspice.subprocess, "run", lambda *a, **k: calls.append(a))
-    second = ngspice.run(other, tmp_path / "run2", "rc", reuse=reuse)
-    assert calls == []
-    assert second == first
-    assert (tmp_path / "run2" / "out.txt").read_text() == expected
-
-
-def test_a_changed_include_changes_the_key(tmp_path):
-    base = RC.format(include=write_include(tmp_path / "a", "1p"))
-    key = ngspice.deck_key(base, tmp_path)
-    assert key == ngspice.deck_key(RC.format(include=write_include(tmp_path / "b", "1p")), tmp_path)
-    assert key != ngspice.deck_key(RC.format(include=write_include(tmp_path / "c", "2p")), tmp_path)
-    assert key != ngspice.deck_key(RC.format(include=write_include(tmp_path / "d", "1p", "3p")), tmp_path)
-    assert key != ngspice.deck_key(base.replace("5n", "6n"), tmp_path)
-
-    commented = tmp_path / "e" / "outer.spice"
-    write_include(tmp_path / "e", "1p")
-    commented.write_text("* the cells of another bench\n" + commented.read_text())
-    assert key == ngspice.deck_key(RC.format(include=commented), tmp_path)
-
-
-def test_a_missing_include_is_never_reused(tmp_path):
-    assert ngspice.deck_key(RC.format(include=tmp_path / "absent.spice"), tmp_path) is None
-
-
-def test_an_incomplete_entry_is_run_again(tmp_path):
-    reuse = tmp_path / "reuse"
-    deck = RC.format(include=write_include(tmp_path / "a", "1p"))
-    key = ngspice.deck_key(deck, tmp_path / "run")
-    (reuse / key).mkdir(parents=True)
-    (reuse / key / "rc.log").write_text("stale\n")
-    log = ngspice.run(deck, tmp_path / "run", "rc", reuse=reuse)
-    assert "stale" not in log
-    values = [float(line.split()[1]) for line in (tmp_path / "run" / "out.txt").read_text().split("\n") if line.strip()]
+def test_a_deck_runs_in_its_own_folder_and_writes_nothing_else(tmp_path):
+    folder = tmp_path / "run"
+    ngspice.run(RC, folder, "rc")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
+    assert (folder / "rc.log").is_file()
+    values = [float(line.split()[1]) for line in (folder / "out.txt").read_text().split("\n") if line.strip()]
     assert abs(values[-1] - 0.981) < 0.003     # 1k into 1p, 3.95 time constants after the step
+
+
+def test_a_deck_that_fails_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(RC.replace("v(b)", "v(nowhere)"), tmp_path / "run", "rc")
