@@ -11,7 +11,8 @@ from hayline import eye, ngspice, prbs, waveform
 TERMS = ("delay", "polarity", "history2", "history3", "history4", "polarity_history2",
          "neighbour_a", "neighbour_b")
 WAVES = ("v(mr)", "v(padf)")
-NEIGHBOUR_SEEDS = (0x15, 0x6A)
+NEIGHBOUR_SEEDS = (0x15, 0x6A)    # the lane deck's neighbours, PRBS7
+FIT_SEED = 7                      # the fit's own random bits, so the lane's PRBS7 is a pattern it never saw
 
 
 class FrontEndError(RuntimeError):
@@ -235,8 +236,9 @@ def deck(env, run, victim, neighbours, channel):
 
 
 def patterns(run):
-    victim = prbs.manchester(prbs.prbs7(run.bits))
-    neighbours = [prbs.manchester(prbs.prbs7(run.bits, seed=seed)) for seed in NEIGHBOUR_SEEDS]
+    """Victim and neighbour symbols of the fit, from fixed-seed random bits."""
+    bits = np.random.default_rng(FIT_SEED).integers(0, 2, size=(3, run.bits), dtype=np.int8)
+    victim, *neighbours = [prbs.manchester(row) for row in bits]
     return victim, neighbours
 
 

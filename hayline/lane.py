@@ -24,12 +24,14 @@ WAVES = ("v(padf)", "v(mr)", "v(rclk)", "v(rxclk)", "v(rw0)", "v(rw1)", "v(rw2)"
          "i(vlane)", "v(m)", "v(q)", "v(xdec.md)")
 BENCHES = ("model", "lane", "lane_fast")
 LANE_BITS = {"lane": 1e-9, "lane_fast": 0.8e-9}   # bit period of each lane bench
+CHANNEL = ROOT / "channel" / "channel.spice"
 TEMPERATURE_ENDS = (-40.0, 105.0)
-MISMATCH_SEEDS = (11, 12, 13)
-# ngspice runs at a time in the line's mismatch and drift step, one thread each
-LINE_WORKERS = 4
-# decks that the nominal line's 32 codes are split into, run side by side
-LINE_PARTS = 2
+# ten mismatch draws of the bench's own, five at each temperature end
+MISMATCH_SEEDS = tuple(range(11, 21))
+MISMATCH_TEMPERATURES = TEMPERATURE_ENDS * 5
+WORKERS = 4                     # ngspice runs at a time, one thread each; HAYLINE_WORKERS sets another
+LINE_PARTS = 2                  # decks the nominal line's 32 codes are split into
+APERTURE_FIGURES = ("setup_set_rise_ps", "hold_set_rise_ps", "setup_clear_fall_ps", "hold_clear_fall_ps")
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
 
@@ -279,8 +281,29 @@ def lane_deck(env, code, timing, stdcells, victim, neighbours):
 
 
 # ------------------------------------------------------------------------------
-# Block runs for the model
+# Block runs
 # ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Blocks:
+    fit: frontend.Fit
+    checks: dict
+    nominal: line.LineTable
+    mismatch: model.Mismatch = None
+    drift: model.Drift = None
+    aperture: margin.Aperture = None
+
+
+def workers():
+    text = os.environ.get("HAYLINE_WORKERS", str(WORKERS))
+    try:
+        count = int(text)
+    except ValueError as error:
+        raise LaneError(f"HAYLINE_WORKERS must be a whole number, got {text!r}") from error
+    if count < 1:
+        raise LaneError(f"HAYLINE_WORKERS must be at least 1, got {count}")
+    return count
+
 
 def nearest_code(table, tau):
     good = np.flatnonzero(np.isfinite(table.tau))
@@ -295,85 +318,124 @@ def adjacent(code):
     return [first, first + 1, first + 2]
 
 
-def line_delays(env, bit=model.BIT):
-    """Data delays of the nominal line over every code."""
-    codes = list(range(line.CODES))
-    data = line.run(env, env.folder / "line", "data", codes, bit=bit, parts=LINE_PARTS)
-    return line.table(codes, data["delays"])
+def split(codes, parts=LINE_PARTS):
+    size = -(-len(codes) // parts)
+    return [codes[index * size:(index + 1) * size] for index in range(parts) if codes[index * size:(index + 1) * size]]
 
 
-def line_rest(env, first, bit=model.BIT, ring_half=None):
-    """Ring half-periods, the draw's sizes and the drift slopes, LINE_WORKERS runs at a time.
+def joined(results):
+    """Data delays and ring half-periods of consecutive pieces of the codes, in order."""
+    delays = {name: np.concatenate([result["delays"][name] for result in results]) for name in line.VARIANTS}
+    rings = [result["ring_half"] for result in results if result["ring_half"] is not None]
+    return delays, (np.concatenate(rings) if rings else None)
 
-    ring_half, when given, is the nominal ring from an earlier run at the corner, which no
-    bit period bears on, and the ring is not run again.
+
+def aperture_deck(env):
+    return "\n".join([f"hayline edge flops' aperture at {env.corner}", f".include {env.header}",
+                      f".include {env.netlist}", body_of(ROOT / "bench" / "aperture.sp")])
+
+
+def read_aperture(log):
+    """Each flop's setup and hold from bench aperture's printed figures."""
+    found = ngspice.figures(log)
+    missing = [name for name in APERTURE_FIGURES if name not in found]
+    if missing:
+        raise LaneError(f"bench aperture printed no {', '.join(missing)}")
+    values = [found[name] * 1e-12 for name in APERTURE_FIGURES]
+    if not all(np.isfinite(value) and abs(value) < 1e-9 for value in values):
+        raise LaneError(f"bench aperture printed an unreadable figure: {values}")
+    return margin.Aperture(*values)
+
+
+def run_aperture(env, folder):
+    return read_aperture(ngspice.run(aperture_deck(env), folder, "aperture"))
+
+
+def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
+    """Front-end fit and the nominal line at one bit period; with draws, the line's mismatch
+    samples and drift runs too, and with aperture the edge flops' setup and hold.
+
+    ring_half, when given, is the nominal ring from an earlier run of the same bench at the
+    corner, which no bit period bears on, and the ring is not run again.
     """
     codes = list(range(line.CODES))
     folder = env.folder / "line"
-    guess = line.expected_half(first)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        front = pool.submit(frontend.characterise, env, env.folder, CHANNEL, frontend.Run(bit=bit))
+        flops = pool.submit(run_aperture, env, env.folder / "aperture") if aperture else None
+        data = [pool.submit(line.run, env, folder, f"data{index}", part, bit=bit)
+                for index, part in enumerate(split(codes))]
+        delays, _ = joined([job.result() for job in data])
+        first = line.table(codes, delays)
+        guess = line.expected_half(first)
+        if ring_half is None:
+            ring = [pool.submit(line.run, env, folder, f"ring{index}", [], part, guess)
+                    for index, part in enumerate(split(codes))]
+        if draws:
+            runs = draw_runs(env, pool, folder, first, guess, bit)
+        if ring_half is None:
+            _, ring_half = joined([job.result() for job in ring])
+        nominal = replace(first, ring_half=np.asarray(ring_half))
+        mismatch = drift = None
+        if draws:
+            mismatch, drift = draw_results(env, runs, nominal)
+        fit, checks = front.result()
+        return Blocks(fit, checks, nominal, mismatch, drift, flops.result() if flops else None)
+
+
+def draw_runs(env, pool, folder, first, guess, bit):
+    """Mismatch samples at both temperature ends and the drift runs, at the codes next to the
+    one nearest 0.75 T."""
     centre = nearest_code(first, model.TAU_SHARE * bit)
     near = adjacent(centre)
+    # the temperature ends move the line about 10 %, so their windows are planned longer
+    slow = {code: 1.15 * value for code, value in guess.items()}
+    tau_max = max(slow[code] for code in near)
+    runs = {"centre": centre, "near": near, "ends": [], "samples": [], "supply": []}
+    for temp in TEMPERATURE_ENDS:
+        header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
+        runs["ends"].append(pool.submit(line.run, env, folder, f"temp{temp:+.0f}", near, near, slow,
+                                        tau_max=tau_max, header=header, bit=bit))
+    for seed, temp in zip(MISMATCH_SEEDS, MISMATCH_TEMPERATURES):
+        header = line.header_variant(env.header, folder, f"mismatch{seed}", temp=temp, mismatch_seed=seed)
+        runs["samples"].append((temp, pool.submit(line.run, env, folder, f"mismatch{seed}", near, near, slow,
+                                                  tau_max=tau_max, header=header, bit=bit)))
+    for change in (-model.DRIFT_SUPPLY, model.DRIFT_SUPPLY):
+        runs["supply"].append(pool.submit(line.run, env, folder, f"supply{change * 1e3:+.0f}mv", [centre],
+                                          tau_max=tau_max, vdd=env.vdd + change, bit=bit))
+    return runs
 
-    with ThreadPoolExecutor(max_workers=LINE_WORKERS) as pool:
-        if ring_half is None:
-            ring = pool.submit(line.run, env, folder, "ring", [], codes, guess, parts=LINE_PARTS)
 
-        sample_runs = []
-        for seed in MISMATCH_SEEDS:
-            header = line.header_variant(env.header, folder, f"mismatch{seed}", mismatch_seed=seed)
-            sample_runs.append(pool.submit(line.run, env, folder, f"mismatch{seed}", near, near, guess,
-                                           header=header, bit=bit))
+def draw_results(env, runs, nominal):
+    near, centre = runs["near"], runs["centre"]
+    ends = {}
+    for temp, job in zip(TEMPERATURE_ENDS, runs["ends"]):
+        result = job.result()
+        ends[temp] = line.table(near, result["delays"], result["ring_half"])
+    pairs = []
+    for temp, job in runs["samples"]:
+        result = job.result()
+        pairs.append((ends[temp], line.table(near, result["delays"], result["ring_half"])))
+    mismatch = model.mismatch_from_samples(pairs, near)
 
-        end_runs = []
-        for temp in TEMPERATURE_ENDS:
-            header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
-            end_runs.append(pool.submit(line.run, env, folder, f"temp{temp:+.0f}", [centre],
-                                        header=header, bit=bit))
-        supply_run = pool.submit(line.run, env, folder, "supply", [centre],
-                                 vdd=env.vdd - model.DRIFT_SUPPLY, bit=bit)
+    def delays(table, code):
+        return {name: float(table.delay(name)[list(table.codes).index(code)]) for name in line.DELAYS}
 
-        samples = []
-        for run in sample_runs:
-            result = run.result()
-            samples.append(line.table(near, result["delays"], result["ring_half"]))
-        ends = [run.result()["delays"] for run in end_runs]
-        supply = supply_run.result()["delays"]
-
-    if ring_half is None:
-        ring_half = ring.result()["ring_half"]
-    nominal = replace(first, ring_half=np.asarray(ring_half))
-    mismatch = model.mismatch_from_samples(nominal, samples, near)
-
-    def tau(delays):
-        value = float(np.mean([delays[name][0] for name in model.VARIANTS]))
-        if not np.isfinite(value):
-            raise LaneError(f"a drift run lost a pulse at code {centre}")
-        return value
-
-    slope = (tau(ends[1]) - tau(ends[0])) / (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
-    drift = model.Drift(slope, tau(supply) - float(nominal.tau[centre]))
-    return nominal, mismatch, drift
+    low, high = [line.table([centre], job.result()["delays"]) for job in runs["supply"]]
+    drift = model.drift_from_runs(delays(ends[TEMPERATURE_ENDS[0]], centre), delays(ends[TEMPERATURE_ENDS[1]], centre),
+                                  delays(low, centre), delays(nominal, centre), delays(high, centre),
+                                  TEMPERATURE_ENDS, recal_interval())
+    return mismatch, drift
 
 
 def run_nominal(env, bit=model.BIT):
     """Front-end fit and the nominal line trained by the logic, all the lane deck needs."""
-    # Lane 0 is the nominal line in the model bench too, and no lane's code depends on another's,
-    # so the mismatch and drift runs are left to that bench.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
-                            frontend.Run(bit=bit))
-        first = line_delays(env, bit)
-        guess = line.expected_half(first)
-        ring = line.run(env, env.folder / "line", "ring", [], list(range(line.CODES)), guess,
-                        parts=LINE_PARTS)
-        fit, _ = front.result()
-
-    nominal = replace(first, ring_half=ring["ring_half"])
-    tables = [nominal] * model.LANES
+    blocks = block_runs(env, bit, draws=False, aperture=False)
+    tables = [blocks.nominal] * model.LANES
     target = rate_target(bit)
     calibration = calibrate(tables, env.folder / "logic", bit, target)
-    figures = {"target": target, "front_fit_rms_ps": fit.residual_rms * 1e12}
-    return figures, {"fit": fit, "tables": tables, "calibration": calibration, "bit": bit}
+    figures = {"target": target, "front_fit_rms_ps": blocks.fit.residual_rms * 1e12}
+    return figures, {"fit": blocks.fit, "tables": tables, "calibration": calibration, "bit": bit}
 
 
 def rate_target(bit):
@@ -383,15 +445,25 @@ def rate_target(bit):
     return model.rate_target(bit)
 
 
-def reset_target(root=ROOT):
-    """The target register's reset value, read from the logic's package."""
+def rtl_constant(name, root=ROOT):
+    """A whole-number parameter of the logic's package."""
     path = root / "rtl" / "logic_pkg.sv"
     if not path.is_file():
-        raise LaneError(f"{path} does not exist, so the target's reset value is unknown")
-    found = re.findall(r"TargetReset\s*=\s*(\d+)", path.read_text())
+        raise LaneError(f"{path} does not exist, so {name} is unknown")
+    found = re.findall(rf"\b{name}\s*=\s*(\d+)\s*;", path.read_text())
     if len(found) != 1:
-        raise LaneError(f"{path} sets TargetReset {len(found)} times, once expected")
+        raise LaneError(f"{path} sets {name} {len(found)} times, once expected")
     return int(found[0])
+
+
+def reset_target(root=ROOT):
+    """The target register's reset value."""
+    return rtl_constant("TargetReset", root)
+
+
+def recal_interval(root=ROOT):
+    """Longest wclk between two good calibrations: the recal period and both time-outs."""
+    return sum(rtl_constant(name, root) for name in ("PeriodReset", "GrantTimeoutReset", "CalTimeoutReset"))
 
 
 def calibrate(tables, folder, bit=model.BIT, target=None):
@@ -428,40 +500,32 @@ def model_bits():
     return bits
 
 
-def block_runs(env, bit=model.BIT, ring_half=None):
-    """Front-end fit and the nominal line with its draw sizes and drift, at one bit period."""
-    # the front end beside the line's data run, then the ring, mismatch and drift runs together
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        front = pool.submit(frontend.characterise, env, env.folder, ROOT / "channel" / "channel.spice",
-                            frontend.Run(bit=bit))
-        first = line_delays(env, bit)
-        fit, checks = front.result()
-    nominal, mismatch, drift = line_rest(env, first, bit, ring_half)
-    return fit, checks, nominal, mismatch, drift
-
-
 def run_model(env):
     """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
-    fit, checks, nominal, mismatch, drift = block_runs(env)
+    blocks = block_runs(env)
+    fit, nominal, mismatch, drift, aperture = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift, blocks.aperture
     tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
     calibration = calibrate(tables, env.folder / "logic")
     target = reset_target()
-    states = [model.lane_state(table, code, target, drift)
-              for table, code in zip(tables, calibration["codes"])]
+    states = [model.lane_state(table, code, target, drift) for table, code in zip(tables, calibration["codes"])]
 
     bits = model_bits()
     started = time.process_time()
-    lanes = model.run_lanes(fit.beta, states, bits, target, seed=MODEL_SEED)
+    lanes = model.run_lanes(fit.beta, states, bits, aperture, seed=MODEL_SEED)
     speed = bits * len(lanes) / max(time.process_time() - started, 1e-9)
 
-    allowance = margin.jitter_allowance()
     early = [result.early for result in lanes]
     late = [result.late for result in lanes]
+    worst_early, worst_late = int(np.argmin(early)), int(np.argmin(late))
     offsets = [state.offset for state in states]
     figures = calibration_figures(calibration)
     figures.update({
-        "margin_early_ps": (min(early) - allowance) * 1e12,
-        "margin_late_ps": (min(late) - allowance) * 1e12,
+        "margin_early_ps": early[worst_early] * 1e12,
+        "margin_late_ps": late[worst_late] * 1e12,
+        **{f"early_{name}_ps": lanes[worst_early].early_items[name] * 1e12 for name in margin.ITEMS},
+        **{f"late_{name}_ps": lanes[worst_late].late_items[name] * 1e12 for name in margin.ITEMS},
+        "worst_lane_early": worst_early,
+        "worst_lane_late": worst_late,
         "target": target,
         "code_lane0": calibration["codes"][0],
         "code_min": min(calibration["codes"]),
@@ -471,27 +535,31 @@ def run_model(env):
         "offset_spread_ps": (max(offsets) - min(offsets)) * 1e12,
         "step_worst_ps": max(state.step for state in states) * 1e12,
         "residual_worst_ps": max(abs(state.residual) for state in states) * 1e12,
-        "allowance_worst_ps": max(state.allowance for state in states) * 1e12,
-        "drift_ps": drift.tau * 1e12,
-        "noise_free_early_ps": min(early) * 1e12,
-        "noise_free_late_ps": min(late) * 1e12,
-        "jitter_allowance_ps": allowance * 1e12,
-        "worst_lane_early": int(np.argmin(early)),
-        "worst_lane_late": int(np.argmin(late)),
-        **{f"early_{name}_ps": value * 1e12 for name, value in lanes[int(np.argmin(early))].budget["early"].items()},
-        **{f"late_{name}_ps": value * 1e12 for name, value in lanes[int(np.argmin(late))].budget["late"].items()},
+        "setup_set_ps": aperture.setup_set * 1e12,
+        "hold_set_ps": aperture.hold_set * 1e12,
+        "setup_clear_ps": aperture.setup_clear * 1e12,
+        "hold_clear_ps": aperture.hold_clear * 1e12,
+        "flop_centre_ps": aperture.mean_centre * 1e12,
+        "drift_interval_wclk": drift.interval,
+        "drift_interval_us": drift.interval * model.WCLK_BITS * model.BIT * 1e6,
+        "drift_temp_c": model.DRIFT_TEMP * drift.share,
+        "drift_supply_mv": model.DRIFT_SUPPLY * drift.share * 1e3,
+        **{f"slope_temp_{name}_ps_per_c": drift.temperature[name] * 1e12 for name in line.DELAYS},
+        **{f"slope_supply_{name}_ps_per_30mv": drift.supply[name] * 1e12 for name in line.DELAYS},
+        **{f"drift_{name}_ps": value * 1e12 for name, value in drift.delays.items()},
+        "mismatch_draws": mismatch.samples,
+        "mismatch_gain_pct": mismatch.gain * 100,
+        "mismatch_step_ps": mismatch.step * 1e12,
+        "mismatch_offset_ps": mismatch.offset * 1e12,
+        "mismatch_distortion_ps": mismatch.distortion * 1e12,
         "model_bits_per_lane": bits,
         "model_errors": sum(result.errors for result in lanes),
         "model_bits_per_s_lane": speed,
         "front_fit_rms_ps": fit.residual_rms * 1e12,
         "front_fit_max_ps": fit.residual_max * 1e12,
         "front_fit_edges": fit.edges,
-        "front_eye_run_ps": checks["eye_run"] * 1e12,
-        "front_eye_fit_ps": checks["eye_fit"] * 1e12,
-        "mismatch_gain_pct": mismatch.gain * 100,
-        "mismatch_step_ps": mismatch.step * 1e12,
-        "mismatch_offset_ps": mismatch.offset * 1e12,
-        "mismatch_distortion_ps": mismatch.distortion * 1e12,
+        "front_eye_run_ps": blocks.checks["eye_run"] * 1e12,
+        "front_eye_fit_ps": blocks.checks["eye_fit"] * 1e12,
     })
     record = {
         "corner": env.corner,
@@ -501,24 +569,25 @@ def run_model(env):
                    "step_ps": state.step * 1e12, "residual_ps": state.residual * 1e12,
                    "allowance_ps": state.allowance * 1e12, "early_ps": result.early * 1e12,
                    "late_ps": result.late * 1e12, "errors": result.errors, "bits": result.bits,
-                   "budget_ps": {side: {name: value * 1e12 for name, value in items.items()}
-                                 for side, items in result.budget.items()}}
+                   "items_ps": {"early": {name: value * 1e12 for name, value in result.early_items.items()},
+                                "late": {name: value * 1e12 for name, value in result.late_items.items()}}}
                   for state, result in zip(states, lanes)],
-        "drift_ps": drift.tau * 1e12,
-        "drift_temperature_ps_per_c": drift.temperature * 1e12,
-        "drift_supply_ps": drift.supply * 1e12,
-        "jitter_allowance_ps": allowance * 1e12,
+        "aperture_ps": {name: getattr(aperture, name) * 1e12
+                        for name in ("setup_set", "hold_set", "setup_clear", "hold_clear")},
+        "drift": {"interval_wclk": drift.interval,
+                  "temperature_ps_per_c": {name: value * 1e12 for name, value in drift.temperature.items()},
+                  "supply_ps_per_30mv": {name: value * 1e12 for name, value in drift.supply.items()}},
         "random_jitter_ps": margin.RANDOM_JITTER * 1e12,
-        "seeds": {"model": MODEL_SEED, "mismatch": list(MISMATCH_SEEDS)},
+        "seeds": {"model": MODEL_SEED, "mismatch": list(MISMATCH_SEEDS),
+                  "mismatch_temperatures": list(MISMATCH_TEMPERATURES)},
         "bits_per_lane": bits,
         "speed_bits_per_s_lane": speed,
         "figures": figures,
-        "nominal": {name: (getattr(nominal, name) * 1e12).tolist()
-                    for name in (*model.VARIANTS, "ring_half")},
+        "nominal": {**{name: (value * 1e12).tolist() for name, value in nominal.delays.items()},
+                    "ring_half": (nominal.ring_half * 1e12).tolist()},
     }
     (env.folder / "model.json").write_text(json.dumps(record, indent=1))
     return figures, {"fit": fit, "tables": tables, "states": states, "calibration": calibration}
-
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -611,17 +680,20 @@ def model_margins(beta, delays, index, symbols, neighbours, ui):
     """The model's noise-free margins on the same edges, at the lane's own delays."""
     times = frontend.edge_times(beta, symbols, *neighbours, index, ui)
     rising = frontend.transitions(symbols)[index] > 0
-    arrivals = times + margin.tau_of_edges(times, rising, delays, 2 * ui)
+    arrivals = margin.arrivals(times, rising, delays, 2 * ui)
     return margin.worst(times, arrivals, index % 2 == 1)
 
 
 def agreement(model_side, transistor_side):
-    """Error of the model on the side where the transistors leave less margin, in percent."""
-    worse = int(np.argmin(transistor_side))
-    reference = transistor_side[worse]
-    if reference <= 0:
-        raise LaneError(f"the transistor margin is {reference * 1e12:.1f} ps, so no relative error exists")
-    return 100.0 * abs(model_side[worse] - reference) / reference
+    """The model's signed error on each side, s, and the larger of the two in percent of the
+    transistors' margin on its side."""
+    errors = [model - transistor for model, transistor in zip(model_side, transistor_side)]
+    worst = 0.0
+    for error, reference in zip(errors, transistor_side):
+        if reference <= 0:
+            raise LaneError(f"the transistor margin is {reference * 1e12:.1f} ps, so no relative error exists")
+        worst = max(worst, 100.0 * abs(error) / reference)
+    return errors, worst
 
 
 # ------------------------------------------------------------------------------
@@ -653,8 +725,11 @@ def run_lane(env, model_state, timing=Timing()):
     transistor_side = margin.worst(times, arrivals, index % 2 == 1)
     delays = model_state["tables"][0].at(code)
     model_side = model_margins(model_state["fit"].beta, delays, index, symbols, neighbours, timing.bit / 2)
+    errors, worst = agreement(model_side, transistor_side)
     figures.update({
-        "margin_error_pct": agreement(model_side, transistor_side),
+        "margin_error_pct": worst,
+        "margin_error_early_ps": errors[0] * 1e12,
+        "margin_error_late_ps": errors[1] * 1e12,
         "lane_margin_early_ps": transistor_side[0] * 1e12,
         "lane_margin_late_ps": transistor_side[1] * 1e12,
         "model_margin_early_ps": model_side[0] * 1e12,
@@ -691,8 +766,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if argv[0] == "model":
-        print("note: margins are the model's noise-free margins less 7.03 x sqrt(2) x 8 ps, so the 1e-12 "
-              "rate behind them is an estimate with 8 ps rms random jitter a edge; flop aperture not included")
+        print("note: each margin is a quarter bit less its items, random jitter among them at 7.03 x sqrt(2) x 8 ps, "
+              "so the 1e-12 rate behind it is an estimate with 8 ps rms random jitter a edge")
     return 0
 
 

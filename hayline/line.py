@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,10 +11,9 @@ from hayline import eye, ngspice, waveform
 
 CODES = 32
 BIT = 1e-9
-EDGE = 60e-12
+EDGE = 60e-12                   # code and cal sources
+M_EDGE = 80e-12                 # m's source ramp; rxbuf's output stage then swings m 20 to 80 % in 30 to 35 ps
 SETTLE = 1.0e-9                 # code change to the window's first m edge
-PATTERN = (1, 0, 1, 0, 1, 0)
-PULSE_BITS = (1.0, 1.0, 0.5, 0.5, 1.0)
 RING_SKIP = 2                   # md half-periods after a code change before the average
 RING_AVERAGE = 2                # md half-periods averaged at each code, one whole period
 TAU_MAX = 1.8e-9                # longest delay a data window leaves room for
@@ -25,15 +23,40 @@ WAVES = ("v(m)", "v(xdut.md)")
 # a 5 ps step and the ring 10 ps long against 10 ps (tt, schematic); 20 ps keeps both within 3 ps.
 STEP = 20e-12
 
-# Edge k of a window's pattern and the delay it measures. Edge 0 follows the long low
-# between windows and measures nothing. The names give the pulse before the edge at 1 Gb/s;
-# at another rate the pulses are half a bit and a whole bit.
-VARIANTS = {
-    "fall1000": (1, 5),
-    "rise1000": (2,),
-    "fall500": (3,),
-    "rise500": (4,),
-}
+# m's pulses in a data window, in bits. Edge 0 rises after the long low between windows, and
+# every edge from edge 2 on follows two pulses. The order puts each polarity after each pair of
+# half-bit and whole-bit pulses exactly once, and the whole-bit pulses all start on odd
+# half-bits, as Manchester data's mid-bit to mid-bit pulses do.
+PULSE_BITS = (0.5, 1.0, 0.5, 0.5, 1.0, 1.0, 1.0, 0.5, 0.5)
+PATTERN = tuple((k + 1) % 2 for k in range(len(PULSE_BITS) + 1))
+
+# The four data delays, by polarity and the pulse before the edge, and their variants by the
+# pulse before that. The names give the pulses at 1 Gb/s; at another rate they are half a bit
+# and a whole bit.
+DELAYS = ("rise500", "rise1000", "fall500", "fall1000")
+HISTORY = (500, 1000)
+
+
+def pulse_name(bits):
+    return HISTORY[int(bits >= 1.0)]
+
+
+def variant_edges():
+    """Edge index in a window of each variant, named delay_pulse-before-that."""
+    found = {}
+    for k in range(2, len(PATTERN)):
+        polarity = "rise" if PATTERN[k] else "fall"
+        name = f"{polarity}{pulse_name(PULSE_BITS[k - 1])}_{pulse_name(PULSE_BITS[k - 2])}"
+        found.setdefault(name, []).append(k)
+    return found
+
+
+VARIANTS = variant_edges()
+
+
+def group(variant):
+    """The data delay a variant belongs to."""
+    return variant.split("_")[0]
 
 
 class LineError(RuntimeError):
@@ -42,38 +65,43 @@ class LineError(RuntimeError):
 
 @dataclass
 class LineTable:
-    """tau of the four data edges and the ring half-period, over codes, in seconds."""
+    """Each variant's data delay and the ring half-period, over codes, in seconds."""
     codes: np.ndarray
-    rise500: np.ndarray
-    rise1000: np.ndarray
-    fall500: np.ndarray
-    fall1000: np.ndarray
+    delays: dict
     ring_half: np.ndarray = None
 
     @property
     def tau(self):
-        return (self.rise500 + self.rise1000 + self.fall500 + self.fall1000) / 4
+        return np.mean([self.delays[name] for name in VARIANTS], axis=0)
 
     @property
     def offset(self):
         return self.ring_half - self.tau
 
+    def delay(self, name):
+        """One of the four data delays, the mean of its variants."""
+        return np.mean([self.delays[variant] for variant in VARIANTS if group(variant) == name], axis=0)
+
     def at(self, code):
         index = int(np.flatnonzero(self.codes == code)[0])
-        return {name: float(getattr(self, name)[index])
-                for name in ("rise500", "rise1000", "fall500", "fall1000", "ring_half")
-                if getattr(self, name) is not None}
+        found = {name: float(self.delays[name][index]) for name in VARIANTS}
+        if self.ring_half is not None:
+            found["ring_half"] = float(self.ring_half[index])
+        return found
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-BENCH_INVERTER = """\
-.subckt bench_inv a y VDD VSS wn=1 wp=2
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends bench_inv
+BENCH_RXOUT = """\
+.subckt bench_rxout a y VDD VSS
+XM3 z a VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58
+XM4 z a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.18  ps=9.18
+XM5 y z VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM6 y z VDD VDD sky130_fd_pr__pfet_01v8     w=14  l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Cwz z VSS 1f
+.ends bench_rxout
 """
 
 
@@ -117,7 +145,7 @@ def m_source(windows, vdd, bit=BIT):
         t = start + SETTLE
         level = 0
         for k, new in enumerate(PATTERN):
-            points += [(t, vdd * level), (t + EDGE, vdd * new)]
+            points += [(t, vdd * level), (t + M_EDGE, vdd * new)]
             level = new
             if k < len(widths):
                 t += widths[k]
@@ -135,14 +163,13 @@ def deck(header, netlist, vdd, data, ring, ring_start, stop, title, bit=BIT):
         title,
         f".include {header}",
         f".include {netlist}",
-        BENCH_INVERTER,
+        BENCH_RXOUT,
         f"Vdd VDD 0 {vdd:g}",
         "",
-        "* ---- m: 50 ohm source and an inverter pair like rxbuf's output stage ----",
+        "* ---- m: 50 ohm source and rxbuf's two restoring stages, device for device ----",
         m_source([start for start, _ in data], vdd, bit),
         "Rsrc src drv 50",
-        "Xdrv1 drv drvb VDD 0 bench_inv wn=1 wp=2",
-        "Xdrv2 drvb m VDD 0 bench_inv wn=3 wp=6",
+        "Xrx drv m VDD 0 bench_rxout",
         "",
         "* ---- code and cal ----",
         *code_sources(schedule, vdd),
@@ -171,7 +198,7 @@ def deck(header, netlist, vdd, data, ring, ring_start, stop, title, bit=BIT):
 # ------------------------------------------------------------------------------
 
 def data_delays(time, m, md, vdd, windows):
-    """The four data delays at each window, from m and md crossings.
+    """Each variant's data delay at each window, from m and md crossings.
 
     md is the complement of m delayed, so the k-th md edge of a window is the k-th m edge
     with the other sense. A window whose md lost a pulse gives NaN.
@@ -251,17 +278,11 @@ def plan(data_codes, ring_codes, tau_max, ring_guess, bit=BIT):
 
 
 def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=TAU_MAX, header=None,
-        vdd=None, bit=BIT, parts=1):
-    """Run one decoder-alone deck; return the data delays after pulses of half a bit and a
-    bit, and the ring half-periods, by code.
-
-    parts > 1 splits the codes into that many decks of consecutive codes, run side by side.
-    Each window starts from the line at rest, so a deck's first code reads as it does after
-    another code's window.
+        vdd=None, bit=BIT):
+    """Run one decoder-alone deck; return each variant's data delay and the ring half-periods,
+    by code. Each window starts from the line at rest, so the codes can be split over decks
+    run side by side.
     """
-    if parts > 1:
-        return run_parts(env, folder, name, list(data_codes), list(ring_codes), ring_guess, tau_max,
-                         header, vdd, bit, parts)
     header = header or env.header
     vdd = env.vdd if vdd is None else vdd
     data, width, ring, ring_start, stop = plan(data_codes, ring_codes, tau_max, ring_guess, bit)
@@ -280,28 +301,8 @@ def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=T
     return result
 
 
-def run_parts(env, folder, name, data_codes, ring_codes, ring_guess, tau_max, header, vdd, bit, parts):
-    def split(codes):
-        size = -(-len(codes) // parts)
-        return [codes[i * size:(i + 1) * size] for i in range(parts)]
-
-    pieces = [(data, ring) for data, ring in zip(split(data_codes), split(ring_codes)) if data or ring]
-    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
-        runs = [pool.submit(run, env, folder, f"{name}{index}", data, ring, ring_guess, tau_max, header, vdd, bit)
-                for index, (data, ring) in enumerate(pieces)]
-        results = [job.result() for job in runs]
-    delays = {variant: np.concatenate([result["delays"][variant] for result in results])
-              for variant in VARIANTS}
-    ring_half = None
-    if ring_codes:
-        ring_half = np.concatenate([result["ring_half"] for result in results
-                                    if result["ring_half"] is not None])
-    return {"delays": delays, "ring_half": ring_half}
-
-
 def table(codes, delays, ring_half=None):
-    return LineTable(np.asarray(codes), delays["rise500"], delays["rise1000"], delays["fall500"],
-                     delays["fall1000"], ring_half)
+    return LineTable(np.asarray(codes), {name: np.asarray(delays[name]) for name in VARIANTS}, ring_half)
 
 
 def expected_half(table):
@@ -312,7 +313,8 @@ def expected_half(table):
     last of them, whichever is longer. Interpolating between neighbours would plan a line whose
     codes are out of order for a ring far faster than its own.
     """
-    slowest = np.fmax(np.fmax(table.rise1000, table.fall1000), np.fmax(table.rise500, table.fall500))
+    slowest = np.max([table.delays[name] for name in VARIANTS], axis=0)
+    slowest = np.where(np.all([np.isfinite(table.delays[name]) for name in VARIANTS], axis=0), slowest, np.nan)
     good = np.flatnonzero(np.isfinite(slowest))
     if good.size < 2:
         raise LineError("fewer than two codes gave data delays")

@@ -7,16 +7,25 @@ from dataclasses import dataclass
 import numpy as np
 
 from hayline import frontend, margin, prbs
-from hayline.line import LineTable
+from hayline.line import DELAYS, VARIANTS, LineTable
 
 LANES = 16
 BIT = 1e-9
-TAU_SHARE = 0.75                # tau is trained to this share of the bit
+TAU_SHARE = margin.TAU_SHARE
 WINDOW_BITS = 128               # a calibration window counts 2 x 4096 T / 64 ring half-periods
-RING_OFFSET_TT = 5.5e-12        # ring half-period less tau at tt (decoder_tb), as the reset target takes it
-DRIFT_TEMP = 5.0                # C between calibrations
-DRIFT_SUPPLY = 0.03             # V between calibrations
-VARIANTS = ("rise500", "rise1000", "fall500", "fall1000")
+WCLK_BITS = 16
+
+# Target offset at tt, extracted decoder. The reset value of 169 was set from the ring offset
+# alone, before the flops' decision point was counted, so the flop centre stays 0 until the
+# reset value is set again from bench aperture's tt figures; a test ties the two together.
+RING_OFFSET_TT = 5.5e-12        # ring half-period less tau (decoder_tb)
+FLOP_CENTRE_TT = 0.0            # mean of the two flops' (setup - hold) / 2 (aperture)
+
+# Drift between good calibrations: 5 C and 30 mV over the default longest interval, the
+# recal period of 2^16 wclk plus the grant and calibration time-outs.
+DRIFT_TEMP = 5.0                # C
+DRIFT_SUPPLY = 0.03             # V
+DRIFT_INTERVAL = 65536 + 2048 + 4096
 
 
 class ModelError(RuntimeError):
@@ -33,40 +42,62 @@ class Mismatch:
     gain: float                 # whole line, relative
     step: float                 # one code step, s
     offset: float               # ring half-period less tau, s
-    distortion: float           # each data delay about their mean, s
+    distortion: float           # each variant's delay about their mean, s
     samples: int
 
 
 @dataclass(frozen=True)
 class Drift:
-    """tau's slopes at the code nearest 0.75 T."""
-    temperature: float          # s per C
-    supply: float               # s for VDD less 30 mV
+    """Slopes of the four data delays at the trained code, and the interval they act over."""
+    temperature: dict           # s per C, each delay
+    supply: dict                # s for 30 mV, each delay, the larger of the two directions
+    interval: int               # longest wclk between two good calibrations
 
     @property
-    def tau(self):
-        return abs(self.temperature) * DRIFT_TEMP + abs(self.supply)
+    def share(self):
+        """The interval against the one the 5 C and 30 mV are stated for."""
+        return self.interval / DRIFT_INTERVAL
+
+    @property
+    def delays(self):
+        """Drift of each data delay over the interval, either way."""
+        return {name: (abs(self.temperature[name]) * DRIFT_TEMP + abs(self.supply[name])) * self.share
+                for name in DELAYS}
 
 
-def mismatch_from_samples(nominal, samples, codes):
-    """Draw sizes from sample tables over three adjacent codes, against the nominal line."""
-    if len(samples) < 2 or len(codes) != 3:
+def drift_from_runs(cold, hot, low, centre, high, temperatures, interval):
+    """Per-delay slopes from data delays at both temperature ends and at VDD less and more 30 mV."""
+    span = temperatures[1] - temperatures[0]
+    temperature, supply = {}, {}
+    for name in DELAYS:
+        values = [cold[name], hot[name], low[name], centre[name], high[name]]
+        if not all(np.isfinite(value) for value in values):
+            raise ModelError(f"a drift run gave no {name} delay at the trained code")
+        temperature[name] = (hot[name] - cold[name]) / span
+        supply[name] = max(centre[name] - low[name], high[name] - centre[name], key=abs)
+    return Drift(temperature, supply, interval)
+
+
+def mismatch_from_samples(pairs, codes):
+    """Draw sizes from sample tables over three adjacent codes, each against the nominal line
+    at its own temperature (pairs of nominal and sample)."""
+    if len(pairs) < 2 or len(codes) != 3:
         raise ModelError("mismatch needs at least two samples over three adjacent codes")
-    index = [int(np.flatnonzero(nominal.codes == code)[0]) for code in codes]
-    centre = index[1]
     gains, steps, offsets, distortions = [], [], [], []
     ring_gains, ring_steps = [], []
-    for sample in samples:
-        gains.append(sample.tau[1] / nominal.tau[centre] - 1)
-        ring_gains.append(sample.ring_half[1] / nominal.ring_half[centre] - 1)
+    for nominal, sample in pairs:
+        if list(nominal.codes) != list(codes) or list(sample.codes) != list(codes):
+            raise ModelError("a mismatch sample and its nominal line cover other codes")
+        gains.append(sample.tau[1] / nominal.tau[1] - 1)
+        ring_gains.append(sample.ring_half[1] / nominal.ring_half[1] - 1)
         for k in (0, 1):
-            steps.append((sample.tau[k + 1] - sample.tau[k]) - (nominal.tau[index[k + 1]] - nominal.tau[index[k]]))
+            steps.append((sample.tau[k + 1] - sample.tau[k]) - (nominal.tau[k + 1] - nominal.tau[k]))
             ring_steps.append((sample.ring_half[k + 1] - sample.ring_half[k])
-                              - (nominal.ring_half[index[k + 1]] - nominal.ring_half[index[k]]))
-        offsets.append(sample.offset[1] - nominal.offset[centre])
+                              - (nominal.ring_half[k + 1] - nominal.ring_half[k]))
+        offsets.append(sample.offset[1] - nominal.offset[1])
         for name in VARIANTS:
-            own = getattr(sample, name)[1] - sample.tau[1]
-            distortions.append(own - (getattr(nominal, name)[centre] - nominal.tau[centre]))
+            own = sample.delays[name][1] - sample.tau[1]
+            distortions.append(own - (nominal.delays[name][1] - nominal.tau[1]))
 
     def rms(values, fallback=()):
         # A code that lost a half-bit pulse gives no delay, and its terms are left out. Where
@@ -80,7 +111,7 @@ def mismatch_from_samples(nominal, samples, codes):
             raise ModelError("the mismatch samples gave no delay at the codes drawn from")
         return float(np.sqrt(np.mean(np.square(values))))
 
-    return Mismatch(rms(gains, ring_gains), rms(steps, ring_steps), rms(offsets), rms(distortions), len(samples))
+    return Mismatch(rms(gains, ring_gains), rms(steps, ring_steps), rms(offsets), rms(distortions), len(pairs))
 
 
 def draw_lines(nominal, mismatch, lanes=LANES, seed=1):
@@ -93,10 +124,10 @@ def draw_lines(nominal, mismatch, lanes=LANES, seed=1):
         walk = np.concatenate(([0.0], np.cumsum(rng.normal(0.0, mismatch.step, count - 1))))
         offset = rng.normal(0.0, mismatch.offset)
         distortion = rng.normal(0.0, mismatch.distortion, len(VARIANTS))
-        delays = {name: getattr(nominal, name) * (1 + gain) + walk + extra
+        delays = {name: nominal.delays[name] * (1 + gain) + walk + extra
                   for name, extra in zip(VARIANTS, distortion)}
         ring = nominal.ring_half * (1 + gain) + walk + offset
-        tables.append(LineTable(nominal.codes, ring_half=ring, **delays))
+        tables.append(LineTable(nominal.codes, delays, ring))
     return tables
 
 
@@ -104,8 +135,14 @@ def draw_lines(nominal, mismatch, lanes=LANES, seed=1):
 # Calibration residual
 # ------------------------------------------------------------------------------
 
-def rate_target(bit, offset=RING_OFFSET_TT):
-    """Target count that trains tau to 0.75 T at another bit period."""
+def target_offset(ring_offset=RING_OFFSET_TT, flop_centre=FLOP_CENTRE_TT):
+    """Ring half-period less the mean decision point, which the target sets to 0.75 T."""
+    return ring_offset - flop_centre
+
+
+def rate_target(bit, offset=None):
+    """Target count that puts the mean of the two decision points at 0.75 T."""
+    offset = target_offset() if offset is None else offset
     return int(round(WINDOW_BITS * bit / (TAU_SHARE * bit + offset)))
 
 
@@ -130,24 +167,19 @@ def step_near(table, code):
 
 @dataclass(frozen=True)
 class LaneState:
-    """One lane after calibration, with the delays each side of the window is judged at."""
+    """One lane after calibration."""
     code: int
-    tau: float                  # mean of the four data delays at the code
+    tau: float                  # mean of the data delays at the code
     offset: float               # ring half-period less tau at the code
     step: float                 # largest ring step next to the code
     residual: float             # ring half-period at the code less the trained half-period
     allowance: float            # worst residual the calibration allows
-    drift: float
-    short: dict                 # data delays for the early side
-    long: dict                  # data delays for the late side
+    trained: margin.Trained
 
 
 def lane_state(table, code, target, drift, counts=2, bit=BIT):
-    """Data delays at the worst residual: half the step, two counts and the lane's own offset.
-
-    The ring trains to within the allowance of trained_half, and tau sits one offset below
-    the ring. A realised residual larger than the allowance is taken in its place.
-    """
+    """The lane's trained line at the worst residual: half the step, two counts and the lane's
+    own offset. A realised residual larger than the allowance is taken in its place."""
     if not 0 <= code < table.codes.size:
         raise ModelError(f"code {code} is outside the line")
     delays = table.at(code)
@@ -158,10 +190,9 @@ def lane_state(table, code, target, drift, counts=2, bit=BIT):
     step = step_near(table, code)
     residual = delays["ring_half"] - trained_half(target, bit)
     allowance = max(step / 2 + counts * count_step(target, bit), abs(residual))
-    centre = trained_half(target, bit) - offset
-    short = {name: delays[name] - tau + centre - allowance - drift.tau for name in VARIANTS}
-    long = {name: delays[name] - tau + centre + allowance + drift.tau for name in VARIANTS}
-    return LaneState(code, tau, offset, step, residual, allowance, drift.tau, short, long)
+    trained = margin.Trained(centre=trained_half(target, bit) - offset, residual=allowance, drift=drift.delays,
+                             shape={name: delays[name] - tau for name in VARIANTS})
+    return LaneState(code, tau, offset, step, residual, allowance, trained)
 
 
 # ------------------------------------------------------------------------------
@@ -196,71 +227,16 @@ def lane_edges(beta, bits, left, right, ui=BIT / 2, jitter=0.0, rng=None):
     return Edges(times, rising, mid)
 
 
-def arrivals(edges, delays, bit=BIT):
-    return edges.times + margin.tau_of_edges(edges.times, edges.rising, delays, bit)
-
-
-def lane_margins(edges, state, bit=BIT):
-    """Noise-free worst early and late margins of one lane."""
-    early = np.min(margin.early(edges.times, arrivals(edges, state.short, bit), edges.mid))
-    late = np.min(margin.late(edges.times, arrivals(edges, state.long, bit), edges.mid))
-    return float(early), float(late)
-
-
-def lane_errors(edges, state, bit=BIT):
+def lane_errors(edges, state, aperture, bit=BIT):
     """Edges decoded wrong, the early side at its short delays and the late side at its long."""
-    short = arrivals(edges, state.short, bit)
-    long = arrivals(edges, state.long, bit)
+    short = margin.arrivals(edges.times, edges.rising, state.trained.delays(-1), bit)
+    long = margin.arrivals(edges.times, edges.rising, state.trained.delays(+1), bit)
     wrong = np.zeros(edges.times.size, dtype=bool)
-    index, value = margin.early_pairs(edges.times, short, edges.mid)
+    index, value = margin.early_pairs(edges.times, short, edges.mid, aperture.hold(edges.rising))
     wrong[index[value <= 0]] = True
-    index, value = margin.late_pairs(edges.times, long, edges.mid)
+    index, value, _ = margin.late_pairs(edges.times, long, edges.mid, aperture.setup(edges.rising))
     wrong[index[value <= 0]] = True
     return int(np.count_nonzero(wrong))
-
-
-def budget(edges, state, target, bit=BIT):
-    """Items that make up a lane's worst early and late margins, in seconds.
-
-    Each side's items add up to its noise-free margin: the nominal window at 0.75 T, the
-    trained tau's distance from 0.75 T, the residual allowance, drift, the line's distortion
-    of the edge that sets the margin, and that edge's interval error at the decoder input.
-    """
-    ideal = TAU_SHARE * bit
-    centre = trained_half(target, bit) - state.offset
-    items = {}
-
-    short = arrivals(edges, state.short, bit)
-    index, value = margin.early_pairs(edges.times, short, edges.mid)
-    worst = index[np.argmin(value)]
-    interval = edges.times[worst] - edges.times[worst - 1]
-    tau = short[worst - 1] - edges.times[worst - 1]
-    items["early"] = {
-        "window": ideal - bit / 2,
-        "centre": centre - ideal,
-        "residual": -state.allowance,
-        "drift": -state.drift,
-        "distortion": tau - (centre - state.allowance - state.drift),
-        "interval": -(interval - bit / 2),
-    }
-
-    long = arrivals(edges, state.long, bit)
-    index, value = margin.late_pairs(edges.times, long, edges.mid)
-    pick = int(np.argmin(value))
-    worst = index[pick]
-    back = 1 if pick < index.size - (edges.times.size - 2) else 2
-    interval = edges.times[worst] - edges.times[worst - back]
-    nominal = np.rint(interval / (bit / 2)) * bit / 2
-    tau = long[worst - back] - edges.times[worst - back]
-    items["late"] = {
-        "window": nominal - ideal,
-        "centre": -(centre - ideal),
-        "residual": -state.allowance,
-        "drift": -state.drift,
-        "distortion": -(tau - (centre + state.allowance + state.drift)),
-        "interval": interval - nominal,
-    }
-    return items
 
 
 # ------------------------------------------------------------------------------
@@ -269,15 +245,16 @@ def budget(edges, state, target, bit=BIT):
 
 @dataclass(frozen=True)
 class LaneResult:
-    early: float
+    early: float                # margin at 1e-12, s
     late: float
+    early_items: dict
+    late_items: dict
     errors: int
     bits: int
-    budget: dict
 
 
-def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER, bit=BIT):
-    """Margins, their budgets and error counts of every lane over `bits` random bits each."""
+def run_lanes(beta, states, bits, aperture, seed=1, jitter=margin.RANDOM_JITTER, bit=BIT):
+    """Margins, their items and error counts of every lane over `bits` random bits each."""
     lanes = len(states)
     data = lane_bits(bits, lanes, seed)
     rng = np.random.default_rng(seed + 1000)
@@ -286,8 +263,9 @@ def run_lanes(beta, states, bits, target, seed=1, jitter=margin.RANDOM_JITTER, b
         # row 0 and row lanes + 1 are the outer neighbours
         own, left, right = data[lane + 1], data[lane], data[lane + 2]
         quiet = lane_edges(beta, own, left, right, bit / 2)
-        early, late = lane_margins(quiet, state, bit)
+        early, _ = margin.early_items(quiet.times, quiet.rising, quiet.mid, state.trained, aperture, bit, jitter)
+        late, _ = margin.late_items(quiet.times, quiet.rising, quiet.mid, state.trained, aperture, bit, jitter)
         noisy = lane_edges(beta, own, left, right, bit / 2, jitter=jitter, rng=rng)
-        results.append(LaneResult(early, late, lane_errors(noisy, state, bit), bits,
-                                  budget(quiet, state, target, bit)))
+        results.append(LaneResult(margin.side(early, bit), margin.side(late, bit), early, late,
+                                  lane_errors(noisy, state, aperture, bit), bits))
     return results

@@ -30,7 +30,7 @@ class SweepError(RuntimeError):
 # One corner
 # ------------------------------------------------------------------------------
 
-def lane_margins(tables, calibration, target, drift, beta, bit, bits=SWEEP_BITS):
+def lane_margins(tables, calibration, target, drift, aperture, beta, bit, bits=SWEEP_BITS):
     """Worst margins over the lanes that calibrated, and what kept the others out."""
     states, lanes, dropped = [], [], {}
     for index, (table_, code, done, fail) in enumerate(zip(tables, calibration["codes"], calibration["done"],
@@ -46,31 +46,34 @@ def lane_margins(tables, calibration, target, drift, beta, bit, bits=SWEEP_BITS)
         lanes.append(index)
     if not states:
         return {"lanes": [], "dropped": dropped}
-    results = model.run_lanes(beta, states, bits, target, seed=lane.MODEL_SEED, bit=bit)
+    results = model.run_lanes(beta, states, bits, aperture, seed=lane.MODEL_SEED, bit=bit)
     early = [result.early for result in results]
     late = [result.late for result in results]
     allowance = margin.jitter_allowance()
     return {
         "lanes": lanes,
         "dropped": dropped,
-        "noise_free_early_ps": min(early) * 1e12,
-        "noise_free_late_ps": min(late) * 1e12,
-        "margin_early_ps": (min(early) - allowance) * 1e12,
-        "margin_late_ps": (min(late) - allowance) * 1e12,
+        "noise_free_early_ps": (min(early) + allowance) * 1e12,
+        "noise_free_late_ps": (min(late) + allowance) * 1e12,
+        "margin_early_ps": min(early) * 1e12,
+        "margin_late_ps": min(late) * 1e12,
         "worst_lane_early": lanes[int(np.argmin(early))],
         "worst_lane_late": lanes[int(np.argmin(late))],
         "errors": sum(result.errors for result in results),
         "bits": bits * len(results),
-        "drift_ps": drift.tau * 1e12,
+        "drift_ps": max(drift.delays.values()) * 1e12,
         "residual_worst_ps": max(abs(state.residual) for state in states) * 1e12,
     }
 
 
-def sweep_rate(env, bit_ps, ring_half):
-    """Block runs, the logic's calibration and the model at one bit period."""
+def sweep_rate(env, bit_ps, ring_half, aperture):
+    """Block runs, the logic's calibration and the model at one bit period. The flops' aperture
+    does not depend on the rate and is measured with the first rate's runs."""
     bit = bit_ps * 1e-12
     rate_env = replace(env, folder=env.folder / f"bit{bit_ps}")
-    fit, _, nominal, mismatch, drift = lane.block_runs(rate_env, bit, ring_half)
+    blocks = lane.block_runs(rate_env, bit, ring_half, aperture=aperture is None)
+    aperture = aperture or blocks.aperture
+    fit, nominal, mismatch, drift = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift
     tables = model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED)
     target = lane.rate_target(bit)
     calibration = lane.calibrate(tables, rate_env.folder / "logic", bit, target)
@@ -84,16 +87,16 @@ def sweep_rate(env, bit_ps, ring_half):
         "front_fit_rms_ps": fit.residual_rms * 1e12,
         "tau_ps": [float(value) * 1e12 for value in nominal.tau],
     }
-    entry.update(lane_margins(tables, calibration, target, drift, fit.beta, bit))
-    return entry, nominal.ring_half
+    entry.update(lane_margins(tables, calibration, target, drift, aperture, fit.beta, bit))
+    return entry, nominal.ring_half, aperture
 
 
 def sweep(env):
     """Every rate at the corner. The ring is run once, with the slowest rate's data delays."""
-    entries, ring_half, failed = [], None, 0
+    entries, ring_half, aperture, failed = [], None, None, 0
     for bit_ps in BIT_PS:
         try:
-            entry, ring_half = sweep_rate(env, bit_ps, ring_half)
+            entry, ring_half, aperture = sweep_rate(env, bit_ps, ring_half, aperture)
         except FAILURES as error:
             entry = {"bit_ps": bit_ps, "failed": str(error)}
             failed += 1
@@ -102,7 +105,7 @@ def sweep(env):
         "corner": env.corner,
         "ring_half_ps": None if ring_half is None else [float(value) * 1e12 for value in ring_half],
         "random_jitter_ps": margin.RANDOM_JITTER * 1e12,
-        "ring_offset_ps": model.RING_OFFSET_TT * 1e12,
+        "ring_offset_ps": model.target_offset() * 1e12,
         "bits_per_lane": SWEEP_BITS,
         "rates": entries,
     }
@@ -240,17 +243,17 @@ def write(folder, commit):
         raise SweepError(f"no corner's record in {folder}")
     done = [record for record in records if "failed" not in record]
     jitter = done[0]["random_jitter_ps"] if done else 8.0
-    offset = done[0]["ring_offset_ps"] if done else model.RING_OFFSET_TT * 1e12
+    offset = done[0]["ring_offset_ps"] if done else model.target_offset() * 1e12
     intro = (
         "The 16-lane model was run at bit rates from 0.8 to 1.4 Gb/s at each corner, with the block runs of "
         "bench model made at each rate: the front end's edge terms fitted from a transistor run at the rate, the "
-        "line's data delays after pulses of half a bit and a whole bit at every code, three mismatch samples and "
-        "the drift runs at the code nearest 0.75 T. The ring half-period per code does not depend on the rate, "
+        "line's data delays after two pulses of half a bit or a whole bit at every code, ten mismatch samples, "
+        "the drift runs at the code nearest 0.75 T and the edge flops' setup and hold. The ring half-period per code does not depend on the rate, "
         "so the ring was run once per corner. The logic trained the 16 lanes in Icarus at each rate with the "
         f"target round(128 T / (0.75 T + {offset:.1f} ps)), written to the target register where it differs "
         "from the reset value. Every figure below is from the model, with the block runs on the schematic cells "
         f"of commit {commit} at the corner. The margins assume {jitter:g} ps rms of random jitter a edge and no "
-        "other noise, and leave out the flop aperture."
+        "other noise."
     )
     reading = (
         "A lane reports cal_fail when 0.75 T lies outside its ring's range less the offset, because no pair of "

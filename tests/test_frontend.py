@@ -116,3 +116,16 @@ def test_boundary_without_a_transition_fails():
     symbols = np.array([0, 1, 1, 0, 1, 0], dtype=np.int8)
     with pytest.raises(frontend.FrontEndError):
         frontend.terms(symbols, symbols, symbols, np.array([5, 2]))
+
+
+def test_the_fit_never_sees_the_lanes_pattern():
+    run = frontend.Run()
+    victim, neighbours = frontend.patterns(run)
+    again, _ = frontend.patterns(run)
+    assert np.array_equal(victim, again)
+    lane = prbs.manchester(prbs.prbs7(2 * 127))
+    # no stretch of 16 bits of the fit's victim appears anywhere in the lane's PRBS7
+    text = "".join(map(str, lane[::2]))
+    bits = "".join(map(str, victim[::2]))
+    assert not any(bits[start:start + 16] in text for start in range(len(bits) - 16))
+    assert len(neighbours) == 2 and not np.array_equal(neighbours[0], victim)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hayline import lane, prbs
+from hayline import lane, line, model, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -170,22 +170,134 @@ def test_md_edges_of_the_same_sense_fail():
         lane.pair_arrivals(times, senses, times + 750e-12, senses)
 
 
-def test_agreement_takes_the_side_with_less_transistor_margin():
-    # early is the worse side on transistors, then late
-    assert lane.agreement((180e-12, 300e-12), (200e-12, 260e-12)) == pytest.approx(10.0)
-    assert lane.agreement((300e-12, 180e-12), (260e-12, 200e-12)) == pytest.approx(10.0)
+def test_agreement_is_the_larger_error_of_the_two_sides():
+    # early agrees within 10 %, late within 5 %; then the other way round
+    errors, worst = lane.agreement((180e-12, 273e-12), (200e-12, 260e-12))
+    assert errors[0] == pytest.approx(-20e-12) and errors[1] == pytest.approx(13e-12)
+    assert worst == pytest.approx(10.0)
+    errors, worst = lane.agreement((273e-12, 180e-12), (260e-12, 200e-12))
+    assert errors[0] == pytest.approx(13e-12) and errors[1] == pytest.approx(-20e-12)
+    assert worst == pytest.approx(10.0)
+    # a model early side 43 ps wide on the better side still counts
+    assert lane.agreement((245e-12, 150e-12), (202e-12, 150e-12))[1] == pytest.approx(21.3, abs=0.05)
     with pytest.raises(lane.LaneError):
         lane.agreement((100e-12, 100e-12), (-5e-12, 100e-12))
 
 
+PACKAGE = """package logic_pkg;
+  parameter int unsigned TargetReset = 169;
+  parameter int unsigned PeriodReset       = 65536;
+  parameter int unsigned GrantTimeoutReset = 2048;
+  parameter int unsigned CalTimeoutReset   = 4096;
+endpackage
+"""
+
+
+def package(tmp_path, text=PACKAGE):
+    (tmp_path / "rtl").mkdir(exist_ok=True)
+    (tmp_path / "rtl" / "logic_pkg.sv").write_text(text)
+    return tmp_path
+
+
 def test_reset_target_is_read_from_the_package(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    package = tmp_path / "rtl" / "logic_pkg.sv"
-    package.write_text("package logic_pkg;\n  parameter int unsigned TargetReset = 169;\nendpackage\n")
-    assert lane.reset_target(tmp_path) == 169
-    package.write_text("package logic_pkg;\nendpackage\n")
+    assert lane.reset_target(package(tmp_path)) == 169
+    package(tmp_path, "package logic_pkg;\nendpackage\n")
     with pytest.raises(lane.LaneError):
         lane.reset_target(tmp_path)
+
+
+def test_recal_interval_adds_the_period_and_both_time_outs(tmp_path):
+    assert lane.recal_interval(package(tmp_path)) == 65536 + 2048 + 4096
+    package(tmp_path, PACKAGE.replace("65536", "32768"))
+    assert lane.recal_interval(tmp_path) == 32768 + 2048 + 4096
+    package(tmp_path, PACKAGE.replace("CalTimeoutReset", "CalTimeout"))
+    with pytest.raises(lane.LaneError):
+        lane.recal_interval(tmp_path)
+    package(tmp_path, PACKAGE.replace("2048", "2048;\n  parameter int unsigned GrantTimeoutReset = 1024"))
+    with pytest.raises(lane.LaneError):
+        lane.recal_interval(tmp_path)
+
+
+def test_the_logic_resets_to_the_models_target():
+    # TargetReset and the model's ring offset and flop centre at tt change together
+    assert lane.reset_target() == model.rate_target(model.BIT)
+    assert lane.rate_target(model.BIT) == lane.reset_target()
+    assert lane.rate_target(0.8e-9) == model.rate_target(0.8e-9)
+
+
+def test_the_repository_interval_is_the_default_one():
+    assert lane.recal_interval() == model.DRIFT_INTERVAL
+
+
+# ---- the flops' aperture ----
+
+APERTURE_LOG = """code = 19
+tau_ps = 1004.2
+setup_set_rise_ps = 31.5
+hold_set_rise_ps = 6.25
+setup_set_fall_ps = 12.0
+setup_clear_fall_ps = 60.5
+hold_clear_fall_ps = -3.5
+aperture_ps = 67.0
+"""
+
+
+def test_aperture_figures_go_to_their_own_flops():
+    found = lane.read_aperture(APERTURE_LOG)
+    assert found.setup_set == pytest.approx(31.5e-12)
+    assert found.hold_set == pytest.approx(6.25e-12)
+    assert found.setup_clear == pytest.approx(60.5e-12)
+    assert found.hold_clear == pytest.approx(-3.5e-12)
+
+
+@pytest.mark.parametrize("garble", ["hold_clear_fall_ps = -3.5\n", "setup_set_rise_ps = 31.5\n"])
+def test_a_missing_aperture_figure_fails(garble):
+    with pytest.raises(lane.LaneError):
+        lane.read_aperture(APERTURE_LOG.replace(garble, ""))
+
+
+def test_a_garbled_aperture_figure_fails():
+    with pytest.raises(lane.LaneError):
+        lane.read_aperture(APERTURE_LOG.replace("60.5", "6.05e9"))
+
+
+def test_aperture_deck_runs_the_bench_on_the_corners_netlist(tmp_path):
+    env = lane.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.8, 27.0)
+    text = lane.aperture_deck(env)
+    rows = text.splitlines()
+    assert rows[1] == f".include {env.header}" and rows[2] == f".include {env.netlist}"
+    assert "echo \"setup_set_rise_ps = $&setup_set_rise_ps\"" in text
+    assert not any(row.startswith("aperture:") for row in rows)
+
+
+# ---- block runs ----
+
+def test_codes_split_and_join_in_order():
+    pieces = lane.split(list(range(5)), 2)
+    assert pieces == [[0, 1, 2], [3, 4]]
+    results = [{"delays": {name: np.array(piece, dtype=float) for name in line.VARIANTS},
+                "ring_half": np.array(piece, dtype=float) * 2} for piece in pieces]
+    delays, ring = lane.joined(results)
+    assert list(delays["fall1000_500"]) == [0, 1, 2, 3, 4]
+    assert list(ring) == [0, 2, 4, 6, 8]
+    assert lane.joined([{**result, "ring_half": None} for result in results])[1] is None
+    assert lane.split(list(range(32)), 2)[1][0] == 16
+
+
+def test_workers_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("HAYLINE_WORKERS", raising=False)
+    assert lane.workers() == lane.WORKERS
+    monkeypatch.setenv("HAYLINE_WORKERS", "2")
+    assert lane.workers() == 2
+    for bad in ("0", "two"):
+        monkeypatch.setenv("HAYLINE_WORKERS", bad)
+        with pytest.raises(lane.LaneError):
+            lane.workers()
+
+
+def test_ten_mismatch_draws_five_at_each_end():
+    assert len(set(lane.MISMATCH_SEEDS)) == 10
+    assert sorted(lane.MISMATCH_TEMPERATURES) == [-40.0] * 5 + [105.0] * 5
 
 
 def test_adjacent_codes_stay_inside_the_line():

@@ -35,7 +35,7 @@ def window_edges(start, delays):
     return times, np.array(senses), times + np.array(delays)
 
 
-DELAYS = [800e-12, 780e-12, 760e-12, 700e-12, 720e-12, 790e-12]
+DELAYS = [800e-12, 780e-12, 760e-12, 700e-12, 720e-12, 790e-12, 745e-12, 735e-12, 710e-12, 770e-12]
 
 
 def traces(delays=DELAYS, complement=True):
@@ -53,10 +53,26 @@ def traces(delays=DELAYS, complement=True):
 def test_each_variant_reads_its_own_edge():
     time, m, md, windows = traces()
     delays = line.data_delays(time, m, md, VDD, windows)
-    assert delays["fall1000"][0] == pytest.approx((780e-12 + 790e-12) / 2, abs=0.5e-12)
-    assert delays["rise1000"][0] == pytest.approx(760e-12, abs=0.5e-12)
-    assert delays["fall500"][0] == pytest.approx(700e-12, abs=0.5e-12)
-    assert delays["rise500"][0] == pytest.approx(720e-12, abs=0.5e-12)
+    assert delays["rise1000_500"][0] == pytest.approx(760e-12, abs=0.5e-12)
+    assert delays["fall500_1000"][0] == pytest.approx(700e-12, abs=0.5e-12)
+    assert delays["rise500_500"][0] == pytest.approx(720e-12, abs=0.5e-12)
+    assert delays["fall1000_500"][0] == pytest.approx(790e-12, abs=0.5e-12)
+    assert delays["rise1000_1000"][0] == pytest.approx(745e-12, abs=0.5e-12)
+    assert delays["fall1000_1000"][0] == pytest.approx(735e-12, abs=0.5e-12)
+    assert delays["rise500_1000"][0] == pytest.approx(710e-12, abs=0.5e-12)
+    assert delays["fall500_500"][0] == pytest.approx(770e-12, abs=0.5e-12)
+
+
+def test_every_variant_has_one_edge_after_two_pulses():
+    assert sorted(line.VARIANTS) == sorted(f"{delay}_{before}" for delay in line.DELAYS for before in (500, 1000))
+    assert all(len(edges) == 1 and edges[0] >= 2 for edges in line.VARIANTS.values())
+    assert line.PATTERN[0] == 1 and len(line.PATTERN) == len(line.PULSE_BITS) + 1
+
+
+def test_whole_bit_pulses_start_on_mid_bit_edges():
+    starts = np.cumsum((0.0,) + line.PULSE_BITS)[:-1] * 2
+    whole = np.array(line.PULSE_BITS) == 1.0
+    assert np.all(starts[whole] % 2 == 1)
 
 
 def test_ring_half_period_is_the_mean_md_spacing():
@@ -67,29 +83,41 @@ def test_ring_half_period_is_the_mean_md_spacing():
     assert line.ring_halves(time, md, VDD, [(0.0, 10e-9)])[0] == pytest.approx(half, abs=0.2e-12)
 
 
-def test_table_mean_and_offset():
-    table = line.LineTable(np.arange(2), np.array([700e-12, 710e-12]), np.array([740e-12, 750e-12]),
-                           np.array([720e-12, 730e-12]), np.array([760e-12, 770e-12]),
-                           np.array([745e-12, 765e-12]))
-    assert table.tau[1] == pytest.approx(740e-12)
-    assert table.offset[0] == pytest.approx(15e-12)
+def uniform(values, ring=None):
+    return line.LineTable(np.arange(len(values)), {name: np.array(values) for name in line.VARIANTS}, ring)
+
+
+def test_table_mean_offset_and_delays():
+    delays = {name: np.array([700e-12, 710e-12]) + (40e-12 if name.startswith("fall") else 0.0)
+              + (10e-12 if name.endswith("_1000") else 0.0) for name in line.VARIANTS}
+    table = line.LineTable(np.arange(2), delays, np.array([745e-12, 765e-12]))
+    assert table.tau[1] == pytest.approx(735e-12)
+    assert table.offset[0] == pytest.approx(20e-12)
+    assert table.delay("fall500")[0] == pytest.approx(745e-12)
+    assert table.delay("rise1000")[1] == pytest.approx(715e-12)
     assert table.at(1)["ring_half"] == pytest.approx(765e-12)
+    assert line.group("fall1000_500") == "fall1000"
 
 
 def test_expected_half_fills_a_lost_code_above_the_rest():
-    values = np.array([500e-12, 600e-12, np.nan])
-    table = line.LineTable(np.arange(3), values, values, values, values)
-    guess = line.expected_half(table)
+    guess = line.expected_half(uniform([500e-12, 600e-12, np.nan]))
     assert guess[2] > guess[1] > guess[0]
 
 
 def test_expected_half_plans_a_lost_code_between_fast_ones_as_the_slowest():
     # code 1 lost its pulse between two fast codes, as in a line with two code bits swapped
-    values = np.array([600e-12, np.nan, 620e-12, 1100e-12])
-    table = line.LineTable(np.arange(4), values, values, values, values)
-    guess = line.expected_half(table)
+    guess = line.expected_half(uniform([600e-12, np.nan, 620e-12, 1100e-12]))
     assert guess[1] == pytest.approx(1.05 * 1100e-12 + 20e-12)
     assert guess[0] == pytest.approx(1.05 * 600e-12 + 20e-12)
+
+
+def test_rxbuf_output_stage_drives_m(tmp_path):
+    text = line.deck("header.spice", "cells.spice", 1.8, [(0.5e-9, 12)], [], 0.0, 10e-9, "t")
+    assert "Xrx drv m VDD 0 bench_rxout" in text
+    assert "bench_inv" not in text
+    source = next(row for row in text.splitlines() if row.startswith("Vsrc"))
+    first = 0.5e-9 + line.SETTLE
+    assert f"{first:.6e} 0 {first + line.M_EDGE:.6e} 1.8" in source
 
 
 def test_header_variant_sets_temperature_and_mismatch(tmp_path):
@@ -113,7 +141,7 @@ def test_code_sources_step_each_bit():
 def test_lost_pulse_gives_no_delays():
     time, m, md, windows = traces()
     md = md.copy()
-    # flatten md over the 500 ps pulse's copies
+    # flatten md over the copies of the half-bit pulses in the middle of the window
     hold = (time > 0.5e-9 + line.SETTLE + 2.6e-9) & (time < 0.5e-9 + line.SETTLE + 3.9e-9)
     md[hold] = md[np.flatnonzero(hold)[0] - 1]
     delays = line.data_delays(time, m, md, VDD, windows)
@@ -144,28 +172,3 @@ def test_header_without_mismatch_switch_fails(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(line.LineError):
         line.header_variant(header, tmp_path, "mm", mismatch_seed=12)
-
-
-def test_parts_keep_the_codes_in_order(monkeypatch):
-    import time
-
-    calls = []
-
-    def fake(env, folder, name, data, ring=(), guess=None, tau_max=None, header=None, vdd=None, bit=None):
-        calls.append((name, list(data), list(ring)))
-        time.sleep(0.05 if name.endswith("0") else 0.0)      # the first piece ends last
-        delays = {variant: np.array(data, dtype=float) * 1e-12 + offset
-                  for offset, variant in enumerate(line.VARIANTS)}
-        return {"delays": delays, "ring_half": np.array(ring, dtype=float) * 2e-12 if ring else None}
-
-    monkeypatch.setattr(line, "run", fake)
-    result = line.run_parts(None, None, "data", list(range(5)), list(range(5)), None, None, None, None, None, 2)
-    assert [call[:2] for call in sorted(calls)] == [("data0", [0, 1, 2]), ("data1", [3, 4])]
-    assert list(result["delays"]["fall1000"] * 1e12) == pytest.approx([0, 1, 2, 3, 4])
-    assert list(result["ring_half"] * 1e12) == pytest.approx([0, 2, 4, 6, 8])
-
-    calls.clear()
-    result = line.run_parts(None, None, "ring", [], list(range(32)), None, None, None, None, None, 2)
-    assert [len(call[2]) for call in sorted(calls)] == [16, 16]
-    assert result["delays"]["rise500"].size == 0
-    assert list(result["ring_half"] * 1e12) == pytest.approx([2 * code for code in range(32)])

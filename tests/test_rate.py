@@ -7,15 +7,16 @@ import pytest
 
 from hayline import lane, line, margin, model, prbs
 
-TABLE = {"rise500": 740e-12, "rise1000": 760e-12, "fall500": 700e-12, "fall1000": 780e-12}
+FOUR = {"rise500": 740e-12, "rise1000": 760e-12, "fall500": 700e-12, "fall1000": 780e-12}
+TABLE = {name: FOUR[line.group(name)] for name in line.VARIANTS}
 
 
 # ---- target count ----
 
 def test_target_at_the_lane_rate_is_the_reset_value():
-    assert model.rate_target(1e-9) == 169
     assert model.rate_target(1e-9) == lane.reset_target()
-    assert model.rate_target(0.8e-9) == 169
+    assert model.rate_target(1e-9, offset=5.5e-12) == 169
+    assert model.rate_target(0.8e-9, offset=5.5e-12) == 169
 
 
 def test_target_without_offset_is_128_over_three_quarters():
@@ -94,16 +95,17 @@ def test_model_and_lane_at_other_rates_fail():
 # ---- line pulses and delays ----
 
 def test_line_pulses_are_half_and_whole_bits():
-    assert line.pulses(1e-9) == pytest.approx([1e-9, 1e-9, 0.5e-9, 0.5e-9, 1e-9])
-    assert line.pulses(0.8e-9) == pytest.approx([0.8e-9, 0.8e-9, 0.4e-9, 0.4e-9, 0.8e-9])
-    assert line.data_window(1.8e-9, 0.5e-9) == pytest.approx(line.data_window(1.8e-9) - 2e-9)
+    assert line.pulses(1e-9) == pytest.approx([0.5e-9, 1e-9, 0.5e-9, 0.5e-9, 1e-9, 1e-9, 1e-9, 0.5e-9, 0.5e-9])
+    assert line.pulses(0.8e-9) == pytest.approx([0.4e-9, 0.8e-9, 0.4e-9, 0.4e-9, 0.8e-9, 0.8e-9, 0.8e-9,
+                                                 0.4e-9, 0.4e-9])
+    assert line.data_window(1.8e-9, 0.5e-9) == pytest.approx(line.data_window(1.8e-9) - 3.25e-9)
 
 
 def test_source_pulses_follow_the_bit():
     text = line.m_source([0.0], 1.8, 0.8e-9).split("pwl(")[1].rstrip(")").split()
     points = np.array(text, dtype=float).reshape(-1, 2)
     starts = points[1::2, 0]            # each change is a ramp's start and end
-    assert np.diff(starts)[:5] == pytest.approx([0.8e-9, 0.8e-9, 0.4e-9, 0.4e-9, 0.8e-9], abs=1e-15)
+    assert np.diff(starts)[:5] == pytest.approx([0.4e-9, 0.8e-9, 0.4e-9, 0.4e-9, 0.8e-9], abs=1e-15)
 
 
 def test_pulses_between_half_and_whole_bit_interpolate():
@@ -111,24 +113,23 @@ def test_pulses_between_half_and_whole_bit_interpolate():
     times = np.array([0.0, 800e-12, 1400e-12])
     rising = np.array([True, False, True])
     tau = margin.tau_of_edges(times, rising, TABLE, bit=0.8e-9)
-    assert tau[1] == pytest.approx(TABLE["fall1000"])
-    assert tau[2] == pytest.approx((TABLE["rise500"] + TABLE["rise1000"]) / 2)
+    assert tau[1] == pytest.approx(FOUR["fall1000"])
+    assert tau[2] == pytest.approx((FOUR["rise500"] + FOUR["rise1000"]) / 2)
     # the same edges read against 1 ns pulses are short ones
     tau = margin.tau_of_edges(times, rising, TABLE, bit=1.6e-9)
-    assert tau[1] == pytest.approx(TABLE["fall500"])
-    assert tau[2] == pytest.approx(TABLE["rise500"])
+    assert tau[1] == pytest.approx(FOUR["fall500"])
+    assert tau[2] == pytest.approx(FOUR["rise500"])
 
 
 def test_budget_window_is_a_quarter_bit():
     codes = np.arange(32)
     tau = 400e-12 + 12e-12 * codes
-    table = line.LineTable(codes, tau, tau, tau, tau, tau + 5e-12)
-    state = model.lane_state(table, 17, 169, model.Drift(0.0, 0.0), bit=0.8e-9)
-    bits = model.lane_bits(2000, 1, seed=3)
-    beta = np.zeros(8)
-    edges = model.lane_edges(beta, bits[1], bits[0], bits[2], ui=0.4e-9)
-    items = model.budget(edges, state, 169, bit=0.8e-9)
-    assert items["early"]["window"] == pytest.approx(200e-12)
-    early, late = model.lane_margins(edges, state, bit=0.8e-9)
-    assert sum(items["early"].values()) == pytest.approx(early, abs=1e-15)
-    assert sum(items["late"].values()) == pytest.approx(late, abs=1e-15)
+    table = line.LineTable(codes, {name: tau for name in line.VARIANTS}, tau + 5e-12)
+    drift = model.Drift(dict.fromkeys(line.DELAYS, 0.0), dict.fromkeys(line.DELAYS, 0.0), model.DRIFT_INTERVAL)
+    state = model.lane_state(table, 17, 169, drift, bit=0.8e-9)
+    result = model.run_lanes(np.zeros(8), [state], 2000, margin.Aperture(), seed=3, jitter=0.0, bit=0.8e-9)[0]
+    # ideal edges: the early side is tau less 400 ps, and the items say the same
+    assert result.early == pytest.approx(state.trained.delays(-1)["rise500_500"] - 400e-12)
+    assert result.early == pytest.approx(margin.side(result.early_items, 0.8e-9))
+    assert result.early_items["interval"] == pytest.approx(0.0, abs=1e-15)
+    assert result.late_items["centring"] == pytest.approx(state.trained.centre - 600e-12)

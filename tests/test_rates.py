@@ -7,16 +7,17 @@ import json
 import numpy as np
 import pytest
 
-from hayline import model, rates
-from hayline.line import LineTable
+from hayline import margin, model, rates
+from hayline.line import DELAYS, VARIANTS, LineTable
 
 CODES = np.arange(32)
-NO_DRIFT = model.Drift(0.0, 0.0)
+NO_DRIFT = model.Drift(dict.fromkeys(DELAYS, 0.0), dict.fromkeys(DELAYS, 0.0), model.DRIFT_INTERVAL)
+NONE = margin.Aperture()
 
 
 def linear_line(base=400e-12, step=12e-12, offset=5e-12):
     tau = base + step * CODES
-    return LineTable(CODES, tau, tau, tau, tau, tau + offset)
+    return LineTable(CODES, {name: tau for name in VARIANTS}, tau + offset)
 
 
 def calibration(codes, fail=()):
@@ -28,7 +29,7 @@ def calibration(codes, fail=()):
 
 def test_failed_lanes_are_left_out():
     tables = [linear_line()] * 3
-    found = rates.lane_margins(tables, calibration([17, 17, 17], fail=(1,)), 169, NO_DRIFT, np.zeros(8),
+    found = rates.lane_margins(tables, calibration([17, 17, 17], fail=(1,)), 169, NO_DRIFT, NONE, np.zeros(8),
                                0.8e-9, bits=2000)
     assert found["lanes"] == [0, 2]
     assert found["dropped"] == {1: "cal_fail"}
@@ -36,7 +37,7 @@ def test_failed_lanes_are_left_out():
 
 
 def test_no_lane_calibrated_gives_no_margin():
-    found = rates.lane_margins([linear_line()] * 2, calibration([31, 31], fail=(0, 1)), 169, NO_DRIFT,
+    found = rates.lane_margins([linear_line()] * 2, calibration([31, 31], fail=(0, 1)), 169, NO_DRIFT, NONE,
                                np.zeros(8), 0.8e-9, bits=2000)
     assert found["lanes"] == []
     assert "margin_early_ps" not in found
@@ -45,9 +46,9 @@ def test_no_lane_calibrated_gives_no_margin():
 def test_worst_lane_is_found_in_either_order():
     # lane with a code two steps long of the trained tau loses late margin
     good, long = 17, 19
-    first = rates.lane_margins([linear_line()] * 2, calibration([good, long]), 169, NO_DRIFT, np.zeros(8),
+    first = rates.lane_margins([linear_line()] * 2, calibration([good, long]), 169, NO_DRIFT, NONE, np.zeros(8),
                                0.8e-9, bits=2000)
-    second = rates.lane_margins([linear_line()] * 2, calibration([long, good]), 169, NO_DRIFT, np.zeros(8),
+    second = rates.lane_margins([linear_line()] * 2, calibration([long, good]), 169, NO_DRIFT, NONE, np.zeros(8),
                                 0.8e-9, bits=2000)
     assert first["worst_lane_late"] == 1 and second["worst_lane_late"] == 0
     assert first["margin_late_ps"] == pytest.approx(second["margin_late_ps"])
@@ -57,11 +58,12 @@ def test_margin_at_a_known_line():
     # ideal edges at 800 ps a bit: early is tau less 400 ps, late is 800 ps less tau, each less
     # the residual allowance and 7.03 x sqrt(2) x 8 ps
     table = linear_line()
-    found = rates.lane_margins([table], calibration([17]), 169, NO_DRIFT, np.zeros(8), 0.8e-9, bits=2000)
+    found = rates.lane_margins([table], calibration([17]), 169, NO_DRIFT, NONE, np.zeros(8), 0.8e-9, bits=2000)
     state = model.lane_state(table, 17, 169, NO_DRIFT, bit=0.8e-9)
     allowance = 7.03 * np.sqrt(2) * 8
-    assert found["margin_early_ps"] == pytest.approx(state.short["rise500"] * 1e12 - 400 - allowance)
-    assert found["margin_late_ps"] == pytest.approx(800 - state.long["rise500"] * 1e12 - allowance)
+    assert found["margin_early_ps"] == pytest.approx(state.trained.delays(-1)["rise500_500"] * 1e12 - 400 - allowance)
+    assert found["margin_late_ps"] == pytest.approx(800 - state.trained.delays(+1)["rise500_500"] * 1e12 - allowance)
+    assert found["noise_free_early_ps"] - found["margin_early_ps"] == pytest.approx(allowance)
 
 
 # ---- record and document ----
