@@ -30,7 +30,8 @@ TEMPERATURE_ENDS = (-40.0, 105.0)
 MISMATCH_SEEDS = tuple(range(11, 21))
 MISMATCH_TEMPERATURES = TEMPERATURE_ENDS * 5
 WORKERS = 4                     # ngspice runs at a time, one thread each; HAYLINE_WORKERS sets another
-LINE_PARTS = 2                  # decks the nominal line's 32 codes are split into
+LINE_PARTS = 2                  # decks the nominal ring's 32 codes are split into
+BAND = 3                        # codes each side of the one nearest 0.75 T with every data delay
 APERTURE_FIGURES = ("setup_set_rise_ps", "hold_set_rise_ps", "setup_clear_fall_ps", "hold_clear_fall_ps")
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
@@ -355,19 +356,26 @@ def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
     """Front-end fit and the nominal line at one bit period; with draws, the line's mismatch
     samples and drift runs too, and with aperture the edge flops' setup and hold.
 
-    ring_half, when given, is the nominal ring from an earlier run of the same bench at the
-    corner, which no bit period bears on, and the ring is not run again.
+    Every data delay is measured at the line's two ends and at the codes within BAND of the one
+    nearest 0.75 T, where the logic trains every lane; fill_codes adds any other code a lane
+    takes. ring_half, when given, is the nominal ring from an earlier run of the same bench at
+    the corner, which no bit period bears on, and the ring is not run again.
     """
     codes = list(range(line.CODES))
     folder = env.folder / "line"
     with ThreadPoolExecutor(max_workers=workers()) as pool:
+        ends = pool.submit(line.run, env, folder, "ends", [0, line.CODES - 1], bit=bit)
         front = pool.submit(frontend.characterise, env, env.folder, CHANNEL, frontend.Run(bit=bit))
         flops = pool.submit(run_aperture, env, env.folder / "aperture") if aperture else None
-        data = [pool.submit(line.run, env, folder, f"data{index}", part, bit=bit)
-                for index, part in enumerate(split(codes))]
-        delays, _ = joined([job.result() for job in data])
-        first = line.table(codes, delays)
-        guess = line.expected_half(first)
+
+        first = line.table(codes, {name: np.full(line.CODES, np.nan) for name in line.VARIANTS})
+        first = filled(first, [0, line.CODES - 1], ends.result()["delays"])
+        band = band_codes(estimated_code(first, model.TAU_SHARE * bit))
+        band = [code for code in band if code not in (0, line.CODES - 1)]
+        first = filled(first, band, pool.submit(line.run, env, folder, "band", band, bit=bit).result()["delays"])
+        measured = sorted({0, line.CODES - 1, *band})
+        guess = line.planned_half(first, measured)
+
         if ring_half is None:
             ring = [pool.submit(line.run, env, folder, f"ring{index}", [], part, guess)
                     for index, part in enumerate(split(codes))]
@@ -378,14 +386,47 @@ def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
         nominal = replace(first, ring_half=np.asarray(ring_half))
         mismatch = drift = None
         if draws:
-            mismatch, drift = draw_results(env, runs, nominal)
+            mismatch, drift = draw_results(runs, nominal)
         fit, checks = front.result()
         return Blocks(fit, checks, nominal, mismatch, drift, flops.result() if flops else None)
 
 
+def estimated_code(table, tau):
+    """Code nearest tau on a straight line through the codes with data delays."""
+    good = np.flatnonzero(np.isfinite(table.tau))
+    if good.size < 2:
+        raise LaneError("the line gave data delays at fewer than two codes")
+    slope = (table.tau[good[-1]] - table.tau[good[0]]) / (good[-1] - good[0])
+    if slope <= 0:
+        raise LaneError("the line's delay does not rise from its first code to its last")
+    return int(np.clip(np.rint(good[0] + (tau - table.tau[good[0]]) / slope), 0, line.CODES - 1))
+
+
+def band_codes(code):
+    first = min(max(code - BAND, 0), line.CODES - 1 - 2 * BAND)
+    return list(range(first, first + 2 * BAND + 1))
+
+
+def filled(table, codes, delays):
+    """The table with the data delays of `codes` written in."""
+    new = {name: np.array(values, dtype=float) for name, values in table.delays.items()}
+    for name in line.VARIANTS:
+        new[name][codes] = delays[name]
+    return replace(table, delays=new)
+
+
+def fill_codes(env, table, codes, bit=model.BIT):
+    """The nominal table with data delays at every code in `codes`, run where it has none."""
+    missing = sorted({code for code in codes if not np.isfinite(table.tau[code])})
+    if not missing:
+        return table
+    result = line.run(env, env.folder / "line", "more", missing, bit=bit)
+    return filled(table, missing, result["delays"])
+
+
 def draw_runs(env, pool, folder, first, guess, bit):
-    """Mismatch samples at both temperature ends and the drift runs, at the codes next to the
-    one nearest 0.75 T."""
+    """Mismatch samples at both temperature ends and the drift runs, at the code nearest 0.75 T
+    and, for the ring, the codes next to it."""
     centre = nearest_code(first, model.TAU_SHARE * bit)
     near = adjacent(centre)
     # the temperature ends move the line about 10 %, so their windows are planned longer
@@ -394,11 +435,11 @@ def draw_runs(env, pool, folder, first, guess, bit):
     runs = {"centre": centre, "near": near, "ends": [], "samples": [], "supply": []}
     for temp in TEMPERATURE_ENDS:
         header = line.header_variant(env.header, folder, f"temp{temp:+.0f}", temp=temp)
-        runs["ends"].append(pool.submit(line.run, env, folder, f"temp{temp:+.0f}", near, near, slow,
+        runs["ends"].append(pool.submit(line.run, env, folder, f"temp{temp:+.0f}", [centre], near, slow,
                                         tau_max=tau_max, header=header, bit=bit))
     for seed, temp in zip(MISMATCH_SEEDS, MISMATCH_TEMPERATURES):
         header = line.header_variant(env.header, folder, f"mismatch{seed}", temp=temp, mismatch_seed=seed)
-        runs["samples"].append((temp, pool.submit(line.run, env, folder, f"mismatch{seed}", near, near, slow,
+        runs["samples"].append((temp, pool.submit(line.run, env, folder, f"mismatch{seed}", [centre], near, slow,
                                                   tau_max=tau_max, header=header, bit=bit)))
     for change in (-model.DRIFT_SUPPLY, model.DRIFT_SUPPLY):
         runs["supply"].append(pool.submit(line.run, env, folder, f"supply{change * 1e3:+.0f}mv", [centre],
@@ -406,34 +447,33 @@ def draw_runs(env, pool, folder, first, guess, bit):
     return runs
 
 
-def draw_results(env, runs, nominal):
+def draw_results(runs, nominal):
     near, centre = runs["near"], runs["centre"]
-    ends = {}
-    for temp, job in zip(TEMPERATURE_ENDS, runs["ends"]):
-        result = job.result()
-        ends[temp] = line.table(near, result["delays"], result["ring_half"])
-    pairs = []
-    for temp, job in runs["samples"]:
-        result = job.result()
-        pairs.append((ends[temp], line.table(near, result["delays"], result["ring_half"])))
-    mismatch = model.mismatch_from_samples(pairs, near)
 
-    def delays(table, code):
-        return {name: float(table.delay(name)[list(table.codes).index(code)]) for name in line.DELAYS}
+    def sample(result):
+        return model.Sample(result["delays"], result["ring_half"])
 
-    low, high = [line.table([centre], job.result()["delays"]) for job in runs["supply"]]
-    drift = model.drift_from_runs(delays(ends[TEMPERATURE_ENDS[0]], centre), delays(ends[TEMPERATURE_ENDS[1]], centre),
-                                  delays(low, centre), delays(nominal, centre), delays(high, centre),
-                                  TEMPERATURE_ENDS, recal_interval())
+    ends = {temp: sample(job.result()) for temp, job in zip(TEMPERATURE_ENDS, runs["ends"])}
+    pairs = [(ends[temp], sample(job.result())) for temp, job in runs["samples"]]
+    mismatch = model.mismatch_from_samples(pairs)
+
+    def delays(table_delays):
+        return {name: float(np.mean([table_delays[variant][0] for variant in line.VARIANTS
+                                     if line.group(variant) == name])) for name in line.DELAYS}
+
+    low, high = [delays(job.result()["delays"]) for job in runs["supply"]]
+    centre_delays = {name: float(nominal.delay(name)[centre]) for name in line.DELAYS}
+    drift = model.drift_from_runs(delays(ends[TEMPERATURE_ENDS[0]].delays), delays(ends[TEMPERATURE_ENDS[1]].delays),
+                                  low, centre_delays, high, TEMPERATURE_ENDS, recal_interval())
     return mismatch, drift
 
 
 def run_nominal(env, bit=model.BIT):
     """Front-end fit and the nominal line trained by the logic, all the lane deck needs."""
     blocks = block_runs(env, bit, draws=False, aperture=False)
-    tables = [blocks.nominal] * model.LANES
     target = rate_target(bit)
-    calibration = calibrate(tables, env.folder / "logic", bit, target)
+    calibration = calibrate([blocks.nominal] * model.LANES, env.folder / "logic", bit, target)
+    tables = [fill_codes(env, blocks.nominal, calibration["codes"][:1], bit)] * model.LANES
     figures = {"target": target, "front_fit_rms_ps": blocks.fit.residual_rms * 1e12}
     return figures, {"fit": blocks.fit, "tables": tables, "calibration": calibration, "bit": bit}
 
@@ -504,8 +544,10 @@ def run_model(env):
     """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
     blocks = block_runs(env)
     fit, nominal, mismatch, drift, aperture = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift, blocks.aperture
+    calibration = calibrate(model.draw_lines(nominal, mismatch, seed=MODEL_SEED), env.folder / "logic")
+    # the draws leave the ring as it was, so the codes found stand once the data delays are filled in
+    nominal = fill_codes(env, nominal, calibration["codes"])
     tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
-    calibration = calibrate(tables, env.folder / "logic")
     target = reset_target()
     states = [model.lane_state(table, code, target, drift) for table, code in zip(tables, calibration["codes"])]
 

@@ -13,7 +13,7 @@ CODES = 32
 BIT = 1e-9
 EDGE = 60e-12                   # code and cal sources
 M_EDGE = 80e-12                 # m's source ramp; rxbuf's output stage then swings m 20 to 80 % in 30 to 35 ps
-SETTLE = 1.0e-9                 # code change to the window's first m edge
+SETTLE = 0.5e-9                 # code change to the window's first m edge; edges 0 and 1 measure nothing
 RING_SKIP = 2                   # md half-periods after a code change before the average
 RING_AVERAGE = 2                # md half-periods averaged at each code, one whole period
 TAU_MAX = 1.8e-9                # longest delay a data window leaves room for
@@ -303,6 +303,18 @@ def run(env, folder, name, data_codes, ring_codes=(), ring_guess=None, tau_max=T
 
 def table(codes, delays, ring_half=None):
     return LineTable(np.asarray(codes), {name: np.asarray(delays[name]) for name in VARIANTS}, ring_half)
+
+
+def planned_half(table, measured, spare=1.1):
+    """Ring half-periods to plan for where only the measured codes have data delays. A measured
+    code is planned as expected_half plans it, lost pulse included, and every other code from a
+    straight line between its measured neighbours, with room to spare for uneven steps."""
+    known = expected_half(LineTable(np.asarray(measured), {name: np.asarray(table.delays[name])[measured]
+                                                           for name in VARIANTS}))
+    points = np.array(sorted(known))
+    values = np.array([known[code] for code in points])
+    return {int(code): known[int(code)] if int(code) in known else spare * float(np.interp(code, points, values))
+            for code in table.codes}
 
 
 def expected_half(table):

@@ -78,40 +78,45 @@ def drift_from_runs(cold, hot, low, centre, high, temperatures, interval):
     return Drift(temperature, supply, interval)
 
 
-def mismatch_from_samples(pairs, codes):
-    """Draw sizes from sample tables over three adjacent codes, each against the nominal line
-    at its own temperature (pairs of nominal and sample)."""
-    if len(pairs) < 2 or len(codes) != 3:
-        raise ModelError("mismatch needs at least two samples over three adjacent codes")
-    gains, steps, offsets, distortions = [], [], [], []
-    ring_gains, ring_steps = [], []
-    for nominal, sample in pairs:
-        if list(nominal.codes) != list(codes) or list(sample.codes) != list(codes):
-            raise ModelError("a mismatch sample and its nominal line cover other codes")
-        gains.append(sample.tau[1] / nominal.tau[1] - 1)
-        ring_gains.append(sample.ring_half[1] / nominal.ring_half[1] - 1)
-        for k in (0, 1):
-            steps.append((sample.tau[k + 1] - sample.tau[k]) - (nominal.tau[k + 1] - nominal.tau[k]))
-            ring_steps.append((sample.ring_half[k + 1] - sample.ring_half[k])
-                              - (nominal.ring_half[k + 1] - nominal.ring_half[k]))
-        offsets.append(sample.offset[1] - nominal.offset[1])
-        for name in VARIANTS:
-            own = sample.delays[name][1] - sample.tau[1]
-            distortions.append(own - (nominal.delays[name][1] - nominal.tau[1]))
+@dataclass(frozen=True)
+class Sample:
+    """One run of the line near the trained code: every data delay at that code, and the ring
+    half-period there and at the codes either side of it."""
+    delays: dict
+    ring_half: np.ndarray
 
-    def rms(values, fallback=()):
-        # A code that lost a half-bit pulse gives no delay, and its terms are left out. Where
-        # none is left, the ring half-period, which every code has, sizes the gain or step.
-        values = np.asarray(values, dtype=float)
-        values = values[np.isfinite(values)]
-        if values.size == 0:
-            values = np.asarray(fallback, dtype=float)
-            values = values[np.isfinite(values)]
-        if values.size == 0:
-            raise ModelError("the mismatch samples gave no delay at the codes drawn from")
+    @property
+    def tau(self):
+        return float(np.mean([self.delays[name][0] for name in VARIANTS]))
+
+    @property
+    def offset(self):
+        return float(self.ring_half[1]) - self.tau
+
+
+def mismatch_from_samples(pairs):
+    """Draw sizes from mismatch samples, each against the nominal line at its own temperature
+    (pairs of nominal and sample)."""
+    if len(pairs) < 2:
+        raise ModelError("mismatch needs at least two samples")
+    gains, steps, offsets, distortions = [], [], [], []
+    for nominal, sample in pairs:
+        for run in (nominal, sample):
+            if np.asarray(run.ring_half).size != 3 or not np.all(np.isfinite(run.ring_half)):
+                raise ModelError("a mismatch run gave no ring half-period at one of its three codes")
+            if not all(np.isfinite(run.delays[name][0]) for name in VARIANTS):
+                raise ModelError("a mismatch run lost a pulse at the trained code")
+        gains.append(sample.tau / nominal.tau - 1)
+        for k in (0, 1):
+            steps.append((sample.ring_half[k + 1] - sample.ring_half[k]) - (nominal.ring_half[k + 1] - nominal.ring_half[k]))
+        offsets.append(sample.offset - nominal.offset)
+        for name in VARIANTS:
+            distortions.append((sample.delays[name][0] - sample.tau) - (nominal.delays[name][0] - nominal.tau))
+
+    def rms(values):
         return float(np.sqrt(np.mean(np.square(values))))
 
-    return Mismatch(rms(gains, ring_gains), rms(steps, ring_steps), rms(offsets), rms(distortions), len(pairs))
+    return Mismatch(rms(gains), rms(steps), rms(offsets), rms(distortions), len(pairs))
 
 
 def draw_lines(nominal, mismatch, lanes=LANES, seed=1):

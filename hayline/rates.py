@@ -74,9 +74,12 @@ def sweep_rate(env, bit_ps, ring_half, aperture):
     blocks = lane.block_runs(rate_env, bit, ring_half, aperture=aperture is None)
     aperture = aperture or blocks.aperture
     fit, nominal, mismatch, drift = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift
-    tables = model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED)
     target = lane.rate_target(bit)
-    calibration = lane.calibrate(tables, rate_env.folder / "logic", bit, target)
+    calibration = lane.calibrate(model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED), rate_env.folder / "logic",
+                                 bit, target)
+    nominal = lane.fill_codes(rate_env, nominal, [code for code, fail in zip(calibration["codes"], calibration["fail"])
+                                                  if not fail], bit)
+    tables = model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED)
     entry = {
         "bit_ps": bit_ps,
         "target": target,

@@ -284,6 +284,32 @@ def test_codes_split_and_join_in_order():
     assert lane.split(list(range(32)), 2)[1][0] == 16
 
 
+def test_band_stays_inside_the_line():
+    assert lane.band_codes(15) == list(range(12, 19))
+    assert lane.band_codes(1) == list(range(0, 7))
+    assert lane.band_codes(31) == list(range(25, 32))
+
+
+def test_estimated_code_from_the_line_ends():
+    nan = np.full(32, np.nan)
+    tau = nan.copy()
+    tau[[0, 31]] = [500e-12, 1120e-12]
+    table = line.LineTable(np.arange(32), {name: tau for name in line.VARIANTS})
+    assert lane.estimated_code(table, 750e-12) == 12         # 12.5 codes of 20 ps, rounded to even
+    assert lane.estimated_code(table, 771e-12) == 14
+    assert lane.estimated_code(table, 300e-12) == 0
+    falling = line.LineTable(np.arange(32), {name: tau[::-1] for name in line.VARIANTS})
+    with pytest.raises(lane.LaneError):
+        lane.estimated_code(falling, 750e-12)
+
+
+def test_filled_writes_only_the_codes_given():
+    table = line.LineTable(np.arange(32), {name: np.full(32, np.nan) for name in line.VARIANTS})
+    new = lane.filled(table, [3, 4], {name: np.array([1.0, 2.0]) for name in line.VARIANTS})
+    assert list(new.tau[2:6]) == [pytest.approx(np.nan, nan_ok=True), 1.0, 2.0, pytest.approx(np.nan, nan_ok=True)]
+    assert np.all(np.isnan(table.tau))
+
+
 def test_workers_come_from_the_environment(monkeypatch):
     monkeypatch.delenv("HAYLINE_WORKERS", raising=False)
     assert lane.workers() == lane.WORKERS

@@ -111,6 +111,16 @@ def test_expected_half_plans_a_lost_code_between_fast_ones_as_the_slowest():
     assert guess[0] == pytest.approx(1.05 * 600e-12 + 20e-12)
 
 
+def test_planned_half_follows_the_measured_codes():
+    values = np.full(32, np.nan)
+    values[[0, 31, 14, 15, 16]] = [500e-12, 1120e-12, 780e-12, 800e-12, 820e-12]
+    guess = line.planned_half(uniform(values), [0, 14, 15, 16, 31])
+    assert guess[15] == pytest.approx(1.05 * 800e-12 + 20e-12)
+    # code 7 lies halfway between code 0 and code 14 as planned, with a tenth to spare
+    assert guess[7] == pytest.approx(1.1 * (guess[0] + guess[14]) / 2)
+    assert guess[20] > guess[16]
+
+
 def test_rxbuf_output_stage_drives_m(tmp_path):
     text = line.deck("header.spice", "cells.spice", 1.8, [(0.5e-9, 12)], [], 0.0, 10e-9, "t")
     assert "Xrx drv m VDD 0 bench_rxout" in text

@@ -147,67 +147,54 @@ def test_lane_zero_is_nominal_and_the_others_differ():
     assert np.array_equal(again[5].ring_half, tables[5].ring_half)
 
 
-NEAR = [14, 15, 16]
-
-
-def sample(reference, gain, offset):
-    tau = reference.tau * (1 + gain)
-    return LineTable(np.array(NEAR), {name: tau for name in VARIANTS}, tau + 10e-12 + offset)
+def run(tau, ring_step=16e-12, offset=10e-12, split=0.0):
+    """A sample near the trained code: every delay at the code, the ring there and either side."""
+    delays = {name: np.array([tau - split if name.startswith("rise") else tau + split]) for name in VARIANTS}
+    ring = tau + offset + ring_step * np.array([-1.0, 0.0, 1.0])
+    return model.Sample(delays, ring)
 
 
 def test_mismatch_sizes_from_known_samples():
-    nominal = linear_line(codes=NEAR)
-    size = model.mismatch_from_samples([(nominal, sample(nominal, 0.01, 2e-12)),
-                                        (nominal, sample(nominal, -0.01, -2e-12))], NEAR)
+    nominal = run(740e-12)
+    size = model.mismatch_from_samples([(nominal, run(740e-12 * 1.01, 16.2e-12, 12e-12)),
+                                        (nominal, run(740e-12 * 0.99, 15.8e-12, 8e-12))])
     assert size.gain == pytest.approx(0.01)
     assert size.offset == pytest.approx(2e-12)
-    assert size.step == pytest.approx(0.01 * 16e-12)
+    assert size.step == pytest.approx(0.2e-12)
     assert size.distortion == pytest.approx(0.0, abs=1e-18)
     assert size.samples == 2
 
 
+def test_distortion_is_each_delay_about_the_mean():
+    nominal = run(740e-12)
+    size = model.mismatch_from_samples([(nominal, run(740e-12, split=3e-12)), (nominal, run(740e-12, split=-3e-12))])
+    assert size.distortion == pytest.approx(3e-12)
+    assert size.gain == pytest.approx(0.0, abs=1e-15)
+
+
 def test_each_sample_is_judged_against_its_own_temperature():
-    cold = linear_line(codes=NEAR)
-    hot = linear_line(base=560e-12, step=18e-12, codes=NEAR)
-    size = model.mismatch_from_samples([(cold, sample(cold, 0.01, 0.0)), (hot, sample(hot, -0.01, 0.0))], NEAR)
+    cold, hot = run(700e-12), run(780e-12, ring_step=18e-12)
+    size = model.mismatch_from_samples([(cold, run(707e-12)), (hot, run(772.2e-12, ring_step=18e-12))])
     assert size.gain == pytest.approx(0.01)
+    assert size.step == pytest.approx(0.0, abs=1e-18)
     assert size.offset == pytest.approx(0.0, abs=1e-18)
 
 
-def test_mismatch_needs_two_samples_on_its_own_codes():
-    nominal = linear_line(codes=NEAR)
+def test_mismatch_needs_two_samples():
+    nominal = run(740e-12)
     with pytest.raises(model.ModelError):
-        model.mismatch_from_samples([(nominal, nominal)], NEAR)
+        model.mismatch_from_samples([(nominal, run(745e-12))])
+
+
+def test_a_sample_that_lost_a_pulse_or_a_ring_code_fails():
+    nominal = run(740e-12)
+    lost = run(745e-12)
+    lost.delays["fall500_1000"][0] = np.nan
     with pytest.raises(model.ModelError):
-        model.mismatch_from_samples([(nominal, nominal)] * 2, [15, 16, 17])
-
-
-def test_mismatch_leaves_out_a_lost_code():
-    nominal = linear_line(codes=NEAR)
-    tau = nominal.tau * 1.01
-    lost = tau.copy()
-    lost[2] = np.nan
-    samples = [LineTable(np.array(NEAR), {name: lost for name in VARIANTS}, tau + 10e-12),
-               LineTable(np.array(NEAR), {name: tau for name in VARIANTS}, tau + 10e-12)]
-    size = model.mismatch_from_samples([(nominal, one) for one in samples], NEAR)
-    assert size.gain == pytest.approx(0.01)
-    assert size.step == pytest.approx(0.01 * 16e-12)
-    everything = np.full(3, np.nan)
-    empty = LineTable(np.array(NEAR), {name: everything for name in VARIANTS}, everything)
+        model.mismatch_from_samples([(nominal, lost), (nominal, run(735e-12))])
+    short = model.Sample(run(745e-12).delays, np.array([750e-12, 766e-12]))
     with pytest.raises(model.ModelError):
-        model.mismatch_from_samples([(nominal, empty)] * 2, NEAR)
-
-
-def test_mismatch_steps_from_the_ring_when_both_neighbours_lost_their_pulse():
-    # a line with swapped code bits: the codes either side of the centre are far slower
-    nominal = linear_line(codes=NEAR)
-    lost = nominal.tau * 1.01
-    lost[[0, 2]] = np.nan
-    ring = nominal.ring_half * 1.01
-    one = LineTable(np.array(NEAR), {name: lost for name in VARIANTS}, ring)
-    size = model.mismatch_from_samples([(nominal, one)] * 2, NEAR)
-    assert size.step == pytest.approx(0.01 * 16e-12)
-    assert size.gain == pytest.approx(0.01)
+        model.mismatch_from_samples([(nominal, short), (nominal, run(735e-12))])
 
 
 # ---- lanes ----
