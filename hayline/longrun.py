@@ -88,7 +88,7 @@ def write(folder, out):
                      entry["cal_wordclocks"], f"{entry['speed']:.3g}", f"{entry['drift_ps']:.1f}",
                      f"{entry['random_jitter_ps']:g}"))
     text.append(table(rows))
-    text += ["", "Margins are noise-free less 7.03 x sqrt(2) x the rms jitter.", ""]
+    text += ["", "Margins are a quarter bit less their items, 7.03 x sqrt(2) x the rms jitter among them.", ""]
     if done:
         text += [
             "2. Lanes",
@@ -111,7 +111,7 @@ def write(folder, out):
             "The table gives the seeds and the drift slopes of each run.",
             "",
         ]
-        rows = [("corner", "model seed", "mismatch seeds", "tau per C, ps", "tau at VDD - 30 mV, ps")]
+        rows = [("corner", "model seed", "mismatch seeds", "steepest delay per C, ps", "largest delay change for 30 mV, ps")]
         for entry in done:
             rows.append((entry["corner"], entry["seeds"]["model"],
                          " ".join(str(seed) for seed in entry["seeds"]["mismatch"]),
