@@ -32,6 +32,7 @@ MISMATCH_TEMPERATURES = TEMPERATURE_ENDS * 5
 WORKERS = 4                     # ngspice runs at a time, one thread each; HAYLINE_WORKERS sets another
 LINE_PARTS = 2                  # decks the nominal ring's 32 codes are split into
 BAND = 3                        # codes each side of the one nearest 0.75 T with every data delay
+SPAN = (0, 16, 31)              # codes that place the band; a long line loses code 31's half-bit pulses
 APERTURE_FIGURES = ("setup_set_rise_ps", "hold_set_rise_ps", "setup_clear_fall_ps", "hold_clear_fall_ps")
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
@@ -356,7 +357,7 @@ def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
     """Front-end fit and the nominal line at one bit period; with draws, the line's mismatch
     samples and drift runs too, and with aperture the edge flops' setup and hold.
 
-    Every data delay is measured at the line's two ends and at the codes within BAND of the one
+    Every data delay is measured at the SPAN codes and at the codes within BAND of the one
     nearest 0.75 T, where the logic trains every lane; fill_codes adds any other code a lane
     takes. ring_half, when given, is the nominal ring from an earlier run of the same bench at
     the corner, which no bit period bears on, and the ring is not run again.
@@ -364,16 +365,15 @@ def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
     codes = list(range(line.CODES))
     folder = env.folder / "line"
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        ends = pool.submit(line.run, env, folder, "ends", [0, line.CODES - 1], bit=bit)
+        ends = pool.submit(line.run, env, folder, "ends", list(SPAN), bit=bit)
         front = pool.submit(frontend.characterise, env, env.folder, CHANNEL, frontend.Run(bit=bit))
         flops = pool.submit(run_aperture, env, env.folder / "aperture") if aperture else None
 
         first = line.table(codes, {name: np.full(line.CODES, np.nan) for name in line.VARIANTS})
-        first = filled(first, [0, line.CODES - 1], ends.result()["delays"])
-        band = band_codes(estimated_code(first, model.TAU_SHARE * bit))
-        band = [code for code in band if code not in (0, line.CODES - 1)]
+        first = filled(first, list(SPAN), ends.result()["delays"])
+        band = [code for code in band_codes(estimated_code(first, model.TAU_SHARE * bit)) if code not in SPAN]
         first = filled(first, band, pool.submit(line.run, env, folder, "band", band, bit=bit).result()["delays"])
-        measured = sorted({0, line.CODES - 1, *band})
+        measured = sorted({*SPAN, *band})
         guess = line.planned_half(first, measured)
 
         if ring_half is None:
