@@ -33,6 +33,7 @@ WORKERS = 4                     # ngspice runs at a time, one thread each; HAYLI
 LINE_PARTS = 2                  # decks the nominal ring's 32 codes are split into
 BAND = 3                        # codes each side of the one nearest 0.75 T with every data delay
 SPAN = (0, 16, 31)              # codes that place the band; a long line loses code 31's half-bit pulses
+RING_EVERY = 4                  # the ring runs at every fourth code and about the band
 APERTURE_FIGURES = ("setup_set_rise_ps", "hold_set_rise_ps", "setup_clear_fall_ps", "hold_clear_fall_ps")
 MODEL_BITS = 20000              # bits a lane; HAYLINE_MODEL_BITS raises it for long runs
 MODEL_SEED = 1
@@ -294,6 +295,7 @@ class Blocks:
     mismatch: model.Mismatch = None
     drift: model.Drift = None
     aperture: margin.Aperture = None
+    ring_codes: list = None
 
 
 def workers():
@@ -353,14 +355,14 @@ def run_aperture(env, folder):
     return read_aperture(ngspice.run(aperture_deck(env), folder, "aperture"))
 
 
-def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
+def block_runs(env, bit=model.BIT, ring=None, draws=True, aperture=True):
     """Front-end fit and the nominal line at one bit period; with draws, the line's mismatch
     samples and drift runs too, and with aperture the edge flops' setup and hold.
 
     Every data delay is measured at the SPAN codes and at the codes within BAND of the one
     nearest 0.75 T, where the logic trains every lane; fill_codes adds any other code a lane
-    takes. ring_half, when given, is the nominal ring from an earlier run of the same bench at
-    the corner, which no bit period bears on, and the ring is not run again.
+    takes. ring, when given, holds the codes and half-periods of an earlier ring run of the same
+    bench at the corner, which no bit period bears on, and the ring is not run again.
     """
     codes = list(range(line.CODES))
     folder = env.folder / "line"
@@ -376,19 +378,56 @@ def block_runs(env, bit=model.BIT, ring_half=None, draws=True, aperture=True):
         measured = sorted({*SPAN, *band})
         guess = line.planned_half(first, measured)
 
-        if ring_half is None:
-            ring = [pool.submit(line.run, env, folder, f"ring{index}", [], part, guess)
-                    for index, part in enumerate(split(codes))]
+        if ring is None:
+            ring_codes = sorted({*SPAN, *range(0, line.CODES, RING_EVERY), *range(band[0] - 1, band[-1] + 2)}
+                                & set(codes))
+            ring_jobs = [pool.submit(line.run, env, folder, f"ring{index}", [], part, guess)
+                         for index, part in enumerate(split(ring_codes))]
         if draws:
             runs = draw_runs(env, pool, folder, first, guess, bit)
-        if ring_half is None:
-            _, ring_half = joined([job.result() for job in ring])
+        if ring is None:
+            _, values = joined([job.result() for job in ring_jobs])
+        else:
+            ring_codes, values = ring
+        ring_half = interpolated_ring(ring_codes, values)
         nominal = replace(first, ring_half=np.asarray(ring_half))
         mismatch = drift = None
         if draws:
             mismatch, drift = draw_results(runs, nominal)
         fit, checks = front.result()
-        return Blocks(fit, checks, nominal, mismatch, drift, flops.result() if flops else None)
+        return Blocks(fit, checks, nominal, mismatch, drift, flops.result() if flops else None, ring_codes)
+
+
+def interpolated_ring(measured, values):
+    """The ring half-period at every code, straight between the codes run."""
+    values = np.asarray(values, dtype=float)
+    if len(measured) != values.size or not np.all(np.isfinite(values)) or len(measured) < 2:
+        raise LaneError("the ring gave no half-period at a code it was run at")
+    return np.interp(np.arange(line.CODES), measured, values)
+
+
+def calibrated(env, blocks, draw, bit=model.BIT, target=None):
+    """The logic's calibration on the drawn lines, and the nominal line it ran on.
+
+    The ring runs at every fourth code and about the band, which decides every step of the
+    search far from the target. A lane that ends at or next to a code run by neither has
+    those codes run and the calibration made again.
+    """
+    nominal, measured = blocks.nominal, list(blocks.ring_codes)
+    for attempt in range(3):
+        calibration = calibrate(draw(nominal), env.folder / "logic", bit, target)
+        wanted = {near for code, fail in zip(calibration["codes"], calibration["fail"]) if not fail
+                  for near in (code - 1, code, code + 1) if 0 <= near < line.CODES}
+        missing = sorted(wanted - set(measured))
+        if not missing:
+            return nominal, calibration, measured
+        guess = {code: 1.1 * value + 20e-12 for code, value in enumerate(nominal.ring_half)}
+        result = line.run(env, env.folder / "line", f"ring_more{attempt}", [], missing, guess)
+        known = dict(zip(measured, nominal.ring_half[measured]))
+        known.update(zip(missing, result["ring_half"]))
+        measured = sorted(known)
+        nominal = replace(nominal, ring_half=interpolated_ring(measured, [known[code] for code in measured]))
+    raise LaneError(f"lanes still end next to codes whose ring was not run: {missing}")
 
 
 def estimated_code(table, tau):
@@ -472,8 +511,8 @@ def run_nominal(env, bit=model.BIT):
     """Front-end fit and the nominal line trained by the logic, all the lane deck needs."""
     blocks = block_runs(env, bit, draws=False, aperture=False)
     target = rate_target(bit)
-    calibration = calibrate([blocks.nominal] * model.LANES, env.folder / "logic", bit, target)
-    tables = [fill_codes(env, blocks.nominal, calibration["codes"][:1], bit)] * model.LANES
+    nominal, calibration, _ = calibrated(env, blocks, lambda table: [table] * model.LANES, bit, target)
+    tables = [fill_codes(env, nominal, calibration["codes"][:1], bit)] * model.LANES
     figures = {"target": target, "front_fit_rms_ps": blocks.fit.residual_rms * 1e12}
     return figures, {"fit": blocks.fit, "tables": tables, "calibration": calibration, "bit": bit}
 
@@ -544,8 +583,9 @@ def run_model(env):
     """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
     blocks = block_runs(env)
     fit, nominal, mismatch, drift, aperture = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift, blocks.aperture
-    calibration = calibrate(model.draw_lines(nominal, mismatch, seed=MODEL_SEED), env.folder / "logic")
-    # the draws leave the ring as it was, so the codes found stand once the data delays are filled in
+    nominal, calibration, _ = calibrated(env, blocks, lambda table: model.draw_lines(table, mismatch, seed=MODEL_SEED))
+    # the draws take the ring from the nominal line alone, so the codes found stand once the data
+    # delays are filled in
     nominal = fill_codes(env, nominal, calibration["codes"])
     tables = model.draw_lines(nominal, mismatch, seed=MODEL_SEED)
     target = reset_target()

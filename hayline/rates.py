@@ -66,17 +66,18 @@ def lane_margins(tables, calibration, target, drift, aperture, beta, bit, bits=S
     }
 
 
-def sweep_rate(env, bit_ps, ring_half, aperture):
+def sweep_rate(env, bit_ps, ring, aperture):
     """Block runs, the logic's calibration and the model at one bit period. The flops' aperture
     does not depend on the rate and is measured with the first rate's runs."""
     bit = bit_ps * 1e-12
     rate_env = replace(env, folder=env.folder / f"bit{bit_ps}")
-    blocks = lane.block_runs(rate_env, bit, ring_half, aperture=aperture is None)
+    blocks = lane.block_runs(rate_env, bit, ring, aperture=aperture is None)
     aperture = aperture or blocks.aperture
     fit, nominal, mismatch, drift = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift
     target = lane.rate_target(bit)
-    calibration = lane.calibrate(model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED), rate_env.folder / "logic",
-                                 bit, target)
+    nominal, calibration, measured = lane.calibrated(rate_env, blocks, lambda table: model.draw_lines(table, mismatch,
+                                                                                             seed=lane.MODEL_SEED),
+                                           bit, target)
     nominal = lane.fill_codes(rate_env, nominal, [code for code, fail in zip(calibration["codes"], calibration["fail"])
                                                   if not fail], bit)
     tables = model.draw_lines(nominal, mismatch, seed=lane.MODEL_SEED)
@@ -91,22 +92,23 @@ def sweep_rate(env, bit_ps, ring_half, aperture):
         "tau_ps": [float(value) * 1e12 for value in nominal.tau],
     }
     entry.update(lane_margins(tables, calibration, target, drift, aperture, fit.beta, bit))
-    return entry, nominal.ring_half, aperture
+    return entry, (measured, nominal.ring_half[measured]), aperture
 
 
 def sweep(env):
     """Every rate at the corner. The ring is run once, with the slowest rate's data delays."""
-    entries, ring_half, aperture, failed = [], None, None, 0
+    entries, ring, aperture, failed = [], None, None, 0
     for bit_ps in BIT_PS:
         try:
-            entry, ring_half, aperture = sweep_rate(env, bit_ps, ring_half, aperture)
+            entry, ring, aperture = sweep_rate(env, bit_ps, ring, aperture)
         except FAILURES as error:
             entry = {"bit_ps": bit_ps, "failed": str(error)}
             failed += 1
         entries.append(entry)
     record = {
         "corner": env.corner,
-        "ring_half_ps": None if ring_half is None else [float(value) * 1e12 for value in ring_half],
+        "ring_half_ps": None if ring is None else [float(value) * 1e12
+                                                   for value in lane.interpolated_ring(*ring)],
         "random_jitter_ps": margin.RANDOM_JITTER * 1e12,
         "ring_offset_ps": model.target_offset() * 1e12,
         "bits_per_lane": SWEEP_BITS,

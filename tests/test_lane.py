@@ -310,6 +310,41 @@ def test_filled_writes_only_the_codes_given():
     assert np.all(np.isnan(table.tau))
 
 
+def test_ring_is_straight_between_the_codes_run():
+    ring = lane.interpolated_ring([0, 4, 8, 31], np.array([500.0, 580.0, 600.0, 1060.0]) * 1e-12)
+    assert ring.size == 32
+    assert ring[2] == pytest.approx(540e-12)
+    assert ring[8] == pytest.approx(600e-12)
+    assert ring[19] == pytest.approx(600e-12 + 11 * 20e-12)
+    with pytest.raises(lane.LaneError):
+        lane.interpolated_ring([0, 4], np.array([500e-12, np.nan]))
+
+
+def test_a_lane_next_to_a_code_not_run_has_it_run(monkeypatch, tmp_path):
+    env = lane.Environment(None, None, tmp_path, "tt", 1.8, 27.0)
+    codes = np.arange(32)
+    ring = 500e-12 + 16e-12 * codes
+    nominal = line.LineTable(codes, {name: ring - 5e-12 for name in line.VARIANTS}, ring)
+    blocks = lane.Blocks(None, None, nominal, ring_codes=[0, 4, 8, 12, 14, 15, 16, 20, 24, 28, 31])
+    found = iter([[15] * 15 + [13], [15] * 16])
+    runs = []
+
+    def fake_calibrate(tables, folder, bit, target):
+        return {"codes": next(found), "fail": [False] * 16, "done": [True] * 16}
+
+    def fake_run(env, folder, name, data, ring_codes, guess):
+        runs.append(list(ring_codes))
+        return {"ring_half": np.array([9e-10 for _ in ring_codes])}
+
+    monkeypatch.setattr(lane, "calibrate", fake_calibrate)
+    monkeypatch.setattr(line, "run", fake_run)
+    new, calibration, measured = lane.calibrated(env, blocks, lambda table: [table] * 16)
+    assert runs == [[13]]
+    assert new.ring_half[13] == pytest.approx(9e-10)
+    assert new.ring_half[15] == pytest.approx(ring[15])
+    assert 13 in measured and calibration["codes"] == [15] * 16
+
+
 def test_workers_come_from_the_environment(monkeypatch):
     monkeypatch.delenv("HAYLINE_WORKERS", raising=False)
     assert lane.workers() == lane.WORKERS
