@@ -1483,3 +1483,121 @@ and included files (comments aside) are the same as an earlier one's, keyed by t
 The front-end, data and ring decks of the lane and model benches at tt gave equal keys (commit 3d4cd6f), so the
 model bench takes those three runs from the lane bench when it runs second, as signoff orders them. The nominal line's 32 codes also run as two decks side by side, which gave the same margins and code at
 tt and took the model bench from 8.6 to 5.6 minutes of wall time.
+
+18. The model's margins as the budget reads them
+================================================
+
+The model's margins were rewritten so that each side of the window is a quarter bit (250 ps at 1 Gb/s) less its
+named items, as the decoder's timing budget reads. The items are random jitter at 1e-12, centring, the
+calibration residual, drift, distortion, interval and the flops' aperture. They come from the pair of edges that
+sets the worst margin of the worst lane, and ``hayline/margin.py`` forms both the items and the margin from the same
+lines. Figures in this section are from the model on the extracted decoder, from ``python3 -m hayline.lane`` run
+outside signoff on the header and netlist that ``signoff sim`` writes for bench model at the corner, with bench
+aperture's step left out (note 18.3). Each figure names the commit of its run.
+
+18.1 Runs shared between benches
+--------------------------------
+
+The model and lane benches took the front end and the nominal line from each other through a cache keyed by the
+decks' hash (note 16.4), which the project's rules forbid. The cache is gone, every bench runs its own decks, and
+none writes a result for another. Ten mismatch draws of the model's own (note 18.5) and eight data delays a code
+(note 18.6) would have made bench model far longer, so its decks were made cheaper in these ways:
+
+* every data delay is measured at codes 0, 16 and 31, which place the band, and at the seven codes about the one
+  nearest 0.75 T, where the logic trains every lane; any other code a lane ends on is run before the lanes are
+  judged,
+* the nominal ring runs at every fourth code and about that band, and is taken straight between them; a lane that
+  ends at or next to a code not run has that code run and the logic calibrates again,
+* the mismatch and drift runs measure the data delays at the trained code alone and the ring there and at the
+  codes either side of it,
+* a code change settles 0.5 ns before a window's first edge in place of 1 ns, because the window's first two edges
+  measure nothing.
+
+The table gives the cost of bench model at tt (``/usr/bin/time -v``, extracted decoder). The first row is
+``signoff sim`` on commit 4586db1 with three draws, the cache empty and one ngspice run at a time. The second is the
+model alone on commit ce08924 with ten draws, the ring at every code and the aperture left out.
+
+=============  ========  =========  ======================
+commit         CPU, min  wall, min  ngspice runs at a time
+=============  ========  =========  ======================
+4586db1        22.2      18.4       1
+ce08924        24.5      12.7       2
+=============  ========  =========  ======================
+
+A corner's model still costs about 20 CPU minutes. The front end (about 4.5 minutes) simulates the whole extracted
+decoder as rxbuf's load, and each of the twelve draw and temperature runs costs 30 to 60 s.
+
+18.2 Items of the window
+------------------------
+
+Each side's items are taken at the pair of edges that sets its margin. Centring is the trained mean decision
+point's distance from 0.75 T, the residual is half the largest ring step next to the code plus two counts (or the
+realised residual where larger), drift is that edge's own data delay's drift, and distortion is the edge's decision
+point less the lane's mean, so it carries both the line's history and polarity and the difference of the two
+flops' decision points. Interval is the pair's spacing at the decoder input against half a bit (early) or a bit
+(late). The table gives the worst lane's items at tt in ps, from the model on commit ce08924 (20000 bits a lane).
+
+==================================  =====  =====
+item                                early  late
+==================================  =====  =====
+quarter bit                         250    250
+random jitter at 1e-12              79.5   79.5
+centring                            8.6    -4.7
+calibration residual                19.4   19.4
+drift                               16.0   22.7
+distortion                          44.7   33.4
+interval                            15.8   28.9
+aperture                            not measured
+margin                              65.9   70.7
+==================================  =====  =====
+
+The early side's distortion is the line's history. A rising edge after a half-bit pulse that followed a whole bit
+(rise500_1000) runs 703.9 ps at code 15, and one after a whole bit 758.2 ps, so two pulses of history show a spread
+that the four-variant table of note 8.3 averaged away.
+
+18.3 The flops' aperture
+------------------------
+
+Bench model runs bench aperture's deck on the corner's decoder netlist and applies each flop's setup to the late
+side and its hold to the early side of its own polarity's delays: the set flop decides on m's rising edges against
+md's edge from m's falling edge, and the clear flop the other way. On commit 4586db1's extraction the deck stops at
+tt ("md lands less than half of reach from E in search 2 of pass 0", the set flop's case after a half-bit pulse)
+and at ff ("E comes less than 100 ps after m's previous edge in search 2 of pass 2"), as the signoff benches
+``aperture`` at tt and ff also read. A check that cannot run fails, so bench model fails at every corner until the
+flops and the deck are redrawn, and the margins of this section leave the aperture out.
+
+18.4 The target
+---------------
+
+The decoder blanks until its flops decide, (setup - hold) / 2 after md's edge, so the target centres the mean of
+the two decision points on 0.75 T:
+
+    target = round(128 T / (0.75 T + ring offset - flop centre))
+
+where the ring offset is the ring half-period less tau and the flop centre is the mean of the set flop's and the
+clear flop's (setup - hold) / 2, both at tt on the extraction. ``model.rate_target`` holds the rule for bench
+lane_fast and the rate sweep, with the constants ``RING_OFFSET_TT`` (5.5 ps, decoder_tb) and ``FLOP_CENTRE_TT``
+beside it. The reset value of 169 was set from the ring offset alone, so ``FLOP_CENTRE_TT`` is 0 until the reset
+value is set again from bench aperture's tt figures, and a test holds ``TargetReset`` equal to the rule.
+
+18.5 Mismatch and drift
+-----------------------
+
+Bench model draws ten mismatch samples of its own (seeds 11 to 20, five at -40 C and five at 105 C, each judged
+against the nominal line at its own temperature) and prints how many it used (``mismatch_draws``). Drift is taken
+over the longest interval between two good calibrations that the logic allows, the recal period and the grant and
+calibration time-outs read from the logic's package (71680 wclk, 1147 us at 1 Gb/s), with each data delay's own
+slopes: temperature from both ends, supply from VDD - 30 mV and VDD + 30 mV, the larger change taken. The table
+gives them at tt from the model on commit ce08924.
+
+===========  ==============  =================  ========
+delay        ps per C        ps for 30 mV       drift, ps
+===========  ==============  =================  ========
+rise500      0.48            -13.6              16.0
+rise1000     0.55            -20.6              23.3
+fall500      0.08            -17.7              18.1
+fall1000     0.27            -21.4              22.7
+===========  ==============  =================  ========
+
+The supply sets most of the drift. The rise-fall difference swings with temperature, which the mean's secant of
+note 8.3 did not show.
