@@ -1601,3 +1601,27 @@ fall1000     0.27            -21.4              22.7
 
 The supply sets most of the drift. The rise-fall difference swings with temperature, which the mean's secant of
 note 8.3 did not show.
+
+18.6 Agreement with the lane
+----------------------------
+
+The review found the model's early side 20 to 43 ps wider than the lane's own waveforms showed (design review R39),
+while the agreement row, which compared the worse side alone, read 4.2 % at ss. Two causes were found. The line's
+data delays were measured from a 60 ps source edge through two bench inverters, and after one pulse of history,
+so an edge after a half-bit pulse that followed a whole bit, the shortest delay of the line, was never measured.
+The line's deck now drives m through rxbuf's own output stage, device for device, and its window of nine pulses puts
+each polarity after each pair of half-bit and whole-bit pulses once. The model interpolates each edge's delay over
+its two previous pulses. The front-end fit also ran on the PRBS7 pattern that the lane deck sends, so it now fits
+fixed-seed random bits, and the agreement is taken on a pattern it never saw.
+
+The agreement row now takes the larger of the two sides' errors. Both are printed signed in ps, model less lane,
+with each side's noise-free margin at md (the aperture left out of both). The table gives bench lane on the
+extracted decoder in ps.
+
+======  =======  ==========  ===========  ==========  ===========  =======
+corner  commit   lane early  model early  lane late   model late   error
+======  =======  ==========  ===========  ==========  ===========  =======
+tt      d002562  200.9       205.7        204.2       203.2        2.4 %
+======  =======  ==========  ===========  ==========  ===========  =======
+
+On commit 4586db1 the same lane edges gave the model's early side 233.3 ps at tt.
