@@ -345,6 +345,25 @@ def test_a_lane_next_to_a_code_not_run_has_it_run(monkeypatch, tmp_path):
     assert 13 in measured and calibration["codes"] == [15] * 16
 
 
+def test_fill_codes_runs_only_the_codes_without_delays(monkeypatch, tmp_path):
+    env = lane.Environment(None, None, tmp_path, "tt", 1.8, 27.0)
+    tau = np.full(32, np.nan)
+    tau[12:19] = 700e-12
+    table = line.LineTable(np.arange(32), {name: tau.copy() for name in line.VARIANTS})
+    runs = []
+
+    def fake_run(env, folder, name, data, bit):
+        runs.append(list(data))
+        return {"delays": {name: np.full(len(data), 650e-12) for name in line.VARIANTS}}
+
+    monkeypatch.setattr(line, "run", fake_run)
+    assert lane.fill_codes(env, table, [13, 15, 15]) is table
+    new = lane.fill_codes(env, table, [20, 11, 15, 20])
+    assert runs == [[11, 20]]
+    assert new.tau[11] == pytest.approx(650e-12) and new.tau[20] == pytest.approx(650e-12)
+    assert new.tau[15] == pytest.approx(700e-12) and np.isnan(new.tau[21])
+
+
 def test_workers_come_from_the_environment(monkeypatch):
     monkeypatch.delenv("HAYLINE_WORKERS", raising=False)
     assert lane.workers() == lane.WORKERS
