@@ -1535,21 +1535,25 @@ point's distance from 0.75 T, the residual is half the largest ring step next to
 realised residual where larger), drift is that edge's own data delay's drift, and distortion is the edge's decision
 point less the lane's mean, so it carries both the line's history and polarity and the difference of the two
 flops' decision points. Interval is the pair's spacing at the decoder input against half a bit (early) or a bit
-(late). The table gives the worst lane's items at tt in ps, from the model on commit ce08924 (20000 bits a lane).
+(late). The table gives the worst lane's items in ps, from the model with 20000 bits a lane on commits ce08924
+(tt), 46869f7 (ss) and d002562 (ff), which differ only in how many codes the nominal line runs at.
 
-==================================  =====  =====
-item                                early  late
-==================================  =====  =====
-quarter bit                         250    250
-random jitter at 1e-12              79.5   79.5
-centring                            8.6    -4.7
-calibration residual                19.4   19.4
-drift                               16.0   22.7
-distortion                          44.7   33.4
-interval                            15.8   28.9
-aperture                            not measured
-margin                              65.9   70.7
-==================================  =====  =====
+==========================  =====  =====  =====  =====  =====  =====
+item                        tt     tt     ss     ss     ff     ff
+                            early  late   early  late   early  late
+==========================  =====  =====  =====  =====  =====  =====
+quarter bit                 250    250    250    250    250    250
+random jitter at 1e-12      79.5   79.5   79.5   79.5   79.5   79.5
+centring                    8.6    -4.7   -0.8   5.8    6.5    -6.9
+calibration residual        19.4   19.4   20.1   20.2   17.4   17.2
+drift                       16.0   22.7   23.4   33.9   12.7   17.1
+distortion                  44.7   33.4   51.3   44.1   26.0   26.5
+interval                    15.8   28.9   12.6   22.8   12.7   24.7
+margin without aperture     65.9   70.7   63.8   43.6   95.2   91.9
+==========================  =====  =====  =====  =====  =====  =====
+
+The aperture is not in these margins (note 18.3). The late side at ss misses 60 ps by 16.4 ps before it, with
+drift and distortion the largest items.
 
 The early side's distortion is the line's history. A rising edge after a half-bit pulse that followed a whole bit
 (rise500_1000) runs 703.9 ps at code 15, and one after a whole bit 758.2 ps, so two pulses of history show a spread
@@ -1588,19 +1592,21 @@ against the nominal line at its own temperature) and prints how many it used (``
 over the longest interval between two good calibrations that the logic allows, the recal period and the grant and
 calibration time-outs read from the logic's package (71680 wclk, 1147 us at 1 Gb/s), with each data delay's own
 slopes: temperature from both ends, supply from VDD - 30 mV and VDD + 30 mV, the larger change taken. The table
-gives them at tt from the model on commit ce08924.
+gives them in ps from the model on the commits of note 18.2, per C, for 30 mV, and the drift over the interval.
 
-===========  ==============  =================  ========
-delay        ps per C        ps for 30 mV       drift, ps
-===========  ==============  =================  ========
-rise500      0.48            -13.6              16.0
-rise1000     0.55            -20.6              23.3
-fall500      0.08            -17.7              18.1
-fall1000     0.27            -21.4              22.7
-===========  ==============  =================  ========
+===========  =====  =====  =====  =====  =====  =====
+delay        tt     tt     tt     ss     ss     ss
+             per C  30 mV  drift  per C  30 mV  drift
+===========  =====  =====  =====  =====  =====  =====
+rise500      0.48   -13.6  16.0   0.35   -21.7  23.4
+rise1000     0.55   -20.6  23.3   0.34   -30.4  32.1
+fall500      0.08   -17.7  18.1   -0.19  -30.1  31.0
+fall1000     0.27   -21.4  22.7   -0.07  -33.6  33.9
+===========  =====  =====  =====  =====  =====  =====
 
-The supply sets most of the drift. The rise-fall difference swings with temperature, which the mean's secant of
-note 8.3 did not show.
+The supply sets most of the drift, about 1 ps a mV at ss, against the 10 ps that the budget allows for 30 mV. At
+ss the rising delays grow with temperature and the falling ones shrink, a swing that the mean's secant of note 8.3
+did not show. The architecture places both items in the line's topology, so no further sizing was tried here.
 
 18.6 Agreement with the lane
 ----------------------------
