@@ -1628,6 +1628,7 @@ extracted decoder in ps.
 corner  commit   lane early  model early  lane late   model late   error
 ======  =======  ==========  ===========  ==========  ===========  =======
 tt      d002562  200.9       205.7        204.2       203.2        2.4 %
+ss      46869f7  201.7       208.3        187.3       183.9        3.3 %
 ======  =======  ==========  ===========  ==========  ===========  =======
 
-On commit 4586db1 the same lane edges gave the model's early side 233.3 ps at tt.
+On commit 4586db1 the same comparison gave the model's early side 233.3 and 245.2 ps at tt and ss.
