@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hayline import lane, prbs
+from hayline import lane, line, model, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -177,22 +177,214 @@ def test_md_edges_of_the_same_sense_fail():
         lane.pair_arrivals(times, senses, times + 750e-12, senses)
 
 
-def test_agreement_takes_the_side_with_less_transistor_margin():
-    # early is the worse side on transistors, then late
-    assert lane.agreement((180e-12, 300e-12), (200e-12, 260e-12)) == pytest.approx(10.0)
-    assert lane.agreement((300e-12, 180e-12), (260e-12, 200e-12)) == pytest.approx(10.0)
+def test_agreement_is_the_larger_error_of_the_two_sides():
+    # early agrees within 10 %, late within 5 %; then the other way round
+    errors, worst = lane.agreement((180e-12, 273e-12), (200e-12, 260e-12))
+    assert errors[0] == pytest.approx(-20e-12) and errors[1] == pytest.approx(13e-12)
+    assert worst == pytest.approx(10.0)
+    errors, worst = lane.agreement((273e-12, 180e-12), (260e-12, 200e-12))
+    assert errors[0] == pytest.approx(13e-12) and errors[1] == pytest.approx(-20e-12)
+    assert worst == pytest.approx(10.0)
+    # a model early side 43 ps wide on the better side still counts
+    assert lane.agreement((245e-12, 150e-12), (202e-12, 150e-12))[1] == pytest.approx(21.3, abs=0.05)
     with pytest.raises(lane.LaneError):
         lane.agreement((100e-12, 100e-12), (-5e-12, 100e-12))
 
 
+PACKAGE = """package logic_pkg;
+  parameter int unsigned TargetReset = 169;
+  parameter int unsigned PeriodReset       = 65536;
+  parameter int unsigned GrantTimeoutReset = 2048;
+  parameter int unsigned CalTimeoutReset   = 4096;
+endpackage
+"""
+
+
+def package(tmp_path, text=PACKAGE):
+    (tmp_path / "rtl").mkdir(exist_ok=True)
+    (tmp_path / "rtl" / "logic_pkg.sv").write_text(text)
+    return tmp_path
+
+
 def test_reset_target_is_read_from_the_package(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    package = tmp_path / "rtl" / "logic_pkg.sv"
-    package.write_text("package logic_pkg;\n  parameter int unsigned TargetReset = 169;\nendpackage\n")
-    assert lane.reset_target(tmp_path) == 169
-    package.write_text("package logic_pkg;\nendpackage\n")
+    assert lane.reset_target(package(tmp_path)) == 169
+    package(tmp_path, "package logic_pkg;\nendpackage\n")
     with pytest.raises(lane.LaneError):
         lane.reset_target(tmp_path)
+
+
+def test_recal_interval_adds_the_period_and_both_time_outs(tmp_path):
+    assert lane.recal_interval(package(tmp_path)) == 65536 + 2048 + 4096
+    package(tmp_path, PACKAGE.replace("65536", "32768"))
+    assert lane.recal_interval(tmp_path) == 32768 + 2048 + 4096
+    package(tmp_path, PACKAGE.replace("CalTimeoutReset", "CalTimeout"))
+    with pytest.raises(lane.LaneError):
+        lane.recal_interval(tmp_path)
+    package(tmp_path, PACKAGE.replace("2048", "2048;\n  parameter int unsigned GrantTimeoutReset = 1024"))
+    with pytest.raises(lane.LaneError):
+        lane.recal_interval(tmp_path)
+
+
+def test_the_logic_resets_to_the_models_target():
+    # TargetReset and the model's ring offset and flop centre at tt change together
+    assert lane.reset_target() == model.rate_target(model.BIT)
+    assert lane.rate_target(model.BIT) == lane.reset_target()
+    assert lane.rate_target(0.8e-9) == model.rate_target(0.8e-9)
+
+
+def test_the_repository_interval_is_the_default_one():
+    assert lane.recal_interval() == model.DRIFT_INTERVAL
+
+
+# ---- the flops' aperture ----
+
+APERTURE_LOG = """code = 19
+tau_ps = 1004.2
+setup_set_rise_ps = 31.5
+hold_set_rise_ps = 6.25
+setup_set_fall_ps = 12.0
+setup_clear_fall_ps = 60.5
+hold_clear_fall_ps = -3.5
+aperture_ps = 67.0
+"""
+
+
+def test_aperture_figures_go_to_their_own_flops():
+    found = lane.read_aperture(APERTURE_LOG)
+    assert found.setup_set == pytest.approx(31.5e-12)
+    assert found.hold_set == pytest.approx(6.25e-12)
+    assert found.setup_clear == pytest.approx(60.5e-12)
+    assert found.hold_clear == pytest.approx(-3.5e-12)
+
+
+@pytest.mark.parametrize("garble", ["hold_clear_fall_ps = -3.5\n", "setup_set_rise_ps = 31.5\n"])
+def test_a_missing_aperture_figure_fails(garble):
+    with pytest.raises(lane.LaneError):
+        lane.read_aperture(APERTURE_LOG.replace(garble, ""))
+
+
+def test_a_garbled_aperture_figure_fails():
+    with pytest.raises(lane.LaneError):
+        lane.read_aperture(APERTURE_LOG.replace("60.5", "6.05e9"))
+
+
+def test_aperture_deck_runs_the_bench_on_the_corners_netlist(tmp_path):
+    env = lane.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.8, 27.0)
+    text = lane.aperture_deck(env)
+    rows = text.splitlines()
+    assert rows[1] == f".include {env.header}" and rows[2] == f".include {env.netlist}"
+    assert "echo \"setup_set_rise_ps = $&setup_set_rise_ps\"" in text
+    assert not any(row.startswith("aperture:") for row in rows)
+
+
+# ---- block runs ----
+
+def test_codes_split_and_join_in_order():
+    pieces = lane.split(list(range(5)), 2)
+    assert pieces == [[0, 1, 2], [3, 4]]
+    results = [{"delays": {name: np.array(piece, dtype=float) for name in line.VARIANTS},
+                "ring_half": np.array(piece, dtype=float) * 2} for piece in pieces]
+    delays, ring = lane.joined(results)
+    assert list(delays["fall1000_500"]) == [0, 1, 2, 3, 4]
+    assert list(ring) == [0, 2, 4, 6, 8]
+    assert lane.joined([{**result, "ring_half": None} for result in results])[1] is None
+    assert lane.split(list(range(32)), 2)[1][0] == 16
+
+
+def test_band_stays_inside_the_line():
+    assert lane.band_codes(15) == list(range(12, 19))
+    assert lane.band_codes(1) == list(range(0, 7))
+    assert lane.band_codes(31) == list(range(25, 32))
+
+
+def test_estimated_code_from_the_line_ends():
+    nan = np.full(32, np.nan)
+    tau = nan.copy()
+    tau[[0, 31]] = [500e-12, 1120e-12]
+    table = line.LineTable(np.arange(32), {name: tau for name in line.VARIANTS})
+    assert lane.estimated_code(table, 750e-12) == 12         # 12.5 codes of 20 ps, rounded to even
+    assert lane.estimated_code(table, 771e-12) == 14
+    assert lane.estimated_code(table, 300e-12) == 0
+    falling = line.LineTable(np.arange(32), {name: tau[::-1] for name in line.VARIANTS})
+    with pytest.raises(lane.LaneError):
+        lane.estimated_code(falling, 750e-12)
+
+
+def test_filled_writes_only_the_codes_given():
+    table = line.LineTable(np.arange(32), {name: np.full(32, np.nan) for name in line.VARIANTS})
+    new = lane.filled(table, [3, 4], {name: np.array([1.0, 2.0]) for name in line.VARIANTS})
+    assert list(new.tau[2:6]) == [pytest.approx(np.nan, nan_ok=True), 1.0, 2.0, pytest.approx(np.nan, nan_ok=True)]
+    assert np.all(np.isnan(table.tau))
+
+
+def test_ring_is_straight_between_the_codes_run():
+    ring = lane.interpolated_ring([0, 4, 8, 31], np.array([500.0, 580.0, 600.0, 1060.0]) * 1e-12)
+    assert ring.size == 32
+    assert ring[2] == pytest.approx(540e-12)
+    assert ring[8] == pytest.approx(600e-12)
+    assert ring[19] == pytest.approx(600e-12 + 11 * 20e-12)
+    with pytest.raises(lane.LaneError):
+        lane.interpolated_ring([0, 4], np.array([500e-12, np.nan]))
+
+
+def test_a_lane_next_to_a_code_not_run_has_it_run(monkeypatch, tmp_path):
+    env = lane.Environment(None, None, tmp_path, "tt", 1.8, 27.0)
+    codes = np.arange(32)
+    ring = 500e-12 + 16e-12 * codes
+    nominal = line.LineTable(codes, {name: ring - 5e-12 for name in line.VARIANTS}, ring)
+    blocks = lane.Blocks(None, None, nominal, ring_codes=[0, 4, 8, 12, 14, 15, 16, 20, 24, 28, 31])
+    found = iter([[15] * 15 + [13], [15] * 16])
+    runs = []
+
+    def fake_calibrate(tables, folder, bit, target):
+        return {"codes": next(found), "fail": [False] * 16, "done": [True] * 16}
+
+    def fake_run(env, folder, name, data, ring_codes, guess):
+        runs.append(list(ring_codes))
+        return {"ring_half": np.array([9e-10 for _ in ring_codes])}
+
+    monkeypatch.setattr(lane, "calibrate", fake_calibrate)
+    monkeypatch.setattr(line, "run", fake_run)
+    new, calibration, measured = lane.calibrated(env, blocks, lambda table: [table] * 16)
+    assert runs == [[13]]
+    assert new.ring_half[13] == pytest.approx(9e-10)
+    assert new.ring_half[15] == pytest.approx(ring[15])
+    assert 13 in measured and calibration["codes"] == [15] * 16
+
+
+def test_fill_codes_runs_only_the_codes_without_delays(monkeypatch, tmp_path):
+    env = lane.Environment(None, None, tmp_path, "tt", 1.8, 27.0)
+    tau = np.full(32, np.nan)
+    tau[12:19] = 700e-12
+    table = line.LineTable(np.arange(32), {name: tau.copy() for name in line.VARIANTS})
+    runs = []
+
+    def fake_run(env, folder, name, data, bit):
+        runs.append(list(data))
+        return {"delays": {name: np.full(len(data), 650e-12) for name in line.VARIANTS}}
+
+    monkeypatch.setattr(line, "run", fake_run)
+    assert lane.fill_codes(env, table, [13, 15, 15]) is table
+    new = lane.fill_codes(env, table, [20, 11, 15, 20])
+    assert runs == [[11, 20]]
+    assert new.tau[11] == pytest.approx(650e-12) and new.tau[20] == pytest.approx(650e-12)
+    assert new.tau[15] == pytest.approx(700e-12) and np.isnan(new.tau[21])
+
+
+def test_workers_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("HAYLINE_WORKERS", raising=False)
+    assert lane.workers() == lane.WORKERS
+    monkeypatch.setenv("HAYLINE_WORKERS", "2")
+    assert lane.workers() == 2
+    for bad in ("0", "two"):
+        monkeypatch.setenv("HAYLINE_WORKERS", bad)
+        with pytest.raises(lane.LaneError):
+            lane.workers()
+
+
+def test_ten_mismatch_draws_five_at_each_end():
+    assert len(set(lane.MISMATCH_SEEDS)) == 10
+    assert sorted(lane.MISMATCH_TEMPERATURES) == [-40.0] * 5 + [105.0] * 5
 
 
 def test_adjacent_codes_stay_inside_the_line():
