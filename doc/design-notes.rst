@@ -1513,19 +1513,21 @@ none writes a result for another. Ten mismatch draws of the model's own (note 18
 * a code change settles 0.5 ns before a window's first edge in place of 1 ns, because the window's first two edges
   measure nothing.
 
-The table gives the cost of bench model at tt (``/usr/bin/time -v``, extracted decoder). The first row is
-``signoff sim`` on commit 4586db1 with three draws, the cache empty and one ngspice run at a time. The second is the
-model alone on commit ce08924 with ten draws, the ring at every code and the aperture left out.
+The table gives the cost of ``signoff sim signoff/hayline.toml model --corner tt`` under ``/usr/bin/time -v`` on
+the extracted decoder, with one ngspice run at a time (``HAYLINE_WORKERS=1`` on the second). The first run had three
+draws and an empty cache. The second had ten draws and stopped at bench aperture's step (note 18.3), which is read
+after every other run, so it carries the whole cost.
 
-=============  ========  =========  ======================
-commit         CPU, min  wall, min  ngspice runs at a time
-=============  ========  =========  ======================
-4586db1        22.2      18.4       1
-ce08924        24.5      12.7       2
-=============  ========  =========  ======================
+=======  ========  =========
+commit   CPU, min  wall, min
+=======  ========  =========
+4586db1  22.2      18.4
+4357b67  24.1      24.2
+=======  ========  =========
 
-A corner's model still costs about 20 CPU minutes. The front end (about 4.5 minutes) simulates the whole extracted
-decoder as rxbuf's load, and each of the twelve draw and temperature runs costs 30 to 60 s.
+A corner's model still costs about 23 CPU minutes, and bench lane 23.7 at tt (commit d002562), of which the lane
+deck is about 13. The front end (about 4.5 minutes) simulates the whole extracted decoder as rxbuf's load, because
+rxbuf's output settles over its first 20 bits, and each of the twelve draw and temperature runs costs 30 to 60 s.
 
 18.2 Items of the window
 ------------------------
