@@ -1631,6 +1631,9 @@ corner  commit   lane early  model early  lane late   model late   error
 ======  =======  ==========  ===========  ==========  ===========  =======
 tt      d002562  200.9       205.7        204.2       203.2        2.4 %
 ss      46869f7  201.7       208.3        187.3       183.9        3.3 %
+ff      4357b67  197.3       213.2        228.0       225.8        8.1 %
 ======  =======  ==========  ===========  ==========  ===========  =======
 
-On commit 4586db1 the same comparison gave the model's early side 233.3 and 245.2 ps at tt and ss.
+On commit 4586db1 the same comparison gave the model's early side 233.3, 245.2 and 216.9 ps at tt, ss and ff. At ff
+the model's early side is still 15.9 ps wide, so edges of history longer than two pulses, or the decoder's own
+load on m, move the line's delay there by about that much. Every lane row held at all three corners.
