@@ -1635,5 +1635,5 @@ ff      4357b67  197.3       213.2        228.0       225.8        8.1 %
 ======  =======  ==========  ===========  ==========  ===========  =======
 
 On commit 4586db1 the same comparison gave the model's early side 233.3, 245.2 and 216.9 ps at tt, ss and ff. At ff
-the model's early side is still 15.9 ps wide, so edges of history longer than two pulses, or the decoder's own
-load on m, move the line's delay there by about that much. Every lane row held at all three corners.
+the model's early side is still 15.9 ps wide. That rest was not traced, and history longer than two pulses is the
+likely cause. Every row of bench lane held at all three corners.
