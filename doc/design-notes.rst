@@ -1503,7 +1503,7 @@ decks' hash (note 16.4), which the project's rules forbid. The cache is gone, ev
 none writes a result for another. Ten mismatch draws of the model's own (note 18.5) and eight data delays a code
 (note 18.6) would have made bench model far longer, so its decks were made cheaper in these ways:
 
-* every data delay is measured at codes 0, 16 and 31, which place the band, and at the seven codes about the one
+* every data delay is measured at codes 0, 8, 16 and 31, which place the band, and at the seven codes about the one
   nearest 0.75 T, where the logic trains every lane; any other code a lane ends on is run before the lanes are
   judged,
 * the nominal ring runs at every fourth code and about that band, and is taken straight between them; a lane that
