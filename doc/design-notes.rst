@@ -1515,7 +1515,7 @@ none writes a result for another. Ten mismatch draws of the model's own (note 18
 
 The table gives the cost of ``signoff sim signoff/hayline.toml model --corner tt`` under ``/usr/bin/time -v`` on
 the extracted decoder, with one ngspice run at a time (``HAYLINE_WORKERS=1`` on the second). The first run had three
-draws and an empty cache. The second had ten draws and stopped at bench aperture's step (note 18.3), which is read
+draws and an empty cache, with its line's runs set to one at a time and the front end beside them. The second had ten draws and stopped at bench aperture's step (note 18.3), which is read
 after every other run, so it carries the whole cost.
 
 =======  ========  =========
