@@ -1573,7 +1573,7 @@ decks' hash (note 16.4), which the project's rules forbid. The cache is gone, ev
 none writes a result for another. Ten mismatch draws of the model's own (note 18.5) and eight data delays a code
 (note 18.6) would have made bench model far longer, so its decks were made cheaper in these ways:
 
-* every data delay is measured at codes 0, 16 and 31, which place the band, and at the seven codes about the one
+* every data delay is measured at codes 0, 8, 16 and 31, which place the band, and at the seven codes about the one
   nearest 0.75 T, where the logic trains every lane; any other code a lane ends on is run before the lanes are
   judged,
 * the nominal ring runs at every fourth code and about that band, and is taken straight between them; a lane that
@@ -1583,19 +1583,21 @@ none writes a result for another. Ten mismatch draws of the model's own (note 18
 * a code change settles 0.5 ns before a window's first edge in place of 1 ns, because the window's first two edges
   measure nothing.
 
-The table gives the cost of bench model at tt (``/usr/bin/time -v``, extracted decoder). The first row is
-``signoff sim`` on commit 4586db1 with three draws, the cache empty and one ngspice run at a time. The second is the
-model alone on commit ce08924 with ten draws, the ring at every code and the aperture left out.
+The table gives the cost of ``signoff sim signoff/hayline.toml model --corner tt`` under ``/usr/bin/time -v`` on
+the extracted decoder, with one ngspice run at a time (``HAYLINE_WORKERS=1`` on the second). The first run had three
+draws and an empty cache, with its line's runs set to one at a time and the front end beside them. The second had ten draws and stopped at bench aperture's step (note 18.3), which is read
+after every other run, so it carries the whole cost.
 
-=============  ========  =========  ======================
-commit         CPU, min  wall, min  ngspice runs at a time
-=============  ========  =========  ======================
-4586db1        22.2      18.4       1
-ce08924        24.5      12.7       2
-=============  ========  =========  ======================
+=======  ========  =========
+commit   CPU, min  wall, min
+=======  ========  =========
+4586db1  22.2      18.4
+4357b67  24.1      24.2
+=======  ========  =========
 
-A corner's model still costs about 20 CPU minutes. The front end (about 4.5 minutes) simulates the whole extracted
-decoder as rxbuf's load, and each of the twelve draw and temperature runs costs 30 to 60 s.
+A corner's model still costs about 23 CPU minutes, and bench lane 23.7 at tt (commit d002562), of which the lane
+deck is about 13. The front end (about 4.5 minutes) simulates the whole extracted decoder as rxbuf's load, because
+rxbuf's output settles over its first 20 bits, and each of the twelve draw and temperature runs costs 30 to 60 s.
 
 18.2 Items of the window
 ------------------------
@@ -1699,6 +1701,9 @@ corner  commit   lane early  model early  lane late   model late   error
 ======  =======  ==========  ===========  ==========  ===========  =======
 tt      d002562  200.9       205.7        204.2       203.2        2.4 %
 ss      46869f7  201.7       208.3        187.3       183.9        3.3 %
+ff      4357b67  197.3       213.2        228.0       225.8        8.1 %
 ======  =======  ==========  ===========  ==========  ===========  =======
 
-On commit 4586db1 the same comparison gave the model's early side 233.3 and 245.2 ps at tt and ss.
+On commit 4586db1 the same comparison gave the model's early side 233.3, 245.2 and 216.9 ps at tt, ss and ff. At ff
+the model's early side is still 15.9 ps wide. That rest was not traced, and history longer than two pulses is the
+likely cause. Every row of bench lane held at all three corners.
