@@ -485,6 +485,50 @@ In both decks the time goes to the edges, where the truncation error and not the
 takes 4.4 Newton iterations a time point and spends three quarters of its time loading the devices (ngspice's
 rusage), so a larger cap saves only the cheap steps between windows.
 
+6.9 CI's run time over its budget
+---------------------------------
+
+With the extracted decoder in every bench and every bench running its own decks, a CI run needs more CPU time than
+its budget of 200 CPU minutes on 8 cores. The table gives the user CPU time of one ``signoff sim
+signoff/hayline.toml BENCH --corner tt`` on this machine, before (commit 4586db1) and after the changes of notes
+6.6 and 6.7, and the runs that a CI run makes: the corners, temperatures and samples of the bench's rows, and a
+planted fault's rerun of its row. The last two columns give the CPU minutes of a whole CI run of the bench. The
+machine's 8 cores were shared with other simulations throughout, which reads CPU times high (a delayline run took
+181 to 199 s here against 87 to 100 s in CI). The model found no earlier runs in ``build/reuse``, so it ran its own
+front end and line decks. lane was measured only before and lane_fast only after (commit 9b132ca). delayline at ff
+is taken as the mean of tt and ss, and the six runs of signoff/decoder.toml, which carry no samples, as 0.6 of a
+corner.
+
+===========  ===========  ==================  ==================  =========  =========
+bench        runs in CI   CPU at tt, before   CPU at tt, after    CI before  CI after
+===========  ===========  ==================  ==================  =========  =========
+lane         3            31.9 min                                95.7       95.7
+lane_fast    1                                26.7 min            26.7       26.7
+model        3 + fault    21.9 min                                87.6       87.6
+delayline    30 + 6       33.1 min            31.0 min            114.0      106.5
+decoder_tb   3            6.8 min                                 20.3       20.3
+aperture     3            0.7 min                                 2.1        2.1
+clkbuf_tb    6            1.16 min            0.40 min            3.5        1.2
+ser4_tb      6            2.78 min            2.09 min            8.3        6.3
+menc_tb      6            0.66 min            0.20 min            2.0        0.6
+txdrv_tb     6            0.49 min            0.14 min            1.5        0.4
+des4_tb      6 + fault    4.52 min            3.26 min            18.1       13.1
+rxfront_tb   3            0.61 min            0.34 min            1.8        1.0
+logic        1 + fault    2.8 min                                 5.5        5.5
+flow         1            51.1 min                                51.1       51.1
+===========  ===========  ==================  ==================  =========  =========
+
+delayline took 30.2 CPU minutes at ss before the change. The benches add up to 438 CPU minutes on this machine
+before and 418 after, leaving out the tests and the decoder's DRC, LVS and extraction. The CI run of commit
+5d45dfd took 259 CPU minutes with the model taking its front-end and nominal line runs from the lane, about 0.67
+of what the same benches take here. By that ratio a CI run should now take about 280 CPU minutes and, against the
+40.6 minutes of that run, about 44 minutes on 8 cores. On 2 cores it would take over 140 minutes.
+
+Most of the excess lies in the lane benches' front-end and nominal line decks (about half of lane and lane_fast),
+the lane decks themselves, the model's runs and the delay line's 36 runs. A larger cap makes neither the lane deck
+nor delayline cheaper without moving their figures (note 6.8). The flow took 51 CPU minutes here on eight threads, 28 of them in the
+top's detailed route, against 24 in all on a quieter machine (note 11.12). Its thread count was not changed.
+
 7. Logic
 ========
 
