@@ -464,8 +464,10 @@ delayline and the lane deck kept every node of the extracted decoder, the channe
 point, though they read two and twelve waves. Each now saves only those waves. Bench delayline at tt (ten runs,
 ``signoff sim signoff/hayline.toml delayline --corner tt``, extracted) took 1,858 CPU seconds on commit 83c6114
 against 1,988 on commit 4586db1, the two benches running side by side, and read all 540 printed figures the same.
-The lane deck of bench lane at tt, run alone as a probe with the same change, read every transistor figure that
-the bench prints (errors, bits, eyes, rclk jitter, energy, intervals and margins) the same to four digits.
+At ss it took 1,717 against 1,813 CPU seconds, one after the other, with the same 540 figures. The lane deck of
+bench lane at tt (commit 4586db1, extracted) took 803 against 839 CPU seconds as two probes side by side, and both
+read every transistor figure that the bench prints (errors, bits, eyes, rclk jitter, energy, intervals and
+margins) the same to four digits.
 
 6.8 Steps and methods tried on the decoder decks
 ------------------------------------------------
@@ -518,7 +520,8 @@ logic        1 + fault    2.8 min                                 5.5        5.5
 flow         1            51.1 min                                51.1       51.1
 ===========  ===========  ==================  ==================  =========  =========
 
-delayline took 30.2 CPU minutes at ss before the change. The benches add up to 438 CPU minutes on this machine
+delayline took 30.2 CPU minutes at ss before the change and 28.6 after. The lane deck's saving of note 6.7, about
+0.6 CPU minutes a run, is left out of the table. The benches add up to 438 CPU minutes on this machine
 before and 418 after, leaving out the tests and the decoder's DRC, LVS and extraction. The CI run of commit
 5d45dfd took 259 CPU minutes with the model taking its front-end and nominal line runs from the lane, about 0.67
 of what the same benches take here. By that ratio a CI run should now take about 280 CPU minutes and, against the
