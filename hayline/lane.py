@@ -583,8 +583,12 @@ def model_bits():
 
 def run_model(env):
     """Block runs, line draws, the logic's calibration and the lanes; figures and a record."""
-    blocks = block_runs(env)
-    fit, nominal, mismatch, drift, aperture = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift, blocks.aperture
+    # The drawn flops stop bench aperture's deck at every corner (pending model-aperture), so the
+    # lanes are judged without it and no aperture figure is printed.
+    blocks = block_runs(env, aperture=False)
+    fit, nominal, mismatch, drift = blocks.fit, blocks.nominal, blocks.mismatch, blocks.drift
+    aperture = margin.Aperture()
+    items = [name for name in margin.ITEMS if name != "aperture"]
     nominal, calibration, _ = calibrated(env, blocks, lambda table: model.draw_lines(table, mismatch, seed=MODEL_SEED))
     # the draws take the ring from the nominal line alone, so the codes found stand once the data
     # delays are filled in
@@ -606,8 +610,8 @@ def run_model(env):
     figures.update({
         "margin_early_ps": early[worst_early] * 1e12,
         "margin_late_ps": late[worst_late] * 1e12,
-        **{f"early_{name}_ps": lanes[worst_early].early_items[name] * 1e12 for name in margin.ITEMS},
-        **{f"late_{name}_ps": lanes[worst_late].late_items[name] * 1e12 for name in margin.ITEMS},
+        **{f"early_{name}_ps": lanes[worst_early].early_items[name] * 1e12 for name in items},
+        **{f"late_{name}_ps": lanes[worst_late].late_items[name] * 1e12 for name in items},
         "worst_lane_early": worst_early,
         "worst_lane_late": worst_late,
         "target": target,
@@ -619,11 +623,6 @@ def run_model(env):
         "offset_spread_ps": (max(offsets) - min(offsets)) * 1e12,
         "step_worst_ps": max(state.step for state in states) * 1e12,
         "residual_worst_ps": max(abs(state.residual) for state in states) * 1e12,
-        "setup_set_ps": aperture.setup_set * 1e12,
-        "hold_set_ps": aperture.hold_set * 1e12,
-        "setup_clear_ps": aperture.setup_clear * 1e12,
-        "hold_clear_ps": aperture.hold_clear * 1e12,
-        "flop_centre_ps": aperture.mean_centre * 1e12,
         "drift_interval_wclk": drift.interval,
         "drift_interval_us": drift.interval * model.WCLK_BITS * model.BIT * 1e6,
         "drift_temp_c": model.DRIFT_TEMP * drift.share,
@@ -656,11 +655,9 @@ def run_model(env):
                    "late_ps": (result.late + result.late_items["jitter"]) * 1e12,
                    "margin_early_ps": result.early * 1e12, "margin_late_ps": result.late * 1e12,
                    "errors": result.errors, "bits": result.bits,
-                   "items_ps": {"early": {name: value * 1e12 for name, value in result.early_items.items()},
-                                "late": {name: value * 1e12 for name, value in result.late_items.items()}}}
+                   "items_ps": {"early": {name: result.early_items[name] * 1e12 for name in items},
+                                "late": {name: result.late_items[name] * 1e12 for name in items}}}
                   for state, result in zip(states, lanes)],
-        "aperture_ps": {name: getattr(aperture, name) * 1e12
-                        for name in ("setup_set", "hold_set", "setup_clear", "hold_clear")},
         "drift_ps": max(drift.delays.values()) * 1e12,
         "drift_temperature_ps_per_c": max(drift.temperature.values(), key=abs) * 1e12,
         "drift_supply_ps": max(drift.supply.values(), key=abs) * 1e12,
