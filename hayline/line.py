@@ -330,9 +330,9 @@ def expected_half(table):
     good = np.flatnonzero(np.isfinite(slowest))
     if good.size < 2:
         raise LineError("fewer than two codes gave data delays")
-    slope = max((slowest[good[-1]] - slowest[good[0]]) / (good[-1] - good[0]), 0.0)
-    index = np.arange(slowest.size)
+    codes = np.asarray(table.codes)
+    slope = max((slowest[good[-1]] - slowest[good[0]]) / (codes[good[-1]] - codes[good[0]]), 0.0)
     lost = ~np.isfinite(slowest)
-    extended = slowest[good[-1]] + slope * np.maximum(index - good[-1], 0)
+    extended = slowest[good[-1]] + slope * np.maximum(codes - codes[good[-1]], 0)
     filled = np.where(lost, np.maximum(extended, np.max(slowest[good])), slowest)
     return {int(code): 1.05 * value + 20e-12 for code, value in zip(table.codes, filled)}

@@ -121,6 +121,17 @@ def test_planned_half_follows_the_measured_codes():
     assert guess[20] > guess[16]
 
 
+def test_planned_half_extends_lost_top_codes_by_code_not_by_place():
+    # a fast rate loses the half-bit pulses at codes 16 and 31; the line's 25 ps a code below
+    # them must carry on to code 31, fifteen codes past code 16, not two places past code 8
+    values = np.full(32, np.nan)
+    measured = [0, 2, 3, 4, 5, 6, 7, 8, 16, 31]
+    values[measured[:8]] = 500e-12 + 25e-12 * np.array(measured[:8])
+    guess = line.planned_half(uniform(values), measured)
+    assert guess[31] == pytest.approx(1.05 * (500e-12 + 25e-12 * 31) + 20e-12)
+    assert guess[16] == pytest.approx(1.05 * (500e-12 + 25e-12 * 16) + 20e-12)
+
+
 def test_rxbuf_output_stage_drives_m(tmp_path):
     text = line.deck("header.spice", "cells.spice", 1.8, [(0.5e-9, 12)], [], 0.0, 10e-9, "t")
     assert "Xrx drv m VDD 0 bench_rxout" in text
