@@ -300,15 +300,20 @@ class Blocks:
     ring_codes: list = None
 
 
-def workers():
-    text = os.environ.get("HAYLINE_WORKERS", str(WORKERS))
+def setting(name, default, least):
+    """A whole-number setting from the environment, at least `least`."""
+    text = os.environ.get(name, str(default))
     try:
-        count = int(text)
+        value = int(text)
     except ValueError as error:
-        raise LaneError(f"HAYLINE_WORKERS must be a whole number, got {text!r}") from error
-    if count < 1:
-        raise LaneError(f"HAYLINE_WORKERS must be at least 1, got {count}")
-    return count
+        raise LaneError(f"{name} must be a whole number, got {text!r}") from error
+    if value < least:
+        raise LaneError(f"{name} must be at least {least}, got {value}")
+    return value
+
+
+def workers():
+    return setting("HAYLINE_WORKERS", WORKERS, 1)
 
 
 def nearest_code(table, tau):
@@ -571,14 +576,7 @@ def calibration_figures(calibration):
 
 
 def model_bits():
-    text = os.environ.get("HAYLINE_MODEL_BITS", str(MODEL_BITS))
-    try:
-        bits = int(text)
-    except ValueError as error:
-        raise LaneError(f"HAYLINE_MODEL_BITS must be a whole number, got {text!r}") from error
-    if bits < 1000:
-        raise LaneError(f"HAYLINE_MODEL_BITS must be at least 1000, got {bits}")
-    return bits
+    return setting("HAYLINE_MODEL_BITS", MODEL_BITS, 1000)
 
 
 def run_model(env):

@@ -401,3 +401,22 @@ def test_calibration_time_needs_every_lane_done():
     calibration["fail"][7] = False
     calibration["done"][0] = False
     assert "cal_wordclocks" not in lane.calibration_figures(calibration)
+
+
+# ---- settings from the environment ----
+
+def test_settings_read_whole_numbers_and_their_floor(monkeypatch):
+    monkeypatch.delenv("HAYLINE_MODEL_BITS", raising=False)
+    assert lane.model_bits() == lane.MODEL_BITS
+    monkeypatch.setenv("HAYLINE_MODEL_BITS", "250000")
+    assert lane.model_bits() == 250000
+    monkeypatch.setenv("HAYLINE_WORKERS", "2")
+    assert lane.workers() == 2
+
+
+@pytest.mark.parametrize("name, text", [("HAYLINE_MODEL_BITS", "999"), ("HAYLINE_MODEL_BITS", "2e4"),
+                                        ("HAYLINE_WORKERS", "0"), ("HAYLINE_WORKERS", "four")])
+def test_a_setting_below_its_floor_or_garbled_fails(monkeypatch, name, text):
+    monkeypatch.setenv(name, text)
+    with pytest.raises(lane.LaneError, match=name):
+        lane.model_bits() if name == "HAYLINE_MODEL_BITS" else lane.workers()
