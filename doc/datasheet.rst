@@ -467,17 +467,18 @@ corners, commit 853672f, schematic), and no block stops working at any of them.
 6. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of ``.ci/run`` on a clean clone of commit 9e3bf9a unless a
-table names another run. Transistor figures simulate the schematics, with the decoder's estimated wire loads.
-The drawn decoder is judged alone in section 6.8. A lane run compares 136 bits, which shows that those bits
-came through and proves no low error rate. Rows marked project are the project's own, and the others are the
-specification's.
+Every figure in sections 6.1 to 6.4 comes from the CI run of ``.ci/run`` on a clean clone of commit d38cf1e,
+in which every bench simulates Magic's extraction (capacitance only) of the drawn decoder and the other cells'
+schematics with their estimated wire loads. Sections 6.5 to 6.9 name their own runs. A lane run compares 136
+bits, which shows that those bits came through and proves no low error rate. Rows marked project are the
+project's own, and the others are the specification's. Rows that are not met are listed in ``signoff/pending``
+with their best figures.
 
 6.1 Lane
 --------
 
 Bench lane runs the whole lane on transistors with both neighbours switching, at the delay-line code that the
-logic found on the model at the corner (16, 8 and 23). The table gives its rows. A figure in parentheses stands
+logic found on the model at the corner (15, 6 and 22). The table gives its rows. A figure in parentheses stands
 at a corner where its row is not judged.
 
 .. list-table::
@@ -491,104 +492,77 @@ at a corner where its row is not judged.
      - ss
      - ff
      - kind
-   * - prbs_typical
+   * - prbs_typical, prbs_corners
      - bit errors (bits compared)
-     - 0 at tt
-     - 0 (136)
-     -
-     -
-     - schematic
-   * - prbs_typical_bits
-     - bits compared
-     - at least 127 at tt
-     - 136
-     -
-     -
-     - schematic
-   * - prbs_corners
-     - bit errors (bits compared)
-     - 0
+     - 0 (at least 127)
      - 0 (136)
      - 0 (136)
      - 0 (136)
-     - schematic
-   * - prbs_corners_bits
-     - bits compared
-     - at least 127
-     - 136
-     - 136
-     - 136
-     - schematic
+     - extracted
    * - far_eye_height
      - far-pad eye height, mV
      - at least 300
      - 658
      - 588
      - 648
-     - schematic
+     - extracted
    * - buffer_eye_width
      - rxbuf output eye width, ps
      - at least 275
-     - 465
-     - 459
-     - 463
-     - schematic
+     - 469
+     - 460
+     - 468
+     - extracted
    * - rclk_jitter
      - recovered-clock jitter, peak to peak, ps
      - at most 120
-     - 52.9
-     - 85.2
-     - 39.6
-     - schematic
-   * - energy
+     - 63.4
+     - 68.0
+     - 64.6
+     - extracted
+   * - energy, energy_stretch
      - energy, pJ/bit
-     - at most 40 at tt
-     - 14.3
-     - (11.3)
-     - (18.1)
-     - schematic
-   * - energy_stretch
-     - stretch, energy, pJ/bit
-     - at most 25 at tt
-     - 14.3
-     -
-     -
-     - schematic
+     - at most 40 (stretch 25) at tt
+     - 16.9
+     - (13.1)
+     - (21.3)
+     - extracted
    * - margin_agreement
-     - model against transistors, noise-free margin, worse side, %
+     - model against transistors, larger of the two sides' errors, %
      - at most 20
-     - 0.1
-     - 2.2
-     - 11.5
-     - model and schematic
-   * - rate_stretch
-     - stretch, bit errors at 1.25 Gb/s (bits compared)
-     - 0 at tt
-     - 0 (136)
-     -
-     -
-     - schematic, lane_fast
-   * - rate_stretch_bits
-     - stretch, bits compared at 1.25 Gb/s
-     - at least 127 at tt
-     - 136
-     -
-     -
-     - schematic, lane_fast
+     - 2.4
+     - 3.3
+     - 8.1
+     - model and extracted
    * - lane_interval_boundary (project)
      - worst mid-bit to boundary interval at the decoder input against 500 ps, ps
      - at most 45
-     - 24.9
-     - 34.3
-     - 27.3
-     - schematic
+     - 21.4
+     - 34.1
+     - 22.4
+     - extracted
    * - lane_interval_mid (project)
      - worst mid-bit to mid-bit interval against 1000 ps, ps
      - at most 45
-     - 13.9
-     - 18.5
-     - 17.2
-     - schematic
+     - 14.2
+     - 18.1
+     - 12.1
+     - extracted
+
+The agreement row compares the model's noise-free margins with those timed on the lane's own waveforms at the
+decoder's input and md, on the same edges, with the flops' aperture left out of both. The front-end fit behind the
+model never saw the lane's PRBS7 pattern. The table gives both sides, signed as model less lane.
+
+==============================  ======  ======  ======
+noise-free margin, ps           tt      ss      ff
+==============================  ======  ======  ======
+lane, bit-boundary side         200.9   201.7   197.3
+model, bit-boundary side        205.7   208.3   213.2
+error, bit-boundary side        +4.8    +6.7    +15.9
+lane, next mid-bit side         204.2   187.3   228.0
+model, next mid-bit side        203.2   183.8   225.8
+error, next mid-bit side        -1.0    -3.5    -2.1
+==============================  ======  ======  ======
 
 6.2 Delay line
 --------------
@@ -610,45 +584,46 @@ corner. The table gives the worst of the ten runs at each corner.
    * - delay_min
      - tau at code 0, ps
      - at most 700
-     - 498
-     - 626
-     - 404
-     - schematic
+     - 549.2
+     - 690.4
+     - 452.9
+     - extracted
    * - delay_max
      - tau at code 31, ps
      - at least 800
-     - 1094
-     - 1454
-     - 815
-     - schematic
+     - 1047.9
+     - 1352.2
+     - 807.7
+     - extracted
    * - delay_step
      - largest step, ps
      - at most 50
-     - 30.9
-     - 44.9
-     - 21.1
-     - schematic
+     - 25.0
+     - 34.9
+     - 21.3
+     - extracted
    * - delay_monotonic
      - smallest step, ps
      - at least 0
-     - 9.3
-     - 11.6
-     - 7.1
-     - schematic
+     - 9.9
+     - 11.1
+     - 3.6
+     - extracted
    * - line_distortion (project)
-     - largest deviation of a data delay from the ring half-period less 5.5 ps, at the code nearest 750 ps, ps
+     - largest deviation of a data delay from the ring half-period less the offset, at the code nearest 750 ps, ps
      - at most 10
-     - 35.5 (missed)
-     - 40.7 (missed)
-     - 29.9 (missed)
-     - schematic
+     - 34.5 (missed)
+     - 47.5 (missed)
+     - 42.3 (missed)
+     - extracted
 
 6.3 Decoder
 -----------
 
 Bench decoder_tb runs the decoder alone on 64 PRBS7 bits at the code nearest 750 ps, found by its own search
-(15, 7 and 23), with m from a 50 ohm source through two inverters. The table gives its rows and its other
-figures.
+(14 and 22 at tt and ff). At ss it stops before its figures, because q follows m's mid-bit edge of bit 7 by more
+than the symbol in which the bench reads it, so its rows stand pending at ss. The table gives its rows and its
+other figures.
 
 .. list-table::
    :header-rows: 1
@@ -665,49 +640,49 @@ figures.
      - bit errors in 64 bits
      - 0
      - 0
+     - not measured
      - 0
-     - 0
-     - schematic
+     - extracted
    * - ring_offset (project)
      - ring half-period minus tau, ps
      - -10 to 10
-     - 5.2
-     - 3.1
-     - 5.0
-     - schematic
+     - 5.8
+     - not measured
+     - 9.4
+     - extracted
    * - ring_closed_on_live_data (project)
      - ring closed on live data against a clean start, ps
      - at most 10
-     - 0.3
-     - 0.4
-     - 0.8
-     - schematic
+     - 0.0
+     - not measured
+     - 0.2
+     - extracted
    * -
      - dq, ps
      -
-     - 194
-     - 255
-     - 161
-     - schematic
+     - 378
+     -
+     - 314
+     - extracted
    * -
      - rclk jitter of the decoder alone, ps
      -
-     - 25.8
-     - 50.1
-     - 21.2
-     - schematic
+     - 52.5
+     -
+     - 45.4
+     - extracted
 
 6.4 Model
 ---------
 
-Bench model fits the front end's edge times from a 116-bit transistor run at the corner, takes the line's data
-delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch and drift
-from block runs, and runs the logic in Icarus to train the 16 lanes. A margin is the worst lane's noise-free
-margin less 7.03 x sqrt(2) x 8 ps, an estimate at a 1e-12 error rate with 8 ps rms of random jitter per edge
-and no other noise. The flop aperture is not included. Bench aperture measures
-the edge flops' worst setup at 69.6, 71.8 and 61.8 ps and worst hold at 44.2, 50.8 and 36.7 ps at tt, ss and ff
-(schematic, ``signoff sim`` on commit f4c21d8), against 15 ps a side in the timing budget. Subtracted per side,
-they would take the margins at ss to 33.0 ps early and -10.6 ps late. The table gives the model's rows.
+Bench model fits the front end's edge times from a transistor run at the corner on fixed-seed random bits, takes
+the line's eight data delays (each polarity after each pair of half-bit and whole-bit pulses, with m driven
+through rxbuf's own output stage) and the ring half-period from runs of the decoder alone, draws each lane's
+mismatch from ten mismatch runs of its own (five at each temperature end), and runs the logic in Icarus to train
+the 16 lanes. Each side of the window is a quarter bit less its items, and the worst lane's margin is printed. The
+random-jitter item is 7.03 x sqrt(2) x 8 ps, so a margin is an estimate at a 1e-12 error rate with 8 ps rms of
+random jitter per edge and no other noise. The edge flops' aperture is not included, because bench aperture's
+deck stops on the drawn flops. The table gives the model's rows.
 
 .. list-table::
    :header-rows: 1
@@ -730,29 +705,50 @@ they would take the margins at ss to 33.0 ps early and -10.6 ps late. The table 
    * - margin_early
      - margin, bit-boundary side, ps
      - at least 60
-     - 101.4
-     - 83.8
-     - 106.6
+     - 65.8
+     - 63.8
+     - 94.8
      - model
    * - margin_late
      - margin, next mid-bit side, ps
      - at least 60
-     - 87.3
-     - 61.2
-     - 97.7
+     - 70.7
+     - 43.6 (missed)
+     - 92.0
      - model
    * -
      - codes of the 16 lanes
      -
-     - 15 to 16
-     - 8
-     - 23 to 24
+     - 15
+     - 6
+     - 22 to 23
      - model
 
-``make model-long`` ran the model for 10^6 bits a lane at each corner on commit 853672f, before the settle
-detector read the line through sense inverters, and counted 0 errors in 16 x 10^6 bits at each corner (Model
-long runs). A count of zero is an estimate of a rate below about one in the 10^6 bits run on each lane, with
-8 ps rms of random jitter and no other noise.
+The table gives each side's items at the worst lane, in ps. Centring is the trained tau's distance from 0.75 T,
+the residual half the largest ring step next to the code plus two counts, drift that edge's own data delay's drift
+over the longest interval between two good calibrations (71680 wclk, 1147 us, with 5 C and 30 mV), distortion the
+edge's delay after its own two pulses less the lane's mean, and interval the pair's spacing at the decoder's input
+against half a bit or a bit.
+
+==========================  =====  =====  =====  =====  =====  =====
+item                        tt     tt     ss     ss     ff     ff
+                            early  late   early  late   early  late
+==========================  =====  =====  =====  =====  =====  =====
+quarter bit                 250    250    250    250    250    250
+random jitter at 1e-12      79.5   79.5   79.5   79.5   79.5   79.5
+centring                    8.7    -4.7   -0.8   5.8    6.7    -6.9
+calibration residual        19.5   19.5   20.1   20.2   17.5   17.0
+drift                       16.0   22.7   23.4   33.9   12.7   17.1
+distortion                  44.7   33.4   51.3   44.1   26.0   26.5
+interval                    15.8   28.9   12.6   22.8   12.7   24.7
+margin                      65.8   70.7   63.8   43.6   94.8   92.0
+==========================  =====  =====  =====  =====  =====  =====
+
+Drift and distortion are each several times their 10 ps in the timing budget. Their causes lie in the line's
+topology (the architecture, section 4). ``make model-long`` ran the model for 10^6 bits a lane at each corner on
+commit 853672f, before the model's items were rewritten, and counted 0 errors in 16 x 10^6 bits at each corner
+(Model long runs). A count of zero is an estimate of a rate below about one in the 10^6 bits run on each lane,
+with 8 ps rms of random jitter and no other noise.
 
 6.5 Logic and flow
 ------------------
@@ -826,7 +822,7 @@ die, and no net breaks the antenna rule after detailed routing.
 ----------
 
 The block benches run each cell on its next stage's load at -40 and 105 C at each corner. The table gives the
-worst of the two temperatures.
+worst of the two temperatures, from the CI run of commit d38cf1e (schematic cells).
 
 .. list-table::
    :header-rows: 1
@@ -842,23 +838,23 @@ worst of the two temperatures.
    * - clkbuf_duty (project)
      - clkbuf duty error, ps
      - at most 15
-     - 4.7
-     - 5.5
-     - 5.9
+     - 4.4
+     - 5.3
+     - 5.7
      - schematic
    * - ser4_q_valid (project)
      - ser4 q valid, ps
      - at least 700
      - 886
      - 848
-     - 908
+     - 906
      - schematic
    * - menc_symbol_width (project)
      - menc symbol width error, ps
      - at most 20
-     - 8
-     - 15
-     - 4
+     - 7
+     - 14
+     - 3
      - schematic
    * - encoder_glitch_011, encoder_glitch_100 (project)
      - menc runt at 0,1,1 and at 1,0,0, ps
@@ -887,8 +883,8 @@ The driver's worst figures are 199 ohm up at ss -40 C, 207 ohm down at ss 105 C 
 6.7 Receive front end
 ---------------------
 
-Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits. The
-table gives its rows and its other figures.
+Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits into an
+estimated 25 fF at the decoder's input. The table gives its rows and its other figures, from the CI run of commit d38cf1e.
 
 .. list-table::
    :header-rows: 1
@@ -904,16 +900,16 @@ table gives its rows and its other figures.
    * - front_interval_boundary (project)
      - worst mid-bit to boundary interval against 500 ps, ps
      - at most 45
-     - 19.2
-     - 22.6
-     - 21.0
+     - 19.0
+     - 22.8
+     - 20.8
      - schematic
    * - front_interval_mid (project)
      - worst mid-bit to mid-bit interval against 1000 ps, ps
      - at most 45
-     - 17.8
-     - 15.2
-     - 12.4
+     - 17.7
+     - 14.9
+     - 12.3
      - schematic
    * - front_eye (project)
      - rxbuf output eye width, ps
@@ -932,8 +928,8 @@ table gives its rows and its other figures.
    * -
      - rxbuf duty-cycle distortion, ps
      -
-     - 5.8
-     - 1.2
+     - 5.7
+     - 0.9
      - 0.9
      - schematic
 
@@ -942,9 +938,10 @@ table gives its rows and its other figures.
 
 ``layout/decoder.py`` draws the decoder by hand, with five stages behind the mux, the first unloaded, one output
 inverter, and one narrow unit a row in each loaded stage's column. Its own configuration judges it alone on
-Magic's extraction (capacitance only) of commit 400f22a's layout, at each corner and at -40 and 105 C without
-mismatch (``signoff run signoff/decoder.toml``), and the lane's configuration runs bench delayline on the same
-extraction with five mismatch samples. The table gives its figures.
+Magic's extraction (capacitance only) at each corner and at -40 and 105 C without mismatch (``signoff run
+signoff/decoder.toml``), and the lane's configuration runs bench delayline on the same extraction with five
+mismatch samples. The figures come from the CI run of commit d38cf1e, except the wire per net, which
+``python3 -m hayline.netcap`` read from the extraction of commit 27ed5e3, the same drawing. The table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -955,7 +952,7 @@ extraction with five mismatch samples. The table gives its figures.
      - value
    * - area, um2
      -
-     - 34,902
+     - 38,041
    * - DRC violations, KLayout deck and Magic full rules
      - 0
      - 0 and 0
@@ -964,28 +961,28 @@ extraction with five mismatch samples. The table gives its figures.
      - match
    * - largest step without mismatch (row delay_step), tt, ss and ff, ps
      - at most 50
-     - 24.9, 33.9 and 20.4
+     - 24.3, 33.4 and 20.3
    * - tau at code 0, worst at ss with mismatch, ps
      - at most 700 (architecture target 660)
-     - 697.5
+     - 690.4
    * - tau at code 31, least at ff with mismatch, ps
      - at least 800 (architecture target 840)
-     - 828.2
+     - 807.7
    * - wire on a loaded stage node, fF
      - (4 plus 1 a unit)
-     - 21.1 to 25.3
+     - 21.6 to 25.4
 
 The drawn line holds rows delay_min, delay_max, delay_step and delay_monotonic at every corner. Its stage nodes
-still carry about twice their wire budget, and code 0 at ss stays 37.5 ps above the architecture's target (Design
-notes, section 14).
+still carry about twice their wire budget, and code 0 at ss stays 30.4 ps above the architecture's target (Design
+notes, sections 14 and 16).
 
 6.9 Operation at 1.25 Gb/s
 --------------------------
 
 Bench lane_fast runs the lane deck at 1.25 Gb/s at tt, with bench clocks of 1.25 GHz, 625 MHz and 312.5 MHz,
 and the code that the logic found on the model at that rate with the target round(128 T / (0.75 T + 5.5 ps)),
-which is 169 for T = 800 ps. The figures come from ``signoff sim`` on commit e26b703 (schematic, both neighbours
-switching, 136 bits). The table gives them.
+which is 169 for T = 800 ps. The figures come from the CI run of commit d38cf1e (extracted decoder, both
+neighbours switching, 136 bits). The table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -996,23 +993,21 @@ switching, 136 bits). The table gives them.
    * - bit errors (bits compared)
      - 0 (136)
    * - delay-line code from the logic
-     - 9
+     - 7
    * - far-pad eye height, mV
      - 639
    * - rxbuf output eye width, ps (400 ps symbol)
-     - 369
+     - 373
    * - rclk jitter, peak to peak, ps
-     - 43.5
+     - 70.5
    * - energy, pJ/bit
-     - 11.8
-   * - model against transistors, noise-free margin, worse side, %
-     - 0.6
+     - 14.0
+   * - model against transistors, noise-free margin, larger of the two sides' errors, %
+     - 1.2
 
-The model's rate sweep (Rate sweep, ``make rate-sweep`` on commit e26b703, model with 8 ps rms of random jitter
-a edge) calibrates every lane at every rate from 0.8 to 1.4 Gb/s at tt, up to 1.25 Gb/s at ss and from 0.9 Gb/s
-up at ff. At 1.25 Gb/s its late margin is 44.3, 29.6 and 53.2 ps at tt, ss and ff, because each side of the
-window starts at 200 ps while the random-jitter allowance stays at 79.5 ps. The 60 ps margin rows apply at
-1 Gb/s.
+The lane's noise-free margins at that code are 177.5 ps on the bit-boundary side and 149.9 ps on the next
+mid-bit side, against the model's 179.5 and 150.6 ps on the same edges. Each side of the window starts at 200 ps
+there, while the random-jitter allowance stays at 79.5 ps, and the 60 ps margin rows apply at 1 Gb/s.
 
 7. Calibration and recalibration
 ================================
@@ -1033,7 +1028,7 @@ within the specification's 2048. The table gives the calibration times that the 
 ============================================  ====  ========================================================
 calibration                                   wclk  bench, run and kind
 ============================================  ====  ========================================================
-all 16 lanes at tt, ss and ff, five windows   1354  model, CI run of 9e3bf9a, model on schematic block runs
+all 16 lanes at tt, ss and ff, five windows   1354  model, CI run of d38cf1e, model on extracted block runs
 start-up, five windows                        1354  logic, RTL on a stand-in line (Lane logic, section 1)
 start-up with a sixth window                  1618  logic, RTL on a stand-in line (Lane logic, section 1)
 ============================================  ====  ========================================================
@@ -1045,7 +1040,10 @@ ring only after four training words have left the FIFO, and des4 and both sides 
 calibration and for 8 wclk after. ready rises when des16 has found the training word again, and the far sender
 then resumes payload. A grant that does not come within 2048 wclk sets grant_timeout and keeps the old code. A
 recalibration that fails restores the last good code before it reports cal_fail, so the lane keeps running. The
-period plus the grant bound of 1024 wclk sets the drift of 5 C and 30 mV that the timing budget assumes.
+recal period plus the grant time-out (2048 wclk) and the calibration time-out (4096 wclk), 71680 wclk or 1147 us
+at 1 Gb/s, is the longest interval between two good calibrations, and the timing budget and the model assume 5 C
+and 30 mV of drift over it. That bound holds only while recalibrations succeed: a lane that reports grant_timeout
+or cal_fail is outside it.
 
 Bench logic checks each of these cases in seven tests (Lane logic, section 4), all passed in the CI run of
 9e3bf9a (RTL). A rate of 1.6 Gb/s, beyond the

@@ -335,23 +335,25 @@ figures of R34 and R36 come from those small decks. The table lists the sixteen 
      - serious
      - Flops whose output stage takes only the clock and the captured node, on matched local copies of m and Md,
        reset outside the stack, with the latch's nodes buffered.
-     - bench aperture at tt, ss and ff on the extraction, with the rows aperture_window (worst setup plus hold)
-       and clock_to_latch; decoder_tb's rows at ss.
+     - open: flops that act only on what they captured, drawn with their decision point near md's edge, and
+       with them bench aperture's rows aperture_window (worst setup plus hold) and clock_to_latch at tt, ss and
+       ff. decoder_tb's rows at ss stay pending until then.
    * - R25
      - The target trains the line's delay to 750 ps, but the decoder blanks until its flops decide, (setup -
        hold) / 2 later. With the extracted flops (bench aperture, commit 6d9e9b6) the blanking runs about 27 ps
        long at tt.
      - moderate
      - The target centres the decoder's blanking, with each flop's decision point taken on its own polarity.
-     - the target register's reset value, and bench model's per-polarity aperture items from the same offset.
+     - the rule in the model (``target_offset`` and ``rate_target``), with a test that holds the RTL's reset
+       value to it. The flops' centre enters it from bench aperture with the redrawn flops (open).
    * - R26
      - The model's margins leave out the flops' aperture, so margin_late reads met at tt and ff. Less the 60.6 ps
        setup of bench aperture (commit 6d9e9b6) it falls from 74.2 to about 14 ps at tt.
      - serious
      - Setup is taken off the late side and hold off the early side, per flop and polarity, from a sweep of the
        extracted flops at the corner.
-     - bench model at tt, ss and ff with the aperture in its margins (rows margin_early and margin_late), which
-       retires the pending key model-aperture.
+     - open: bench model takes each flop's setup and hold from bench aperture's deck (``hayline/lane.py``), but
+       runs without them while that deck stops on the drawn flops (pending key model-aperture).
    * - R27
      - The model's mismatch is sized from three samples at one temperature, and its temperature drift is a secant
        over -40 to 105 C (0.011 ps/C at ss in the long model runs of commit 853672f) although the line's rise-fall
@@ -406,8 +408,8 @@ figures of R34 and R36 come from those small decks. The table lists the sixteen 
        misses absent, older figures), and the timing budget describes the six-stage schematic line.
      - moderate
      - One list of unmet figures, and the datasheet and timing budget from the extraction's run.
-     - the datasheet's section 10, which points to ``signoff/pending`` and keeps no list of its own. The timing
-       budget on the extraction's run is open.
+     - the datasheet's section 10, which points to ``signoff/pending`` and keeps no list of its own, and its
+       section 6 and the timing budget, rewritten from the CI run of commit d38cf1e on the extraction.
    * - R34
      - A device that holds an off unit's plate brings the history back. Held to VSS it forward-biases the
        switch's junction on every falling edge (13.3 against 17.7 fC after 500 and 1000 ps pulses at ss), and
@@ -424,8 +426,8 @@ figures of R34 and R36 come from those small decks. The table lists the sixteen 
      - The flop rows bound the worst setup plus the worst hold over both flops. The target centres the mean of
        both decision points and the mux's rise-fall trim the rest, and the model applies each flop to its own
        polarity.
-     - bench aperture's row aperture_window at every corner; the target register's reset value and bench
-       model's per-polarity aperture items.
+     - open: bench aperture's row aperture_window at every corner with the redrawn flops. ``hayline/margin.py``
+       already applies each flop's setup and hold to its own polarity's delays (tests/test_margin.py).
    * - R36
      - Neither drift fix alone meets 10 ps. Switches that carry no current would need 44 and 173 um a stage, and
        five unstarved restoring inverters and the mux slow by 11 to 18 ps for 30 mV at ss -40 C.

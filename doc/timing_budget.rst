@@ -19,21 +19,20 @@ it loses the whole peak-to-peak deterministic jitter and the random jitter of bo
 for at least 60 ps on each side in the model, at an estimated 1e-12 error rate with 8 ps rms of random jitter
 per edge.
 
-Figures come from the CI run of ``.ci/run`` on a clean clone of commit 9e3bf9a unless a row names another run.
-Every transistor figure simulates the schematics, with the decoder's estimated wire loads, at the three corners
-of the lane's sign-off configuration: tt (1.80 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and
-ff (1.89 V, 105 C, resistors and capacitors low). The drawn decoder is judged alone (README, section 2.7) and
-enters no figure here. Model figures come from bench model, which takes its parameters from block runs of the
-same schematics at the corner. The budget's allotments are written at ss, where the rows are hardest, and stand
-beside the figures of all three corners.
+Figures come from the CI run of ``.ci/run`` on a clean clone of commit d38cf1e unless a row names another run.
+Every transistor figure simulates Magic's extraction (capacitance only) of the drawn decoder and the other cells'
+schematics with their estimated wire loads, at the three corners of the lane's sign-off configuration: tt
+(1.80 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff (1.89 V, 105 C, resistors and capacitors
+low). Model figures come from bench model, which takes its parameters from block runs of the same netlists at the
+corner. The budget's allotments are written at ss, where the rows are hardest, and stand beside the figures of all
+three corners.
 
 2. Path from the far pad to the recovered clock
 ================================================
 
 q changes dq after each mid-bit edge of m and holds for one bit. The recovered clock is rclk = NOT (q XOR mh),
-where mh is m tapped from the line after the fourth of its six stages. The tap is placed so that rclk rises
-T/2 + dq after each mid-bit edge, in the middle of q's valid window and 500 ps from either change of q. Only
-the rising edge is used. The table gives the delays along this path and names those that no run has recorded.
+where mh is m tapped from the line's third stage through one inverter. Only the rising edge of rclk is used. The
+table gives the delays along this path and names those that no run has recorded.
 
 .. list-table::
    :header-rows: 1
@@ -45,47 +44,39 @@ the rising edge is used. The table gives the delays along this path and names th
      - ff, ps
      - source and kind
    * - rxbuf, far pad to m
-     - 154.4
+     - 154.5
      - 186.9
      - 140.4
-     - rxfront_tb (buf_delay_ps), schematic, 127 bits, ``signoff sim`` at each corner on commit c0334c2,
-       whose circuits are those of commit 9e3bf9a.
-   * - delay line, m to md at the trained code
-     - 752.2
-     - 754.3
-     - 752.4
-     - Set by calibration and not measured on the lane. The target of 169 counts trains the ring
-       half-period to 757.4 ps, and tau is that less the ring offset of decoder_tb (5.2, 3.1 and 5.0 ps,
-       schematic). The search's residual of up to half a step and two counts comes on top.
+     - rxfront_tb (buf_delay_ps), schematic, 127 bits.
+   * - delay line, m to md at lane 0's trained code
+     - 747.6
+     - 754.8
+     - 737.1
+     - bench model's tau at lane 0's code (15, 6 and 22), model on extracted line runs. The target of 169
+       counts trains the ring half-period to 757.4 ps, and tau is that less the ring offset of the line at
+       that code and less the residual of the search.
    * - edge flops, SR latch and q buffer, m to q (dq)
-     - 194
-     - 255
-     - 161
-     - decoder_tb, schematic, mean over the changes of q in 64 PRBS7 bits.
-   * - tap, its two inverters, the XOR and the output inverter, m to rclk rising
+     - 378
+     - not measured
+     - 314
+     - decoder_tb, extracted, mean over the changes of q in 64 PRBS7 bits. At ss the bench stops because q
+       follows bit 7's mid-bit edge of m by more than a symbol (pending rows of decoder_tb).
+   * - tap, its inverters, the XOR and the output inverter, m to rclk rising
      - not measured
      - not measured
      - not measured
      - decoder_tb simulates this path but prints no delay for it.
-   * - rclk rising to des4's samplers closing
-     - 216
-     - 292
-     - 177
-     - Design notes, note 5.1 (des4, schematic, run not named).
    * - des4 output rank to des16, captured on rxclk's falling edge
      - timed in the flow
      - timed in the flow
      - timed in the flow
-     - Bench flow times the hand-off with des4_tb's clock-to-d (0.263 ns at most, 0.102 ns at least) as
-       input delays at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate. Every path of the routed logic,
-       this one included, holds at least 0.083 ns of setup slack and 0.113 ns of hold slack (routed layout,
-       ``signoff sim`` at commit a976622).
+     - Bench flow times the hand-off with des4_tb's clock-to-d as input delays at ss_n40C_1v60 and
+       ff_100C_1v95 with a 5 % derate, and every path of the routed logic holds at least 0.083 ns of setup
+       slack and 0.113 ns of hold slack (routed layout, ``signoff sim`` at commit a976622).
 
-decoder_tb also gives rclk's place in q's window: the shortest time from a change of q to the next rising
-edge of rclk (q_setup_ps) is 517.7, 488.2 and 509.5 ps at tt, ss and ff, and the shortest time from that edge
-to the following change of q (q_hold_ps) is 469.6, 465.4 and 483.1 ps (schematic, 64 PRBS7 bits, ``signoff
-sim`` at each corner on commit c0334c2). At ss des4's samplers close 292 ps after rclk rises, which leaves
-173 ps of q_hold_ps before q changes again, before jitter.
+decoder_tb also gives rclk's place in q's window: the shortest time from a change of q to the next rising edge of
+rclk (q_setup_ps) is 445.0 and 438.1 ps at tt and ff, and the shortest time from that edge to the following
+change of q (q_hold_ps) is 521.0 and 527.7 ps (extracted, 64 PRBS7 bits).
 
 3. Items
 ========
@@ -108,39 +99,28 @@ loses every item unless the row says otherwise. Rows marked over exceed their al
      - 658
      - 588
      - 648
-     - lane, schematic, 136 bits, both neighbours switching. The specification's row, not a margin item.
-   * - far-pad intervals against 500 and 1000 ps, ps
-     - part of 35
-     - within 12 to 17
-     - within 12 to 17
-     - within 12 to 17
-     - Design notes, note 3.5 (rxfront_tb, schematic, run not named), which gives the far pad's part of
-       each interval of rxfront_tb as 12 to 17 ps over the three corners, with no figure for each corner.
+     - lane, extracted decoder, 136 bits, both neighbours switching. The specification's row, not a margin
+       item.
    * - rxbuf duty-cycle distortion, ps
      - part of 35
-     - 5.8
-     - 1.2
+     - 5.7
+     - 0.9
      - 0.9
      - rxfront_tb, schematic, 127 bits.
    * - rxbuf pattern dependence with crosstalk, worst interval at its output, boundary and mid-bit, ps
      - part of 35
-     - 19.2 and 17.8
-     - 22.6 and 15.2
-     - 21.0 and 12.4
-     - rxfront_tb, schematic, 127 bits, both neighbours switching. The far pad's part is inside these.
-   * - crosstalk jitter alone
-     - part of 35
-     - not separated
-     - not separated
-     - not separated
-     - Both neighbours switch in every run, so crosstalk is inside the intervals and no run gives it alone.
+     - 19.0 and 17.7
+     - 22.8 and 14.9
+     - 20.8 and 12.3
+     - rxfront_tb, schematic, 127 bits, both neighbours switching, into an estimated 25 fF at the decoder's
+       input.
    * - deterministic jitter at the decoder input, worst interval, early side (boundary) and late side
        (mid-bit), ps
      - 35
-     - 24.9 and 13.9
-     - 34.3 and 18.5
-     - 27.3 and 17.2
-     - lane, schematic, 136 bits, both neighbours switching. The four rows above are inside it.
+     - 21.4 and 14.2
+     - 34.1 and 18.1
+     - 22.4 and 12.1
+     - lane, extracted decoder, 136 bits, both neighbours switching. The rows above are inside it.
    * - random jitter, two edges at 1e-12, ps
      - 80
      - 79.5
@@ -150,156 +130,100 @@ loses every item unless the row says otherwise. Rows marked over exceed their al
        shows it.
    * - half the largest step of the line, ps
      - 20
-     - 15.45
-     - 22.45 (over)
-     - 10.55
-     - delayline, schematic, largest step 30.9, 44.9 and 21.1 ps over 5 mismatch samples at -40 and 105 C.
-   * - line distortion, largest deviation of a data delay from the ring half-period less 5.5 ps, ps
+     - 12.5
+     - 17.5
+     - 10.6
+     - delayline, extracted, largest step 25.0, 34.9 and 21.3 ps over 5 mismatch samples at -40 and 105 C.
+   * - line distortion, largest deviation of a data delay from the ring half-period less the offset, ps
      - 10
-     - 35.5 (over)
-     - 40.7 (over)
-     - 29.9 (over)
-     - delayline, schematic, worst of the same ten runs. The ss figure is at 105 C with mismatch sample 1.
+     - 34.5 (over)
+     - 47.5 (over)
+     - 42.3 (over)
+     - delayline, extracted, worst of the same ten runs.
    * - ring-to-tau offset, ring half-period less tau, ps
      - 5 (spread)
-     - 5.2
-     - 3.1
-     - 5.0
-     - decoder_tb, schematic, no mismatch. Its distance from the 7.4 ps that the target's reset value
-       assumes is 2.2, 4.3 and 2.4 ps.
+     - 5.8
+     - not measured
+     - 9.4
+     - decoder_tb, extracted, no mismatch. Its distance from the 5.5 ps that the target's reset value assumes
+       is 0.3 and 3.9 ps.
    * - flop aperture, hold (early side) and setup (late side), ps
      - 15
-     - 44.2 and 69.6 (over)
-     - 50.8 and 71.8 (over)
-     - 36.7 and 61.8 (over)
-     - aperture, schematic, worst of both edge flops and both senses of md at the code nearest 1000 ps,
-       ``signoff sim`` at each corner on commit f4c21d8 (Design notes, section 10). The clear flop sets
-       both figures at every corner.
-   * - dq, m to q, ps
-     - (not a margin item)
-     - 194
-     - 255
-     - 161
-     - decoder_tb, schematic. It delays q and rclk alike and takes nothing from the window.
-   * - count quantisation, two counts, ps
+     - not measured
+     - not measured
+     - not measured
+     - Bench aperture's deck stops on the drawn flops. The first drawn flops gave a worst setup of 60.6 ps and
+       a worst hold of 6.0 ps at tt (Design notes, section 15, extraction of commit 6d9e9b6).
+   * - count quantisation and half a ring step at the lane's own code, ps
+     - 10 and 20
+     - 19.5
+     - 20.2
+     - 17.5
+     - model, the worst lane's calibration residual item (half the largest ring step next to its code plus
+       two counts of 4.5 ps).
+   * - drift over the longest interval between good calibrations (5 C, 30 mV), ps
      - 10
-     - 9.0
-     - 9.0
-     - 9.0
-     - Model, 4.5 ps a count (Design notes, note 8.3). Each of the two Gray counters is read through a
-       synchroniser with one count of error.
-   * - drift over one recal period and the grant bound (5 C, 30 mV), ps
-     - 10
-     - 19.3 (over)
-     - 28.3 (over)
-     - 14.7 (over)
-     - model, from runs of the line at both temperature ends and at VDD - 30 mV at the corner (schematic).
-       The ss figure is from this run (README, section 2.2). tt and ff are from the CI run of commit
-       1654529 (Design notes, note 8.3).
+     - 23.3 (over)
+     - 33.9 (over)
+     - 17.9 (over)
+     - model, the worst of the four data delays' own drift over 71680 wclk, from line runs at both
+       temperature ends and at VDD - 30 mV and VDD + 30 mV at the corner (extracted line runs).
 
-Three items exceed their allotment. Line distortion is 3.0 to 4.1 times its 10 ps at every corner, because an
-edge after a 500 ps pulse comes early while the unit capacitors finish charging through their switches' pfets
-(Design notes, notes 4.16 and 4.18, pending row line_distortion). Drift is 1.5 to 2.8 times its 10 ps, most
-of it the line's supply slope. At commit 853672f, 30 mV moved tau by 18.1, 27.5 and 12.5 ps and 1 C by
-0.255, 0.011 and 0.442 ps at tt, ss and ff (Model long runs, section 3). Half the largest step at ss is 22.45 ps
-against 20 ps, from a 44.9 ps step against the 39 ps that the allotment assumes (pending key line-step-budget).
-The deterministic jitter at ss is within its 35 ps by 0.7 ps. At the crossing ff_rc_high the ring offset reads
-13.8 ps (Crossed corners, section 5.1, commit 853672f, schematic), 6.4 ps from the 7.4 ps assumed, which would
-exceed its 5 ps spread. The flop aperture is 2.4 to 4.8 times its 15 ps on each side at every corner. The
-clear flop's output gate recovers slowly after md falls and can decide late when md moves again (Design notes,
-section 10). The set flop alone stays within 13 to 22 ps.
+Two items exceed their allotment at every corner, and both have their causes in the line's topology
+(the architecture, section 4). Line distortion is 3.4 to 4.8 times its 10 ps, because an edge after a 500 ps
+pulse comes early while the unit capacitors finish charging through their switches' pfets (Design notes, note
+4.18). Drift is 1.8 to 3.4 times its 10 ps, most of it the supply: 30 mV moves the data delays by 13.6 to 21.4,
+21.7 to 33.6 and 9.9 to 14.8 ps at tt, ss and ff (bench model's slopes). The flops' aperture is not measured on
+the drawn flops.
 
-4. Sum against the model
-========================
+4. The model's window
+=====================
 
-The table adds the items of section 3 as a worst-case stack for each side at each corner and sets the result
-against the model's margin rows. Each item is taken at the worst that its bench found, on any edge, temperature
-end and mismatch sample. The ring offset's distance from 7.4 ps is charged to both sides, because its spread over
-lanes and samples has not been measured. The flop aperture takes the hold from the early side and the setup
-from the late side.
+Bench model computes each side of the window as a quarter bit less its items, on the pair of edges that sets
+the worst margin of the worst of 16 lanes. Centring is the trained tau's distance from 0.75 T, the residual half
+the largest ring step next to the lane's code plus two counts, drift that edge's own data delay's drift, distortion
+the edge's delay after its own two pulses less the lane's mean, and interval the pair's spacing at the decoder's
+input against half a bit or a bit. The table gives the items in ps.
 
-=========================  =======  =======  =======  =======  =======  =======
-item, ps                   tt       tt       ss       ss       ff       ff
-                           early    late     early    late     early    late
-=========================  =======  =======  =======  =======  =======  =======
-window at 750 ps           250      250      250      250      250      250
-deterministic jitter       -24.9    -13.9    -34.3    -18.5    -27.3    -17.2
-random jitter              -79.5    -79.5    -79.5    -79.5    -79.5    -79.5
-line distortion            -35.5    -35.5    -40.7    -40.7    -29.9    -29.9
-half the largest step      -15.45   -15.45   -22.45   -22.45   -10.55   -10.55
-two counts                 -9.0     -9.0     -9.0     -9.0     -9.0     -9.0
-ring-to-tau offset         -2.2     -2.2     -4.3     -4.3     -2.4     -2.4
-drift                      -19.3    -19.3    -28.3    -28.3    -14.7    -14.7
-flop aperture              -44.2    -69.6    -50.8    -71.8    -36.7    -61.8
-margin of the stack        19.95    5.55     -19.35   -24.55   39.95    24.95
-model margin               101.4    87.3     83.8     61.2     106.6    97.7
-model less the aperture    57.2     17.7     33.0     -10.6    69.9     35.9
-=========================  =======  =======  =======  =======  =======  =======
+==========================  ========  =====  =====  =====  =====  =====  =====
+item                        allotted  tt     tt     ss     ss     ff     ff
+                            at ss     early  late   early  late   early  late
+==========================  ========  =====  =====  =====  =====  =====  =====
+quarter bit                 250       250    250    250    250    250    250
+random jitter at 1e-12      80        79.5   79.5   79.5   79.5   79.5   79.5
+centring                    5         8.7    -4.7   -0.8   5.8    6.7    -6.9
+calibration residual        30        19.5   19.5   20.1   20.2   17.5   17.0
+drift                       10        16.0   22.7   23.4   33.9   12.7   17.1
+distortion                  10        44.7   33.4   51.3   44.1   26.0   26.5
+interval                    35        15.8   28.9   12.6   22.8   12.7   24.7
+aperture                    15        none   none   none   none   none   none
+margin                      65        65.8   70.7   63.8   43.6   94.8   92.0
+==========================  ========  =====  =====  =====  =====  =====  =====
 
-The model's margins are the rows margin_early and margin_late of bench model (README, section 2.2), each the
-worst of 16 lanes with drift applied against each side, less 79.5 ps of random jitter, and they leave out the
-flop aperture. The stack misses 60 ps on both sides at every corner. The model without the aperture meets it on
-both sides at every corner, and with the aperture subtracted per side it misses on the late side at every
-corner and on the early side at tt and ss.
-
-The stack adds each bench's worst as if all of them fell on one edge. The model applies each lane's line and
-front end edge by edge and reports the worst lane, so its items are those of the one edge that sets each margin.
-The table splits the ss margins of both into items. The model's columns are from the CI run of commit 1654529
-(Design notes, note 8.3), which gave 85.2 and 60.6 ps, and the centre is the trained tau's distance from 750 ps.
-
-=============================  =========  ==========  ==========  ===========  ===========
-item at ss, ps                 allotted   stack,      stack,      model,       model,
-                                          early       late        early        late
-=============================  =========  ==========  ==========  ===========  ===========
-window at 750 ps               250        250         250         250          250
-centre and ring offset         -5         -4.3        -4.3        5.3          -9.8
-half a step and two counts     -30        -31.45      -31.45      -23.8        -24.5
-drift                          -10        -28.3       -28.3       -27.6        -27.6
-line distortion                -10        -40.7       -40.7       -28.3        -25.6
-interval at the decoder input  -35        -34.3       -18.5       -10.9        -22.5
-flop aperture                  -15        -50.8       -71.8       none         none
-random jitter                  -80        -79.5       -79.5       -79.5        -79.5
-margin                         65         -19.35      -24.55      85.2         60.6
-=============================  =========  ==========  ==========  ===========  ===========
-
-Three items account for the difference. The delay line's worst distortion (40.7 ps) is at ss 105 C with one
-mismatch sample, while the ss corner runs at -40 C, and the model's worst lanes lose 28.3 and 25.6 ps. The
-worst interval at the decoder input and the worst distortion fall on different edges, and the model's early
-side loses only 10.9 ps to the interval. The model's residual is half the largest ring step next to the lane's
-own code plus two counts, not half the largest step anywhere on the line. The model's centre gives the early
-side 5.3 ps and takes 9.8 ps from the late side, because its lanes train long at ss (Design notes, note 8.3).
-The lane bench backs the model's noise-free margin at its own code, within 0.1, 2.2 and 11.5 % at tt, ss and
-ff (row margin_agreement).
-
-The model does not include the flop aperture yet (pending key model-aperture). Its late margin at ss is 1.2 ps
-over 60 ps, so any aperture above 1.2 ps takes that side below the specification's limit, and the measured
-setup of 71.8 ps takes it to -10.6 ps. Even at the 15 ps allotment the model's margins would be 86.4 and 72.3 ps
-at tt, 68.8 and 46.2 ps at ss, and 91.6 and 82.7 ps at ff. The clear flop's setup and hold, the line's
-distortion and its drift are therefore the items that the decoder's next design must bring down, in that
-order of size.
+The late side at ss misses the specification's 60 ps by 16.4 ps before the aperture, with drift and distortion 58
+ps over their allotments together. The early side at tt and ss holds the row by 5.8 and 3.8 ps, so any aperture
+above those figures takes it below. The lane bench backs the model's noise-free margins at its own code within
+2.4, 3.3 and 8.1 % at tt, ss and ff on the larger of the two sides' errors (row margin_agreement), and the model's
+bit-boundary side stands 4.8, 6.7 and 15.9 ps wider than the lane's.
 
 5. Recovered-clock jitter
 =========================
 
-rclk's rising edge follows each mid-bit edge of m through the tap and the XOR, so it carries the timing of
-the mid-bit edges at the decoder input and the tap's own dependence on polarity and pulse history. The change
-of q does not set it. The table compares the lane's rclk jitter with its parts.
+rclk's rising edge follows each mid-bit edge of m through the tap and the XOR, so it carries the timing of the
+mid-bit edges at the decoder input and the tap's own dependence on polarity and pulse history. The table compares
+the lane's rclk jitter with its parts.
 
 ================================================  ======  ======  ======  ====================================
 figure, ps                                        tt      ss      ff      bench and kind
 ================================================  ======  ======  ======  ====================================
-rclk jitter in the lane, peak to peak             52.9    85.2    39.6    lane, schematic, 136 bits
-rclk jitter of the decoder alone, peak to peak    25.8    50.1    21.2    decoder_tb, schematic, 64 bits
-worst boundary interval at the decoder input      24.9    34.3    27.3    lane, schematic, 136 bits
+rclk jitter in the lane, peak to peak             63.4    68.0    64.6    lane, extracted, 136 bits
+rclk jitter of the decoder alone, peak to peak    52.5    --      45.4    decoder_tb, extracted, 64 bits
+worst boundary interval at the decoder input      21.4    34.1    22.4    lane, extracted, 136 bits
 ================================================  ======  ======  ======  ====================================
 
-The decoder alone and the front end's worst interval add up to 50.7, 84.4 and 48.5 ps, close to the lane's
-jitter at tt and ss and 8.9 ps above it at ff. The figures are of different kinds (time interval error against
-a fitted 1 GHz grid, and an interval against its nominal), so this comparison is rough. The row's limit of
-120 ps is met at every corner with 34.8 ps to spare at ss. It is judged on silent transistors. With 8 ps rms
-on the mid-bit edge that sets each rising edge, an estimate at 1e-12 would add up to 2 x 7.03 x 8 = 112.5 ps
-peak to peak, which the row does not contain. The change of q before each rising edge follows the same mid-bit
-edge and moves with it.
+The row's limit of 120 ps is met at every corner with 52 ps to spare at ss. It is judged on silent transistors.
+With 8 ps rms on the mid-bit edge that sets each rising edge, an estimate at 1e-12 would add up to 2 x 7.03 x 8 =
+112.5 ps peak to peak, which the row does not contain.
 
 6. Figures not yet measured
 ===========================
@@ -313,27 +237,24 @@ measure each.
 
    * - figure
      - bench or run
-   * - the flop aperture in the model's margins, edge by edge
-     - bench model, from bench aperture's sweep (pending key model-aperture)
+   * - the flop aperture in the model's margins, per flop and polarity
+     - bench model, from bench aperture's deck on the corner's extraction (pending key model-aperture)
+   * - dq, the ring offset and the decoder's errors at ss
+     - decoder_tb, which stops at ss on the drawn flops
    * - the items of section 3 at 1.25 Gb/s, where tau trains to 600 ps and each side starts at 200 ps
-     - bench lane_fast gives the lane's figures and the model's margins at tt, and the rate sweep the model's
-       margins at every corner (section 7); no block bench runs at that rate
+     - bench lane_fast gives the lane's figures at tt, and the rate sweep the model's margins at every corner
    * - far-pad intervals at each corner
      - rxfront_tb's interval measurement applied to the far pad
    * - crosstalk jitter alone
      - rxfront_tb with the neighbours held, or the neighbour terms that bench model fits to the front end
    * - delay from m to rclk's rising edge
      - decoder_tb simulates the path and prints no figure for it
-   * - every item on the extracted decoder
-     - the lane with the drawn decoder, once its line holds its rows after extraction (pending key
-       layout-decoder)
 
 7. At 1.25 Gb/s
 ===============
 
 At 1.25 Gb/s the bit is 800 ps and tau trains to 600 ps, so each side of the window starts at 200 ps and the
 random-jitter allowance of 79.5 ps takes a larger share. Bench lane_fast ran the lane at tt with 0 errors in 136
-bits, and its noise-free margins were 174.9 ps early and 167.1 ps late on transistors against 193.1 and 168.1 ps
-in the model (``signoff sim`` on commit e26b703, schematic). The model's rate sweep on the same commit (Rate
-sweep, model with 8 ps rms of random jitter a edge) gives late margins at 1.25 Gb/s of 44.3, 29.6 and 53.2 ps
-at tt, ss and ff, against the 60 ps that the specification asks at 1 Gb/s only.
+bits at code 7, and its noise-free margins were 177.5 ps early and 149.9 ps late on transistors against 179.5 and
+150.6 ps in the model (CI run of commit d38cf1e, extracted decoder). Less the random-jitter allowance, these
+would leave 98.0 and 70.4 ps before drift and the lanes' mismatch, which the lane deck does not carry.

@@ -50,7 +50,7 @@ other noise.
 ### 2.1 Lane
 
 The table gives bench lane's figures on transistors with both neighbours switching, with the decoder extracted,
-from the CI run of commit 5d45dfd. The delay-line code is lane 0's code that the logic found on the model at the
+from the CI run of commit d38cf1e. The delay-line code is lane 0's code that the logic found on the model at the
 same corner.
 
 | figure | limit | tt | ss | ff |
@@ -63,37 +63,53 @@ same corner.
 | mid-bit to mid-bit interval, worst against 1000 ps, ps | at most 45 (project) | 14.2 | 18.1 | 12.1 |
 | rclk jitter, peak to peak, ps | at most 120 | 63.4 | 68.0 | 64.6 |
 | energy, pJ/bit | at most 40 (stretch 25), at tt | 16.9 | 13.1 | 21.3 |
-| model against transistors, noise-free margin, worse side, % | at most 20 | 16.1 | 4.2 | 9.9 |
+| model against transistors, noise-free margin, larger of the two sides' errors, % | at most 20 | 2.4 | 3.3 | 8.1 |
+| model less transistors, bit-boundary side, ps | | +4.8 | +6.7 | +15.9 |
+| model less transistors, next mid-bit side, ps | | -1.0 | -3.5 | -2.1 |
 
-The lane deck on the extracted decoder cost 3.6, 3.5 and 3.7 s of ngspice analysis time per simulated bit
-(cpu_s_per_bit) at tt, ss and ff in that run, against 2.3 to 2.6 s on the schematic in the CI run of commit 9e3bf9a,
-both with every core busy. The schematic's decoder had given a model-against-transistor difference of 0.1 % at tt
-there; on the extraction it is 16.1 %, within the 20 % row.
+The agreement row times the lane's own waveforms at the decoder's input and md and sets each side's noise-free
+margin against the model's on the same edges, with the flops' aperture left out of both. The model's front end
+is fitted on fixed-seed random bits, so the lane's PRBS7 pattern is one that the fit never saw. In the CI run of
+commit 5d45dfd, where the model's line delays came from a 60 ps source edge after one pulse of history and the row
+took the worse side alone, it read 16.1, 4.2 and 9.9 %, while the model's bit-boundary side stood 20 to 43 ps wider
+than the lane's (design notes 18.6).
 
 ### 2.2 Model and logic
 
-Bench model fits the front end's edge times from a 116-bit transistor run at the corner, takes the line's four data
-delays and ring half-period at every code from runs of the decoder alone, sizes each lane's mismatch draw from
-three mismatch samples and its drift from runs at both temperature ends and at VDD - 30 mV, and runs the RTL in
-Icarus to train the 16 lanes. Its margins are the worst lane's noise-free margins at the worst calibration residual,
-with drift applied against each side, less 7.03 x sqrt(2) x 8 ps. The edge flops' aperture is not included yet
-(pending key model-aperture, design note 15.7). The figures are `signoff sim signoff/hayline.toml model` at each
-corner on commit 27ed5e3 and in the CI run of commit 5d45dfd (the same figures), with the decoder extracted.
+Bench model fits the front end's edge times from a transistor run at the corner on fixed-seed random bits, takes
+the line's eight data delays (each polarity after each pair of half-bit and whole-bit pulses, with m driven through
+rxbuf's own output stage) and ring half-periods from runs of the decoder alone, draws each lane's mismatch from ten
+mismatch runs of its own (five at each temperature end), takes each data delay's drift from runs at both
+temperature ends and at VDD - 30 mV and + 30 mV over the longest interval between two good calibrations that the
+logic allows (71680 wclk, 1147 us), and runs the RTL in Icarus to train the 16 lanes. Each side of the window is a
+quarter bit less its items, which `hayline/margin.py` computes on the pair of edges that sets the worst lane's
+margin. The edge flops' aperture is not included, because bench aperture's deck stops on the drawn flops (pending
+key model-aperture). The figures are from the CI run of commit d38cf1e, extracted decoder, 20000 bits a lane.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | calibration of all 16 lanes, wclk | at most 2048 | 1354 | 1354 | 1354 |
-| margin, bit-boundary side, ps | at least 60 | 99.8 | 102.4 | 100.9 |
-| margin, next mid-bit side, ps | at least 60 | 74.2 | 46.6 (missed) | 95.2 |
+| margin, bit-boundary side, ps | at least 60 | 65.8 | 63.8 | 94.8 |
+| margin, next mid-bit side, ps | at least 60 | 70.7 | 43.6 (missed) | 92.0 |
 | codes of the 16 lanes | | 15 | 6 | 22 to 23 |
-| ring half-period less tau at lane 0's code, ps | | 3.0 | -12.8 | 5.5 |
+| mismatch draws | | 10 | 10 | 10 |
 
-On the extraction the late margin at ss misses by 13.4 ps and stands pending with three recorded attempts
-(`doc/attempts/margin_late-1.rst` to `-3.rst`). Its worst lane gives 250 ps less 21.4 ps of centring (the ring
-trains tau 12.8 ps long there), 20.7 ps of residual, 30.4 ps of drift, 51.3 ps of distortion and interval, and
-79.5 ps of random jitter. On the schematic with the first cut's wire estimates (CI run of commit 9e3bf9a) it was
-61.2 ps. `doc/design-notes.rst` (notes 4.16 to 4.19 and 8.3) splits the schematic's late margin into its
-items, of which the line's drift (28.3 ps) and distortion (25.6 ps) are each well over their 10 ps budgets.
+The table gives each side's items at the worst lane, in ps (same run).
+
+| item | tt early | tt late | ss early | ss late | ff early | ff late |
+|---|---|---|---|---|---|---|
+| random jitter at 1e-12 | 79.5 | 79.5 | 79.5 | 79.5 | 79.5 | 79.5 |
+| centring | 8.7 | -4.7 | -0.8 | 5.8 | 6.7 | -6.9 |
+| calibration residual | 19.5 | 19.5 | 20.1 | 20.2 | 17.5 | 17.0 |
+| drift | 16.0 | 22.7 | 23.4 | 33.9 | 12.7 | 17.1 |
+| distortion | 44.7 | 33.4 | 51.3 | 44.1 | 26.0 | 26.5 |
+| interval | 15.8 | 28.9 | 12.6 | 22.8 | 12.7 | 24.7 |
+
+The late margin at ss misses by 16.4 ps and stands pending with three recorded attempts
+(`doc/attempts/margin_late-1.rst` to `-3.rst`). Drift, most of it the supply (about 1 ps a mV at ss), and the
+line's distortion over two pulses of history are each several times their 10 ps budgets, and both have their
+causes in the line's topology. In the CI run of commit 5d45dfd the model, with its line delays measured after one
+pulse of history from a 60 ps source edge, gave 102.4 and 46.6 ps at ss.
 `make model-long` ran the model for 10^6 bits a lane at each corner on commit 853672f, before the settle detector
 read the line through sense inverters (`doc/model-long.rst`), with 0 errors in 16 x 10^6 bits at each corner. The model runs
 at 1.5 x 10^6 to 1.9 x 10^6 bits a second a lane there. `doc/plots/training_trace.png` shows the 16 lanes' codes
@@ -220,8 +236,8 @@ minutes and its faults 5.5 minutes. The extraction makes each decoder deck slowe
 run takes 87 to 100 s of CPU time against about 50 s, decoder_tb 3 to 4 minutes a corner against 12 s, and the lane
 deck 3.5 to 3.7 s a simulated bit against 2.3 to 2.6 s. The four lane benches ran from the start to 18.4 minutes
 and the delay line's 30 runs to 21.2 minutes, so the flow started 20.1 minutes in and set the end at 31.4 minutes.
-The model benches took their front-end and nominal line runs from the lane benches through `build/reuse` and ran
-in about 2 minutes each.
+The model benches then took their front-end and nominal line runs from the lane benches through a cache of runs,
+which the project has since removed, and ran in about 2 minutes each.
 
 ### 2.7 Drawn decoder
 
