@@ -1681,13 +1681,15 @@ that the four-variant table of note 8.3 averaged away.
 18.3 The flops' aperture
 ------------------------
 
-Bench model runs bench aperture's deck on the corner's decoder netlist and applies each flop's setup to the late
-side and its hold to the early side of its own polarity's delays: the set flop decides on m's rising edges against
-md's edge from m's falling edge, and the clear flop the other way. On commit 4586db1's extraction the deck stops at
-tt ("md lands less than half of reach from E in search 2 of pass 0", the set flop's case after a half-bit pulse)
-and at ff ("E comes less than 100 ps after m's previous edge in search 2 of pass 2"), as the signoff benches
-``aperture`` at tt and ff also read. A check that cannot run fails, so bench model fails at every corner until the
-flops and the deck are redrawn, and the margins of this section leave the aperture out.
+The model applies each flop's setup to the late side and its hold to the early side of its own polarity's delays:
+the set flop decides on m's rising edges against md's edge from m's falling edge, and the clear flop the other way.
+``hayline/lane.py`` reads both flops' figures from bench aperture's deck run on the corner's decoder netlist. On
+commit 4586db1's extraction that deck stops at tt ("md lands less than half of reach from E in search 2 of pass
+0", the set flop's case after a half-bit pulse) and at ff ("E comes less than 100 ps after m's previous edge in
+search 2 of pass 2"), as the signoff benches ``aperture`` at tt and ff also read. A check that cannot run fails,
+so with the deck bench model failed at every corner. Bench model therefore runs without it, and its margins leave
+the aperture out (pending key model-aperture), until flops that the deck can measure are drawn. The rate sweep
+still runs the deck and stops on these flops.
 
 18.4 The target
 ---------------
