@@ -223,6 +223,8 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 
 ### 2.6 Run time
 
+The CI run of commit d38cf1e, the first in which every bench runs its own decks (a clean clone, empty HOME; two bench runs of another branch at nice 19 beside it for part of its first hour), ended with exit 0 in 66.0 minutes of wall time and 422 CPU minutes on 8 cores (user and system time of `.ci/run`), over the budget of 45 minutes and 200 CPU minutes. The lane's spec benches took 52.2 minutes and its faults 7.3 minutes. Without shared runs the model bench costs about 24 CPU minutes a corner and the lane bench about as much (design notes 6.9 and 18.1).
+
 The CI run of commit c324a57, the last on the schematic decoder (a clean clone, empty HOME, nothing else on the
 machine), took 29.7 minutes of wall time and 169 CPU minutes on 8 cores (user and system time of `.ci/run`),
 within the project's budget of 30 minutes and 200 CPU minutes. signoff starts the benches in the order of their
