@@ -2,7 +2,9 @@
 # frontend.py         edge timing fit at the decoder input
 # ==============================================================================
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +15,9 @@ TERMS = ("delay", "polarity", "history2", "history3", "history4", "polarity_hist
 WAVES = ("v(mr)", "v(padf)")
 NEIGHBOUR_SEEDS = (0x15, 0x6A)    # the lane deck's neighbours, PRBS7
 FIT_SEED = 7                      # the fit's own random bits, so the lane's PRBS7 is a pattern it never saw
+DECODER = "decoder"
+DECODER_INPUT = "m"
+SUPPLIES = ("VDD", "VSS", "0")
 
 
 class FrontEndError(RuntimeError):
@@ -176,6 +181,130 @@ def eye_opening(times, ui):
 
 
 # ------------------------------------------------------------------------------
+# The decoder's input stage as rxbuf's load
+# ------------------------------------------------------------------------------
+# The whole extracted decoder as rxbuf's load cost about 97 % of the front end's run, because
+# the line and flops behind m switch on every edge. Only the devices whose gates sit on m, with
+# the devices channel-connected to them and every capacitor on their nets, load rxbuf. Nets
+# those devices read but do not drive are held at the whole decoder's operating point.
+
+@dataclass(frozen=True)
+class InputStage:
+    ports: list
+    devices: list               # element lines kept as written
+    capacitors: list            # (name, net, net, value), a net outside the stage taken to VSS
+    ties: list                  # nets read by the stage that nothing in it drives
+    open_ports: list            # ports on no transistor of the stage
+
+
+def cell_lines(text, cell):
+    """Ports and element lines of one subcircuit, continuation lines joined."""
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.strip())
+    ports, body, inside = None, [], False
+    for row in joined:
+        words = row.split()
+        if not words or row.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise FrontEndError(f"no whole subcircuit {cell} in the netlist")
+
+
+def input_stage(text, cell=DECODER, pin=DECODER_INPUT):
+    """The devices of `cell` that `pin` drives, their channel-connected devices and the
+    capacitors on their nets."""
+    ports, body = cell_lines(text, cell)
+    if pin not in ports:
+        raise FrontEndError(f"{cell} has no port {pin}")
+    transistors, capacitors, others = [], [], []
+    for words in body:
+        kind = words[0][0].upper()
+        if kind == "X" and len(words) >= 6 and "fet" in words[5]:
+            transistors.append(words)
+        elif kind == "C" and len(words) >= 4:
+            capacitors.append(words)
+        elif kind == "X" and len(words) >= 4 and "cap" in words[3]:
+            capacitors.append(words[:3] + [" ".join(words[3:])])
+        elif kind in "XRC":
+            others.append(words)
+        else:
+            raise FrontEndError(f"{cell}: element {' '.join(words)} is not read")
+
+    by_channel = {}
+    for index, words in enumerate(transistors):
+        for net in (words[1], words[3]):
+            by_channel.setdefault(net, set()).add(index)
+    kept = {index for index, words in enumerate(transistors) if words[2] == pin}
+    if not kept:
+        raise FrontEndError(f"no transistor gate of {cell} sits on {pin}")
+    todo = list(kept)
+    while todo:
+        words = transistors[todo.pop()]
+        for net in (words[1], words[3]):
+            if net in SUPPLIES:
+                continue
+            for index in by_channel[net] - kept:
+                kept.add(index)
+                todo.append(index)
+
+    devices = [transistors[index] for index in sorted(kept)]
+    driven = {net for words in devices for net in (words[1], words[3])} | set(ports) | set(SUPPLIES)
+    nets = driven | {words[2] for words in devices} | {words[4] for words in devices}
+    for words in others:
+        if any(net in nets and net not in SUPPLIES for net in words[1:]):
+            raise FrontEndError(f"{cell}: {words[0]} on the input stage is neither transistor nor capacitor")
+    loads = []
+    for words in capacitors:
+        if words[1] in nets or words[2] in nets:
+            ends = [net if net in nets else "VSS" for net in words[1:3]]
+            if ends[0] != ends[1]:
+                loads.append((words[0], ends[0], ends[1], words[3]))
+    ties = sorted({net for words in devices for net in (words[2], words[4])} - driven)
+    used = {net for words in devices for net in words[1:5]}
+    open_ports = [port for port in ports if port not in used and port not in SUPPLIES]
+    return InputStage(ports, [" ".join(words) for words in devices], loads, ties, open_ports)
+
+
+def stage_subcircuit(stage, volts, name=f"{DECODER}_input"):
+    """The input stage as a subcircuit with the decoder's ports, each tie at its level in volts."""
+    missing = [net for net in stage.ties if net not in volts]
+    if missing:
+        raise FrontEndError(f"no operating-point level for {', '.join(missing)}")
+    lines = [f".subckt {name} " + " ".join(stage.ports), *stage.devices]
+    lines += [f"{label} {first} {second} {value}" for label, first, second, value in stage.capacitors]
+    lines += [f"Vtie{index} {net} VSS {volts[net]:.6g}" for index, net in enumerate(stage.ties)]
+    # a port on no transistor of the stage gets a DC path, so that no capacitor on it floats
+    lines += [f"Ropen{index} {port} VSS 1G" for index, port in enumerate(stage.open_ports)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+LEVEL = re.compile(r"^\s*v\(xdec\.([^)\s]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def levels(log, nets):
+    """Operating-point levels of the decoder's nets from ngspice's print lines."""
+    found = {}
+    for row in log.splitlines():
+        match = LEVEL.match(row)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in nets if net.lower() not in found]
+    if missing:
+        raise FrontEndError(f"the operating point gave no level for {', '.join(missing)}")
+    return {net: found[net.lower()] for net in nets}
+
+
+# ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
 
@@ -195,7 +324,9 @@ def neighbour(name, source_text):
     ]
 
 
-def deck(env, run, victim, neighbours, channel):
+def deck(env, run, victim, neighbours, channel, load=None, probe=None):
+    """The front-end deck: a transient into the decoder's input stage in `load`, or with probe,
+    the operating point of the whole decoder printing the levels of those nets."""
     lines = [
         f"hayline front end at {env.corner}",
         f".include {env.header}",
@@ -218,20 +349,31 @@ def deck(env, run, victim, neighbours, channel):
         "Xpadf padf vddl 0 pad",
         "Xterm padf vddl 0 term",
         "Xbuf padf mr vddl 0 rxbuf",
-        "Xdec mr 0 0 0 0 vddl 0 q rclk ringdiv vddl 0 decoder",
+    ]
+    if load is not None:
+        lines += [f".include {load}", f"Xdec mr 0 0 0 0 vddl 0 q rclk ringdiv vddl 0 {DECODER}_input"]
+    else:
+        lines.append(f"Xdec mr 0 0 0 0 vddl 0 q rclk ringdiv vddl 0 {DECODER}")
+    lines += [
         "Cwmr mr 0 10f",
         "Cq q 0 15f",
         "Crclk rclk 0 15f",
         "Cdiv ringdiv 0 5f",
         "",
         ".options klu",
-        f".tran {run.step * 1e12:g}p {run.stop * 1e12:.0f}p",
-        ".control",
-        "run",
-        "wrdata front.txt " + " ".join(WAVES),
-        ".endc",
-        ".end",
     ]
+    if probe is not None:
+        lines += [".control", "op", *[f"print v(xdec.{net})" for net in probe], ".endc", ".end"]
+    else:
+        lines += [
+            ".save " + " ".join(WAVES),
+            f".tran {run.step * 1e12:g}p {run.stop * 1e12:.0f}p",
+            ".control",
+            "run",
+            "wrdata front.txt " + " ".join(WAVES),
+            ".endc",
+            ".end",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -245,7 +387,15 @@ def patterns(run):
 def characterise(env, folder, channel, run=Run()):
     """Run the front end at the corner and fit its edge terms; also return the check figures."""
     victim, neighbours = patterns(run)
-    ngspice.run(deck(env, run, victim, neighbours, channel), folder / "front", "front")
+    stage = input_stage(Path(env.netlist).read_text())
+    found = {}
+    if stage.ties:
+        log = ngspice.run(deck(env, run, victim, neighbours, channel, probe=stage.ties), folder / "front", "levels")
+        found = levels(log, stage.ties)
+    load = folder / "front" / f"{DECODER}_input.spice"
+    load.parent.mkdir(parents=True, exist_ok=True)
+    load.write_text(stage_subcircuit(stage, found))
+    ngspice.run(deck(env, run, victim, neighbours, channel, load=load), folder / "front", "front")
     wave = waveform.read_wrdata(folder / "front" / "front.txt", WAVES)
     start, stop = run.window
     times, senses = eye.crossings(wave["time"], wave["v(mr)"], env.vdd / 2, start, stop)

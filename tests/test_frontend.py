@@ -129,3 +129,77 @@ def test_the_fit_never_sees_the_lanes_pattern():
     bits = "".join(map(str, victim[::2]))
     assert not any(bits[start:start + 16] in text for start in range(len(bits) - 16))
     assert len(neighbours) == 2 and not np.array_equal(neighbours[0], victim)
+
+
+# ---- the decoder's input stage ----
+
+DECODER = """\
+* input stage of a small decoder
+.subckt decoder m code0 cal q VDD VSS
+XP1 mb m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN1 mb m VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP2 x m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP3 x sel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN2 x m mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN3 mid sel VSS VSS sky130_fd_pr__nfet_01v8
++ w=1 l=0.15
+XP4 y mb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 y mb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP5 sel cal VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN5 sel cal VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN6 q y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C1 m VSS 2f
+C2 mb y 1f
+C3 y VSS 1f
+X9 VSS x sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends decoder
+"""
+
+
+def test_input_stage_keeps_the_gates_on_m_and_their_stacks():
+    stage = frontend.input_stage(DECODER)
+    assert [line.split()[0] for line in stage.devices] == ["XP1", "XN1", "XP2", "XP3", "XN2", "XN3"]
+    assert stage.ties == ["sel"]
+    assert stage.open_ports == ["code0", "cal", "q"]
+    assert [load[:3] for load in stage.capacitors] == [("C1", "m", "VSS"), ("C2", "mb", "VSS"),
+                                                       ("X9", "VSS", "x")]
+
+
+def test_input_stage_subcircuit_holds_each_tie_at_its_level():
+    stage = frontend.input_stage(DECODER)
+    text = frontend.stage_subcircuit(stage, {"sel": 1.8})
+    assert text.splitlines()[0] == ".subckt decoder_input m code0 cal q VDD VSS"
+    assert "Vtie0 sel VSS 1.8" in text
+    assert "Ropen2 q VSS 1G" in text and "C3" not in text and "XN6" not in text
+
+
+def test_levels_read_from_the_operating_point():
+    log = "v(xdec.sel) = 1.800000e+00\nv(xdec.md) = 3.1e-07\n"
+    assert frontend.levels(log, ["md", "sel"]) == {"md": pytest.approx(3.1e-7), "sel": pytest.approx(1.8)}
+
+
+def test_missing_level_fails():
+    with pytest.raises(frontend.FrontEndError):
+        frontend.levels("v(xdec.sel) = 1.8\n", ["sel", "md"])
+    with pytest.raises(frontend.FrontEndError):
+        frontend.stage_subcircuit(frontend.input_stage(DECODER), {})
+
+
+def test_netlist_without_the_decoder_fails():
+    with pytest.raises(frontend.FrontEndError):
+        frontend.input_stage(DECODER.replace(".subckt decoder", ".subckt decoder_old"))
+    with pytest.raises(frontend.FrontEndError):
+        frontend.input_stage(DECODER.replace(".ends decoder\n", ""))
+
+
+def test_unread_element_on_the_stage_fails():
+    with pytest.raises(frontend.FrontEndError):
+        frontend.input_stage(DECODER.replace("C3 y VSS 1f", "R1 x VSS 10k"))
+    with pytest.raises(frontend.FrontEndError):
+        frontend.input_stage(DECODER.replace("C3 y VSS 1f", "L1 x VSS 1n"))
+
+
+def test_no_gate_on_m_fails():
+    with pytest.raises(frontend.FrontEndError):
+        frontend.input_stage(DECODER.replace(" m VDD VDD", " mm VDD VDD").replace(" m VSS VSS", " mm VSS VSS")
+                             .replace("x m mid", "x mm mid"))
