@@ -183,6 +183,7 @@ def deck(header, netlist, vdd, data, ring, ring_start, stop, title, bit=BIT):
         "Cdiv ringdiv 0 5f",
         "",
         ".options klu",
+        ".save " + " ".join(WAVES),
         f".tran {STEP * 1e12:g}p {stop:.6e}",
         ".control",
         "run",
