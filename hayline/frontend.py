@@ -219,6 +219,14 @@ def cell_lines(text, cell):
     raise FrontEndError(f"no whole subcircuit {cell} in the netlist")
 
 
+def flat(text, cell=DECODER):
+    """True when `cell` instantiates no subcircuit defined in the netlist, as an extraction."""
+    defined = {row.split()[1] for row in text.splitlines()
+               if row.lower().startswith(".subckt") and len(row.split()) > 1}
+    _, body = cell_lines(text, cell)
+    return not any(word in defined for words in body if words[0][0].upper() == "X" for word in words[1:])
+
+
 def input_stage(text, cell=DECODER, pin=DECODER_INPUT):
     """The devices of `cell` that `pin` drives, their channel-connected devices and the
     capacitors on their nets."""
@@ -387,14 +395,18 @@ def patterns(run):
 def characterise(env, folder, channel, run=Run()):
     """Run the front end at the corner and fit its edge terms; also return the check figures."""
     victim, neighbours = patterns(run)
-    stage = input_stage(Path(env.netlist).read_text())
-    found = {}
-    if stage.ties:
-        log = ngspice.run(deck(env, run, victim, neighbours, channel, probe=stage.ties), folder / "front", "levels")
-        found = levels(log, stage.ties)
-    load = folder / "front" / f"{DECODER}_input.spice"
-    load.parent.mkdir(parents=True, exist_ok=True)
-    load.write_text(stage_subcircuit(stage, found))
+    text = Path(env.netlist).read_text()
+    load = None
+    # a schematic decoder is built of subcircuits, so it stays whole behind rxbuf
+    if flat(text):
+        stage = input_stage(text)
+        found = {}
+        if stage.ties:
+            probe = deck(env, run, victim, neighbours, channel, probe=stage.ties)
+            found = levels(ngspice.run(probe, folder / "front", "levels"), stage.ties)
+        load = folder / "front" / f"{DECODER}_input.spice"
+        load.parent.mkdir(parents=True, exist_ok=True)
+        load.write_text(stage_subcircuit(stage, found))
     ngspice.run(deck(env, run, victim, neighbours, channel, load=load), folder / "front", "front")
     wave = waveform.read_wrdata(folder / "front" / "front.txt", WAVES)
     start, stop = run.window

@@ -203,3 +203,10 @@ def test_no_gate_on_m_fails():
     with pytest.raises(frontend.FrontEndError):
         frontend.input_stage(DECODER.replace(" m VDD VDD", " mm VDD VDD").replace(" m VSS VSS", " mm VSS VSS")
                              .replace("x m mid", "x mm mid"))
+
+
+def test_a_decoder_of_subcircuits_is_not_flat():
+    assert frontend.flat(DECODER)
+    hierarchical = DECODER.replace("XN6 q y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "Xbuf y q VDD VSS dec_inv") \
+        + ".subckt dec_inv a y VDD VSS\nXN1 y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends dec_inv\n"
+    assert not frontend.flat(hierarchical)
