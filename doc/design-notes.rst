@@ -532,6 +532,143 @@ the lane decks themselves, the model's runs and the delay line's 36 runs. A larg
 nor delayline cheaper without moving their figures (note 6.8). The flow took 51 CPU minutes here on eight threads, 28 of them in the
 top's detailed route, against 24 in all on a quieter machine (note 11.12). Its thread count was not changed.
 
+6.10 Where a bench's CPU time goes
+----------------------------------
+
+Every ngspice run of the large benches was timed on its own (user and system time) inside ``signoff sim
+signoff/hayline.toml BENCH --corner tt`` on commit fde6385, extracted decoder, with ``HAYLINE_WORKERS=1`` for lane
+and 2 for model. Other simulations shared the 8 cores at a load of 5 to 14 throughout, so two runs of one deck
+can differ by 10 to 20 %. The table gives the CPU seconds of each part.
+
+=========  =========================================  ===============================
+bench      part                                       CPU, s
+=========  =========================================  ===============================
+lane       lane deck                                  810
+lane       front end                                  225
+lane       nominal line: ends, band, ring0, ring1     58, 104, 70, 90
+model      front end                                  272
+model      nominal line: ends, band, ring0, ring1     70, 107, 73, 90
+model      ten mismatch draws, two temperature ends   48 to 69 each, 712 in all
+model      two supply runs                            21 and 29
+delayline  one run                                    170 to 206, about 70 of it the data and ring deck
+des4_tb    one run                                    100
+=========  =========================================  ===============================
+
+Bench lane took 23.0 CPU minutes and bench model 23.4, the logic's calibration and the model's lanes less than
+half a minute of either. A line deck (ends, 36.5 ns at a 20 ps cap) takes 2,097 time points and 8,380 Newton
+iterations, two thirds of its time in loading the devices, and a time point where the line rests costs about
+half the average. The extracted decoder's 841 transistors set the cost of every deck that holds it: the front
+end ran in 7 s with a 30 fF capacitor in the decoder's place. des4_tb's time is all in its transient (2,044
+equations, 10,117 time points), not in the control block that reads it. ngspice's device bypass
+(``.options bypass=1``) took no time off a line deck and moved md's edges by up to 0.25 ps, and is not used.
+
+6.11 The decoder's input stage as the front end's load
+------------------------------------------------------
+
+The front end simulated the whole extracted decoder behind rxbuf, though it reads only mr, and the line, flops
+and divider behind m switched on every edge. ``hayline/frontend.py`` now keeps from the decoder's netlist the
+transistors whose gates sit on m, every transistor channel-connected to them, and every capacitor on their nets,
+with a far end outside them taken to VSS. The nets that these transistors read but do not drive (md, qsb, cal_n
+and the mux selects on the extraction) are held at their levels from an operating point of the same deck with
+the whole decoder, and a port that no kept transistor touches gets 1 Gohm to VSS. On the extraction this keeps
+65 of 841 transistors. The stage is found from the netlist at every run, so a redrawn decoder brings its own,
+and a schematic decoder, built of subcircuits, stays whole.
+
+The table compares the fit's terms from the whole decoder and from the input stage, each from its own front-end
+deck, run outside signoff on the header and netlist that ``signoff sim`` wrote for bench lane at tt (commit
+fde6385) and on the same netlist under the ss corner's models at 1.71 V and -40 C.
+
+==================  ========  ========  ========  ========
+term, ps            tt whole  tt stage  ss whole  ss stage
+==================  ========  ========  ========  ========
+delay               367.961   367.890   433.934   433.771
+polarity            -4.477    -4.642    0.039     -0.130
+history2            -5.703    -5.558    -5.426    -5.216
+history3            -4.276    -4.182    -3.972    -4.196
+history4            -1.569    -1.541    -1.206    -1.479
+polarity_history2   -0.552    -0.499    -0.387    -0.389
+neighbour_a         -4.631    -4.629    -5.531    -5.468
+neighbour_b         -4.814    -4.815    -5.521    -5.532
+residual rms        2.443     2.415     2.691     2.665
+eye of the run      460.332   460.413   462.502   462.019
+==================  ========  ========  ========  ========
+
+Every term moves by 0.27 ps or less, and at tt every crossing in the fit's window by 0.53 ps or less. The front
+end took 31.6 CPU seconds in bench lane (13.3 for the operating point and 18.3 for the transient) against 225,
+and 34 s against 244 s at ss. At 1.25 Gb/s (bench lane_fast at tt) the terms move by up to 0.47 ps and the run's
+eye by 1.9 ps, because m's edges there meet md's more often, and the held levels leave out md's coupling to m.
+lane_fast's model margins moved by 1.4 and 1.5 ps there, and no row reads them.
+
+6.12 Ring windows and waves of the line decks
+---------------------------------------------
+
+A ring window held six planned half-periods and 0.3 ns, though the half-period is read from the third to the
+fifth md edge after the code change, and the first of those comes within a half-period. Each window now holds
+five and 0.3 ns. The first window of a deck keeps six, because the ring's first edge comes about 3.3 ns after
+cal at tt, near that window's start, and a slower start must still leave it five edges. As a probe, ring0 of
+bench lane at tt (commit fde6385) with every window at five read each half-period within 0.22 ps of the deck
+unchanged and took 60 against 70 CPU seconds. The line decks also keep only m and md, the two waves they read.
+In bench model at tt the draw, temperature and supply runs then took 672 against 762 CPU seconds, and the four
+nominal line decks 287 against 344.
+
+6.13 delayline's data and ring deck
+-----------------------------------
+
+The second transient of a delayline run started its data edges at 2 ns and timed eight ring periods from 18 ns,
+to 34 ns. The operating point already holds m low for as long as needed, so the edges now start at 0.5 ns. The
+ring's periods after its first agree within 0.6 ps, and it is now timed over four periods from 16.5 ns, the run
+ending ten half-periods of tau after 18.5 ns (about 26 ns at tt). As probes of that transient alone, on the deck
+of run 1 of bench delayline at tt -40 C (commit fde6385), the ring read 731.47 ps against 731.52 ps and
+distortion_ps 30.678 ps against 30.624 ps, and the transient took 58.4 against 69.1 CPU seconds. The shift alone
+read every figure the same to 0.005 ps.
+
+6.14 The flow's idle threads
+----------------------------
+
+OpenROAD's OpenMP threads spin while they wait, and on a loaded machine that can cost CPU time for no result. The
+flow was run twice side by side at a load of about 14 through ``signoff sim signoff/hayline.toml flow``, once on
+commit fde6385 and once on commit e186f13 with ``OMP_WAIT_POLICY=PASSIVE`` exported from both configurations. Both gave setup slack 0.083 ns, hold slack 0.113 ns, 0 route violations, 0 antenna nets, 952,750 um2
+and 64 % utilisation. They took 47.8 and 46.2 CPU minutes, of which the top's detailed route took 25.6 and 23.7
+and the lane's global route 6.5 and 6.7. The difference is within what two runs of one deck differ by here, so
+the setting was not kept. The flow's CPU time is work, mostly the top's detailed route, and not waiting.
+
+6.15 CI's run time after these changes
+--------------------------------------
+
+The table gives the CPU minutes of one ``signoff sim signoff/hayline.toml BENCH --corner tt`` before (commit
+fde6385) and after (commit e186f13, whose decks commit 36096f2 keeps on the extraction), extracted decoder, with
+the machine shared as in note 6.10. des4_tb and the flow, whose deck and configuration are unchanged, were not run
+again. The last two columns give the CPU minutes of a whole CI run of the bench, before from note 6.9's last
+column, and after with each run saving what its decks saved at tt. The lane decks, unchanged, are counted as
+unchanged, and delayline saves 10.7 s a run (note 6.13).
+
+==========  ===========  ==========  =========  =========  =========
+bench       runs in CI   tt, before  tt, after  CI before  CI after
+==========  ===========  ==========  =========  =========  =========
+lane        3            23.0        18.2       95.7       84.7
+lane_fast   1            20.7        17.6       26.7       22.9
+model       3 + fault    23.4        16.9       87.6       61.8
+delayline   30 + 6       30.5        25.6       106.5      100.1
+des4_tb     6 + fault    3.4                    13.1       13.1
+flow        1            47.8                   51.1       51.1
+others                                          37.3       37.3
+total                                           418        371
+==========  ===========  ==========  =========  =========  =========
+
+delayline took 26.5 CPU minutes at ss before and 25.2 after. At tt and ss its 32 codes' tau, min_ps, max_ps,
+step_ps and min_step_ps read the same to the last printed digit, and distortion_ps moved by at most 0.17 ps at tt
+and 0.14 ps at ss, where the row's worst (sample 4 at -40 C) read 47.437 ps against 47.515 ps. Every transistor
+figure of benches lane and lane_fast at tt read the same. Bench lane's model figures moved by 0.38 ps or less
+(margin_agreement from 2.39 % to 2.20 %), and bench model's margins by 0.44 ps (margin_early_ps) and 0.05 ps
+(margin_late_ps), with the same codes and calibration time. Every row met before is met after.
+
+The benches now add up to about 371 CPU minutes on this machine against 418, about 11 % less. The CI run of commit
+d38cf1e took 422 CPU minutes and 66 minutes of wall time on a loaded machine. Scaled alike, a CI run should now
+take about 375 CPU minutes and 59 minutes of wall time, and on a quiet machine (note 6.9's ratio of 0.67) about
+250 CPU minutes and, on 2 cores, over 120 minutes, still over the budget. The rest lies in the decks that hold the
+extracted decoder, whose 841 transistors at 20 and 40 ps caps set their cost: delayline's 36 runs, the lane decks
+and model's twelve draws.
+
 7. Logic
 ========
 
