@@ -576,28 +576,29 @@ and a schematic decoder, built of subcircuits, stays whole.
 
 The table compares the fit's terms from the whole decoder and from the input stage, each from its own front-end
 deck, run outside signoff on the header and netlist that ``signoff sim`` wrote for bench lane at tt (commit
-fde6385) and on the same netlist under the ss corner's models at 1.71 V and -40 C.
+fde6385) and on the same netlist under the ss and ff corners' models, supplies and temperatures.
 
-==================  ========  ========  ========  ========
-term, ps            tt whole  tt stage  ss whole  ss stage
-==================  ========  ========  ========  ========
-delay               367.961   367.890   433.934   433.771
-polarity            -4.477    -4.642    0.039     -0.130
-history2            -5.703    -5.558    -5.426    -5.216
-history3            -4.276    -4.182    -3.972    -4.196
-history4            -1.569    -1.541    -1.206    -1.479
-polarity_history2   -0.552    -0.499    -0.387    -0.389
-neighbour_a         -4.631    -4.629    -5.531    -5.468
-neighbour_b         -4.814    -4.815    -5.521    -5.532
-residual rms        2.443     2.415     2.691     2.665
-eye of the run      460.332   460.413   462.502   462.019
-==================  ========  ========  ========  ========
+==================  ========  ========  ========  ========  ========  ========
+term, ps            tt whole  tt stage  ss whole  ss stage  ff whole  ff stage
+==================  ========  ========  ========  ========  ========  ========
+delay               367.961   367.890   433.934   433.771   335.095   334.968
+polarity            -4.477    -4.642    0.039     -0.130    -3.329    -3.471
+history2            -5.703    -5.558    -5.426    -5.216    -6.204    -6.056
+history3            -4.276    -4.182    -3.972    -4.196    -4.482    -4.398
+history4            -1.569    -1.541    -1.206    -1.479    -1.613    -1.627
+polarity_history2   -0.552    -0.499    -0.387    -0.389    -0.696    -0.571
+neighbour_a         -4.631    -4.629    -5.531    -5.468    -4.084    -4.073
+neighbour_b         -4.814    -4.815    -5.521    -5.532    -4.252    -4.268
+residual rms        2.443     2.415     2.691     2.665     2.482     2.461
+eye of the run      460.332   460.413   462.502   462.019   463.785   464.079
+==================  ========  ========  ========  ========  ========  ========
 
-Every term moves by 0.27 ps or less, and at tt every crossing in the fit's window by 0.53 ps or less. The front
-end took 31.6 CPU seconds in bench lane (13.3 for the operating point and 18.3 for the transient) against 225,
-and 34 s against 244 s at ss. At 1.25 Gb/s (bench lane_fast at tt) the terms move by up to 0.47 ps and the run's
-eye by 1.9 ps, because m's edges there meet md's more often, and the held levels leave out md's coupling to m.
-lane_fast's model margins moved by 1.4 and 1.5 ps there, and no row reads them.
+Every term moves by 0.27 ps or less and the run's eye by 0.48 ps or less, and at tt every crossing in the fit's
+window by 0.53 ps or less. The front end took 31.6 CPU seconds in bench lane (13.3 for the operating point and
+18.3 for the transient) against 225, and as probes 34 s against 244 s at ss and 32 s against 260 s at ff. At
+1.25 Gb/s (bench lane_fast at tt) the terms move by up to 0.47 ps and the run's eye by 1.9 ps, because m's edges
+there meet md's more often, and the held levels leave out md's coupling to m. lane_fast's model margins moved by
+1.4 and 1.5 ps there, and no row reads them.
 
 6.12 Ring windows and waves of the line decks
 ---------------------------------------------
