@@ -628,10 +628,11 @@ read every figure the same to 0.005 ps.
 
 OpenROAD's OpenMP threads spin while they wait, and on a loaded machine that can cost CPU time for no result. The
 flow was run twice side by side at a load of about 14 through ``signoff sim signoff/hayline.toml flow``, once on
-commit fde6385 and once on commit e186f13 with ``OMP_WAIT_POLICY=PASSIVE`` exported from both configurations. Both gave setup slack 0.083 ns, hold slack 0.113 ns, 0 route violations, 0 antenna nets, 952,750 um2
-and 64 % utilisation. They took 47.8 and 46.2 CPU minutes, of which the top's detailed route took 25.6 and 23.7
-and the lane's global route 6.5 and 6.7. The difference is within what two runs of one deck differ by here, so
-the setting was not kept. The flow's CPU time is work, mostly the top's detailed route, and not waiting.
+commit fde6385 and once on commit e186f13 with ``OMP_WAIT_POLICY=PASSIVE`` exported from both configurations.
+Both gave setup slack 0.083 ns, hold slack 0.113 ns, 0 route violations, 0 antenna nets, 952,750 um2 and 64 %
+utilisation. They took 47.8 and 46.2 CPU minutes, of which the top's detailed route took 25.6 and 23.7 and the
+lane's global route 6.5 and 6.7. The difference is within what two runs of one deck differ by here, so the
+setting was not kept. The flow's CPU time is work, mostly the top's detailed route, and not waiting.
 
 6.15 CI's run time after these changes
 --------------------------------------
