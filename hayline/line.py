@@ -274,13 +274,9 @@ def plan(data_codes, ring_codes, tau_max, ring_guess, bit=BIT):
     ring, ring_start = [], t
     if ring_codes:
         t += 3e-9            # settle detector, then the ring closes
-        for index, code in enumerate(ring_codes):
+        for code in ring_codes:
             ring.append((t, code))
             t += ring_window(ring_guess[code])
-            # the ring's first edge comes about 3.3 ns after cal at tt, near the first window's
-            # start, so that window keeps a half-period more for a slower start
-            if index == 0:
-                t += ring_guess[code]
     return data, width, ring, ring_start, t
 
 

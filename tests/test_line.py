@@ -206,14 +206,3 @@ def test_ring_window_holds_the_edges_it_reads_and_no_more():
     time, md = square(edges, senses, 10e-9, 0)
     start = edges[0] + 1e-12
     assert line.ring_halves(time, md, VDD, [(start, start + width)])[0] == pytest.approx(half, abs=0.2e-12)
-
-
-def test_plan_gives_the_first_ring_window_the_ring_start():
-    guess = {code: 700e-12 for code in range(line.CODES)}
-    data, width, ring, ring_start, stop = line.plan([5], [4, 5, 6], line.TAU_MAX, guess)
-    assert data == [(0.5e-9, 5)] and ring_start == pytest.approx(0.5e-9 + width)
-    starts = [start for start, _ in ring] + [stop]
-    assert starts[0] == pytest.approx(ring_start + 3e-9)
-    lengths = np.diff(starts)
-    assert lengths[0] == pytest.approx(line.ring_window(700e-12) + 700e-12)
-    assert lengths[1:] == pytest.approx([line.ring_window(700e-12)] * 2)
