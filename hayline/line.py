@@ -115,9 +115,7 @@ def data_window(tau_max, bit=BIT):
 
 
 def ring_window(half_period):
-    """One code's ring window: the first edge after the code change comes within a half-period,
-    then RING_SKIP + RING_AVERAGE more, and 0.3 ns to spare."""
-    return (RING_SKIP + RING_AVERAGE + 1) * half_period + 0.3e-9
+    return (RING_SKIP + RING_AVERAGE + 2) * half_period + 0.3e-9
 
 
 def code_sources(schedule, vdd):

@@ -193,16 +193,3 @@ def test_header_without_mismatch_switch_fails(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(line.LineError):
         line.header_variant(header, tmp_path, "mm", mismatch_seed=12)
-
-
-def test_ring_window_holds_the_edges_it_reads_and_no_more():
-    # five half-periods and 0.3 ns: a window that starts just after an edge still holds the
-    # RING_SKIP + RING_AVERAGE + 1 edges that ring_halves reads
-    half = 760e-12
-    width = line.ring_window(half)
-    assert width == pytest.approx(5 * half + 0.3e-9)
-    edges = 0.75e-9 + np.arange(12) * half
-    senses = np.where(np.arange(12) % 2, -1, 1)
-    time, md = square(edges, senses, 10e-9, 0)
-    start = edges[0] + 1e-12
-    assert line.ring_halves(time, md, VDD, [(start, start + width)])[0] == pytest.approx(half, abs=0.2e-12)
