@@ -612,6 +612,12 @@ unchanged and took 60 against 70 CPU seconds. The line decks also keep only m an
 In bench model at tt the draw, temperature and supply runs then took 672 against 762 CPU seconds, and the four
 nominal line decks 287 against 344.
 
+The shorter windows were taken out again after the CI run of commit 53612ee. There the planted fault
+circuit_code_bits_reversed stopped bench model at tt ("ring window at 3.061e-08 s: 4 md edges, 5 needed") instead of
+failing row margin_early_typical, because with the code bits reversed the ring runs far from its planned
+half-period, and the sixth half-period had been the slack for it. The decks again hold six half-periods and 0.3 ns
+in every window, as in the CI run of commit d38cf1e, where the fault was caught; they keep saving only m and md.
+
 6.13 delayline's data and ring deck
 -----------------------------------
 
@@ -1784,6 +1790,7 @@ commit   CPU, min  wall, min
 A corner's model still costs about 23 CPU minutes, and bench lane 23.7 at tt (commit d002562), of which the lane
 deck is about 13. The front end (about 4.5 minutes) simulates the whole extracted decoder as rxbuf's load, because
 rxbuf's output settles over its first 20 bits, and each of the twelve draw and temperature runs costs 30 to 60 s.
+Since note 6.11 the front end loads rxbuf with the decoder's input stage alone and takes about half a CPU minute.
 
 18.2 Items of the window
 ------------------------
