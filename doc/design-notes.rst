@@ -1746,6 +1746,21 @@ The front-end, data and ring decks of the lane and model benches at tt gave equa
 model bench takes those three runs from the lane bench when it runs second, as signoff orders them. The nominal line's 32 codes also run as two decks side by side, which gave the same margins and code at
 tt and took the model bench from 8.6 to 5.6 minutes of wall time.
 
+16.5 The ring divider at ss -40 C
+---------------------------------
+
+The ring divider's clock, dclk, came from a NOR of md and sel_rn (0.42/0.84 um) that drove its own 10.4 fF of
+drawn wire and the first divider stage. With the ring's half-period near 740 ps at ss -40 C the NOR's two series
+pfets left dclk at 1.50 V, and the first stage toggled 16 times for 19 rising edges of dclk, so ringdiv did not
+complete its 16 ring periods within a calibration and the ring count read low. This was seen in bench decoder_tb's
+deck at ss, run with probes on the divider up to the first calibration on the extraction of commit b907df8 (the
+bench itself stops earlier at ss, on q, so its calibration check had not run there). The NOR now drives two
+inverters beside it (0.84/1.68 and 1.26/2.52 um), which drive dclk's wire, so md's load is unchanged. On the
+extraction of the change, the same deck reads dclk at 1.84 V, the first stage toggles on every rising edge of dclk,
+and ringdiv's two edges lie 16 ring periods (23.6 ns) apart. DRC, LVS and extraction pass (`signoff run
+signoff/decoder.toml --only drc,lvs,pex`). At ss -40 C ringdiv's first edge follows md's first edge of the ring by
+2.2 ns, through the NOR, the two inverters and the divider's five stages.
+
 18. The model's margins as the budget reads them
 ================================================
 

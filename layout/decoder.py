@@ -742,7 +742,9 @@ def stage_switches(k):
 def end_gates():
     return (inv("s5", "md", OB_N, OB_P)[::-1]
             + seq(inv("md", "hi2_n", 420, 420)[::-1],
-                  nor2("md", "sel_rn", "dclk", 420, 840),
+                  nor2("md", "sel_rn", "dclk0", 420, 840),
+                  inv("dclk0", "dclkb", 840, 1680),
+                  inv("dclkb", "dclk", 1260, 2520),
                   nor3("l0b", "s2b", "s4b", "hi1"),
                   nand3("s1b", "s3b", "s5b", "lo1_n"),
                   nor2("lo1_n", "hi2_n", "hl"),
@@ -866,7 +868,7 @@ LINE_TRACKS = [
      "age2"],
     ["ready_n", "clr_n", "age3"],
     ["open", "mh", "Xfclr_a", "md", "hl"],
-    ["xor", "mdi"],
+    ["xor", "mdi", "dclk0"],
     ["mhb", "mb", "aged"],
     ["qs", "qsbb", "Xfset_b", "l0b"],
     ["s1b"],
@@ -875,7 +877,7 @@ LINE_TRACKS = [
     ["qsb", "s4b"],
     ["s5b"],
     ["cal_n", "dclk"],
-    ["cal"],
+    ["cal", "dclkb"],
     ["ready"],
     ["sel_r"],
     ["sel_rn"],
