@@ -57,7 +57,8 @@ set noaskquit
 * ==============================================================================
 * tau is the mean of the rising and falling delays around one 1000 ps pulse, as in the
 * delayline bench. A bisection finds the first code whose tau reaches 750 ps (tau rises with
-* the code), and the nearer of it and the code below is held for the rest of the run.
+* the code), and the nearer of it and the code below is held for the rest of the run. Both
+* of those codes were tried by the bisection, so their tau is kept from it and not run again.
 let pulse = vector(10)
 let pulse[0] = 0
 let pulse[1] = 0
@@ -70,94 +71,76 @@ let pulse[7] = vsupply
 let pulse[8] = 1.46n
 let pulse[9] = 0
 alter @vsrc[pwl] = pulse
-set lo = -1
-set hi = 32
-let pass = 0
-while pass < 8
-  if pass < 6
-    let trial = -99
-    if $hi - $lo > 1
-      let trial = floor(($lo + $hi)/2)
-    end
-  else
-    if pass = 6
-      let trial = $hi
-    else
-      let trial = $hi - 1
-    end
-  end
+let taus = vector(32)*0 - 1
+let lo = -1
+let hi = 32
+* Only m and md are read in the search. The data run below adds its own waves.
+save v(m) v(xdut.md)
+while hi - lo > 1
+  let trial = floor((lo + hi)/2)
   set trial = "$&trial"
-  if $trial > 31 or $trial < 0
-    let tau = -1
+  let code = $trial
+  let cw0 = vector(4)
+  let cw0[0] = 0
+  let cw0[2] = 1n
+  let cw1 = cw0
+  let cw2 = cw0
+  let cw3 = cw0
+  let cw4 = cw0
+  let cw0[1] = vsupply*(floor(code/1) % 2)
+  let cw0[3] = cw0[1]
+  let cw1[1] = vsupply*(floor(code/2) % 2)
+  let cw1[3] = cw1[1]
+  let cw2[1] = vsupply*(floor(code/4) % 2)
+  let cw2[3] = cw2[1]
+  let cw3[1] = vsupply*(floor(code/8) % 2)
+  let cw3[3] = cw3[1]
+  let cw4[1] = vsupply*(floor(code/16) % 2)
+  let cw4[3] = cw4[1]
+  alter @vc0[pwl] = cw0
+  alter @vc1[pwl] = cw1
+  alter @vc2[pwl] = cw2
+  alter @vc3[pwl] = cw3
+  alter @vc4[pwl] = cw4
+  tran 5p 3.6n 0 20p
+  let vh = vsupply/2
+  let tmr = -1
+  let tdr = -1
+  let tmf = -1
+  let tdf = -1
+  meas tran tmr when v(m)=$&vh rise=1
+  meas tran tdr when v(xdut.md)=$&vh fall=1
+  meas tran tmf when v(m)=$&vh fall=1
+  meas tran tdf when v(xdut.md)=$&vh rise=1
+  if tmr < 0 or tdr < 0 or tmf < 0 or tdf < 0 or tdr < tmr or tdf < tmf or tdf < tdr
+    echo "decoder_tb error: no clean delay at code $trial in the search"
+    quit 1
+  end
+  let tau = (tdr - tmr + tdf - tmf)/2
+  set tauv = "$&tau"
+  setplot const
+  let taus[$trial] = $tauv
+  if taus[$trial] < 750p
+    let lo = $trial
   else
-    let code = $trial
-    let cw0 = vector(4)
-    let cw0[0] = 0
-    let cw0[2] = 1n
-    let cw1 = cw0
-    let cw2 = cw0
-    let cw3 = cw0
-    let cw4 = cw0
-    let cw0[1] = vsupply*(floor(code/1) % 2)
-    let cw0[3] = cw0[1]
-    let cw1[1] = vsupply*(floor(code/2) % 2)
-    let cw1[3] = cw1[1]
-    let cw2[1] = vsupply*(floor(code/4) % 2)
-    let cw2[3] = cw2[1]
-    let cw3[1] = vsupply*(floor(code/8) % 2)
-    let cw3[3] = cw3[1]
-    let cw4[1] = vsupply*(floor(code/16) % 2)
-    let cw4[3] = cw4[1]
-    alter @vc0[pwl] = cw0
-    alter @vc1[pwl] = cw1
-    alter @vc2[pwl] = cw2
-    alter @vc3[pwl] = cw3
-    alter @vc4[pwl] = cw4
-    tran 5p 3.6n 0 20p
-    let vh = vsupply/2
-    let tmr = -1
-    let tdr = -1
-    let tmf = -1
-    let tdf = -1
-    meas tran tmr when v(m)=$&vh rise=1
-    meas tran tdr when v(xdut.md)=$&vh fall=1
-    meas tran tmf when v(m)=$&vh fall=1
-    meas tran tdf when v(xdut.md)=$&vh rise=1
-    if tmr < 0 or tdr < 0 or tmf < 0 or tdf < 0 or tdr < tmr or tdf < tmf or tdf < tdr
-      echo "decoder_tb error: no clean delay at code $trial in the search"
-      quit 1
-    end
-    let tau = (tdr - tmr + tdf - tmf)/2
-    set tauv = "$&tau"
-    setplot const
-    let tau = $tauv
+    let hi = $trial
   end
-  if pass < 6 and trial > -99
-    if tau < 0
-      set hi = "$&trial"
-    else
-      if tau < 750p
-        set lo = "$&trial"
-      else
-        set hi = "$&trial"
-      end
-    end
-  end
-  if pass = 6
-    set tau_hi = "$&tau"
-  end
-  if pass = 7
-    set tau_lo = "$&tau"
-  end
-  let pass = pass + 1
 end
+set hi = "$&hi"
 if $hi > 31
   set code = 31
 else
   if $hi < 1
     set code = 0
   else
-    if abs($tau_lo - 750p) < abs($tau_hi - 750p)
+    let below = $hi - 1
+    let tau_lo = taus[below]
+    let tau_hi = taus[$hi]
+    if tau_lo < 0 or tau_hi < 0
+      echo "decoder_tb error: codes $hi and below not both tried in the search"
+      quit 1
+    end
+    if abs(tau_lo - 750p) < abs(tau_hi - 750p)
       let c = $hi - 1
       set code = "$&c"
     else
@@ -292,6 +275,8 @@ let cw[12] = tcal2 + tedge
 let cw[13] = vsupply
 alter @vcal[pwl] = cw
 
+* m and md stay saved from the search
+save v(q) v(rclk) v(ringdiv) v(xdut.sel_r)
 tran 5p $&tstop 0 20p
 
 let swing = vecmax(v(m)) - vecmin(v(m))
