@@ -46,8 +46,10 @@ Cq    q       0 15f
 Crclk rclk    0 15f
 Cdiv  ringdiv 0 5f
 
-* KLU gives the same waveforms as the default sparse solver in less time
-.options klu
+* KLU gives the same waveforms as the default sparse solver in less time. Each operating
+* point starts from source stepping, because gmin stepping took seven times the iterations
+* at tt on the extraction, and the deck finds six of them.
+.options klu noopiter gminsteps=0
 
 .control
 set noaskquit

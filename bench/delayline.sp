@@ -56,6 +56,13 @@ Cdiv  ringdiv 0 5f
 * KLU gives the same waveforms as the default sparse solver in about 0.8 of the time
 .options klu
 
+* Each operating point starts from source stepping, which took a fifth of gmin stepping's
+* iterations. The SR latch starts cleared, as every later window finds it after the last
+* window's falling edge. Left free, it landed set, cleared or midway by sample, and code 0's tau
+* moved with it.
+.options noopiter gminsteps=0
+.ic v(xdut.qs)=0
+
 .control
 set noaskquit
 let vh = vsupply/2
@@ -195,8 +202,9 @@ setplot const
 * data and ring at the code nearest 750 ps
 * ==============================================================================
 * m rises at 0.5 ns from the operating point's long low, then follows pulses of 1000 and
-* 500 ps in both polarities and every order, and rests low. cal rises at 12.5 ns, the ring
-* closes once the line has settled, and four ring periods are timed from 16.5 ns on md.
+* 500 ps in both polarities and every order, and rests low. cal rises at 11.8 ns, 0.5 ns after
+* the last md edge, the ring closes once the line has settled, and four ring periods are timed
+* from 15.8 ns on md.
 let code = $code750
 let cw0 = vector(4)
 let cw0[0] = 0
@@ -251,8 +259,8 @@ let wave[4*nedge]   = 40n
 let wave[4*nedge+1] = 0
 alter @vsrc[pwl] = wave
 
-let tcal = 12.5n
-let tring = 16.5n
+let tcal = 11.8n
+let tring = 15.8n
 let cw = vector(6)
 let cw[0] = 0
 let cw[1] = 0
@@ -264,8 +272,9 @@ alter @vcal[pwl] = cw
 
 * The ring runs steady from its first whole period after cal: on the extraction at tt -40 C
 * its periods agree within 0.6 ps, and four give the half-period of eight within 0.1 ps. The
-* run ends ten half-periods of tau after the first rise could come, 2 ns past tring.
-let tstop = tring + 2n + 10*$tau750*1e-12
+* fifth rise comes at most ten half-periods after tring, and the run ends 0.6 ns after ten
+* half-periods of tau, which holds a ring 60 ps a half-period slower than tau.
+let tstop = tring + 0.6n + 10*$tau750*1e-12
 tran 5p $&tstop 0 20p
 
 * ---- every data edge paired with its own md edge ----
