@@ -677,6 +677,107 @@ take about 375 CPU minutes and 59 minutes of wall time, and on a quiet machine (
 extracted decoder, whose 841 transistors at 20 and 40 ps caps set their cost: delayline's 36 runs, the lane decks
 and model's twelve draws.
 
+6.16 decoder_tb's search and saved waves
+----------------------------------------
+
+decoder_tb's bisection tried one code a pass, and then ran its last upper code and the code below it once
+more (passes 6 and 7) to take the nearer of the two to 750 ps. The bisection had already tried both, so those
+two transients repeated runs of the same deck. The search now keeps each tried code's tau and compares the two
+from it. At tt it runs five transients (codes 15, 7, 11, 13 and 14) where it ran seven. The deck also kept
+every node of the extraction through the search and through the data run, about 129 ns at a 20 ps cap and 7,641
+time points at tt. The search now saves m and md, and the data run adds q, rclk, ringdiv and sel_r, the waves
+that it reads.
+
+``signoff sim signoff/hayline.toml decoder_tb --corner tt`` (extracted) read all thirteen figures the same to the
+last printed digit on commit efb910e as on commit b907df8 (code 14, 0 errors in 64 bits, dq_ps 378.09,
+ring_minus_tau_ps 5.8008, ring_live_error_ps 0.0046562, rclk_jitter_pp_ps 52.53). The command took 290.1 CPU
+seconds against 415.7, user and system time, both on the 8 shared cores at a load of 10 to 14.
+
+6.17 Operating points from source stepping
+------------------------------------------
+
+Every transient of the decoder decks starts from an operating point, and on the extraction ngspice's direct
+Newton try fails there, so it steps gmin, and dynamic gmin stepping often fails before true gmin stepping
+finds the point. As probes of ``op`` alone (commit b907df8, extracted), the sweep's operating point of delayline
+at tt -40 C, mismatch sample 1, took 1,854 iterations and 11.7 s, and with ``noopiter gminsteps=0``, which goes straight to
+source stepping, 399 iterations and 2.9 s. decoder_tb's operating point at tt took 1,583 iterations against
+206. Both decks now start every operating point from source stepping.
+
+The methods agree within 1 mV on every node that a supply or an input holds, and they differ on two kinds of
+node that the operating point leaves free. The SR latch's qs is bistable. In delayline's ten runs at tt gmin
+stepping left it set in mismatch sample 1 at -40 C, near its midpoint (0.84 to 0.92 V) in samples 2 and 4 at
+-40 C and sample 2 at 105 C, and cleared in the other six, and at ss it left it set in five runs. Code 0's window
+is the sweep's first, and the latch's start moved its tau. The
+cleared state is the one that every later window finds, after the falling edge before it, so delayline now holds
+qs at 0 (``.ic``) while the operating point is found. The floating plates of disabled units settle only on
+leakage, at 0.89 V from gmin stepping and 0.41 V from source stepping in decoder_tb at code 14.
+
+The table gives code 0's tau in every run of ``signoff sim signoff/hayline.toml delayline --corner tt`` and
+``--corner ss`` whose latch had not started cleared, on commit b907df8 and on commit 0449f63 (extracted decoder),
+which also carries note 6.18. In the other eight runs code 0 read the same within 0.003 ps.
+
+===================  =====================  ==============  =============
+run                  latch at the sweep's   code 0 before,  code 0 after,
+                     first operating point  ps              ps
+===================  =====================  ==============  =============
+tt -40 C, sample 1   set                    518.583         519.468
+tt -40 C, sample 2   0.84 V                 515.801         516.066
+tt -40 C, sample 4   0.85 V                 519.800         519.289
+tt 105 C, sample 2   0.92 V                 546.816         545.880
+ss -40 C, sample 2   set                    670.286         669.739
+ss -40 C, sample 3   set                    675.022         674.040
+ss -40 C, sample 5   set                    676.350         676.728
+ss 105 C, sample 1   set                    689.541         689.100
+ss 105 C, sample 2   set                    685.202         685.138
+===================  =====================  ==============  =============
+
+The other codes' tau moved by at most 0.13 ps at tt and 0.39 ps at ss, but for sample 2 at ss -40 C (note
+6.20). min_step_ps moved with code 0, by 0.947 ps in sample 2 at tt 105 C and by 1.372 ps in sample 3 at ss
+-40 C, where code 1 also moved by 0.39 ps. The rows' worst figures moved by 0.005 ps or less, because each
+comes from a run that had started cleared or from another code: delay_min 549.223 and 690.406 ps, delay_max
+1047.90 and 1352.15 ps, delay_step 25.010 and 34.905 ps and delay_monotonic 9.875 (9.870 before) and 11.130 ps,
+at tt and ss.
+
+decoder_tb at tt (commit 0449f63 against efb910e) read ring_minus_tau_ps 5.8533 against 5.8008,
+ring_live_error_ps 0.050969 against 0.0046562 and ringdiv_skew_ps 38.425 against 37.324, with the same code,
+errors, dq_ps and rclk jitter, and tau_ps and the setup and hold within 0.01 ps. Its latch started cleared with
+both methods, so these moves come from the nodes that the operating point leaves free, such as the units' plates.
+
+6.18 delayline's data and ring deck, shorter at both ends of the ring
+---------------------------------------------------------------------
+
+The second transient raised cal at 12.5 ns, 1.2 ns after the last md edge at tt, timed the ring from 16.5 ns and
+ended 2 ns after ten half-periods of tau from 16.5 ns, the latest that the fifth rise can come. cal now rises at 11.8 ns,
+0.5 ns after that edge, and the ring is timed from 15.8 ns, so the closure and the ring keep their times from
+cal. The run ends 0.6 ns after ten half-periods of tau, which still holds a ring 60 ps a half-period slower than
+tau, and a slower ring stops the run at the ring's check. The data deck now ends at about 23.9 ns at tt, against
+26.0.
+
+As probes of mismatch sample 1 at tt -40 C (commit b907df8 against 0449f63, with note 6.17's operating point in the
+second), the data deck took 1,301 time points and 5,059 transient iterations against 1,406 and 5,434, ring_half_ps
+read 731.591 against 731.466 and distortion_ps 30.545 against 30.678. Over the ten runs at tt (note 6.17's
+command), ring_half_ps moved by 0.027 to 0.125 ps and distortion_ps by at most 0.133 ps, and the row's worst,
+sample 4 at -40 C, read 34.597 against 34.640 ps.
+
+6.19 Cheaper decks tried and not kept
+-------------------------------------
+
+Windows that grow with the code (2.6 ns at code 0 and 26 ps more a code, so each code rests as long after its md
+edge as code 31 does at ss 105 C) took the sweep from 108.8 to 96.1 ns. As a probe of sample 1 at tt -40 C (commit
+b907df8), the sweep took 3,182 time points and 15,256 transient iterations against 3,502 and 16,244, about 6 %
+of the run. Codes 4, 8 and 29 moved by -1.48, -1.21 and -1.76 ps, others by up to 1.04 ps, and min_step_ps by
+-1.27 ps, so the line still carries the last window's edges 0.65 ns after md's edge at code 0. The windows keep
+3.4 ns.
+
+Source stepping with the latch left free moved code 0's tau of the same run by 0.89 ps, which led to the
+``.ic`` of note 6.17.
+
+Devices were not taken out of delayline's decoder as the front end does (note 6.11). Each mismatch sample draws
+every device's deviations in netlist order (the kit's ``AGAUSS`` in each instance), so a netlist without the
+flops and divider would draw a different sample for every device after the first one removed. decoder_tb reads
+every output of the decoder, and its data run is bound by its 20 ps cap (7,641 time points over 129 ns at tt),
+which note 6.2 set for the line's edges, so neither was changed.
+
 7. Logic
 ========
 

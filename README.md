@@ -141,9 +141,10 @@ corner.
 | smallest step, ps | above 0 | 9.9 | 11.1 | 3.6 |
 | largest data delay from the ring half-period less the offset, ps | at most 10 (project) | 34.5 (missed) | 47.5 (missed) | 42.3 (missed) |
 
-One run of this bench on the extraction takes 87 to 100 s of CPU time (tt 87.2, ss 97.8 and ff 99.8 s on average
-over each corner's ten runs of `signoff sim` on the extraction of commit 400f22a, on a shared machine), so the row's
-30 runs take about 47 CPU minutes.
+In the CI run of commit 53612ee the row's 30 runs took 140 to 225 s each, about 90 CPU minutes in all. Ten runs of
+`signoff sim signoff/hayline.toml delayline --corner tt` took 157 s of CPU time a run on commit 0449f63 against
+174 s on commit b907df8, on the extraction and on a shared machine, with 13 % fewer Newton iterations, so the 30
+runs should take about 79 CPU minutes in CI (design note 6.20).
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone
 (CI run of commit 5d45dfd, extracted).
@@ -160,7 +161,9 @@ Bench decoder_tb finds the code nearest 750 ps at each corner by its own search 
 At ss the bench stops before it prints: it needs q to follow a mid-bit edge of m within a symbol, and on the
 extraction q follows by 502 ps at bit 7 (rows ring_offset, ring_closed_on_live_data and decoder_errors stand
 pending at ss, with three attempts in `doc/attempts/decoder_ss-1.rst` to `-3.rst`). The edge flops' clock-to-qs,
-373 ps at ss, takes most of it (design notes 15 and 16.1).
+373 ps at ss, takes most of it (design notes 15 and 16.1). One run took 299 s of CPU time at tt on commit 0449f63
+against 416 s on commit b907df8 (`signoff sim` on the extraction, shared machine, design note 6.20), and the CI run of
+commit 53612ee spent about 39 CPU minutes on the three corners.
 
 Bench aperture bisects the time from a sampling edge of m to the md edge that the line launched, for both edge
 flops and both senses of md, at the code nearest 1000 ps (`signoff sim` at each corner on commit f4c21d8,
