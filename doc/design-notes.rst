@@ -680,41 +680,40 @@ and model's twelve draws.
 6.16 decoder_tb's search and saved waves
 ----------------------------------------
 
-decoder_tb's bisection tried one code a pass, and then ran its last upper code and the code below it once
-more (passes 6 and 7) to take the nearer of the two to 750 ps. The bisection had already tried both, so those
-two transients repeated runs of the same deck. The search now keeps each tried code's tau and compares the two
-from it. At tt it runs five transients (codes 15, 7, 11, 13 and 14) where it ran seven. The deck also kept
-every node of the extraction through the search and through the data run, about 129 ns at a 20 ps cap and 7,641
-time points at tt. The search now saves m and md, and the data run adds q, rclk, ringdiv and sel_r, the waves
-that it reads.
+decoder_tb's bisection tried one code a pass, and then ran its last upper code and the code below it once more
+(passes 6 and 7) to take the nearer of the two to 750 ps. The bisection had already tried both, so those two
+transients repeated runs of the same deck. The search now keeps each tried code's tau and compares the two from it.
+At tt it runs five transients (codes 15, 7, 11, 13 and 14) where it ran seven. The deck also kept every node of the
+extraction through the search and through the data run, about 129 ns at a 20 ps cap and 7,641 time points at tt.
+The search now saves m and md, and the data run adds q, rclk, ringdiv and sel_r, the waves that it reads.
 
 ``signoff sim signoff/hayline.toml decoder_tb --corner tt`` (extracted) read all thirteen figures the same to the
 last printed digit on commit efb910e as on commit b907df8 (code 14, 0 errors in 64 bits, dq_ps 378.09,
 ring_minus_tau_ps 5.8008, ring_live_error_ps 0.0046562, rclk_jitter_pp_ps 52.53). The command took 290.1 CPU
-seconds against 415.7, user and system time, both on the 8 shared cores at a load of 10 to 14.
+seconds against 415.7, user and system time, both on the 8 shared cores at a load of 7 to 14.
 
 6.17 Operating points from source stepping
 ------------------------------------------
 
-Every transient of the decoder decks starts from an operating point, and on the extraction ngspice's direct
-Newton try fails there, so it steps gmin, and dynamic gmin stepping often fails before true gmin stepping
-finds the point. As probes of ``op`` alone (commit b907df8, extracted), the sweep's operating point of delayline
-at tt -40 C, mismatch sample 1, took 1,854 iterations and 11.7 s, and with ``noopiter gminsteps=0``, which goes straight to
-source stepping, 399 iterations and 2.9 s. decoder_tb's operating point at tt took 1,583 iterations against
-206. Both decks now start every operating point from source stepping.
+Every transient of the decoder decks starts from an operating point, and on the extraction ngspice's direct Newton
+try fails there, so it steps gmin, and dynamic gmin stepping often fails before true gmin stepping finds the point.
+As probes of ``op`` alone (commit b907df8, extracted), the sweep's operating point of delayline at tt -40 C,
+mismatch sample 1, took 1,854 iterations and 11.7 s, and with ``noopiter gminsteps=0``, which goes straight to
+source stepping, 399 iterations and 2.9 s. decoder_tb's operating point at tt took 1,583 iterations against 206.
+Both decks now start every operating point from source stepping.
 
-The methods agree within 1 mV on every node that a supply or an input holds, and they differ on two kinds of
-node that the operating point leaves free. The SR latch's qs is bistable. In delayline's ten runs at tt gmin
-stepping left it set in mismatch sample 1 at -40 C, near its midpoint (0.84 to 0.92 V) in samples 2 and 4 at
--40 C and sample 2 at 105 C, and cleared in the other six, and at ss it left it set in five runs. Code 0's window
-is the sweep's first, and the latch's start moved its tau. The
-cleared state is the one that every later window finds, after the falling edge before it, so delayline now holds
-qs at 0 (``.ic``) while the operating point is found. The floating plates of disabled units settle only on
-leakage, at 0.89 V from gmin stepping and 0.41 V from source stepping in decoder_tb at code 14.
+The methods agree within 1 mV on every node that a supply or an input holds, and they differ on two kinds of node
+that the operating point leaves free. The SR latch's qs is bistable. In delayline's ten runs at tt gmin stepping
+left it set in mismatch sample 1 at -40 C, near its midpoint (0.84 to 0.92 V) in samples 2 and 4 at -40 C and
+sample 2 at 105 C, and cleared in the other six, and at ss it left it set in five runs. Code 0's window is the
+sweep's first, and the latch's start moved its tau. The cleared state is the one that every later window finds,
+after the falling edge before it, so delayline now holds qs at 0 (``.ic``) while the operating point is found. The
+floating plates of disabled units settle only on leakage, at 0.89 V from gmin stepping and 0.41 V from source
+stepping in decoder_tb at code 14.
 
 The table gives code 0's tau in every run of ``signoff sim signoff/hayline.toml delayline --corner tt`` and
 ``--corner ss`` whose latch had not started cleared, on commit b907df8 and on commit 0449f63 (extracted decoder),
-which also carries note 6.18. In the other eight runs code 0 read the same within 0.003 ps.
+which also carries note 6.18. In the other eleven runs code 0 read the same within 0.003 ps.
 
 ===================  =====================  ==============  =============
 run                  latch at the sweep's   code 0 before,  code 0 after,
@@ -731,52 +730,95 @@ ss 105 C, sample 1   set                    689.541         689.100
 ss 105 C, sample 2   set                    685.202         685.138
 ===================  =====================  ==============  =============
 
-The other codes' tau moved by at most 0.13 ps at tt and 0.39 ps at ss, but for sample 2 at ss -40 C (note
-6.20). min_step_ps moved with code 0, by 0.947 ps in sample 2 at tt 105 C and by 1.372 ps in sample 3 at ss
--40 C, where code 1 also moved by 0.39 ps. The rows' worst figures moved by 0.005 ps or less, because each
-comes from a run that had started cleared or from another code: delay_min 549.223 and 690.406 ps, delay_max
-1047.90 and 1352.15 ps, delay_step 25.010 and 34.905 ps and delay_monotonic 9.875 (9.870 before) and 11.130 ps,
-at tt and ss.
+The other codes' tau moved by at most 0.13 ps at tt and 0.39 ps at ss, but for sample 2 at ss -40 C, which note
+6.20 explains. min_step_ps moved with code 0, by 0.947 ps in sample 2 at tt 105 C and by 1.372 ps in sample 3 at ss
+-40 C, where code 1 also moved by 0.39 ps. The rows' worst figures moved by 0.005 ps or less, because each comes
+from a run that had started cleared or from another code: delay_min 549.223 and 690.406 ps, delay_max 1047.90 and
+1352.15 ps, delay_step 25.010 and 34.905 ps and delay_monotonic 9.875 (9.870 before) and 11.130 ps, at tt and ss.
 
-decoder_tb at tt (commit 0449f63 against efb910e) read ring_minus_tau_ps 5.8533 against 5.8008,
-ring_live_error_ps 0.050969 against 0.0046562 and ringdiv_skew_ps 38.425 against 37.324, with the same code,
-errors, dq_ps and rclk jitter, and tau_ps and the setup and hold within 0.01 ps. Its latch started cleared with
-both methods, so these moves come from the nodes that the operating point leaves free, such as the units' plates.
+decoder_tb at tt (commit 0449f63 against efb910e) read ring_minus_tau_ps 5.8533 against 5.8008, ring_live_error_ps
+0.050969 against 0.0046562 and ringdiv_skew_ps 38.425 against 37.324, with the same code, errors, dq_ps and rclk
+jitter, and tau_ps and the setup and hold within 0.01 ps. Its latch started cleared with both methods, so these
+moves come from the nodes that the operating point leaves free, such as the units' plates.
 
 6.18 delayline's data and ring deck, shorter at both ends of the ring
 ---------------------------------------------------------------------
 
 The second transient raised cal at 12.5 ns, 1.2 ns after the last md edge at tt, timed the ring from 16.5 ns and
-ended 2 ns after ten half-periods of tau from 16.5 ns, the latest that the fifth rise can come. cal now rises at 11.8 ns,
-0.5 ns after that edge, and the ring is timed from 15.8 ns, so the closure and the ring keep their times from
-cal. The run ends 0.6 ns after ten half-periods of tau, which still holds a ring 60 ps a half-period slower than
-tau, and a slower ring stops the run at the ring's check. The data deck now ends at about 23.9 ns at tt, against
-26.0.
+ended 2 ns after ten half-periods of tau from 16.5 ns, the latest that the fifth rise can come. cal now rises at
+11.8 ns, 0.5 ns after that edge, and the ring is timed from 15.8 ns, so the closure and the ring keep their times
+from cal. The run ends 0.6 ns after ten half-periods of tau, which still holds a ring 60 ps a half-period slower
+than tau, and a slower ring stops the run at the ring's check. The data deck now ends at about 23.9 ns at tt,
+against 26.0.
 
-As probes of mismatch sample 1 at tt -40 C (commit b907df8 against 0449f63, with note 6.17's operating point in the
-second), the data deck took 1,301 time points and 5,059 transient iterations against 1,406 and 5,434, ring_half_ps
-read 731.591 against 731.466 and distortion_ps 30.545 against 30.678. Over the ten runs at tt (note 6.17's
-command), ring_half_ps moved by 0.027 to 0.125 ps and distortion_ps by at most 0.133 ps, and the row's worst,
-sample 4 at -40 C, read 34.597 against 34.640 ps.
+As probes of mismatch sample 1 at tt -40 C (commit 0449f63, which also carries note 6.17, against commit b907df8),
+the data deck took 1,301 time points and 5,059 transient iterations against 1,406 and 5,434, ring_half_ps read
+731.591 against 731.466 and distortion_ps 30.545 against 30.678. Over the ten runs at tt (note 6.17's command),
+ring_half_ps moved by 0.027 to 0.125 ps and distortion_ps by at most 0.133 ps, and the row's worst, sample 4 at
+-40 C, read 34.597 against 34.640 ps.
 
 6.19 Cheaper decks tried and not kept
 -------------------------------------
 
 Windows that grow with the code (2.6 ns at code 0 and 26 ps more a code, so each code rests as long after its md
-edge as code 31 does at ss 105 C) took the sweep from 108.8 to 96.1 ns. As a probe of sample 1 at tt -40 C (commit
-b907df8), the sweep took 3,182 time points and 15,256 transient iterations against 3,502 and 16,244, about 6 %
-of the run. Codes 4, 8 and 29 moved by -1.48, -1.21 and -1.76 ps, others by up to 1.04 ps, and min_step_ps by
--1.27 ps, so the line still carries the last window's edges 0.65 ns after md's edge at code 0. The windows keep
-3.4 ns.
+edge as code 31 does at ss 105 C) took the sweep from 108.8 to 96.1 ns. As a probe of sample 1 at tt -40 C (the
+deck of commit b907df8 with these windows), the sweep took 3,182 time points and 15,256 transient iterations
+against 3,502 and 16,244, 6 % of the sweep's iterations and 4 % of the run's. Codes 4, 8 and 29 moved by -1.48,
+-1.21 and -1.76 ps, others by up to 1.04 ps, and min_step_ps by -1.27 ps. Moves of that size also come from the
+sweep's step error alone (note 6.20), so they need not mean that the line remembers the last window, but they pass
+1 ps for about 4 % of a run, and the windows keep 3.4 ns.
 
-Source stepping with the latch left free moved code 0's tau of the same run by 0.89 ps, which led to the
-``.ic`` of note 6.17.
+Source stepping with the latch left free moved code 0's tau of the same run by 0.89 ps, which led to the ``.ic`` of
+note 6.17.
 
 Devices were not taken out of delayline's decoder as the front end does (note 6.11). Each mismatch sample draws
-every device's deviations in netlist order (the kit's ``AGAUSS`` in each instance), so a netlist without the
-flops and divider would draw a different sample for every device after the first one removed. decoder_tb reads
-every output of the decoder, and its data run is bound by its 20 ps cap (7,641 time points over 129 ns at tt),
-which note 6.2 set for the line's edges, so neither was changed.
+every device's deviations in netlist order (the kit's ``AGAUSS`` in each instance), so a netlist without the flops
+and divider would draw a different sample for every device after the first one removed. decoder_tb reads every
+output of the decoder, and its data run is bound by its 20 ps cap (7,641 time points over 129 ns at tt), which note
+6.2 set for the line's edges, so neither was changed.
+
+6.20 The two decks' cost after notes 6.16 to 6.18
+-------------------------------------------------
+
+The table gives the user and system CPU time of ``signoff sim signoff/hayline.toml BENCH --corner CORNER``
+(extracted decoder) before the changes (commit b907df8) and after them (commit 0449f63), and the Newton iterations
+that ngspice's ``rusage`` counted in probes of one run of the same decks (delayline at tt -40 C, mismatch sample 1,
+and decoder_tb at tt). The 8 cores were shared with other simulations at a load of 10 to 14 throughout, and a probe
+of decoder_tb's deck of commit efb910e took 7.3 ms of CPU time an iteration where the probe of commit b907df8 took
+9.7 ms, so the iterations are the steadier measure. decoder_tb at ss stopped as before, with "q does not follow m
+within a symbol in bit 7", and was not run at ss on commit b907df8.
+
+==========  ======  ====  =============  ============  =================  ================
+bench       corner  runs  CPU before, s  CPU after, s  iterations before  iterations after
+==========  ======  ====  =============  ============  =================  ================
+delayline   tt      10    1,743          1,575         25,464             22,022
+delayline   ss      10    1,642          1,648
+decoder_tb  tt      1     416            299           43,948             35,651
+decoder_tb  ss      1                    332
+==========  ======  ====  =============  ============  =================  ================
+
+On commit efb910e, with note 6.16 alone, decoder_tb took 290 CPU seconds at tt and its probe 39,367 iterations, so
+the two search transients that it no longer repeats took 4,600 iterations with their operating points, and source
+stepping (note 6.17) took 3,700 more off the six operating points left. At ss delayline's codes, min_ps, max_ps,
+step_ps and min_step_ps moved with the latch's start (note 6.17) and in one run with the sweep's step (below),
+ring_half_ps by at most 0.11 ps, and the row's worst distortion_ps, sample 4 at -40 C, read 47.329 against 47.437
+ps. Every row met before is met after, at tt and at ss, and line_distortion, missed before, is missed by the same
+within 0.11 ps.
+
+In sample 2 at ss -40 C code 15 read 1.92 ps more and code 16 0.73 ps less after the change, with every other code
+but code 0 within 0.08 ps. A 39 ps cap in place of 40 ps on the sweep, which leaves the circuit as it is, moved
+that run's codes by up to 4.6 ps on commit b907df8, and at 39 ps the decks of both commits read codes 15 and 16 the
+same to 0.005 ps. The sweep's 40 ps cap leaves a few ps of step error on each code's tau (note 6.2), and a small
+change of state can shift a code's time points and with them that error.
+
+A delayline run now takes 13 % fewer iterations and a decoder_tb run 19 % fewer. Scaled from the CI run of commit
+53612ee, where delayline's 30 runs took about 90 CPU minutes and decoder_tb's three about 39, a CI run should spend
+about 80 and 30 CPU minutes on them, and the six delayline runs of signoff/decoder.toml save alike. What is left in
+both decks is their edges and the time that their rows must cover. delayline's sweep spends 16,246 iterations on 32
+windows of 3.4 ns and 280 on its operating point. decoder_tb's data run covers two closures of the ring, each about
+28 ns, and the 67 bits between them, at the 20 ps cap that bounds its 7,641 time points.
+
+
 
 7. Logic
 ========

@@ -144,7 +144,7 @@ corner.
 In the CI run of commit 53612ee the row's 30 runs took 140 to 225 s each, about 90 CPU minutes in all. Ten runs of
 `signoff sim signoff/hayline.toml delayline --corner tt` took 157 s of CPU time a run on commit 0449f63 against
 174 s on commit b907df8, on the extraction and on a shared machine, with 13 % fewer Newton iterations, so the 30
-runs should take about 79 CPU minutes in CI (design note 6.20).
+runs should take about 80 CPU minutes in CI (design note 6.20).
 
 Bench decoder_tb finds the code nearest 750 ps at each corner by its own search and runs the decoder alone
 (CI run of commit 5d45dfd, extracted).
