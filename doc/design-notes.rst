@@ -786,7 +786,7 @@ that ngspice's ``rusage`` counted in probes of one run of the same decks (delayl
 and decoder_tb at tt). The 8 cores were shared with other simulations at a load of 10 to 14 throughout, and a probe
 of decoder_tb's deck of commit efb910e took 7.3 ms of CPU time an iteration where the probe of commit b907df8 took
 9.7 ms, so the iterations are the steadier measure. decoder_tb at ss stopped as before, with "q does not follow m
-within a symbol in bit 7", and was not run at ss on commit b907df8.
+within a symbol in bit 7", and was not run at ss on commit b907df8, nor delayline at ff.
 
 ==========  ======  ====  =============  ============  =================  ================
 bench       corner  runs  CPU before, s  CPU after, s  iterations before  iterations after
@@ -795,6 +795,8 @@ delayline   tt      10    1,743          1,575         25,464             22,022
 delayline   ss      10    1,642          1,648
 decoder_tb  tt      1     416            299           43,948             35,651
 decoder_tb  ss      1                    332
+decoder_tb  ff      1     312            258
+delayline   ff      10                   1,506
 ==========  ======  ====  =============  ============  =================  ================
 
 On commit efb910e, with note 6.16 alone, decoder_tb took 290 CPU seconds at tt and its probe 39,367 iterations, so
@@ -804,6 +806,12 @@ step_ps and min_step_ps moved with the latch's start (note 6.17) and in one run 
 ring_half_ps by at most 0.11 ps, and the row's worst distortion_ps, sample 4 at -40 C, read 47.329 against 47.437
 ps. Every row met before is met after, at tt and at ss, and line_distortion, missed before, is missed by the same
 within 0.11 ps.
+
+At ff, decoder_tb read ring_minus_tau_ps 9.2825 against 9.3749 and ring_live_error_ps 0.25594 against 0.16094, with
+code 22, 0 errors and every other figure within 0.09 ps, though its latch started set after source stepping and
+cleared after gmin stepping. delayline at ff ran on commit 0449f63 alone, and its rows' worst figures (delay_min
+453.41, delay_max 807.65, delay_step 21.28, delay_monotonic 3.635 and line_distortion 42.215 ps) lie within 0.5 ps
+of those that the hayline overview, section 2.3, gives from the CI run of commit 5d45dfd.
 
 In sample 2 at ss -40 C code 15 read 1.92 ps more and code 16 0.73 ps less after the change, with every other code
 but code 0 within 0.08 ps. A 39 ps cap in place of 40 ps on the sweep, which leaves the circuit as it is, moved
@@ -817,8 +825,6 @@ about 80 and 30 CPU minutes on them, and the six delayline runs of signoff/decod
 both decks is their edges and the time that their rows must cover. delayline's sweep spends 16,246 iterations on 32
 windows of 3.4 ns and 280 on its operating point. decoder_tb's data run covers two closures of the ring, each about
 28 ns, and the 67 bits between them, at the 20 ps cap that bounds its 7,641 time points.
-
-
 
 7. Logic
 ========
