@@ -226,6 +226,8 @@ working at a crossing. Beyond the misses already pending, the ring half-period s
 
 ### 2.6 Run time
 
+The CI run of commit e7d3aaa, with the cheaper decoder_tb and delayline decks of design notes 6.16 to 6.20 and the buffered ring divider of design note 16.5 (a clean clone, empty HOME, nothing else on the machine), ended with exit 0 in 45.3 minutes of wall time and 299 CPU minutes on 8 cores (user and system time of `.ci/run`), still over the budget of 45 minutes and 200 CPU minutes. The tests and the decoder's own configuration took 3.8 minutes, the lane's benches 36.1 minutes and its faults 5.5 minutes. The lane benches and the delay line's 30 runs started first and ended at 16.7 and 18.8 minutes, and the flow, started 16.7 minutes in, took 18.8 minutes (39.8 CPU minutes) and set the end of the benches.
+
 The CI run of commit 53612ee, with the cheaper decks of design notes 6.10 to 6.15 (a clean clone, empty HOME, nothing else on the machine after its first minutes), took 57.0 minutes of wall time and 357 CPU minutes on 8 cores (user and system time of `.ci/run`), still over the budget of 45 minutes and 200 CPU minutes. Its rows were those of the run of commit d38cf1e within 1 ps, but it ended with exit 2: the planted fault circuit_code_bits_reversed stopped bench model on a ring window that the deck had shortened, so the window was restored (design note 6.12) and the whole CI run was not repeated on that change.
 
 The CI run of commit d38cf1e, the first in which every bench runs its own decks (a clean clone, empty HOME; two bench runs of another branch at nice 19 beside it for part of its first hour), ended with exit 0 in 66.0 minutes of wall time and 422 CPU minutes on 8 cores (user and system time of `.ci/run`), over the budget of 45 minutes and 200 CPU minutes. The lane's spec benches took 52.2 minutes and its faults 7.3 minutes. Without shared runs the model bench costs about 24 CPU minutes a corner and the lane bench about as much (design notes 6.9 and 18.1).
