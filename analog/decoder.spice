@@ -423,7 +423,7 @@ Xro  xor rclk VDD VSS dec_inv wn=3 wp=6
 * The last stage rises later than it falls, and the output inverter is skewed the other way,
 * so ringdiv's two edges follow the ring by about the same delay.
 Xdg   md sel_rn dclk0 VDD VSS dec_nor2 wn=0.42 wp=0.84
-* The NOR's pull-up alone left dclk at 1.49 V with a 740 ps ring half-period at ss -40 C,
+* The NOR's pull-up alone left dclk at 1.50 V with a 740 ps ring half-period at ss -40 C,
 * and the first stage lost counts, so a pair of inverters drives dclk's wire (design note 16.5).
 Xdb1  dclk0 dclkb VDD VSS dec_inv wn=0.84 wp=1.68
 Xdb2  dclkb dclk  VDD VSS dec_inv wn=1.26 wp=2.52
