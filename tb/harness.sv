@@ -82,10 +82,21 @@ module harness #(
 
   for (genvar l = 0; l < Lanes; l++) begin : g_link
 
-    // Recovered clock at a phase of its own
+    // des4's ck250 at a phase of its own
+    // des4's reset clears its dividers, so ck250 stops low while des4_rst is high,
+    // as on transistors, and starts again with a whole pulse after the release.
+    logic rx_free;
+    logic rx_run = 1'b0;
+
     always @(tx_clk) begin
-      rx_clk[l] <= #(rx_phase_ps[16*l +: 16] / 1000.0) tx_clk;
+      rx_free <= #(rx_phase_ps[16*l +: 16] / 1000.0) tx_clk;
     end
+
+    always @(negedge rx_free or posedge des4_rst[l]) begin
+      rx_run <= !des4_rst[l];
+    end
+
+    assign rx_clk[l] = rx_free && rx_run;
 
     // ser4, pads, channel, decoder and des4 as a bit pipeline
     // ser4 takes ser16's bits on txclk's falling edge and des4 hands four bits
