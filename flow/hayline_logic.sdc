@@ -122,9 +122,9 @@ set_false_path -from [get_ports {cal_grant_i[*] far_req_i[*] far_ready_i[*]}]
 set_false_path -to   [get_ports {far_grant_o[*] cal_req_o[*] ready_o[*]}]
 
 # code, cal and des4's reset go to the lane's transistor blocks, which take them as
-# asynchronous controls; each leaves from a flop of its own (rtl/seq.sv, rtl/lane.sv).
-# code changes only while the ring is open or 8 wclk before a window, cal closes the ring
-# and des4's reset releases on rxclk's rising edge (des4_tb runs releases at both phases).
+# asynchronous controls; each leaves from a flop of its own (rtl/seq.sv).
+# code changes only while the ring is open or 8 wclk before a window, cal closes the ring,
+# and des4 takes its reset's release at any phase of rclk (bench des4_release).
 set_false_path -to [get_ports {code_o[*] cal_o[*] des4_rst_o[*]}]
 
 # ------------------------------------------------------------------------------

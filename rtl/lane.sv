@@ -134,7 +134,11 @@ module lane
   logic        rx_training;
   logic [15:0] rx_word;
 
-  // des4 and the write side of des16 are reset at once and released on rxclk
+  // des4 is released on wclk, straight from seq's rx reset flop, because its
+  // reset stops the dividers that make rxclk. It takes the release at any phase
+  // of rclk, and des16 finds the word wherever its dividers start. The write side
+  // of des16 is released on rxclk, two edges after des4 starts it again.
+  assign des4_rst_o   = rx_reset;
   assign rx_release_n = rst_ni && !rx_reset;
 
   synchroniser u_rx_reset_sync (
@@ -143,8 +147,6 @@ module lane
     .d_i    (1'b1),
     .q_o    (rx_rst_n)
   );
-
-  assign des4_rst_o = !rx_rst_n;
 
   des16 u_des16 (
     .rx_clk_i   (rx_clk_i),

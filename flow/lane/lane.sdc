@@ -81,7 +81,7 @@ set_false_path -from [get_ports {cal_grant_i far_req_i far_ready_i}]
 set_false_path -to   [get_ports {far_grant_o cal_req_o}]
 
 # cal and des4's reset go to the lane's transistor blocks as asynchronous controls, each from a
-# flop of its own (rtl/seq.sv, rtl/lane.sv); code goes there too, and to the register block.
+# flop of its own (rtl/seq.sv); code goes there too, and to the register block.
 set_false_path -to [get_ports {cal_o des4_rst_o}]
 
 # ------------------------------------------------------------------------------
