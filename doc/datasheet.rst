@@ -187,8 +187,9 @@ signal pins of every cell.
      - rst
      - in
      - 1
-     - asserted at any time, released on rxclk
-     - holds the dividers and ranks in reset through calibration
+     - asynchronous
+     - holds the dividers and ranks in reset through calibration, with ck250 low. It may be released at any
+       phase of rclk, and ck250 first rises at most 1.91 ns later in bench des4_release (ss -40 C).
    * - des4
      - d0 to d3
      - out
@@ -261,8 +262,8 @@ its ports.
    * - des4_rst_o
      - out
      - 16
-     - rxclk
-     - des4 reset, released on rxclk
+     - wclk
+     - des4 reset, released on wclk
    * - ringdiv_i
      - in
      - 16
@@ -877,8 +878,20 @@ worst of the two temperatures, from the CI run of commit d38cf1e (schematic cell
      - 0 (144)
      - 0 (144)
      - schematic
+   * - des4_release_failures, des4_releases (project)
+     - des4 releases from a wclk flop that failed (releases run), and ck250's latest first rise after rst, ps
+     - 0 (at least 8)
+     - 0 (8), 1625
+     - 0 (8), 1913
+     - 0 (8), 1467
+     - schematic
 
 The driver's worst figures are 199 ohm up at ss -40 C, 207 ohm down at ss 105 C and 86 ohm down at ff -40 C.
+
+The des4_release row is from ``signoff sim`` of bench des4_release on commit b1eec7c. Each run releases des4
+eight times from a kit flop on wclk, at phases of rclk 125 ps apart, and checks that ck250 stays low while des4 is
+held, restarts with whole periods, releases the rxclk reset synchroniser on its second or third rise and carries
+two words to the RX flops without error.
 
 6.7 Receive front end
 ---------------------
@@ -1037,17 +1050,18 @@ A recalibration starts when the recal period (65536 wclk, 1.05 ms) has passed an
 enabled, or when calibrate is written. seq raises cal_req and clears ready. The far sender grants at the next
 gap in its payload, or after 256 wclk by pre-empting it, and sends training words from the grant. seq closes the
 ring only after four training words have left the FIFO, and des4 and both sides of des16 stay in reset through
-calibration and for 8 wclk after. ready rises when des16 has found the training word again, and the far sender
-then resumes payload. A grant that does not come within 2048 wclk sets grant_timeout and keeps the old code. A
+calibration and for 8 wclk after. des4 is released on wclk and starts rxclk again, des16's write side leaves reset
+two rxclk edges later, and ready rises when des16 has found the training word again. The far sender then resumes
+payload. A grant that does not come within 2048 wclk sets grant_timeout and keeps the old code. A
 recalibration that fails restores the last good code before it reports cal_fail, so the lane keeps running. The
 recal period plus the grant time-out (2048 wclk) and the calibration time-out (4096 wclk), 71680 wclk or 1147 us
 at 1 Gb/s, is the longest interval between two good calibrations, and the timing budget and the model assume 5 C
 and 30 mV of drift over it. That bound holds only while recalibrations succeed: a lane that reports grant_timeout
 or cal_fail is outside it.
 
-Bench logic checks each of these cases in seven tests (Lane logic, section 4), all passed in the CI run of
-9e3bf9a (RTL). A rate of 1.6 Gb/s, beyond the
-line's range, ended in cal_fail on all 16 lanes. A recalibration in traffic delivered every payload word once
+Bench logic checks each of these cases in seven tests (Lane logic, section 4), all passed in ``signoff sim`` of
+bench logic on commit b1eec7c (RTL). A rate of 1.6 Gb/s, beyond the line's range, ended in cal_fail on all 16
+lanes. A recalibration in traffic delivered every payload word once
 and in order. A grant that never came gave grant_timeout with the old code kept, and a grant 1500 wclk late gave
 a whole calibration. A recalibration on a line running 7 % fast reported cal_fail, restored the last good code
 and kept the payload in order.

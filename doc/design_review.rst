@@ -316,7 +316,7 @@ the logic, the model, the budgets, the benches and the layout were changed, and 
 through concrete cases by reading and with small decks on the kit's models that are not part of the project (R34
 to R38). The lane's own waveforms at the decoder's input and md were timed at every corner (R39). A figure below
 comes from the CI run of commit 5d45dfd on the extracted decoder unless its row names another source, and the
-figures of R34 and R36 come from those small decks. The table lists the sixteen findings.
+figures of R34 and R36 come from those small decks. The table lists the seventeen findings.
 
 .. list-table::
    :header-rows: 1
@@ -463,3 +463,8 @@ figures of R34 and R36 come from those small decks. The table lists the sixteen 
      - Agreement on each side apart, the row taking the larger error. The model's data delays are measured with
        rxbuf's own edges and over two pulses of history.
      - the lane bench's per-side agreement at tt, ss and ff, and the model's margin_early against the lane's.
+   * - R40
+     - des4's reset stopped ck250, the rxclk that was to release it, so no lane left reset.
+     - serious
+     - des4 released on wclk, des16's write side two rxclk edges after.
+     - bench logic, its rxclk stopped while des4 is held; bench des4_release.

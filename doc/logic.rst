@@ -23,9 +23,13 @@ and one with a sixth window takes 1618 wclk.
 
 A recalibration starts when the recal period has passed. seq raises cal_req and clears ready, the far sender
 answers with cal_grant and sends training words, and seq raises cal once four training words have left the FIFO.
-des4 and both sides of des16 stay in reset through cal and for 8 wclk after it. ready rises again when des16 has
-found the training word, and the far sender then resumes payload. A failed recalibration restores the last good
-code.
+A failed recalibration restores the last good code.
+
+From reset until 8 wclk after the first calibration, and in each recalibration through cal and for 8 wclk after
+it, des4 and both sides of des16 are held in reset. Because des4's reset stops its dividers and with them rxclk, des4
+is released on wclk, straight from seq's rx reset flop, at any phase of rclk. des16's write side leaves reset
+through a synchroniser on rxclk two edges after des4 has started rxclk again. ready rises when des16 has found the
+training word, and the far sender then resumes payload.
 
 2. Ports
 ========
@@ -67,7 +71,7 @@ The top, ``hayline_logic``, has these ports. Vectors hold one field per lane, la
    * - des4_rst_o
      - out
      - 16
-     - des4 reset, released on rxclk
+     - des4 reset, released on wclk
    * - ringdiv_i
      - in
      - 16
@@ -151,7 +155,8 @@ Lane registers sit at address lane x 16 + offset, and shared registers at 0x100 
 ========
 
 The bench ``logic`` runs the top inside ``tb/harness.sv``, which loops each lane's bits back with a latency and
-rxclk phase of its own and carries the sideband wires. A Python model of each lane's ring drives ringdiv from a
+rxclk phase of its own and carries the sideband wires. Its rxclk stops low while des4_rst is high and starts with a
+whole pulse after the release, as des4's ck250 does. A Python model of each lane's ring drives ringdiv from a
 table of half-periods. The logic's own cases use a stand-in line of 520 ps plus 22 ps a code, and
 ``tb/calibrate.py`` runs the first calibration on any table for the model. The table lists the cases.
 

@@ -116,11 +116,12 @@ at 1.5 x 10^6 to 1.9 x 10^6 bits a second a lane there. `doc/plots/training_trac
 against wclk and `doc/plots/bathtub.png` the estimated rate against a shift of tau, both from bench model at tt
 (commit 853672f).
 
-In the CI run of commit 56d77e7, bench logic (cocotb on Icarus, RTL, a stand-in line of 520 + 22 x code ps) ran 7
-tests with 0 failed checks: start-up of 16 lanes and 530,096 PRBS7 bits without error, a rate beyond the line's
-range reported as cal_fail on all 16 lanes, targets at both ends of the line, a recalibration in traffic with every
-word once and in order, a grant that never comes and a late one, and a failed recalibration that keeps the last good
-code. The reset test found 0 outputs unknown after reset. des16 and seq have been retimed for the flow since.
+In `signoff sim` of bench logic on commit b1eec7c (cocotb on Icarus, RTL, a stand-in line of 520 + 22 x code ps,
+each lane's rxclk stopped while its des4 is held), it ran 7 tests with 0 failed checks: start-up of 16 lanes and
+530,096 PRBS7 bits without error, a rate beyond the line's range reported as cal_fail on all 16 lanes, targets at
+both ends of the line, a recalibration in traffic with every word once and in order, a grant that never comes and a
+late one, and a failed recalibration that keeps the last good code. The reset test found 0 outputs unknown after
+reset.
 
 Bench flow takes the logic through the stock OpenROAD flow on sky130hd, one lane hardened and placed sixteen times,
 and times it whole at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate: setup slack 0.083 ns, hold slack 0.113 ns,
@@ -187,8 +188,9 @@ hold of 6.0 and 8.2 ps; at ss the bench stops because its search never brackets 
 ### 2.4 Block benches
 
 The block benches run at each corner at -40 C and 105 C. The table gives the worst of the two temperatures, from
-the CI run of commit 56d77e7 (schematic), txdrv_tb's row from that of commit 1654529. These cells and their benches
-have not changed since.
+the CI run of commit 56d77e7 (schematic), txdrv_tb's row from that of commit 1654529 and des4_release's from
+`signoff sim` on commit b1eec7c (schematic). These cells and their benches have not changed since. des4_release
+releases des4 eight times from a kit flop on wclk, at phases of rclk 125 ps apart.
 
 | bench | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -197,6 +199,7 @@ have not changed since.
 | menc_tb | symbol width error, ps (runt on 0,1,1 and 1,0,0) | at most 20 (none) | 8 (none) | 15 (none) | 4 (none) |
 | txdrv_tb | output resistance up and down, ohm | 120 to 180 (project) | 124 to 173 | 158 to 207 (missed) | 86 to 158 (missed) |
 | des4_tb | bit errors in 144 bits across two resets | 0 | 0 | 0 | 0 |
+| des4_release | failed releases of des4 in 8 from a wclk flop (ck250's latest first rise, ps) | 0 | 0 (1625) | 0 (1913) | 0 (1467) |
 
 Bench rxfront_tb runs driver, pads, channel with both neighbours switching, term and rxbuf over 127 bits. The table
 gives its figures from the CI run of commit 56d77e7 (schematic), and the cells and the bench have not changed since
@@ -343,7 +346,7 @@ Two commands do all set-up on a fresh machine:
 | `make test` | builds the environment, draws the decoder (`make layout`), runs the tests (pytest) and `signoff run` on every configuration in `signoff/` (`decoder.toml`, then `hayline.toml`) |
 
 `make bench-NAME` runs one bench at tt (`clkbuf_tb`, `ser4_tb`, `menc_tb`, `txdrv_tb`, `rxfront_tb`,
-`decoder_tb`, `des4_tb`, `delayline`, `aperture`, `model`, `lane_fast`, `logic`, `flow`), and `make logic-synth`
+`decoder_tb`, `des4_tb`, `des4_release`, `delayline`, `aperture`, `model`, `lane_fast`, `logic`, `flow`), and `make logic-synth`
 synthesises the logic in Yosys. `make flow` takes the logic through the stock OpenROAD flow on sky130hd into
 `build/flow` (never committed; one lane hardened and placed sixteen times), and `make flow-plot` renders
 `doc/plots/logic_layout.png` from its GDS. `make devtables` rewrites `doc/devtables-tt.txt`, and `make plots`
