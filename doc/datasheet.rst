@@ -56,7 +56,9 @@ signal pins of every cell.
      - in
      - 1
      - bench clock
-     - 1 GHz, 500 MHz or 250 MHz from a 50 ohm source with 60 ps edges
+     - 1 GHz, 500 MHz or 250 MHz from a 50 ohm source with 60 ps edges. In bench lane ck250 rises half a bit
+       after a rising edge of ck1g, ck500 rises 0.6 ns after each ck250 edge, and words change on the ck250 fall
+       before their launch edge. ck1g rising together with ck250 gives wrong symbols at m.
    * - clkbuf
      - ck_out
      - out
