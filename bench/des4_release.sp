@@ -252,22 +252,19 @@ while r < releases
   end
 
   * ---- ck250's first rise ----
-  * Two windows of 1.5 ns, so that neither holds the fall 2 ns after the rise
+  * In the first 1.5 ns, or the next if ck250 stays low through the first, so
+  * that no window holds the fall 2 ns after the rise
   let span = floor(1.5n / tick)
   let t_start = t_fall + 3n
-  let window = 0
-  while window < 2
-    let a = b + window * span
+  let a = b
+  let level = v(ck250)[a, a + span] gt half
+  if vecmax(level) eq 0
+    let a = b + span
     let level = v(ck250)[a, a + span] gt half
-    let crossings = floor(mean(abs(level[1, span] - level[0, span - 1])) * span + 0.5)
-    if level[0] eq 0 and level[span] eq 1 and crossings eq 1
-      let t_start = time[a] + tick * mean(level eq 0) * (span + 1)
-      let window = 2
-    end
-    if level[0] eq 1 or crossings gt 0
-      let window = 2
-    end
-    let window = window + 1
+  end
+  let crossings = floor(mean(abs(level[1, span] - level[0, span - 1])) * span + 0.5)
+  if level[0] eq 0 and level[span] eq 1 and crossings eq 1
+    let t_start = time[a] + tick * mean(level eq 0) * (span + 1)
   end
   if t_start ge t_fall + 3n
     let ok = 0
