@@ -826,6 +826,15 @@ both decks is their edges and the time that their rows must cover. delayline's s
 windows of 3.4 ns and 280 on its operating point. decoder_tb's data run covers two closures of the ring, each about
 28 ns, and the 67 bits between them, at the 20 ps cap that bounds its 7,641 time points.
 
+6.21 des4_release's stand-in
+----------------------------
+
+The test's ideal des4 and logic cells first gave a D input that read 2.8 V and flops 1 ns slow. ngspice's node
+names are not case-sensitive, so a bridge's digital node d was the cell's analog pin D, and d_dff adds its own
+rise and fall delays, 1 ns unless set. Digital nodes now end in _e and every flop sets both delays. Its bridges
+also saw a crossing only at the next time step, up to the bench's 30 ps cap, so the test's runs cap the step at
+1 ps.
+
 7. Logic
 ========
 
@@ -875,6 +884,16 @@ window read it above the target, so codes 5 and 6 no longer bracketed the target
 cal_fail (note 8.4, model bench at ss). The last trial dropped in a binary search is always c + 1, so seq now keeps the count of every
 dropped trial, and the sixth window runs only where no trial was kept (c = 0) or none was dropped (c = 31).
 A calibration then takes five windows, 1354 wclk, in the usual case.
+
+7.7 des4 never left reset
+-------------------------
+
+des4's reset clears its /2 and /4 dividers, so its ck250, the logic's rx_clk_i, stops while rst is high. The lane
+released des4 through a synchroniser on rx_clk_i, which then never saw the edge that would release it, and no lane
+reached ready. The harness had clocked rxclk from txclk through reset, so no case showed it. des4 is now released
+on wclk from seq's rx reset flop, and des16's write side two rxclk edges after des4 restarts rxclk. The harness
+stops rxclk while des4 is held, and bench des4_release releases des4's netlist from a kit flop on wclk at eight
+phases of rclk.
 
 8. Model
 ========
